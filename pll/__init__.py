@@ -1,0 +1,1 @@
+"""Design scripts of the integer-N ring synthesizer."""

@@ -1,0 +1,184 @@
+"""ngspice runs of the synthesizer's decks."""
+
+import glob
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = os.path.join(PDK_ROOT, "asap7/models/osdi/bsimcmg.osdi")
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+DONE = "SIMULATION DONE"
+WIDTH = re.compile(r"\s[Ww]=\S+")
+MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(os.path.join(ROOT, "signoff/pll.limits.toml"), "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_params(name=None):
+    """Supply, temperature and params of a corner, from the environment under signoff."""
+    name = name or corner_name()
+    if "SIGNOFF_HEADER" in os.environ:
+        params = {key[8:].lower(): float(value) for key, value in os.environ.items()
+                  if key.startswith("SIGNOFF_") and key[8:].lower() in
+                  ("rscale", "cscale", "cwire", "vtsigma", "mmseeds", "vdd", "temp")}
+        return params
+    corner = corners()[name]
+    params = dict(corner["params"])
+    params["vdd"] = corner["vdd"]
+    params["temp"] = corner["temp"]
+    return params
+
+
+def header_text(name):
+    corner = corners()[name]
+    lines = [f"* {name}",
+             f".include {os.path.join(PDK_ROOT, 'asap7/models/ngspice', MODELS[corner['process']])}",
+             ".option seed=1",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text(cells=None):
+    """The project's own cells, concatenated."""
+    paths = sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp")))
+    text = []
+    for path in paths:
+        name = os.path.splitext(os.path.basename(path))[0]
+        if cells is None or name in cells:
+            with open(path) as handle:
+                text.append(handle.read())
+    return "\n".join(text)
+
+
+def setup(workdir, name=None):
+    """Header and netlist for a run: signoff's under signoff, else built from the corner table."""
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    if "SIGNOFF_HEADER" in os.environ and "SIGNOFF_NETLIST" in os.environ:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    name = name or corner_name()
+    header = os.path.join(workdir, "header.spice")
+    netlist = os.path.join(workdir, "cells.spice")
+    with open(header, "w") as handle:
+        handle.write(header_text(name))
+    with open(netlist, "w") as handle:
+        handle.write(netlist_text())
+    return header, netlist
+
+
+def run(deck, workdir, name, timeout=3600):
+    """Run one deck in batch mode and return its log; raise SimError on any failure.
+
+    The deck's control block must echo SIMULATION DONE as its last step, because
+    ngspice can abort a BSIM-CMG run with exit code 0.
+    """
+    path = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"{name}: ngspice timed out after {timeout} s") from error
+    text = result.stdout + result.stderr
+    with open(log, "w") as handle:
+        handle.write(text)
+    if result.returncode != 0:
+        raise SimError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    for bad in ("Timestep too small", "simulation(s) aborted", "doAnalyses:", "Error:",
+                "error:", "Could not find", "unknown subckt", "Unknown model"):
+        if bad in text:
+            raise SimError(f"{name}: '{bad}' in {log}")
+    if DONE not in text:
+        raise SimError(f"{name}: run did not finish, see {log}")
+    return text
+
+
+def measures(log):
+    """Values of 'name = number' lines of a log; failed measures are left out."""
+    values = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+KIT_CELLS = os.path.join(PDK_ROOT, "asap7/netlist/asap7sc7p5t_28_L.sp")
+
+
+def kit_cell(name, path=KIT_CELLS):
+    """A kit cell's extracted subcircuit with the ones it calls, devices renamed for OSDI.
+
+    The kit's cells write transistors as M devices, but the BSIM-CMG model is an OSDI
+    device, which ngspice only binds to instances whose names start with N, and the
+    OSDI model takes its width from nfin and has no W parameter.
+    """
+    blocks = {}
+    current = None
+    with open(path) as handle:
+        for line in handle:
+            lower = line.lower()
+            if lower.startswith(".subckt"):
+                current = line.split()[1]
+                blocks[current] = [line]
+            elif current is not None:
+                blocks[current].append(line)
+                if lower.startswith(".ends"):
+                    current = None
+    if name not in blocks:
+        raise SimError(f"kit cell {name} not found in {path}")
+    wanted = [name] + [block for block in blocks if block.startswith(f"PM_{name}%")]
+    text = []
+    for block in wanted:
+        for line in blocks[block]:
+            if line[:1] in "Mm":
+                line = "N" + WIDTH.sub("", line[1:])
+            text.append(line)
+    return "".join(text)
+
+
+def main(argv):
+    """Run a design-aid deck: python3 -m pll.spice DECK [--corner tt] [--dir DIR]."""
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+    base = os.path.splitext(os.path.basename(args.deck))[0]
+    workdir = args.dir or os.path.join(ROOT, "build", "aid", f"{base}_{args.corner}")
+    header, netlist = setup(workdir, args.corner)
+    with open(args.deck) as handle:
+        body = handle.read()
+    title, _, rest = body.partition("\n")
+    deck = f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    print(f"running {args.deck} at {args.corner} in {workdir}", flush=True)
+    log = run(deck, workdir, base)
+    for key, value in measures(log).items():
+        print(f"{key} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,38 @@
+* Synthesizer core
+.subckt pll_core vdd vss ref_in clk_out bias_en pfd_en preset presetb rstb
++ r0 r1 b0 b1 b2 b3 b4 s0 s1 s2 t0 t1 t2 t3 t4 t5 t6 t7 t8 phase_ok vctrl
+
+* bias
+xbias vdd vss bias_en vbn vbp vmid bias
+
+* detector and pump
+xpfd vdd vss ref_in fdiv pfd_en up upb dn dnb phase_ok pfd
+xcp vdd vss up upb dn dnb vbn preset presetb vmid cpout c2 cp
+xlpf vss cpout c2 vctrl lpf
+
+* oscillator
+xring vdd vss vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck ring
+
+* feedback divider
+xpresc vdd vss ck mc pout presc
+xswallow vdd vss pout rstb s0 s1 s2 mc fdiv swallow
+
+* output
+xbuf vdd vss ck clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 outbuf
+
+* wire load
+cw1 vbn vss {cwire}
+cw2 vbp vss {cwire}
+cw3 vmid vss {cwire}
+cw4 fdiv vss {cwire}
+cw5 up vss {cwire}
+cw6 upb vss {cwire}
+cw7 dn vss {cwire}
+cw8 dnb vss {cwire}
+cw9 cpout vss {cwire}
+cw10 c2 vss {cwire}
+cw11 vctrl vss {cwire}
+cw12 ck vss {cwire}
+cw13 mc vss {cwire}
+cw14 pout vss {cwire}
+.ends pll_core
