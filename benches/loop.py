@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from pll import loopmeas, spice, waves  # noqa: E402
+from pll import loopmeas, ringmeas, ringsim, spice, waves  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -24,6 +24,7 @@ TOLERANCE = 5e-12
 LOCK_WINDOW = 100e-12
 TRIM_MID = 0
 KVCO_DELTA = 0.025
+TIME_STEPS = (4e-12, 3e-12)
 
 
 def bits(value, count):
@@ -45,71 +46,25 @@ def code_lines(params, range_code, band, divide):
     return level_sources(params, codes)
 
 
-def ring_deck(header, netlist, kit, params, range_code, band, vctrl):
-    """Open-loop ring with its bias and next stages, vctrl at vmid or a given value."""
-    codes = code_lines(params, range_code, band, DIVIDE)
-    control = "vmid" if vctrl is None else "vset"
-    lines = ["Ring at one band",
-             f".include {header}", f".include {netlist}", f".include {kit}",
-             "vdd vdd 0 {vdd}",
-             "ven bias_en 0 {vdd}",
-             "xbias vdd 0 bias_en vbn vbp vmid bias"]
-    if vctrl is not None:
-        lines.append(f"vset vset 0 {vctrl}")
-    lines += [f"rctl {control} vctrl {{18.9k*rscale}}",
-              "cctl vctrl 0 {0.11p*cscale}",
-              "xring vdd 0 vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck ring",
-              "vmc mc 0 0",
-              "xpresc vdd 0 ck mc pout presc",
-              "xbuf vdd 0 ck clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 outbuf",
-              "xload clk_out 0 vdd pin_out BUFx16f_ASAP7_75t_L",
-              "cpin clk_out 0 20f",
-              "cpinout pin_out 0 5f"]
-    lines += codes
-    lines += [".tran 1p 8n 0 1p",
-              ".control",
-              "run",
-              "meas tran t_first when v(ck)={vdd/2} rise=8",
-              "meas tran t_last when v(ck)={vdd/2} rise=20",
-              "let freq = 12/(t_last - t_first)",
-              "print freq",
-              "meas tran vmid_v avg v(vmid) from=4n to=8n",
-              "echo SIMULATION DONE",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def ring_point(workdir, header, netlist, kit, params, range_code, band, vctrl=None):
-    tag = f"ring_r{range_code}_b{band}_" + ("vmid" if vctrl is None else f"{vctrl * 1000:.0f}mv")
-    log = spice.run(ring_deck(header, netlist, kit, params, range_code, band, vctrl), workdir, tag)
-    values = spice.measures(log)
-    for key in ("freq", "vmid_v", "t_first", "t_last"):
-        if key not in values:
-            raise spice.SimError(f"{tag}: measure {key} missing, the ring may not oscillate")
-    print(f"  range {range_code} band {band:2d} vctrl {('vmid' if vctrl is None else f'{vctrl:.3f}')}: "
-          f"{values['freq'] / 1e9:.4f} GHz", flush=True)
-    return values["freq"], values["vmid_v"]
-
-
-def choose_codes(workdir, header, netlist, kit, params, target):
+def choose_codes(bench, vmid, target):
     """Range and band as calibration would pick them, with the ring at vmid."""
     print("choosing range and band", flush=True)
-    middle = {}
-    for range_code in range(4):
-        middle[range_code], vmid = ring_point(workdir, header, netlist, kit, params, range_code, 16)
-    range_code = min(middle, key=lambda code: abs(middle[code] - target))
-    low, _ = ring_point(workdir, header, netlist, kit, params, range_code, 0)
-    high, _ = ring_point(workdir, header, netlist, kit, params, range_code, 31)
-    table = {0: low, 16: middle[range_code], 31: high}
-    guess = int(np.clip(round(np.interp(target, [low, middle[range_code], high], [0, 16, 31])), 0, 31))
-    for band in (guess - 1, guess, guess + 1):
-        if 0 <= band <= 31 and band not in table:
-            table[band], _ = ring_point(workdir, header, netlist, kit, params, range_code, band)
-    band = min(table, key=lambda code: abs(table[code] - target))
-    return range_code, band, table[band], vmid
+    mids = bench.many([(f"range{code}", 16, code, vmid) for code in range(4)])
+    range_code = ringmeas.choose_range({code: mids[code]["freq_ghz"] for code in range(4)},
+                                       target / 1e9)
+    ends = bench.many([(f"band00_r{range_code}", 0, range_code, vmid),
+                       (f"band31_r{range_code}", 31, range_code, vmid)])
+    table = {0: ends[0]["freq_ghz"], 16: mids[range_code]["freq_ghz"], 31: ends[1]["freq_ghz"]}
+    guess = int(np.clip(round(np.interp(target / 1e9, [table[0], table[16], table[31]], [0, 16, 31])), 0, 31))
+    bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31 and band not in table]
+    for band, result in zip(bands, bench.many([(f"band{band:02d}_r{range_code}", band, range_code, vmid)
+                                               for band in bands])):
+        table[band] = result["freq_ghz"]
+    band = min(table, key=lambda code: abs(table[code] - target / 1e9))
+    return range_code, band, table[band] * 1e9
 
 
-def core_deck(header, netlist, kit, core, params, range_code, band, ref_delay, release, stop):
+def core_deck(header, netlist, kit, core, params, range_code, band, vmid, ref_delay, release, stop, step):
     vdd = params["vdd"]
     codes = code_lines(params, range_code, band, DIVIDE)
     lines = ["Synthesizer loop",
@@ -130,8 +85,12 @@ def core_deck(header, netlist, kit, core, params, range_code, band, ref_delay, r
              "cpinout pin_out 0 5f",
              "cok phase_ok 0 1f"]
     lines += codes
-    lines += [".save v(ref_in) v(xcore.fdiv) v(vctrl) i(vdd) v(phase_ok)",
-              f".tran 2p {stop:.6e} 0 2p",
+    # start the filter at vmid, because the operating point of the whole loop does not converge
+    # shunt every node with 1 Gohm and relax reltol, because BSIM-CMG stalls on the bias nodes
+    lines += [".options rshunt=1e9 reltol=2e-3",
+              f".ic v(xcore.cpout)={vmid:.4f} v(xcore.c2)={vmid:.4f} v(vctrl)={vmid:.4f}",
+              ".save v(ref_in) v(xcore.fdiv) v(vctrl) i(vdd) v(phase_ok)",
+              f".tran {step:.1e} {stop:.6e} 0 {step:.1e} uic",
               ".control",
               "set wr_singlescale",
               "run",
@@ -141,10 +100,25 @@ def core_deck(header, netlist, kit, core, params, range_code, band, ref_delay, r
     return "\n".join(lines) + "\n"
 
 
+def run_core(workdir, name, deck_for):
+    """Run a whole-loop deck, once more at a finer step if the models stall."""
+    for step in TIME_STEPS:
+        try:
+            spice.run(deck_for(step), workdir, name)
+            return step
+        except spice.SimError as error:
+            with open(os.path.join(workdir, name + ".log")) as handle:
+                stalled = "Timestep too small" in handle.read()
+            if not stalled or step == TIME_STEPS[-1]:
+                raise
+            print(f"{name}: {error}; repeating at a {TIME_STEPS[-1] * 1e12:.0f} ps step", flush=True)
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     args = parser.parse_args(argv)
+    os.environ["SIGNOFF_CORNER"] = args.corner
     workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", f"loop_{args.corner}")
     header, netlist = spice.setup(workdir, args.corner)
     params = spice.corner_params(args.corner)
@@ -157,20 +131,20 @@ def main(argv):
     print(f"loop bench at {args.corner}, N = {DIVIDE}, in {workdir}", flush=True)
 
     # pick codes and measure the oscillator gain
-    range_code, band, f_mid, vmid = choose_codes(workdir, header, netlist, kit, params, target)
+    bench = ringsim.Bench(workdir)
+    vmid = bench.balance()
+    range_code, band, f_mid = choose_codes(bench, vmid, target)
     print(f"range {range_code}, band {band}: {f_mid / 1e9:.4f} GHz at vmid {vmid:.3f} V", flush=True)
-    f_low, _ = ring_point(workdir, header, netlist, kit, params, range_code, band, vmid - KVCO_DELTA)
-    f_high, _ = ring_point(workdir, header, netlist, kit, params, range_code, band, vmid + KVCO_DELTA)
-    kvco = (f_high - f_low) / (2 * KVCO_DELTA)
-    if kvco <= 0:
-        raise spice.SimError(f"oscillator gain {kvco:g} Hz/V is not positive")
+    near = bench.many([(f"kvco_{tag}", band, range_code, vmid + sign * KVCO_DELTA)
+                       for tag, sign in (("below", -1), ("above", 1))])
+    kvco = ringmeas.kvco(near[0]["freq_ghz"], near[1]["freq_ghz"], KVCO_DELTA) * 1e9
     print(f"Kvco {kvco / 1e9:.3f} GHz/V", flush=True)
 
     # find the divider's edges while the preset holds
     print("preset run", flush=True)
-    spice.run(core_deck(header, netlist, kit, core, params, range_code, band,
-                        PERIOD / 2, PRESET_END + 10e-9, PRESET_END + 10e-9),
-              workdir, "preset")
+    run_core(workdir, "preset", lambda step: core_deck(header, netlist, kit, core, params, range_code, band,
+                                                       vmid, PERIOD / 2, PRESET_END + 10e-9,
+                                                       PRESET_END + 10e-9, step))
     preset = waves.read_wrdata(os.path.join(workdir, "loop.txt"),
                                ["ref", "fdiv", "vctrl", "idd", "phase_ok"])
     fdiv_edges = waves.crossings(preset["time"], preset["fdiv"], vdd / 2)
@@ -186,8 +160,8 @@ def main(argv):
     # close the loop from the preset with the phase error
     stop = first_compare + SETTLE
     print(f"loop run to {stop * 1e9:.0f} ns", flush=True)
-    spice.run(core_deck(header, netlist, kit, core, params, range_code, band,
-                        ref_delay, release, stop), workdir, "loop")
+    step = run_core(workdir, "loop", lambda step: core_deck(header, netlist, kit, core, params, range_code,
+                                                            band, vmid, ref_delay, release, stop, step))
     loop = waves.read_wrdata(os.path.join(workdir, "loop.txt"), ["ref", "fdiv", "vctrl", "idd", "phase_ok"])
     time = loop["time"]
     edges, errors = loopmeas.phase_errors(time, loop["ref"], loop["fdiv"], vdd / 2, PERIOD)
@@ -211,6 +185,7 @@ def main(argv):
     print(f"spe_signed_ps = {spe * 1e12:.3f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"time_step_ps = {step * 1e12:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
@@ -218,6 +193,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (spice.SimError, waves.WaveError, ValueError) as error:
+    except (spice.SimError, waves.WaveError, ringmeas.RingError, ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Plots of the datasheet from the typical ring and loop runs."""
+
+import argparse
+import glob
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from pll import spice, waves  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BAND = re.compile(r"band(\d\d)_(low|high)")
+
+
+def tuning_curves(folder, output):
+    """Band frequencies at both ends of the control window, from the ring bench's logs."""
+    table = {}
+    for path in glob.glob(os.path.join(folder, "band*_*.log")):
+        match = BAND.search(os.path.basename(path))
+        if not match:
+            continue
+        with open(path) as handle:
+            values = spice.measures(handle.read())
+        if "freq_ghz" not in values:
+            raise SystemExit(f"{path} has no frequency")
+        table.setdefault(int(match.group(1)), {})[match.group(2)] = values["freq_ghz"]
+    if len(table) != 32 or any(len(ends) != 2 for ends in table.values()):
+        raise SystemExit(f"{folder} does not hold both ends of all 32 bands")
+    figure, axis = plt.subplots(figsize=(5, 3.5))
+    for band, ends in sorted(table.items()):
+        axis.plot([0.30, 0.50], [ends["low"], ends["high"]], color="tab:blue", linewidth=0.8)
+    axis.axhspan(3.5, 4.5, color="tab:green", alpha=0.1)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Bands of the chosen range, ring bench, tt, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+def lock_transient(folder, output):
+    """Phase error and control voltage of the typical loop run."""
+    loop = waves.read_wrdata(os.path.join(folder, "loop.txt"), ["ref", "fdiv", "vctrl", "idd", "phase_ok"])
+    errors = np.loadtxt(os.path.join(folder, "phase_error.txt"), ndmin=2)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
+    top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".", markersize=2)
+    top.set_ylabel("phase error (ps)")
+    top.set_title("Transistor loop from the preset, loop bench, tt, schematic", fontsize=9)
+    step = max(1, loop["time"].size // 5000)
+    bottom.plot(loop["time"][::step] * 1e9, loop["vctrl"][::step])
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+def main(argv):
+    build = os.path.join(spice.ROOT, "build")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ring", default=os.path.join(build, "ring_tt"), help="ring bench run folder")
+    parser.add_argument("--loop", default=os.path.join(build, "loop_tt"), help="loop bench run folder")
+    args = parser.parse_args(argv)
+    tuning_curves(args.ring, os.path.join(HERE, "tuning_tt.png"))
+    lock_transient(args.loop, os.path.join(HERE, "lock_tt.png"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
