@@ -31,10 +31,19 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
+def logic_source(name, value):
+    """A logic output: a source behind 1 kOhm, like a cell's output resistance.
+
+    A source tied straight to gates leaves its branch current, the gate leakage, as an
+    unknown that BSIM-CMG cannot converge, and the run stalls on it.
+    """
+    return [f"v{name} {name}_drive 0 {value}", f"r{name} {name}_drive {name} 1k"]
+
+
 def level_sources(params, names_values):
     lines = []
     for name, value in names_values:
-        lines.append(f"v{name} {name} 0 {params['vdd'] if value else 0}")
+        lines += logic_source(name, params["vdd"] if value else 0)
     return lines
 
 
@@ -70,14 +79,14 @@ def core_deck(header, netlist, kit, core, params, range_code, band, vmid, ref_de
     lines = ["Synthesizer loop",
              f".include {header}", f".include {netlist}", f".include {kit}", f".include {core}",
              "vdd vdd 0 {vdd}",
-             "ven bias_en 0 {vdd}",
-             "vrst rstb 0 {vdd}",
+             *logic_source("bias_en", "{vdd}"),
+             *logic_source("rstb", "{vdd}"),
              f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
              "rref ref_src ref_in 50",
-             "cref ref_in 0 {cwire}",
-             f"vpfd pfd_en 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})",
-             f"vpre preset 0 pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)",
-             f"vpreb presetb 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})",
+             "cpad ref_in 0 50f",
+             *logic_source("pfd_en", f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})"),
+             *logic_source("preset", f"pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)"),
+             *logic_source("presetb", f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})"),
              "xcore vdd 0 ref_in clk_out bias_en pfd_en preset presetb rstb r0 r1 b0 b1 b2 b3 b4",
              "+ s0 s1 s2 t0 t1 t2 t3 t4 t5 t6 t7 t8 phase_ok vctrl pll_core",
              "xload clk_out 0 vdd pin_out BUFx16f_ASAP7_75t_L",

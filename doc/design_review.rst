@@ -109,7 +109,8 @@ Cases from the second review
        leads the reference by any amount read as in phase.
      - The pfd cell samples (UP or DN) on the delayed reference and DN, delayed, on the
        undelayed reference edge. phase_ok is high only when both samples are low.
-     - The detector's lead and lag run outside CI at tt, ss and ff.
+     - The pfd bench in CI (rows phase_ok_far and phase_ok_near of the project's own
+       configuration) at tt, ss and ff.
    * - 2
      - With seven magnitude bits, one of the two chopped trim codes runs into the end of
        the code range once the comparator offset passes about 8 mV.

@@ -29,9 +29,19 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A failed meas voided the sweep deck**, and a `<` inside a control `let` was read as a redirection. The deck counts output edges before it measures and uses `lt` and `gt`.
 - **Backward steps of up to 1.6 ps at the major carries at ss**, and no output at all ones at ss. These are open.
 
+## Detector and divider
+
+- **False fdiv edges at odd S.** The retiming TSPC output drooped while it held high across a pout edge, and the detector saw counts of 2 and 13 in place of 15. fdiv is now a pulse one prescaler cycle long, so its output never holds high across an edge.
+- **Reset pulse of 24 ps at ff**, short of the 30 ps that turns both pump switches fully on. Two more inverters and a heavier last stage give 31 ps.
+- **phase_ok accepted a 300 ps lead at ss.** The RC delays with one-fin drivers spread about 2.5 times from ff to ss. Three-fin drivers, so that the resistor sets the delay, and separate lead and lag resistors fixed it.
+- **The DC operating point fails** with the dynamic TSPC nodes, so every divider and detector bench starts with `uic`.
+
 ## Loop
 
 - **The operating point of the whole loop does not converge.** The loop bench starts in transient with `uic`, the filter nodes at vmid and the preset closed.
 - **A ring at its balanced operating point never starts.** With a 5 ps step and no kick, every stage stayed at 0.35 V for the whole run. The ring runs kick one stage node, and the loop starts from `uic`.
-- **A 2 ps step made the loop run 57 minutes at tt.** The loop bench runs at a 5 ps maximum step (50 points a cycle at 4 GHz), which halves the CPU time. The divider edges moved by under 8 ps over 10 ns against the 2 ps run, which the loop corrects.
+- **A 2 ps step made the loop run 57 minutes at tt.** A 5 ps step halved that, but BSIM-CMG then stalled ("timestep too small") on vbn at ff within 6 ns and on vdd at tt after 337 ns. The loop runs at a 4 ps maximum step (62 points a cycle at 4 GHz) and repeats once at 3 ps when the models stall.
+- **The loop stalled on ref_in at ff.** The 50 ohm source drove only the detector's input gates and 0.15 fF of wire, a node with a time constant of about 15 fs, and the run stopped at 18 ns with "timestep too small" on ref_in. The bench now gives the reference input 50 fF of pad, ESD and route capacitance (a 2.5 ps time constant), which the run passes.
+- **The loop stalled on the trim sign input.** At tt and ss the run stopped 12 ns after release with "timestep too small" on the branch of the DC source on t8. A source tied straight to gates leaves the gate leakage as its branch current, an unknown that BSIM-CMG does not converge. Every logic input of the loop bench is now driven through 1 kOhm, like a logic cell's output, and the tt and ss runs pass at 4 ps.
+- **The loop still stalls at ff.** With the logic inputs behind 1 kOhm, the ff run stops with "timestep too small" on bias_en after 30 ns at 4 ps and on rstb after 350 ns at 3 ps. This is open. A 2 ps step would take about 100 minutes at ff, so the split of the loop into a behavioural settling run and ten transistor cycles is the planned way round.
 - **The loop bench saw only the pump.** A command bench's netlist holds only the cells that its `cell` key names, so the loop bench lists every cell and the ring bench lists the ring, bias, prescaler and buffer.
