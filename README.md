@@ -38,14 +38,14 @@ starts from the preset with a 50 ps phase error at N = 16.
 | power | at most 25 mW at tt | 3.10 | | | loop bench, schematic, every analog block |
 | phase_ok_far, phase_ok_near (own rows) | 0 wrong flags | 0, 0 | 0, 0 | 0, 0 | pfd bench, schematic |
 
-At tt the loop picks range 1, band 15 (3.975 GHz at vmid = 0.403 V), measures Kvco at
-2.12 GHz/V and locks from the preset with a peak phase error of 109 ps
-(`doc/lock_tt.png`, from the same run). At ss it picks range 3, band 17 with Kvco at
-0.71 GHz/V, and the error of a 27 MHz start falls from 495 ps to 20 ps over the 600 ns run
-without settling. At ff ngspice stops with "timestep too small" on a logic input node
-after 30 ns at a 4 ps step and after 350 ns at 3 ps. The ring figures and the loop figures at ss
-and ff come from standalone runs of the same benches (`make ring`, `make loop`), and the
-tt loop figures from `signoff sim` of the loop bench.
+The table comes from one `signoff run` of `signoff/pll.toml` in a fresh clone, which ended
+in SIGNOFF OPEN. At tt the loop picks range 1, band 15 (3.975 GHz at vmid = 0.403 V),
+measures Kvco at 2.12 GHz/V and locks from the preset with a peak phase error of 109 ps
+(`doc/lock_tt.png`, from a `signoff sim` run of the same bench at tt with the same
+figures). At ss it picks range 3, band 17 with Kvco at 0.71 GHz/V, and the error of a
+27 MHz start falls from 495 ps to 20 ps over the 600 ns run without settling. At ff
+ngspice stops with "timestep too small" on a logic input node after 30 ns at a 4 ps step
+and after 350 ns at 3 ps.
 
 ![Bands of the chosen range at tt](doc/tuning_tt.png)
 ![Lock from the preset at tt](doc/lock_tt.png)
@@ -87,11 +87,11 @@ the PNG files in `doc/` from the typical ring and loop runs in `build/`
 
 ## Benches
 
-| Bench | What it simulates | Figures | CPU at tt |
+| Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
-| ring | bias, ring, prescaler and buffer with the serializer load; every band of the chosen range at vctrl 0.30 and 0.50 V | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, iunit_ua, ring_power_mw | 671 s |
-| loop | ring runs to pick range and band at vmid and to measure Kvco, then the whole transistor loop from the preset for 600 ns after release | locked_cycles, spe_ps, spur_dbc, power_mw | 2609 s |
-| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 220 s |
+| ring | bias, ring, prescaler and buffer with the serializer load; every band of the chosen range at vctrl 0.30 and 0.50 V | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, iunit_ua, ring_power_mw | 799 / 938 / 2430 |
+| loop | ring runs to pick range and band at vmid and to measure Kvco, then the whole transistor loop from the preset for 600 ns after release | locked_cycles, spe_ps, spur_dbc, power_mw | 3065 / 2992 / stalled |
+| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 220 / 183 / not timed |
 
 A loop cycle counts as locked when its phase error lies within 5 ps of the mean of the
 last 10 cycles, and that mean is within 100 ps. The static phase error is that mean,
@@ -101,12 +101,12 @@ taken between the rising edges at the detector's ref and fb inputs. The spur is
 analog block over the last 10 cycles.
 
 The loop runs at a 4 ps maximum step and repeats at 3 ps when BSIM-CMG stalls
-("timestep too small"). Its CPU time at tt, 2609 s (43 minutes), is over the 30 minutes a
-corner that the plan allows, so the split into a behavioural settling run and ten
-transistor cycles is due, and it would also stand in for the ff run that stalls. The
-ring bench took 671 s at tt, 1191 s at ss and 1818 s at ff, and the pfd bench 220 s at
-tt. Each CPU time is that of one single-bench run on this machine with other runs
-beside it.
+("timestep too small"). The CPU times of the ring and loop benches are those of the
+sign-off run, with up to eight runs side by side on 8 cores, and the pfd times at tt and ss come from
+`signoff sim` runs (the ff run of the shortened deck was not timed). The whole sign-off run took 57 minutes. The loop's 3065 s at tt is
+over the 30 minutes a corner that the plan allows, so the split into a behavioural
+settling run and ten transistor cycles is due, and it would also stand in for the ff run
+that stalls.
 
 ## Open items
 
