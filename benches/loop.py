@@ -129,18 +129,15 @@ def main(argv):
     args = parser.parse_args(argv)
     os.environ["SIGNOFF_CORNER"] = args.corner
     workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", f"loop_{args.corner}")
-    header, netlist = spice.setup(workdir, args.corner)
+    print(f"loop bench at {args.corner}, N = {DIVIDE}, in {workdir}", flush=True)
+    bench = ringsim.Bench(workdir)
+    header, netlist, kit = bench.header, bench.netlist, bench.kit
     params = spice.corner_params(args.corner)
     vdd = params["vdd"]
-    kit = os.path.join(workdir, "kit.spice")
-    with open(kit, "w") as handle:
-        handle.write(spice.kit_cell("BUFx16f_ASAP7_75t_L"))
     core = os.path.join(spice.ROOT, "top", "pll_core.sp")
     target = DIVIDE * FREF
-    print(f"loop bench at {args.corner}, N = {DIVIDE}, in {workdir}", flush=True)
 
     # pick codes and measure the oscillator gain
-    bench = ringsim.Bench(workdir)
     vmid = bench.balance()
     range_code, band, f_mid = choose_codes(bench, vmid, target)
     print(f"range {range_code}, band {band}: {f_mid / 1e9:.4f} GHz at vmid {vmid:.3f} V", flush=True)

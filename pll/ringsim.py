@@ -97,10 +97,10 @@ class Bench:
         self.workdir = workdir
         self.header, self.netlist = spice.setup(workdir)
         self.vdd = spice.corner_params()["vdd"]
-        kit = os.path.join(workdir, "kit_cells.spice")
-        with open(kit, "w") as handle:
+        self.kit = os.path.join(workdir, "kit_cells.spice")
+        with open(self.kit, "w") as handle:
             handle.write(spice.kit_cell("BUFx16f_ASAP7_75t_L"))
-        self.extra = f".include {kit}"
+        self.extra = f".include {self.kit}"
         self.check_cells()
 
     def check_cells(self):
