@@ -2,24 +2,24 @@
 .subckt outbuf vdd vss in out t0 t1 t2 t3 t4 t5 t6 t7 t8
 
 * Invert the trim and sign bits
-Nnot0 t0_b t0 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot0 t0_b t0 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nnot1 t1_b t1 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot1 t1_b t1 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nnot2 t2_b t2 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot2 t2_b t2 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nnot3 t3_b t3 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot3 t3_b t3 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nnot4 t4_b t4 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot4 t4_b t4 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nnot5 t5_b t5 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot5 t5_b t5 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nnot6 t6_b t6 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot6 t6_b t6 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nnot7 t7_b t7 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot7 t7_b t7 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nnot8 t8_b t8 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
-Npnot8 t8_b t8 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
+Nnot0 t0_b t0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot0 t0_b t0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Nnot1 t1_b t1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot1 t1_b t1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Nnot2 t2_b t2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot2 t2_b t2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Nnot3 t3_b t3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot3 t3_b t3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Nnot4 t4_b t4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot4 t4_b t4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Nnot5 t5_b t5 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot5 t5_b t5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Nnot6 t6_b t6 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot6 t6_b t6 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Nnot7 t7_b t7 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot7 t7_b t7 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Nnot8 t8_b t8 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+Npnot8 t8_b t8 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
 
 * Pull-down legs on odd stages and pull-up legs on even stages move the rising edge
 * at out, and t8 high hands the trim to the legs of the other type, which move the
@@ -27,88 +27,88 @@ Npnot8 t8_b t8 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
 * the node the same way for either sign.
 
 * Trim bits 0 to 2 on a strong stage
-Nmain1 stage1 in vss vss nmos_lvt l=20n nfin=8 $ strong node keeps the low bits fine
-Npmain1 stage1 in vdd vdd pmos_lvt l=20n nfin=8 $ strong node keeps the low bits fine
-Nntrim1_0 stage1 t0 leg1_0_na vss nmos_lvt l=20n nfin=1 $ bit 0 weight at tt
-Nnsign1_0 leg1_0_na t8_b leg1_0_nb vss nmos_lvt l=20n nfin=1 $ bit 0 weight at tt
-Nndrive1_0 leg1_0_nb in vss vss nmos_lvt l=20n nfin=1 $ bit 0 weight at tt
-Nptrim1_0 stage1 t0_b leg1_0_pa vdd pmos_lvt l=20n nfin=1 $ bit 0 weight at tt
-Npsign1_0 leg1_0_pa t8_b leg1_0_pb vdd pmos_lvt l=20n nfin=1 $ bit 0 weight at tt
-Npdrive1_0 leg1_0_pb in vdd vdd pmos_lvt l=20n nfin=1 $ bit 0 weight at tt
-Nntrim1_1 stage1 t1 leg1_1_na vss nmos_lvt l=20n nfin=2 $ bit 1 weight at tt
-Nnsign1_1 leg1_1_na t8_b leg1_1_nb vss nmos_lvt l=20n nfin=2 $ bit 1 weight at tt
-Nndrive1_1 leg1_1_nb in vss vss nmos_lvt l=20n nfin=2 $ bit 1 weight at tt
-Nptrim1_1 stage1 t1_b leg1_1_pa vdd pmos_lvt l=20n nfin=3 $ bit 1 weight at tt
-Npsign1_1 leg1_1_pa t8_b leg1_1_pb vdd pmos_lvt l=20n nfin=3 $ bit 1 weight at tt
-Npdrive1_1 leg1_1_pb in vdd vdd pmos_lvt l=20n nfin=3 $ bit 1 weight at tt
-Nntrim1_2 stage1 t2 leg1_2_na vss nmos_lvt l=20n nfin=4 $ bit 2 weight at tt
-Nnsign1_2 leg1_2_na t8_b leg1_2_nb vss nmos_lvt l=20n nfin=4 $ bit 2 weight at tt
-Nndrive1_2 leg1_2_nb in vss vss nmos_lvt l=20n nfin=4 $ bit 2 weight at tt
-Nptrim1_2 stage1 t2_b leg1_2_pa vdd pmos_lvt l=20n nfin=6 $ bit 2 weight at tt
-Npsign1_2 leg1_2_pa t8_b leg1_2_pb vdd pmos_lvt l=20n nfin=6 $ bit 2 weight at tt
-Npdrive1_2 leg1_2_pb in vdd vdd pmos_lvt l=20n nfin=6 $ bit 2 weight at tt
+Nmain1 stage1 in vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ strong node keeps the low bits fine
+Npmain1 stage1 in vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ strong node keeps the low bits fine
+Nntrim1_0 stage1 t0 leg1_0_na vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 0 weight at tt
+Nnsign1_0 leg1_0_na t8_b leg1_0_nb vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 0 weight at tt
+Nndrive1_0 leg1_0_nb in vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 0 weight at tt
+Nptrim1_0 stage1 t0_b leg1_0_pa vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 0 weight at tt
+Npsign1_0 leg1_0_pa t8_b leg1_0_pb vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 0 weight at tt
+Npdrive1_0 leg1_0_pb in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 0 weight at tt
+Nntrim1_1 stage1 t1 leg1_1_na vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at tt
+Nnsign1_1 leg1_1_na t8_b leg1_1_nb vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at tt
+Nndrive1_1 leg1_1_nb in vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at tt
+Nptrim1_1 stage1 t1_b leg1_1_pa vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at tt
+Npsign1_1 leg1_1_pa t8_b leg1_1_pb vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at tt
+Npdrive1_1 leg1_1_pb in vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at tt
+Nntrim1_2 stage1 t2 leg1_2_na vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at tt
+Nnsign1_2 leg1_2_na t8_b leg1_2_nb vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at tt
+Nndrive1_2 leg1_2_nb in vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at tt
+Nptrim1_2 stage1 t2_b leg1_2_pa vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at tt
+Npsign1_2 leg1_2_pa t8_b leg1_2_pb vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at tt
+Npdrive1_2 leg1_2_pb in vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at tt
 
 * Trim bits 3 and 4
-Nmain2 stage2 stage1 vss vss nmos_lvt l=20n nfin=2 $ middle node for bits 3 and 4
-Npmain2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=2 $ middle node for bits 3 and 4
-Nntrim2_3 stage2 t3 leg2_3_na vss nmos_lvt l=20n nfin=1 $ bit 3 weight at tt
-Nnsign2_3 leg2_3_na t8 leg2_3_nb vss nmos_lvt l=20n nfin=1 $ bit 3 weight at tt
-Nndrive2_3 leg2_3_nb stage1 vss vss nmos_lvt l=20n nfin=1 $ bit 3 weight at tt
-Nptrim2_3 stage2 t3_b leg2_3_pa vdd pmos_lvt l=20n nfin=2 $ bit 3 weight at tt
-Npsign2_3 leg2_3_pa t8 leg2_3_pb vdd pmos_lvt l=20n nfin=2 $ bit 3 weight at tt
-Npdrive2_3 leg2_3_pb stage1 vdd vdd pmos_lvt l=20n nfin=2 $ bit 3 weight at tt
-Nntrim2_4 stage2 t4 leg2_4_na vss nmos_lvt l=20n nfin=3 $ bit 4 weight at tt
-Nnsign2_4 leg2_4_na t8 leg2_4_nb vss nmos_lvt l=20n nfin=3 $ bit 4 weight at tt
-Nndrive2_4 leg2_4_nb stage1 vss vss nmos_lvt l=20n nfin=3 $ bit 4 weight at tt
-Nptrim2_4 stage2 t4_b leg2_4_pa vdd pmos_lvt l=20n nfin=4 $ bit 4 weight at tt
-Npsign2_4 leg2_4_pa t8 leg2_4_pb vdd pmos_lvt l=20n nfin=4 $ bit 4 weight at tt
-Npdrive2_4 leg2_4_pb stage1 vdd vdd pmos_lvt l=20n nfin=4 $ bit 4 weight at tt
+Nmain2 stage2 stage1 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ middle node for bits 3 and 4
+Npmain2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ middle node for bits 3 and 4
+Nntrim2_3 stage2 t3 leg2_3_na vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight at tt
+Nnsign2_3 leg2_3_na t8 leg2_3_nb vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight at tt
+Nndrive2_3 leg2_3_nb stage1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight at tt
+Nptrim2_3 stage2 t3_b leg2_3_pa vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight at tt
+Npsign2_3 leg2_3_pa t8 leg2_3_pb vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight at tt
+Npdrive2_3 leg2_3_pb stage1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight at tt
+Nntrim2_4 stage2 t4 leg2_4_na vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight at tt
+Nnsign2_4 leg2_4_na t8 leg2_4_nb vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight at tt
+Nndrive2_4 leg2_4_nb stage1 vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight at tt
+Nptrim2_4 stage2 t4_b leg2_4_pa vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight at tt
+Npsign2_4 leg2_4_pa t8 leg2_4_pb vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight at tt
+Npdrive2_4 leg2_4_pb stage1 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight at tt
 
 * Trim bit 5
-Nmain3 stage3 stage2 vss vss nmos_lvt l=20n nfin=1 $ weak main, so the legs set the edge
-Npmain3 stage3 stage2 vdd vdd pmos_lvt l=20n nfin=1 $ weak main, so the legs set the edge
-Nntrim3_5 stage3 t5 leg3_5_na vss nmos_lvt l=20n nfin=2 $ bit 5 weight at tt
-Nnsign3_5 leg3_5_na t8_b leg3_5_nb vss nmos_lvt l=20n nfin=2 $ bit 5 weight at tt
-Nndrive3_5 leg3_5_nb stage2 vss vss nmos_lvt l=20n nfin=1 $ bit 5 weight at tt, trimmed for the carry
-Nptrim3_5 stage3 t5_b leg3_5_pa vdd pmos_lvt l=20n nfin=2 $ bit 5 weight at tt
-Npsign3_5 leg3_5_pa t8_b leg3_5_pb vdd pmos_lvt l=20n nfin=2 $ bit 5 weight at tt
-Npdrive3_5 leg3_5_pb stage2 vdd vdd pmos_lvt l=20n nfin=2 $ bit 5 weight at tt
+Nmain3 stage3 stage2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak main, so the legs set the edge
+Npmain3 stage3 stage2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak main, so the legs set the edge
+Nntrim3_5 stage3 t5 leg3_5_na vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight at tt
+Nnsign3_5 leg3_5_na t8_b leg3_5_nb vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight at tt
+Nndrive3_5 leg3_5_nb stage2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight at tt, trimmed for the carry
+Nptrim3_5 stage3 t5_b leg3_5_pa vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight at tt
+Npsign3_5 leg3_5_pa t8_b leg3_5_pb vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight at tt
+Npdrive3_5 leg3_5_pb stage2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight at tt
 
 * Trim bit 6
-Nmain4 stage4 stage3 vss vss nmos_lvt l=20n nfin=1 $ weak main, so the legs set the edge
-Npmain4 stage4 stage3 vdd vdd pmos_lvt l=20n nfin=1 $ weak main, so the legs set the edge
-Nntrim4_6 stage4 t6 leg4_6_na vss nmos_lvt l=20n nfin=4 $ bit 6 weight at tt
-Nnsign4_6 leg4_6_na t8 leg4_6_nb vss nmos_lvt l=20n nfin=4 $ bit 6 weight at tt
-Nndrive4_6 leg4_6_nb stage3 vss vss nmos_lvt l=20n nfin=4 $ bit 6 weight at tt
-Nptrim4_6 stage4 t6_b leg4_6_pa vdd pmos_lvt l=20n nfin=5 $ bit 6 weight at tt
-Npsign4_6 leg4_6_pa t8 leg4_6_pb vdd pmos_lvt l=20n nfin=5 $ bit 6 weight at tt
-Npdrive4_6 leg4_6_pb stage3 vdd vdd pmos_lvt l=20n nfin=6 $ bit 6 weight at tt, trimmed for the carry
+Nmain4 stage4 stage3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak main, so the legs set the edge
+Npmain4 stage4 stage3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak main, so the legs set the edge
+Nntrim4_6 stage4 t6 leg4_6_na vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight at tt
+Nnsign4_6 leg4_6_na t8 leg4_6_nb vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight at tt
+Nndrive4_6 leg4_6_nb stage3 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight at tt
+Nptrim4_6 stage4 t6_b leg4_6_pa vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight at tt
+Npsign4_6 leg4_6_pa t8 leg4_6_pb vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight at tt
+Npdrive4_6 leg4_6_pb stage3 vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight at tt, trimmed for the carry
 
 * Trim bit 7, first half
-Nmain5 stage5 stage4 vss vss nmos_lvt l=20n nfin=1 $ weak main, so the legs set the edge
-Npmain5 stage5 stage4 vdd vdd pmos_lvt l=20n nfin=1 $ weak main, so the legs set the edge
-Nntrim5_7 stage5 t7 leg5_7_na vss nmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Nnsign5_7 leg5_7_na t8_b leg5_7_nb vss nmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Nndrive5_7 leg5_7_nb stage4 vss vss nmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Nptrim5_7 stage5 t7_b leg5_7_pa vdd pmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Npsign5_7 leg5_7_pa t8_b leg5_7_pb vdd pmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Npdrive5_7 leg5_7_pb stage4 vdd vdd pmos_lvt l=20n nfin=5 $ bit 7 weight at tt
+Nmain5 stage5 stage4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak main, so the legs set the edge
+Npmain5 stage5 stage4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak main, so the legs set the edge
+Nntrim5_7 stage5 t7 leg5_7_na vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Nnsign5_7 leg5_7_na t8_b leg5_7_nb vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Nndrive5_7 leg5_7_nb stage4 vss vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Nptrim5_7 stage5 t7_b leg5_7_pa vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Npsign5_7 leg5_7_pa t8_b leg5_7_pb vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Npdrive5_7 leg5_7_pb stage4 vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
 
 * Trim bit 7, second half
-Nmain6 stage6 stage5 vss vss nmos_lvt l=20n nfin=1 $ weak main, so the legs set the edge
-Npmain6 stage6 stage5 vdd vdd pmos_lvt l=20n nfin=1 $ weak main, so the legs set the edge
-Nntrim6_7 stage6 t7 leg6_7_na vss nmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Nnsign6_7 leg6_7_na t8 leg6_7_nb vss nmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Nndrive6_7 leg6_7_nb stage5 vss vss nmos_lvt l=20n nfin=6 $ bit 7 weight at tt, trimmed for the carry
-Nptrim6_7 stage6 t7_b leg6_7_pa vdd pmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Npsign6_7 leg6_7_pa t8 leg6_7_pb vdd pmos_lvt l=20n nfin=5 $ bit 7 weight at tt
-Npdrive6_7 leg6_7_pb stage5 vdd vdd pmos_lvt l=20n nfin=5 $ bit 7 weight at tt
+Nmain6 stage6 stage5 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak main, so the legs set the edge
+Npmain6 stage6 stage5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak main, so the legs set the edge
+Nntrim6_7 stage6 t7 leg6_7_na vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Nnsign6_7 leg6_7_na t8 leg6_7_nb vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Nndrive6_7 leg6_7_nb stage5 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt, trimmed for the carry
+Nptrim6_7 stage6 t7_b leg6_7_pa vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Npsign6_7 leg6_7_pa t8 leg6_7_pb vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
+Npdrive6_7 leg6_7_pb stage5 vdd vdd pmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 7 weight at tt
 
 * Drive the serializer pin
-Nnpre predrive stage6 vss vss nmos_lvt l=20n nfin=3 $ light load on the last trimmed stage
-Nppre predrive stage6 vdd vdd pmos_lvt l=20n nfin=3 $ light load on the last trimmed stage
-Nnout out predrive vss vss nmos_lvt l=20n nfin=12 $ BUFx16f input and 20 fF of wire
-Npout out predrive vdd vdd pmos_lvt l=20n nfin=14 $ two more fins than the pull-down for equal edges
+Nnpre predrive stage6 vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ light load on the last trimmed stage
+Nppre predrive stage6 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ light load on the last trimmed stage
+Nnout out predrive vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ BUFx16f input and 20 fF of wire
+Npout out predrive vdd vdd pmos_lvt l=20n nfin=14 delvtrand={agauss(0,vtsigma,1)} $ two more fins than the pull-down for equal edges
 
 * Wire load
 Cw0 t0_b vss {cwire}

@@ -1,141 +1,141 @@
 * Phase-frequency detector
 .subckt pfd vdd vss ref fb en up upb dn dnb phase_ok
 * input inverters, with a dummy on fbb to match the sampler clock buffer on refb
-Np1 refb ref vdd vdd pmos_lvt l=20n nfin=2 $ pad input through 50 ohm
-Nn1 refb ref vss vss nmos_lvt l=20n nfin=2 $ same
-Np2 refi refb vdd vdd pmos_lvt l=20n nfin=2 $ clocks the UP flip-flop
-Nn2 refi refb vss vss nmos_lvt l=20n nfin=2 $ same
-Np3 fbb fb vdd vdd pmos_lvt l=20n nfin=2 $ mirrors the ref input
-Nn3 fbb fb vss vss nmos_lvt l=20n nfin=2 $ same
-Np4 fbi fbb vdd vdd pmos_lvt l=20n nfin=2 $ clocks the DN flip-flop
-Nn4 fbi fbb vss vss nmos_lvt l=20n nfin=2 $ same
-Np5 refs refb vdd vdd pmos_lvt l=20n nfin=2 $ sampler clock, kept off the UP clock
-Nn5 refs refb vss vss nmos_lvt l=20n nfin=2 $ same
-Np6 fbs fbb vdd vdd pmos_lvt l=20n nfin=2 $ dummy of the sampler clock buffer
-Nn6 fbs fbb vss vss nmos_lvt l=20n nfin=2 $ same
+Np1 refb ref vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ pad input through 50 ohm
+Nn1 refb ref vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np2 refi refb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ clocks the UP flip-flop
+Nn2 refi refb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np3 fbb fb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ mirrors the ref input
+Nn3 fbb fb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np4 fbi fbb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ clocks the DN flip-flop
+Nn4 fbi fbb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np5 refs refb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ sampler clock, kept off the UP clock
+Nn5 refs refb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np6 fbs fbb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ dummy of the sampler clock buffer
+Nn6 fbs fbb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * UP flip-flop, yu falls on the rising ref edge
-Np7 pu rst vdd vdd pmos_lvt l=20n nfin=2 $ precharge of xu after reset
-Np8 xu refi pu vdd pmos_lvt l=20n nfin=2 $ same
-Nn7 xu rst vss vss nmos_lvt l=20n nfin=2 $ reset discharge
-Np9 yu xu vdd vdd pmos_lvt l=20n nfin=2 $ restores yu on reset
-Nn8 yu xu nu vss nmos_lvt l=20n nfin=2 $ evaluate stack, sets the clock-to-UP delay
-Nn9 nu refi vss vss nmos_lvt l=20n nfin=2 $ same
-Np10 ku qu vdd vdd pmos_lvt l=20n nfin=1 $ weak keeper, two in series lose to the evaluate stack
-Np11 yu qu ku vdd pmos_lvt l=20n nfin=1 $ same
+Np7 pu rst vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ precharge of xu after reset
+Np8 xu refi pu vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn7 xu rst vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ reset discharge
+Np9 yu xu vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ restores yu on reset
+Nn8 yu xu nu vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ evaluate stack, sets the clock-to-UP delay
+Nn9 nu refi vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np10 ku qu vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak keeper, two in series lose to the evaluate stack
+Np11 yu qu ku vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * DN flip-flop, yd falls on the rising fb edge
-Np12 pd rst vdd vdd pmos_lvt l=20n nfin=2 $ matches the UP side
-Np13 xd fbi pd vdd pmos_lvt l=20n nfin=2 $ same
-Nn10 xd rst vss vss nmos_lvt l=20n nfin=2 $ same
-Np14 yd xd vdd vdd pmos_lvt l=20n nfin=2 $ same
-Nn11 yd xd nd vss nmos_lvt l=20n nfin=2 $ same
-Nn12 nd fbi vss vss nmos_lvt l=20n nfin=2 $ same
-Np15 kd qd vdd vdd pmos_lvt l=20n nfin=1 $ same
-Np16 yd qd kd vdd pmos_lvt l=20n nfin=1 $ same
+Np12 pd rst vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ matches the UP side
+Np13 xd fbi pd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn10 xd rst vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np14 yd xd vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn11 yd xd nd vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn12 nd fbi vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np15 kd qd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np16 yd qd kd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * reset, nor of yu and yd, delayed, or en low
 * The chain holds the reset 30 ps or more behind the AND at ff, so both pump switches turn fully on.
-Np17 ra yu vdd vdd pmos_lvt l=20n nfin=1 $ minimum, part of the reset delay
-Np18 rand yd ra vdd pmos_lvt l=20n nfin=1 $ same
-Nn13 rand yu vss vss nmos_lvt l=20n nfin=1 $ same
-Nn14 rand yd vss vss nmos_lvt l=20n nfin=1 $ same
-Np19 r1 rand vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nn15 r1 rand vss vss nmos_lvt l=20n nfin=1 $ same
-Np20 r2 r1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nn16 r2 r1 vss vss nmos_lvt l=20n nfin=1 $ same
-Np21 r3 r2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nn17 r3 r2 vss vss nmos_lvt l=20n nfin=1 $ same
-Np53 r4 r3 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nn51 r4 r3 vss vss nmos_lvt l=20n nfin=1 $ same
-Np54 r5 r4 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nn52 r5 r4 vss vss nmos_lvt l=20n nfin=1 $ same
-Np55 r6 r5 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nn53 r6 r5 vss vss nmos_lvt l=20n nfin=1 $ same
-Np56 r7 r6 vdd vdd pmos_lvt l=20n nfin=4 $ delay stage, oversized to load r6
-Nn54 r7 r6 vss vss nmos_lvt l=20n nfin=4 $ same
-Np22 rst r7 vdd vdd pmos_lvt l=20n nfin=2 $ drives four reset gates
-Np23 rst en vdd vdd pmos_lvt l=20n nfin=2 $ same
-Nn18 rst r7 rn vss nmos_lvt l=20n nfin=2 $ same
-Nn19 rn en vss vss nmos_lvt l=20n nfin=2 $ same
+Np17 ra yu vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ minimum, part of the reset delay
+Np18 rand yd ra vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn13 rand yu vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn14 rand yd vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np19 r1 rand vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
+Nn15 r1 rand vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np20 r2 r1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
+Nn16 r2 r1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np21 r3 r2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
+Nn17 r3 r2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np53 r4 r3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
+Nn51 r4 r3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np54 r5 r4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
+Nn52 r5 r4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np55 r6 r5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
+Nn53 r6 r5 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np56 r7 r6 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ delay stage, oversized to load r6
+Nn54 r7 r6 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Np22 rst r7 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ drives four reset gates
+Np23 rst en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn18 rst r7 rn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn19 rn en vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * UP and UPB, three inversions against two and an open pass gate
-Np24 qu yu vdd vdd pmos_lvt l=20n nfin=2 $ splits into the two output paths
-Nn20 qu yu vss vss nmos_lvt l=20n nfin=2 $ same
-Np25 upm qu vdd vdd pmos_lvt l=20n nfin=2 $ delay matched by the pass gate
-Nn21 upm qu vss vss nmos_lvt l=20n nfin=2 $ same
-Np26 up upm vdd vdd pmos_lvt l=20n nfin=4 $ drives the pump steering and dummy gates
-Nn22 up upm vss vss nmos_lvt l=20n nfin=4 $ same
-Nn23 upt vdd qu vss nmos_lvt l=20n nfin=1 $ pass gate, always on
-Np27 upt vss qu vdd pmos_lvt l=20n nfin=1 $ same
-Np28 upb upt vdd vdd pmos_lvt l=20n nfin=4 $ same as the up driver
-Nn24 upb upt vss vss nmos_lvt l=20n nfin=4 $ same
+Np24 qu yu vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ splits into the two output paths
+Nn20 qu yu vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np25 upm qu vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ delay matched by the pass gate
+Nn21 upm qu vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np26 up upm vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ drives the pump steering and dummy gates
+Nn22 up upm vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn23 upt vdd qu vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ pass gate, always on
+Np27 upt vss qu vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np28 upb upt vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same as the up driver
+Nn24 upb upt vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * DN and DNB, same
-Np29 qd yd vdd vdd pmos_lvt l=20n nfin=2 $ same as the UP side
-Nn25 qd yd vss vss nmos_lvt l=20n nfin=2 $ same
-Np30 dnm qd vdd vdd pmos_lvt l=20n nfin=2 $ same
-Nn26 dnm qd vss vss nmos_lvt l=20n nfin=2 $ same
-Np31 dn dnm vdd vdd pmos_lvt l=20n nfin=4 $ same
-Nn27 dn dnm vss vss nmos_lvt l=20n nfin=4 $ same
-Nn28 dnt vdd qd vss nmos_lvt l=20n nfin=1 $ same
-Np32 dnt vss qd vdd pmos_lvt l=20n nfin=1 $ same
-Np33 dnb dnt vdd vdd pmos_lvt l=20n nfin=4 $ same
-Nn29 dnb dnt vss vss nmos_lvt l=20n nfin=4 $ same
+Np29 qd yd vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same as the UP side
+Nn25 qd yd vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np30 dnm qd vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn26 dnm qd vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np31 dn dnm vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn27 dn dnm vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn28 dnt vdd qd vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np32 dnt vss qd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np33 dnb dnt vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn29 dnb dnt vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * sampler data, A gets not (UP or DN) and B gets DN delayed and inverted
-Np34 oa qu vdd vdd pmos_lvt l=20n nfin=1 $ logic at the reference rate
-Np35 da qd oa vdd pmos_lvt l=20n nfin=1 $ same
-Nn30 da qu vss vss nmos_lvt l=20n nfin=1 $ same
-Nn31 da qd vss vss nmos_lvt l=20n nfin=1 $ same
-Np36 ddr yd vdd vdd pmos_lvt l=20n nfin=3 $ strong, so the resistor and not the device sets the delay
-Nn32 ddr yd vss vss nmos_lvt l=20n nfin=3 $ same
-Np37 dum yu vdd vdd pmos_lvt l=20n nfin=3 $ dummy, balances the load on yu and yd
-Nn33 dum yu vss vss nmos_lvt l=20n nfin=3 $ same
+Np34 oa qu vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ logic at the reference rate
+Np35 da qd oa vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn30 da qu vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn31 da qd vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np36 ddr yd vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ strong, so the resistor and not the device sets the delay
+Nn32 ddr yd vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ same
+Np37 dum yu vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ dummy, balances the load on yu and yd
+Nn33 dum yu vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ same
 Rd1 ddr ddc {20k*rscale}
 Cd1 ddc vss {10f*cscale}
-Np38 db ddc vdd vdd pmos_lvt l=20n nfin=1 $ squares the RC ramp
-Nn34 db ddc vss vss nmos_lvt l=20n nfin=1 $ same
+Np38 db ddc vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ squares the RC ramp
+Nn34 db ddc vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * sampler clock, ref delayed by 200 ps
-Np39 rdr refs vdd vdd pmos_lvt l=20n nfin=3 $ strong, so the resistor and not the device sets the delay
-Nn35 rdr refs vss vss nmos_lvt l=20n nfin=3 $ same
+Np39 rdr refs vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ strong, so the resistor and not the device sets the delay
+Nn35 rdr refs vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ same
 Rd2 rdr rdc {29k*rscale}
 Cd2 rdc vss {10f*cscale}
-Np40 refd rdc vdd vdd pmos_lvt l=20n nfin=2 $ squares the RC ramp for the TSPC clock
-Nn36 refd rdc vss vss nmos_lvt l=20n nfin=2 $ same
+Np40 refd rdc vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ squares the RC ramp for the TSPC clock
+Nn36 refd rdc vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * sampler A on the delayed ref, output high when UP or DN was still set
-Np41 sa1 da vdd vdd pmos_lvt l=20n nfin=1 $ reference-rate TSPC
-Np42 sa2 refd sa1 vdd pmos_lvt l=20n nfin=1 $ same
-Nn37 sa2 da vss vss nmos_lvt l=20n nfin=1 $ same
-Np43 sa3 refd vdd vdd pmos_lvt l=20n nfin=1 $ same
-Nn38 sa3 sa2 sa4 vss nmos_lvt l=20n nfin=1 $ same
-Nn39 sa4 refd vss vss nmos_lvt l=20n nfin=1 $ same
-Np44 bada sa3 vdd vdd pmos_lvt l=20n nfin=1 $ same
-Nn40 bada sa3 sa5 vss nmos_lvt l=20n nfin=1 $ same
-Nn41 sa5 refd vss vss nmos_lvt l=20n nfin=1 $ same
+Np41 sa1 da vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ reference-rate TSPC
+Np42 sa2 refd sa1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn37 sa2 da vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np43 sa3 refd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn38 sa3 sa2 sa4 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn39 sa4 refd vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np44 bada sa3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn40 bada sa3 sa5 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn41 sa5 refd vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * sampler B on the undelayed ref, output high when delayed DN was set
-Np45 sb1 db vdd vdd pmos_lvt l=20n nfin=1 $ same
-Np46 sb2 refs sb1 vdd pmos_lvt l=20n nfin=1 $ same
-Nn42 sb2 db vss vss nmos_lvt l=20n nfin=1 $ same
-Np47 sb3 refs vdd vdd pmos_lvt l=20n nfin=1 $ same
-Nn43 sb3 sb2 sb4 vss nmos_lvt l=20n nfin=1 $ same
-Nn44 sb4 refs vss vss nmos_lvt l=20n nfin=1 $ same
-Np48 badb sb3 vdd vdd pmos_lvt l=20n nfin=1 $ same
-Nn45 badb sb3 sb5 vss nmos_lvt l=20n nfin=1 $ same
-Nn46 sb5 refs vss vss nmos_lvt l=20n nfin=1 $ same
+Np45 sb1 db vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np46 sb2 refs sb1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn42 sb2 db vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np47 sb3 refs vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn43 sb3 sb2 sb4 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn44 sb4 refs vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np48 badb sb3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn45 badb sb3 sb5 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn46 sb5 refs vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * phase_ok, low while disabled
-Np49 enb en vdd vdd pmos_lvt l=20n nfin=1 $ static
-Nn47 enb en vss vss nmos_lvt l=20n nfin=1 $ same
-Np50 ok1 bada vdd vdd pmos_lvt l=20n nfin=1 $ three-high stack, read once a reference cycle
-Np51 ok2 badb ok1 vdd pmos_lvt l=20n nfin=1 $ same
-Np52 phase_ok enb ok2 vdd pmos_lvt l=20n nfin=1 $ same
-Nn48 phase_ok bada vss vss nmos_lvt l=20n nfin=1 $ same
-Nn49 phase_ok badb vss vss nmos_lvt l=20n nfin=1 $ same
-Nn50 phase_ok enb vss vss nmos_lvt l=20n nfin=1 $ same
+Np49 enb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Nn47 enb en vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np50 ok1 bada vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ three-high stack, read once a reference cycle
+Np51 ok2 badb ok1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Np52 phase_ok enb ok2 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn48 phase_ok bada vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn49 phase_ok badb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn50 phase_ok enb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 
 Cw1 refb vss {cwire}
 Cw2 refi vss {cwire}

@@ -1,37 +1,37 @@
 * Current-starved ring oscillator
 .subckt ring vdd vss vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck
 * range DAC
-Nrf sum vbn vss vss nmos_lvt l=40n nfin=20 $ 10 Iunit, fixed part of the starving reference
-Nr0 sum vbn s0 vss nmos_lvt l=40n nfin=8 $ 4 Iunit for r0
-Ns0 s0 r0 vss vss nmos_lvt l=40n nfin=12 $ drops under 10 mV
-Nr1 sum vbn s1 vss nmos_lvt l=40n nfin=18 $ 9 Iunit for r1, below 2x r0 to even the range steps
-Ns1 s1 r1 vss vss nmos_lvt l=40n nfin=24 $ drops under 10 mV
+Nrf sum vbn vss vss nmos_lvt l=40n nfin=20 delvtrand={agauss(0,vtsigma,1)} $ 10 Iunit, fixed part of the starving reference
+Nr0 sum vbn s0 vss nmos_lvt l=40n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ 4 Iunit for r0
+Ns0 s0 r0 vss vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ drops under 10 mV
+Nr1 sum vbn s1 vss nmos_lvt l=40n nfin=18 delvtrand={agauss(0,vtsigma,1)} $ 9 Iunit for r1, below 2x r0 to even the range steps
+Ns1 s1 r1 vss vss nmos_lvt l=40n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ drops under 10 mV
 
 * control transconductor
-Nta sum vctrl tail vss nmos_lvt l=40n nfin=12 $ low density leaves tail headroom, a few fF on vctrl
-Ntb vdd vmid tail vss nmos_lvt l=40n nfin=12 $ matches Nta so balance sits at vctrl = vmid
-Ntt tail vbn vss vss nmos_lvt l=40n nfin=3 $ 1.5 Iunit tail, sets Kvco
-Nt0 tail vbn s0 vss nmos_lvt l=40n nfin=1 $ tail follows the range so Kvco/f holds over range codes
-Nt1 tail vbn s1 vss nmos_lvt l=40n nfin=3 $ tail follows the range so Kvco/f holds over range codes
+Nta sum vctrl tail vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ low density leaves tail headroom, a few fF on vctrl
+Ntb vdd vmid tail vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ matches Nta so balance sits at vctrl = vmid
+Ntt tail vbn vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ 1.5 Iunit tail, sets Kvco
+Nt0 tail vbn s0 vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ tail follows the range so Kvco/f holds over range codes
+Nt1 tail vbn s1 vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ tail follows the range so Kvco/f holds over range codes
 
 * starving mirrors
-Npd sum sum vdd vdd pmos_lvt l=40n nfin=30 $ low density keeps sum near 0.3 V for the DAC
-Npm vsn sum vdd vdd pmos_lvt l=40n nfin=30 $ copies the reference to the nmos side
-Nnd vsn vsn vss vss nmos_lvt l=40n nfin=20 $ 33x to the nmos starving devices
+Npd sum sum vdd vdd pmos_lvt l=40n nfin=30 delvtrand={agauss(0,vtsigma,1)} $ low density keeps sum near 0.3 V for the DAC
+Npm vsn sum vdd vdd pmos_lvt l=40n nfin=30 delvtrand={agauss(0,vtsigma,1)} $ copies the reference to the nmos side
+Nnd vsn vsn vss vss nmos_lvt l=40n nfin=20 delvtrand={agauss(0,vtsigma,1)} $ 33x to the nmos starving devices
 
 * stages
-Nsp1 a1 sum vdd vdd pmos_lvt l=40n nfin=1000 $ 33x mirror, mA peak at moderate density
-Np1 o1 o3 a1 vdd pmos_lvt l=40n nfin=1050 $ stronger than Nsp1 so the mirror sets the edge
-Nn1 o1 o3 c1 vss nmos_lvt l=40n nfin=630 $ stronger than Nsn1 so the mirror sets the edge
-Nsn1 c1 vsn vss vss nmos_lvt l=40n nfin=670 $ 33x mirror, mA peak at moderate density
-Nsp2 a2 sum vdd vdd pmos_lvt l=40n nfin=1000 $ 33x mirror, mA peak at moderate density
-Np2 o2 o1 a2 vdd pmos_lvt l=40n nfin=1050 $ stronger than Nsp2 so the mirror sets the edge
-Nn2 o2 o1 c2 vss nmos_lvt l=40n nfin=630 $ stronger than Nsn2 so the mirror sets the edge
-Nsn2 c2 vsn vss vss nmos_lvt l=40n nfin=670 $ 33x mirror, mA peak at moderate density
-Nsp3 a3 sum vdd vdd pmos_lvt l=40n nfin=1000 $ 33x mirror, mA peak at moderate density
-Np3 o3 o2 a3 vdd pmos_lvt l=40n nfin=1050 $ stronger than Nsp3 so the mirror sets the edge
-Nn3 o3 o2 c3 vss nmos_lvt l=40n nfin=630 $ stronger than Nsn3 so the mirror sets the edge
-Nsn3 c3 vsn vss vss nmos_lvt l=40n nfin=670 $ 33x mirror, mA peak at moderate density
+Nsp1 a1 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
+Np1 o1 o3 a1 vdd pmos_lvt l=40n nfin=1050 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsp1 so the mirror sets the edge
+Nn1 o1 o3 c1 vss nmos_lvt l=40n nfin=630 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsn1 so the mirror sets the edge
+Nsn1 c1 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
+Nsp2 a2 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
+Np2 o2 o1 a2 vdd pmos_lvt l=40n nfin=1050 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsp2 so the mirror sets the edge
+Nn2 o2 o1 c2 vss nmos_lvt l=40n nfin=630 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsn2 so the mirror sets the edge
+Nsn2 c2 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
+Nsp3 a3 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
+Np3 o3 o2 a3 vdd pmos_lvt l=40n nfin=1050 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsp3 so the mirror sets the edge
+Nn3 o3 o2 c3 vss nmos_lvt l=40n nfin=630 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsn3 so the mirror sets the edge
+Nsn3 c3 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
 
 * fixed load
 Cf1 o1 vss {180f*cscale}
@@ -39,54 +39,54 @@ Cf2 o2 vss {180f*cscale}
 Cf3 o3 vss {180f*cscale}
 
 * bank bit inverters
-Nbp0 n0 b0 vdd vdd pmos_lvt l=40n nfin=1 $ static gate drive
-Nbn0 n0 b0 vss vss nmos_lvt l=40n nfin=1 $ static gate drive
-Nbp1 n1 b1 vdd vdd pmos_lvt l=40n nfin=1 $ static gate drive
-Nbn1 n1 b1 vss vss nmos_lvt l=40n nfin=1 $ static gate drive
-Nbp2 n2 b2 vdd vdd pmos_lvt l=40n nfin=1 $ static gate drive
-Nbn2 n2 b2 vss vss nmos_lvt l=40n nfin=1 $ static gate drive
-Nbp3 n3 b3 vdd vdd pmos_lvt l=40n nfin=1 $ static gate drive
-Nbn3 n3 b3 vss vss nmos_lvt l=40n nfin=1 $ static gate drive
-Nbp4 n4 b4 vdd vdd pmos_lvt l=40n nfin=1 $ static gate drive
-Nbn4 n4 b4 vss vss nmos_lvt l=40n nfin=1 $ static gate drive
+Nbp0 n0 b0 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbn0 n0 b0 vss vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbp1 n1 b1 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbn1 n1 b1 vss vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbp2 n2 b2 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbn2 n2 b2 vss vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbp3 n3 b3 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbn3 n3 b3 vss vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbp4 n4 b4 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Nbn4 n4 b4 vss vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
 
 * capacitor bank, a low bit switches its capacitor in
 Cb10 o1 m10 {7f*cscale}
-Nw10 m10 n0 vss vss nmos_lvt l=20n nfin=6 $ RC of 12 ps against a 250 ps period
+Nw10 m10 n0 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb11 o1 m11 {14f*cscale}
-Nw11 m11 n1 vss vss nmos_lvt l=20n nfin=12 $ RC of 12 ps against a 250 ps period
+Nw11 m11 n1 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb12 o1 m12 {28f*cscale}
-Nw12 m12 n2 vss vss nmos_lvt l=20n nfin=24 $ RC of 12 ps against a 250 ps period
+Nw12 m12 n2 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb13 o1 m13 {56f*cscale}
-Nw13 m13 n3 vss vss nmos_lvt l=20n nfin=48 $ RC of 12 ps against a 250 ps period
+Nw13 m13 n3 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb14 o1 m14 {112f*cscale}
-Nw14 m14 n4 vss vss nmos_lvt l=20n nfin=96 $ RC of 12 ps against a 250 ps period
+Nw14 m14 n4 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb20 o2 m20 {7f*cscale}
-Nw20 m20 n0 vss vss nmos_lvt l=20n nfin=6 $ RC of 12 ps against a 250 ps period
+Nw20 m20 n0 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb21 o2 m21 {14f*cscale}
-Nw21 m21 n1 vss vss nmos_lvt l=20n nfin=12 $ RC of 12 ps against a 250 ps period
+Nw21 m21 n1 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb22 o2 m22 {28f*cscale}
-Nw22 m22 n2 vss vss nmos_lvt l=20n nfin=24 $ RC of 12 ps against a 250 ps period
+Nw22 m22 n2 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb23 o2 m23 {56f*cscale}
-Nw23 m23 n3 vss vss nmos_lvt l=20n nfin=48 $ RC of 12 ps against a 250 ps period
+Nw23 m23 n3 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb24 o2 m24 {112f*cscale}
-Nw24 m24 n4 vss vss nmos_lvt l=20n nfin=96 $ RC of 12 ps against a 250 ps period
+Nw24 m24 n4 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb30 o3 m30 {7f*cscale}
-Nw30 m30 n0 vss vss nmos_lvt l=20n nfin=6 $ RC of 12 ps against a 250 ps period
+Nw30 m30 n0 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb31 o3 m31 {14f*cscale}
-Nw31 m31 n1 vss vss nmos_lvt l=20n nfin=12 $ RC of 12 ps against a 250 ps period
+Nw31 m31 n1 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb32 o3 m32 {28f*cscale}
-Nw32 m32 n2 vss vss nmos_lvt l=20n nfin=24 $ RC of 12 ps against a 250 ps period
+Nw32 m32 n2 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb33 o3 m33 {56f*cscale}
-Nw33 m33 n3 vss vss nmos_lvt l=20n nfin=48 $ RC of 12 ps against a 250 ps period
+Nw33 m33 n3 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 Cb34 o3 m34 {112f*cscale}
-Nw34 m34 n4 vss vss nmos_lvt l=20n nfin=96 $ RC of 12 ps against a 250 ps period
+Nw34 m34 n4 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 
 * output tap
-Ntp1 t1 o3 vdd vdd pmos_lvt l=40n nfin=4 $ light load on o3
-Ntn1 t1 o3 vss vss nmos_lvt l=40n nfin=3 $ light load on o3
-Ntp2 ck t1 vdd vdd pmos_lvt l=40n nfin=12 $ drives prescaler and buffer input
-Ntn2 ck t1 vss vss nmos_lvt l=40n nfin=9 $ drives prescaler and buffer input
+Ntp1 t1 o3 vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ light load on o3
+Ntn1 t1 o3 vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ light load on o3
+Ntp2 ck t1 vdd vdd pmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ drives prescaler and buffer input
+Ntn2 ck t1 vss vss nmos_lvt l=40n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ drives prescaler and buffer input
 
 * wire load
 Cw1 sum vss {cwire}

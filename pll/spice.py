@@ -30,6 +30,30 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+def run_seed():
+    """The run's mismatch seed: signoff's under signoff, else 1."""
+    return int(os.environ.get("SIGNOFF_SEED", "1"))
+
+
+SEED_LINE = re.compile(r"^\s*\.options?\s+seed\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def seeded_header(header, seed, workdir):
+    """A copy of a header whose mismatch seed is the given one.
+
+    Every device draws its delvtrand with agauss at parse time, seeded by the header's
+    .option seed line, so a mismatch loop runs each seed from its own copy.
+    """
+    with open(header) as handle:
+        text = handle.read()
+    if len(SEED_LINE.findall(text)) != 1:
+        raise SimError(f"{header} has no single .option seed line")
+    path = os.path.join(workdir, f"header_seed{seed}.spice")
+    with open(path, "w") as handle:
+        handle.write(SEED_LINE.sub(f".option seed={seed}", text))
+    return path
+
+
 def corner_params(name=None):
     """Supply, temperature and params of a corner, from the environment under signoff."""
     name = name or corner_name()
@@ -49,7 +73,7 @@ def header_text(name):
     corner = corners()[name]
     lines = [f"* {name}",
              f".include {os.path.join(PDK_ROOT, 'asap7/models/ngspice', MODELS[corner['process']])}",
-             ".option seed=1",
+             f".option seed={run_seed()}",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner["params"].items()]
