@@ -3,24 +3,48 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all lock ring loop filter behavioural pytest signoff test plots clean
+.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter pytest signoff test plots clean
 
 all: lock
 
 # typical lock on transistors
 lock: loop
 
-loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER)
-
 ring:
 	$(PYTHON) benches/ring.py --corner $(CORNER)
 
+# slow and cold crossing, outside CI
+ring-cold:
+	$(PYTHON) benches/ring.py --corner ss --temp -40
+
+bias:
+	$(PYTHON) -m pll.spice benches/bias.sp --corner $(CORNER)
+
+divider:
+	$(PYTHON) benches/divider.py --corner $(CORNER)
+
+pump:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/pump.py
+
+pfd:
+	$(PYTHON) -m pll.spice benches/pfd.sp --corner $(CORNER)
+
+model:
+	$(PYTHON) benches/loop.py --stage model --corner $(CORNER)
+
+loop:
+	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+# whole transistor loop from the preset, about 50 CPU minutes
+loop-whole:
+	$(PYTHON) benches/loop.py --whole --corner tt
+
+# calibration seeds from the typical ring
+seeds:
+	$(PYTHON) benches/seed_table.py
+
 filter:
 	$(PYTHON) -m pll.loopfilter
-
-behavioural:
-	$(PYTHON) -m pll.spice benches/aid/loop_behavioural.sp --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,204 +1,489 @@
 #!/usr/bin/env python3
-"""Transistor loop bench: lock, static phase error, spur and power."""
+"""Loop bench: block runs, the settling run and the transistor cycles."""
 
 import argparse
 import os
 import resource
+import shutil
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from pll import loopmeas, ringmeas, ringsim, spice, waves  # noqa: E402
+from pll import behave, blocks, divmeas, drive, gaincal, loopmeas, loopmodel  # noqa: E402
+from pll import ringmeas, ringsim, spice, waves  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
 DIVIDE = 16
 STEP = 50e-12
 EDGE = 30e-12
-PRESET_END = 20e-9
-SETTLE = 600e-9
-WINDOW = 10
-TOLERANCE = 5e-12
-LOCK_WINDOW = 100e-12
-TRIM_MID = 0
-KVCO_DELTA = 0.025
-TIME_STEPS = (4e-12, 3e-12)
+SHIFT = 10e-12
+CYCLES = 10
+SHIFT_CYCLES = 2
+SPAN_ZEROS = 2
+# BSIM-CMG stalls ("timestep too small") when one step crosses a detector edge or reset.
+# Edges are fastest at ff, so that corner starts at a finer maximum step.
+TIME_STEPS = {"tt": (4e-12, 3e-12), "ss": (4e-12, 3e-12), "ff": (2.5e-12, 2e-12)}
+RELEASE_LEAD = 0.5e-9
+SETTLE_MARGIN = 1.3
+SETTLE_EXTRA_CYCLES = 30
+PRE_ROLL = 6.4e-9
+DIVIDER_SETTLED = 2e-9
+CHARGE_DELAY = 0.8e-9
+VCTRL_TRIES = 2
+VCTRL_TOLERANCE = 2e-5
+WHOLE_PRESET_END = 20e-9
+CORE = os.path.join(spice.ROOT, "top", "pll_core.sp")
+
+# The cycles runs resolve a ripple of a few microvolts, so their tolerances are tightened.
+TIGHT = "reltol=1e-4 vntol=1e-8 abstol=1e-13"
 
 
-def bits(value, count):
-    return [(value >> index) & 1 for index in range(count)]
+class LoopError(RuntimeError):
+    pass
 
 
-def logic_source(name, value):
-    """A logic output: a source behind 1 kOhm, like a cell's output resistance.
-
-    A source tied straight to gates leaves its branch current, the gate leakage, as an
-    unknown that BSIM-CMG cannot converge, and the run stalls on it.
-    """
-    return [f"v{name} {name}_drive 0 {value}", f"r{name} {name}_drive {name} 1k"]
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
-def level_sources(params, names_values):
-    lines = []
-    for name, value in names_values:
-        lines += logic_source(name, params["vdd"] if value else 0)
-    return lines
+def time_steps():
+    corner = spice.corner_name()
+    if corner not in TIME_STEPS:
+        raise LoopError(f"no time steps for corner {corner}")
+    return TIME_STEPS[corner]
 
 
-def code_lines(params, range_code, band, divide):
-    codes = list(zip(["r0", "r1"], bits(range_code, 2)))
-    codes += list(zip(["b0", "b1", "b2", "b3", "b4"], bits(band, 5)))
-    codes += list(zip(["s0", "s1", "s2"], bits(divide - 14, 3)))
-    codes += list(zip([f"t{index}" for index in range(9)], bits(TRIM_MID, 9)))
-    return level_sources(params, codes)
-
-
-def choose_codes(bench, vmid, target):
-    """Range and band as calibration would pick them, with the ring at vmid."""
-    print("choosing range and band", flush=True)
-    mids = bench.many([(f"range{code}", 16, code, vmid) for code in range(4)])
-    range_code = ringmeas.choose_range({code: mids[code]["freq_ghz"] for code in range(4)},
-                                       target / 1e9)
-    ends = bench.many([(f"band00_r{range_code}", 0, range_code, vmid),
-                       (f"band31_r{range_code}", 31, range_code, vmid)])
-    table = {0: ends[0]["freq_ghz"], 16: mids[range_code]["freq_ghz"], 31: ends[1]["freq_ghz"]}
-    guess = int(np.clip(round(np.interp(target / 1e9, [table[0], table[16], table[31]], [0, 16, 31])), 0, 31))
-    bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31 and band not in table]
-    for band, result in zip(bands, bench.many([(f"band{band:02d}_r{range_code}", band, range_code, vmid)
-                                               for band in bands])):
-        table[band] = result["freq_ghz"]
-    band = min(table, key=lambda code: abs(table[code] - target / 1e9))
-    return range_code, band, table[band] * 1e9
-
-
-def core_deck(header, netlist, kit, core, params, range_code, band, vmid, ref_delay, release, stop, step):
-    vdd = params["vdd"]
-    codes = code_lines(params, range_code, band, DIVIDE)
-    lines = ["Synthesizer loop",
-             f".include {header}", f".include {netlist}", f".include {kit}", f".include {core}",
-             "vdd vdd 0 {vdd}",
-             *logic_source("bias_en", "{vdd}"),
-             *logic_source("rstb", "{vdd}"),
-             f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-             "rref ref_src ref_in 50",
-             "cpad ref_in 0 50f",
-             *logic_source("pfd_en", f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})"),
-             *logic_source("preset", f"pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)"),
-             *logic_source("presetb", f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})"),
-             "xcore vdd 0 ref_in clk_out bias_en pfd_en preset presetb rstb r0 r1 b0 b1 b2 b3 b4",
-             "+ s0 s1 s2 t0 t1 t2 t3 t4 t5 t6 t7 t8 phase_ok vctrl pll_core",
-             "xload clk_out 0 vdd pin_out BUFx16f_ASAP7_75t_L",
-             "cpin clk_out 0 20f",
-             "cpinout pin_out 0 5f",
-             "cok phase_ok 0 1f"]
-    lines += codes
-    # start the filter at vmid, because the operating point of the whole loop does not converge
-    # shunt every node with 1 Gohm and relax reltol, because BSIM-CMG stalls on the bias nodes
-    lines += [".options rshunt=1e9 reltol=2e-3",
-              f".ic v(xcore.cpout)={vmid:.4f} v(xcore.c2)={vmid:.4f} v(vctrl)={vmid:.4f}",
-              ".save v(ref_in) v(xcore.fdiv) v(vctrl) i(vdd) v(phase_ok)",
-              f".tran {step:.1e} {stop:.6e} 0 {step:.1e} uic",
-              ".control",
-              "set wr_singlescale",
-              "run",
-              "wrdata loop.txt v(ref_in) v(xcore.fdiv) v(vctrl) i(vdd) v(phase_ok)",
-              "echo SIMULATION DONE",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def run_core(workdir, name, deck_for):
-    """Run a whole-loop deck, once more at a finer step if the models stall."""
-    for step in TIME_STEPS:
+def run_deck(workdir, name, deck_for):
+    """Run a deck at the first time step, once more at a finer one if the models stall."""
+    steps = time_steps()
+    for step in steps:
         try:
             spice.run(deck_for(step), workdir, name)
             return step
         except spice.SimError as error:
             with open(os.path.join(workdir, name + ".log")) as handle:
                 stalled = "Timestep too small" in handle.read()
-            if not stalled or step == TIME_STEPS[-1]:
+            if not stalled or step == steps[-1]:
                 raise
-            print(f"{name}: {error}; repeating at a {TIME_STEPS[-1] * 1e12:.0f} ps step", flush=True)
+            print(f"{name}: {error}; repeating at a {steps[-1] * 1e12:.1f} ps step", flush=True)
+
+
+def level_codes(range_code, band, gain, divide, trim=0):
+    codes = dict(zip(("r0", "r1"), drive.bits(range_code, 2)))
+    codes.update(zip(("g0", "g1", "g2", "g3"), drive.bits(gain, 4)))
+    codes.update(zip(("b0", "b1", "b2", "b3", "b4"), drive.bits(band, 5)))
+    codes.update(zip(("s0", "s1", "s2"), drive.bits(divide - 2 * gaincal.P, 3)))
+    codes.update(zip([f"t{index}" for index in range(9)], drive.bits(trim, 9)))
+    return codes
+
+
+def reference_pulse(first_edge, vdd):
+    """The reference source, its first rising edge crossing vdd/2 at first_edge."""
+    delay = first_edge - EDGE / 2
+    if delay < 0:
+        raise LoopError(f"the reference would start at {delay:g} s")
+    return f"pulse(0 {vdd} {delay:.6e} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
+
+
+# block runs
+
+def block_runs(workdir, divides, **parts):
+    """Block measurements at the corner, as the model bench makes them, one ngspice run at a time."""
+    return blocks.measure(workdir, divides=divides, parallel=1, **parts)
+
+
+def print_model(result):
+    figures = loopmodel.figures(result)
+    for name in ("icp_kvco_norm", "bw_mhz", "bw_low_mhz", "bw_high_mhz", "peaking_db", "phase_margin_deg"):
+        print(f"{name} = {figures[name]:.4f}")
+    return figures
+
+
+# settling run
+
+def settle_length(fit, icp, values, span, offset, error):
+    """Run length after release: the loop model's lock time with margin, and never under span."""
+    lock = behave.model_lock_time(icp, fit, DIVIDE, values, offset, error, span, PERIOD)
+    if lock is None:
+        lock = 6 * span
+    return max(SETTLE_MARGIN * lock, span) + SETTLE_EXTRA_CYCLES * PERIOD
+
+
+def settle_run(workdir, header, netlist, params, result, entry):
+    vdd = params["vdd"]
+    values = result["filter"]
+    span = SPAN_ZEROS * values["R2"] * values["C2"]
+    fit = behave.fit_frequency(entry["points"])
+    vmid = result["vmid_v"]
+    capacitance = behave.input_capacitance(header, netlist, workdir, entry["range_code"], entry["band"],
+                                           entry["vctrl_lock_v"], vdd)
+    delay = entry["divider_delay_s"]
+    with open(netlist) as handle:
+        draws = behave.draw_count(handle.read(), behave.AHEAD_OF_DETECTOR)
+    print(f"settling run: fit {fit['a0'] / 1e9:.4f} GHz at {fit['centre']:.4f} V, "
+          f"{fit['a1'] / 1e9:.3f} GHz/V, residual {fit['residual'] / 1e6:.2f} MHz; ring input "
+          f"{capacitance * 1e15:.2f} fF; divider delay {delay * 1e12:.1f} ps; {draws} draws ahead of the detector",
+          flush=True)
+
+    # place the reference ahead of the first compared divider edge
+    compared = behave.divider_edges(delay, 2.5e-9, 2.5e-9 + PERIOD)[0]
+    release = compared - RELEASE_LEAD
+    codes = level_codes(entry["range_code"], entry["band"], entry["gain_code"], DIVIDE)
+    kit = behave.write_kit(workdir)
+
+    def deck(step, stop=None, data="settle.txt"):
+        return behave.settle_deck(header, netlist, kit, draws, fit, DIVIDE, capacitance, delay, codes,
+                                  reference_pulse(compared - STEP, vdd), release, stop, step, vmid, data)
+
+    # size the run from the voltage that the preset holds, which sets the frequency at release
+    run_deck(workdir, "settle_preset", lambda step: deck(step, 20e-12, "settle_preset.txt"))
+    preset = waves.read_wrdata(os.path.join(workdir, "settle_preset.txt"),
+                               ["ref", "fdiv", "vctrl", "cpout", "c2", "phase", "up", "dn"])
+    held = float(preset["vctrl"][0])
+    offset = float(behave.frequency(fit, held)) - DIVIDE * FREF
+    stop = compared + settle_length(fit, entry["icp_a"], values, span, offset, STEP)
+    print(f"settling run to {stop * 1e9:.0f} ns, preset at {held:.4f} V against vmid {vmid:.4f} V, "
+          f"{offset / 1e6:.1f} MHz off, lock judged over {span * 1e9:.1f} ns", flush=True)
+
+    step = run_deck(workdir, "settle", lambda step: deck(step, stop))
+    run = waves.read_wrdata(os.path.join(workdir, "settle.txt"),
+                            ["ref", "fdiv", "vctrl", "cpout", "c2", "phase", "up", "dn"])
+    edges, errors = loopmeas.phase_errors(run["time"], run["ref"], run["fdiv"], vdd / 2, PERIOD)
+    keep = edges > release
+    edges, errors = edges[keep], errors[keep]
+    np.savetxt(os.path.join(workdir, "settle_error.txt"), np.column_stack([edges, errors]))
+    figures = loopmeas.lock_figures(edges, errors, span, PERIOD)
+
+    # delay of the reference pad, from the source's known edges
+    first = compared - STEP
+    pad = float(np.mean([edge - (first + round((edge - first) / PERIOD) * PERIOD) for edge in edges]))
+    print(f"phase error every 10th cycle (ps): {np.round(errors[::10] * 1e12, 2).tolist()}", flush=True)
+    with open(os.path.join(workdir, "settle.log")) as handle:
+        offsets = behave.shown_offsets(handle.read())
+    settled = {"locked_cycles": figures["locked_cycles"], "start_error": float(errors[0]), "stop": stop,
+               "preset": held,
+               "step": step, "span": span, "fit": fit, "capacitance": capacitance, "offsets": offsets,
+               "pad": pad}
+    if figures["locked_cycles"]:
+        window = run["time"] >= figures["lock_time"]
+        settled["spe"] = figures["spe"]
+        settled["vctrl"] = float(np.mean(run["vctrl"][window]))
+        if not fit["low"] <= settled["vctrl"] <= fit["high"]:
+            raise LoopError(f"the loop locked at {settled['vctrl']:.4f} V, outside the fitted "
+                            f"{fit['low']:.4f} to {fit['high']:.4f} V")
+    return settled
+
+
+# transistor core
+
+def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, saved, data, options=""):
+    """Every block as transistors, logic inputs from kit cells.
+
+    shapes maps the logic inputs driven by a waveform (pfd_en, and preset and presetb in
+    the whole loop) to their source shapes; every other input is tied.
+    """
+    levels = dict(codes, bias_en=1, rstb=1, preset=0, presetb=1)
+    ports = ["bias_en", "pfd_en", "preset", "presetb", "rstb", "r0", "r1", "g0", "g1", "g2", "g3",
+             "b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2"] + [f"t{index}" for index in range(9)]
+    nets = [port if port in shapes else ("tie_high" if levels[port] else "tie_low") for port in ports]
+    lines = ["Synthesizer core",
+             f".include {header}", f".include {netlist}", f".include {kit}", f".include {CORE}",
+             "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}",
+             f"vref ref_src 0 {reference}", "rref ref_src ref_in 50", "cpad ref_in 0 50f"]
+    lines += behave.tie_levels()
+    for port, shape in shapes.items():
+        lines += drive.wave(port, shape, vdd="vbench")
+    lines += [f"xcore vdd 0 ref_in clk_out {' '.join(nets)} phase_ok vctrl pll_core",
+              "xload clk_out 0 vbench pin_out BUFx16f_ASAP7_75t_L",
+              "cpin clk_out 0 {20f*cscale}",
+              "xok 0 vbench phase_ok phase_ok_out INVx1_ASAP7_75t_L",
+              f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}",
+              f".options rshunt=1e9 {options}",
+              ".control", "set num_threads=1", "set wr_singlescale",
+              f"save {' '.join(saved)}",
+              f"tran 0.1p {stop:.6e} 0 {step:.3g}",
+              f"wrdata {data} {' '.join(saved)}",
+              *(f"show {device} : delvtrand" for device in behave.probe_devices(netlist)),
+              "rusage totiter traniter tranpoints",
+              "echo SIMULATION DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def core_start(bench, vctrl):
+    """Bias and ring nodes from the oscillator bench's balance point, the filter at vctrl."""
+    ic = {}
+    for node, value in bench.nodes.items():
+        if node.startswith("xb."):
+            ic["xcore.xbias." + node[3:]] = value
+        elif node.startswith("xr."):
+            ic["xcore.xring." + node[3:]] = value
+        elif node in ("vbn", "vbp", "vmid"):
+            ic["xcore." + node] = value
+    ic.pop("xcore.xring.vctrl", None)
+    ic["xcore.xring.o3"] = 0.0
+    for node in ("xcore.cpout", "xcore.c2", "vctrl"):
+        ic[node] = vctrl
+    return ic
+
+
+CYCLE_SAVED = ("v(ref_in)", "v(xcore.fdiv)", "v(vctrl)", "v(xcore.cpout)", "v(xcore.c2)", "i(vdd)", "v(xcore.ck)",
+               "v(xcore.up)", "v(xcore.dn)")
+CYCLE_NAMES = ["ref", "fdiv", "vctrl", "cpout", "c2", "idd", "ck", "up", "dn"]
+
+
+def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad, offsets):
+    """Ten cycles with every block as transistors, then two short runs with the reference moved."""
+    vdd = params["vdd"]
+    values = result["filter"]
+    kit = behave.write_kit(workdir, ("BUFx16f_ASAP7_75t_L",))
+    codes = level_codes(entry["range_code"], entry["band"], entry["gain_code"], DIVIDE)
+    target = DIVIDE * FREF
+    vctrl = entry["vctrl_lock_v"]
+
+    # Find the divider's edges with the detector held, at the tolerances of the runs below.
+    # The transistor ring is measured in the same run, and vctrl is moved once by its
+    # frequency error over Kvco, because the block runs' fit leaves the ring a few hundred
+    # kHz off, which the ten cycles would show as drift.
+    for attempt in range(VCTRL_TRIES):
+        print(f"cycles: divider phase run at vctrl {vctrl:.5f} V", flush=True)
+        ic = core_start(bench, vctrl)
+        idle = f"pulse(0 {vdd} {PRE_ROLL + 1e-9:.6e} {EDGE:.3g} {EDGE:.3g} 1e-9 2e-9)"
+        held = "pwl(0 0 1 0)"
+        run_deck(workdir, "cycles_phase", lambda step: core_deck(
+            header, netlist, kit, codes, idle, {"pfd_en": held}, ic, PRE_ROLL, step, CYCLE_SAVED,
+            "cycles_phase.txt", TIGHT))
+        phase = waves.read_wrdata(os.path.join(workdir, "cycles_phase.txt"), CYCLE_NAMES)
+        divider = waves.crossings(phase["time"], phase["fdiv"], vdd / 2)
+        ready = divider[(divider > DIVIDER_SETTLED) & (divider < PRE_ROLL - 0.2e-9)]
+        if ready.size < 1:
+            raise LoopError(f"the divider gave no edge between {DIVIDER_SETTLED * 1e9:.1f} and "
+                            f"{PRE_ROLL * 1e9:.1f} ns")
+        compared = ready[-1]
+        ring = waves.crossings(phase["time"], phase["ck"], vdd / 2)
+        ring = ring[ring > DIVIDER_SETTLED]
+        if ring.size < 8:
+            raise LoopError(f"only {ring.size} ring edges after {DIVIDER_SETTLED * 1e9:.1f} ns in the phase run")
+        ring_hz = (ring.size - 1) / (ring[-1] - ring[0])
+        print(f"cycles: ring at {ring_hz / 1e9:.5f} GHz with the detector held, "
+              f"divider edge at {compared * 1e9:.4f} ns", flush=True)
+        if abs(ring_hz - target) < VCTRL_TOLERANCE * target or attempt == VCTRL_TRIES - 1:
+            break
+        vctrl += (target - ring_hz) / entry["kvco_hz_v"]
+    release = compared - RELEASE_LEAD
+    enable = f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})"
+
+    def shifted_run(name, shift, stop):
+        reference = reference_pulse(compared - spe - pad - shift, vdd)
+        step = run_deck(workdir, name, lambda step: core_deck(
+            header, netlist, kit, codes, reference, {"pfd_en": enable}, ic, stop, step, CYCLE_SAVED,
+            f"{name}.txt", TIGHT))
+        return waves.read_wrdata(os.path.join(workdir, f"{name}.txt"), CYCLE_NAMES), step
+
+    # ten cycles from the settled state
+    print(f"cycles: ten cycles from {spe * 1e12:.2f} ps", flush=True)
+    main, step = shifted_run("cycles", 0.0, compared + CYCLES * PERIOD + 0.5e-9)
+    with open(os.path.join(workdir, "cycles.log")) as handle:
+        behave.same_draws(offsets, behave.shown_offsets(handle.read()), behave.probe_devices(netlist))
+    time = main["time"]
+    edges, errors = loopmeas.phase_errors(time, main["ref"], main["fdiv"], vdd / 2, PERIOD)
+    keep = edges > release
+    edges, errors = edges[keep][:CYCLES], errors[keep][:CYCLES]
+    if edges.size < CYCLES:
+        raise LoopError(f"only {edges.size} compared cycles in the cycles run")
+    start, end = edges[0] - 0.1e-9, edges[0] - 0.1e-9 + CYCLES * PERIOD
+    divider = waves.crossings(time, main["fdiv"], vdd / 2)
+    divider = divider[(divider > DIVIDER_SETTLED) & (divider < end)]
+    ring = waves.crossings(time, main["ck"], vdd / 2)
+    miscounts, counts = loopmeas.miscounts(ring, divider, DIVIDE)
+    ripple = loopmeas.tone_amplitude(time, main["vctrl"], FREF, start, end, detrend=True)
+    power = loopmeas.average_power(time, main["idd"], vdd, start, end)
+    figures = {"miscounts": miscounts, "counts": counts, "errors": errors, "spe": float(np.mean(errors)),
+               "start_vctrl": vctrl, "ring_hz": ring_hz,
+               "drift": float(errors[-1] - errors[0]), "ripple": ripple, "power": power, "step": step,
+               "vctrl": float(np.mean(main["vctrl"][(time > start) & (time < end)]))}
+    np.savetxt(os.path.join(workdir, "cycles_error.txt"), np.column_stack([edges, errors]))
+
+    # filter charge before the first compared edge and after each
+    samples = [edges[0] - 0.1e-9] + [edge + CHARGE_DELAY for edge in edges[:SHIFT_CYCLES]]
+
+    def charges(run):
+        return [float(loopmeas.filter_charge(values, *(np.interp(sample, run["time"], run[key])
+                                                       for key in ("cpout", "c2", "vctrl")))) for sample in samples]
+
+    base = charges(main)
+    wrong = 0
+    steps = {}
+    for name, shift, sign in (("cycles_early", SHIFT, 1), ("cycles_late", -SHIFT, -1)):
+        print(f"cycles: reference {abs(shift) * 1e12:.0f} ps {'early' if sign > 0 else 'late'}", flush=True)
+        run, _ = shifted_run(name, shift, edges[SHIFT_CYCLES - 1] + CHARGE_DELAY + 0.1e-9)
+        count, steps[name] = loopmeas.wrong_corrections(base, charges(run), sign)
+        wrong += count
+    figures["wrong_sign"] = wrong
+    figures["charge_steps"] = steps
+    return figures
+
+
+# whole transistor loop
+
+def whole_run(workdir, header, netlist, bench, params, result, entry):
+    """The whole transistor loop from the preset with the phase error."""
+    vdd = params["vdd"]
+    values = result["filter"]
+    span = SPAN_ZEROS * values["R2"] * values["C2"]
+    kit = behave.write_kit(workdir, ("BUFx16f_ASAP7_75t_L",))
+    codes = level_codes(entry["range_code"], entry["band"], entry["gain_code"], DIVIDE)
+    vmid = result["vmid_v"]
+    ic = core_start(bench, vmid)
+
+    # preset held, find the divider's edges
+    idle = f"pulse(0 {vdd} 1 {EDGE:.3g} {EDGE:.3g} 1e-9 2e-9)"
+    held = {"pfd_en": "pwl(0 0 1 0)", "preset": f"pwl(0 {vdd} 1 {vdd})", "presetb": "pwl(0 0 1 0)"}
+    run_deck(workdir, "whole_preset", lambda step: core_deck(
+        header, netlist, kit, codes, idle, held, ic, WHOLE_PRESET_END + PERIOD + 1e-9, step, CYCLE_SAVED,
+        "whole_preset.txt"))
+    preset = waves.read_wrdata(os.path.join(workdir, "whole_preset.txt"), CYCLE_NAMES)
+    divider = waves.crossings(preset["time"], preset["fdiv"], vdd / 2)
+    divider = divider[divider > WHOLE_PRESET_END]
+    if divider.size < 1:
+        raise LoopError("the divider gave no edge after the preset run's settling time")
+    compared = divider[0]
+    release = compared - RELEASE_LEAD
+
+    # size the run as the settling run is sized, from the voltage that the preset holds
+    fit = behave.fit_frequency(entry["points"])
+    held = float(np.interp(release, preset["time"], preset["vctrl"]))
+    offset = float(behave.frequency(fit, held)) - DIVIDE * FREF
+    stop = compared + settle_length(fit, entry["icp_a"], values, span, offset, STEP)
+    rise = f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})"
+    opened = {"pfd_en": rise, "presetb": rise,
+              "preset": f"pwl(0 {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)"}
+    print(f"whole loop to {stop * 1e9:.0f} ns", flush=True)
+    step = run_deck(workdir, "whole", lambda step: core_deck(
+        header, netlist, kit, codes, reference_pulse(compared - STEP, vdd), opened, ic, stop, step, CYCLE_SAVED,
+        "whole.txt"))
+    run = waves.read_wrdata(os.path.join(workdir, "whole.txt"), CYCLE_NAMES)
+    edges, errors = loopmeas.phase_errors(run["time"], run["ref"], run["fdiv"], vdd / 2, PERIOD)
+    keep = edges > release
+    np.savetxt(os.path.join(workdir, "whole_error.txt"), np.column_stack([edges[keep], errors[keep]]))
+    figures = loopmeas.lock_figures(edges[keep], errors[keep], span, PERIOD)
+    figures["step"] = step
+    if figures["locked_cycles"]:
+        time = run["time"]
+        start = figures["lock_time"]
+        figures["ripple"] = loopmeas.tone_amplitude(time, run["vctrl"], FREF, start, time[-1], detrend=True)
+        figures["power"] = loopmeas.average_power(time, run["idd"], vdd, start, time[-1])
+    return figures
 
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--stage", choices=("model", "loop"), default="loop")
+    parser.add_argument("--whole", action="store_true", help="run the whole transistor loop from the preset")
     args = parser.parse_args(argv)
-    os.environ["SIGNOFF_CORNER"] = args.corner
-    workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", f"loop_{args.corner}")
-    print(f"loop bench at {args.corner}, N = {DIVIDE}, in {workdir}", flush=True)
-    bench = ringsim.Bench(workdir)
-    header, netlist, kit = bench.header, bench.netlist, bench.kit
-    params = spice.corner_params(args.corner)
-    vdd = params["vdd"]
-    core = os.path.join(spice.ROOT, "top", "pll_core.sp")
-    target = DIVIDE * FREF
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = spice.corner_name()
+    name = "model" if args.stage == "model" else ("whole" if args.whole else "loop")
+    workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "loop", f"{name}_{corner}")
+    os.makedirs(workdir, exist_ok=True)
+    print(f"{name} bench at {corner}, seed {spice.run_seed()}, N = {DIVIDE}, in {workdir}", flush=True)
+    header, netlist = spice.setup(workdir)
+    params = spice.corner_params(corner)
+    failed = []
 
-    # pick codes and measure the oscillator gain
-    vmid = bench.balance()
-    range_code, band, f_mid = choose_codes(bench, vmid, target)
-    print(f"range {range_code}, band {band}: {f_mid / 1e9:.4f} GHz at vmid {vmid:.3f} V", flush=True)
-    near = bench.many([(f"kvco_{tag}", band, range_code, vmid + sign * KVCO_DELTA)
-                       for tag, sign in (("below", -1), ("above", 1))])
-    kvco = ringmeas.kvco(near[0]["freq_ghz"], near[1]["freq_ghz"], KVCO_DELTA) * 1e9
-    print(f"Kvco {kvco / 1e9:.3f} GHz/V", flush=True)
+    # Keep a copy of the cells for the loop's own decks, because every oscillator bench
+    # object writes the netlist again from cells/ outside sign-off.
+    if "SIGNOFF_NETLIST" not in os.environ:
+        copy = os.path.join(workdir, "loop_cells.spice")
+        shutil.copyfile(netlist, copy)
+        netlist = copy
 
-    # find the divider's edges while the preset holds
-    print("preset run", flush=True)
-    run_core(workdir, "preset", lambda step: core_deck(header, netlist, kit, core, params, range_code, band,
-                                                       vmid, PERIOD / 2, PRESET_END + 10e-9,
-                                                       PRESET_END + 10e-9, step))
-    preset = waves.read_wrdata(os.path.join(workdir, "loop.txt"),
-                               ["ref", "fdiv", "vctrl", "idd", "phase_ok"])
-    fdiv_edges = waves.crossings(preset["time"], preset["fdiv"], vdd / 2)
-    fdiv_edges = fdiv_edges[fdiv_edges > PRESET_END]
-    if fdiv_edges.size < 1:
-        raise spice.SimError("the divider gave no edge during the preset run")
-    first_compare = fdiv_edges[0] - STEP
-    ref_delay = (first_compare - EDGE / 2) % PERIOD
-    release = first_compare - 1e-9
-    print(f"divider edge at {fdiv_edges[0] * 1e9:.3f} ns, reference placed {STEP * 1e12:.0f} ps ahead",
-          flush=True)
+    # measure the blocks
+    result = block_runs(workdir, blocks.DIVIDES if args.stage == "model" else (DIVIDE,))
+    entry = result["divides"][DIVIDE]
+    print(f"range_code = {entry['range_code']}")
+    print(f"band = {entry['band']}")
+    print(f"gain_code = {entry['gain_code']}")
+    print(f"vctrl_lock_v = {entry['vctrl_lock_v']:.4f}")
+    print(f"kvco_ghz_v = {entry['kvco_hz_v'] / 1e9:.4f}")
+    print(f"icp_ua = {entry['icp_a'] * 1e6:.3f}")
+    print(f"block_cpu_s = {result['cpu_s']:.1f}", flush=True)
 
-    # close the loop from the preset with the phase error
-    stop = first_compare + SETTLE
-    print(f"loop run to {stop * 1e9:.0f} ns", flush=True)
-    step = run_core(workdir, "loop", lambda step: core_deck(header, netlist, kit, core, params, range_code,
-                                                            band, vmid, ref_delay, release, stop, step))
-    loop = waves.read_wrdata(os.path.join(workdir, "loop.txt"), ["ref", "fdiv", "vctrl", "idd", "phase_ok"])
-    time = loop["time"]
-    edges, errors = loopmeas.phase_errors(time, loop["ref"], loop["fdiv"], vdd / 2, PERIOD)
-    errors = errors[edges > release]
-    spe = loopmeas.settled_error(errors, WINDOW)
-    locked = loopmeas.locked_cycles(errors, WINDOW, TOLERANCE, LOCK_WINDOW)
-    end = time[-1]
-    start = end - WINDOW * PERIOD
-    ripple = loopmeas.tone_amplitude(time, loop["vctrl"], FREF, start, end)
-    spur = loopmeas.spur_dbc(ripple, kvco, FREF)
-    power = loopmeas.average_power(time, loop["idd"], vdd, start, end)
-    np.savetxt(os.path.join(workdir, "phase_error.txt"), np.column_stack([edges[edges > release], errors]))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"phase error every 10th cycle (ps): {np.round(errors[::10] * 1e12, 1).tolist()}", flush=True)
-    print(f"vctrl at the end {np.mean(loop['vctrl'][time > start]):.4f} V, ripple {ripple * 1e3:.4f} mV peak")
-    print(f"range_code = {range_code}")
-    print(f"band = {band}")
-    print(f"kvco_ghz_v = {kvco / 1e9:.4f}")
-    print(f"locked_cycles = {locked}")
-    print(f"spe_ps = {abs(spe) * 1e12:.3f}")
-    print(f"spe_signed_ps = {spe * 1e12:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"time_step_ps = {step * 1e12:.1f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
+    if args.stage == "model":
+        print_model(result)
+
+    elif args.whole:
+        bench = ringsim.Bench(workdir)
+        bench.balance()
+        whole = whole_run(workdir, header, netlist, bench, params, result, entry)
+        print(f"whole_locked_cycles = {whole['locked_cycles']}")
+        print(f"whole_time_step_ps = {whole['step'] * 1e12:.1f}")
+        if whole["locked_cycles"]:
+            print(f"whole_spe_ps = {abs(whole['spe']) * 1e12:.3f}")
+            print(f"whole_spur_dbc = {loopmeas.spur_dbc(whole['ripple'], entry['kvco_hz_v'], FREF):.2f}")
+            print(f"whole_ripple_uv = {whole['ripple'] * 1e6:.3f}")
+            print(f"whole_power_mw = {whole['power'] * 1e3:.4f}")
+        else:
+            failed.append("the whole loop did not lock")
+
+    else:
+        # settle with the behavioural ring and divider
+        settled = settle_run(workdir, header, netlist, params, result, entry)
+        print(f"settle_locked_cycles = {settled['locked_cycles']}")
+        print(f"settle_start_error_ps = {settled['start_error'] * 1e12:.2f}")
+        print(f"settle_pad_delay_ps = {settled['pad'] * 1e12:.2f}")
+        print(f"settle_preset_v = {settled['preset']:.4f}")
+        print(f"settle_ns = {settled['stop'] * 1e9:.0f}")
+        print(f"settle_ring_input_ff = {settled['capacitance'] * 1e15:.3f}")
+        if settled["locked_cycles"]:
+            print(f"settle_spe_ps = {abs(settled['spe']) * 1e12:.3f}")
+            print(f"settle_spe_signed_ps = {settled['spe'] * 1e12:.3f}")
+            print(f"settle_vctrl_v = {settled['vctrl']:.4f}", flush=True)
+            spe = settled["spe"]
+        else:
+            failed.append("the settling run did not lock")
+            spe = float(np.loadtxt(os.path.join(workdir, "settle_error.txt"), ndmin=2)[-1, 1])
+
+        # run ten transistor cycles from the settled state
+        bench = ringsim.Bench(workdir)
+        bench.balance()
+        cycles = cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, settled["pad"],
+                             settled["offsets"])
+        print(f"divider counts: {cycles['counts']}")
+        print(f"phase error (ps): {np.round(cycles['errors'] * 1e12, 2).tolist()}")
+        print(f"charge steps against the base run (fC): "
+              f"{ {key: np.round(np.array(value) * 1e15, 3).tolist() for key, value in cycles['charge_steps'].items()} }")
+        print(f"cycles_miscounts = {cycles['miscounts']}")
+        print(f"cycles_wrong_sign = {cycles['wrong_sign']}")
+        print(f"cycles_power_mw = {cycles['power'] * 1e3:.4f}")
+        print(f"cycles_start_vctrl_v = {cycles['start_vctrl']:.5f}")
+        print(f"cycles_ring_held_ghz = {cycles['ring_hz'] / 1e9:.5f}")
+        print(f"cycles_vctrl_v = {cycles['vctrl']:.4f}")
+        print(f"cycles_drift_ps = {cycles['drift'] * 1e12:.3f}")
+        if settled["locked_cycles"]:
+            print(f"cycles_spe_ps = {abs(cycles['spe']) * 1e12:.3f}")
+            print(f"cycles_spe_signed_ps = {cycles['spe'] * 1e12:.3f}")
+            print(f"cycles_ripple_uv = {cycles['ripple'] * 1e6:.3f}")
+            print(f"cycles_spur_dbc = {loopmeas.spur_dbc(cycles['ripple'], entry['kvco_hz_v'], FREF):.2f}")
+
+    print(f"seed = {spice.run_seed()}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    for reason in failed:
+        print(f"{name} bench failed: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (spice.SimError, waves.WaveError, ringmeas.RingError, ValueError, OSError) as error:
+    except (spice.SimError, waves.WaveError, ringmeas.RingError, blocks.BlockError, behave.BehaviourError,
+            divmeas.DividerError, gaincal.CalibrationError, loopmodel.ModelError, LoopError, ValueError,
+            OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,7 +17,7 @@ Nokn okb ok 0 0 nmos_lvt l=20n nfin=2
 
 * supplies, enable and the reference
 Vsupply vdd 0 {vdd}
-Ven en 0 pwl(0 0 4.5n 0 4.53n {vdd})
+Ven en 0 pwl(0 0 0.5n 0 0.53n {vdd})
 Vcp cpout 0 0.35
 Vref ref_src 0 pulse(0 {vdd} 2n 30p 30p 1.97n 4n)
 
@@ -37,19 +37,20 @@ Xp100 vdd en ref_src fp100 cpout okp100 pfdcase
 Xp300 vdd en ref_src fp300 cpout okp300 pfdcase
 Xp1000 vdd en ref_src fp1000 cpout okp1000 pfdcase
 
-.tran 2p 16n 0 2p uic
+.tran 2p 6.4n 0 2p uic
 .control
+set num_threads=1
 run
 
-* read the flag over the last two reference cycles
-meas tran supply avg v(vdd) from=9n to=16n
-meas tran m1000 avg v(okm1000) from=9n to=16n
-meas tran m300 avg v(okm300) from=9n to=16n
-meas tran m100 avg v(okm100) from=9n to=16n
-meas tran z avg v(okz) from=9n to=16n
-meas tran p100 avg v(okp100) from=9n to=16n
-meas tran p300 avg v(okp300) from=9n to=16n
-meas tran p1000 avg v(okp1000) from=9n to=16n
+* read the flag from the first reference edge after the enable
+meas tran supply avg v(vdd) from=2.4n to=6.4n
+meas tran m1000 avg v(okm1000) from=2.4n to=6.4n
+meas tran m300 avg v(okm300) from=2.4n to=6.4n
+meas tran m100 avg v(okm100) from=2.4n to=6.4n
+meas tran z avg v(okz) from=2.4n to=6.4n
+meas tran p100 avg v(okp100) from=2.4n to=6.4n
+meas tran p300 avg v(okp300) from=2.4n to=6.4n
+meas tran p1000 avg v(okp1000) from=2.4n to=6.4n
 
 * count far errors flagged in phase and near errors flagged out of phase
 let half = supply/2

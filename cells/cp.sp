@@ -1,15 +1,58 @@
 * Charge pump
-.subckt cp vdd vss up upb dn dnb vbn preset presetb vmid cpout c2
+.subckt cp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb vmid cpout c2
 
-* pmos source bias
-Nnbias pbias vbn vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ one unit, 10 uA
-Npbias pbias pbias vdd vdd pmos_lvt l=40n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ diode for the pmos mirrors, low density for a low vsd
+* copy of the ring's range DAC at a quarter of its fins
+Ncf copy vbn vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ fixed 6 Iunit leg of the ring at a quarter
+Nc0 copy vbn x0 vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ 6 Iunit leg for r0
+Nx0 x0 r0 vss vss nmos_lvt l=40n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ a quarter of the ring's r0 switch, same drop
+Nc1 copy vbn x1 vss nmos_lvt l=40n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ 18 Iunit leg for r1
+Nx1 x1 r1 vss vss nmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ a quarter of the ring's r1 switch, same drop
+Npcopy copy copy pc vdd pmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ the gain legs sum to its 16 fins at g = 8
+Rpc vdd pc {2.25k*rscale} $ 36 kOhm over 16 fins
 
-* current sources
-* Icp moves in steps of 10 uA with one unit per mirror: 6 fins on Npsource, 2 on Nnsource.
-* Two units set Icp x Kvco to the filter's design point at the ring's typical gain of 2.1 GHz/V.
-Npsource psrc pbias vdd vdd pmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ 2 units of 6 fins, 20 uA
-Nnsource nsrc vbn vss vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ 2 units, 20 uA
+* gain code inverters
+Ngp0 gb0 g0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Ngn0 gb0 g0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Ngp1 gb1 g1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Ngn1 gb1 g1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Ngp2 gb2 g2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Ngn2 gb2 g2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Ngp3 gb3 g3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Ngn3 gb3 g3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+
+* gain legs, (8 + g)/16 of the copy
+* Each leg and the copy diode carry a source resistor of 36 kOhm over their fins (70 mV at
+* 30 uA), so that a threshold offset moves the leg current less. More drop starves the legs
+* of headroom at ss, where nref, the resistors and the legs share 0.665 V.
+Rlf vdd slf {4.5k*rscale} $ 36 kOhm over 8 fins
+Nlf lf copy slf vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ fixed 8/16
+Nsf nref vss lf vdd pmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ always on, same drop as the switched legs, wide for the legs' headroom
+Rl0 vdd sl0 {36k*rscale} $ same
+Nl0 l0 copy sl0 vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ g0, 1/16
+Ns0 nref gb0 l0 vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ switch, same density as Nsf
+Rl1 vdd sl1 {18k*rscale} $ same
+Nl1 l1 copy sl1 vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ g1, 2/16
+Ns1 nref gb1 l1 vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ switch
+Rl2 vdd sl2 {9k*rscale} $ same
+Nl2 l2 copy sl2 vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ g2, 4/16
+Ns2 nref gb2 l2 vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ switch
+Rl3 vdd sl3 {4.5k*rscale} $ same
+Nl3 l3 copy sl3 vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ g3, 8/16
+Ns3 nref gb3 l3 vdd pmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ switch
+
+* nmos source
+* Both devices carry a source resistor for the same reason as the gain legs.
+Nnref nref nref snref vss nmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ low density keeps nref low, so the gain legs stay saturated at ss
+Rnref snref vss {2.5k*rscale} $ 75 mV at 30 uA
+Nnsource nsrc nref snsrc vss nmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ copies nref, keeps vds margin at cpout 0.3 V and ss
+Rnsource snsrc vss {2.5k*rscale} $ matches Rnref
+
+* pmos source, set by the balance amplifier
+* While both switches steer to idle, the amplifier moves pgate until idle draws no net current
+* and sits at the cpout voltage, so the pmos source matches the nmos source whatever their
+* offsets. Cgate holds pgate over the UP and DN pulses.
+Npsource psrc pgate vdd vdd pmos_lvt l=40n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ wide, so it stays near saturation at cpout 0.5 V and ss
+Cgate pgate vdd {1p*cscale} $ dominant pole of the balance loop
 
 * steering switches
 Npup psrc upb cpout vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ keeps the source in saturation at 30 uA
@@ -22,22 +65,28 @@ Npdummyout cpout up cpout vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,
 Nndummyout cpout dnb cpout vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ half of Nndown
 Npdummyidle idle upb idle vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ half of Npidle
 Nndummyidle idle dn idle vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ half of Nnidle
+Cidle idle vss {20f*cscale} $ holds idle over a short single-sided pulse
 
-* idle follower, nmos half
-* The nmos pair covers the top of the cpout range and the pmos pair the bottom,
-* with both outputs on idle, because neither pair alone reaches 0.25 to 0.55 V at 0.665 V.
-Nntailn tailn vbn vss vss nmos_lvt l=40n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ 4 units, 40 uA, carries a whole pump current on idle
-Nninplus mirrorp cpout tailn vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ low current density for a low vgs
-Nninminus idle idle tailn vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ matches Nninplus
-Nploaddiode mirrorp mirrorp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ mirror load
-Npload idle mirrorp vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ matches Nploaddiode
+* balance amplifier bias
+Npbn pbias vbn vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ one unit, 10 uA
+Npbp pbias pbias vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ diode for the pmos tail
 
-* idle follower, pmos half
-Nptailp tailp pbias vdd vdd pmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ 2 units, 20 uA
-Npinplus mirrorn cpout tailp vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ low current density for a low vsg
-Npinminus idle idle tailp vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ matches Npinplus
-Nnloaddiode mirrorn mirrorn vss vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ mirror load
-Nnload idle mirrorn vss vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ matches Nnloaddiode
+* balance amplifier, nmos pair
+* pgate rises with idle, so a surplus of up current into idle turns the pmos source down.
+* The nmos pair covers the top of the cpout range and the pmos pair the bottom, because
+* neither alone reaches 0.30 to 0.50 V at 0.665 V.
+Nantail antail vbn vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ one unit, 10 uA
+Nanidle anload idle antail vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ input on the diode side
+Nanout pgate cpout antail vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ matches Nanidle
+Nanld anload anload vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ mirror load
+Nanlo pgate anload vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ matches Nanld
+
+* balance amplifier, pmos pair
+Naptail aptail pbias vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ one unit, 10 uA
+Napidle apload idle aptail vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ input on the diode side
+Napout pgate cpout aptail vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ matches Napidle
+Napld apload apload vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ mirror load
+Naplo pgate apload vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ matches Napld
 
 * preset buffer enable
 Nnenable bufbias preset vbn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ passes the gate voltage only
@@ -58,22 +107,43 @@ Nnpresetc2 c2 preset bufout vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigm
 Nppresetc2 c2 presetb bufout vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ conducts near vdd
 
 * idle keeper
-* When preset is low, bufout is held at idle, which the follower keeps at the cpout
-* voltage, so the open preset switches see almost no drain-source voltage and the
-* leakage of the disabled buffer goes into idle instead of the filter.
+* With preset low, bufout is tied to idle, which sits at the cpout voltage, so the open
+* preset switches see almost no drain-source voltage and the disabled buffer leaks into idle.
 Nnkeeper bufout presetb idle vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ carries only leakage
 
 * wire load
-Cw1 pbias vss {cwire}
-Cw2 psrc vss {cwire}
-Cw3 nsrc vss {cwire}
-Cw4 idle vss {cwire}
-Cw5 tailn vss {cwire}
-Cw6 mirrorp vss {cwire}
-Cw7 tailp vss {cwire}
-Cw8 mirrorn vss {cwire}
-Cw9 bufbias vss {cwire}
-Cw10 buftail vss {cwire}
-Cw11 bufmirror vss {cwire}
-Cw12 bufout vss {cwire}
+Cw1 copy vss {cwire}
+Cw2 x0 vss {cwire}
+Cw3 x1 vss {cwire}
+Cw4 gb0 vss {cwire}
+Cw5 gb1 vss {cwire}
+Cw6 gb2 vss {cwire}
+Cw7 gb3 vss {cwire}
+Cw8 lf vss {cwire}
+Cw9 l0 vss {cwire}
+Cw10 l1 vss {cwire}
+Cw11 l2 vss {cwire}
+Cw12 l3 vss {cwire}
+Cw13 nref vss {cwire}
+Cw14 pgate vss {cwire}
+Cw15 psrc vss {cwire}
+Cw16 nsrc vss {cwire}
+Cw17 idle vss {cwire}
+Cw18 pbias vss {cwire}
+Cw19 antail vss {cwire}
+Cw20 anload vss {cwire}
+Cw21 aptail vss {cwire}
+Cw22 apload vss {cwire}
+Cw23 bufbias vss {cwire}
+Cw24 buftail vss {cwire}
+Cw25 bufmirror vss {cwire}
+Cw26 bufout vss {cwire}
+Cw27 pc vss {cwire}
+Cw28 slf vss {cwire}
+Cw29 sl0 vss {cwire}
+Cw30 sl1 vss {cwire}
+Cw31 sl2 vss {cwire}
+Cw32 sl3 vss {cwire}
+Cw33 snref vss {cwire}
+Cw34 snsrc vss {cwire}
 .ends cp

@@ -17,8 +17,8 @@ Nn6 fbs fbb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 * UP flip-flop, yu falls on the rising ref edge
 Np7 pu rst vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ precharge of xu after reset
 Np8 xu refi pu vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Nn7 xu rst vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ reset discharge
-Np9 yu xu vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ restores yu on reset
+Nn7 xu rst vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ reset discharge, strong for the same reason
+Np9 yu xu vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ restores yu on reset, strong so the flip-flop adds little to the overlap
 Nn8 yu xu nu vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ evaluate stack, sets the clock-to-UP delay
 Nn9 nu refi vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Np10 ku qu vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ weak keeper, two in series lose to the evaluate stack
@@ -27,57 +27,55 @@ Np11 yu qu ku vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 * DN flip-flop, yd falls on the rising fb edge
 Np12 pd rst vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ matches the UP side
 Np13 xd fbi pd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Nn10 xd rst vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Np14 yd xd vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn10 xd rst vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ same
+Np14 yd xd vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ same
 Nn11 yd xd nd vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Nn12 nd fbi vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Np15 kd qd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 Np16 yd qd kd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 
-* reset, nor of yu and yd, delayed, or en low
-* The chain holds the reset 30 ps or more behind the AND at ff, so both pump switches turn fully on.
-Np17 ra yu vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ minimum, part of the reset delay
-Np18 rand yd ra vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Nn13 rand yu vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Nn14 rand yd vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Np19 r1 rand vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
-Nn15 r1 rand vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Np20 r2 r1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
-Nn16 r2 r1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Np21 r3 r2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
-Nn17 r3 r2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Np53 r4 r3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
-Nn51 r4 r3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Np54 r5 r4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
-Nn52 r5 r4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Np55 r6 r5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ delay stage
-Nn53 r6 r5 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
-Np56 r7 r6 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ delay stage, oversized to load r6
-Nn54 r7 r6 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
-Np22 rst r7 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ drives four reset gates
-Np23 rst en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Nn18 rst r7 rn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Nn19 rn en vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+* reset, nand of UP and DN through an RC delay, or en low
+* Most of the reset delay is an ideal resistor into the gate of a long nmos, whose capacitance
+* is larger at ff (thinner oxide), so that part stays nearly flat from ff to ss. Own sense
+* inverters keep the reset off the loaded qu and qd, whose slower rise at ss then delays UP and
+* DN more than at ff and so shortens the overlap there. The sense inverters, the reset driver,
+* the flip-flop reset devices and the falling edge of the output drivers are sized up so that
+* gates, whose delay grows 1.6 times from ff to ss, carry less of the overlap and the resistor
+* more.
+Np19 qru yu vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ reset sense, kept off the loaded qu and fast against the output path
+Nn15 qru yu vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Np20 qrd yd vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn16 qrd yd vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Np17 rand qru vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ minimum, recharges the RC on release
+Np18 rand qrd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn13 rand qru ra vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ strong against Rr, so Rr sets the ramp
+Nn14 ra qrd vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Rr rand rdel {19.5k*rscale}
+Ncap vss rdel vss vss nmos_lvt l=400n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ long, so its oxide and not its fringe sets the capacitance
+Np22 rst rdel vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ drives four reset gates
+Np23 rst en vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ holds the reset while disabled
+Nn18 rst rdel rn vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn19 rn en vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * UP and UPB, three inversions against two and an open pass gate
-Np24 qu yu vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ splits into the two output paths
-Nn20 qu yu vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Np25 upm qu vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ delay matched by the pass gate
+Np24 qu yu vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ splits into the two output paths
+Nn20 qu yu vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Np25 upm qu vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ delay matched by the pass gate, strong so that UP falls soon after the reset
 Nn21 upm qu vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Np26 up upm vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ drives the pump steering and dummy gates
-Nn22 up upm vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn22 up upm vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ same, strong for the same reason
 Nn23 upt vdd qu vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ pass gate, always on
 Np27 upt vss qu vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 Np28 upb upt vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same as the up driver
 Nn24 upb upt vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
 
 * DN and DNB, same
-Np29 qd yd vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same as the UP side
-Nn25 qd yd vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Np30 dnm qd vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Np29 qd yd vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same as the UP side
+Nn25 qd yd vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Np30 dnm qd vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ same
 Nn26 dnm qd vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Np31 dn dnm vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
-Nn27 dn dnm vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+Nn27 dn dnm vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ same
 Nn28 dnt vdd qd vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 Np32 dnt vss qd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 Np33 dnb dnt vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
@@ -154,12 +152,12 @@ Cw14 yd vss {cwire}
 Cw15 nd vss {cwire}
 Cw16 kd vss {cwire}
 Cw17 ra vss {cwire}
+Cw22 qru vss {cwire}
+Cw23 qrd vss {cwire}
 Cw18 rand vss {cwire}
-Cw19 r1 vss {cwire}
-Cw20 r2 vss {cwire}
-Cw21 r3 vss {cwire}
-Cw22 rst vss {cwire}
-Cw23 rn vss {cwire}
+Cw19 rdel vss {cwire}
+Cw20 rn vss {cwire}
+Cw21 rst vss {cwire}
 Cw24 qu vss {cwire}
 Cw25 upm vss {cwire}
 Cw26 upt vss {cwire}
@@ -190,8 +188,4 @@ Cw50 badb vss {cwire}
 Cw51 enb vss {cwire}
 Cw52 ok1 vss {cwire}
 Cw53 ok2 vss {cwire}
-Cw54 r4 vss {cwire}
-Cw55 r5 vss {cwire}
-Cw56 r6 vss {cwire}
-Cw57 r7 vss {cwire}
 .ends pfd

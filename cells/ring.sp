@@ -1,42 +1,47 @@
 * Current-starved ring oscillator
 .subckt ring vdd vss vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck
 * range DAC
-Nrf sum vbn vss vss nmos_lvt l=40n nfin=20 delvtrand={agauss(0,vtsigma,1)} $ 10 Iunit, fixed part of the starving reference
-Nr0 sum vbn s0 vss nmos_lvt l=40n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ 4 Iunit for r0
-Ns0 s0 r0 vss vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ drops under 10 mV
-Nr1 sum vbn s1 vss nmos_lvt l=40n nfin=18 delvtrand={agauss(0,vtsigma,1)} $ 9 Iunit for r1, below 2x r0 to even the range steps
-Ns1 s1 r1 vss vss nmos_lvt l=40n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ drops under 10 mV
+Nrf sum vbn vss vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ 6 Iunit, fixed part of the starving reference
+Nr0 sum vbn s0 vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ 6 Iunit for r0
+Ns0 s0 r0 vss vss nmos_lvt l=40n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
+Nr1 sum vbn s1 vss nmos_lvt l=40n nfin=36 delvtrand={agauss(0,vtsigma,1)} $ 18 Iunit for r1, so that ss takes code 2 and tt and ff code 1
+Ns1 s1 r1 vss vss nmos_lvt l=40n nfin=64 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
 
 * control transconductor
-Nta sum vctrl tail vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ low density leaves tail headroom, a few fF on vctrl
-Ntb vdd vmid tail vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ matches Nta so balance sits at vctrl = vmid
-Ntt tail vbn vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ 1.5 Iunit tail, sets Kvco
-Nt0 tail vbn s0 vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ tail follows the range so Kvco/f holds over range codes
-Nt1 tail vbn s1 vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ tail follows the range so Kvco/f holds over range codes
+Nta sum vctrl tail vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ reference density at code 1, a few fF on vctrl
+Ntb vdd vmid tail vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ matches Nta so balance sits at vctrl = vmid
+Ntt tail vbn vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the fixed leg, so the tail follows the range
+Nt0 tail vbn s0 vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r0 leg
+Nt1 tail vbn s1 vss nmos_lvt l=40n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r1 leg
 
 * starving mirrors
-Npd sum sum vdd vdd pmos_lvt l=40n nfin=30 delvtrand={agauss(0,vtsigma,1)} $ low density keeps sum near 0.3 V for the DAC
-Npm vsn sum vdd vdd pmos_lvt l=40n nfin=30 delvtrand={agauss(0,vtsigma,1)} $ copies the reference to the nmos side
-Nnd vsn vsn vss vss nmos_lvt l=40n nfin=20 delvtrand={agauss(0,vtsigma,1)} $ 33x to the nmos starving devices
+Npd sum sum vdd vdd pmos_lvt l=40n nfin=60 delvtrand={agauss(0,vtsigma,1)} $ low density keeps sum near 0.35 V, so the pair stays saturated at ss
+Npm vsn sum vdd vdd pmos_lvt l=40n nfin=60 delvtrand={agauss(0,vtsigma,1)} $ copies the reference to the nmos side
+Nnd vsn vsn vss vss nmos_lvt l=40n nfin=40 delvtrand={agauss(0,vtsigma,1)} $ 17x to the nmos starving devices
 
 * stages
-Nsp1 a1 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
-Np1 o1 o3 a1 vdd pmos_lvt l=40n nfin=1050 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsp1 so the mirror sets the edge
-Nn1 o1 o3 c1 vss nmos_lvt l=40n nfin=630 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsn1 so the mirror sets the edge
-Nsn1 c1 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
-Nsp2 a2 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
-Np2 o2 o1 a2 vdd pmos_lvt l=40n nfin=1050 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsp2 so the mirror sets the edge
-Nn2 o2 o1 c2 vss nmos_lvt l=40n nfin=630 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsn2 so the mirror sets the edge
-Nsn2 c2 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
-Nsp3 a3 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
-Np3 o3 o2 a3 vdd pmos_lvt l=40n nfin=1050 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsp3 so the mirror sets the edge
-Nn3 o3 o2 c3 vss nmos_lvt l=40n nfin=630 delvtrand={agauss(0,vtsigma,1)} $ stronger than Nsn3 so the mirror sets the edge
-Nsn3 c3 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 33x mirror, mA peak at moderate density
+Nsp1 a1 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
+Np1 o1 o3 a1 vdd pmos_lvt l=40n nfin=2100 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
+Nn1 o1 o3 c1 vss nmos_lvt l=40n nfin=1260 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
+Nsn1 c1 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
+Nsp2 a2 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
+Np2 o2 o1 a2 vdd pmos_lvt l=40n nfin=2100 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
+Nn2 o2 o1 c2 vss nmos_lvt l=40n nfin=1260 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
+Nsn2 c2 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
+Nsp3 a3 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
+Np3 o3 o2 a3 vdd pmos_lvt l=40n nfin=2100 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
+Nn3 o3 o2 c3 vss nmos_lvt l=40n nfin=1260 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
+Nsn3 c3 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
 
 * fixed load
-Cf1 o1 vss {180f*cscale}
-Cf2 o2 vss {180f*cscale}
-Cf3 o3 vss {180f*cscale}
+* The fixed load is gate capacitance, not a capacitor, because it follows the transistors
+* over corners and so narrows the ss to ff spread of a band at a fixed code.
+Ncn1 vss o1 vss vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp1 vdd o1 vdd vdd pmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncn2 vss o2 vss vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp2 vdd o2 vdd vdd pmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncn3 vss o3 vss vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp3 vdd o3 vdd vdd pmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
 
 * bank bit inverters
 Nbp0 n0 b0 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive

@@ -130,3 +130,117 @@ Cases from the second review
        reach the highest seed frequency.
      - Both are listed as pending. The prescaler's highest toggle frequency was measured
        at each corner.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed once it locked at tt, by reading its cells, benches
+and waveforms and by short runs at ss outside CI. Each finding was worked through a
+concrete case, and the plan was changed where the case held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Icp Kvco was 0.31 of tt at ss and 1.68 at ff at the locked band, and neither a pump
+       that copies I_sum nor a constant-gm pair brings it inside 2:1.
+     - blocks gain_product, bandwidth_low
+     - The pump copies the ring's range DAC with legs switched by the same range bits, the
+       ring is starved harder (gamma 0.75 to 0.77 at the range each corner picks), and a
+       4-bit pump gain code set by calibration takes what is left. The calibration measures
+       the product itself with a charge step (case 5 below).
+     - Rows gain_product, bandwidth_typical, bandwidth_low, bandwidth_high and peaking of the
+       model bench at tt, ss and ff over N = 14, 16 and 18. Attempts 1 to 3 in the gain
+       product record. The planted fault pump_gain_reversed.
+   * - 12
+     - Six seeds of 15 mV offsets at ss parted Iup and Idn from 0.97 to 1.89, and the reset
+       overlap of 78 to 89 ps at ss turned that into 71 ps of offset.
+     - blocks pump_offset, static_phase_error
+     - An amplifier sets the pmos source so that the idle node draws no net current while
+       it is held at cpout, the mirrors carry source resistors, and the reset delay is an RC
+       on a long gate, which holds the overlap near 30 to 41 ps from ff to ss.
+     - Row pump_offset of the pump bench, worst of five seeds at 0.30, 0.40 and 0.50 V at
+       tt, ss and ff.
+   * - 13
+     - At ss Iup fell to 15.6 uA against Idn 18.5 uA at 0.50 V.
+     - static_phase_error at ss
+     - As finding 12.
+     - Row pump_offset at 0.50 V, where the worst case of every corner lies.
+   * - 14
+     - Phase error and spur were printed for a loop that had not locked, and the lock rule
+       passed the filter zero's decaying tail.
+     - false pass of static_phase_error, ref_spur
+     - A cycle counts as locked once its error has varied by less than 1 ps over the two
+       zero time constants before it. Phase error and spur are printed only for a locked
+       loop, and the loop bench fails otherwise.
+     - Measurement tests with a loop swinging by 150 ps and with a zero tail, and the loop
+       bench's rows.
+   * - 15
+     - No device carried a threshold offset, so every row was a nominal figure.
+     - every row that matching sets
+     - Every transistor carries delvtrand drawn by agauss with sigma vtsigma, seeded by the
+       run's seed. Note that ngspice draws in netlist order, so the loop's core lists the
+       ring first, as the ring runs do.
+     - The pump bench over five seeds, every other bench at the run's seed, which it prints.
+   * - 16
+     - At ss the ring needed the top range code, which left nothing for ss at -40 C.
+     - ring_high at the slow-cold crossing
+     - The ring was re-sized (stronger inverters against the starving mirrors, a gate-load
+       bank and a re-weighted DAC), so ss picks range 2 and ss at -40 C range 1.
+     - The ring bench at ss and -40 C, outside CI (results in the README).
+   * - 17
+     - The whole transistor loop took 43 to 51 CPU minutes a corner and stalled at ff on
+       logic inputs.
+     - blocks lock at every corner, costs CI
+     - The loop bench is split into a settling run and ten transistor cycles, and its logic
+       inputs come from kit cells.
+     - Rows lock, lock_count, lock_correction and the phase error rows at every corner; CPU
+       per bench in the README.
+   * - 18
+     - The bias start-up was never shown, so a bias stuck at zero current would pass.
+     - no lock from power-on
+     - A start-up deck ramps the supply from 0 V with every node at zero.
+     - Rows bias_start_time and bias_start_current at tt, ss and ff.
+   * - 19
+     - -90 dBc at tt was 7 uV of ripple, below what the solver resolves, from a run without
+       mismatch.
+     - margin overstated
+     - The spur comes from the cycles run at the named seed with tightened tolerances, and
+       the bench prints the ripple with it.
+     - Row ref_spur and the printed ripple.
+
+Cases met while closing the loop
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - 5
+     - A calibration that measures Kvco alone and trusts a typical pump current left Icp
+       Kvco at 0.54 of design at ss (model bench, ss, seed 1), because the pump current
+       follows Iunit, which follows 1/R, and the beta multiplier's offset sensitivity ruled
+       out a reference flat over corners.
+     - The calibration steps the filter from the low preset level with the pump held on for
+       8 reference cycles and counts the prescaler before and after, which measures Icp
+       Kvco over the filter capacitance. Only the capacitor spread of 15 % is left, and the
+       code aims at 40 uA x 1.0 GHz/V x N/16, so the crossover holds over N.
+     - Row gain_product of the model bench at tt, ss and ff; calibration tests with known
+       answers.
+   * - 6
+     - The beta multiplier gave Iunit = 2.3 uA against 10 uA at tt, seed 1, because its
+       resistor carried 74 mV against a 21 mV sigma of the pair's offset difference.
+     - A threshold-referenced bias puts about 0.34 V across its resistor. Iunit then
+       follows 1/R over corners (0.75 of tt at ss, 1.32 at ff), which case 5 takes up.
+     - Rows bias_start_time and bias_start_current; Iunit within 12 % over seeds 1 to 5 in
+       the start-up deck.

@@ -48,15 +48,16 @@ def tuning_curves(folder, output):
 
 
 def lock_transient(folder, output):
-    """Phase error and control voltage of the typical loop run."""
-    loop = waves.read_wrdata(os.path.join(folder, "loop.txt"), ["ref", "fdiv", "vctrl", "idd", "phase_ok"])
-    errors = np.loadtxt(os.path.join(folder, "phase_error.txt"), ndmin=2)
+    """Phase error and control voltage of the typical settling run."""
+    run = waves.read_wrdata(os.path.join(folder, "settle.txt"),
+                            ["ref", "fdiv", "vctrl", "cpout", "c2", "phase", "up", "dn"])
+    errors = np.loadtxt(os.path.join(folder, "settle_error.txt"), ndmin=2)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
     top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".", markersize=2)
     top.set_ylabel("phase error (ps)")
-    top.set_title("Transistor loop from the preset, loop bench, tt, schematic", fontsize=9)
-    step = max(1, loop["time"].size // 5000)
-    bottom.plot(loop["time"][::step] * 1e9, loop["vctrl"][::step])
+    top.set_title("Settling run from the preset, loop bench, tt, schematic", fontsize=9)
+    step = max(1, run["time"].size // 5000)
+    bottom.plot(run["time"][::step] * 1e9, run["vctrl"][::step])
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
@@ -68,10 +69,13 @@ def main(argv):
     build = os.path.join(spice.ROOT, "build")
     parser = argparse.ArgumentParser()
     parser.add_argument("--ring", default=os.path.join(build, "ring_tt"), help="ring bench run folder")
-    parser.add_argument("--loop", default=os.path.join(build, "loop_tt"), help="loop bench run folder")
+    parser.add_argument("--loop", default=os.path.join(build, "loop", "loop_tt"), help="loop bench run folder")
+    parser.add_argument("--only", choices=("tuning", "lock"), help="redraw one plot")
     args = parser.parse_args(argv)
-    tuning_curves(args.ring, os.path.join(HERE, "tuning_tt.png"))
-    lock_transient(args.loop, os.path.join(HERE, "lock_tt.png"))
+    if args.only != "lock":
+        tuning_curves(args.ring, os.path.join(HERE, "tuning_tt.png"))
+    if args.only != "tuning":
+        lock_transient(args.loop, os.path.join(HERE, "lock_tt.png"))
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 
 import cmath
 import math
+import re
 import sys
 
 DESIGN = {
@@ -15,6 +16,12 @@ DESIGN = {
     "N": 16,
     "pole_ratio": 15.0,
 }
+
+
+ELEMENT = re.compile(r"^\s*([RC][0-9])\s+\S+\s+\S+\s+\{\s*([0-9.eE+-]+)\s*([pfnkK]?)\s*\*\s*([rc]scale)\s*\}"
+                     r"(?:\s*\$\s*(.*))?$")
+LESS = re.compile(r"less\s+([0-9.]+)\s*fF")
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3, "K": 1e3}
 
 
 def design(fc, phi_deg, Icp, Kvco_hz, N, pole_ratio):
@@ -49,27 +56,59 @@ def design(fc, phi_deg, Icp, Kvco_hz, N, pole_ratio):
     return {"Tp": Tp, "Tz": Tz, "C1": C1, "C2": C2, "R2": R2, "C3": C3, "R3": R3}
 
 
-def open_loop(f, values, Icp, Kvco_hz, N, with_pole=True):
-    """Open-loop gain of pump, filter, oscillator and divider at frequency f (Hz)."""
+def impedance(f, values, with_pole=True):
+    """Transimpedance from pump current to vctrl at frequency f (Hz), in ohms."""
     s = 2j * math.pi * f
     C1, C2, R2 = values["C1"], values["C2"], values["R2"]
     Z = 1 / (s * C1 + 1 / (R2 + 1 / (s * C2)))
-    if with_pole:
-        # voltage at vctrl through R3 and C3, with C3 loading the main filter
-        R3, C3 = values["R3"], values["C3"]
-        Zbranch = R3 + 1 / (s * C3)
-        Zin = 1 / (1 / Z + 1 / Zbranch)
-        transfer = Zin * (1 / (s * C3)) / Zbranch
-    else:
-        transfer = Z
+    if not with_pole:
+        return Z
+
+    # voltage at vctrl through R3 and C3, with C3 loading the main filter
+    R3, C3 = values["R3"], values["C3"]
+    Zbranch = R3 + 1 / (s * C3)
+    Zin = 1 / (1 / Z + 1 / Zbranch)
+    return Zin * (1 / (s * C3)) / Zbranch
+
+
+def open_loop(f, values, Icp, Kvco_hz, N, with_pole=True):
+    """Open-loop gain of pump, filter, oscillator and divider at frequency f (Hz)."""
+    s = 2j * math.pi * f
     Kvco = 2 * math.pi * Kvco_hz
-    return Icp / (2 * math.pi) * transfer * Kvco / s / N
+    return Icp / (2 * math.pi) * impedance(f, values, with_pole) * Kvco / s / N
 
 
 def phase_margin(fc, values, Icp, Kvco_hz, N, with_pole=False):
     """Phase of the open loop at fc above -180 degrees."""
     gain = open_loop(fc, values, Icp, Kvco_hz, N, with_pole)
     return 180 + math.degrees(cmath.phase(gain))
+
+
+def cell_values(text, rscale=1.0, cscale=1.0):
+    """R and C values of an lpf deck at a corner's scales.
+
+    A capacitor whose comment states the capacitance already on its node ("less 2 fF")
+    gets that capacitance added back unscaled, because it belongs to the pump and ring.
+    """
+    found = {}
+    for line in text.splitlines():
+        if not re.match(r"^\s*[RC][0-9]", line):
+            continue
+        match = ELEMENT.match(line)
+        if not match:
+            raise ValueError(f"lpf line not understood: {line.strip()!r}")
+        name, number, suffix, scale, comment = match.groups()
+        if (name[0] == "R") != (scale == "rscale"):
+            raise ValueError(f"{name} scales with {scale}: {line.strip()!r}")
+        value = float(number) * SUFFIX[suffix] * (rscale if scale == "rscale" else cscale)
+        less = LESS.search(comment or "")
+        if less:
+            value += float(less.group(1)) * 1e-15
+        found[name] = value
+    missing = {"C1", "R2", "C2", "R3", "C3"} - set(found)
+    if missing:
+        raise ValueError(f"lpf has no line for {', '.join(sorted(missing))}")
+    return found
 
 
 def main():

@@ -6,12 +6,29 @@ import numpy as np
 
 from pll.waves import WaveError, crossings
 
+LOCK_TOLERANCE = 1e-12
+
+
+def _series(edges, errors):
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if edges.ndim != 1 or edges.shape != errors.shape:
+        raise WaveError("edges and errors must be equal one-dimensional arrays")
+    if edges.size < 2:
+        raise WaveError(f"only {edges.size} compared cycles")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(errors))):
+        raise WaveError("an edge time or phase error is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise WaveError("edge times do not rise")
+    return edges, errors
+
 
 def phase_errors(time, ref, fb, level, period):
     """Feedback edge minus reference edge, one value a reference cycle.
 
     Each rising reference edge is paired with the nearest rising feedback edge, so a
-    positive error means the feedback lags.
+    positive error means the feedback lags. A reference edge with no feedback edge
+    within half a period is left out.
     """
     ref_edges = crossings(time, ref, level, rising=True)
     fb_edges = crossings(time, fb, level, rising=True)
@@ -28,35 +45,59 @@ def phase_errors(time, ref, fb, level, period):
     return pairs[:, 0], pairs[:, 1]
 
 
-def settled_error(errors, window):
-    """Mean phase error over the last window cycles."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < window:
-        raise WaveError(f"only {errors.size} cycles, fewer than the window of {window}")
-    return float(np.mean(errors[-window:]))
+def lock_start(edges, errors, span, period, tolerance=LOCK_TOLERANCE):
+    """Index of the first cycle from which the loop stays locked to the end, or None.
 
-
-def locked_cycles(errors, window, tolerance, limit):
-    """Trailing reference cycles whose error stays within tolerance of the settled error.
-
-    A loop whose settled error is beyond limit is not locked, and gives 0.
+    A cycle is locked when the run covers span before it without a missing cycle and
+    the errors over that span, itself included, lie within tolerance of each other.
+    A loop counts as locked only from such a cycle on, so a swing or the filter zero's
+    slow tail never passes while it still moves the error by tolerance over the span.
     """
-    errors = np.asarray(errors, dtype=float)
-    final = settled_error(errors, window)
-    if abs(final) > limit:
-        return 0
-    count = 0
-    for error in errors[::-1]:
-        if abs(error - final) > tolerance:
+    edges, errors = _series(edges, errors)
+    if not (span > 0 and period > 0 and tolerance > 0):
+        raise ValueError("span, period and tolerance must be positive")
+
+    # break the run at missing cycles
+    gaps = np.nonzero(np.diff(edges) > 1.5 * period)[0]
+    first = gaps[-1] + 1 if gaps.size else 0
+
+    start = None
+    for index in range(edges.size - 1, first - 1, -1):
+        window = np.nonzero((edges >= edges[index] - span) & (np.arange(edges.size) <= index))[0]
+        if window[0] < first or edges[index] - edges[first] < span - period / 2:
             break
-        count += 1
-    return count
+        values = errors[window]
+        if values.max() - values.min() >= tolerance:
+            break
+        start = index
+    return start
 
 
-def tone_amplitude(time, value, frequency, start, stop):
-    """Peak amplitude of one tone over whole periods between start and stop."""
+def lock_figures(edges, errors, span, period, tolerance=LOCK_TOLERANCE):
+    """Locked cycles, and for a locked loop the static phase error over the locked stretch.
+
+    Returns a dict with locked_cycles, and with lock_time and spe when the loop locked.
+    """
+    edges, errors = _series(edges, errors)
+    start = lock_start(edges, errors, span, period, tolerance)
+    if start is None:
+        return {"locked_cycles": 0}
+    return {"locked_cycles": int(edges.size - start), "lock_time": float(edges[start]),
+            "spe": float(np.mean(errors[start:]))}
+
+
+def tone_amplitude(time, value, frequency, start, stop, detrend=False):
+    """Peak amplitude of one tone over whole periods between start and stop.
+
+    With detrend, a straight line fitted over the window is taken off first, so that a
+    slow drift of the waveform adds nothing at the tone.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise WaveError("time and value must be equal arrays of two samples or more")
+    if not np.all(np.isfinite(value)):
+        raise WaveError("waveform holds a value that is not finite")
     periods = math.floor((stop - start) * frequency + 1e-6)
     if periods < 1:
         raise WaveError("the window holds no whole period of the tone")
@@ -66,6 +107,8 @@ def tone_amplitude(time, value, frequency, start, stop):
         raise WaveError(f"the waveform does not cover {start:g} to {stop:g} s")
     grid = np.linspace(start, stop, 64 * periods, endpoint=False)
     samples = np.interp(grid, time, value)
+    if detrend:
+        samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
     phase = 2 * math.pi * frequency * grid
     in_phase = 2 * np.mean(samples * np.cos(phase))
     quadrature = 2 * np.mean(samples * np.sin(phase))
@@ -90,3 +133,46 @@ def average_power(time, current, vdd, start, stop):
         raise WaveError(f"the waveform does not cover {start:g} to {stop:g} s")
     grid = np.linspace(start, stop, 20001)
     return float(-vdd * np.mean(np.interp(grid, time, current)))
+
+
+def miscounts(ring_edges, divider_edges, divide):
+    """Divider periods that do not hold exactly divide ring periods.
+
+    Ring rising edges are counted in each interval between two divider rising edges,
+    the first edge left out and the second counted.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if divider_edges.size < 2:
+        raise WaveError(f"only {divider_edges.size} divider edges")
+    if ring_edges.size < divide:
+        raise WaveError(f"only {ring_edges.size} ring edges")
+    if ring_edges[0] > divider_edges[0] or ring_edges[-1] < divider_edges[-1]:
+        raise WaveError("the ring edges do not span the divider periods")
+    counts = np.diff(np.searchsorted(ring_edges, divider_edges, side="right"))
+    return int(np.count_nonzero(counts != divide)), counts.tolist()
+
+
+def filter_charge(values, cpout, c2, vctrl):
+    """Charge held on the filter's three capacitors."""
+    return (values["C1"] * np.asarray(cpout, dtype=float) + values["C2"] * np.asarray(c2, dtype=float)
+            + values["C3"] * np.asarray(vctrl, dtype=float))
+
+
+def wrong_corrections(base, shifted, sign):
+    """Cycles whose charge step differs from the base run's with the wrong sign.
+
+    base and shifted hold the filter charge before the first compared edge and after each
+    compared edge. A reference moved early must add charge (sign +1), one moved late
+    must take it away (sign -1).
+    """
+    base = np.asarray(base, dtype=float)
+    shifted = np.asarray(shifted, dtype=float)
+    if sign not in (1, -1):
+        raise ValueError("sign must be +1 or -1")
+    if base.shape != shifted.shape or base.ndim != 1 or base.size < 2:
+        raise WaveError("base and shifted must be equal arrays of two samples or more")
+    if not (np.all(np.isfinite(base)) and np.all(np.isfinite(shifted))):
+        raise WaveError("a charge sample is not finite")
+    steps = np.diff(shifted) - np.diff(base)
+    return int(np.count_nonzero(sign * steps <= 0)), steps.tolist()

@@ -101,3 +101,22 @@ def vctrl_for(points, target=4.0):
         if v2 > v1 and f1 <= target <= f2:
             return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
     raise RingError(f"{target} GHz lies outside {min(frequencies):g} to {max(frequencies):g} GHz")
+
+
+def gain_parts(below, above, step):
+    """Parts of the oscillator gain from runs at vctrl - step and vctrl + step.
+
+    below and above are (frequency in GHz, starving current I_sum in uA) pairs. Returns
+    Kvco in GHz/V, the exponent gamma of f against I_sum (f proportional to I_sum^gamma),
+    and dI_sum/dvctrl in uA/V.
+    """
+    if below is None or above is None or len(below) != 2 or len(above) != 2:
+        raise RingError("two (frequency, current) pairs are needed")
+    f_below, i_below, f_above, i_above = _numbers([*below, *above], "gain points")
+    if not step > 0:
+        raise RingError(f"gain step {step} must be positive")
+    if i_above <= i_below:
+        raise RingError(f"I_sum falls with vctrl ({i_below:g} to {i_above:g} uA)")
+    gain = kvco(f_below, f_above, step)
+    gamma = math.log(f_above / f_below) / math.log(i_above / i_below)
+    return {"kvco": gain, "gamma": gamma, "disum_dv": (i_above - i_below) / (2 * step)}

@@ -4,13 +4,23 @@ import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 
-from pll import spice
+from pll import drive, spice
 
-EDGES = (4, 8)
-STOP = 2.7
+EDGES = (2, 5)
+STOP = 2.0
+STEP = "4p"
+# steps of the reruns after "timestep too small", in order
+STEPS = ("4p", "2p", "1p")
+FINER = dict(zip(STEPS, STEPS[1:]))
 # start the ring from the tapped stage node pulled low
 KICK = "xr.o3"
 START_PREFIXES = ("xb", "xr")
+# Nodes that follow the band and range codes. The op of each run finds them, because the
+# balance point holds them at band 16 and range 1, and a bank switch's gate then takes about
+# a nanosecond to reach its own level through the 1-fin bit inverter.
+CODED = re.compile(r"^xr\.(n\d|m\d\d|s0|s1|sum|tail|vsn)$")
+# saved vectors of a band run
+SAVED = "v(ck) i(vrg) @n.xr.npd[ids]"
 NODE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 DECK = """* Ring band run
@@ -19,18 +29,18 @@ DECK = """* Ring band run
 {extra}
 Vdd vdd 0 {{vdd}}
 Vrg vddr 0 {{vdd}}
-Xb vdd 0 vdd vbn vbp vmid bias
+{ties}
+Xb vdd 0 hi vbn vbp vmid bias
 {vctrl_source}
 R3 vcs vctrl {{18.9k*rscale}}
 C3 vctrl 0 {{0.11p*cscale}}
-{bits}
-Xr vddr 0 vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck ring
+Xr vddr 0 vctrl vmid vbn vbp {bits} ck ring
 {loads}
 {start}
 * shunt every node with 1 Gohm so that the operating point converges at ff, where the
-* prescaler's dynamic nodes float, and relax reltol, because at -40 C a 2 ps step fails
-* on vbn at the default (the frequency moves by under 0.01 %)
-.options rshunt=1e9 reltol=2e-3
+* prescaler's dynamic nodes float, and leave abstol at 0.1 nA, far below the bias's branch
+* currents of microamperes
+.options rshunt=1e9 abstol=1e-10
 .control
 set num_threads=1
 {analysis}
@@ -39,17 +49,27 @@ echo SIMULATION DONE
 .end
 """
 
-LOADS = """Xpresc vdd 0 ck 0 pout presc
-Xbuf vdd 0 ck out 0 0 0 0 0 0 0 0 vdd outbuf
-Xpin out 0 vdd pin BUFx16f_ASAP7_75t_L
+# Load the prescaler's output with two kit inverters in place of the swallow counter's 21
+# clock fins. Left open, its edges run on its own driver's drain capacitance alone, and
+# Newton fails within them at any step, which ngspice blames on whichever bias node it
+# checks first.
+LOADS = """Xpresc vdd 0 ck lo pout presc
+xclk1 0 vdd pout pl1 INVx2_ASAP7_75t_L
+xclk2 0 vdd pout pl2 INVx2_ASAP7_75t_L
+Xbuf vdd 0 ck out lo lo lo lo lo lo lo lo hi outbuf
 Cpin out 0 20f"""
+
+# The serializer pin's kit buffer loads the output buffer, not the ring, and its extracted
+# netlist costs a third of a run's time, so the ring bench leaves it out (the ring moves by
+# under 0.01 % at tt).
+PIN = "Xpin out 0 vdd pin BUFx16f_ASAP7_75t_L"
 
 # The operating point does not converge when the chain of inverters after the ring sits
 # at its trip points. The balance run leaves the loads out, and every band run holds the
 # bias and ring nodes at its voltages with .ic, the tapped node at vss, while its own
 # operating point is found. Avoid uic here, because the devices' internal nodes then
 # start at zero and the decoupled bias takes tens of ns to recover.
-BALANCE = """.nodeset v(vbn)=0.37 v(vbp)=0.29 v(vmid)=0.4 v(xb.st)=0 v(xb.enb)=0 v(xb.sx)={vdd}"""
+BALANCE = """.nodeset v(vbn)=0.33 v(vbp)=0.26 v(vmid)=0.43 v(xb.enb)=0 v(xb.vd)=0.12 v(xb.vr)=0.31 v(xb.g2)=0.05"""
 
 OPERATING_POINT = """op
 let iunit_a = @n.xb.nn1[ids]
@@ -59,21 +79,29 @@ let vmid_v = v(vmid)
 print iunit_a vbn_v vbp_v vmid_v
 print all"""
 
-TRANSIENT = """tran {step} {stop}n 0 {step}
+# Keep the print step far below the maximum step, because a 4 ps print step gave "timestep
+# too small" on the ring's first edges.
+TRANSIENT = """save {saved}
+tran 0.1p {stop}n 0 {step}
 meas tran t_first when v(ck)={half} rise={first}
 meas tran t_last when v(ck)={half} rise={last}
 meas tran ck_high max v(ck) from=t_first to=t_last
 meas tran ck_low min v(ck) from=t_first to=t_last
 meas tran ring_a avg i(Vrg) from=t_first to=t_last
+meas tran sum_a avg @n.xr.npd[ids] from=t_first to=t_last
 let freq_ghz = {periods}/(t_last - t_first)/1e9
 let ring_mw = -ring_a*{vdd}*1e3
-print freq_ghz ring_mw"""
+let isum_ua = abs(sum_a)*1e6
+print freq_ghz ring_mw isum_ua"""
 
 
-def bit_sources(code, range_code, vdd):
-    lines = [f"Vr{bit} r{bit} 0 {vdd * ((range_code >> bit) & 1)}" for bit in range(2)]
-    lines += [f"Vb{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
-    return "\n".join(lines)
+def bit_nets(code, range_code):
+    """Nets of the range and band bits, r0 r1 b0 to b4, on the tie cells' outputs."""
+    bits = drive.bits(range_code, 2) + drive.bits(code, 5)
+    return " ".join("hi" if bit else "lo" for bit in bits)
+
+
+TIES = "\n".join(drive.levels([("hi", True), ("lo", False)]))
 
 
 def node_voltages(log):
@@ -99,7 +127,7 @@ class Bench:
         self.vdd = spice.corner_params()["vdd"]
         self.kit = os.path.join(workdir, "kit_cells.spice")
         with open(self.kit, "w") as handle:
-            handle.write(spice.kit_cell("BUFx16f_ASAP7_75t_L"))
+            handle.write(drive.kit_text(("BUFx16f_ASAP7_75t_L",)))
         self.extra = f".include {self.kit}"
         self.check_cells()
 
@@ -110,17 +138,22 @@ class Bench:
             if f".subckt {cell} " not in text:
                 raise spice.SimError(f"cell {cell} is not in the netlist")
 
-    def run(self, name, code, range_code, vctrl, stop=STOP, step="2p"):
-        """One transient with vctrl driven from a DC source through R3."""
+    def run(self, name, code, range_code, vctrl, stop=STOP, step=STEP, pin=True):
+        """One transient with vctrl driven from a DC source through R3.
+
+        pin=False leaves the serializer pin's kit buffer off the output buffer.
+        """
         first, last = EDGES
-        start = dict(self.nodes, vctrl=vctrl, vcs=vctrl)
+        start = {node: value for node, value in self.nodes.items() if not CODED.match(node)}
+        start.update(vctrl=vctrl, vcs=vctrl)
         start[KICK] = 0.0
         start = " ".join(f"v({node})={value:.5f}" for node, value in start.items())
         deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra,
-                           vctrl_source=f"Vc vcs 0 {vctrl:.5f}",
-                           bits=bit_sources(code, range_code, self.vdd), loads=LOADS,
+                           ties=TIES, vctrl_source=f"Vc vcs 0 {vctrl:.5f}",
+                           bits=bit_nets(code, range_code),
+                           loads=LOADS + ("\n" + PIN if pin else ""),
                            start=f".ic {start}",
-                           analysis=TRANSIENT.format(stop=stop, step=step, half=self.vdd / 2, first=first,
+                           analysis=TRANSIENT.format(saved=SAVED, stop=stop, step=step, half=self.vdd / 2, first=first,
                                                      last=last, periods=last - first,
                                                      vdd=self.vdd), vdd=self.vdd)
         try:
@@ -130,29 +163,34 @@ class Bench:
                 text = handle.read()
             values = spice.measures(text)
 
-            # rerun a slow band once over a longer time
-            if "t_first" in values and "t_last" not in values and stop == STOP:
-                return self.run(name + "_long", code, range_code, vctrl, 2 * STOP, step)
+            # rerun at a finer step, which ff needs on the first edge of ck in some bands
+            if "Timestep too small" in text:
+                if step in FINER:
+                    return self.run(f"{name}_{FINER[step]}", code, range_code, vctrl, stop,
+                                    FINER[step], pin)
+                raise
 
-            # rerun once at a 1 ps step, which the models need at ff in some bands
-            if "Timestep too small" in text and step == "2p":
-                return self.run(name + "_fine", code, range_code, vctrl, stop, "1p")
+            # rerun a slow band once over a longer time
+            if "t_first" in values and "t_last" not in values and not name.endswith("_long"):
+                return self.run(name + "_long", code, range_code, vctrl, max(2 * stop, STOP), step,
+                                pin)
             raise
         values = spice.measures(log)
 
-        for key in ("t_first", "t_last", "ck_high", "ck_low", "freq_ghz", "ring_mw"):
+        for key in ("t_first", "t_last", "ck_high", "ck_low", "freq_ghz", "ring_mw", "isum_ua"):
             if key not in values:
                 raise spice.SimError(f"{name}: measure {key} is missing, the ring may not oscillate")
         swing = values["ck_high"] - values["ck_low"]
         if swing < 0.8 * self.vdd:
             raise spice.SimError(f"{name}: ck swings only {swing:.3f} V")
         print(f"{name}: {values['freq_ghz']:.4f} GHz", flush=True)
+        values["step"] = step
         return values
 
     def balance(self):
         """Bias voltages, vmid and Iunit at this corner, from the operating point."""
         deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra,
-                           vctrl_source="Vc vcs 0 0.4", bits=bit_sources(16, 1, self.vdd),
+                           ties=TIES, vctrl_source="Vc vcs 0 0.4", bits=bit_nets(16, 1),
                            loads="", start=BALANCE.format(vdd=self.vdd),
                            analysis=OPERATING_POINT, vdd=self.vdd)
         log = spice.run(deck, self.workdir, "balance")

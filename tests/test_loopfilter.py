@@ -9,10 +9,6 @@ from pll import loopfilter
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LPF = os.path.join(ROOT, "cells", "lpf.sp")
-ELEMENT = re.compile(r"^\s*([RC][0-9])\s+\S+\s+\S+\s+\{\s*([0-9.eE+-]+)\s*([pfnkK]?)\s*\*\s*([rc]scale)\s*\}"
-                     r"(?:\s*\$\s*(.*))?$")
-LESS = re.compile(r"less\s+([0-9.]+)\s*fF")
-SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3, "K": 1e3}
 
 # plan's design point, as printed in its table
 PLAN = {"Tp": 7.06e-9, "Tz": 143.6e-9, "C1": 0.56e-12, "C2": 10.9e-12, "R2": 13.2e3,
@@ -25,25 +21,7 @@ def values():
 
 def parse_lpf(text):
     """R and C values of an lpf deck, with any stated parasitic capacitance added back."""
-    found = {}
-    for line in text.splitlines():
-        if not re.match(r"^\s*[RC][0-9]", line):
-            continue
-        match = ELEMENT.match(line)
-        if not match:
-            raise ValueError(f"lpf line not understood: {line.strip()!r}")
-        name, number, suffix, scale, comment = match.groups()
-        if (name[0] == "R") != (scale == "rscale"):
-            raise ValueError(f"{name} scales with {scale}: {line.strip()!r}")
-        value = float(number) * SUFFIX[suffix]
-        less = LESS.search(comment or "")
-        if less:
-            value += float(less.group(1)) * 1e-15
-        found[name] = value
-    missing = {"C1", "R2", "C2", "R3", "C3"} - set(found)
-    if missing:
-        raise ValueError(f"lpf has no line for {', '.join(sorted(missing))}")
-    return found
+    return loopfilter.cell_values(text)
 
 
 # known answers
@@ -135,6 +113,17 @@ def test_lpf_garbled_line():
     swapped = re.sub(r"\{13\.22k\*rscale\}", "{13.22k*cscale}", text)
     with pytest.raises(ValueError, match="scales with cscale"):
         parse_lpf(swapped)
+
+
+def test_lpf_corner_scales():
+    text = "C1 a b {0.5p*cscale} $ less 10 fF\nR2 a c {2k*rscale}\nC2 c b {3p*cscale}\n" \
+           "R3 a d {4k*rscale}\nC3 d b {0.1p*cscale}\n"
+    print("checking the ss scales on a known deck")
+    cell = loopfilter.cell_values(text, rscale=1.2, cscale=1.15)
+    assert cell["C1"] == pytest.approx(0.5e-12 * 1.15 + 10e-15)
+    assert cell["R2"] == pytest.approx(2.4e3)
+    assert cell["C2"] == pytest.approx(3.45e-12)
+    assert cell["R3"] == pytest.approx(4.8e3)
 
 
 def test_lpf_parser_known_answer():

@@ -133,3 +133,33 @@ def test_bad_range_input():
         ringmeas.choose_range({})
     with pytest.raises(RingError, match="not a number"):
         ringmeas.choose_range({0: 3.5, 1: None})
+
+
+# gain parts
+def test_gain_parts_known_answer():
+    print("gain parts: f proportional to I_sum^0.8")
+    i_below, i_above = 1000.0, 1100.0
+    f_below = 4.0
+    f_above = f_below * (i_above / i_below) ** 0.8
+    parts = ringmeas.gain_parts((f_below, i_below), (f_above, i_above), 0.025)
+    assert parts["gamma"] == pytest.approx(0.8)
+    assert parts["disum_dv"] == pytest.approx(2000.0)
+    assert parts["kvco"] == pytest.approx((f_above - f_below) / 0.05)
+
+
+def test_gain_parts_swapped_points_fail():
+    with pytest.raises(RingError, match="falls"):
+        ringmeas.gain_parts((4.2, 1100.0), (4.0, 1000.0), 0.025)
+    with pytest.raises(RingError, match="I_sum falls"):
+        ringmeas.gain_parts((4.0, 1100.0), (4.2, 1000.0), 0.025)
+
+
+@pytest.mark.parametrize("below, above", [
+    (None, (4.2, 1100.0)),
+    ((4.0,), (4.2, 1100.0)),
+    ((4.0, "x"), (4.2, 1100.0)),
+    ((4.0, -1000.0), (4.2, 1100.0)),
+])
+def test_gain_parts_bad_input(below, above):
+    with pytest.raises(RingError):
+        ringmeas.gain_parts(below, above, 0.025)

@@ -1,24 +1,30 @@
 * Synthesizer core
 .subckt pll_core vdd vss ref_in clk_out bias_en pfd_en preset presetb rstb
-+ r0 r1 b0 b1 b2 b3 b4 s0 s1 s2 t0 t1 t2 t3 t4 t5 t6 t7 t8 phase_ok vctrl
++ r0 r1 g0 g1 g2 g3 b0 b1 b2 b3 b4 s0 s1 s2 t0 t1 t2 t3 t4 t5 t6 t7 t8 phase_ok vctrl
+
+* The bias, ring, prescaler and buffer come first and in the oscillator bench's order.
+* ngspice draws each device's threshold offset in netlist order, so they get the same
+* offsets here as in the ring runs that set the loop's codes and vctrl.
 
 * bias
 xbias vdd vss bias_en vbn vbp vmid bias
 
-* detector and pump
-xpfd vdd vss ref_in fdiv pfd_en up upb dn dnb phase_ok pfd
-xcp vdd vss up upb dn dnb vbn preset presetb vmid cpout c2 cp
-xlpf vss cpout c2 vctrl lpf
-
 * oscillator
 xring vdd vss vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck ring
 
-* feedback divider
+* prescaler
 xpresc vdd vss ck mc pout presc
-xswallow vdd vss pout rstb s0 s1 s2 mc fdiv swallow
 
 * output
 xbuf vdd vss ck clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 outbuf
+
+* detector, pump and filter
+xpfd vdd vss ref_in fdiv pfd_en up upb dn dnb phase_ok pfd
+xcp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb vmid cpout c2 cp
+xlpf vss cpout c2 vctrl lpf
+
+* swallow counter
+xswallow vdd vss pout rstb s0 s1 s2 mc fdiv swallow
 
 * wire load
 cw1 vbn vss {cwire}

@@ -11,10 +11,9 @@ Nlp dp vbp vdd vdd pmos_lvt l=40n nfin=20
 Nlm vdd vmid tm 0 nmos_lvt l=40n nfin=12
 Ctm tm 0 1f
 
-* relax reltol, because the default stalls on vbn as the start-up releases
-.options reltol=2e-3
 .control
 set num_threads=1
+save all @n.xb.nn1[ids] @n.xb.np2[ids]
 tran 5p 300n 0 20p
 meas tran iunit_off_ua find @n.xb.nn1[ids] at=95n
 meas tran iunit_ua find @n.xb.nn1[ids] at=295n

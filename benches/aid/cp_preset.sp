@@ -15,17 +15,17 @@ Vpresetb presetbsource 0 pwl 0 {vdd} 1n {vdd} 1.02n 0
 Rpresetb presetbsource presetb 50
 
 * filter charged from 0 V and from vdd, pump idle
-Xlow vdd 0 0 vdd 0 vdd vbn preset presetb vmid cpoutlow c2low cp
+Xlow vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb vmid cpoutlow c2low cp
 Xflow 0 cpoutlow c2low vctrllow lpf
-Xhigh vdd 0 0 vdd 0 vdd vbn preset presetb vmid cpouthigh c2high cp
+Xhigh vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb vmid cpouthigh c2high cp
 Xfhigh 0 cpouthigh c2high vctrlhigh lpf
 .ic v(cpoutlow)=0 v(c2low)=0 v(vctrllow)=0 v(cpouthigh)={vdd} v(c2high)={vdd} v(vctrlhigh)={vdd}
 
 * drive capability at vmid -/+ 0.2 V
 Vsource sourcenode 0 0.2
 Vsink sinknode 0 0.6
-Xsource vdd 0 0 vdd 0 vdd vbn preset presetb vmid sourcenode sourcenode cp
-Xsink vdd 0 0 vdd 0 vdd vbn preset presetb vmid sinknode sinknode cp
+Xsource vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb vmid sourcenode sourcenode cp
+Xsink vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb vmid sinknode sinknode cp
 
 .tran 10p 400n 0 20p uic
 .control

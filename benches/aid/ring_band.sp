@@ -24,7 +24,7 @@ Xpresc vdd 0 ck 0 pout presc
 Xbuf vdd 0 ck out 0 0 0 0 0 0 0 0 vdd outbuf
 Cpin out 0 25f
 
-.nodeset v(vbn)=0.37 v(vbp)=0.29 v(vmid)=0.4 v(xb.st)=0 v(xb.enb)=0 v(xb.sx)=0.7
+.nodeset v(vbn)=0.38 v(vbp)=0.26 v(vmid)=0.41 v(xb.enb)=0 v(xb.vd)=0.17 v(xb.vr)=0.36 v(xb.g2)=0.12
 .nodeset v(xr.sum)=0.3 v(xr.vsn)=0.4 v(xr.tail)=0.13 v(xr.o1)=0.35 v(xr.o2)=0.35 v(xr.o3)=0.35
 .control
 set num_threads=1

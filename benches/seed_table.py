@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+"""Calibration seed table generator."""
+
+import argparse
+import os
+import pprint
+import resource
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from pll import ringsim, spice  # noqa: E402
+
+CORNER = "tt"
+SEED = 1
+RANGES = 4
+BANDS = 32
+TRIES = 5
+OUTPUT = os.path.join(spice.ROOT, "pll", "seeds.py")
+
+
+def target_ghz(swallow):
+    return (14 + swallow) * 0.25
+
+
+class Search:
+    """Ring runs at vmid, each (range, band) run once."""
+
+    def __init__(self, bench, vmid):
+        self.bench = bench
+        self.vmid = vmid
+        self.measured = {}
+
+    def frequency(self, range_code, band):
+        key = (range_code, band)
+        if key not in self.measured:
+            result = self.bench.run(f"r{range_code}_b{band:02d}", band, range_code, self.vmid)
+            self.measured[key] = result["freq_ghz"]
+        return self.measured[key]
+
+    def spans(self, range_code, target):
+        """Whether the range's slowest and fastest bands lie on both sides of the target.
+
+        Band 0 is the slowest, and band 0 is run only when band 31 passes the target.
+        """
+        if target >= self.frequency(range_code, BANDS - 1):
+            return False
+        return target > self.frequency(range_code, 0)
+
+    def known(self, range_code):
+        return {band: freq for (code, band), freq in self.measured.items() if code == range_code}
+
+    def around(self, range_code, target):
+        known = self.known(range_code)
+        slow = max(band for band, freq in known.items() if freq <= target)
+        fast = min(band for band, freq in known.items() if freq > target)
+        if fast < slow:
+            raise spice.SimError(f"range {range_code}: bands are not monotonic near {target} GHz")
+        return slow, fast, known
+
+    def position(self, range_code, target):
+        """Band position of the target, interpolated in period between the run bands around it.
+
+        The period grows close to linearly with the bank capacitance that a low bit
+        switches in, so the interpolation is taken on 1/f.
+        """
+        slow, fast, known = self.around(range_code, target)
+        period_slow, period_fast = 1 / known[slow], 1 / known[fast]
+        spacing = (known[fast] - known[slow]) / (fast - slow)
+        return slow + (period_slow - 1 / target) / (period_slow - period_fast) * (fast - slow), spacing
+
+    def predicted_error(self, range_code, target):
+        """Distance of the range's nearest band from the target, from the bands run so far."""
+        if not self.spans(range_code, target):
+            ends = [self.measured[key] for key in self.measured if key[0] == range_code]
+            return min(abs(freq - target) for freq in ends), 0.0
+        place, spacing = self.position(range_code, target)
+        fraction = place - int(place)
+        return min(fraction, 1 - fraction) * spacing, spacing
+
+    def bracket(self, range_code, target):
+        """Run bands by secant steps until two adjacent bands bracket the target."""
+        for _ in range(TRIES):
+            slow, fast, _ = self.around(range_code, target)
+            if fast - slow == 1:
+                return
+            place, _ = self.position(range_code, target)
+            self.frequency(range_code, min(max(round(place), slow + 1), fast - 1))
+        print(f"range {range_code}: no adjacent bracket of {target} GHz after {TRIES} runs", flush=True)
+
+    def nearest(self, target):
+        """Nearest (range, band), bracketed in every range that the end runs leave in doubt.
+
+        A range is bracketed when its predicted error lies within a tenth of a band
+        spacing of the best range's, so that interpolation error cannot hide a closer band.
+        """
+        errors = {code: self.predicted_error(code, target) for code in range(RANGES)}
+        best = min(error for error, _ in errors.values())
+        margin = 0.1 * max(spacing for _, spacing in errors.values())
+        for code, (error, _) in errors.items():
+            if error <= best + margin and self.spans(code, target):
+                self.bracket(code, target)
+        return min(self.measured, key=lambda key: (abs(self.measured[key] - target), key))
+
+    def reached(self, target):
+        """Whether some range has run bands on both sides of the target."""
+        for range_code in range(RANGES):
+            known = [freq for (code, _), freq in self.measured.items() if code == range_code]
+            if any(freq <= target for freq in known) and any(freq > target for freq in known):
+                return True
+        return False
+
+
+def write_table(path, seeds, reached, measured, vmid, cpu):
+    table = {swallow: {"range": code, "band": band, "freq_ghz": round(measured[(code, band)], 4),
+                       "reached": reached[swallow]}
+             for swallow, (code, band) in seeds.items()}
+    runs = {key: round(value, 4) for key, value in sorted(measured.items())}
+    lines = [
+        "# Generated by benches/seed_table.py from the typical ring at vmid. Do not edit by hand;",
+        "# run python3 benches/seed_table.py again after any change to the ring or its bias.",
+        '"""Calibration seeds of range and band, indexed by S."""',
+        "",
+        f"CORNER = {CORNER!r}",
+        f"MISMATCH_SEED = {SEED}",
+        f"VMID_V = {vmid:.4f}",
+        f"RING_RUNS = {len(measured)}",
+        f"CPU_S = {cpu:.0f}",
+        "",
+        "# S: range, band and ring frequency at vmid, and whether any range reaches (14 + S) x 250 MHz",
+        "SEEDS = " + pprint.pformat(table, sort_dicts=True),
+        "",
+        "# every (range, band) run, GHz at vmid",
+        "MEASURED_GHZ = " + pprint.pformat(runs, sort_dicts=True),
+        "",
+        "",
+        "def codes(swallow):",
+        '    """Range and band seed for S."""',
+        "    seed = SEEDS[swallow]",
+        '    return seed["range"], seed["band"]',
+        "",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dir", default=os.path.join(spice.ROOT, "build", "divider", "seed_table"))
+    parser.add_argument("--output", default=OUTPUT)
+    args = parser.parse_args(argv)
+
+    # the typical ring outside signoff, at a fixed mismatch seed
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        os.environ.pop(name, None)
+    os.environ["SIGNOFF_CORNER"] = CORNER
+    os.environ["SIGNOFF_SEED"] = str(SEED)
+    print(f"seed table from the {CORNER} ring, seed {SEED}, in {args.dir}", flush=True)
+
+    try:
+        bench = ringsim.Bench(args.dir)
+        vmid = bench.balance()
+        search = Search(bench, vmid)
+
+        # nearest band of every range for each S
+        seeds, reached = {}, {}
+        for swallow in range(5):
+            target = target_ghz(swallow)
+            seeds[swallow] = search.nearest(target)
+            reached[swallow] = search.reached(target)
+            code, band = seeds[swallow]
+            print(f"S {swallow}: {target:.2f} GHz, range {code}, band {band}, "
+                  f"{search.measured[seeds[swallow]]:.4f} GHz"
+                  + ("" if reached[swallow] else ", outside every range"), flush=True)
+    except spice.SimError as error:
+        print(f"seed table failed: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    write_table(args.output, seeds, reached, search.measured, vmid, cpu)
+    print(f"{len(search.measured)} ring runs, {cpu:.0f} CPU s, written to {args.output}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
