@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter pytest signoff test plots clean
+.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter behavioural pytest signoff test plots clean
 
 all: lock
 
@@ -45,6 +45,9 @@ seeds:
 
 filter:
 	$(PYTHON) -m pll.loopfilter
+
+behavioural:
+	$(PYTHON) -m pll.spice benches/aid/loop_behavioural.sp --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

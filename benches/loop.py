@@ -33,7 +33,7 @@ PRE_ROLL = 6.4e-9
 DIVIDER_SETTLED = 2e-9
 CHARGE_DELAY = 0.8e-9
 VCTRL_TRIES = 2
-VCTRL_TOLERANCE = 2e-5
+VCTRL_TOLERANCE = 1e-4
 WHOLE_PRESET_END = 20e-9
 CORE = os.path.join(spice.ROOT, "top", "pll_core.sp")
 
@@ -246,9 +246,9 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
     vctrl = entry["vctrl_lock_v"]
 
     # Find the divider's edges with the detector held, at the tolerances of the runs below.
-    # The transistor ring is measured in the same run, and vctrl is moved once by its
-    # frequency error over Kvco, because the block runs' fit leaves the ring a few hundred
-    # kHz off, which the ten cycles would show as drift.
+    # The transistor ring is measured in the same run, and a ring more than 0.01 % off
+    # N fref moves vctrl once by its error over Kvco, so that the ten cycles start on
+    # frequency and any drift comes from the loop.
     for attempt in range(VCTRL_TRIES):
         print(f"cycles: divider phase run at vctrl {vctrl:.5f} V", flush=True)
         ic = core_start(bench, vctrl)

@@ -157,7 +157,7 @@ concrete case, and the plan was changed where the case held.
        the product itself with a charge step (case 5 below).
      - Rows gain_product, bandwidth_typical, bandwidth_low, bandwidth_high and peaking of the
        model bench at tt, ss and ff over N = 14, 16 and 18. Attempts 1 to 3 in the gain
-       product record. The planted fault pump_gain_reversed.
+       product record. The planted fault pump_msb_switch.
    * - 12
      - Six seeds of 15 mV offsets at ss parted Iup and Idn from 0.97 to 1.89, and the reset
        overlap of 78 to 89 ps at ss turned that into 71 ps of offset.

@@ -8,8 +8,16 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The slow corner was not covered.** The first ring reached only 3.6 GHz at ss, with an overlap near 0.25 of a spacing. The transconductor tail now scales with the range code, and the fixed load went from 210 to 180 fF a node.
 - **The operating point did not converge.** The inverter chain after the ring sits at its trip points, and at ff the prescaler's dynamic nodes float. The ring runs now take the bias and ring voltages from an operating point without the loads, hold them with `.ic` while the loaded operating point is found, pull one stage node low as the start kick, and shunt every node with 1 Gohm.
 - **"Timestep too small" on vbn.** BSIM-CMG stalled on the bias node at ff with a 2 ps step and at tt with a 5 ps step. reltol is relaxed to 2e-3 (the frequency moves by under 0.01 %), and a ring run that still fails is repeated once at 1 ps.
-- **The 1/R gain law does not hold.** Iunit times Kvco is 0.32 of typical at ss and 1.68 at ff. The control pair runs in weak inversion, so its gm follows I/(n Vt) and falls hot. This is open (see the README).
-- **The bias start-up deck fails in transient** with "timestep too small" on vbn right after en rises, so start-up from power-on is not shown yet. This is open.
+- **The 1/R gain law does not hold.** Iunit times Kvco is 0.32 of typical at ss and 1.68 at ff. The control pair runs in weak inversion, so its gm follows I/(n Vt) and falls hot. The pump now copies the range DAC and a calibrated gain code takes what is left (see the gain product record).
+- **The bias start-up deck failed in transient** with "timestep too small" on vbn right after en rose. The failure did not come back with the rebuilt bias at tt, ss or ff, and the start-up deck is now a bench of its own.
+- **The beta multiplier collapsed under mismatch.** Iunit was 2.3 uA against 10 uA at tt, seed 1, because its resistor carried 74 mV against a 21 mV sigma of the pair's offset difference. The bias is now threshold-referenced, with about 0.34 V across its resistor, and Iunit stays within 12 % over seeds 1 to 5.
+- **The first threshold-referenced loop sat at its rail.** Np2's gate sat at 17 to 30 mV with about 10 mV across Np2, so the bias worked as a degenerated PMOS and Newton stalled on vr. Np1 of 2 fins, Nn4 of 1 fin and Np2 of 48 fins put g2 at 0.09 to 0.16 V.
+- **The vbn loop of the bias had 23 degrees of margin at ss.** Nn4 and Np2 form a positive path from vbn to vd through g2. 200 fF on g2 and 30 fF on vr give 66 degrees or more at every corner, and start-up slows to 130 ns at tt.
+- **A 4 ps print step stalled every ring run** on the bias node vr at the first edges. The runs use a 0.1 ps print step with a 4 ps maximum step.
+- **Ring runs stalled on the bias nodes.** The cause was the prescaler output, which the ring bench left unloaded, and ngspice named a bias node. pout is now loaded by two kit inverters with the swallow counter's 21 clock fins.
+- **Band 16 ran slower than band 15 at ss.** Every band run started from the balance point's node voltages, taken at band 16, so the gate of the largest bank switch started at 0 V in bands 0 to 15 and charged during the measured periods. Each run now solves its bank and DAC nodes in its own operating point.
+- **Kvco read 6 % high at ff** when one of its two runs fell back to a 2 ps step. Both points are now rerun at one step.
+- **tt and ff share a range code**, so the ring's own gain law leaves Icp Kvco at 1.55 of tt at ff (attempts 2 and 3 of the gain product record).
 
 ## Charge pump
 
@@ -18,7 +26,13 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The disabled preset buffer leaked 7 to 9 nA into the filter at ss**, as its output drifted to 0.6 V. A header switch did not help and cost 60 mV of headroom. A one-fin keeper that ties the buffer output to the idle node fixed it (40 pA).
 - **The first preset buffer sourced only 68 uA at ss, with 11 mV of offset.** A larger tail and input pair, without the header, give 117 uA and 2.5 mV.
 - **The ff preset run stopped with "timestep too small"** when the buffer tail switched on. A 20 ps maximum step fixed that run.
-- **Up current 20 % below down at ss and cpout = 0.50 V.** The plain mirrors have no headroom left there. This is open.
+- **Up current 20 % below down at ss and cpout = 0.50 V.** The plain mirrors had no headroom left there. An amplifier now sets the pmos source so that the idle node draws no net current, which matches Iup to Idn over the whole window (pump bench).
+- **Icp spread by about 35 % from seed to seed.** The copy legs run at vbn's density and the mirrors at 2 to 5 uA a fin, so a 15 mV offset moves each stage by about 20 %. Source resistors on the gain legs and mirrors cut the cell's own spread to 0.72 to 1.35 of the mean. What is left comes mostly from vbn, which every copy shares, and the charge-step calibration measures it.
+- **The first resistor values starved the gain legs at ss**, and range 2 fell to 26.6 uA. A 16-fin nmos mirror, wider gain switches and smaller resistors fixed it.
+- **Three pumps in one deck read 18, 42 and 43 uA at one code**, because each instance draws its own offsets. Pump currents for the model come from one pump a deck.
+- **The pump current run stalled at ff** on the first time point, on a tie cell's internal gate node. Its code levels now come from kit inverters.
+- **The pump bench's operating point diverged at ff** with the detector's dynamic nodes free. The detector is held in reset for the operating point and released at 0.3 ns, and gmin stepping is skipped for source stepping.
+- **A 4 ps maximum step moved the bench's offset by 2 ps.** The bench keeps 2 ps and runs its charge cycles at a 1.2 ns period, which agrees with a 4 ns period within 0.4 ps.
 
 ## Output buffer
 
@@ -35,6 +49,10 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Reset pulse of 24 ps at ff**, short of the 30 ps that turns both pump switches fully on. Two more inverters and a heavier last stage give 31 ps.
 - **phase_ok accepted a 300 ps lead at ss.** The RC delays with one-fin drivers spread about 2.5 times from ff to ss. Three-fin drivers, so that the resistor sets the delay, and separate lead and lag resistors fixed it.
 - **The DC operating point fails** with the dynamic TSPC nodes, so every divider and detector bench starts with `uic`.
+- **The reset overlap spread 2.5 times from ff to ss** (31 ps at ff, 78 to 89 ps at ss). The reset delay is now a resistor into a long nmos gate, whose capacitance is larger at ff, so the RC part stays nearly flat, and the gate part is shorter. The overlap is 30.4 to 38.7 ps at tt, 30.5 to 40.9 ps at ss and 30.6 to 37.7 ps at ff over five seeds.
+- **A tie cell stalled the divider runs** at start-up with a supply step and at ff. The supply ramps over 100 ps and the levels come from kit inverters.
+- **The first fdiv period after reset counted 12 in place of 16**, because the counter settles in it. The divider bench judges the periods after it.
+- **The divider bench took 600 to 990 CPU s a corner** with the output buffer cell on ck. A 0.8 fF capacitor gives the bench driver the same rising edge as the buffer cell (6.95 ps, and 6.0 against 5.1 ps falling), at half the devices.
 
 ## Loop
 
@@ -44,4 +62,13 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The loop stalled on ref_in at ff.** The 50 ohm source drove only the detector's input gates and 0.15 fF of wire, a node with a time constant of about 15 fs, and the run stopped at 18 ns with "timestep too small" on ref_in. The bench now gives the reference input 50 fF of pad, ESD and route capacitance (a 2.5 ps time constant), which the run passes.
 - **The loop stalled on the trim sign input.** At tt and ss the run stopped 12 ns after release with "timestep too small" on the branch of the DC source on t8. A source tied straight to gates leaves the gate leakage as its branch current, an unknown that BSIM-CMG does not converge. Every logic input of the loop bench is now driven through 1 kOhm, like a logic cell's output, and the tt and ss runs pass at 4 ps.
 - **The loop still stalls at ff.** With the logic inputs behind 1 kOhm, the ff run stops with "timestep too small" on bias_en after 30 ns at 4 ps and on rstb after 350 ns at 3 ps. This is open. A 2 ps step would take about 100 minutes at ff, so the split of the loop into a behavioural settling run and ten transistor cycles is the planned way round.
+- **A decaying error counted as locked.** The rule of 5 ps from the mean of the last 10 cycles passed the filter zero's tail. A cycle now counts only once its error has varied by less than 1 ps over the two zero time constants before it.
+- **Mismatch draws followed the netlist order**, so the core's ring drew other offsets than the ring runs that set vctrl. The core lists its blocks in the ring bench's order, the settling deck takes dummy draws in their place, and the bench compares the draws of both runs.
+- **The settling run stalls at steps over 4 ps.** A step that crosses a divider edge or the detector reset lands the detector's small nodes mid-transition, and Newton does not recover (ngspice names ref_in). Breakpoints around the edges cost more points than a plain 4 ps step, so the run stays at 4 ps (2.5 ps at ff), which keeps the loop bench over its CPU budget.
 - **The loop bench saw only the pump.** A command bench's netlist holds only the cells that its `cell` key names, so the loop bench lists every cell and the ring bench lists the ring, bias, prescaler and buffer.
+
+## Gain calibration
+
+- **A calibration of Kvco alone left Icp Kvco at 0.54 of design at ss** (model bench, ss, seed 1), because it trusts a typical pump current, and the pump current follows Iunit, which follows 1/R. The calibration now steps the filter with a known number of pump cycles and counts the prescaler before and after, which measures the product itself.
+- **A 64-cycle count resolved only 6 counts of the charge step at ss.** The step is counted over 128 reference cycles.
+- **A gain code aimed at one product for every N moved the crossover as 1/N**, 1.29 times from N = 18 to N = 14. The code now aims at 40 uA x 1.0 GHz/V x N/16.

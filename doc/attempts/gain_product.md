@@ -157,3 +157,53 @@ gamma 0.71 and 1.75 mW, so codes 2 and 3 stay spare at the slow-cold crossing.
 
 The product now holds within 0.707 to 1.414 at tt and ss and is still 1.55 at ff, for the
 reason given under attempt 2, so the pump's gain code remains the fallback there.
+
+
+## Attempt 4: gain code from a Kvco calibration
+
+The ring and bias are those of attempt 3. The pump copies the range DAC at a quarter of its
+fins and scales the copy by a 4-bit gain code, Icp = Icopy (8 + g)/16, with source
+resistors on its mirrors. The calibration of the architecture sets the code: the preset
+holds vctrl at vmid - 50 mV and vmid + 50 mV, a count of the prescaler over 64 reference
+cycles at each level gives Kvco, and the code brings a typical-corner Icopy times that Kvco
+nearest 40 uA x 1.0 GHz/V x N/16.
+
+| Corner | icp_kvco_norm, worst of N = 14, 16, 18 | bw_mhz at N = 16 | bw_low_mhz | peaking_db |
+|---|---|---|---|---|
+| tt | 0.82 | 4.70 | 4.12 | 1.84 |
+| ss | 0.54 | 3.92 | 3.20 | 1.73 |
+| ff | no value (the pump current run stalled) | | | |
+
+Run: model bench (`benches/loop.py --stage model`), schematic, seed 1, at tt and ss.
+
+Cause: the calibration measures Kvco but trusts the pump current. The pump copies the DAC,
+whose current follows Iunit, which follows 1/R, so at ss the pump gives 0.6 of its typical
+current at range 1, and each draw of the offsets moves it further (Idn at 0.40 V over
+seeds 1 to 5 at tt: 18.2 to 37.1 uA, pump bench). Every code reached 15 at ss.
+
+Next attempt: measure the product itself.
+
+
+## Attempt 5: gain code from a charge-step calibration
+
+The cells are those of attempt 4. The calibration now steps the filter: the preset holds
+vctrl at vmid - 50 mV, the detector holds UP for 8 reference cycles with the feedback
+blocked, and the prescaler is counted over 128 reference cycles before and after. The
+count difference gives Icp Kvco over the filter's total capacitance, so only the capacitor
+spread of 15 % is left, and the code is scaled from the one the step ran at (g = 8).
+
+| Corner | icp_kvco_norm, worst of N = 14, 16, 18 | bw_mhz at N = 16 | bw_low_mhz | bw_high_mhz | peaking_db | gain codes (N = 14, 16, 18) |
+|---|---|---|---|---|---|---|
+| tt | 1.08 | 5.26 | 4.92 | 5.26 | 1.67 | 10, 11, 11 |
+| ss | 0.75 | 5.15 | 4.32 | 5.15 | 1.50 | 15, 15, 15 |
+| ff | 1.16 | 3.71 | 3.71 | 4.76 | 2.59 | 7, 1, 2 |
+
+Run: model bench (`benches/loop.py --stage model`), schematic, seed 1, at each corner.
+
+The product meets 0.707 to 1.414 at every corner and divide word. The margin is thin at ss,
+where every code is at its end: at N = 14 the ring locks on range 1, band 30, and the pump's
+range 1 current at ss (18 uA at g = 8) times Kvco (0.96 GHz/V) needs more than the code's
+23/16. The gain legs also compress at ss (23/16 gives 1.26 of code 8, not 1.44, pump
+current runs at ss), because the leg resistors take headroom. A wider code span, or a
+band search that prefers the higher range when the target lies in the top bands, would add
+margin there.
