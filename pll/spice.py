@@ -30,12 +30,29 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+SEED_LINE = re.compile(r"^\s*\.options?\s+seed\s*=\s*(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
 def run_seed():
-    """The run's mismatch seed: signoff's under signoff, else 1."""
-    return int(os.environ.get("SIGNOFF_SEED", "1"))
+    """The run's mismatch seed.
 
-
-SEED_LINE = re.compile(r"^\s*\.options?\s+seed\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
+    Under signoff SIGNOFF_SEED is empty for a run that samples nothing, and the header's
+    .option seed line then holds the seed that every device draws from. Outside signoff
+    the seed is SIGNOFF_SEED, or 1.
+    """
+    value = os.environ.get("SIGNOFF_SEED", "").strip()
+    if value:
+        if not value.isdigit():
+            raise SimError(f"SIGNOFF_SEED = {value!r} is not a whole number")
+        return int(value)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        with open(header) as handle:
+            seeds = SEED_LINE.findall(handle.read())
+        if len(seeds) != 1:
+            raise SimError(f"{header} has no single .option seed line")
+        return int(seeds[0])
+    return 1
 
 
 def seeded_header(header, seed, workdir):

@@ -1,0 +1,50 @@
+"""Run seed and seeded header tests."""
+
+import pytest
+
+from pll import spice
+
+
+def write_header(path, seed_line):
+    path.write_text(f"* tt\n.include models.pm\n{seed_line}\n.temp 25\n.param vtsigma=0.015\n")
+    return str(path)
+
+
+def test_seed_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert spice.run_seed() == 3
+
+
+def test_seed_from_the_header_when_signoff_leaves_it_empty(tmp_path, monkeypatch):
+    print("checking that an empty SIGNOFF_SEED falls back to the header's .option seed")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setenv("SIGNOFF_HEADER", write_header(tmp_path / "header.spice", ".option seed=7 "))
+    assert spice.run_seed() == 7
+
+
+def test_seed_without_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert spice.run_seed() == 1
+
+
+@pytest.mark.parametrize("value", ["x", "-1", "1.5"])
+def test_garbled_seed(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_SEED", value)
+    with pytest.raises(spice.SimError):
+        spice.run_seed()
+
+
+def test_header_without_a_seed_line(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setenv("SIGNOFF_HEADER", write_header(tmp_path / "header.spice", "* no seed here"))
+    with pytest.raises(spice.SimError):
+        spice.run_seed()
+
+
+def test_seeded_header_replaces_the_seed(tmp_path):
+    header = write_header(tmp_path / "header.spice", ".option seed=1 ")
+    copy = spice.seeded_header(header, 4, str(tmp_path))
+    text = open(copy).read()
+    assert ".option seed=4" in text and "seed=1" not in text
+    assert ".param vtsigma=0.015" in text
