@@ -25,9 +25,9 @@ Findings on the plan
      - blocks gain_product
      - The beta multiplier also sets the ring's control transconductance (constant gm)
        and range current, so Icp Kvco falls no faster than 1/R. A switched-capacitor
-       resistor is the fallback.
-     - Bias and ring run once at tt, ss and ff outside CI (results in the README).
-       The gain_product row of the model bench is *to come*.
+       resistor is the fallback. This law did not hold on transistors, and a calibrated
+       pump gain code replaced it (finding 11).
+     - The gain_product row of the model bench at tt, ss and ff.
    * - 2
      - One count of fdiv in a 32-cycle window is 125 MHz at the ring, more than a band
        spacing, so a band 125 MHz low is accepted and vctrl must pass 0.55 V.
@@ -128,8 +128,9 @@ Cases from the second review
        the divider far above its tested 4.7 GHz at ff.
      - The logic must time out a missing count and set err_band. The divider bench must
        reach the highest seed frequency.
-     - Both are listed as pending. The prescaler's highest toggle frequency was measured
-       at each corner.
+     - The divider bench counts N = 14 to 18 at the highest frequency that the seed table
+       gives at each corner, from a transistor ring run at the seed codes (row
+       divider_count). The timeout is listed as pending until the logic exists.
 
 Review of the first loop
 ------------------------

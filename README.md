@@ -7,51 +7,72 @@ current-starved ring with a 5-bit capacitor bank and a 2-bit range DAC, followed
 inverter buffer whose trim legs correct the output duty.
 
 ```
- ref_in 250 MHz                 vbn                         vbn, range[1:0]
+ ref_in 250 MHz                 vbn, range[1:0], gain[3:0]  vbn, range[1:0]
  50 ohm, 30 ps ---> pfd --up/dn--> cp --> lpf --vctrl--> ring (3 stages, 5-bit bank) --> outbuf (trim legs) --> clk_out
                     ^  |           ^  ^                  |  ^                              ^
                  fb |  phase_ok    |  preset (vmid)      |  band[4:0]                      trim[8:0]
-                    |              bias (beta multiplier, vbn, vmid)
+                    |              bias (threshold-referenced, vbn, vmid)
                  swallow (P = 7, S = 0 to 4) <--mc/pout-- presc (TSPC 2/3) <------- ring tap (ck)
 ```
 
-The design is set apart by gain tracking: one beta multiplier sets the pump current,
-the ring's range current and the tail of the ring's control transconductor, so that the
-product of pump current and oscillator gain, and with it the loop bandwidth, should stay
-near its design point over corners. The transistors do not follow that law yet (see
-Open items).
+The loop gain is held in two steps. The pump copies the ring's range DAC, with legs
+switched by the same range bits, so the pump current follows the starving current that the
+ring needs at each corner. What is left is taken by a 4-bit pump gain code,
+Icp = Icopy (8 + g)/16, which a calibration sets after band search. The calibration steps
+the filter from the low preset level with the pump held on for 8 reference cycles and
+counts the prescaler over 128 reference cycles before and after the step. The difference
+gives Icp Kvco over the filter's capacitance, and the code aims at
+40 uA x 1.0 GHz/V x N/16, so the crossover holds near 5 MHz at every N. Until the logic
+exists, the benches set the code as this calibration would (`pll/gaincal.py`).
+
+Every transistor of every cell carries a threshold offset, `delvtrand={agauss(0,vtsigma,1)}`,
+which ngspice draws per instance when it reads the deck, seeded by the run's seed. The
+draws follow the netlist order, so the loop's core lists its blocks in the order that the
+ring bench uses. The pump bench runs five seeds, and every other bench runs at the run's
+seed, which it prints.
 
 ## Results
 
 Every figure is from the schematic (no layout exists) with 0.15 fF of wire load on each
-local net. The loop figures come from the transistor loop of `benches/loop.py`, which
-starts from the preset with a 50 ps phase error at N = 16.
+local net, at mismatch seed 1. The figures come from one `signoff run` of `signoff/pll.toml` in a fresh clone (the
+sign-off run), which ended in SIGNOFF OPEN with 16 of the 36 rows of the spec check met and both planted faults caught.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| ring_low | at most 3.5 GHz | 3.155 | 3.076 | 2.938 | ring bench, schematic |
-| ring_high | at least 4.5 GHz | 5.263 | 4.961 | 4.879 | ring bench, schematic |
-| band_overlap | at least 1/3 of spacing | 3.47 | 0.77 | 5.44 | ring bench, schematic |
-| lock_typical, lock | at least 20 cycles | 49 | 0 (still settling) | no value (stall) | loop bench, schematic |
-| static_phase_error | at most 20 ps | 6.1 | 9.5 (still settling) | no value (stall) | loop bench, schematic |
-| ref_spur | at most -35 dBc | -90.3 | -84.1 | no value (stall) | loop bench, schematic |
-| power | at most 25 mW at tt | 3.10 | | | loop bench, schematic, every analog block |
-| phase_ok_far, phase_ok_near (own rows) | 0 wrong flags | 0, 0 | 0, 0 | 0, 0 | pfd bench, schematic |
+| ring_low (GHz) | at most 3.5 | 2.578 | 3.222 | 3.395 | ring bench |
+| ring_high (GHz) | at least 4.5 | 4.626 | 5.729 | 5.530 | ring bench |
+| band_overlap (of spacing) | at least 1/3 | 1.54 | 0.90 | 1.98 | ring bench |
+| divider_count (wrong periods) | 0 | 0 | 0 | 0 | divider bench, highest seed frequency 4.51, 3.60 and 5.42 GHz |
+| pump_offset (ps) | at most 20 | 11.6 | 10.9 | 10.5 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
+| gain_product (of design) | 0.707 to 1.414 | 1.08 | 0.75 | 1.16 | model bench, worst of N = 14, 16, 18 |
+| bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 5.27 | | | model bench, N = 16 |
+| bandwidth_low (MHz) | at least 2.5 | 4.94 | 4.34 | 3.71 | model bench |
+| bandwidth_high (MHz) | at most 10 | 5.27 | 5.16 | 4.77 | model bench |
+| peaking (dB) | at most 3 | 1.64 | 1.47 | 2.57 | model bench |
+| lock_typical, lock (locked cycles) | at least 20 | 110 | 148 | 92, then the bench fails | loop bench, settling run |
+| static_phase_error (ps) | at most 20 | 2.6 | 6.5 | 1.1, then the bench fails | loop bench, settling run |
+| lock_count (wrong periods) | 0 | 0 | 0 | no value | loop bench, cycles run |
+| lock_correction (wrong signs) | 0 | 0 | 0 | no value | loop bench, cycles runs 10 ps early and late |
+| static_phase_error_cycles (ps) | at most 20 | 1.2 | 0.64 | no value | loop bench, cycles run |
+| ref_spur (dBc) | at most -35 | -82.2 (27.2 uV) | -84.5 (32.2 uV) | no value | loop bench, cycles run, ripple in brackets |
+| power (mW) | at most 25 at tt | 2.71 | | | loop bench, cycles run, every analog block |
+| bias_start_time (ns, own row) | at most 200 | 130 | 113 | 80 | start-up deck |
+| bias_start_current (uA, own row) | at least 5 | 10.9 | 8.45 | 14.3 | start-up deck |
+| phase_ok_far, phase_ok_near (own rows) | 0 wrong flags | 0, 0 | 0, 0 | 0, 0 | detector bench |
 
-The table comes from one `signoff run` of `signoff/pll.toml` in a fresh clone, which ended
-in SIGNOFF OPEN. At tt the loop picks range 1, band 15 (3.975 GHz at vmid = 0.403 V),
-measures Kvco at 2.12 GHz/V and locks from the preset with a peak phase error of 109 ps
-(`doc/lock_tt.png`, from a `signoff sim` run of the same bench at tt with the same
-figures). At ss it picks range 3, band 17 with Kvco at 0.71 GHz/V, and the error of a
-27 MHz start falls from 495 ps to 20 ps over the 600 ns run without settling. At ff
-ngspice stops with "timestep too small" on a logic input node after 30 ns at a 4 ps step
-and after 350 ns at 3 ps.
-
-![Bands of the chosen range at tt](doc/tuning_tt.png)
-![Lock from the preset at tt](doc/lock_tt.png)
+The ring takes range 1 at tt and ff and range 2 at ss, with Kvco of 1.47, 0.97 and
+1.74 GHz/V at the band nearest 4 GHz, gamma of 0.75 to 0.77, and 2.50, 2.79 and 3.71 mW in
+the ring (ring bench). Iunit is 10.9, 8.45 and 14.3 uA. The pump at gain code 8 and the
+range each corner takes gives Iup/Idn of 30.8/29.2, 32.1/31.3 and 44.6/43.4 uA at 0.40 V,
+seed 1, and the up-to-down ratio stays within 0.95 to 1.14 over every seed and voltage
+(pump bench). The calibration picks gain codes 10, 11 and 11 at tt for N = 14, 16 and 18,
+15 at ss and 7, 1 and 2 at ff (model bench).
 
 The rows that are not met, and the parts that are not built, are listed in
 `signoff/pending` with their reasons.
+
+![Bands of the chosen range at tt](doc/tuning_tt.png)
+![Settling run from the preset at tt](doc/lock_tt.png)
 
 ## Tools
 
@@ -63,14 +84,17 @@ means that everything that failed is on the pending list.
 ## Use
 
 ```
-make          # the typical transistor loop, with its figures
+make          # the typical loop bench, with its figures
 make test     # what CI runs: the unit tests, then signoff run on signoff/pll.toml
 ```
 
-Other targets: `make ring CORNER=ss` runs the oscillator bench at one corner,
-`make loop CORNER=ff` the loop bench, `make filter` prints the loop filter, and
-`make behavioural` runs the behavioural loop that sized the filter. `make plots` redraws
-the PNG files in `doc/` from the typical ring and loop runs in `build/`
+Each bench has a target that runs it at one corner, such as `make ring CORNER=ss`,
+`make divider`, `make pump`, `make pfd`, `make bias`, `make model` and `make loop CORNER=ff`.
+`make ring-cold` runs the oscillator bench at ss and -40 C, `make loop-whole` runs the whole
+transistor loop from the preset at tt (about 50 CPU minutes), `make seeds` remakes the
+calibration seed table `pll/seeds.py` from the typical ring, `make filter` prints the loop
+filter, and `make behavioural` runs the behavioural loop that sized the filter.
+`make plots` redraws the PNG files in `doc/` from the typical ring and loop runs in `build/`
 (`doc/plots.py` is their generator).
 
 ## Repository
@@ -79,9 +103,9 @@ the PNG files in `doc/` from the typical ring and loop runs in `build/`
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block: bias, cp, lpf, pfd, presc, swallow, ring, outbuf |
 | `top/pll_core.sp` | The core that connects the blocks, included by the loop bench |
-| `benches/` | Sign-off benches (`ring.py`, `loop.py`, `pfd.sp`) and design-aid decks in `benches/aid/` |
-| `pll/` | Simulation helpers, measurements and the loop filter script |
-| `tests/` | Unit tests of the measurements and the filter script |
+| `benches/` | Sign-off benches (`ring.py`, `divider.py`, `pump.py`, `loop.py`, `pfd.sp`, `bias.sp`), the seed table generator and design-aid decks in `benches/aid/` |
+| `pll/` | Simulation helpers, measurements, the loop filter script, the linear loop model, the gain calibration and the behavioural ring and divider of the settling run |
+| `tests/` | Unit tests, their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design failures, attempts and plots |
 
@@ -89,45 +113,71 @@ the PNG files in `doc/` from the typical ring and loop runs in `build/`
 
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
-| ring | bias, ring, prescaler and buffer with the serializer load; every band of the chosen range at vctrl 0.30 and 0.50 V | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, iunit_ua, ring_power_mw | 799 / 938 / 2430 |
-| loop | ring runs to pick range and band at vmid and to measure Kvco, then the whole transistor loop from the preset for 600 ns after release | locked_cycles, spe_ps, spur_dbc, power_mw | 3065 / 2992 / stalled |
-| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 220 / 183 / not timed |
+| bias | the bias cell from a supply ramped from 0 V with every node at zero | start_ns, iunit_ua | 4 / 4 / 3 (elapsed) |
+| ring | bias, ring, prescaler and buffer; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 264 / 297 / 428 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 289 / 287 / 388 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 171 / 167 / 189 |
+| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 97 / 70 / 65 (elapsed) |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), then the linear loop model | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db | 188 / 290 / 420 |
+| loop | block runs for N = 16, the settling run, the cycles runs | settle_*, cycles_* | 2528 / 3042 / about 2200 (elapsed, failed after the settling run) |
 
-A loop cycle counts as locked when its phase error lies within 5 ps of the mean of the
-last 10 cycles, and that mean is within 100 ps. The static phase error is that mean,
-taken between the rising edges at the detector's ref and fb inputs. The spur is
-20 log10(Kvco A / (2 fref)) for a control ripple of peak A at 250 MHz over the last
-10 cycles, with Kvco measured in the same command. Power is the mean supply power of every
-analog block over the last 10 cycles.
+The CPU times are those of the sign-off run, with up to eight runs side by side on 8
+cores. The planted fault pump_msb_switch runs the model bench again at every corner, and
+pfd_lead_blind the detector bench. The whole sign-off run took 64 minutes and about
+210 CPU minutes, so it misses the budget of 90 CPU minutes, and a 2-core machine would
+need close to CI's two hours. Most of it is the loop bench's settling run at a 4 ps step (2.5 ps
+at ff), about 75 % of that bench.
 
-The loop runs at a 4 ps maximum step and repeats at 3 ps when BSIM-CMG stalls
-("timestep too small"). The CPU times of the ring and loop benches are those of the
-sign-off run, with up to eight runs side by side on 8 cores, and the pfd times at tt and ss come from
-`signoff sim` runs (the ff run of the shortened deck was not timed). The whole sign-off run took 57 minutes. The loop's 3065 s at tt is
-over the 30 minutes a corner that the plan allows, so the split into a behavioural
-settling run and ten transistor cycles is due, and it would also stand in for the ff run
-that stalls.
+The loop bench is split as the specification allows. The settling run has the detector,
+pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
+block runs at the corner (frequency against vctrl at the locked band, the ring's control
+input capacitance and the divider delay). It starts from the preset with a 50 ps phase
+error and runs until the error has varied by less than 1 ps over two zero time constants.
+The cycles run has every block as transistors for ten reference cycles, started at the
+settled state with vctrl where the transistor ring runs at N fref, and two short runs with
+the reference 10 ps early and 10 ps late check the sign of the correction. Phase error and
+spur are printed only for a locked loop, over the locked stretch, and the bench fails
+otherwise. The spur is 20 log10(Kvco A/(2 fref)) for a control ripple of peak A at 250 MHz
+in the cycles run, which is printed beside it.
 
 ## Open items
 
-The pump current times the oscillator gain does not yet follow the 1/R law. The ring
-bench gives Iunit x Kvco of 1.00 at tt, 0.32 at ss and 1.68 at ff (ring bench,
-schematic, each corner). The control pair of the ring runs in weak inversion, so its gm
-follows the thermal voltage and falls hot, while Iunit stays within 7 % of typical. The
-loop filter and the pump (20 uA) are sized for the typical gain of 2.1 GHz/V, so the
-loop bandwidth is near its design point at tt and about a third of it at ss. The next
-attempt puts the pair in strong inversion, and the switched-capacitor resistor of the
-plan is the fallback. The attempt is recorded in `doc/attempts/gain_product.md`.
+The loop bench does not yet pass at ff. Its settling run locks there (92 cycles, static
+phase error 1.08 ps, sign-off run), but the operating point of the cycles run on the
+transistor core does not converge at the tightened tolerances that the spur needs, so the
+bench fails and every loop row stays listed, although tt and ss meet them all. A fix that
+finds the operating point at the default tolerances and hands it to the cycles runs as
+nodesets gave, at ff and seed 1, 0 miscounts, 0 wrong signs, 0.47 ps, -88.3 dBc
+(11.3 uV) and 3.92 mW in a development run that resumed from the settling run's figures.
+It came after the sign-off run and is not in the project yet.
 
-One range setting covers 3.5 to 4.5 GHz at every corner with overlap to spare (ring bench,
-schematic): tt picks range 1 (3.16 to 5.26 GHz, least overlap 3.5 spacings), ss range 3
-(3.08 to 4.96 GHz, 0.77) and ff range 0 (2.94 to 4.88 GHz, 5.4). The ring draws about
-2.9 mW at every corner, sized for its share of the jitter budget.
+The preset buffer holds vctrl 57 to 60 mV above vmid in the core at seed 1 at tt and ff
+(operating point of the settling deck), while a deck with the bias, pump and filter alone
+gives 3 to 17 mV over seeds 1 to 3 at tt. The offsets that ngspice draws depend on a
+device's place in the deck, so the two decks sample different offsets, and the core's draw
+is the one the loop sees. The loop therefore starts 90 to 130 MHz off and its settling run
+takes 1.1 to 1.5 us, which is most of the loop bench's CPU time. The buffer's input pair
+and mirror run at similar densities, so its offset is about that of two pairs.
 
-The output buffer has a sign and eight magnitude bits (trim[8:0]), one more than the
-plan's register, so that each of the two chopped trim codes can also absorb a three-sigma
-comparator offset. Its design-aid sweep (`benches/aid/outbuf_sweep.sp`, schematic) gives
-an LSB of at most 0.64 ps at ss and a span of +65 / -64 ps at ff, but steps backwards by
-up to 1.6 ps at the major carries at ss, and the output stops at full code at ss.
+The whole CI run is over its budget of 90 CPU minutes (see the table above), because the
+settling runs stall BSIM-CMG at steps over 4 ps (2.5 ps at ff). A step that crosses a
+divider edge or the detector reset lands the detector's small nodes mid-transition, and
+Newton does not recover. The whole transistor loop from the preset (`make loop-whole`) was
+not run in this revision.
+
+The gain product has little margin at ss (0.75 against 0.707, model bench, ss, seed 1),
+where every gain code is at its top: at N = 14 the ring locks on range 1, band 30, where the
+pump's copy of the DAC is small, and the gain legs compress at ss because their source
+resistors take headroom. The pump current at one code spreads from -38 % to +26 % over
+seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy shares. The calibration
+measures that spread with the rest of the product.
+
+The detector's reset overlap is 30.4 to 40.9 ps over five seeds at ss (pump bench), so one
+seed passes the plan's 40 ps by 0.9 ps, while ff stays at 30.6 ps or more.
+
+One range setting covers 3.5 to 4.5 GHz at every corner, and a code stays spare on both
+sides: tt and ff take range 1, and ss takes range 2 of 0 to 3. At ss and -40 C the ring takes range 1, with
+ring_low 2.25 GHz, ring_high 4.70 GHz and band_overlap 0.78 (ring bench with `--temp -40`,
+schematic, seed 1, 275 CPU s), so codes 2 and 3 stay spare at the slow-cold crossing.
 
 Everything else that is open stands in `signoff/pending`.
