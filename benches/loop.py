@@ -27,7 +27,7 @@ SPAN_ZEROS = 2
 # Edges are fastest at ff, so that corner starts at a finer maximum step.
 TIME_STEPS = {"tt": (4e-12, 3e-12), "ss": (4e-12, 3e-12), "ff": (2.5e-12, 2e-12)}
 RELEASE_LEAD = 0.5e-9
-SETTLE_MARGIN = 1.3
+SETTLE_MARGIN = 1.1
 SETTLE_EXTRA_CYCLES = 30
 PRE_ROLL = 6.4e-9
 DIVIDER_SETTLED = 2e-9
@@ -181,11 +181,13 @@ def settle_run(workdir, header, netlist, params, result, entry):
 
 # transistor core
 
-def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, saved, data, options=""):
+def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, saved, data, options="",
+              nodesets=None):
     """Every block as transistors, logic inputs from kit cells.
 
     shapes maps the logic inputs driven by a waveform (pfd_en, and preset and presetb in
-    the whole loop) to their source shapes; every other input is tied.
+    the whole loop) to their source shapes; every other input is tied. With stop None the
+    deck writes its operating point, with the .ic nodes held, to data as an ASCII raw file.
     """
     levels = dict(codes, bias_en=1, rstb=1, preset=0, presetb=1)
     ports = ["bias_en", "pfd_en", "preset", "presetb", "rstb", "r0", "r1", "g0", "g1", "g2", "g3",
@@ -202,16 +204,35 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
               "xload clk_out 0 vbench pin_out BUFx16f_ASAP7_75t_L",
               "cpin clk_out 0 {20f*cscale}",
               "xok 0 vbench phase_ok phase_ok_out INVx1_ASAP7_75t_L",
-              f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}",
-              f".options rshunt=1e9 {options}",
-              ".control", "set num_threads=1", "set wr_singlescale",
-              f"save {' '.join(saved)}",
-              f"tran 0.1p {stop:.6e} 0 {step:.3g}",
-              f"wrdata {data} {' '.join(saved)}",
-              *(f"show {device} : delvtrand" for device in behave.probe_devices(netlist)),
-              "rusage totiter traniter tranpoints",
-              "echo SIMULATION DONE", ".endc", ".end"]
+              f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}"]
+    if nodesets:
+        lines += [f".nodeset {' '.join(f'v({node})={value:.7f}' for node, value in nodesets.items())}"]
+    lines += [f".options rshunt=1e9 {options}", ".control", "set num_threads=1", "set wr_singlescale"]
+    if stop is None:
+        lines += ["set filetype=ascii", "save all", "tran 0.1p 0.1p", f"write {data}"]
+    else:
+        lines += [f"save {' '.join(saved)}",
+                  f"tran 0.1p {stop:.6e} 0 {step:.3g}",
+                  f"wrdata {data} {' '.join(saved)}",
+                  *(f"show {device} : delvtrand" for device in behave.probe_devices(netlist)),
+                  "rusage totiter traniter tranpoints"]
+    lines += ["echo SIMULATION DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def operating_point(workdir, name, deck):
+    """Node voltages at the first point of a core deck written as an ASCII raw file."""
+    spice.run(deck, workdir, name)
+    nodes = {}
+    for node, value in waves.read_raw_point(os.path.join(workdir, name + ".raw")).items():
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if node in ("time", "vdd", "vbench") or "#" in node or node.startswith("i("):
+            continue
+        nodes[node] = value
+    if "vctrl" not in nodes or len(nodes) < 20:
+        raise LoopError(f"{name}: the operating point gave {len(nodes)} node voltages")
+    return nodes
 
 
 def core_start(bench, vctrl):
@@ -254,9 +275,14 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
         ic = core_start(bench, vctrl)
         idle = f"pulse(0 {vdd} {PRE_ROLL + 1e-9:.6e} {EDGE:.3g} {EDGE:.3g} 1e-9 2e-9)"
         held = "pwl(0 0 1 0)"
+
+        # The operating point at ff does not converge at the tightened tolerances, so it
+        # is found at the default ones and handed to every run below as nodesets.
+        operating = operating_point(workdir, "cycles_op", core_deck(
+            header, netlist, kit, codes, idle, {"pfd_en": held}, ic, None, None, CYCLE_SAVED, "cycles_op.raw"))
         run_deck(workdir, "cycles_phase", lambda step: core_deck(
             header, netlist, kit, codes, idle, {"pfd_en": held}, ic, PRE_ROLL, step, CYCLE_SAVED,
-            "cycles_phase.txt", TIGHT))
+            "cycles_phase.txt", TIGHT, operating))
         phase = waves.read_wrdata(os.path.join(workdir, "cycles_phase.txt"), CYCLE_NAMES)
         divider = waves.crossings(phase["time"], phase["fdiv"], vdd / 2)
         ready = divider[(divider > DIVIDER_SETTLED) & (divider < PRE_ROLL - 0.2e-9)]
@@ -281,7 +307,7 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
         reference = reference_pulse(compared - spe - pad - shift, vdd)
         step = run_deck(workdir, name, lambda step: core_deck(
             header, netlist, kit, codes, reference, {"pfd_en": enable}, ic, stop, step, CYCLE_SAVED,
-            f"{name}.txt", TIGHT))
+            f"{name}.txt", TIGHT, operating))
         return waves.read_wrdata(os.path.join(workdir, f"{name}.txt"), CYCLE_NAMES), step
 
     # ten cycles from the settled state

@@ -65,3 +65,37 @@ def duty(time, value, level, skip=2):
             raise WaveError(f"period at {start:g} s has {inside.size} falling edges")
         highs.append((inside[0] - start) / (stop - start))
     return float(np.mean(highs))
+
+
+def read_raw_point(path):
+    """Values of the first point of an ngspice ASCII raw file, by lower-case variable name.
+
+    The header must give the variable count, list that many variables and then the
+    values, each point a line with its index and first value and one line a variable after.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    head, sep, values = text.partition("\nValues:\n")
+    if not sep:
+        raise WaveError(f"{path}: no Values section; the file may not be an ASCII raw file")
+    count = [line for line in head.splitlines() if line.startswith("No. Variables:")]
+    listed = head.partition("\nVariables:\n")[2].splitlines()
+    if len(count) != 1 or not listed:
+        raise WaveError(f"{path}: no variable count or list")
+    try:
+        total = int(count[0].split(":", 1)[1])
+        names = [line.split()[1].lower() for line in listed]
+        fields = values.split()
+        if int(fields[0]) != 0:
+            raise WaveError(f"{path}: the first point is not point 0")
+        numbers = [float(field) for field in fields[1:1 + total]]
+    except (ValueError, IndexError) as error:
+        raise WaveError(f"{path}: unreadable raw file: {error}") from error
+    if len(names) != total or len(numbers) != total:
+        raise WaveError(f"{path}: {total} variables declared, {len(names)} listed and {len(numbers)} values read")
+    if not all(np.isfinite(numbers)):
+        raise WaveError(f"{path}: a value is not finite")
+    return dict(zip(names, numbers))

@@ -65,6 +65,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A decaying error counted as locked.** The rule of 5 ps from the mean of the last 10 cycles passed the filter zero's tail. A cycle now counts only once its error has varied by less than 1 ps over the two zero time constants before it.
 - **Mismatch draws followed the netlist order**, so the core's ring drew other offsets than the ring runs that set vctrl. The core lists its blocks in the ring bench's order, the settling deck takes dummy draws in their place, and the bench compares the draws of both runs.
 - **The settling run stalls at steps over 4 ps.** A step that crosses a divider edge or the detector reset lands the detector's small nodes mid-transition, and Newton does not recover (ngspice names ref_in). Breakpoints around the edges cost more points than a plain 4 ps step, so the run stays at 4 ps (2.5 ps at ff), which keeps the loop bench over its CPU budget.
+- **The settling run also stalls at 5 to 25 ps with gear, KLU or looser tolerances**, and with gate tunnelling off in a copy of the model; only a 4 ps step ran the settling deck to its end (CPU time of the whole CI run, attempt 2). The step stays, and the settling run is sized at 1.1 times the loop model's lock time plus 30 cycles in place of 1.3 times (attempt 3).
+- **The cycles runs' operating point did not converge at ff** at the tightened tolerances (reltol 1e-4), so the loop bench failed there after its settling run had locked (sign-off run, ff, seed 1). The operating point is now found once at the default tolerances, written as an ASCII raw file, and handed to every cycles run as nodesets.
 - **The loop bench saw only the pump.** A command bench's netlist holds only the cells that its `cell` key names, so the loop bench lists every cell and the ring bench lists the ring, bias, prescaler and buffer.
 
 ## Gain calibration
