@@ -245,3 +245,19 @@ Cases met while closing the loop
        follows 1/R over corners (0.75 of tt at ss, 1.32 at ff), which case 5 takes up.
      - Rows bias_start_time and bias_start_current; Iunit within 12 % over seeds 1 to 5 in
        the start-up deck.
+   * - 7
+     - The operating point of the cycles runs on the transistor core did not converge at ff
+       at the tolerances that resolve the spur (reltol 1e-4), so the loop bench failed
+       there after its settling run had locked (sign-off run of the previous version, ff,
+       seed 1).
+     - The operating point is found once at the default tolerances, written as an ASCII
+       raw file and handed to every cycles run as nodesets.
+     - Rows lock_count, lock_correction, static_phase_error_cycles and ref_spur at ff;
+       tests of the raw-file reader with a known point and garbled files.
+   * - 8
+     - The preset buffer holds vctrl 57 to 60 mV above vmid in the core at seed 1 (0.503 V
+       at ff, past the control window), so the loop starts up to 132 MHz off and settles
+       1.4 to 1.8 times longer than from an exact preset.
+     - Open: the buffer's input pair and mirror offsets add, and no bench yet picks the
+       band at the preset voltage as the calibration will.
+     - Own pending row preset_offset.

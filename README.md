@@ -34,8 +34,9 @@ seed, which it prints.
 ## Results
 
 Every figure is from the schematic (no layout exists) with 0.15 fF of wire load on each
-local net, at mismatch seed 1. The figures come from one `signoff run` of `signoff/pll.toml` in a fresh clone (the
-sign-off run), which ended in SIGNOFF OPEN with 16 of the 36 rows of the spec check met and both planted faults caught.
+local net, at mismatch seed 1. The figures come from one `signoff run` of `signoff/pll.toml`, run by `.ci/run` in a fresh
+clone with an empty HOME (the sign-off run), which ended in SIGNOFF OPEN with 22 of the 36 rows of the spec check met and
+both planted faults caught.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -49,13 +50,13 @@ sign-off run), which ended in SIGNOFF OPEN with 16 of the 36 rows of the spec ch
 | bandwidth_low (MHz) | at least 2.5 | 4.94 | 4.34 | 3.71 | model bench |
 | bandwidth_high (MHz) | at most 10 | 5.27 | 5.16 | 4.77 | model bench |
 | peaking (dB) | at most 3 | 1.64 | 1.47 | 2.57 | model bench |
-| lock_typical, lock (locked cycles) | at least 20 | 110 | 148 | 92, then the bench fails | loop bench, settling run |
-| static_phase_error (ps) | at most 20 | 2.6 | 6.5 | 1.1, then the bench fails | loop bench, settling run |
-| lock_count (wrong periods) | 0 | 0 | 0 | no value | loop bench, cycles run |
-| lock_correction (wrong signs) | 0 | 0 | 0 | no value | loop bench, cycles runs 10 ps early and late |
-| static_phase_error_cycles (ps) | at most 20 | 1.2 | 0.64 | no value | loop bench, cycles run |
-| ref_spur (dBc) | at most -35 | -82.2 (27.2 uV) | -84.5 (32.2 uV) | no value | loop bench, cycles run, ripple in brackets |
-| power (mW) | at most 25 at tt | 2.71 | | | loop bench, cycles run, every analog block |
+| lock_typical, lock (locked cycles) | at least 20 | 58 | 75 | 54 | loop bench, settling run (1268, 1730 and 964 ns) |
+| static_phase_error (ps) | at most 20 | 2.6 | 6.5 | 1.1 | loop bench, settling run |
+| lock_count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, cycles run |
+| lock_correction (wrong signs) | 0 | 0 | 0 | 0 | loop bench, cycles runs 10 ps early and late |
+| static_phase_error_cycles (ps) | at most 20 | 1.25 | 0.66 | 0.54 | loop bench, cycles run |
+| ref_spur (dBc) | at most -35 | -82.1 (27.4 uV) | -84.5 (32.1 uV) | -88.0 (11.8 uV) | loop bench, cycles run, ripple in brackets |
+| power (mW) | at most 25 at tt | 2.71 | 2.98 | 3.92 | loop bench, cycles run, every analog block (the row bounds tt only) |
 | bias_start_time (ns, own row) | at most 200 | 130 | 113 | 80 | start-up deck |
 | bias_start_current (uA, own row) | at least 5 | 10.9 | 8.45 | 14.3 | start-up deck |
 | phase_ok_far, phase_ok_near (own rows) | 0 wrong flags | 0, 0 | 0, 0 | 0, 0 | detector bench |
@@ -113,20 +114,23 @@ filter, and `make behavioural` runs the behavioural loop that sized the filter.
 
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
-| bias | the bias cell from a supply ramped from 0 V with every node at zero | start_ns, iunit_ua | 4 / 4 / 3 (elapsed) |
-| ring | bias, ring, prescaler and buffer; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 264 / 297 / 428 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 289 / 287 / 388 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 171 / 167 / 189 |
-| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 97 / 70 / 65 (elapsed) |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), then the linear loop model | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db | 188 / 290 / 420 |
-| loop | block runs for N = 16, the settling run, the cycles runs | settle_*, cycles_* | 2528 / 3042 / about 2200 (elapsed, failed after the settling run) |
+| bias | the bias cell from a supply ramped from 0 V with every node at zero | start_ns, iunit_ua | 4 / 5 / 6 (elapsed) |
+| ring | bias, ring, prescaler and buffer; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 372 / 404 / 563 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 384 / 379 / 492 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 229 / 226 / 222 |
+| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 137 / 136 / 152 (elapsed) |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), then the linear loop model | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db | 223 / 330 / 546 |
+| loop | block runs for N = 16, the settling run, the cycles runs | settle_*, cycles_* | 2502 / 2931 / 3042 |
 
-The CPU times are those of the sign-off run, with up to eight runs side by side on 8
-cores. The planted fault pump_msb_switch runs the model bench again at every corner, and
-pfd_lead_blind the detector bench. The whole sign-off run took 64 minutes and about
-210 CPU minutes, so it misses the budget of 90 CPU minutes, and a 2-core machine would
-need close to CI's two hours. Most of it is the loop bench's settling run at a 4 ps step (2.5 ps
-at ff), about 75 % of that bench.
+The CPU times are those of the sign-off run (the benches' own `cpu_s` lines, or the
+elapsed time of a deck). The planted fault pump_msb_switch runs the model bench again at
+every corner, and pfd_lead_blind the detector bench (436 s of the run). The whole CI run
+took 67 minutes and 239 CPU minutes (user time of `.ci/run`), so it misses the budget of
+90 CPU minutes and of 30 minutes on 8 cores. Other simulations shared the machine during
+that run, so these CPU times read high against the previous sign-off run (ring 264 / 297 /
+428 CPU s then, on the same cells). Most of the time is the loop bench's settling run at a
+4 ps step (2.5 ps at ff); the record "CPU time of the whole CI run" holds three attempts
+to cut it.
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -142,28 +146,30 @@ in the cycles run, which is printed beside it.
 
 ## Open items
 
-The loop bench does not yet pass at ff. Its settling run locks there (92 cycles, static
-phase error 1.08 ps, sign-off run), but the operating point of the cycles run on the
-transistor core does not converge at the tightened tolerances that the spur needs, so the
-bench fails and every loop row stays listed, although tt and ss meet them all. A fix that
-finds the operating point at the default tolerances and hands it to the cycles runs as
-nodesets gave, at ff and seed 1, 0 miscounts, 0 wrong signs, 0.47 ps, -88.3 dBc
-(11.3 uV) and 3.92 mW in a development run that resumed from the settling run's figures.
-It came after the sign-off run and is not in the project yet.
+The loop bench meets every loop row at tt, ss and ff. At ff the operating point of the
+cycles runs on the transistor core did not converge at the tightened tolerances that the
+spur needs; it is now found once at the default tolerances, written as an ASCII raw file
+and handed to every cycles run as nodesets (sign-off run: 0 miscounts, 0 wrong signs,
+0.54 ps, -88.0 dBc at ff).
 
-The preset buffer holds vctrl 57 to 60 mV above vmid in the core at seed 1 at tt and ff
-(operating point of the settling deck), while a deck with the bias, pump and filter alone
-gives 3 to 17 mV over seeds 1 to 3 at tt. The offsets that ngspice draws depend on a
-device's place in the deck, so the two decks sample different offsets, and the core's draw
-is the one the loop sees. The loop therefore starts 90 to 130 MHz off and its settling run
-takes 1.1 to 1.5 us, which is most of the loop bench's CPU time. The buffer's input pair
-and mirror run at similar densities, so its offset is about that of two pairs.
+The preset buffer holds vctrl 57, 53 and 60 mV above vmid in the core at seed 1 at tt, ss
+and ff (settling runs of the sign-off run: 0.4898, 0.4686 and 0.5033 V), and at ff that is
+past the 0.50 V end of the control window. Its input pair (42 mV between the two draws) and
+its mirror (32 mV) add. The band is picked at vmid, so the loop starts 67 to 132 MHz off and
+its settling run lasts 1.0 to 1.7 us. The loop bench's sampled loop model, given each
+corner's Icp and Kvco from the sign-off run and a linear ring, gives lock times of 616, 788
+and 516 ns from an exact preset against 1040, 1460 and 892 ns from the offsets above. The offsets that ngspice draws depend
+on a device's place in the deck, so a deck with the bias, pump and filter alone samples
+other offsets (3 to 17 mV over seeds 1 to 3 at tt).
 
-The whole CI run is over its budget of 90 CPU minutes (see the table above), because the
-settling runs stall BSIM-CMG at steps over 4 ps (2.5 ps at ff). A step that crosses a
-divider edge or the detector reset lands the detector's small nodes mid-transition, and
-Newton does not recover. The whole transistor loop from the preset (`make loop-whole`) was
-not run in this revision.
+The whole CI run is over its budget of 90 CPU minutes and 30 minutes on 8 cores (see the
+table above). The record "CPU time of the whole CI run" holds three attempts: shorter ring
+runs and the split loop bench; longer steps in the settling run, which stall BSIM-CMG at
+every step over 4 ps that was tried, with gear, KLU, looser tolerances, kit-cell receivers
+and even with gate tunnelling off in a copy of the model; and a settling run sized at 1.1
+times the loop model's lock time in place of 1.3 times. The settling runs alone still need
+about 70 CPU minutes, so the row stays open until the preset offset is mended and the
+settling deck gets cheaper.
 
 The gain product has little margin at ss (0.75 against 0.707, model bench, ss, seed 1),
 where every gain code is at its top: at N = 14 the ring locks on range 1, band 30, where the
@@ -172,8 +178,12 @@ resistors take headroom. The pump current at one code spreads from -38 % to +26 
 seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy shares. The calibration
 measures that spread with the rest of the product.
 
-The detector's reset overlap is 30.4 to 40.9 ps over five seeds at ss (pump bench), so one
-seed passes the plan's 40 ps by 0.9 ps, while ff stays at 30.6 ps or more.
+The detector's reset overlap is 30.5 to 40.9 ps over five seeds at ss (pump bench), so one
+seed passes the plan's 40 ps by 0.9 ps, while ff stays at 30.6 ps or more. The record "Reset
+overlap of the detector" holds three attempts: threshold offsets alone spread the overlap
+of one corner over 8 to 10 ps of the 10 ps window, mostly in the reset path and in the
+output drivers, whose rise the overlap subtracts, and wider output drivers left the spread
+at 8.4 ps.
 
 One range setting covers 3.5 to 4.5 GHz at every corner, and a code stays spare on both
 sides: tt and ff take range 1, and ss takes range 2 of 0 to 3. At ss and -40 C the ring takes range 1, with
