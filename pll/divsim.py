@@ -104,7 +104,7 @@ def deck(header, netlist, kit, cases, vdd, data, steps=STEPS_PER_CYCLE):
     return "\n".join(lines), vectors
 
 
-def run(header, netlist, workdir, cases, name, vdd, timeout=1800):
+def run(header, netlist, workdir, cases, name, vdd):
     """One deck holding every case side by side; per-case counts, miscounts and delay."""
     check_cells(netlist)
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
@@ -116,7 +116,7 @@ def run(header, netlist, workdir, cases, name, vdd, timeout=1800):
     for steps in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE, 4 * STEPS_PER_CYCLE):
         text, vectors = deck(header, netlist, kit, cases, vdd, data, steps)
         try:
-            spice.run(text, workdir, name, timeout)
+            spice.run(text, workdir, name)
             break
         except spice.SimError:
             with open(os.path.join(workdir, name + ".log")) as handle:

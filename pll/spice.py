@@ -126,21 +126,19 @@ def setup(workdir, name=None):
     return header, netlist
 
 
-def run(deck, workdir, name, timeout=3600):
+def run(deck, workdir, name):
     """Run one deck in batch mode and return its log; raise SimError on any failure.
 
     The deck's control block must echo SIMULATION DONE as its last step, because
-    ngspice can abort a BSIM-CMG run with exit code 0.
+    ngspice can abort a BSIM-CMG run with exit code 0. No run is limited by its time: a
+    deck's length is set by its stop time and maximum step, and under sign-off the
+    bench's own time-out applies.
     """
     path = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(path, "w") as handle:
         handle.write(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimError(f"{name}: ngspice timed out after {timeout} s") from error
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir, capture_output=True, text=True)
     text = result.stdout + result.stderr
     with open(log, "w") as handle:
         handle.write(text)

@@ -67,6 +67,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The settling run stalls at steps over 4 ps.** A step that crosses a divider edge or the detector reset lands the detector's small nodes mid-transition, and Newton does not recover (ngspice names ref_in). Breakpoints around the edges cost more points than a plain 4 ps step, so the run stays at 4 ps (2.5 ps at ff), which keeps the loop bench over its CPU budget.
 - **The settling run also stalls at 5 to 25 ps with gear, KLU or looser tolerances**, and with gate tunnelling off in a copy of the model; only a 4 ps step ran the settling deck to its end (CPU time of the whole CI run, attempt 2). The step stays, and the settling run is sized at 1.1 times the loop model's lock time plus 30 cycles in place of 1.3 times (attempt 3).
 - **The cycles runs' operating point did not converge at ff** at the tightened tolerances (reltol 1e-4), so the loop bench failed there after its settling run had locked (sign-off run, ff, seed 1). The operating point is now found once at the default tolerances, written as an ASCII raw file, and handed to every cycles run as nodesets.
+- **The whole transistor loop stopped after one hour** with a missing log: the run helper limited every ngspice run to 3600 s of wall-clock time (1800 s in the divider runs), so a run's result depended on the machine's load. No run is limited by its time now; a deck's length is its stop time over its maximum step, and under sign-off the bench's own time-out applies.
 - **The loop bench saw only the pump.** A command bench's netlist holds only the cells that its `cell` key names, so the loop bench lists every cell and the ring bench lists the ring, bias, prescaler and buffer.
 
 ## Gain calibration
