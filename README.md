@@ -35,8 +35,9 @@ seed, which it prints.
 
 Every figure is from the schematic (no layout exists) with 0.15 fF of wire load on each
 local net, at mismatch seed 1. The figures come from one `signoff run` of `signoff/pll.toml`, run by `.ci/run` in a fresh
-clone with an empty HOME (the sign-off run), which ended in SIGNOFF OPEN with 22 of the 36 rows of the spec check met and
-both planted faults caught.
+clone with an empty HOME at the commit that dropped the run helper's wall-clock limit (the sign-off run), which ended in
+SIGNOFF OPEN with 22 of the 36 rows of the spec check met and both planted faults caught. A fresh-clone run one commit
+earlier gave the same figures.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -114,21 +115,21 @@ filter, and `make behavioural` runs the behavioural loop that sized the filter.
 
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
-| bias | the bias cell from a supply ramped from 0 V with every node at zero | start_ns, iunit_ua | 4 / 5 / 6 (elapsed) |
-| ring | bias, ring, prescaler and buffer; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 372 / 404 / 563 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 384 / 379 / 492 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 229 / 226 / 222 |
-| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 137 / 136 / 152 (elapsed) |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), then the linear loop model | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db | 223 / 330 / 546 |
-| loop | block runs for N = 16, the settling run, the cycles runs | settle_*, cycles_* | 2502 / 2931 / 3042 |
+| bias | the bias cell from a supply ramped from 0 V with every node at zero | start_ns, iunit_ua | 2 / 2 / 3 (elapsed) |
+| ring | bias, ring, prescaler and buffer; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 316 / 328 / 443 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 285 / 293 / 358 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 186 / 200 / 152 |
+| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 84 / 77 / 89 (elapsed) |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), then the linear loop model | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db | 152 / 296 / 475 |
+| loop | block runs for N = 16, the settling run, the cycles runs | settle_*, cycles_* | 2616 / 3265 / 3337 |
 
 The CPU times are those of the sign-off run (the benches' own `cpu_s` lines, or the
 elapsed time of a deck). The planted fault pump_msb_switch runs the model bench again at
-every corner, and pfd_lead_blind the detector bench (436 s of the run). The whole CI run
-took 67 minutes and 239 CPU minutes (user time of `.ci/run`), so it misses the budget of
-90 CPU minutes and of 30 minutes on 8 cores. Other simulations shared the machine during
-that run, so these CPU times read high against the previous sign-off run (ring 264 / 297 /
-428 CPU s then, on the same cells). Most of the time is the loop bench's settling run at a
+every corner, and pfd_lead_blind the detector bench (503 s of the run). The whole CI run
+took 70 minutes and 237 CPU minutes (user time of `.ci/run`), so it misses the budget of
+90 CPU minutes and of 30 minutes on 8 cores. One other simulation (the whole loop at tt)
+shared the machine during that run, so these CPU times read somewhat high against the
+previous sign-off run (ring 264 / 297 / 428 CPU s then, on the same cells). Most of the time is the loop bench's settling run at a
 4 ps step (2.5 ps at ff); the record "CPU time of the whole CI run" holds three attempts
 to cut it.
 

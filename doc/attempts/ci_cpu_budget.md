@@ -46,7 +46,10 @@ the previous version, seed 1), so the margin went from 1.3 to 1.1, which leaves 
 locked cycles at each corner against the row's 20. The model then gives settling runs of
 1264 / 1726 / 1101 ns at tt / ss / ff against 1476 / 2022 / 1117 ns.
 
-Result: see the README's bench table for the sign-off run of this version.
+Result: sign-off run of this version (schematic, seed 1): settling runs of 1268 / 1730 /
+964 ns, 54 to 75 cycles locked, and the loop bench at 2616 / 3265 / 3337 CPU s; the whole
+CI run took 237 CPU minutes and 70 minutes on 8 cores, with one other simulation sharing
+the machine. The budget stays missed.
 
 ## Why the row stays open
 
