@@ -93,7 +93,7 @@ make test     # what CI runs: the unit tests, then signoff run on signoff/pll.to
 Each bench has a target that runs it at one corner, such as `make ring CORNER=ss`,
 `make divider`, `make pump`, `make pfd`, `make bias`, `make model` and `make loop CORNER=ff`.
 `make ring-cold` runs the oscillator bench at ss and -40 C, `make loop-whole` runs the whole
-transistor loop from the preset at tt (two to three CPU hours, see Open items), `make seeds` remakes the
+transistor loop from the preset at tt (about 2.4 CPU hours, see Open items), `make seeds` remakes the
 calibration seed table `pll/seeds.py` from the typical ring, `make filter` prints the loop
 filter, and `make behavioural` runs the behavioural loop that sized the filter.
 `make plots` redraws the PNG files in `doc/` from the typical ring and loop runs in `build/`
@@ -172,12 +172,14 @@ times the loop model's lock time in place of 1.3 times. The settling runs alone 
 about 70 CPU minutes, so the row stays open until the preset offset is mended and the
 settling deck gets cheaper.
 
-The whole transistor loop from the preset at tt (`make loop-whole`, 1268 ns at a 4 ps
-step) has not run to its end on these cells. One run stopped after 60 minutes (3783 CPU s)
-at a wall-clock limit of one hour that the run helper then had; no run is limited by its
-time any more. The cycles runs of the sign-off run cost 7.1 to 7.7 CPU s a simulated
-nanosecond of the whole core, so a whole run takes about 2.5 CPU hours. The whole loop of
-the first cells took 43 to 51 CPU minutes a corner.
+The whole transistor loop from the preset at tt (`make loop-whole`, schematic, seed 1,
+1268 ns at a 4 ps step, this revision) locked for the last 66 cycles with a static phase
+error of 2.67 ps (the settling run gave 2.63 ps) and 2.71 mW over the locked stretch, in
+8482 CPU s (2.4 CPU hours). It printed -99.6 dBc of spur from 3.6 uV of ripple, but it runs
+at the default tolerances, which do not resolve a ripple that small, so the spur row
+comes from the cycles run with tightened tolerances. A first whole run stopped after 60
+minutes at a wall-clock limit of one hour that the run helper then had; no run is limited
+by its time any more.
 
 The gain product has little margin at ss (0.75 against 0.707, model bench, ss, seed 1),
 where every gain code is at its top: at N = 14 the ring locks on range 1, band 30, where the
