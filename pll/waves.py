@@ -89,11 +89,12 @@ def read_raw_point(path):
         total = int(count[0].split(":", 1)[1])
         names = [line.split()[1].lower() for line in listed]
         fields = values.split()
-        if int(fields[0]) != 0:
-            raise WaveError(f"{path}: the first point is not point 0")
+        first = int(fields[0])
         numbers = [float(field) for field in fields[1:1 + total]]
     except (ValueError, IndexError) as error:
         raise WaveError(f"{path}: unreadable raw file: {error}") from error
+    if first != 0:
+        raise WaveError(f"{path}: the first point is not point 0")
     if len(names) != total or len(numbers) != total:
         raise WaveError(f"{path}: {total} variables declared, {len(names)} listed and {len(numbers)} values read")
     if not all(np.isfinite(numbers)):
