@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter behavioural pytest signoff test plots clean
+.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset pytest signoff test plots clean
 
 all: lock
 
@@ -48,6 +48,22 @@ filter:
 
 behavioural:
 	$(PYTHON) -m pll.spice benches/aid/loop_behavioural.sp --corner tt
+
+# reset test, latch check and closed-loop cases around the model
+logic:
+	$(PYTHON) benches/logic.py
+
+noise:
+	$(PYTHON) benches/noise.py --corner $(CORNER)
+
+# typical parameter file of the logic bench, from the model bench at tt
+model-params:
+	$(PYTHON) benches/loop.py --stage model --corner tt
+	cp build/loop/model_tt/model_params.sv tests/cases/model_params_tt.sv
+
+# two-phase preset of the filter from power-on
+preset:
+	$(PYTHON) -m pll.spice benches/aid/cp_preset.sp --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@
 """Loop bench: block runs, the settling run and the transistor cycles."""
 
 import argparse
+import json
 import os
 import resource
 import shutil
@@ -12,7 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from pll import behave, blocks, divmeas, drive, gaincal, loopmeas, loopmodel  # noqa: E402
-from pll import ringmeas, ringsim, spice, waves  # noqa: E402
+from pll import noise, ringmeas, ringsim, spice, stepmeas, svmodel, waves  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -36,6 +37,7 @@ VCTRL_TRIES = 2
 VCTRL_TOLERANCE = 1e-4
 WHOLE_PRESET_END = 20e-9
 CORE = os.path.join(spice.ROOT, "top", "pll_core.sp")
+STEP_ALIGN = 0.2e-12
 
 # The cycles runs resolve a ripple of a few microvolts, so their tolerances are tightened.
 TIGHT = "reltol=1e-4 vntol=1e-8 abstol=1e-13"
@@ -166,7 +168,7 @@ def settle_run(workdir, header, netlist, params, result, entry):
     with open(os.path.join(workdir, "settle.log")) as handle:
         offsets = behave.shown_offsets(handle.read())
     settled = {"locked_cycles": figures["locked_cycles"], "start_error": float(errors[0]), "stop": stop,
-               "preset": held,
+               "preset": held, "compared": compared, "release": release,
                "step": step, "span": span, "fit": fit, "capacitance": capacitance, "offsets": offsets,
                "pad": pad}
     if figures["locked_cycles"]:
@@ -179,6 +181,105 @@ def settle_run(workdir, header, netlist, params, result, entry):
     return settled
 
 
+# real-number model
+
+def preset_level(workdir, header, netlist, params, result, entry):
+    """The level that the core's preset buffer holds, from the settling deck's first 20 ps.
+
+    The level is the deck's operating point, which no capacitance moves, so the ring's
+    input is given the filter's own C3 in place of its AC measurement.
+    """
+    vdd = params["vdd"]
+    fit = behave.fit_frequency(entry["points"])
+    delay = entry["divider_delay_s"]
+    with open(netlist) as handle:
+        draws = behave.draw_count(handle.read(), behave.AHEAD_OF_DETECTOR)
+    compared = behave.divider_edges(delay, 2.5e-9, 2.5e-9 + PERIOD)[0]
+    codes = level_codes(entry["range_code"], entry["band"], entry["gain_code"], DIVIDE)
+    kit = behave.write_kit(workdir)
+    run_deck(workdir, "settle_preset", lambda step: behave.settle_deck(
+        header, netlist, kit, draws, fit, DIVIDE, result["filter"]["C3"], delay, codes,
+        reference_pulse(compared - STEP, vdd), compared - RELEASE_LEAD, 20e-12, step, result["vmid_v"],
+        "settle_preset.txt"))
+    preset = waves.read_wrdata(os.path.join(workdir, "settle_preset.txt"),
+                               ["ref", "fdiv", "vctrl", "cpout", "c2", "phase", "up", "dn"])
+    return float(preset["vctrl"][0])
+
+
+def model_lock(workdir, header, netlist, params, result, entry):
+    """Lock from reset for N = 14 to 18 with the logic and the model at the corner."""
+    missed = []
+    start = cpu_seconds()
+    held = preset_level(workdir, header, netlist, params, result, entry)
+    print(f"model: preset at {held:.4f} V against vmid {result['vmid_v']:.4f} V, "
+          f"{cpu_seconds() - start:.1f} CPU s", flush=True)
+    law = svmodel.fit_ring(svmodel.ring_runs(result), result["vmid_v"])
+    extrapolated = ", ".join(map(str, law["extrapolated"])) or "none"
+    print(f"model: ring law worst residual {law['residual'] / 1e6:.2f} MHz over {law['runs']} runs, "
+          f"t0 {law['delay'] * 1e12:.0f} ps, ranges extrapolated: {extrapolated}", flush=True)
+    source = f"the model bench at {result['corner']}, seed {result['seed']}"
+    path = svmodel.write_params(os.path.join(workdir, "model_params.sv"), result, law, held, source)
+
+    # one run from reset for each N
+    start = cpu_seconds()
+    runs = svmodel.lock_runs(workdir, path)
+    times = {}
+    assertions = 0
+    for divide, run in runs.items():
+        assertions += run["assertion_failures"]
+        if run["locked"]:
+            times[divide] = run["lock_ns"]
+            print(f"lock_ns_{divide} = {run['lock_ns']:.1f}")
+        else:
+            missed.append(f"the model did not lock at N = {divide}")
+    if assertions:
+        missed.append(f"{assertions} assertions of the model failed")
+    print(f"assertion_failures = {assertions}")
+    print(f"model_cpu_s = {cpu_seconds() - start:.1f}", flush=True)
+
+    # The lock time stands only for a model that locked at every N with no assertion failed,
+    # so otherwise the row is left without a value and the reason is printed.
+    if missed:
+        for reason in missed:
+            print(f"lock_ns is not given: {reason}", flush=True)
+    else:
+        print(f"lock_ns = {max(times.values()):.1f}")
+
+
+def step_compare(workdir, result, entry, settled):
+    """The model's response from the settling run's start against the settling run's."""
+    start = cpu_seconds()
+    points = [(entry["range_code"], entry["band"], vctrl, frequency) for vctrl, frequency in entry["points"]]
+    law = svmodel.fit_ring(points, result["vmid_v"])
+    path = svmodel.write_params(os.path.join(workdir, "step_params.sv"), result, law, settled["preset"],
+                                f"the loop bench at {result['corner']}, seed {result['seed']}", derive=False)
+    print(f"step: ring law worst residual {law['residual'] / 1e6:.2f} MHz over the locked band's "
+          f"{len(points)} points", flush=True)
+    start_point = {
+        "swallow": DIVIDE - 2 * gaincal.P, "range_code": entry["range_code"], "band": entry["band"],
+        "gain_code": entry["gain_code"], "release_s": settled["release"],
+        "first_s": settled["compared"] - STEP + settled["pad"], "stop_s": settled["stop"],
+        "preset_v": settled["preset"]}
+    run = np.loadtxt(os.path.join(workdir, "settle_error.txt"), ndmin=2)
+
+    # Start the model from the settling run's own first error. The settling deck's divider
+    # ends in a kit inverter whose delay the model's divider does not carry, so the first
+    # run is shifted by the difference of the first errors and repeated.
+    edges, errors = svmodel.step_run(workdir, path, start_point)
+    edges, errors = stepmeas.window(edges, errors, run[0, 0], run[-1, 0], PERIOD)
+    shift = float(run[0, 1] - errors[0])
+    start_point["first_s"] -= shift
+    edges, errors = svmodel.step_run(workdir, path, start_point)
+    edges, errors = stepmeas.window(edges, errors, run[0, 0], run[-1, 0], PERIOD)
+    if abs(errors[0] - run[0, 1]) > STEP_ALIGN:
+        raise LoopError(f"the model starts at {errors[0] * 1e12:.2f} ps against the settling run's "
+                        f"{run[0, 1] * 1e12:.2f} ps after the shift")
+    print(f"step: model start shifted by {shift * 1e12:.2f} ps to the settling run's first error "
+          f"of {run[0, 1] * 1e12:.2f} ps", flush=True)
+    print(f"step: model phase error every 10th cycle (ps): {np.round(errors[::10] * 1e12, 2).tolist()}", flush=True)
+    return stepmeas.step_error_pct(run[:, 0], run[:, 1], edges, errors), cpu_seconds() - start
+
+
 # transistor core
 
 def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, saved, data, options="",
@@ -189,8 +290,8 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
     the whole loop) to their source shapes; every other input is tied. With stop None the
     deck writes its operating point, with the .ic nodes held, to data as an ASCII raw file.
     """
-    levels = dict(codes, bias_en=1, rstb=1, preset=0, presetb=1)
-    ports = ["bias_en", "pfd_en", "preset", "presetb", "rstb", "r0", "r1", "g0", "g1", "g2", "g3",
+    levels = dict(codes, bias_en=1, rstb=1, preset=0, presetb=1, drive=0)
+    ports = ["bias_en", "pfd_en", "preset", "presetb", "drive", "rstb", "r0", "r1", "g0", "g1", "g2", "g3",
              "b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2"] + [f"t{index}" for index in range(9)]
     nets = [port if port in shapes else ("tie_high" if levels[port] else "tie_low") for port in ports]
     lines = ["Synthesizer core",
@@ -432,6 +533,8 @@ def main(argv):
 
     # measure the blocks
     result = block_runs(workdir, blocks.DIVIDES if args.stage == "model" else (DIVIDE,))
+    with open(os.path.join(workdir, "blocks.json"), "w") as handle:
+        json.dump(result, handle, indent=1)
     entry = result["divides"][DIVIDE]
     print(f"range_code = {entry['range_code']}")
     print(f"band = {entry['band']}")
@@ -443,6 +546,17 @@ def main(argv):
 
     if args.stage == "model":
         print_model(result)
+        # Time the lock with the logic and estimate the jitter. Either failing leaves its own
+        # row without a value, so the model's other rows still stand.
+        try:
+            model_lock(workdir, header, netlist, params, result, entry)
+        except (svmodel.ModelError, spice.SimError, waves.WaveError, behave.BehaviourError) as error:
+            print(f"lock_ns is not given: {error}", flush=True)
+        try:
+            start = cpu_seconds()
+            noise.print_budget(noise.budget(workdir, result, params), cpu_seconds() - start)
+        except (noise.NoiseError, spice.SimError, waves.WaveError, ringmeas.RingError) as error:
+            print(f"jitter_ps is not given: {error}", flush=True)
 
     elif args.whole:
         bench = ringsim.Bench(workdir)
@@ -475,6 +589,15 @@ def main(argv):
         else:
             failed.append("the settling run did not lock")
             spe = float(np.loadtxt(os.path.join(workdir, "settle_error.txt"), ndmin=2)[-1, 1])
+
+        # Compare the model's step response. A model that cannot run leaves its own row
+        # without a value and the transistor runs below still go on.
+        try:
+            agreement, step_cpu = step_compare(workdir, result, entry, settled)
+            print(f"step_error_pct = {agreement:.2f}")
+            print(f"step_model_cpu_s = {step_cpu:.1f}", flush=True)
+        except (svmodel.ModelError, stepmeas.StepError, LoopError) as error:
+            print(f"step_error_pct is not given: {error}", flush=True)
 
         # run ten transistor cycles from the settled state
         bench = ringsim.Bench(workdir)
@@ -509,7 +632,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
     except (spice.SimError, waves.WaveError, ringmeas.RingError, blocks.BlockError, behave.BehaviourError,
-            divmeas.DividerError, gaincal.CalibrationError, loopmodel.ModelError, LoopError, ValueError,
-            OSError) as error:
+            divmeas.DividerError, gaincal.CalibrationError, loopmodel.ModelError, svmodel.ModelError,
+            noise.NoiseError, stepmeas.StepError, LoopError, ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

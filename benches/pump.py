@@ -70,7 +70,7 @@ Vref{index} refsrc{index} 0 {reference}
 Rref{index} refsrc{index} ref{index} 50
 Cpad{index} ref{index} 0 {{50f*cscale}}
 Xpfd{index} vddd 0 ref{index} fb en up{index} upb{index} dn{index} dnb{index} ok{index} pfd
-Xcp{index} vddp 0 up{index} upb{index} dn{index} dnb{index} vbn r0 r1 g0 g1 g2 g3 preset presetb vmid pump{index} pumpc2{index} cp
+Xcp{index} vddp 0 up{index} upb{index} dn{index} dnb{index} vbn r0 r1 g0 g1 g2 g3 preset presetb preset vmid pump{index} pumpc2{index} cp
 Vsense{index} pump{index} out{index} 0
 Vsensec2{index} pumpc2{index} c2{index} 0
 Xlpf{index} 0 out{index} c2{index} vctrl{index} lpf

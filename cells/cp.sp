@@ -1,5 +1,5 @@
 * Charge pump
-.subckt cp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb vmid cpout c2
+.subckt cp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb drive vmid cpout c2
 
 * copy of the ring's range DAC at a quarter of its fins
 Ncf copy vbn vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ fixed 6 Iunit leg of the ring at a quarter
@@ -89,9 +89,13 @@ Napld apload apload vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)
 Naplo pgate apload vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ matches Napld
 
 * preset buffer enable
-Nnenable bufbias preset vbn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ passes the gate voltage only
-Nndisable bufbias presetb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ turns the tail off
-Npdisable bufmirror preset vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ turns the mirror off
+* The buffer runs only in the first part of the preset, while drive is high. Its offset
+* (two draws of the pair and two of the mirror) would hold vctrl tens of millivolts off vmid,
+* so for the rest of the preset the filter is tied to vmid itself, whose diode sinks any
+* current and whose pmos sources 1.5 Iunit.
+Nnenable bufbias drive vbn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ passes the gate voltage only
+Nndisable bufbias driveb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ turns the tail off
+Npdisable bufmirror drive vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ turns the mirror off
 
 * preset buffer
 Nnbuftail buftail bufbias vss vss nmos_lvt l=40n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ 24 units, 240 uA, leaves 100 uA at ss with little vds
@@ -110,6 +114,16 @@ Nppresetc2 c2 presetb bufout vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsig
 * With preset low, bufout is tied to idle, which sits at the cpout voltage, so the open
 * preset switches see almost no drain-source voltage and the disabled buffer leaks into idle.
 Nnkeeper bufout presetb idle vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ carries only leakage
+
+* drive inverter
+Npdriveb driveb drive vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+Nndriveb driveb drive vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static
+
+* vmid tie, closed while preset is high and drive low
+Nnfine1 bufout preset fine_n vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ weak near 0.43 V, the pmos pair carries most
+Nnfine2 fine_n driveb vmid vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ series with Nnfine1
+Npfine1 bufout presetb fine_p vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ a few kOhm, 60 ns with the filter
+Npfine2 fine_p drive vmid vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ series with Npfine1
 
 * wire load
 Cw1 copy vss {cwire}
@@ -146,4 +160,7 @@ Cw31 sl2 vss {cwire}
 Cw32 sl3 vss {cwire}
 Cw33 snref vss {cwire}
 Cw34 snsrc vss {cwire}
+Cw35 driveb vss {cwire}
+Cw36 fine_n vss {cwire}
+Cw37 fine_p vss {cwire}
 .ends cp

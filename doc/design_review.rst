@@ -34,22 +34,25 @@ Findings on the plan
      - blocks lock_time
      - 32-cycle windows for range, jump and steps, then one 256-cycle window that moves
        the band by one if it reads more than half a spacing off.
-     - Logic bench case with the target midway between bands, and the model's lock_time
-       row, *to come* with the logic.
+     - Logic bench case midway (the ring scaled so that N fref falls midway between two
+       bands), the band assertion on vctrl at lock in every model run, and row lock_time of
+       the model bench at tt, ss and ff over N = 14 to 18.
    * - 3
      - A loop one band off reads 32 or 33 counts a window, so a frequency-based lock
        detector declares lock while the loop slips a cycle every 200 ns.
      - wrong lock output
      - Lock is judged by phase (phase_ok from the detector), with frequency windows of
        128 cycles used only to drop lock.
-     - phase_ok is built in the pfd cell. The logic bench case with a slipping loop is
-       *to come*.
+     - phase_ok is built in the pfd cell (rows phase_ok_far and phase_ok_near). Logic bench
+       case slip (a band forced 2 % short at the pump's compliance limit must never lock),
+       and the planted fault logic_lock_slip.
    * - 4
      - When ref_in stops, lock stays high, DN stays set and vctrl collapses within 7 ns.
      - wrong lock output, vctrl lost
      - A watchdog clocked by fdiv sets err_ref after 8 fdiv cycles, clears lock and holds
        the detector in reset.
-     - Logic bench case with the reference stopped, *to come*.
+     - Logic bench case ref_stop (err_ref, lock and pfd_en low with no reference edge, vctrl
+       held, relock when the reference returns).
    * - 5
      - From power-on, C2 charges through R2 (199 ns at ss) and a bias mirror cannot
        bring the filter to vmid before the first counts.
@@ -57,16 +60,17 @@ Findings on the plan
      - Preset switches on both filter capacitors, driven by a buffer of at least 100 uA,
        with the detector held in reset and calibration delayed by 64 cycles.
      - The pump's preset buffer run (source 117 uA and sink 124 uA at ss, C2 within 5 mV
-       of vmid in 146 ns from 0 V). The loop bench starts from the preset at every
-       corner. The model's lock_time row is *to come*.
+       of vmid in 146 ns from 0 V), the power-on preset deck (``make preset``), the loop
+       bench's start from the preset at every corner, and row lock_time of the model bench.
    * - 6
      - A chopped comparator stops the trim inside its own offset, and with a small
        offset the code toggles forever.
      - blocks duty
      - Two codes, stepped on unswapped and swapped decisions, applied alternately, with
        their mean loaded after four reversals each.
-     - Logic bench cases with offsets of 0, half a step, 20 and 35 mV, and the duty row
-       under mismatch, *to come*.
+     - Logic bench cases with offsets of 0, half a step, 20 and 35 mV and the trim assertion
+       (trim_done only after four reversals of each code). The duty row under mismatch is
+       *to come* with the corrector bench.
    * - 7
      - Binary legs on one stage cannot give 1 ps steps at ss and the span at ff.
      - blocks trim_step, trim_span
@@ -77,7 +81,9 @@ Findings on the plan
      - A 0.6 mW ring gives 2.5 to 5 ps of jitter from the ring alone at ss.
      - blocks jitter
      - The ring gets about 3 mW.
-     - Ring power in the ring bench at every corner. The jitter row is *to come*.
+     - Ring power in the ring bench at every corner, and the jitter row of the model
+       bench's noise budget at tt, ss and ff, which is still missed (record "Integrated
+       jitter").
    * - 9
      - 32 bands cannot cover the corner spread with a third of overlap.
      - blocks band_overlap
@@ -130,7 +136,8 @@ Cases from the second review
        reach the highest seed frequency.
      - The divider bench counts N = 14 to 18 at the highest frequency that the seed table
        gives at each corner, from a transistor ring run at the seed codes (row
-       divider_count). The timeout is listed as pending until the logic exists.
+       divider_count). Logic bench case fdiv_stop (fdiv stopped during a count, err_band
+       after the timeout, preset kept closed).
 
 Review of the first loop
 ------------------------
@@ -257,7 +264,40 @@ Cases met while closing the loop
    * - 8
      - The preset buffer holds vctrl 57 to 60 mV above vmid in the core at seed 1 (0.503 V
        at ff, past the control window), so the loop starts up to 132 MHz off and settles
-       1.4 to 1.8 times longer than from an exact preset.
-     - Open: the buffer's input pair and mirror offsets add, and no bench yet picks the
-       band at the preset voltage as the calibration will.
-     - Own pending row preset_offset.
+       1.4 to 1.8 times longer than from an exact preset. With the logic, the band search
+       then counts at that level and picks a band about one low, and the model locked
+       N = 14 and 15 at 0.504 and 0.507 V (model bench, tt, seed 1).
+     - The preset has two phases. The buffer drives the filter for the first 128 reference
+       cycles, then turns off while switches tie the filter to vmid, whose diode sinks any
+       current and whose pmos sources 1.5 Iunit. The final count of the search waits until
+       the tie has held for 64 cycles, so the band is picked at vmid.
+     - The settling run's preset level (settle_preset_v against vmid) at every corner, the
+       band assertion of the model bench over N = 14 to 18, and the power-on preset deck
+       (``make preset``).
+   * - 9
+     - The band search reached the final window on band 31 of range 3 with a ring too slow
+       for the target, read 252 of 256, could not step up and finished without an error,
+       so the loop locked at 0.575 V (logic bench case ring_slow, model at half speed).
+     - A final window on an end band of the end range that is still more than half a
+       spacing off sets err_band.
+     - Logic bench case ring_slow.
+   * - 10
+     - The noise budget puts 10.5 ps of the 11.9 ps at tt on the bias lines (model bench,
+       tt, seed 1, N = 14), because vbn sets the whole range current and, in the budget's
+       referral, moves the frequency about ten times as much as vctrl, and neither vbn nor
+       vmid is filtered at the ring.
+     - Open. A low-pass of about 1 MOhm and 2 pF on vbn and vmid at the ring, bypassed
+       while the preset is closed, takes the bias term to 2.9 ps in the budget, and the
+       ring's own 5.2 ps is then what is left.
+     - Row jitter and the record "Integrated jitter".
+   * - 11
+     - In the settling runs the filter takes 1.22 times the pump's DC current per
+       picosecond of phase error at tt and 1.15 times at ff (loop bench, seed 1), so the
+       real-number model, which uses the DC current, answers the 50 ps step more slowly
+       (step_error_pct 12.9, 5.6 and 18.4 % at tt, ss and ff), and the loop's bandwidth
+       lies about that much
+       above the linear model's 5.27 MHz at tt.
+     - Open. The block runs must measure the charge per unit of phase error with the
+       detector, and the charge-step calibration, which holds the pump on for 8 cycles,
+       must aim at that gain.
+     - Row model_agreement at every corner and the own pending row pump_pulse_gain.

@@ -250,7 +250,7 @@ def write_kit(workdir, extra=()):
     return path
 
 
-SETTLE_CORE = """.subckt settle_core vdd vss ref_in fdiv bias_en pfd_en preset presetb r0 r1 g0 g1 g2 g3
+SETTLE_CORE = """.subckt settle_core vdd vss ref_in fdiv bias_en pfd_en preset presetb drive r0 r1 g0 g1 g2 g3
 + phase_ok vctrl
 
 * bias
@@ -261,7 +261,7 @@ xdraws vss draw_sink
 
 * detector, pump and filter
 xpfd vdd vss ref_in fdiv pfd_en up upb dn dnb phase_ok pfd
-xcp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb vmid cpout c2 cp
+xcp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb drive vmid cpout c2 cp
 xlpf vss cpout c2 vctrl lpf
 
 * wire load
@@ -303,7 +303,7 @@ def settle_deck(header, netlist, kit, draws, fit, divide, capacitance, delay, co
     # its second, because they switch together and every kit cell costs run time.
     lines += drive.wave("release", f"pwl(0 0 {release:.6e} 0 {release + 30e-12:.6e} {{vdd}})", vdd="vbench")
     ports = " ".join("tie_high" if codes[name] else "tie_low" for name in ("r0", "r1", "g0", "g1", "g2", "g3"))
-    lines += [f"xcore vdd 0 ref_in fdiv tie_high release release_b release {ports} phase_ok vctrl settle_core",
+    lines += [f"xcore vdd 0 ref_in fdiv tie_high release release_b release tie_low {ports} phase_ok vctrl settle_core",
               "xok 0 vbench phase_ok phase_ok_out INVx1_ASAP7_75t_L"]
     lines += ring_and_divider(fit, divide, capacitance, delay, release)
     lines += list(extra)

@@ -308,4 +308,5 @@ def measure(workdir, corner=None, divides=DIVIDES, seed_table=None, pump=None,
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = (usage.ru_utime + usage.ru_stime) - (start.ru_utime + start.ru_stime)
     result["ring_runs"] = len(ring.found)
+    result["ring_found"] = [[*key, frequency] for key, frequency in ring.found.items()]
     return result

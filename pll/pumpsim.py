@@ -48,7 +48,7 @@ echo SIMULATION DONE
 CASE = """* case {index}: cpout {cpout_v:.3f} V, range {range_code}, gain {gain_code}
 {levels}
 Vout{index} out{index} 0 {cpout_v:.4f}
-Xcp{index} vddp 0 up upb dn dnb vbn r0_{index} r1_{index} g0_{index} g1_{index} g2_{index} g3_{index} preset presetb vmid out{index} out{index} cp"""
+Xcp{index} vddp 0 up upb dn dnb vbn r0_{index} r1_{index} g0_{index} g1_{index} g2_{index} g3_{index} preset presetb preset vmid out{index} out{index} cp"""
 
 MEASURE = """meas tran base{index} avg i(Vout{index}) from={base_from:.4g} to={base_to:.4g}
 meas tran up{index} avg i(Vout{index}) from={up_from:.4g} to={up_to:.4g}

@@ -1,5 +1,5 @@
 * Synthesizer core
-.subckt pll_core vdd vss ref_in clk_out bias_en pfd_en preset presetb rstb
+.subckt pll_core vdd vss ref_in clk_out bias_en pfd_en preset presetb drive rstb
 + r0 r1 g0 g1 g2 g3 b0 b1 b2 b3 b4 s0 s1 s2 t0 t1 t2 t3 t4 t5 t6 t7 t8 phase_ok vctrl
 
 * The bias, ring, prescaler and buffer come first and in the oscillator bench's order.
@@ -20,7 +20,7 @@ xbuf vdd vss ck clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 outbuf
 
 * detector, pump and filter
 xpfd vdd vss ref_in fdiv pfd_en up upb dn dnb phase_ok pfd
-xcp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb vmid cpout c2 cp
+xcp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb drive vmid cpout c2 cp
 xlpf vss cpout c2 vctrl lpf
 
 * swallow counter

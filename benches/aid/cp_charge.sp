@@ -32,17 +32,17 @@ Xdnb2 vdd 0 dnbmid dnb benchinv
 * pump with both pulses, and with each alone
 Vout out 0 0.4
 Vc2 c2 0 0.4
-Xboth vdd 0 up upb dn dnb vbn vdd 0 0 0 0 vdd 0 vdd vmid out c2 cp
+Xboth vdd 0 up upb dn dnb vbn vdd 0 0 0 0 vdd 0 vdd 0 vmid out c2 cp
 Voutup outup 0 0.4
-Xuponly vdd 0 up upb 0 vdd vbn vdd 0 0 0 0 vdd 0 vdd vmid outup c2 cp
+Xuponly vdd 0 up upb 0 vdd vbn vdd 0 0 0 0 vdd 0 vdd 0 vmid outup c2 cp
 Voutdn outdn 0 0.4
-Xdnonly vdd 0 0 vdd dn dnb vbn vdd 0 0 0 0 vdd 0 vdd vmid outdn c2 cp
+Xdnonly vdd 0 0 vdd dn dnb vbn vdd 0 0 0 0 vdd 0 vdd 0 vmid outdn c2 cp
 
 * static currents for the conversion to time
 Voutstaticup staticup 0 0.4
-Xstaticup vdd 0 vdd 0 0 vdd vbn vdd 0 0 0 0 vdd 0 vdd vmid staticup c2 cp
+Xstaticup vdd 0 vdd 0 0 vdd vbn vdd 0 0 0 0 vdd 0 vdd 0 vmid staticup c2 cp
 Voutstaticdn staticdn 0 0.4
-Xstaticdn vdd 0 0 vdd vdd 0 vbn vdd 0 0 0 0 vdd 0 vdd vmid staticdn c2 cp
+Xstaticdn vdd 0 0 vdd vdd 0 vbn vdd 0 0 0 0 vdd 0 vdd 0 vmid staticdn c2 cp
 
 .tran 1p 42n 0 1p
 .control

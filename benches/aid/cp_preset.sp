@@ -1,51 +1,48 @@
-* Preset of the loop filter to vmid
-* The stand-in bias is a diode-connected unit device fed by 10 uA at every corner.
+* Preset of the loop filter from power-on
+* The supply ramps from 0 V with every node at zero. The preset buffer drives the filter for
+* the first 56 reference cycles, then the filter is tied to vmid for the rest of the preset.
 
-* supplies and bias
-Vdd vdd 0 {vdd}
-Ibias vdd vbn 10u
-Nbias vbn vbn 0 0 nmos_lvt l=40n nfin=2
-Vmidsource vmidsource 0 0.4
-Rmid vmidsource vmid 10k
+* supply and bias
+Vsup vsup 0 pwl(0 0 20n {vdd})
+Rsup vsup vdd 1
+Cdec vdd 0 10p
+Xb vdd 0 vdd vbn vbp vmid bias
 
-* preset asserted at 1 ns through 50 ohm with 20 ps edges
-Vpreset presetsource 0 pwl 0 0 1n 0 1.02n {vdd}
+* gate loads of the ring's range DAC and control pair on vbn and vmid
+Nln vdd vbn 0 0 nmos_lvt l=40n nfin=160
+Nlm vdd vmid tm 0 nmos_lvt l=40n nfin=4
+Rlm tm 0 {10k*rscale}
+
+* preset held, buffer drive for 224 ns, logic levels through 50 ohm
+Vpreset presetsource 0 pwl(0 0 20n {vdd})
 Rpreset presetsource preset 50
-Vpresetb presetbsource 0 pwl 0 {vdd} 1n {vdd} 1.02n 0
+Cpreset preset 0 1f
+Vpresetb presetbsource 0 0
 Rpresetb presetbsource presetb 50
+Cpresetb presetb 0 1f
+Vdrive drivesource 0 pwl(0 0 20n {vdd} 224n {vdd} 224.03n 0)
+Rdrive drivesource drive 50
+Cdrive drive 0 1f
 
-* filter charged from 0 V and from vdd, pump idle
-Xlow vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb vmid cpoutlow c2low cp
-Xflow 0 cpoutlow c2low vctrllow lpf
-Xhigh vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb vmid cpouthigh c2high cp
-Xfhigh 0 cpouthigh c2high vctrlhigh lpf
-.ic v(cpoutlow)=0 v(c2low)=0 v(vctrllow)=0 v(cpouthigh)={vdd} v(c2high)={vdd} v(vctrlhigh)={vdd}
+* pump idle, filter from 0 V
+Xcp vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb drive vmid cpout c2 cp
+Xlpf 0 cpout c2 vctrl lpf
 
-* drive capability at vmid -/+ 0.2 V
-Vsource sourcenode 0 0.2
-Vsink sinknode 0 0.6
-Xsource vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb vmid sourcenode sourcenode cp
-Xsink vdd 0 0 vdd 0 vdd vbn vdd 0 0 0 0 vdd preset presetb vmid sinknode sinknode cp
-
-.tran 10p 400n 0 20p uic
+.tran 20p 1200n 0 50p uic
 .control
 set num_threads=1
 run
-let isource = i(vsource)
-let isink = -i(vsink)
-meas tran source_ua find isource at=300n
-meas tran sink_ua find isink at=300n
-let isource_ua = source_ua * 1e6
-let isink_ua = sink_ua * 1e6
-print isource_ua isink_ua
-meas tran c2_final_low find v(c2low) at=399n
-meas tran c2_final_high find v(c2high) at=399n
-meas tran vmid_value find v(vmid) at=399n
-meas tran settle_low when v(c2low)=0.395 rise=1
-meas tran settle_high when v(c2high)=0.405 fall=1
-let settle_low_ns = (settle_low - 1n) * 1e9
-let settle_high_ns = (settle_high - 1n) * 1e9
-print settle_low_ns settle_high_ns
+let offset = v(vctrl) - v(vmid)
+meas tran vmid_v find v(vmid) at=1190n
+meas tran drive_offset find offset at=220n
+meas tran search_offset find offset at=256n
+meas tran early_offset find offset at=500n
+meas tran final_offset find offset at=1190n
+let drive_mv = drive_offset * 1e3
+let search_mv = search_offset * 1e3
+let early_mv = early_offset * 1e3
+let final_mv = final_offset * 1e3
+print vmid_v drive_mv search_mv early_mv final_mv
 echo SIMULATION DONE
 .endc
 .end

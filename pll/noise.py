@@ -1,0 +1,884 @@
+"""Noise budget of the synthesizer."""
+
+import math
+import os
+import re
+import resource
+
+import numpy as np
+
+from pll import drive, loopmodel, ringsim, spice, waves
+
+F_LOW = 100e3
+F_HIGH = 125e6
+GRID = 601
+DESIGN_DIVIDE = 16
+SOURCES = ("ring", "pump", "filter", "bias", "reference", "divider", "buffer")
+
+# ring impulse sensitivity
+# 16 kicks 2 periods apart at 100 steps a cycle gave the ISF rms and mean of 24 kicks 3 periods
+# apart at 200 steps within 3 % at tt, for a quarter of the CPU.
+KICKS = 16
+KICK_SPACING = 2
+KICK_CHARGE = 1.5e-15
+KICK_EDGE = 1e-12
+KICK_FLAT = 4e-12
+SETTLE = 1e-9
+STEPS_PER_CYCLE = 100
+# the check kick carries twice the charge and must move the phase 1.7 to 2.3 times as far
+LINEAR = (1.7, 2.3)
+# first edge after a kick that counts, in periods, so that 2-period spacing leaves one edge
+ISF_SETTLE = 0.9
+PHASES = 12
+HOLD_NODES = ("o1", "o2", "o3")
+RING_PORTS = ("o1", "o2", "o3", "sum", "vsn")
+
+# .noise sweeps, the wide one for the edge stages whose nodes roll off above 10 GHz
+SWEEP = (1e4, 1e10, 6)
+WIDE_SWEEP = (1e4, 1e12, 6)
+WHITE_AT = 1e9
+SHORT = 1.0
+
+# The detector's reset overlap is not in the block results, so the pump noise takes the
+# plan's upper value of 40 ps, the overlap at ss.
+OVERLAP = 40e-12
+PAD = 50e-15
+PUMP_NETS = {"vdd": "vddp", "vss": "0", "cpout": "out", "c2": "out", "drive": "lo"}
+SOURCE_OHMS = 50.0
+EDGE = 30e-12
+FREF = 250e6
+CURVES = "noise_curves.txt"
+COLUMN = re.compile(r"^[A-Za-z_][A-Za-z0-9_()#.-]*$")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+# ngspice output files
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    The header row must name exactly the expected vectors, and every row must hold finite
+    numbers.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise NoiseError(f"{path}: {len(lines)} lines, a header and two rows or more are needed")
+    header = [name.lower() for name in lines[0]]
+    if header[1:] != [name.lower() for name in names] or not all(COLUMN.match(name) for name in header):
+        raise NoiseError(f"{path}: columns {lines[0]} are not the scale and {list(names)}")
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise NoiseError(f"{path}: unreadable row: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(names) + 1:
+        raise NoiseError(f"{path}: rows do not all hold {len(names) + 1} values")
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: a value is not finite")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise NoiseError(f"{path}: the scale does not rise")
+    columns = {"scale": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, index + 1]
+    return columns
+
+
+def read_spectrum(path):
+    """Frequency (Hz) and noise density squared (unit^2/Hz) of an onoise_spectrum file."""
+    columns = read_columns(path, ["onoise_spectrum"])
+    if np.any(columns["onoise_spectrum"] < 0):
+        raise NoiseError(f"{path}: a noise density is negative")
+    return columns["scale"], columns["onoise_spectrum"] ** 2
+
+
+# phase noise arithmetic
+def grid(points=GRID):
+    return np.logspace(math.log10(F_LOW), math.log10(F_HIGH), points)
+
+
+def log_interp(f, freq, density):
+    """Density interpolated on log axes, held flat beyond the sweep."""
+    density = np.maximum(np.asarray(density, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(f), np.log(freq), np.log(density)))
+
+
+def integrate(f, density):
+    """Integral of a density over f, trapezoidal in log f."""
+    f = np.asarray(f, dtype=float)
+    return float(np.trapezoid(np.asarray(density) * f, np.log(f)))
+
+
+def jitter_s(f, ssb, carrier):
+    """Rms jitter (s) of single-sided phase noise L(f) (linear, 1/Hz) at a carrier (Hz)."""
+    if carrier <= 0:
+        raise NoiseError(f"carrier {carrier!r} Hz is not positive")
+    variance = 2 * integrate(f, ssb)
+    if not variance >= 0:
+        raise NoiseError("integrated phase noise is not a positive number")
+    return math.sqrt(variance) / (2 * math.pi * carrier)
+
+
+def dbc(ssb):
+    return 10 * np.log10(np.maximum(ssb, 1e-300))
+
+
+def worst(values):
+    """Key of the largest value."""
+    if not values:
+        raise NoiseError("no values to pick the worst from")
+    return max(values, key=lambda key: values[key])
+
+
+def cyclostationary(weight, density, white):
+    """Baseband density of weight(theta) n(t) for noise of density(theta, f) at bias theta.
+
+    weight and white are sampled at equal phases over one cycle, density as (phase, f).
+    The low-frequency part of the noise moves with the bias, so it is weighted in
+    amplitude, while the white part is uncorrelated from one instant to the next and is
+    weighted in power, which adds its products with every harmonic of the weight.
+    """
+    weight = np.asarray(weight, dtype=float)
+    density = np.asarray(density, dtype=float)
+    white = np.asarray(white, dtype=float)
+    coherent = np.mean(weight[:, None] * np.sqrt(density), axis=0) ** 2
+    white_dc = np.mean(weight * np.sqrt(white)) ** 2
+    return coherent + np.mean(weight ** 2 * white) - white_dc
+
+
+def hajimiri(f, sensitivity, density, white):
+    """Single-sided phase noise L(f) of current noise into a node of a free-running oscillator.
+
+    sensitivity is the phase step per injected charge (rad/C, the ISF over qmax) at equal
+    phases, density the drain-current noise (A^2/Hz) at those phases on f, and white its
+    level above the flicker corner. For a stationary white source this is
+    L = Gamma_rms^2 i^2 / (2 qmax^2 (2 pi f)^2).
+    """
+    effective = cyclostationary(sensitivity, density, white)
+    return effective / (2 * (2 * math.pi * np.asarray(f)) ** 2)
+
+
+def isf_samples(free_edges, kicked_edges, kick_times, period, charge, settle=1.2):
+    """Phase (rad, from a free-run edge) and phase step per charge (rad/C) of each kick.
+
+    A kick that brings the edges earlier advances the phase. Each kick's step is the shift
+    of the kicked run's edges against the kick-free run's, over the edges between one
+    period after that kick and the next kick, less the same shift before it.
+    """
+    free_edges = np.asarray(free_edges, dtype=float)
+    kicked_edges = np.asarray(kicked_edges, dtype=float)
+    count = min(free_edges.size, kicked_edges.size)
+    if count < 3:
+        raise NoiseError(f"only {count} edges to compare")
+    shift = kicked_edges[:count] - free_edges[:count]
+    if np.any(np.abs(shift) > period / 4):
+        raise NoiseError("the kicked run's edges moved by more than a quarter period, so edges "
+                         "cannot be paired")
+    times = free_edges[:count]
+    bounds = list(kick_times) + [times[-1] + period]
+    before = shift[(times < kick_times[0]) & (times > kick_times[0] - 2 * period)]
+    if before.size == 0:
+        raise NoiseError("no edge before the first kick")
+    previous = float(np.mean(before))
+    phases, steps = [], []
+    for kick, following in zip(kick_times, bounds[1:]):
+        window = shift[(times > kick + settle * period) & (times < following)]
+        if window.size == 0:
+            raise NoiseError(f"no settled edge after the kick at {kick:.4g} s")
+        mean = float(np.mean(window))
+        earlier = free_edges[free_edges <= kick]
+        if earlier.size == 0:
+            raise NoiseError(f"no free-run edge before the kick at {kick:.4g} s")
+        phases.append(2 * math.pi * (((kick - previous - earlier[-1]) / period) % 1.0))
+        steps.append(-2 * math.pi * (mean - previous) / period / charge)
+        previous = mean
+    return np.array(phases), np.array(steps)
+
+
+def periodic(phases, values, at):
+    """Samples of a periodic function (period 2 pi) interpolated at the given phases."""
+    order = np.argsort(phases)
+    phases = np.asarray(phases)[order]
+    values = np.asarray(values)[order]
+    wrapped = np.concatenate([phases - 2 * math.pi, phases, phases + 2 * math.pi])
+    return np.interp(np.mod(at, 2 * math.pi), wrapped, np.tile(values, 3))
+
+
+def fm_phase_noise(f, kvco, density):
+    """L(f) of a control-voltage noise density (V^2/Hz) on an oscillator of gain kvco (Hz/V)."""
+    return kvco ** 2 * np.asarray(density) / (2 * np.asarray(f) ** 2)
+
+
+def edge_timing(f, freq, density, slope, rate, white_at=WHITE_AT):
+    """Single-sided timing noise (s^2/Hz) of edges at a rate, from the voltage noise at the
+    switching point (density in V^2/Hz on freq) and the edge's slope (V/s).
+
+    The white part is sampled once an edge, so its whole variance folds into 0 to rate/2.
+    The excess over the white level at white_at is flicker, which sampling passes unchanged.
+    """
+    if not slope > 0:
+        raise NoiseError(f"edge slope {slope!r} V/s is not positive")
+    floor = float(log_interp(np.array([white_at]), freq, density)[0])
+    excess = np.maximum(log_interp(f, freq, density) - floor, 0.0)
+    low = freq <= white_at
+    excess_all = np.maximum(np.asarray(density)[low] - floor, 0.0)
+    variance = integrate(freq, density) - (integrate(freq[low], excess_all) if low.sum() > 1 else 0.0)
+    return (max(variance, 0.0) / (rate / 2) + excess) / slope ** 2
+
+
+def edge_phase(timing, rate):
+    """Single-sided phase noise (rad^2/Hz) at a rate of a timing noise density (s^2/Hz)."""
+    return (2 * math.pi * rate) ** 2 * np.asarray(timing)
+
+
+# decks
+def opened(text, cell, nodes):
+    """A copy of a cell named cell_open whose listed internal nodes are ports."""
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends[^\n]*", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NoiseError(f"cell {cell} is not in the netlist")
+    body = match.group(2)
+    for node in nodes:
+        if not re.search(rf"\s{re.escape(node)}\s", body):
+            raise NoiseError(f"node {node} is not in cell {cell}")
+    ports = match.group(1).split()
+    return f".subckt {cell}_open {' '.join(ports + list(nodes))}\n{body}.ends\n"
+
+
+def stage_copy(text, cell, drains, ports):
+    """A subcircuit of the cell's devices and wire loads on the listed drain nodes.
+
+    The switching point of a whole detector or buffer does not converge, because its
+    flip-flops and high-gain chain have no unique operating point, so each edge stage is
+    held alone.
+    """
+    match = re.search(rf"^\.subckt\s+{cell}\s+[^\n]*\n(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NoiseError(f"cell {cell} is not in the netlist")
+    lines = []
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0][0] in "NnCc" and fields[1] in drains:
+            lines.append(line)
+    if not lines:
+        raise NoiseError(f"cell {cell} has no device on {', '.join(drains)}")
+    return f".subckt {cell}_stage vdd vss {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def check_filter(bias_filter):
+    """Series resistance (ohm) and capacitance to vss (F) of a low-pass on vbn and vmid at the
+    ring, or None."""
+    if bias_filter is None:
+        return None
+    try:
+        resistance, capacitance = (float(value) for value in bias_filter)
+    except (TypeError, ValueError) as error:
+        raise NoiseError(f"bias filter {bias_filter!r} is not a resistance and a capacitance") from error
+    if not (resistance > 0 and capacitance > 0 and math.isfinite(resistance * capacitance)):
+        raise NoiseError(f"bias filter {bias_filter!r} needs a positive resistance and capacitance")
+    return resistance, capacitance
+
+
+def sweep(span):
+    low, high, per_decade = span
+    return f"dec {per_decade} {low:g} {high:g}"
+
+
+class Budget:
+    """Device noise of every block at one corner, measured at the design divide."""
+
+    def __init__(self, workdir, blocks, params, bias_filter=None):
+        self.workdir = workdir
+        self.bias_filter = check_filter(bias_filter)
+        self.blocks = blocks
+        self.params = params
+        self.vdd = float(params["vdd"])
+        self.cpu = {}
+        self.notes = []
+        try:
+            self.entry = blocks["divides"][DESIGN_DIVIDE]
+        except (KeyError, TypeError):
+            try:
+                self.entry = blocks["divides"][str(DESIGN_DIVIDE)]
+            except (KeyError, TypeError) as error:
+                raise NoiseError(f"the block results hold no N = {DESIGN_DIVIDE}") from error
+        self.bench = ringsim.Bench(workdir)
+        with open(self.bench.netlist) as handle:
+            text = handle.read()
+        match = re.search(r"^\.subckt\s+cp\s+([^\n]*)", text, re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise NoiseError("cell cp is not in the netlist")
+        self.pump_ports = match.group(1).split()
+        self.open_cells = os.path.join(workdir, "noise_cells.spice")
+        with open(self.open_cells, "w") as handle:
+            handle.write(opened(text, "ring", RING_PORTS))
+            handle.write(opened(text, "pfd", ("refb", "refi", "fbb", "fbi")))
+            handle.write(opened(text, "presc", ("z",)))
+            handle.write(opened(text, "swallow", ("b4",)))
+            handle.write(opened(text, "cp", ("pgate",)))
+            handle.write(stage_copy(text, "pfd", ("refb", "refi", "fbb", "fbi", "refs", "fbs"),
+                                    ("ref", "fb", "refb", "refi", "fbb", "fbi")))
+            handle.write(stage_copy(text, "presc", ("pout",), ("z", "pout")))
+            handle.write(stage_copy(text, "swallow", ("fdiv", "d16"), ("b4", "pout", "fdiv")))
+            handle.write(stage_copy(text, "outbuf", ("predrive", "out"), ("stage6", "out")))
+        self.kit = os.path.join(workdir, "noise_kit.spice")
+        with open(self.kit, "w") as handle:
+            handle.write(drive.kit_text(("INVxp67_ASAP7_75t_L",)))
+
+    def head(self, title, driven=False):
+        """Deck head; driven takes the levels hi and lo from kit inverters in place of tie cells."""
+        ties = ringsim.TIES.splitlines()
+        if driven:
+            ties = drive.wave("hi", "dc {vdd}") + drive.wave("lo", "dc 0")
+        return (f"* {title}\n.include {self.bench.header}\n.include {self.bench.netlist}\n"
+                f".include {self.open_cells}\n.include {self.kit}\n"
+                f"Vdd vdd 0 {{vdd}}\n" + "\n".join(ties) + "\n")
+
+    def run(self, part, deck, name):
+        """One deck, its CPU time added to the part."""
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            log = spice.run(deck, self.workdir, name)
+        finally:
+            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+            spent = (usage.ru_utime + usage.ru_stime) - (start.ru_utime + start.ru_stime)
+            self.cpu[part] = self.cpu.get(part, 0.0) + spent
+        return log
+
+    def path(self, name):
+        return os.path.join(self.workdir, name)
+
+    # ring
+    def ring_inputs(self):
+        """Lines between the bias and the ring's vbn and vmid, and the ring-side nets."""
+        if self.bias_filter is None:
+            return [], "vbn", "vmid"
+        resistance, capacitance = self.bias_filter
+        return [f"Rfn vbn vbnf {resistance:.6g}", f"Cfn vbnf 0 {capacitance:.6g}",
+                f"Rfm vmid vmidf {resistance:.6g}", f"Cfm vmidf 0 {capacitance:.6g}"], "vbnf", "vmidf"
+
+    def ring_deck(self, title, stop, step, kicks):
+        entry = self.entry
+        vctrl = entry["vctrl_lock_v"]
+        start = {node: value for node, value in self.bench.nodes.items()
+                 if not ringsim.CODED.match(node)}
+        start.update(vctrl=vctrl, vcs=vctrl)
+        start[ringsim.KICK] = 0.0
+        renamed = {}
+        for node, value in start.items():
+            inner = node[3:] if node.startswith("xr.") else None
+            renamed[inner if inner in RING_PORTS else node] = value
+        filtered, vbn, vmid = self.ring_inputs()
+        if filtered:
+            renamed.update(vbnf=renamed["vbn"], vmidf=renamed["vmid"])
+        ic = " ".join(f"v({node})={value:.5f}" for node, value in renamed.items())
+        # Keep the ring ahead of its loads, because every device draws its threshold offset in
+        # the order of the deck, and the ring's frequency must match the block bench's.
+        lines = [self.head(title),
+                 "Vrg vddr 0 {vdd}",
+                 "Xb vdd 0 hi vbn vbp vmid bias",
+                 *filtered,
+                 f"Vc vcs 0 {vctrl:.5f}",
+                 "R3 vcs vctrl {18.9k*rscale}",
+                 "C3 vctrl 0 {0.11p*cscale}",
+                 f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
+                 f"ck {' '.join(RING_PORTS)} ring_open",
+                 ringsim.LOADS]
+        if kicks:
+            points = ["0 0"]
+            for time, charge in kicks:
+                level = charge / (KICK_FLAT + KICK_EDGE)
+                points += [f"{time:.6e} 0", f"{time + KICK_EDGE:.6e} {level:.6e}",
+                           f"{time + KICK_EDGE + KICK_FLAT:.6e} {level:.6e}",
+                           f"{time + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
+            # a kick is a test charge, injected into o1 as a current pulse
+            lines.append(f"Ikick 0 o1 pwl({' '.join(points)})")
+        lines += [f".ic {ic}",
+                  ".options rshunt=1e9 abstol=1e-10 reltol=1e-4",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "save v(ck) v(o1) v(o2) v(o3) v(pout) v(out)",
+                  f"tran 0.1p {stop:.5e} 0 {step:.4e}",
+                  f"wrdata {title.split()[0]}.txt v(ck) v(o1) v(o2) v(o3) v(pout) v(out)",
+                  "echo SIMULATION DONE", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def ring_wave(self, name):
+        columns = read_columns(self.path(name + ".txt"), ["v(ck)", "v(o1)", "v(o2)", "v(o3)",
+                                                          "v(pout)", "v(out)"])
+        columns["time"] = columns.pop("scale")
+        return columns
+
+    def isf(self):
+        """Phase step per charge at o1 over one cycle, and the free run's waveforms."""
+        period = 1 / (self.entry["divide"] * FREF)
+        step = period / STEPS_PER_CYCLE
+        spacing = KICK_SPACING * period
+        kicks = [SETTLE + index * (spacing + period / KICKS) for index in range(KICKS)]
+        stop = kicks[-1] + 3 * spacing + period
+
+        # run without kicks
+        self.bench.balance()
+        self.run("ring isf", self.ring_deck("isf_free ring without kicks", stop, step, []), "isf_free")
+        free = self.ring_wave("isf_free")
+        half = self.vdd / 2
+        edges = waves.crossings(free["time"], free["v(ck)"], half)
+        edges = edges[edges > 0.5 * SETTLE]
+        if edges.size < 10:
+            raise NoiseError(f"the free ring run gave only {edges.size} rising edges of ck")
+        measured = float(np.mean(np.diff(edges)))
+        if abs(measured - period) > 0.05 * period:
+            raise NoiseError(f"the free ring runs at {1 / measured / 1e9:.4f} GHz, not near "
+                             f"{1 / period / 1e9:.4f} GHz")
+        period = measured
+
+        # place the check kicks where o1 falls through half supply
+        falls = waves.crossings(free["time"], free["v(o1)"], half, rising=False)
+        last = kicks[-1] + spacing
+        fall = falls[falls > last][0]
+        check = [fall - KICK_EDGE - KICK_FLAT / 2, fall - KICK_EDGE - KICK_FLAT / 2 + spacing]
+        charges = [(time, KICK_CHARGE) for time in kicks] + [(check[0], KICK_CHARGE),
+                                                             (check[1], 2 * KICK_CHARGE)]
+        stop = check[1] + spacing
+
+        # run with kicks
+        self.run("ring isf", self.ring_deck("isf_kick ring with charge kicks on o1", stop, step, charges),
+                 "isf_kick")
+        kicked = self.ring_wave("isf_kick")
+        kicked_edges = waves.crossings(kicked["time"], kicked["v(ck)"], half)
+        kicked_edges = kicked_edges[kicked_edges > 0.5 * SETTLE]
+        times = kicks + check
+        phases, steps = isf_samples(edges, kicked_edges, times, period, 1.0, settle=ISF_SETTLE)
+        steps_per_charge = steps[:KICKS] / KICK_CHARGE
+        ratio = steps[KICKS + 1] / steps[KICKS] if steps[KICKS] != 0 else float("inf")
+        print(f"ring ISF: {KICKS} kicks of {KICK_CHARGE * 1e15:.1f} fC on o1, largest step "
+              f"{np.max(np.abs(steps[:KICKS])) * 1e3:.2f} mrad, twice the charge moves the phase "
+              f"{ratio:.3f} times as far", flush=True)
+        if not LINEAR[0] <= ratio <= LINEAR[1]:
+            raise NoiseError(f"the kick is not small: twice the charge gave {ratio:.3f} times the step")
+        self.linearity = ratio
+        return phases[:KICKS], steps_per_charge, free, edges, period
+
+    def ring_noise(self, free, edges, period):
+        """Drain-current noise into o1, o2 and o3 held at their voltages at equal phases.
+
+        The ring is opened by holding every stage node. sum and vsn are shorted to ground
+        for noise in the stage runs, so that the starving reference's noise, which moves
+        all stages together, is taken once as control noise and not three times here.
+        """
+        reference = edges[-3]
+        sample_times = reference + period * np.arange(PHASES) / PHASES
+        held = {node: np.interp(sample_times, free["time"], free[f"v({node})"]) for node in HOLD_NODES}
+        entry = self.entry
+        filtered, vbn, vmid = self.ring_inputs()
+        lines = [self.head("Ring noise at bias points of the cycle"),
+                 "Vrg vddr 0 {vdd}",
+                 "Xb vdd 0 hi vbn vbp vmid bias",
+                 *filtered,
+                 f"Vc vcs 0 {entry['vctrl_lock_v']:.5f} ac 1",
+                 "Rc vcs vctrl 1k noisy=0",
+                 f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
+                 f"ck {' '.join(RING_PORTS)} ring_open"]
+        for index, node in enumerate(HOLD_NODES, 1):
+            lines += [f"Vh{index} {node} 0 {held[node][0]:.5f}", f"Hs{index} s{index} 0 Vh{index} 1",
+                      f"Rs{index} s{index} 0 1e9 noisy=0"]
+        lines += [f"Cs{node} {node} 0 {SHORT}" for node in ("sum", "vsn")]
+        lines += [f"Cq{node} {node} 0 1e-18" for node in (vbn, vmid)]
+        lines += [ringsim.BALANCE, ".options rshunt=1e9 abstol=1e-10",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        for phase in range(PHASES):
+            for index, node in enumerate(HOLD_NODES, 1):
+                lines.append(f"alter vh{index} = {held[node][phase]:.5f}")
+            for index, node in enumerate(HOLD_NODES, 1):
+                lines += [f"noise v(s{index}) vc {sweep(SWEEP)}", "setplot previous",
+                          f"wrdata stage_p{phase:02d}_{node}.txt onoise_spectrum"]
+
+        # control noise at vsn, referred to vctrl, without and with the bias shorted
+        lines += [f"alter cs{node} = 1e-18" for node in ("sum", "vsn")]
+        for tag, value in (("all", "1e-18"), ("ring", f"{SHORT}")):
+            lines += [f"alter cq{node} = {value}" for node in (vbn, vmid)]
+            lines += [f"noise v(vsn) vc {sweep(SWEEP)}", "setplot previous",
+                      f"wrdata control_{tag}.txt inoise_spectrum"]
+        lines += ["echo SIMULATION DONE", ".endc", ".end"]
+        self.run("ring noise", "\n".join(lines) + "\n", "ring_noise")
+
+        stages = {}
+        for node in HOLD_NODES:
+            spectra = [read_spectrum(self.path(f"stage_p{phase:02d}_{node}.txt")) for phase in range(PHASES)]
+            stages[node] = (spectra[0][0], np.array([density for _, density in spectra]))
+        control = {}
+        for tag in ("all", "ring"):
+            columns = read_columns(self.path(f"control_{tag}.txt"), ["inoise_spectrum"])
+            control[tag] = (columns["scale"], columns["inoise_spectrum"] ** 2)
+        return sample_times - reference, stages, control
+
+    # pump, bias into the pump
+    def pump_noise(self):
+        """Pump output current noise with both sources on cpout, held at the locked vctrl."""
+        entry = self.entry
+        vctrl = entry["vctrl_lock_v"]
+        codes = [("r0", drive.bits(entry["range_code"], 2)[0]), ("r1", drive.bits(entry["range_code"], 2)[1])]
+        codes += [(f"g{bit}", value) for bit, value in enumerate(drive.bits(entry["gain_code"], 4))]
+        codes += [("preset", False), ("presetb", True)]
+        lines = [self.head("Pump noise with both sources on"),
+                 "Vpump vddp 0 {vdd}",
+                 "Xb vdd 0 hi vbn vbp vmid bias",
+                 *[f"xtie_{net} 0 vdd {net} {drive.TIE_HIGH if high else drive.TIE_LOW}" for net, high in codes]]
+        # steering levels through 1 kOhm, so that alter can swap them between the two states
+        for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+            lines += [f"Vs{net} {net}_src 0 {level * self.vdd:.3f}", f"Rs{net} {net}_src {net} 1k noisy=0",
+                      f"Cs{net} {net} 0 1f"]
+        lines += [f"Vh out 0 {vctrl:.5f} ac 1", "Hs s 0 Vh 1", "Rs s 0 1e9 noisy=0",
+                  "Xcp " + " ".join(PUMP_NETS.get(port, port) for port in self.pump_ports) + " pgate cp_open",
+                  "Rpg pgate pgsrc 1e12 noisy=0", "Vpg pgsrc 0 0.3",
+                  "Cqvbn vbn 0 1e-18",
+                  ".nodeset v(vbn)=0.33 v(vmid)=0.4",
+                  ".options rshunt=1e9 abstol=1e-10",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "op", "let pgate_v = v(pgate)", "print pgate_v",
+                  # the amplifier holds pgate only while both sources steer to idle, so pgate
+                  # is held at that level for the on state, as Cgate holds it over a pulse
+                  "alter vpg = $&pgate_v", "alter rpg = 1",
+                  f"alter vsup = {self.vdd:.3f}", "alter vsupb = 0", f"alter vsdn = {self.vdd:.3f}",
+                  "alter vsdnb = 0",
+                  "op", "let icp_net_a = i(vh)", "print icp_net_a"]
+        for tag, value in (("all", "1e-18"), ("pump", f"{SHORT}")):
+            lines += [f"alter cqvbn = {value}", f"noise v(s) vh {sweep(SWEEP)}", "setplot previous",
+                      f"wrdata pump_{tag}.txt onoise_spectrum"]
+        lines += ["echo SIMULATION DONE", ".endc", ".end"]
+        log = self.run("pump and filter", "\n".join(lines) + "\n", "pump_noise")
+        values = spice.measures(log)
+        if "pgate_v" not in values or "icp_net_a" not in values:
+            raise NoiseError("pump_noise: the pgate level or the net current is missing")
+        print(f"pump held at {vctrl:.4f} V: pgate {values['pgate_v']:.4f} V, net on-state current "
+              f"{values['icp_net_a'] * 1e6:.2f} uA", flush=True)
+        return {tag: read_spectrum(self.path(f"pump_{tag}.txt")) for tag in ("all", "pump")}
+
+    def filter_noise(self):
+        """Open-loop noise at vctrl of the filter's resistors, the pump output open."""
+        lines = [f"* Filter noise\n.include {self.bench.header}\n.include {self.bench.netlist}",
+                 "Xf 0 cpout c2 vctrl lpf", "Rdc cpout 0 1e12 noisy=0",
+                 "Vx x 0 0 ac 1", "Rx x 0 1k noisy=0",
+                 ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                 f"noise v(vctrl) vx {sweep(SWEEP)}", "setplot previous", "wrdata filter.txt onoise_spectrum",
+                 "echo SIMULATION DONE", ".endc", ".end"]
+        self.run("pump and filter", "\n".join(lines) + "\n", "filter_noise")
+        return read_spectrum(self.path("filter.txt"))
+
+    # reference path, divider and buffer
+    def edge_circuits(self, levels):
+        """Detector inputs, prescaler output, counter output and buffer, each held at a level."""
+        return [f"Vref refsrc 0 {levels['ref']:.5f} ac 1", f"Rref refsrc ref {SOURCE_OHMS:g}",
+                f"Cpad ref 0 {PAD:.3g}",
+                f"Vfb fbsrc 0 {levels['fb']:.5f} ac 1", "Rfb fbsrc fb 1k noisy=0",
+                "Xpfd vdd 0 ref fb refb refi fbb fbi pfd_stage",
+                f"Vz z 0 {levels['z']:.5f} ac 1",
+                "Xpresc vdd 0 z pout presc_stage",
+                "xpl1 0 vdd pout pl1 INVx2_ASAP7_75t_L", "xpl2 0 vdd pout pl2 INVx2_ASAP7_75t_L",
+                f"Vb4 b4 0 {levels['b4']:.5f} ac 1",
+                "Xsw vdd 0 b4 hi fdiv swallow_stage",
+                "xfb 0 vdd fdiv fdb INVxp67_ASAP7_75t_L", "xfbi 0 vdd fdb fdi INVx1_ASAP7_75t_L",
+                f"Vs6 stage6 0 {levels['stage6']:.5f} ac 1",
+                "Xbuf vdd 0 stage6 out outbuf_stage", "Cpin out 0 20f",
+                "Cw1 pout 0 {cwire}", "Cw2 fdiv 0 {cwire}"]
+
+    # input source, observed node and the level that holds it mid-supply
+    EDGE_STAGES = (("ref", "refi", "reference"), ("fb", "fbi", "reference"),
+                   ("z", "pout", "divider"), ("b4", "fdiv", "divider"), ("stage6", "out", "buffer"))
+
+    def edge_noise(self):
+        """Voltage noise of each edge stage at its switching point, and the switching levels."""
+        half = self.vdd / 2
+        levels = {source: half for source, _, _ in self.EDGE_STAGES}
+        # sweep coarsely, then finely about each crossing
+        for resolution in (2e-3, 2e-5):
+            lines = [self.head("Switching points of the edge stages"), *self.edge_circuits(levels),
+                     ".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
+                     "set wr_vecnames"]
+            span = self.vdd if resolution > 1e-4 else 400 * resolution
+            for source, node, _ in self.EDGE_STAGES:
+                low = 0.0 if resolution > 1e-4 else levels[source] - span / 2
+                lines += [f"dc {source_name(source)} {low:.6f} {low + span:.6f} {resolution:g}",
+                          f"wrdata trip_{source}.txt v({node})"]
+            lines += ["echo SIMULATION DONE", ".endc", ".end"]
+            self.run("edges", "\n".join(lines) + "\n", "edge_trip")
+            for source, node, _ in self.EDGE_STAGES:
+                columns = read_columns(self.path(f"trip_{source}.txt"), [f"v({node})"])
+                crossings = np.concatenate([waves.crossings(columns["scale"], columns[f"v({node})"], half, rising)
+                                            for rising in (True, False)])
+                if crossings.size != 1:
+                    raise NoiseError(f"edge_trip: {node} crosses {half:.3f} V {crossings.size} times in the "
+                                     f"sweep of {source}")
+                levels[source] = float(crossings[0])
+        print("switching points: " + ", ".join(f"{source} {level:.4f} V" for source, level in levels.items()),
+              flush=True)
+
+        lines = [self.head("Edge stages at their switching points"), *self.edge_circuits(levels),
+                 ".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
+                 "set wr_vecnames", "op"]
+        lines += [f"print v({node})" for _, node, _ in self.EDGE_STAGES]
+        for source, node, _ in self.EDGE_STAGES:
+            lines += [f"noise v({node}) {source_name(source)} {sweep(WIDE_SWEEP)}", "setplot previous",
+                      f"wrdata edge_{node}.txt onoise_spectrum"]
+        lines += ["echo SIMULATION DONE", ".endc", ".end"]
+        log = self.run("edges", "\n".join(lines) + "\n", "edge_noise")
+        held = spice.measures(log.replace("v(", "v_").replace(") =", " ="))
+        for _, node, _ in self.EDGE_STAGES:
+            value = held.get(f"v_{node}")
+            if value is None or abs(value - half) > 0.1 * self.vdd:
+                raise NoiseError(f"edge_noise: {node} sits at {value!r} V, off its switching point")
+        return {node: read_spectrum(self.path(f"edge_{node}.txt")) for _, node, _ in self.EDGE_STAGES}
+
+    def edge_slopes(self, free):
+        """Rising slopes (V/s) at half supply: ring run for pout and out, a short run for the rest."""
+        half = self.vdd / 2
+        period = 1 / FREF
+        shape = (f"pulse(0 {self.vdd:.3f} 0.2n {EDGE / 0.8:.4g} {EDGE / 0.8:.4g} "
+                 f"{period / 2 - EDGE / 0.8:.5g} {period:.5g})")
+        # At ff this run stalled on the counter's output edge at a 2 ps step, on a tie cell's
+        # gate and then on the levels' own nodes, so it runs at 0.5 ps with driven levels.
+        lines = [self.head("Edges of the detector inputs and the counter output", driven=True),
+                 f"Vref refsrc 0 {shape}", f"Rref refsrc ref {SOURCE_OHMS:g}", f"Cpad ref 0 {PAD:.3g}",
+                 "Xpfd vdd 0 ref fdiv hi up upb dn dnb ok refb refi fbb fbi pfd_open",
+                 *drive.wave("b4", f"pulse(0 {self.vdd:.3f} 0.7n 20p 20p {period / 2:.5g} {period:.5g})"),
+                 "Xsw vdd 0 hi hi lo hi lo mcs fdiv b4 swallow_open",
+                 "Cw2 fdiv 0 {cwire}",
+                 ".options rshunt=1e9 abstol=1e-10",
+                 ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                 "tran 0.1p 3.5n 0 0.5p", "wrdata edges.txt v(refi) v(fbi) v(fdiv)",
+                 "echo SIMULATION DONE", ".endc", ".end"]
+        self.run("edges", "\n".join(lines) + "\n", "edge_slopes")
+        run = read_columns(self.path("edges.txt"), ["v(refi)", "v(fbi)", "v(fdiv)"])
+        slopes = {}
+        for node, time, value in (("refi", run["scale"], run["v(refi)"]), ("fbi", run["scale"], run["v(fbi)"]),
+                                  ("fdiv", run["scale"], run["v(fdiv)"]),
+                                  ("pout", free["time"], free["v(pout)"]), ("out", free["time"], free["v(out)"])):
+            if np.max(value) - np.min(value) < 0.8 * self.vdd:
+                raise NoiseError(f"{node} swings only {np.max(value) - np.min(value):.3f} V")
+            slopes[node] = rising_slope(time, value, half)
+        print("rising slopes at half supply: " + ", ".join(f"{node} {slope * 1e-9:.1f} V/ns"
+                                                          for node, slope in slopes.items()), flush=True)
+        return slopes
+
+
+def source_name(source):
+    return {"ref": "vref", "stage6": "vs6"}.get(source, f"v{source}")
+
+
+def rising_slope(time, value, level):
+    """Median slope (V/s) of the rising crossings of a level, from the bracketing samples."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    if index.size == 0:
+        raise NoiseError("no rising crossing to take a slope from")
+    slopes = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    return float(np.median(slopes))
+
+
+def block_loop(blocks, divide):
+    divides = blocks["divides"]
+    entry = divides.get(divide, divides.get(str(divide)))
+    if entry is None:
+        raise NoiseError(f"the block results hold no N = {divide}")
+    return entry, loopmodel.Loop(entry["icp_a"], entry["kvco_hz_v"], divide, blocks["filter"],
+                                 delay=entry.get("divider_delay_s", 0.0) + 0.5 / blocks.get("fref_hz", FREF))
+
+
+def shaped(f, loop, sources):
+    """Output phase noise (rad^2/Hz, single-sided) of each source through the loop.
+
+    sources holds, by name, a list of (kind, density on f), where kind names the transfer:
+    reference (rad^2/Hz at the reference), pump (A^2/Hz), control (V^2/Hz at vctrl),
+    oscillator (rad^2/Hz of the free ring) or output (rad^2/Hz at the output).
+    """
+    transfer = {"reference": loop.reference_transfer(f), "pump": loop.pump_transfer(f),
+                "control": loop.control_transfer(f), "oscillator": loop.oscillator_transfer(f),
+                "output": np.ones_like(f)}
+    result = {}
+    for name, parts in sources.items():
+        total = np.zeros_like(f)
+        for kind, density in parts:
+            total = total + np.abs(transfer[kind]) ** 2 * density
+        result[name] = total
+    return result
+
+
+def budget(workdir, blocks, params, bias_filter=None):
+    """Integrated jitter from 100 kHz to 125 MHz, total and by source, worst over N.
+
+    Device noise is measured once at N = 16, and only the loop shaping and the output
+    frequency change with N. Every figure is an estimate from .noise at bias points and
+    from the ring's impulse sensitivity, because ngspice has no periodic noise analysis.
+    """
+    os.makedirs(workdir, exist_ok=True)
+    bench = Budget(workdir, blocks, params, bias_filter)
+    f = grid()
+
+    # ring: impulse sensitivity and device noise
+    kick_phases, sensitivity_o1, free, edges, period = bench.isf()
+    phases, stages, control = bench.ring_noise(free, edges, period)
+    theta = 2 * math.pi * phases / period
+    falls = {node: waves.crossings(free["time"], free[f"v({node})"], bench.vdd / 2, rising=False)
+             for node in HOLD_NODES}
+    reference_fall = falls["o1"][falls["o1"] > edges[-4]][0]
+    oscillator = np.zeros_like(f)
+    for node in HOLD_NODES:
+        # shift the o1 sensitivity by each node's delay behind o1
+        delay = falls[node][falls[node] >= reference_fall - 1e-15][0] - reference_fall
+        node_sensitivity = periodic(kick_phases, sensitivity_o1, theta - 2 * math.pi * delay / period)
+        freq, density = stages[node]
+        on_grid = np.array([log_interp(f, freq, row) for row in density])
+        white = np.array([log_interp(np.array([WHITE_AT]), freq, row)[0] for row in density])
+        oscillator += 2 * hajimiri(f, node_sensitivity, on_grid, white)
+    isf_rms = float(np.sqrt(np.mean(sensitivity_o1 ** 2)))
+    isf_mean = float(np.mean(periodic(kick_phases, sensitivity_o1, np.linspace(0, 2 * math.pi, 360, False))))
+    control_ring = log_interp(f, *control["ring"])
+    control_bias = np.maximum(log_interp(f, *control["all"]) - control_ring, 0.0)
+
+    # pump, bias into the pump and filter
+    pump = bench.pump_noise()
+    duty = OVERLAP * blocks.get("fref_hz", FREF)
+    pump_white = {tag: float(log_interp(np.array([WHITE_AT]), *pump[tag])[0]) for tag in pump}
+    pump_density = {tag: duty ** 2 * np.maximum(log_interp(f, *pump[tag]) - pump_white[tag], 0.0)
+                    + duty * pump_white[tag] for tag in pump}
+    pump_bias = np.maximum(pump_density["all"] - pump_density["pump"], 0.0)
+    filter_density = log_interp(f, *bench.filter_noise())
+
+    # reference path, divider and buffer edges
+    slopes = bench.edge_slopes(free)
+    edge_spectra = bench.edge_noise()
+    fref = blocks.get("fref_hz", FREF)
+    timing = {node: edge_timing(f, *edge_spectra[node], slopes[node], fref)
+              for node in ("refi", "fbi", "pout", "fdiv")}
+
+    results = {}
+    for divide in sorted(int(key) for key in blocks["divides"]):
+        entry, loop = block_loop(blocks, divide)
+        carrier = divide * fref
+        out_timing = edge_timing(f, *edge_spectra["out"], slopes["out"], carrier)
+        sources = {
+            "ring": [("oscillator", oscillator), ("control", control_ring)],
+            "pump": [("pump", pump_density["pump"])],
+            "filter": [("control", filter_density)],
+            "bias": [("control", control_bias), ("pump", pump_bias)],
+            "reference": [("reference", edge_phase(timing["refi"] + timing["fbi"], fref))],
+            "divider": [("reference", edge_phase(timing["pout"] + timing["fdiv"], fref))],
+            "buffer": [("output", edge_phase(out_timing, carrier))],
+        }
+        output = shaped(f, loop, sources)
+        ssb = {name: density / 2 for name, density in output.items()}
+        total = sum(ssb.values())
+        results[divide] = {
+            "jitter_ps": jitter_s(f, total, carrier) * 1e12,
+            "sources_ps": {name: jitter_s(f, ssb[name], carrier) * 1e12 for name in SOURCES},
+            "dbc_hz": {name: dbc(ssb[name]) for name in SOURCES},
+            "total_dbc_hz": dbc(total),
+            "free_ring_dbc_hz": dbc(oscillator / 2 + fm_phase_noise(f, entry["kvco_hz_v"], control_ring)),
+        }
+        print(f"N = {divide}: jitter {results[divide]['jitter_ps']:.3f} ps, "
+              + ", ".join(f"{name} {value:.3f}" for name, value in results[divide]["sources_ps"].items()),
+              flush=True)
+
+    # take the worst divide and write its curves
+    worst_divide = worst({divide: result["jitter_ps"] for divide, result in results.items()})
+    chosen = results[worst_divide]
+    curves = bench.path(CURVES)
+    write_curves(curves, f, chosen, worst_divide, blocks.get("corner", "?"))
+    offset = float(f[np.argmin(np.abs(f - 1e6))])
+    ring_1m = float(np.interp(offset, f, results[worst_divide]["free_ring_dbc_hz"]))
+    return {
+        "jitter_ps": chosen["jitter_ps"],
+        "sources_ps": chosen["sources_ps"],
+        "worst_divide": worst_divide,
+        "by_divide": {divide: {"jitter_ps": result["jitter_ps"], "sources_ps": result["sources_ps"]}
+                      for divide, result in results.items()},
+        "frequency_hz": f,
+        "dbc_hz": chosen["dbc_hz"],
+        "total_dbc_hz": chosen["total_dbc_hz"],
+        "curves": curves,
+        "free_ring_1mhz_dbc_hz": ring_1m,
+        "isf_rms_rad_per_fc": isf_rms * 1e-15,
+        "isf_mean_rad_per_fc": isf_mean * 1e-15,
+        "kick_linearity": bench.linearity,
+        "overlap_s": OVERLAP,
+        "cpu_s": dict(bench.cpu),
+    }
+
+
+def write_curves(path, f, result, divide, corner):
+    names = list(SOURCES)
+    with open(path, "w") as handle:
+        handle.write(f"# Generated by pll/noise.py: single-sideband phase noise (dBc/Hz) at corner {corner}, "
+                     f"N = {divide}, an estimate from .noise and impulse sensitivity\n")
+        handle.write("frequency_hz " + " ".join(names) + " total\n")
+        for index, frequency in enumerate(f):
+            row = [result["dbc_hz"][name][index] for name in names] + [result["total_dbc_hz"][index]]
+            handle.write(f"{frequency:.6e} " + " ".join(f"{value:.3f}" for value in row) + "\n")
+
+
+def read_curves(path):
+    """Frequency and dBc/Hz by source of a curves file."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3 or lines[0][0] != "frequency_hz":
+        raise NoiseError(f"{path}: no frequency_hz header or too few rows")
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise NoiseError(f"{path}: unreadable row: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(lines[0]):
+        raise NoiseError(f"{path}: rows do not match the header")
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(lines[0]) if index}
+
+
+def plot_curves(path, png, title=None):
+    """Phase noise by source from a curves file, drawn into a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    f, curves = read_curves(path)
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for name, level in curves.items():
+        axes.semilogx(f, level, linewidth=2.0 if name == "total" else 1.2,
+                      color="black" if name == "total" else None, label=name)
+    axes.set_xlabel("Offset frequency (Hz)")
+    axes.set_ylabel("Phase noise (dBc/Hz)")
+    axes.set_title(title or "Output phase noise by source (estimate)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8, ncol=2)
+    figure.tight_layout()
+    figure.savefig(png, dpi=120)
+    plt.close(figure)
+    return png
+
+
+def print_budget(budget, python_cpu):
+    """Print the budget's figures as name = value lines, with its caveats."""
+    print(f"worst_divide = {budget['worst_divide']}")
+    print(f"jitter_ps = {budget['jitter_ps']:.4f}")
+    for name in SOURCES:
+        print(f"jitter_{name}_ps = {budget['sources_ps'][name]:.4f}")
+    for divide, figures in sorted(budget["by_divide"].items()):
+        print(f"jitter_n{divide}_ps = {figures['jitter_ps']:.4f}")
+    print(f"free_ring_1mhz_dbc_hz = {budget['free_ring_1mhz_dbc_hz']:.2f}")
+    print(f"isf_rms_rad_per_fc = {budget['isf_rms_rad_per_fc']:.5f}")
+    print(f"isf_mean_rad_per_fc = {budget['isf_mean_rad_per_fc']:.5f}")
+    print(f"kick_linearity = {budget['kick_linearity']:.3f}")
+    for part, seconds in budget["cpu_s"].items():
+        print(f"noise_cpu_{part.replace(' ', '_')}_s = {seconds:.1f}")
+    print(f"noise_cpu_s = {sum(budget['cpu_s'].values()):.1f}")
+    print(f"noise_python_cpu_s = {python_cpu - sum(budget['cpu_s'].values()):.1f}")
+    print(f"phase noise curves written to {budget['curves']}")
+    print(f"Estimate, not a simulation of noise: ngspice has no periodic noise analysis, so the "
+          f"figures come from .noise at bias points and the ring's impulse sensitivity. The pump is "
+          f"on for an overlap of {budget['overlap_s'] * 1e12:.0f} ps a cycle (the plan's value), and the "
+          f"reference's own phase noise is left out.", flush=True)

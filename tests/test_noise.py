@@ -1,0 +1,175 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from pll import noise
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_integration_of_one_over_f_squared():
+    print("integrating L = A/f^2 against its closed form")
+    f = noise.grid()
+    level = 1e-2
+    ssb = level / f ** 2
+    carrier = 4e9
+    expected = math.sqrt(2 * level * (1 / noise.F_LOW - 1 / noise.F_HIGH)) / (2 * math.pi * carrier)
+    assert noise.jitter_s(f, ssb, carrier) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integration_of_flat_noise():
+    print("integrating flat phase noise")
+    f = noise.grid()
+    ssb = np.full_like(f, 1e-12)
+    expected = math.sqrt(2 * 1e-12 * (noise.F_HIGH - noise.F_LOW)) / (2 * math.pi * 1e9)
+    assert noise.jitter_s(f, ssb, 1e9) == pytest.approx(expected, rel=1e-3)
+
+
+def synthetic_kicks(steps_s, period=250e-12, spacing=3, count=40):
+    """Edges of a free and a kicked ring whose edges move by the given steps after each kick."""
+    free = np.arange(count) * period
+    kicks = [(2 + spacing * index) * period + (index + 1) * period / 7 for index in range(len(steps_s))]
+    kicked = free.copy()
+    for kick, step in zip(kicks, steps_s):
+        kicked[free > kick] += step
+    return free, kicked, kicks
+
+
+def test_isf_sign_and_size():
+    print("extracting the phase step of kicks that make the edges 1 ps earlier and 0.5 ps later")
+    period = 250e-12
+    free, kicked, kicks = synthetic_kicks([-1e-12, 0.5e-12], period)
+    phases, steps = noise.isf_samples(free, kicked, kicks, period, charge=2e-15)
+    radians = 2 * math.pi * 1e-12 / period
+    assert steps[0] == pytest.approx(radians / 2e-15, rel=1e-9)
+    assert steps[1] == pytest.approx(-0.5 * radians / 2e-15, rel=1e-9)
+    assert phases[0] == pytest.approx(2 * math.pi / 7, rel=1e-6)
+    # the second kick sits 2/7 of a period after an edge of the free run, seen 1 ps later
+    assert phases[1] == pytest.approx(2 * math.pi * (2 / 7 + 1e-12 / period), rel=1e-6)
+
+
+def test_isf_needs_an_edge_after_each_kick():
+    print("a kick with no settled edge after it must fail")
+    period = 250e-12
+    free, kicked, kicks = synthetic_kicks([1e-12], period, count=4)
+    with pytest.raises(noise.NoiseError):
+        noise.isf_samples(free, kicked, kicks + [free[-1] + 0.1e-12], period, 1e-15)
+
+
+def test_hajimiri_white_noise_on_a_cosine():
+    print("phase noise of white noise on an ISF of cos(theta), qmax 50 fC")
+    theta = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    qmax = 50e-15
+    sensitivity = np.cos(theta) / qmax
+    white = 1e-22
+    f = np.array([1e6, 1e7])
+    density = np.full((theta.size, f.size), white)
+    result = noise.hajimiri(f, sensitivity, density, np.full(theta.size, white))
+    expected = 0.5 * white / (2 * qmax ** 2 * (2 * math.pi * f) ** 2)
+    assert result == pytest.approx(expected, rel=1e-9)
+
+
+def test_hajimiri_flicker_takes_the_mean():
+    print("flicker upconverts through the ISF's mean, white through its rms")
+    theta = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    mean, ripple = 0.2, 0.6
+    sensitivity = mean + ripple * np.cos(theta)
+    f = np.array([1e5, 1e6, 1e7])
+    white = 1e-22
+    flicker = 1e-16 / f
+    density = np.tile(flicker + white, (theta.size, 1))
+    result = noise.hajimiri(f, sensitivity, density, np.full(theta.size, white))
+    rms2 = mean ** 2 + ripple ** 2 / 2
+    expected = (mean ** 2 * flicker + rms2 * white) / (2 * (2 * math.pi * f) ** 2)
+    assert result == pytest.approx(expected, rel=1e-9)
+
+
+def test_pulsed_source_duty():
+    print("a source on for 1 % of each cycle passes 1 % of its white and 0.01 % of its flicker")
+    weight = np.zeros(100)
+    weight[0] = 1.0
+    white = 4e-22
+    flicker = np.array([1e-18])
+    result = noise.cyclostationary(weight, (flicker + white)[None, :].repeat(100, 0), np.full(100, white))
+    assert result[0] == pytest.approx(1e-4 * flicker[0] + 1e-2 * white, rel=1e-9)
+
+
+def test_fm_noise():
+    print("control noise of 10 nV/rtHz on 1 GHz/V at 1 MHz")
+    result = noise.fm_phase_noise(np.array([1e6]), 1e9, np.array([1e-16]))
+    assert result[0] == pytest.approx(1e18 * 1e-16 / (2 * 1e12), rel=1e-9)
+
+
+def test_spectrum_file_reads():
+    print("reading a spectrum file")
+    freq, density = noise.read_spectrum(os.path.join(CASES, "noise_spectrum.txt"))
+    assert list(freq) == [1e4, 1e5, 1e6]
+    assert density[0] == pytest.approx(4e-22)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    print("a missing spectrum file must fail")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(str(tmp_path / "absent.txt"))
+
+
+def test_garbled_spectrum_fails():
+    print("a garbled spectrum file must fail")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(os.path.join(CASES, "noise_spectrum_garbled.txt"))
+
+
+def test_wrong_columns_fail(tmp_path):
+    print("a file with other columns must fail")
+    path = tmp_path / "other.txt"
+    path.write_text(" frequency inoise_spectrum\n1e4 1e-9\n1e5 1e-9\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(str(path))
+
+
+def test_worst_in_both_orders():
+    print("the worst divide is the largest jitter in either order")
+    assert noise.worst({14: 1.2, 16: 2.5, 18: 1.9}) == 16
+    assert noise.worst({18: 1.9, 16: 2.5, 14: 1.2}) == 16
+    assert noise.worst({14: 3.0, 18: 1.0}) == 14
+    assert noise.worst({18: 1.0, 14: 3.0}) == 14
+    with pytest.raises(noise.NoiseError):
+        noise.worst({})
+
+
+def test_edge_timing_of_white_noise():
+    print("white noise of 1e-16 V^2/Hz up to 10 GHz on an edge of 10 V/ns sampled at 250 MHz")
+    freq = np.logspace(4, 10, 601)
+    density = np.full_like(freq, 1e-16)
+    f = np.array([1e6])
+    timing = noise.edge_timing(f, freq, density, 1e10, 250e6)
+    variance = 1e-16 * (1e10 - 1e4)
+    assert timing[0] == pytest.approx(variance / 125e6 / 1e20, rel=1e-2)
+
+
+def test_opened_cell():
+    print("opening a cell exposes its internal node as a port")
+    text = ".subckt inv vdd vss a y\nN1 m a vss vss nmos_lvt\nN2 y m vss vss nmos_lvt\n.ends\n"
+    assert noise.opened(text, "inv", ("m",)).splitlines()[0] == ".subckt inv_open vdd vss a y m"
+    with pytest.raises(noise.NoiseError):
+        noise.opened(text, "inv", ("q",))
+
+
+def test_bias_filter_values():
+    print("a bias filter needs a positive resistance and capacitance")
+    assert noise.check_filter(None) is None
+    assert noise.check_filter(("1e4", 2e-12)) == (1e4, 2e-12)
+    for bad in ((0, 1e-12), (1e4, -1e-12), ("ten", 1e-12), (1e4,)):
+        with pytest.raises(noise.NoiseError):
+            noise.check_filter(bad)
+
+
+def test_isf_at_two_period_spacing():
+    print("kicks two periods apart still give each step, with the budget's settle window")
+    period = 250e-12
+    free, kicked, kicks = synthetic_kicks([-1e-12, 0.5e-12, 2e-12], period, spacing=noise.KICK_SPACING)
+    phases, steps = noise.isf_samples(free, kicked, kicks, period, charge=1e-15, settle=noise.ISF_SETTLE)
+    radians = 2 * math.pi * 1e-12 / period / 1e-15
+    assert steps == pytest.approx([radians, -0.5 * radians, -2 * radians], rel=1e-9)

@@ -22,8 +22,20 @@ Icp = Icopy (8 + g)/16, which a calibration sets after band search. The calibrat
 the filter from the low preset level with the pump held on for 8 reference cycles and
 counts the prescaler over 128 reference cycles before and after the step. The difference
 gives Icp Kvco over the filter's capacitance, and the code aims at
-40 uA x 1.0 GHz/V x N/16, so the crossover holds near 5 MHz at every N. Until the logic
-exists, the benches set the code as this calibration would (`pll/gaincal.py`).
+40 uA x 1.0 GHz/V x N/16, so the crossover holds near 5 MHz at every N. The logic does not
+run this calibration yet, so the benches and the model set the code as it would
+(`pll/gaincal.py`) and write it through the GAIN register.
+
+The logic (`rtl/`, SystemVerilog, clocked by the reference) starts the core, searches the
+range and band by counting fdiv against the reference, judges lock by phase, watches the
+reference and trims the output duty. Its ports, registers and sequence are in the document
+"Logic and real-number model". The filter preset has two phases: the preset buffer drives
+both capacitors for the first 128 reference cycles, and the filter is then tied to vmid
+itself, so the band is picked at vmid without the buffer's offset. The real-number model
+(`model/`) stands for the core around the real logic. It takes its parameters from the
+block runs of the model bench at the same corner, and it asserts that vctrl at lock lies
+in 0.30 to 0.50 V, that lock is high only while the phase error is inside the lock window,
+and that the trim code stays in range and finishes only after its reversals.
 
 Every transistor of every cell carries a threshold offset, `delvtrand={agauss(0,vtsigma,1)}`,
 which ngspice draws per instance when it reads the deck, seeded by the run's seed. The
@@ -96,6 +108,11 @@ Each bench has a target that runs it at one corner, such as `make ring CORNER=ss
 transistor loop from the preset at tt (about 2.4 CPU hours, see Open items), `make seeds` remakes the
 calibration seed table `pll/seeds.py` from the typical ring, `make filter` prints the loop
 filter, and `make behavioural` runs the behavioural loop that sized the filter.
+`make logic` runs the logic bench (the Icarus reset test, the Yosys latch check and the
+closed-loop cases around the model), `make noise CORNER=ss` the noise budget alone,
+`make preset` the power-on preset of the filter, and `make model-params` remakes the
+typical parameter file of the logic bench (`tests/cases/model_params_tt.sv`) from the
+model bench at tt.
 `make plots` redraws the PNG files in `doc/` from the typical ring and loop runs in `build/`
 (`doc/plots.py` is their generator).
 
@@ -105,8 +122,10 @@ filter, and `make behavioural` runs the behavioural loop that sized the filter.
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block: bias, cp, lpf, pfd, presc, swallow, ring, outbuf |
 | `top/pll_core.sp` | The core that connects the blocks, included by the loop bench |
-| `benches/` | Sign-off benches (`ring.py`, `divider.py`, `pump.py`, `loop.py`, `pfd.sp`, `bias.sp`), the seed table generator and design-aid decks in `benches/aid/` |
-| `pll/` | Simulation helpers, measurements, the loop filter script, the linear loop model, the gain calibration and the behavioural ring and divider of the settling run |
+| `benches/` | Sign-off benches (`ring.py`, `divider.py`, `pump.py`, `loop.py`, `pfd.sp`, `bias.sp`, `logic.py` with its testbenches in `benches/logic/`), the noise budget's runner, the seed table generator and design-aid decks in `benches/aid/` |
+| `rtl/` | The logic, one SystemVerilog module a file, and the IP's top |
+| `model/` | The real-number model of the core, its assertions and its testbenches |
+| `pll/` | Simulation helpers, measurements, the loop filter script, the linear loop model, the gain calibration, the behavioural ring and divider of the settling run, the model's parameters and the noise budget |
 | `tests/` | Unit tests, their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design failures, attempts and plots |
@@ -153,15 +172,12 @@ spur needs; it is now found once at the default tolerances, written as an ASCII 
 and handed to every cycles run as nodesets (sign-off run: 0 miscounts, 0 wrong signs,
 0.54 ps, -88.0 dBc at ff).
 
-The preset buffer holds vctrl 57, 53 and 60 mV above vmid in the core at seed 1 at tt, ss
-and ff (settling runs of the sign-off run: 0.4898, 0.4686 and 0.5033 V), and at ff that is
-past the 0.50 V end of the control window. Its input pair (42 mV between the two draws) and
-its mirror (32 mV) add. The band is picked at vmid, so the loop starts 67 to 132 MHz off and
-its settling run lasts 1.0 to 1.7 us. The loop bench's sampled loop model, given each
-corner's Icp and Kvco from the sign-off run and a linear ring, gives lock times of 616, 788
-and 516 ns from an exact preset against 1040, 1460 and 892 ns from the offsets above. The offsets that ngspice draws depend
-on a device's place in the deck, so a deck with the bias, pump and filter alone samples
-other offsets (3 to 17 mV over seeds 1 to 3 at tt).
+The preset buffer held vctrl 57, 53 and 60 mV above vmid in the core at seed 1, from the
+threshold offsets of its input pair and mirror, and the band search then counted at that
+level and picked a band about one low. The buffer now drives the filter only for the first
+128 reference cycles, and switches then tie the filter to vmid itself. The settling run's
+preset sits at 0.4330 V against vmid 0.4331 V at tt (loop bench, tt, seed 1, development
+run), and the settling run is 806 ns long in place of 1268 ns.
 
 The whole CI run is over its budget of 90 CPU minutes and 30 minutes on 8 cores (see the
 table above). The record "CPU time of the whole CI run" holds three attempts: shorter ring

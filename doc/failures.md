@@ -32,6 +32,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Three pumps in one deck read 18, 42 and 43 uA at one code**, because each instance draws its own offsets. Pump currents for the model come from one pump a deck.
 - **The pump current run stalled at ff** on the first time point, on a tie cell's internal gate node. Its code levels now come from kit inverters.
 - **The pump bench's operating point diverged at ff** with the detector's dynamic nodes free. The detector is held in reset for the operating point and released at 0.3 ns, and gmin stepping is skipped for source stepping.
+- **The preset buffer held vctrl 57, 53 and 60 mV above vmid** in the core at seed 1 (settling runs at tt, ss and ff), from its input pair (42 mV between the two draws) and mirror (32 mV). The band search then counted at that level and picked a band about one low, so the model locked N = 14 and 15 at 0.504 and 0.507 V, past the window (model bench, tt). Because every device draws the same offset whatever its size, a larger buffer would not help. The buffer now drives the filter only for the first 128 reference cycles, and switches then tie the filter to vmid itself. The settling run's preset sits at 0.4330 V against vmid 0.4331 V at tt, and the settling run shortens from 1268 to 806 ns (loop bench, tt, seed 1).
+- **A bias that starts late leaves the buffer nothing to drive.** At ss, seed 3, in the power-on preset deck the bias took about 300 ns to start, so a drive phase of 56 cycles ended with the filter 238 mV low, and the tie to vmid, which sources only 1.5 Iunit, needed another 700 ns. The drive phase is 128 cycles.
 - **A 4 ps maximum step moved the bench's offset by 2 ps.** The bench keeps 2 ps and runs its charge cycles at a 1.2 ns period, which agrees with a 4 ns period within 0.4 ps.
 
 ## Output buffer
@@ -75,3 +77,12 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A calibration of Kvco alone left Icp Kvco at 0.54 of design at ss** (model bench, ss, seed 1), because it trusts a typical pump current, and the pump current follows Iunit, which follows 1/R. The calibration now steps the filter with a known number of pump cycles and counts the prescaler before and after, which measures the product itself.
 - **A 64-cycle count resolved only 6 counts of the charge step at ss.** The step is counted over 128 reference cycles.
 - **A gain code aimed at one product for every N moved the crossover as 1/N**, 1.29 times from N = 18 to N = 14. The code now aims at 40 uA x 1.0 GHz/V x N/16.
+
+## Logic and model
+
+- **The divider stayed in reset while the search counted fdiv**, so no count could end. The swallow counter now leaves reset 8 cycles before the first count.
+- **A ring too slow for the end band locked at 0.575 V without err_band** (logic bench case ring_slow, model at half speed). The final window on band 31 of range 3 read 252 of 256 and could not step up. An end band of the end range that is still more than half a spacing off now sets err_band.
+- **The model's pump had no compliance**, so a loop forced far off its band still locked once vctrl reached 0.6 V (logic bench case slip). The model's sources now fall to zero 30 mV beyond the plan's compliance of 0.25 to 0.55 V, and the slip case forces a band that stays 2 % short where the up current has gone.
+- **A pump deck of the noise budget broke** when the pump cell gained its drive port. The budget builds the pump instance from the cell's own port list.
+- **The band search took seven 32-cycle windows at ff**, and the model locked N = 15 at 2882 ns against the 3000 ns limit (model bench, ff, seed 1). A count there is worth about 2.5 bands against the 1.5 that the jump takes from the typical seeds, so the search stepped one band a window for five windows. The first step window now re-jumps once along the line through its count and the range window's when it is 2 or more counts off, which puts the worst N at ff at 2534 ns (the same model parameters).
+- **The first re-jump clamped at band 31 measured the same band again** at ss (N = 17, 2610 ns in place of 2346 ns), because the line pointed past the end of the bank. A re-jump that lands on the band it starts from is now a plain step, which moves to the next range at the end band.
