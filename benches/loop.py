@@ -367,6 +367,32 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
     target = DIVIDE * FREF
     vctrl = entry["vctrl_lock_v"]
 
+    # At ss the operating point at the tightened tolerances failed even from the nodesets of
+    # the default-tolerance point (sign-off run, ss, seed 1). A run whose operating point
+    # fails is then repeated with that point held by .ic, and every later run starts so too,
+    # so that the runs that are compared start alike.
+    pinned = {"on": False}
+
+    def tight_run(name, reference, shapes, stop, ic, operating):
+        def deck_for(step):
+            if pinned["on"]:
+                return core_deck(header, netlist, kit, codes, reference, shapes, {**operating, **ic}, stop, step,
+                                 CYCLE_SAVED, f"{name}.txt", TIGHT)
+            return core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, CYCLE_SAVED,
+                             f"{name}.txt", TIGHT, operating)
+
+        try:
+            return run_deck(workdir, name, deck_for)
+        except spice.SimError:
+            with open(os.path.join(workdir, name + ".log")) as handle:
+                no_point = "operating point could not be simulated" in handle.read()
+            if pinned["on"] or not no_point:
+                raise
+            print(f"{name}: no operating point at the tightened tolerances, repeated with the "
+                  f"default-tolerance point held by .ic", flush=True)
+            pinned["on"] = True
+            return run_deck(workdir, name, deck_for)
+
     # Find the divider's edges with the detector held, at the tolerances of the runs below.
     # The transistor ring is measured in the same run, and a ring more than 0.01 % off
     # N fref moves vctrl once by its error over Kvco, so that the ten cycles start on
@@ -381,9 +407,7 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
         # is found at the default ones and handed to every run below as nodesets.
         operating = operating_point(workdir, "cycles_op", core_deck(
             header, netlist, kit, codes, idle, {"pfd_en": held}, ic, None, None, CYCLE_SAVED, "cycles_op.raw"))
-        run_deck(workdir, "cycles_phase", lambda step: core_deck(
-            header, netlist, kit, codes, idle, {"pfd_en": held}, ic, PRE_ROLL, step, CYCLE_SAVED,
-            "cycles_phase.txt", TIGHT, operating))
+        tight_run("cycles_phase", idle, {"pfd_en": held}, PRE_ROLL, ic, operating)
         phase = waves.read_wrdata(os.path.join(workdir, "cycles_phase.txt"), CYCLE_NAMES)
         divider = waves.crossings(phase["time"], phase["fdiv"], vdd / 2)
         ready = divider[(divider > DIVIDER_SETTLED) & (divider < PRE_ROLL - 0.2e-9)]
@@ -406,9 +430,7 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
 
     def shifted_run(name, shift, stop):
         reference = reference_pulse(compared - spe - pad - shift, vdd)
-        step = run_deck(workdir, name, lambda step: core_deck(
-            header, netlist, kit, codes, reference, {"pfd_en": enable}, ic, stop, step, CYCLE_SAVED,
-            f"{name}.txt", TIGHT, operating))
+        step = tight_run(name, reference, {"pfd_en": enable}, stop, ic, operating)
         return waves.read_wrdata(os.path.join(workdir, f"{name}.txt"), CYCLE_NAMES), step
 
     # ten cycles from the settled state
@@ -430,6 +452,7 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
     ripple = loopmeas.tone_amplitude(time, main["vctrl"], FREF, start, end, detrend=True)
     power = loopmeas.average_power(time, main["idd"], vdd, start, end)
     figures = {"miscounts": miscounts, "counts": counts, "errors": errors, "spe": float(np.mean(errors)),
+               "held_start": pinned["on"],
                "start_vctrl": vctrl, "ring_hz": ring_hz,
                "drift": float(errors[-1] - errors[0]), "ripple": ripple, "power": power, "step": step,
                "vctrl": float(np.mean(main["vctrl"][(time > start) & (time < end)]))}
@@ -608,6 +631,8 @@ def main(argv):
         print(f"phase error (ps): {np.round(cycles['errors'] * 1e12, 2).tolist()}")
         print(f"charge steps against the base run (fC): "
               f"{ {key: np.round(np.array(value) * 1e15, 3).tolist() for key, value in cycles['charge_steps'].items()} }")
+        print("cycles runs started from the default-tolerance operating point "
+              + ("held by .ic" if cycles["held_start"] else "as nodesets"), flush=True)
         print(f"cycles_miscounts = {cycles['miscounts']}")
         print(f"cycles_wrong_sign = {cycles['wrong_sign']}")
         print(f"cycles_power_mw = {cycles['power'] * 1e3:.4f}")

@@ -82,6 +82,38 @@ seed 1, and the up-to-down ratio stays within 0.95 to 1.14 over every seed and v
 (pump bench). The calibration picks gain codes 10, 11 and 11 at tt for N = 14, 16 and 18,
 15 at ss and 7, 1 and 2 at ff (model bench).
 
+## Noise budget
+
+The jitter row is an estimate from .noise and impulse sensitivity, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The budget (model bench,
+`pll/noise.py`) takes the ring's impulse sensitivity from 16 kicks of 1.5 fC on one stage
+node at the locked band of N = 16, two periods apart, and the device noise, flicker
+included, from .noise with the nodes held at twelve points through the cycle. It shapes
+each source by the linear loop model at the corner and integrates from 100 kHz to
+125 MHz. The device noise is measured at N = 16, and only the shaping changes with N. The
+reference's own phase noise is left out, the pump is taken as on for the plan's 40 ps a
+cycle, and the buffer and detector inputs are an upper bound (output noise over output
+slope). The worst N is 14 at every corner.
+
+| Source (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| bias lines (vbn, vmid) | 10.48 | 16.01 | 10.46 |
+| ring | 5.16 | 6.20 | 5.32 |
+| buffer (upper bound) | 2.34 | 3.09 | 1.24 |
+| filter resistors | 0.82 | 0.85 | 0.99 |
+| reference path | 0.46 | 0.55 | 0.33 |
+| pump | 0.22 | 0.16 | 0.23 |
+| divider | 0.05 | 0.05 | 0.03 |
+| total, N = 14 | 11.95 | 17.48 | 11.85 |
+
+The free-running ring reads -77.4, -76.4 and -76.9 dBc/Hz at 1 MHz. The row is missed by
+a factor of 3 to 4, mostly through the bias lines, whose noise moves the ring's starving
+current directly. The record "Integrated jitter" holds three attempts, and a bias filter
+bypassed during the preset (1 MOhm and 2 pF on vbn and vmid at the ring) brings the tt
+estimate to 6.5 ps in the budget alone, which leaves the ring's own noise over the row.
+
+![Phase noise by source at ss](doc/phase_noise.png)
+
 The rows that are not met, and the parts that are not built, are listed in
 `signoff/pending` with their reasons.
 

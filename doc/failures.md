@@ -86,3 +86,4 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A pump deck of the noise budget broke** when the pump cell gained its drive port. The budget builds the pump instance from the cell's own port list.
 - **The band search took seven 32-cycle windows at ff**, and the model locked N = 15 at 2882 ns against the 3000 ns limit (model bench, ff, seed 1). A count there is worth about 2.5 bands against the 1.5 that the jump takes from the typical seeds, so the search stepped one band a window for five windows. The first step window now re-jumps once along the line through its count and the range window's when it is 2 or more counts off, which puts the worst N at ff at 2534 ns (the same model parameters).
 - **The first re-jump clamped at band 31 measured the same band again** at ss (N = 17, 2610 ns in place of 2346 ns), because the line pointed past the end of the bank. A re-jump that lands on the band it starts from is now a plain step, which moves to the next range at the end band.
+- **The cycles runs' operating point failed at ss** after the pump gained its preset switches (sign-off run, ss, seed 1): the tightened tolerances did not converge even from the nodesets of the default-tolerance point, so the loop bench stopped and its ss rows had no value. A run whose operating point fails is now repeated with that point held by `.ic`, and the bench prints which start its cycles runs took.
