@@ -294,7 +294,7 @@ Cases met while closing the loop
      - In the settling runs the filter takes 1.22 times the pump's DC current per
        picosecond of phase error at tt and 1.15 times at ff (loop bench, seed 1), so the
        real-number model, which uses the DC current, answers the 50 ps step more slowly
-       (step_error_pct 12.9, 5.6 and 18.4 % at tt, ss and ff), and the loop's bandwidth
+       (step_error_pct 12.3, 5.9 and 18.1 % at tt, ss and ff, sign-off run), and the loop's bandwidth
        lies about that much
        above the linear model's 5.27 MHz at tt.
      - Open. The block runs must measure the charge per unit of phase error with the

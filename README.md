@@ -46,10 +46,14 @@ seed, which it prints.
 ## Results
 
 Every figure is from the schematic (no layout exists) with 0.15 fF of wire load on each
-local net, at mismatch seed 1. The figures come from one `signoff run` of `signoff/pll.toml`, run by `.ci/run` in a fresh
-clone with an empty HOME at the commit that dropped the run helper's wall-clock limit (the sign-off run), which ended in
-SIGNOFF OPEN with 22 of the 36 rows of the spec check met and both planted faults caught. A fresh-clone run one commit
-earlier gave the same figures.
+local net, at mismatch seed 1, except the logic rows, which come from the logic bench
+around the real-number model with the typical parameter file, and the model rows, which
+come from the model fitted at each corner. The figures come from one `signoff run` of
+`signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit
+that repeats a failed cycles run with its start held by `.ic` (the sign-off run), which
+ended in SIGNOFF OPEN with 27 of the 36 rows of the spec check met and the three
+planted faults caught (logic_lock_slip by logic_bench with 9 failures, pfd_lead_blind by
+phase_ok_far, pump_msb_switch by gain_product at ff).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -57,30 +61,60 @@ earlier gave the same figures.
 | ring_high (GHz) | at least 4.5 | 4.626 | 5.729 | 5.530 | ring bench |
 | band_overlap (of spacing) | at least 1/3 | 1.54 | 0.90 | 1.98 | ring bench |
 | divider_count (wrong periods) | 0 | 0 | 0 | 0 | divider bench, highest seed frequency 4.51, 3.60 and 5.42 GHz |
-| pump_offset (ps) | at most 20 | 11.6 | 10.9 | 10.5 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
-| gain_product (of design) | 0.707 to 1.414 | 1.08 | 0.75 | 1.16 | model bench, worst of N = 14, 16, 18 |
+| pump_offset (ps) | at most 20 | 9.4 | 10.2 | 9.7 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
+| gain_product (of design) | 0.707 to 1.414 | 1.08 | 0.75 | 0.87 | model bench, farthest from 1 of N = 14, 16, 18 |
 | bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 5.27 | | | model bench, N = 16 |
 | bandwidth_low (MHz) | at least 2.5 | 4.94 | 4.34 | 3.71 | model bench |
 | bandwidth_high (MHz) | at most 10 | 5.27 | 5.16 | 4.77 | model bench |
 | peaking (dB) | at most 3 | 1.64 | 1.47 | 2.57 | model bench |
-| lock_typical, lock (locked cycles) | at least 20 | 58 | 75 | 54 | loop bench, settling run (1268, 1730 and 964 ns) |
-| static_phase_error (ps) | at most 20 | 2.6 | 6.5 | 1.1 | loop bench, settling run |
+| lock_time (ns) | at most 3000 | 2298 | 2466 | 2538 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
+| jitter (ps) | at most 4 | 11.95 | 17.48 | 11.85 | model bench, noise budget (estimate), N = 14; missed, see Noise budget |
+| lock_typical, lock (locked cycles) | at least 20 | 47 | 62 | 55 | loop bench, settling run (806, 1475 and 885 ns) |
+| static_phase_error (ps) | at most 20 | 2.65 | 6.49 | 0.99 | loop bench, settling run |
+| model_agreement (%) | at most 20 | 12.3 | 5.9 | 18.1 | loop bench, the model against the settling run, 50 ps step |
 | lock_count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, cycles run |
 | lock_correction (wrong signs) | 0 | 0 | 0 | 0 | loop bench, cycles runs 10 ps early and late |
-| static_phase_error_cycles (ps) | at most 20 | 1.25 | 0.66 | 0.54 | loop bench, cycles run |
-| ref_spur (dBc) | at most -35 | -82.1 (27.4 uV) | -84.5 (32.1 uV) | -88.0 (11.8 uV) | loop bench, cycles run, ripple in brackets |
+| static_phase_error_cycles (ps) | at most 20 | 1.11 | 1.47 | 0.56 | loop bench, cycles run |
+| ref_spur (dBc) | at most -35 | -82.2 (27.0 uV) | -81.7 (44.4 uV) | -87.8 (12.0 uV) | loop bench, cycles run, ripple in brackets |
 | power (mW) | at most 25 at tt | 2.71 | 2.98 | 3.92 | loop bench, cycles run, every analog block (the row bounds tt only) |
+| logic_bench (failed checks) | 0 | 0 | | | logic bench, no corners |
+| logic_cases (cases) | at least 8 | 18 | | | logic bench, no corners |
+| logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test, no corners |
 | bias_start_time (ns, own row) | at most 200 | 130 | 113 | 80 | start-up deck |
 | bias_start_current (uA, own row) | at least 5 | 10.9 | 8.45 | 14.3 | start-up deck |
 | phase_ok_far, phase_ok_near (own rows) | 0 wrong flags | 0, 0 | 0, 0 | 0, 0 | detector bench |
 
-The ring takes range 1 at tt and ff and range 2 at ss, with Kvco of 1.47, 0.97 and
-1.74 GHz/V at the band nearest 4 GHz, gamma of 0.75 to 0.77, and 2.50, 2.79 and 3.71 mW in
-the ring (ring bench). Iunit is 10.9, 8.45 and 14.3 uA. The pump at gain code 8 and the
-range each corner takes gives Iup/Idn of 30.8/29.2, 32.1/31.3 and 44.6/43.4 uA at 0.40 V,
-seed 1, and the up-to-down ratio stays within 0.95 to 1.14 over every seed and voltage
-(pump bench). The calibration picks gain codes 10, 11 and 11 at tt for N = 14, 16 and 18,
-15 at ss and 7, 1 and 2 at ff (model bench).
+The rows that are not met, and the parts that are not built, are listed in
+`signoff/pending` with their reasons.
+
+![Bands of the chosen range at tt](doc/tuning_tt.png)
+![Settling run from the preset at tt, with the real-number model's response to the same step](doc/lock_tt.png)
+
+## Logic bench
+
+The logic bench (`benches/logic.py`) runs the Icarus reset test on `pll_logic`, which
+counts every output bit that is unknown after reset with every input at a defined level,
+a Yosys synthesis of `pll_logic` that must infer no latch (2603 cells, 0 latches), and
+the closed-loop cases of `benches/logic/cases_tb.sv`, in which `pll_top` runs around the
+real-number model with the typical parameter file. Each case checks its own outcome and
+the model's assertions, and a case that fails stays in the count as a listed miss.
+
+| Case | What must happen |
+|---|---|
+| lock_n14, lock_n16, lock_n18 | lock within 3 us of reset or of the DIV write, cal_done set, no error, vctrl at lock in 0.30 to 0.50 V |
+| midway | with the ring scaled so that N fref falls midway between two bands at vmid, the loop locks in the window |
+| slip | a band forced 2 % short of N fref where the pump's up current has gone never locks, although phase_ok does rise |
+| ref_stop | with the reference stopped while locked, err_ref within 8 fdiv cycles and the synchroniser, lock and pfd_en low with no reference edge, vctrl held within 1 mV, and a relock when the reference returns |
+| ring_slow | a ring at half speed, which range 3 band 31 cannot lift to N fref, sets err_band and never locks, with the preset closed |
+| fdiv_stop | fdiv stopped during a count sets err_band after the timeout |
+| div_refused_s5, s6, s7 | a DIV write of S = 5 to 7 answers pslverr, sets err_div, leaves DIV and the loop alone |
+| recal_ctrl, recal_div | CTRL.recal and a legal DIV write drop lock, calibrate again and lock again |
+| trim_offset_0.0mv, 0.7mv, 20.0mv, 35.0mv | with comparator offsets of 0, half a step, 20 and 35 mV, trim_done only after four reversals of each code, and the pin's duty within 50 +/- 1 % |
+| trim_code_end | an input duty of 3 %, beyond the trim's span, sets err_trim |
+
+The planted fault `logic_lock_slip` stops the lock detector's clean-cycle counter from
+restarting on a miss. With it the bench reports 9 failures, among them the slip case,
+which then locks.
 
 ## Noise budget
 
@@ -113,12 +147,6 @@ bypassed during the preset (1 MOhm and 2 pF on vbn and vmid at the ring) brings 
 estimate to 6.5 ps in the budget alone, which leaves the ring's own noise over the row.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
-
-The rows that are not met, and the parts that are not built, are listed in
-`signoff/pending` with their reasons.
-
-![Bands of the chosen range at tt](doc/tuning_tt.png)
-![Settling run from the preset at tt](doc/lock_tt.png)
 
 ## Tools
 
@@ -166,23 +194,25 @@ model bench at tt.
 
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
-| bias | the bias cell from a supply ramped from 0 V with every node at zero | start_ns, iunit_ua | 2 / 2 / 3 (elapsed) |
-| ring | bias, ring, prescaler and buffer; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 316 / 328 / 443 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 285 / 293 / 358 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 186 / 200 / 152 |
-| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 84 / 77 / 89 (elapsed) |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), then the linear loop model | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db | 152 / 296 / 475 |
-| loop | block runs for N = 16, the settling run, the cycles runs | settle_*, cycles_* | 2616 / 3265 / 3337 |
+| bias | the bias cell from a supply ramped from 0 V with every node at zero | start_ns, iunit_ua | 3 / 4 / 4 (elapsed) |
+| ring | bias, ring, prescaler and buffer; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 303 / 329 / 495 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 347 / 338 / 442 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 201 / 197 / 213 |
+| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 89 / 81 / 80 (elapsed) |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level, the real-number model with the logic from reset for N = 14 to 18, and the noise budget | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 338 / 452 / 599 |
+| loop | block runs for N = 16, the settling run, the model's step response, the cycles runs | settle_*, step_error_pct, cycles_* | 1736 / 2809 / 2907 |
+| logic | Icarus reset test, Yosys latch check and 18 cases around the model, no corners | unknown_outputs, latches, cases, failures | 87 |
 
 The CPU times are those of the sign-off run (the benches' own `cpu_s` lines, or the
-elapsed time of a deck). The planted fault pump_msb_switch runs the model bench again at
-every corner, and pfd_lead_blind the detector bench (503 s of the run). The whole CI run
-took 70 minutes and 237 CPU minutes (user time of `.ci/run`), so it misses the budget of
-90 CPU minutes and of 30 minutes on 8 cores. One other simulation (the whole loop at tt)
-shared the machine during that run, so these CPU times read somewhat high against the
-previous sign-off run (ring 264 / 297 / 428 CPU s then, on the same cells). Most of the time is the loop bench's settling run at a
-4 ps step (2.5 ps at ff); the record "CPU time of the whole CI run" holds three attempts
-to cut it.
+elapsed time of a deck). The planted faults took 1244 s of the run's wall time, most of it
+pump_msb_switch, which runs the model bench again at every corner. The whole CI run took
+75 minutes and 236 CPU minutes (user time of `.ci/run`), so it misses the budget of
+90 CPU minutes and of 30 minutes on 8 cores. The exact preset shortened the settling runs
+(loop bench 1736 / 2809 / 2907 CPU s against 2616 / 3265 / 3337 before), and the model
+bench gained the preset run, the model's lock runs (25 to 32 CPU s) and the noise budget
+(152 to 161 CPU s). Most of the time is still the loop bench's settling run at a 4 ps
+step (2.5 ps at ff); the record "CPU time of the whole CI run" holds three attempts to cut
+it.
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -198,18 +228,32 @@ in the cycles run, which is printed beside it.
 
 ## Open items
 
-The loop bench meets every loop row at tt, ss and ff. At ff the operating point of the
-cycles runs on the transistor core did not converge at the tightened tolerances that the
-spur needs; it is now found once at the default tolerances, written as an ASCII raw file
-and handed to every cycles run as nodesets (sign-off run: 0 miscounts, 0 wrong signs,
-0.54 ps, -88.0 dBc at ff).
+The jitter row is missed at every corner (see Noise budget). The bias lines need a filter
+at the ring, bypassed while the preset is closed, and the ring's own noise must fall by
+about a third, which takes more ring current or less flicker from its starving devices.
+
+In the settling runs the filter takes 1.22 times the pump's DC current per picosecond of
+phase error at tt and 1.15 times at ff (development runs of the loop bench), so the
+real-number model, which uses the DC current, answers the step more slowly than the
+transistors (model_agreement 12.3 and 18.1 % against 20) and the loop's bandwidth lies
+about that much above the linear model's. The block runs should measure the charge per
+unit of phase error with the detector, and the charge-step calibration should aim at that
+gain.
+
+The logic has no gain calibration yet, so the model and the benches write the code that
+the block runs' charge-step calibration picks through GAIN with gain_manual, and lock_ns
+does not include the calibration's time (about 0.7 us in the plan).
 
 The preset buffer held vctrl 57, 53 and 60 mV above vmid in the core at seed 1, from the
-threshold offsets of its input pair and mirror, and the band search then counted at that
-level and picked a band about one low. The buffer now drives the filter only for the first
-128 reference cycles, and switches then tie the filter to vmid itself. The settling run's
-preset sits at 0.4330 V against vmid 0.4331 V at tt (loop bench, tt, seed 1, development
-run), and the settling run is 806 ns long in place of 1268 ns.
+threshold offsets of its input pair and mirror, so the band search counted at that level
+and picked a band about one low. The buffer now drives the filter only for the first 128
+reference cycles, and switches then tie the filter to vmid itself. The settling runs' preset
+sits at 0.4330, 0.4174 and 0.4436 V against vmid 0.4331, 0.4151 and 0.4437 V, and the
+settling runs last 806, 1475 and 885 ns in place of 1268, 1730 and 964 ns (sign-off run).
+The new devices moved every later threshold draw of the core, and at ss the cycles runs'
+operating point then failed at the tightened tolerances even from the default-tolerance
+nodesets. Such a run is now repeated with that point held by `.ic`, which the ss cycles
+runs of the sign-off run needed, and the bench prints which start its cycles runs took.
 
 The whole CI run is over its budget of 90 CPU minutes and 30 minutes on 8 cores (see the
 table above). The record "CPU time of the whole CI run" holds three attempts: shorter ring
@@ -221,7 +265,8 @@ about 70 CPU minutes, so the row stays open until the preset offset is mended an
 settling deck gets cheaper.
 
 The whole transistor loop from the preset at tt (`make loop-whole`, schematic, seed 1,
-1268 ns at a 4 ps step, this revision) locked for the last 66 cycles with a static phase
+1268 ns at a 4 ps step, with the one-phase preset of the previous revision, not run again
+on this one) locked for the last 66 cycles with a static phase
 error of 2.67 ps (the settling run gave 2.63 ps) and 2.71 mW over the locked stretch, in
 8482 CPU s (2.4 CPU hours). It printed -99.6 dBc of spur from 3.6 uV of ripple, but it runs
 at the default tolerances, which do not resolve a ripple that small, so the spur row
@@ -236,8 +281,8 @@ resistors take headroom. The pump current at one code spreads from -38 % to +26 
 seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy shares. The calibration
 measures that spread with the rest of the product.
 
-The detector's reset overlap is 30.5 to 40.9 ps over five seeds at ss (pump bench), so one
-seed passes the plan's 40 ps by 0.9 ps, while ff stays at 30.6 ps or more. The record "Reset
+The detector's reset overlap is 32.3 to 40.9 ps over five seeds at ss (pump bench), so one
+seed passes the plan's 40 ps by 0.9 ps, while ff stays at 32.2 ps or more (sign-off run). The record "Reset
 overlap of the detector" holds three attempts: threshold offsets alone spread the overlap
 of one corner over 8 to 10 ps of the 10 ps window, mostly in the reset path and in the
 output drivers, whose rise the overlap subtracts, and wider output drivers left the spread
