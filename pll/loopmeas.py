@@ -34,14 +34,20 @@ def phase_errors(time, ref, fb, level, period):
     fb_edges = crossings(time, fb, level, rising=True)
     if ref_edges.size < 2 or fb_edges.size < 2:
         raise WaveError(f"too few edges: {ref_edges.size} reference, {fb_edges.size} feedback")
+    edges, errors = nearest_pairs(ref_edges, fb_edges, period)
+    if not edges.size:
+        raise WaveError("no feedback edge lies within half a period of a reference edge")
+    return edges, errors
+
+
+def nearest_pairs(ref_edges, fb_edges, period):
+    """Each reference edge with the nearest feedback edge's lag, where that lies within half a period."""
     pairs = []
     for edge in ref_edges:
         nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
         if abs(nearest - edge) < period / 2:
             pairs.append((edge, nearest - edge))
-    if not pairs:
-        raise WaveError("no feedback edge lies within half a period of a reference edge")
-    pairs = np.array(pairs)
+    pairs = np.array(pairs, dtype=float).reshape(-1, 2)
     return pairs[:, 0], pairs[:, 1]
 
 

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from pll import loopmeas
+
 
 class StepError(ValueError):
     pass
@@ -31,15 +33,10 @@ def phase_errors(reference, feedback, period):
     feedback = np.asarray(feedback, dtype=float)
     if reference.size < 2 or feedback.size < 2:
         raise StepError(f"too few edges: {reference.size} reference, {feedback.size} feedback")
-    pairs = []
-    for edge in reference:
-        nearest = feedback[np.argmin(np.abs(feedback - edge))]
-        if abs(nearest - edge) < period / 2:
-            pairs.append((edge, nearest - edge))
-    if len(pairs) < 2:
+    edges, errors = loopmeas.nearest_pairs(reference, feedback, period)
+    if edges.size < 2:
         raise StepError("fewer than two reference edges have a feedback edge within half a period")
-    pairs = np.array(pairs)
-    return pairs[:, 0], pairs[:, 1]
+    return edges, errors
 
 
 def step_error_pct(run_edges, run_errors, model_edges, model_errors, tolerance=20e-12):
