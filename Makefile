@@ -3,12 +3,17 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset pytest signoff test plots clean
+.PHONY: deps all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset pytest signoff test plots clean
 
 all: lock
 
+# install the Python packages that the benches, tests and plots import
+deps:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --no-cache-dir -q numpy pytest matplotlib
+
 # typical lock on transistors
-lock: loop
+lock: deps loop
 
 ring:
 	$(PYTHON) benches/ring.py --corner $(CORNER)
@@ -65,7 +70,7 @@ model-params:
 preset:
 	$(PYTHON) -m pll.spice benches/aid/cp_preset.sp --corner $(CORNER)
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -74,7 +79,7 @@ signoff:
 # what CI runs
 test: pytest signoff
 
-plots:
+plots: deps
 	$(PYTHON) doc/plots.py
 
 clean:
