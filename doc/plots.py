@@ -76,12 +76,12 @@ def lock_transient(folder, output):
 
 
 def phase_noise(folder, output):
-    """Phase noise by source from a model bench's noise budget."""
+    """Phase noise by source from the noise budget of a model or noise bench run."""
     curves = os.path.join(folder, noise.CURVES)
     if not os.path.exists(curves):
         raise SystemExit(f"{curves} does not exist")
     corner = os.path.basename(os.path.normpath(folder))
-    noise.plot_curves(curves, output, f"Phase noise by source, model bench at {corner}, schematic (estimate)")
+    noise.plot_curves(curves, output, f"Phase noise by source, noise budget at {corner}, schematic (estimate)")
     print(f"wrote {output}")
 
 
@@ -91,7 +91,7 @@ def main(argv):
     parser.add_argument("--ring", default=os.path.join(build, "ring_tt"), help="ring bench run folder")
     parser.add_argument("--loop", default=os.path.join(build, "loop", "loop_tt"), help="loop bench run folder")
     parser.add_argument("--noise", default=os.path.join(build, "signoff", "pll", "spec", "model", "ss"),
-                        help="model bench run folder of the corner with the most jitter")
+                        help="model or noise bench run folder (named by its corner) of the corner with the most jitter")
     parser.add_argument("--only", choices=("tuning", "lock", "noise"), help="redraw one plot")
     args = parser.parse_args(argv)
     if args.only in (None, "tuning"):

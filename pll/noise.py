@@ -12,7 +12,6 @@ from pll import drive, loopmodel, ringsim, spice, waves
 F_LOW = 100e3
 F_HIGH = 125e6
 GRID = 601
-DESIGN_DIVIDE = 16
 SOURCES = ("ring", "pump", "filter", "bias", "reference", "divider", "buffer")
 
 # ring impulse sensitivity
@@ -29,14 +28,33 @@ STEPS_PER_CYCLE = 100
 LINEAR = (1.7, 2.3)
 # first edge after a kick that counts, in periods, so that 2-period spacing leaves one edge
 ISF_SETTLE = 0.9
-PHASES = 12
+# 6 phases gave the stage term of 12 within 2.5 % at tt for every N, for half the CPU
+PHASES = 6
 HOLD_NODES = ("o1", "o2", "o3")
+# detector input inverters, each counted alone
+DETECTOR_NODES = ("refb", "refi", "fbb", "fbi")
 RING_PORTS = ("o1", "o2", "o3", "sum", "vsn")
+
+# ring frequency sensitivity by node
+# Each node gets a source in series with the gates that it drives, stepped in turn to its
+# offset at the end of the kick-free run and read against the periods just before the
+# first step. Steps to +offset and -offset in a run of their own gave the same slopes
+# within 3 % at tt, N = 14, for more CPU. Every node settled within 3 periods of its step,
+# and the ring's periods alternate by 0.6 ps with the prescaler's phase, so each half
+# window holds an even count of periods.
+SENSED = ("sum", "vsn", "vbn", "vmid", "vctrl")
+OFFSET = {"sum": 2e-3, "vsn": 2e-3, "vbn": 2e-3, "vmid": 4e-3, "vctrl": 8e-3}
+SENSE_SETTLE = 3
+SENSE_WINDOW = 6
+SENSE_RAMP = 10e-12
+# the window's two halves must agree to this share of the shift, or the node has not settled
+SENSE_DRIFT = 0.2
 
 # .noise sweeps, the wide one for the edge stages whose nodes roll off above 10 GHz
 SWEEP = (1e4, 1e10, 6)
 WIDE_SWEEP = (1e4, 1e12, 6)
 WHITE_AT = 1e9
+TRIP_STEP = 1e-3
 SHORT = 1.0
 
 # The detector's reset overlap is not in the block results, so the pump noise takes the
@@ -250,6 +268,198 @@ def opened(text, cell, nodes):
     return f".subckt {cell}_open {' '.join(ports + list(nodes))}\n{body}.ends\n"
 
 
+def sensed(subckt, nodes):
+    """An opened cell whose gates on each listed node hang on a new port node_x.
+
+    A diode keeps its gate on the node, so a source from the node to node_x moves what the
+    node drives and leaves the node's own bias alone.
+    """
+    lines = subckt.splitlines()
+    moved = dict.fromkeys(nodes, 0)
+    result = [lines[0] + " " + " ".join(f"{node}_x" for node in nodes)]
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) > 4 and fields[0][0] in "Nn" and fields[2] in moved and fields[1] != fields[2]:
+            moved[fields[2]] += 1
+            fields[2] += "_x"
+            line = " ".join(fields)
+        result.append(line)
+    idle = [node for node, count in moved.items() if count == 0]
+    if idle:
+        raise NoiseError(f"no gate on {', '.join(idle)} to sense")
+    return "\n".join(result) + "\n"
+
+
+def sense_schedule(start, period, nodes=SENSED):
+    """Offset steps of each node's series source, and the windows that measure them.
+
+    The SENSE_WINDOW periods before start have no offset. Each node then steps to its
+    offset while the node before it returns to zero, settles, and is measured over the last
+    SENSE_WINDOW periods. Returns the PWL points by node, the windows as (node, begin, end),
+    the first one's node None, and the end time.
+    """
+    points = {node: [(0.0, 0.0)] for node in nodes}
+    windows = [(None, start - SENSE_WINDOW * period, start)]
+    time = start
+    for node in nodes:
+        points[node] += [(time, 0.0), (time + SENSE_RAMP, OFFSET[node])]
+        end = time + SENSE_RAMP + (SENSE_SETTLE + SENSE_WINDOW) * period
+        windows.append((node, end - SENSE_WINDOW * period, end))
+        time = end
+        points[node] += [(time, OFFSET[node]), (time + SENSE_RAMP, 0.0)]
+    return points, windows, time
+
+
+def sensitivities_from_edges(edges, windows, offsets=None):
+    """Frequency slope (Hz/V) of each node from the rising edges in its window against the
+    window with no offset, with the settle check of both."""
+    offsets = offsets or OFFSET
+    edges = np.asarray(edges, dtype=float)
+    frequency = {}
+    for node, begin, end in windows:
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if inside.size < 5:
+            raise NoiseError(f"only {inside.size} edges in the {node or 'no-offset'} window at {begin:.4g} s")
+        periods = np.diff(inside)
+        periods = periods[:periods.size // 4 * 4]
+        half = periods.size // 2
+        frequency[node] = (1 / np.mean(periods), 1 / np.mean(periods[:half]), 1 / np.mean(periods[-half:]))
+    if None not in frequency or len(frequency) < 2:
+        raise NoiseError("the sensitivity run needs a window with no offset and one for each node")
+    base = frequency.pop(None)
+    result = {}
+    for node, stepped in frequency.items():
+        shift = stepped[0] - base[0]
+        drift = max(abs(stepped[2] - stepped[1]), abs(base[2] - base[1]))
+        if not abs(shift) > 0 or drift > SENSE_DRIFT * abs(shift):
+            raise NoiseError(f"node {node}: a shift of {shift / 1e6:.3f} MHz against a drift of "
+                             f"{drift / 1e6:.3f} MHz within a window, not settled")
+        result[node] = shift / offsets[node]
+    return result
+
+
+def frequency_noise(sensitivity, densities, difference=None):
+    """Frequency noise (Hz^2/Hz) of one device group from its noise at the nodes it moves.
+
+    densities holds V^2/Hz by node, each referred through that node's sensitivity (Hz/V).
+    A group on two nodes also needs the density of their difference, which gives the
+    correlation of the two.
+    """
+    nodes = list(densities)
+    if not 1 <= len(nodes) <= 2:
+        raise NoiseError(f"a group moves one or two nodes, not {len(nodes)}")
+    for node in nodes:
+        if node not in sensitivity:
+            raise NoiseError(f"no sensitivity to node {node}")
+    total = sum(sensitivity[node] ** 2 * np.asarray(densities[node], dtype=float) for node in nodes)
+    if len(nodes) == 2:
+        if difference is None:
+            raise NoiseError(f"nodes {nodes[0]} and {nodes[1]} need the density of their difference")
+        first, second = nodes
+        cross = (np.asarray(densities[first]) + np.asarray(densities[second]) - np.asarray(difference)) / 2
+        total = total + 2 * sensitivity[first] * sensitivity[second] * cross
+    return np.maximum(total, 0.0)
+
+
+def devices(text, cell):
+    """Device and capacitor lines of a cell, as (line, fields)."""
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NoiseError(f"cell {cell} is not in the netlist")
+    rows = [(line, line.split()) for line in match.group(2).splitlines()]
+    return match.group(1).split(), [(line, fields) for line, fields in rows if len(fields) > 2 and fields[0][0] in "NnCc"]
+
+
+def channel_groups(rows, rails=("vdd", "vss")):
+    """Transistors grouped by the nets that their channels join, rails apart."""
+    groups = []
+    for line, fields in rows:
+        if fields[0][0] not in "Nn":
+            continue
+        nets = {fields[1], fields[3]} - set(rails)
+        joined = [group for group in groups if group["nets"] & nets]
+        merged = {"nets": set(nets), "rows": [(line, fields)]}
+        for group in joined:
+            merged["nets"] |= group["nets"]
+            merged["rows"] = group["rows"] + merged["rows"]
+            groups.remove(group)
+        groups.append(merged)
+    for group in groups:
+        group["gates"] = {fields[2] for _, fields in group["rows"]}
+    return groups
+
+
+def clock_path(text, cell, start="in", end="out"):
+    """Stages of a cell's clock path from one port to another, as (input, output, group).
+
+    Each stage is the channel-connected group gated by the previous stage's output, and
+    its output is the net of the group that gates the next one (or the end port).
+    """
+    ports, rows = devices(text, cell)
+    groups = channel_groups(rows)
+    stages = []
+    node = start
+    while node != end:
+        driven = [group for group in groups if node in group["gates"]]
+        if len(driven) != 1:
+            raise NoiseError(f"cell {cell}: {len(driven)} stages are gated by {node}, the clock path is not a chain")
+        group = driven[0]
+        if end in group["nets"]:
+            output = end
+        else:
+            outputs = [net for net in group["nets"] if any(net in other["gates"] for other in groups if other is not group)]
+            if len(outputs) != 1:
+                raise NoiseError(f"cell {cell}: the stage after {node} has {len(outputs)} outputs")
+            output = outputs[0]
+        stages.append((node, output, group))
+        node = output
+        if len(stages) > 20:
+            raise NoiseError(f"cell {cell}: no path from {start} to {end}")
+    static = [group for group in groups if not group["gates"] & ({start} | {output for _, output, _ in stages})]
+    return ports, rows, stages, static
+
+
+def held_stage(text, cell, node, name):
+    """The stage that drives a node, alone, its input a port and the node's gates as load."""
+    _, rows = devices(text, cell)
+    groups = [group for group in channel_groups(rows) if node in group["nets"]]
+    if len(groups) != 1:
+        raise NoiseError(f"cell {cell}: no single stage drives {node}")
+    inputs = sorted(groups[0]["gates"] - {"vdd", "vss"})
+    if len(inputs) != 1:
+        raise NoiseError(f"cell {cell}: the stage that drives {node} has inputs {inputs}, not one")
+    lines = [line for line, _ in groups[0]["rows"]]
+    lines += [line for line, fields in rows if fields[0][0] in "Nn" and fields[2] == node]
+    lines += [line for line, fields in rows if fields[0][0] in "Cc" and fields[1] in groups[0]["nets"]]
+    return inputs[0], f".subckt {name} vdd vss {inputs[0]} {node}\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def stage_cells(text, cell, prefix):
+    """One subcircuit per clock-path stage, its input held from a port and the next stage as load.
+
+    Every stage keeps the cell's static groups (the trim bits' inverters), and ports are
+    vdd, vss, the cell's static ports, the stage's input and its output.
+    """
+    ports, rows, stages, static = clock_path(text, cell)
+    fixed = [port for port in ports if port not in ("vdd", "vss", "in", "out")]
+    caps = [(line, fields) for line, fields in rows if fields[0][0] in "Cc"]
+    cells = []
+    for index, (node, output, group) in enumerate(stages):
+        lines = [line for other in static for line, _ in other["rows"]]
+        lines += [line for line, _ in group["rows"]]
+        nets = set(group["nets"])
+        if index + 1 < len(stages):
+            load = stages[index + 1][2]
+            lines += [line for line, _ in load["rows"]]
+            nets |= load["nets"]
+        nets |= {net for other in static for net in other["nets"]}
+        lines += [line for line, fields in caps if fields[1] in nets]
+        name = f"{prefix}{index + 1}"
+        cells.append((name, node, output, f".subckt {name} vdd vss {' '.join(fixed + [node, output])}\n"
+                      + "\n".join(lines) + "\n.ends\n"))
+    return fixed, cells
+
+
 def stage_copy(text, cell, drains, ports):
     """A subcircuit of the cell's devices and wire loads on the listed drain nodes.
 
@@ -290,7 +500,7 @@ def sweep(span):
 
 
 class Budget:
-    """Device noise of every block at one corner, measured at the design divide."""
+    """Device noise of every block at one corner, the ring's at each divide's own band."""
 
     def __init__(self, workdir, blocks, params, bias_filter=None):
         self.workdir = workdir
@@ -299,14 +509,8 @@ class Budget:
         self.params = params
         self.vdd = float(params["vdd"])
         self.cpu = {}
-        self.notes = []
-        try:
-            self.entry = blocks["divides"][DESIGN_DIVIDE]
-        except (KeyError, TypeError):
-            try:
-                self.entry = blocks["divides"][str(DESIGN_DIVIDE)]
-            except (KeyError, TypeError) as error:
-                raise NoiseError(f"the block results hold no N = {DESIGN_DIVIDE}") from error
+        self.entry = None
+        self.tag = ""
         self.bench = ringsim.Bench(workdir)
         with open(self.bench.netlist) as handle:
             text = handle.read()
@@ -316,16 +520,21 @@ class Budget:
         self.pump_ports = match.group(1).split()
         self.open_cells = os.path.join(workdir, "noise_cells.spice")
         with open(self.open_cells, "w") as handle:
-            handle.write(opened(text, "ring", RING_PORTS))
+            handle.write(sensed(opened(text, "ring", RING_PORTS), SENSED))
             handle.write(opened(text, "pfd", ("refb", "refi", "fbb", "fbi")))
             handle.write(opened(text, "presc", ("z",)))
             handle.write(opened(text, "swallow", ("b4",)))
             handle.write(opened(text, "cp", ("pgate",)))
-            handle.write(stage_copy(text, "pfd", ("refb", "refi", "fbb", "fbi", "refs", "fbs"),
-                                    ("ref", "fb", "refb", "refi", "fbb", "fbi")))
+            self.detector_stages = []
+            for node in DETECTOR_NODES:
+                source, subckt = held_stage(text, "pfd", node, f"pfd_{node}")
+                self.detector_stages.append((source, node))
+                handle.write(subckt)
             handle.write(stage_copy(text, "presc", ("pout",), ("z", "pout")))
             handle.write(stage_copy(text, "swallow", ("fdiv", "d16"), ("b4", "pout", "fdiv")))
-            handle.write(stage_copy(text, "outbuf", ("predrive", "out"), ("stage6", "out")))
+            self.buffer_ports, self.buffer_stages = stage_cells(text, "outbuf", "outbuf_s")
+            for _, _, _, subckt in self.buffer_stages:
+                handle.write(subckt)
         self.kit = os.path.join(workdir, "noise_kit.spice")
         with open(self.kit, "w") as handle:
             handle.write(drive.kit_text(("INVxp67_ASAP7_75t_L",)))
@@ -353,6 +562,12 @@ class Budget:
     def path(self, name):
         return os.path.join(self.workdir, name)
 
+    def at(self, divide):
+        """Take the locked band of one divide for the ring and pump runs."""
+        entry, _ = block_loop(self.blocks, divide)
+        self.entry = dict(entry, divide=entry.get("divide", divide))
+        self.tag = f"n{divide}_"
+
     # ring
     def ring_inputs(self):
         """Lines between the bias and the ring's vbn and vmid, and the ring-side nets."""
@@ -362,7 +577,7 @@ class Budget:
         return [f"Rfn vbn vbnf {resistance:.6g}", f"Cfn vbnf 0 {capacitance:.6g}",
                 f"Rfm vmid vmidf {resistance:.6g}", f"Cfm vmidf 0 {capacitance:.6g}"], "vbnf", "vmidf"
 
-    def ring_deck(self, title, stop, step, kicks):
+    def ring_deck(self, title, stop, step, kicks, offsets=None):
         entry = self.entry
         vctrl = entry["vctrl_lock_v"]
         start = {node: value for node, value in self.bench.nodes.items()
@@ -377,6 +592,13 @@ class Budget:
         if filtered:
             renamed.update(vbnf=renamed["vbn"], vmidf=renamed["vmid"])
         ic = " ".join(f"v({node})={value:.5f}" for node, value in renamed.items())
+        outer = {"sum": "sum", "vsn": "vsn", "vbn": vbn, "vmid": vmid, "vctrl": "vctrl"}
+        sense = []
+        for node in SENSED:
+            shape = "0"
+            if offsets:
+                shape = "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in offsets[node]) + ")"
+            sense.append(f"Vx{node} {node}_x {outer[node]} {shape}")
         # Keep the ring ahead of its loads, because every device draws its threshold offset in
         # the order of the deck, and the ring's frequency must match the block bench's.
         lines = [self.head(title),
@@ -387,7 +609,8 @@ class Budget:
                  "R3 vcs vctrl {18.9k*rscale}",
                  "C3 vctrl 0 {0.11p*cscale}",
                  f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
-                 f"ck {' '.join(RING_PORTS)} ring_open",
+                 f"ck {' '.join(RING_PORTS)} {' '.join(node + '_x' for node in SENSED)} ring_open",
+                 *sense,
                  ringsim.LOADS]
         if kicks:
             points = ["0 0"]
@@ -401,33 +624,42 @@ class Budget:
         lines += [f".ic {ic}",
                   ".options rshunt=1e9 abstol=1e-10 reltol=1e-4",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "save v(ck) v(o1) v(o2) v(o3) v(pout) v(out)",
+                  f"save {' '.join(self.ring_vectors())}",
                   f"tran 0.1p {stop:.5e} 0 {step:.4e}",
-                  f"wrdata {title.split()[0]}.txt v(ck) v(o1) v(o2) v(o3) v(pout) v(out)",
+                  f"wrdata {self.tag}{title.split()[0]}.txt {' '.join(self.ring_vectors())}",
                   "echo SIMULATION DONE", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    def ring_vectors(self):
+        buffer = [f"v(xbuf.{output})" for _, _, output, _ in self.buffer_stages if output != "out"]
+        return ["v(ck)", "v(o1)", "v(o2)", "v(o3)", "v(pout)", "v(out)"] + buffer
+
     def ring_wave(self, name):
-        columns = read_columns(self.path(name + ".txt"), ["v(ck)", "v(o1)", "v(o2)", "v(o3)",
-                                                          "v(pout)", "v(out)"])
+        columns = read_columns(self.path(self.tag + name + ".txt"), self.ring_vectors())
         columns["time"] = columns.pop("scale")
         return columns
 
     def isf(self):
-        """Phase step per charge at o1 over one cycle, and the free run's waveforms."""
+        """Phase step per charge at o1 over one cycle, the frequency's sensitivity to each
+        control node, and the free run's waveforms."""
         period = 1 / (self.entry["divide"] * FREF)
         step = period / STEPS_PER_CYCLE
         spacing = KICK_SPACING * period
         kicks = [SETTLE + index * (spacing + period / KICKS) for index in range(KICKS)]
-        stop = kicks[-1] + 3 * spacing + period
+        start = kicks[-1] + 3 * spacing + period
 
-        # run without kicks
-        self.bench.balance()
-        self.run("ring isf", self.ring_deck("isf_free ring without kicks", stop, step, []), "isf_free")
+        # run without kicks, then step each node's offset
+        offsets, windows, stop = sense_schedule(start, period)
+        self.run("ring isf", self.ring_deck("isf_free ring without kicks", stop, step, [], offsets),
+                 self.tag + "isf_free")
         free = self.ring_wave("isf_free")
         half = self.vdd / 2
         edges = waves.crossings(free["time"], free["v(ck)"], half)
-        edges = edges[edges > 0.5 * SETTLE]
+        sensitivity = sensitivities_from_edges(edges, windows)
+        print("ring sensitivity: " + ", ".join(f"{node} {value / 1e9:+.3f} GHz/V"
+                                               for node, value in sensitivity.items())
+              + f", Kvco of the block run {self.entry['kvco_hz_v'] / 1e9:.3f} GHz/V", flush=True)
+        edges = edges[(edges > 0.5 * SETTLE) & (edges < start)]
         if edges.size < 10:
             raise NoiseError(f"the free ring run gave only {edges.size} rising edges of ck")
         measured = float(np.mean(np.diff(edges)))
@@ -447,7 +679,7 @@ class Budget:
 
         # run with kicks
         self.run("ring isf", self.ring_deck("isf_kick ring with charge kicks on o1", stop, step, charges),
-                 "isf_kick")
+                 self.tag + "isf_kick")
         kicked = self.ring_wave("isf_kick")
         kicked_edges = waves.crossings(kicked["time"], kicked["v(ck)"], half)
         kicked_edges = kicked_edges[kicked_edges > 0.5 * SETTLE]
@@ -461,14 +693,17 @@ class Budget:
         if not LINEAR[0] <= ratio <= LINEAR[1]:
             raise NoiseError(f"the kick is not small: twice the charge gave {ratio:.3f} times the step")
         self.linearity = ratio
-        return phases[:KICKS], steps_per_charge, free, edges, period
+        return phases[:KICKS], steps_per_charge, free, edges, period, sensitivity
 
     def ring_noise(self, free, edges, period):
-        """Drain-current noise into o1, o2 and o3 held at their voltages at equal phases.
+        """Drain-current noise into o1, o2 and o3 held at their voltages at equal phases, and
+        the control devices' noise at the nodes that they move.
 
         The ring is opened by holding every stage node. sum and vsn are shorted to ground
         for noise in the stage runs, so that the starving reference's noise, which moves
-        all stages together, is taken once as control noise and not three times here.
+        all stages together, is taken once by node and not three times here. The bias cell
+        moves vbn and vmid, the reference branch sum (and vsn through the mirror), and the
+        mirror devices only vsn, so each group is read with the nodes above it shorted.
         """
         reference = edges[-3]
         sample_times = reference + period * np.arange(PHASES) / PHASES
@@ -482,7 +717,7 @@ class Budget:
                  f"Vc vcs 0 {entry['vctrl_lock_v']:.5f} ac 1",
                  "Rc vcs vctrl 1k noisy=0",
                  f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
-                 f"ck {' '.join(RING_PORTS)} ring_open"]
+                 f"ck {' '.join(RING_PORTS)} sum vsn {vbn} {vmid} vctrl ring_open"]
         for index, node in enumerate(HOLD_NODES, 1):
             lines += [f"Vh{index} {node} 0 {held[node][0]:.5f}", f"Hs{index} s{index} 0 Vh{index} 1",
                       f"Rs{index} s{index} 0 1e9 noisy=0"]
@@ -495,25 +730,27 @@ class Budget:
                 lines.append(f"alter vh{index} = {held[node][phase]:.5f}")
             for index, node in enumerate(HOLD_NODES, 1):
                 lines += [f"noise v(s{index}) vc {sweep(SWEEP)}", "setplot previous",
-                          f"wrdata stage_p{phase:02d}_{node}.txt onoise_spectrum"]
+                          f"wrdata {self.tag}stage_p{phase:02d}_{node}.txt onoise_spectrum"]
 
-        # control noise at vsn, referred to vctrl, without and with the bias shorted
+        # bias cell at vbn and vmid, reference branch at sum, mirror at vsn
+        groups = {"bias_vbn": f"v({vbn})", "bias_vmid": f"v({vmid})", "bias_difference": f"v({vbn},{vmid})",
+                  "sum": "v(sum)", "vsn": "v(vsn)"}
         lines += [f"alter cs{node} = 1e-18" for node in ("sum", "vsn")]
-        for tag, value in (("all", "1e-18"), ("ring", f"{SHORT}")):
-            lines += [f"alter cq{node} = {value}" for node in (vbn, vmid)]
-            lines += [f"noise v(vsn) vc {sweep(SWEEP)}", "setplot previous",
-                      f"wrdata control_{tag}.txt inoise_spectrum"]
+        for group, output in groups.items():
+            if group == "sum":
+                lines += [f"alter cq{node} = {SHORT}" for node in (vbn, vmid)]
+            if group == "vsn":
+                lines.append(f"alter cssum = {SHORT}")
+            lines += [f"noise {output} vc {sweep(SWEEP)}", "setplot previous",
+                      f"wrdata {self.tag}group_{group}.txt onoise_spectrum"]
         lines += ["echo SIMULATION DONE", ".endc", ".end"]
-        self.run("ring noise", "\n".join(lines) + "\n", "ring_noise")
+        self.run("ring noise", "\n".join(lines) + "\n", self.tag + "ring_noise")
 
         stages = {}
         for node in HOLD_NODES:
-            spectra = [read_spectrum(self.path(f"stage_p{phase:02d}_{node}.txt")) for phase in range(PHASES)]
+            spectra = [read_spectrum(self.path(f"{self.tag}stage_p{phase:02d}_{node}.txt")) for phase in range(PHASES)]
             stages[node] = (spectra[0][0], np.array([density for _, density in spectra]))
-        control = {}
-        for tag in ("all", "ring"):
-            columns = read_columns(self.path(f"control_{tag}.txt"), ["inoise_spectrum"])
-            control[tag] = (columns["scale"], columns["inoise_spectrum"] ** 2)
+        control = {group: read_spectrum(self.path(f"{self.tag}group_{group}.txt")) for group in groups}
         return sample_times - reference, stages, control
 
     # pump, bias into the pump
@@ -548,15 +785,15 @@ class Budget:
                   "op", "let icp_net_a = i(vh)", "print icp_net_a"]
         for tag, value in (("all", "1e-18"), ("pump", f"{SHORT}")):
             lines += [f"alter cqvbn = {value}", f"noise v(s) vh {sweep(SWEEP)}", "setplot previous",
-                      f"wrdata pump_{tag}.txt onoise_spectrum"]
+                      f"wrdata {self.tag}pump_{tag}.txt onoise_spectrum"]
         lines += ["echo SIMULATION DONE", ".endc", ".end"]
-        log = self.run("pump and filter", "\n".join(lines) + "\n", "pump_noise")
+        log = self.run("pump and filter", "\n".join(lines) + "\n", self.tag + "pump_noise")
         values = spice.measures(log)
         if "pgate_v" not in values or "icp_net_a" not in values:
             raise NoiseError("pump_noise: the pgate level or the net current is missing")
         print(f"pump held at {vctrl:.4f} V: pgate {values['pgate_v']:.4f} V, net on-state current "
               f"{values['icp_net_a'] * 1e6:.2f} uA", flush=True)
-        return {tag: read_spectrum(self.path(f"pump_{tag}.txt")) for tag in ("all", "pump")}
+        return {tag: read_spectrum(self.path(f"{self.tag}pump_{tag}.txt")) for tag in ("all", "pump")}
 
     def filter_noise(self):
         """Open-loop noise at vctrl of the filter's resistors, the pump output open."""
@@ -575,66 +812,95 @@ class Budget:
         return [f"Vref refsrc 0 {levels['ref']:.5f} ac 1", f"Rref refsrc ref {SOURCE_OHMS:g}",
                 f"Cpad ref 0 {PAD:.3g}",
                 f"Vfb fbsrc 0 {levels['fb']:.5f} ac 1", "Rfb fbsrc fb 1k noisy=0",
-                "Xpfd vdd 0 ref fb refb refi fbb fbi pfd_stage",
+                *self.detector_circuits(levels),
                 f"Vz z 0 {levels['z']:.5f} ac 1",
                 "Xpresc vdd 0 z pout presc_stage",
                 "xpl1 0 vdd pout pl1 INVx2_ASAP7_75t_L", "xpl2 0 vdd pout pl2 INVx2_ASAP7_75t_L",
                 f"Vb4 b4 0 {levels['b4']:.5f} ac 1",
                 "Xsw vdd 0 b4 hi fdiv swallow_stage",
                 "xfb 0 vdd fdiv fdb INVxp67_ASAP7_75t_L", "xfbi 0 vdd fdb fdi INVx1_ASAP7_75t_L",
-                f"Vs6 stage6 0 {levels['stage6']:.5f} ac 1",
-                "Xbuf vdd 0 stage6 out outbuf_stage", "Cpin out 0 20f",
-                "Cw1 pout 0 {cwire}", "Cw2 fdiv 0 {cwire}"]
+                "Cw1 pout 0 {cwire}", "Cw2 fdiv 0 {cwire}"] + self.buffer_circuits(levels)
 
-    # input source, observed node and the level that holds it mid-supply
-    EDGE_STAGES = (("ref", "refi", "reference"), ("fb", "fbi", "reference"),
-                   ("z", "pout", "divider"), ("b4", "fdiv", "divider"), ("stage6", "out", "buffer"))
+    def detector_circuits(self, levels):
+        """Each inverter of the detector's inputs held alone, the first ones from the pad and the divider."""
+        lines = []
+        for source, node in self.detector_stages:
+            if source in ("ref", "fb"):
+                lines.append(f"Xpfd_{node} vdd 0 {source} {node} pfd_{node}")
+            else:
+                lines += [f"V{source}_h {source}_h 0 {levels[source + '_h']:.5f} ac 1",
+                          f"Xpfd_{node} vdd 0 {source}_h {node} pfd_{node}"]
+        return lines
+
+    def buffer_circuits(self, levels):
+        """Each stage of the buffer's clock path held alone, with the trim bits of the ring runs."""
+        match = re.search(r"^Xbuf\s+(.*?)\s+outbuf\s*$", ringsim.LOADS, re.MULTILINE)
+        if not match:
+            raise NoiseError("the ring runs' loads hold no outbuf instance")
+        nets = dict(zip(("vdd", "vss", "in", "out") + tuple(self.buffer_ports), match.group(1).split()))
+        fixed = " ".join(nets[port] for port in self.buffer_ports)
+        lines = []
+        for index, (name, _, _, _) in enumerate(self.buffer_stages, 1):
+            lines += [f"Vbuf{index} bi{index} 0 {levels[f'buf{index}']:.5f} ac 1",
+                      f"X{name} vdd 0 {fixed} bi{index} bo{index} {name}"]
+        return lines + [f"Cpin bo{len(self.buffer_stages)} 0 20f"]
+
+    def edge_stages(self):
+        """Input source, observed node and source group of every edge stage."""
+        stages = [(source if source in ("ref", "fb") else source + "_h", node, "reference")
+                  for source, node in self.detector_stages]
+        stages += [("z", "pout", "divider"), ("b4", "fdiv", "divider")]
+        return stages + [(f"buf{index}", f"bo{index}", "buffer") for index in range(1, len(self.buffer_stages) + 1)]
 
     def edge_noise(self):
         """Voltage noise of each edge stage at its switching point, and the switching levels."""
         half = self.vdd / 2
-        levels = {source: half for source, _, _ in self.EDGE_STAGES}
-        # sweep coarsely, then finely about each crossing
-        for resolution in (2e-3, 2e-5):
-            lines = [self.head("Switching points of the edge stages"), *self.edge_circuits(levels),
-                     ".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
-                     "set wr_vecnames"]
-            span = self.vdd if resolution > 1e-4 else 400 * resolution
-            for source, node, _ in self.EDGE_STAGES:
-                low = 0.0 if resolution > 1e-4 else levels[source] - span / 2
-                lines += [f"dc {source_name(source)} {low:.6f} {low + span:.6f} {resolution:g}",
-                          f"wrdata trip_{source}.txt v({node})"]
-            lines += ["echo SIMULATION DONE", ".endc", ".end"]
-            self.run("edges", "\n".join(lines) + "\n", "edge_trip")
-            for source, node, _ in self.EDGE_STAGES:
-                columns = read_columns(self.path(f"trip_{source}.txt"), [f"v({node})"])
-                crossings = np.concatenate([waves.crossings(columns["scale"], columns[f"v({node})"], half, rising)
-                                            for rising in (True, False)])
-                if crossings.size != 1:
-                    raise NoiseError(f"edge_trip: {node} crosses {half:.3f} V {crossings.size} times in the "
-                                     f"sweep of {source}")
-                levels[source] = float(crossings[0])
+        stages = self.edge_stages()
+        levels = {source: half for source, _, _ in stages}
+
+        # sweep every stage's input at once, each stage being held alone
+        names = {source_name(source).lower() for source, _, _ in stages}
+        circuits = []
+        for line in self.edge_circuits(levels):
+            fields = line.split()
+            if fields[0].lower() in names:
+                line = f"E{fields[0][1:]} {fields[1]} {fields[2]} sweep 0 1"
+            circuits.append(line)
+        nodes = [f"v({node})" for _, node, _ in stages]
+        lines = [self.head("Switching points of the edge stages"), *circuits, "Vsweep sweep 0 0",
+                 ".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
+                 "set wr_vecnames", f"dc vsweep 0 {self.vdd:.4f} {TRIP_STEP:g}", f"wrdata edge_trip.txt {' '.join(nodes)}",
+                 "echo SIMULATION DONE", ".endc", ".end"]
+        self.run("edges", "\n".join(lines) + "\n", "edge_trip")
+        columns = read_columns(self.path("edge_trip.txt"), nodes)
+        for source, node, _ in stages:
+            crossings = np.concatenate([waves.crossings(columns["scale"], columns[f"v({node})"], half, rising)
+                                        for rising in (True, False)])
+            if crossings.size != 1:
+                raise NoiseError(f"edge_trip: {node} crosses {half:.3f} V {crossings.size} times in the "
+                                 f"sweep of {source}")
+            levels[source] = float(crossings[0])
         print("switching points: " + ", ".join(f"{source} {level:.4f} V" for source, level in levels.items()),
               flush=True)
 
         lines = [self.head("Edge stages at their switching points"), *self.edge_circuits(levels),
                  ".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
                  "set wr_vecnames", "op"]
-        lines += [f"print v({node})" for _, node, _ in self.EDGE_STAGES]
-        for source, node, _ in self.EDGE_STAGES:
+        lines += [f"print v({node})" for _, node, _ in self.edge_stages()]
+        for source, node, _ in self.edge_stages():
             lines += [f"noise v({node}) {source_name(source)} {sweep(WIDE_SWEEP)}", "setplot previous",
                       f"wrdata edge_{node}.txt onoise_spectrum"]
         lines += ["echo SIMULATION DONE", ".endc", ".end"]
         log = self.run("edges", "\n".join(lines) + "\n", "edge_noise")
         held = spice.measures(log.replace("v(", "v_").replace(") =", " ="))
-        for _, node, _ in self.EDGE_STAGES:
+        for _, node, _ in self.edge_stages():
             value = held.get(f"v_{node}")
             if value is None or abs(value - half) > 0.1 * self.vdd:
                 raise NoiseError(f"edge_noise: {node} sits at {value!r} V, off its switching point")
-        return {node: read_spectrum(self.path(f"edge_{node}.txt")) for _, node, _ in self.EDGE_STAGES}
+        return {node: read_spectrum(self.path(f"edge_{node}.txt")) for _, node, _ in self.edge_stages()}
 
-    def edge_slopes(self, free):
-        """Rising slopes (V/s) at half supply: ring run for pout and out, a short run for the rest."""
+    def edge_slopes(self):
+        """Rising slopes (V/s) at half supply of the detector inputs and the counter output."""
         half = self.vdd / 2
         period = 1 / FREF
         shape = (f"pulse(0 {self.vdd:.3f} 0.2n {EDGE / 0.8:.4g} {EDGE / 0.8:.4g} "
@@ -649,35 +915,62 @@ class Budget:
                  "Cw2 fdiv 0 {cwire}",
                  ".options rshunt=1e9 abstol=1e-10",
                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                 "tran 0.1p 3.5n 0 0.5p", "wrdata edges.txt v(refi) v(fbi) v(fdiv)",
+                 "tran 0.1p 3.5n 0 0.5p", "wrdata edges.txt v(refb) v(refi) v(fbb) v(fbi) v(fdiv)",
                  "echo SIMULATION DONE", ".endc", ".end"]
         self.run("edges", "\n".join(lines) + "\n", "edge_slopes")
-        run = read_columns(self.path("edges.txt"), ["v(refi)", "v(fbi)", "v(fdiv)"])
+        run = read_columns(self.path("edges.txt"), ["v(refb)", "v(refi)", "v(fbb)", "v(fbi)", "v(fdiv)"])
         slopes = {}
-        for node, time, value in (("refi", run["scale"], run["v(refi)"]), ("fbi", run["scale"], run["v(fbi)"]),
-                                  ("fdiv", run["scale"], run["v(fdiv)"]),
-                                  ("pout", free["time"], free["v(pout)"]), ("out", free["time"], free["v(out)"])):
+        # the first inverter falls as the flip-flops' clocks rise
+        for node in ("refb", "refi", "fbb", "fbi", "fdiv"):
+            value = run[f"v({node})"]
             if np.max(value) - np.min(value) < 0.8 * self.vdd:
                 raise NoiseError(f"{node} swings only {np.max(value) - np.min(value):.3f} V")
-            slopes[node] = rising_slope(time, value, half)
-        print("rising slopes at half supply: " + ", ".join(f"{node} {slope * 1e-9:.1f} V/ns"
-                                                          for node, slope in slopes.items()), flush=True)
+            slopes[node] = edge_slope(run["scale"], value, half, node not in ("refb", "fbb"))
+        print("slopes at half supply: " + ", ".join(f"{node} {slope * 1e-9:.1f} V/ns"
+                                                         for node, slope in slopes.items()), flush=True)
+        return slopes
+
+    def ring_slopes(self, free):
+        """Slopes (V/s) at half supply in the ring run: pout rising, and each buffer stage on
+        the edge that makes out rise."""
+        half = self.vdd / 2
+        nodes = [("pout", "v(pout)", True)]
+        count = len(self.buffer_stages)
+        for index, (_, _, output, _) in enumerate(self.buffer_stages, 1):
+            vector = "v(out)" if output == "out" else f"v(xbuf.{output})"
+            nodes.append((f"bo{index}", vector, (count - index) % 2 == 0))
+        slopes = {}
+        for node, vector, rising in nodes:
+            value = free[vector]
+            if np.max(value) - np.min(value) < 0.8 * self.vdd:
+                raise NoiseError(f"{vector} swings only {np.max(value) - np.min(value):.3f} V")
+            slopes[node] = edge_slope(free["time"], value, half, rising)
+        print("ring run slopes at half supply: " + ", ".join(f"{node} {slope * 1e-9:.1f} V/ns"
+                                                            for node, slope in slopes.items()), flush=True)
         return slopes
 
 
 def source_name(source):
-    return {"ref": "vref", "stage6": "vs6"}.get(source, f"v{source}")
+    return {"ref": "vref"}.get(source, f"v{source}")
 
 
 def rising_slope(time, value, level):
     """Median slope (V/s) of the rising crossings of a level, from the bracketing samples."""
+    return edge_slope(time, value, level, True)
+
+
+def edge_slope(time, value, level, rising):
+    """Median magnitude of the slope (V/s) of the rising or falling crossings of a level."""
     time = np.asarray(time)
     value = np.asarray(value)
-    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    if rising:
+        index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        index = np.nonzero((value[:-1] > level) & (value[1:] <= level))[0]
     if index.size == 0:
-        raise NoiseError("no rising crossing to take a slope from")
+        raise NoiseError(f"no {'rising' if rising else 'falling'} crossing to take a slope from")
     slopes = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
-    return float(np.median(slopes))
+    return float(np.median(np.abs(slopes)))
 
 
 def block_loop(blocks, divide):
@@ -694,10 +987,12 @@ def shaped(f, loop, sources):
 
     sources holds, by name, a list of (kind, density on f), where kind names the transfer:
     reference (rad^2/Hz at the reference), pump (A^2/Hz), control (V^2/Hz at vctrl),
-    oscillator (rad^2/Hz of the free ring) or output (rad^2/Hz at the output).
+    frequency (Hz^2/Hz of the ring's frequency), oscillator (rad^2/Hz of the free ring) or
+    output (rad^2/Hz at the output).
     """
     transfer = {"reference": loop.reference_transfer(f), "pump": loop.pump_transfer(f),
-                "control": loop.control_transfer(f), "oscillator": loop.oscillator_transfer(f),
+                "control": loop.control_transfer(f), "frequency": loop.control_transfer(f) / loop.kvco_hz,
+                "oscillator": loop.oscillator_transfer(f),
                 "output": np.ones_like(f)}
     result = {}
     for name, parts in sources.items():
@@ -711,74 +1006,109 @@ def shaped(f, loop, sources):
 def budget(workdir, blocks, params, bias_filter=None):
     """Integrated jitter from 100 kHz to 125 MHz, total and by source, worst over N.
 
-    Device noise is measured once at N = 16, and only the loop shaping and the output
-    frequency change with N. Every figure is an estimate from .noise at bias points and
-    from the ring's impulse sensitivity, because ngspice has no periodic noise analysis.
+    The ring, its control devices and the pump are measured at each divide's own locked
+    band. Every figure is an estimate from .noise at bias points and from the ring's
+    impulse sensitivity, because ngspice has no periodic noise analysis.
     """
     os.makedirs(workdir, exist_ok=True)
     bench = Budget(workdir, blocks, params, bias_filter)
     f = grid()
-
-    # ring: impulse sensitivity and device noise
-    kick_phases, sensitivity_o1, free, edges, period = bench.isf()
-    phases, stages, control = bench.ring_noise(free, edges, period)
-    theta = 2 * math.pi * phases / period
-    falls = {node: waves.crossings(free["time"], free[f"v({node})"], bench.vdd / 2, rising=False)
-             for node in HOLD_NODES}
-    reference_fall = falls["o1"][falls["o1"] > edges[-4]][0]
-    oscillator = np.zeros_like(f)
-    for node in HOLD_NODES:
-        # shift the o1 sensitivity by each node's delay behind o1
-        delay = falls[node][falls[node] >= reference_fall - 1e-15][0] - reference_fall
-        node_sensitivity = periodic(kick_phases, sensitivity_o1, theta - 2 * math.pi * delay / period)
-        freq, density = stages[node]
-        on_grid = np.array([log_interp(f, freq, row) for row in density])
-        white = np.array([log_interp(np.array([WHITE_AT]), freq, row)[0] for row in density])
-        oscillator += 2 * hajimiri(f, node_sensitivity, on_grid, white)
-    isf_rms = float(np.sqrt(np.mean(sensitivity_o1 ** 2)))
-    isf_mean = float(np.mean(periodic(kick_phases, sensitivity_o1, np.linspace(0, 2 * math.pi, 360, False))))
-    control_ring = log_interp(f, *control["ring"])
-    control_bias = np.maximum(log_interp(f, *control["all"]) - control_ring, 0.0)
-
-    # pump, bias into the pump and filter
-    pump = bench.pump_noise()
-    duty = OVERLAP * blocks.get("fref_hz", FREF)
-    pump_white = {tag: float(log_interp(np.array([WHITE_AT]), *pump[tag])[0]) for tag in pump}
-    pump_density = {tag: duty ** 2 * np.maximum(log_interp(f, *pump[tag]) - pump_white[tag], 0.0)
-                    + duty * pump_white[tag] for tag in pump}
-    pump_bias = np.maximum(pump_density["all"] - pump_density["pump"], 0.0)
-    filter_density = log_interp(f, *bench.filter_noise())
-
-    # reference path, divider and buffer edges
-    slopes = bench.edge_slopes(free)
-    edge_spectra = bench.edge_noise()
     fref = blocks.get("fref_hz", FREF)
-    timing = {node: edge_timing(f, *edge_spectra[node], slopes[node], fref)
-              for node in ("refi", "fbi", "pout", "fdiv")}
+
+    # filter, detector inputs, divider and buffer stages
+    filter_density = log_interp(f, *bench.filter_noise())
+    slopes = bench.edge_slopes()
+    edge_spectra = bench.edge_noise()
+    timing = {node: edge_timing(f, *edge_spectra[node], slopes[node], fref) for node in slopes}
+    detector_timing = sum(timing[node] for _, node in bench.detector_stages)
+    bench.bench.balance()
 
     results = {}
     for divide in sorted(int(key) for key in blocks["divides"]):
+        bench.at(divide)
         entry, loop = block_loop(blocks, divide)
         carrier = divide * fref
-        out_timing = edge_timing(f, *edge_spectra["out"], slopes["out"], carrier)
+        print(f"N = {divide}: band {entry['band']}, range {entry['range_code']}, vctrl {entry['vctrl_lock_v']:.4f} V",
+              flush=True)
+
+        # ring: impulse sensitivity, node sensitivities and device noise
+        kick_phases, sensitivity_o1, free, edges, period, sensitivity = bench.isf()
+        phases, stages, control = bench.ring_noise(free, edges, period)
+        theta = 2 * math.pi * phases / period
+        falls = {node: waves.crossings(free["time"], free[f"v({node})"], bench.vdd / 2, rising=False)
+                 for node in HOLD_NODES}
+        reference_fall = falls["o1"][falls["o1"] > edges[-4]][0]
+        oscillator = np.zeros_like(f)
+        for node in HOLD_NODES:
+            # shift the o1 sensitivity by each node's delay behind o1
+            delay = falls[node][falls[node] >= reference_fall - 1e-15][0] - reference_fall
+            node_sensitivity = periodic(kick_phases, sensitivity_o1, theta - 2 * math.pi * delay / period)
+            freq, density = stages[node]
+            on_grid = np.array([log_interp(f, freq, row) for row in density])
+            white = np.array([log_interp(np.array([WHITE_AT]), freq, row)[0] for row in density])
+            oscillator += 2 * hajimiri(f, node_sensitivity, on_grid, white)
+        isf_rms = float(np.sqrt(np.mean(sensitivity_o1 ** 2)))
+        isf_mean = float(np.mean(periodic(kick_phases, sensitivity_o1, np.linspace(0, 2 * math.pi, 360, False))))
+        node_density = {group: log_interp(f, *spectrum) for group, spectrum in control.items()}
+        frequency = {
+            "bias": frequency_noise(sensitivity, {"vbn": node_density["bias_vbn"], "vmid": node_density["bias_vmid"]},
+                                    node_density["bias_difference"]),
+            "sum": frequency_noise(sensitivity, {"sum": node_density["sum"]}),
+            "vsn": frequency_noise(sensitivity, {"vsn": node_density["vsn"]}),
+        }
+
+        # pump and the bias into the pump
+        pump = bench.pump_noise()
+        duty = OVERLAP * fref
+        pump_white = {tag: float(log_interp(np.array([WHITE_AT]), *pump[tag])[0]) for tag in pump}
+        pump_density = {tag: duty ** 2 * np.maximum(log_interp(f, *pump[tag]) - pump_white[tag], 0.0)
+                        + duty * pump_white[tag] for tag in pump}
+        pump_bias = np.maximum(pump_density["all"] - pump_density["pump"], 0.0)
+
+        # prescaler and buffer edges of this run
+        ring_slopes = bench.ring_slopes(free)
+        pout_timing = edge_timing(f, *edge_spectra["pout"], ring_slopes["pout"], fref)
+        stage_timing = {node: edge_timing(f, *edge_spectra[node], ring_slopes[node], carrier)
+                        for node in ring_slopes if node.startswith("bo")}
+        out_timing = sum(stage_timing.values())
+
         sources = {
-            "ring": [("oscillator", oscillator), ("control", control_ring)],
+            "ring": [("oscillator", oscillator), ("frequency", frequency["sum"]), ("frequency", frequency["vsn"])],
             "pump": [("pump", pump_density["pump"])],
             "filter": [("control", filter_density)],
-            "bias": [("control", control_bias), ("pump", pump_bias)],
-            "reference": [("reference", edge_phase(timing["refi"] + timing["fbi"], fref))],
-            "divider": [("reference", edge_phase(timing["pout"] + timing["fdiv"], fref))],
+            "bias": [("frequency", frequency["bias"]), ("pump", pump_bias)],
+            "reference": [("reference", edge_phase(detector_timing, fref))],
+            "divider": [("reference", edge_phase(pout_timing + timing["fdiv"], fref))],
             "buffer": [("output", edge_phase(out_timing, carrier))],
         }
+        parts = {
+            "ring_stages": [("oscillator", oscillator)],
+            "ring_sum": [("frequency", frequency["sum"])],
+            "ring_vsn": [("frequency", frequency["vsn"])],
+            "bias_ring": [("frequency", frequency["bias"])],
+            "bias_pump": [("pump", pump_bias)],
+        }
+        parts.update({f"reference_{node}": [("reference", edge_phase(timing[node], fref))]
+                      for _, node in bench.detector_stages})
+        parts.update({f"buffer_{bench.buffer_stages[int(node[2:]) - 1][2]}": [("output", edge_phase(density, carrier))]
+                      for node, density in stage_timing.items()})
         output = shaped(f, loop, sources)
         ssb = {name: density / 2 for name, density in output.items()}
         total = sum(ssb.values())
+        part_ssb = {name: density / 2 for name, density in shaped(f, loop, parts).items()}
+        free_ring = (oscillator + (frequency["sum"] + frequency["vsn"]) / f ** 2) / 2
         results[divide] = {
             "jitter_ps": jitter_s(f, total, carrier) * 1e12,
             "sources_ps": {name: jitter_s(f, ssb[name], carrier) * 1e12 for name in SOURCES},
+            "parts_ps": {name: jitter_s(f, density, carrier) * 1e12 for name, density in part_ssb.items()},
+            "sensitivity_hz_v": sensitivity,
+            "kvco_hz_v": entry["kvco_hz_v"],
+            "isf_rms": isf_rms,
+            "isf_mean": isf_mean,
+            "kick_linearity": bench.linearity,
             "dbc_hz": {name: dbc(ssb[name]) for name in SOURCES},
             "total_dbc_hz": dbc(total),
-            "free_ring_dbc_hz": dbc(oscillator / 2 + fm_phase_noise(f, entry["kvco_hz_v"], control_ring)),
+            "free_ring_dbc_hz": dbc(free_ring),
         }
         print(f"N = {divide}: jitter {results[divide]['jitter_ps']:.3f} ps, "
               + ", ".join(f"{name} {value:.3f}" for name, value in results[divide]["sources_ps"].items()),
@@ -790,21 +1120,23 @@ def budget(workdir, blocks, params, bias_filter=None):
     curves = bench.path(CURVES)
     write_curves(curves, f, chosen, worst_divide, blocks.get("corner", "?"))
     offset = float(f[np.argmin(np.abs(f - 1e6))])
-    ring_1m = float(np.interp(offset, f, results[worst_divide]["free_ring_dbc_hz"]))
+    ring_1m = float(np.interp(offset, f, chosen["free_ring_dbc_hz"]))
     return {
         "jitter_ps": chosen["jitter_ps"],
         "sources_ps": chosen["sources_ps"],
+        "parts_ps": chosen["parts_ps"],
         "worst_divide": worst_divide,
-        "by_divide": {divide: {"jitter_ps": result["jitter_ps"], "sources_ps": result["sources_ps"]}
+        "by_divide": {divide: {"jitter_ps": result["jitter_ps"], "sources_ps": result["sources_ps"],
+                               "sensitivity_hz_v": result["sensitivity_hz_v"], "kvco_hz_v": result["kvco_hz_v"]}
                       for divide, result in results.items()},
         "frequency_hz": f,
         "dbc_hz": chosen["dbc_hz"],
         "total_dbc_hz": chosen["total_dbc_hz"],
         "curves": curves,
         "free_ring_1mhz_dbc_hz": ring_1m,
-        "isf_rms_rad_per_fc": isf_rms * 1e-15,
-        "isf_mean_rad_per_fc": isf_mean * 1e-15,
-        "kick_linearity": bench.linearity,
+        "isf_rms_rad_per_fc": chosen["isf_rms"] * 1e-15,
+        "isf_mean_rad_per_fc": chosen["isf_mean"] * 1e-15,
+        "kick_linearity": chosen["kick_linearity"],
         "overlap_s": OVERLAP,
         "cpu_s": dict(bench.cpu),
     }
@@ -847,9 +1179,10 @@ def plot_curves(path, png, title=None):
 
     f, curves = read_curves(path)
     figure, axes = plt.subplots(figsize=(7, 4.5))
-    for name, level in curves.items():
+    # dash the sources past the colour cycle, so that each keeps its own line
+    for index, (name, level) in enumerate(curves.items()):
         axes.semilogx(f, level, linewidth=2.0 if name == "total" else 1.2,
-                      color="black" if name == "total" else None, label=name)
+                      color="black" if name == "total" else None, linestyle="-" if index < 10 else "--", label=name)
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("Phase noise (dBc/Hz)")
     axes.set_title(title or "Output phase noise by source (estimate)")
@@ -869,6 +1202,12 @@ def print_budget(budget, python_cpu):
         print(f"jitter_{name}_ps = {budget['sources_ps'][name]:.4f}")
     for divide, figures in sorted(budget["by_divide"].items()):
         print(f"jitter_n{divide}_ps = {figures['jitter_ps']:.4f}")
+    for name, value in budget["parts_ps"].items():
+        print(f"jitter_{name}_ps = {value:.4f}")
+    for divide, figures in sorted(budget["by_divide"].items()):
+        for node, value in figures["sensitivity_hz_v"].items():
+            print(f"sensitivity_n{divide}_{node}_ghz_v = {value / 1e9:.4f}")
+        print(f"kvco_n{divide}_ghz_v = {figures['kvco_hz_v'] / 1e9:.4f}")
     print(f"free_ring_1mhz_dbc_hz = {budget['free_ring_1mhz_dbc_hz']:.2f}")
     print(f"isf_rms_rad_per_fc = {budget['isf_rms_rad_per_fc']:.5f}")
     print(f"isf_mean_rad_per_fc = {budget['isf_mean_rad_per_fc']:.5f}")
@@ -880,5 +1219,6 @@ def print_budget(budget, python_cpu):
     print(f"phase noise curves written to {budget['curves']}")
     print(f"Estimate, not a simulation of noise: ngspice has no periodic noise analysis, so the "
           f"figures come from .noise at bias points and the ring's impulse sensitivity. The pump is "
-          f"on for an overlap of {budget['overlap_s'] * 1e12:.0f} ps a cycle (the plan's value), and the "
-          f"reference's own phase noise is left out.", flush=True)
+          f"on for an overlap of {budget['overlap_s'] * 1e12:.0f} ps a cycle (the plan's value), the "
+          f"reference's own phase noise is left out, and the control devices are referred through the "
+          f"ring's quasi-static sensitivity to the node that they move.", flush=True)

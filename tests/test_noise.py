@@ -173,3 +173,146 @@ def test_isf_at_two_period_spacing():
     phases, steps = noise.isf_samples(free, kicked, kicks, period, charge=1e-15, settle=noise.ISF_SETTLE)
     radians = 2 * math.pi * 1e-12 / period / 1e-15
     assert steps == pytest.approx([radians, -0.5 * radians, -2 * radians], rel=1e-9)
+
+
+def test_referral_by_node():
+    print("two groups on nodes of 2 and -5 GHz/V with known densities give the known phase noise")
+    f = np.array([1e6, 1e7])
+    sensitivity = {"sum": -5e9, "vsn": 2e9}
+    on_sum = np.array([1e-16, 4e-17])
+    on_vsn = np.array([9e-16, 1e-16])
+    total = (noise.frequency_noise(sensitivity, {"sum": on_sum})
+             + noise.frequency_noise(sensitivity, {"vsn": on_vsn}))
+    expected = 25e18 * on_sum + 4e18 * on_vsn
+    assert total == pytest.approx(expected, rel=1e-12)
+    assert noise.fm_phase_noise(f, 1.0, total) == pytest.approx(expected / (2 * f ** 2), rel=1e-12)
+    swapped = (noise.frequency_noise(sensitivity, {"vsn": on_sum})
+               + noise.frequency_noise(sensitivity, {"sum": on_vsn}))
+    assert not np.allclose(swapped, expected, rtol=0.1)
+
+
+def test_referral_of_correlated_nodes():
+    print("one source that moves two nodes in step cancels through opposite sensitivities")
+    sensitivity = {"vbn": 10e9, "vmid": -4e9}
+    source = np.array([1e-16])
+    on_vbn, on_vmid = source, 2.5 ** 2 * source
+    difference = (1 - 2.5) ** 2 * source
+    result = noise.frequency_noise(sensitivity, {"vbn": on_vbn, "vmid": on_vmid}, difference)
+    assert result == pytest.approx((10e9 - 2.5 * 4e9) ** 2 * source, abs=1e-6)
+    independent = noise.frequency_noise(sensitivity, {"vbn": on_vbn, "vmid": on_vmid}, on_vbn + on_vmid)
+    assert independent == pytest.approx(100e18 * on_vbn + 16e18 * on_vmid, rel=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.frequency_noise(sensitivity, {"vbn": on_vbn, "vmid": on_vmid})
+    with pytest.raises(noise.NoiseError):
+        noise.frequency_noise(sensitivity, {"vctrl": on_vbn})
+
+
+def schedule_edges(slopes, period=250e-12, start=5e-9, alternation=0.0):
+    """Rising edges of a ring whose frequency follows each node's offset at once, its
+    periods alternately longer and shorter by the given time."""
+    offsets, windows, stop = noise.sense_schedule(start, period)
+    edges, time, base = [], 0.0, 1 / period
+    while time < stop:
+        shift = sum(slopes[node] * np.interp(time, *np.array(offsets[node] + [(stop, 0.0)]).T)
+                    for node in noise.SENSED)
+        time += 1 / (base + shift) + alternation * (-1) ** len(edges)
+        edges.append(time)
+    return np.array(edges), windows
+
+
+def test_sensitivities_from_stepped_offsets():
+    print("node sensitivities from a synthetic ring with known slopes, in both signs")
+    slopes = {"sum": -30e9, "vsn": 12e9, "vbn": 15e9, "vmid": -3e9, "vctrl": 1.3e9}
+    edges, windows = schedule_edges(slopes)
+    result = noise.sensitivities_from_edges(edges, windows)
+    for node, slope in slopes.items():
+        assert result[node] == pytest.approx(slope, rel=0.03), node
+    print("the same with periods that alternate by 0.6 ps, as the prescaler makes them")
+    edges, windows = schedule_edges(slopes, alternation=0.3e-12)
+    result = noise.sensitivities_from_edges(edges, windows)
+    for node, slope in slopes.items():
+        assert result[node] == pytest.approx(slope, rel=0.03), node
+
+
+def test_unsettled_or_missing_window_fails():
+    print("a window without edges or with a drifting frequency must fail")
+    edges, windows = schedule_edges({node: 1e9 for node in noise.SENSED})
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivities_from_edges(edges[:len(edges) // 2], windows)
+    drifting = edges.copy()
+    node, begin, end = windows[2]
+    inside = (drifting > begin) & (drifting <= end)
+    drifting[inside] += np.cumsum(inside)[inside] ** 2 * 2e-13
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivities_from_edges(drifting, windows)
+
+
+BUFFER = """.subckt buf vdd vss in out t0
+Nnot t0_b t0 vss vss nmos_lvt
+Npnot t0_b t0 vdd vdd pmos_lvt
+Nn1 x1 in vss vss nmos_lvt
+Np1 x1 in vdd vdd pmos_lvt
+Nleg x1 t0_b leg vss nmos_lvt
+Ndrv leg in vss vss nmos_lvt
+Nn2 x2 x1 vss vss nmos_lvt
+Np2 x2 x1 vdd vdd pmos_lvt
+Nn3 out x2 vss vss nmos_lvt
+Np3 out x2 vdd vdd pmos_lvt
+Cw1 x1 vss 1f
+Cw2 leg vss 1f
+.ends
+"""
+
+
+def test_clock_path_stages():
+    print("the clock path of a small buffer is read stage by stage, legs and all")
+    ports, rows, stages, static = noise.clock_path(BUFFER, "buf")
+    assert [(node, output) for node, output, _ in stages] == [("in", "x1"), ("x1", "x2"), ("x2", "out")]
+    assert {fields[0] for _, fields in stages[0][2]["rows"]} == {"Nn1", "Np1", "Nleg", "Ndrv"}
+    assert len(static) == 1
+    fixed, cells = noise.stage_cells(BUFFER, "buf", "bufs")
+    assert fixed == ["t0"]
+    first = cells[0][3]
+    assert first.splitlines()[0] == ".subckt bufs1 vdd vss t0 in x1"
+    assert "Nn2 x2 x1" in first and "Nn3" not in first and "Cw2 leg" in first
+    with pytest.raises(noise.NoiseError):
+        noise.clock_path(BUFFER.replace("Nn2 x2 x1", "Nn2 x2 x9").replace("Np2 x2 x1", "Np2 x2 x9"), "buf")
+
+
+def test_sensed_gates():
+    print("a node's gates move to node_x, except a diode's")
+    cell = ".subckt r_open vdd vss a sum\nNd sum sum vdd vdd pmos_lvt\nNm y sum vdd vdd pmos_lvt\n.ends\n"
+    lines = noise.sensed(cell, ("sum",)).splitlines()
+    assert lines[0] == ".subckt r_open vdd vss a sum sum_x"
+    assert lines[1].split()[2] == "sum" and lines[2].split()[2] == "sum_x"
+    with pytest.raises(noise.NoiseError):
+        noise.sensed(cell, ("sum", "vsn"))
+
+
+def test_edge_slope_polarity():
+    print("a ramp up over 100 ps and down over 50 ps gives each slope by its polarity")
+    ramp = np.concatenate([np.linspace(0, 0.7, 101), np.linspace(0.7, 0, 51)])
+    steps = np.arange(ramp.size) * 1e-12
+    assert noise.edge_slope(steps, ramp, 0.35, True) == pytest.approx(0.7 / 100e-12, rel=1e-6)
+    assert noise.edge_slope(steps, ramp, 0.35, False) == pytest.approx(0.7 / 50e-12, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_slope(steps[:101], ramp[:101], 0.35, False)
+
+
+def test_held_stage_of_a_detector_input():
+    print("the inverter that drives refb is held alone, with refb's gates as its load")
+    cell = """.subckt pfd vdd vss ref en refi
+Np1 refb ref vdd vdd pmos_lvt
+Nn1 refb ref vss vss nmos_lvt
+Np2 refi refb vdd vdd pmos_lvt
+Nn2 refi refb vss vss nmos_lvt
+Nna x en refi vss nmos_lvt
+Cw1 refb vss 1f
+.ends
+"""
+    source, subckt = noise.held_stage(cell, "pfd", "refb", "pfd_refb")
+    assert source == "ref"
+    assert subckt.splitlines()[0] == ".subckt pfd_refb vdd vss ref refb"
+    assert {line.split()[0] for line in subckt.splitlines()[1:-1]} == {"Np1", "Nn1", "Np2", "Nn2", "Cw1"}
+    with pytest.raises(noise.NoiseError):
+        noise.held_stage(cell, "pfd", "refi", "pfd_refi")
