@@ -510,6 +510,7 @@ class Budget:
         self.vdd = float(params["vdd"])
         self.cpu = {}
         self.entry = None
+        self.sum_per_vctrl = None
         self.tag = ""
         self.bench = ringsim.Bench(workdir)
         with open(self.bench.netlist) as handle:
@@ -743,8 +744,18 @@ class Budget:
                 lines.append(f"alter cssum = {SHORT}")
             lines += [f"noise {output} vc {sweep(SWEEP)}", "setplot previous",
                       f"wrdata {self.tag}group_{group}.txt onoise_spectrum"]
+
+        # move sum with vctrl at DC, which checks the sum referral against the vctrl step
+        vctrl = entry["vctrl_lock_v"]
+        for tag, sign in (("low", -1), ("high", 1)):
+            lines += [f"alter vc = {vctrl + sign * OFFSET['vctrl']:.5f}", "op", f"let sum_{tag} = v(sum)",
+                      f"print sum_{tag}"]
         lines += ["echo SIMULATION DONE", ".endc", ".end"]
-        self.run("ring noise", "\n".join(lines) + "\n", self.tag + "ring_noise")
+        log = self.run("ring noise", "\n".join(lines) + "\n", self.tag + "ring_noise")
+        values = spice.measures(log)
+        if "sum_low" not in values or "sum_high" not in values:
+            raise NoiseError("ring_noise: the DC move of sum with vctrl is missing")
+        self.sum_per_vctrl = (values["sum_high"] - values["sum_low"]) / (2 * OFFSET["vctrl"])
 
         stages = {}
         for node in HOLD_NODES:
@@ -1034,6 +1045,10 @@ def budget(workdir, blocks, params, bias_filter=None):
         # ring: impulse sensitivity, node sensitivities and device noise
         kick_phases, sensitivity_o1, free, edges, period, sensitivity = bench.isf()
         phases, stages, control = bench.ring_noise(free, edges, period)
+        via_sum = sensitivity["sum"] * bench.sum_per_vctrl
+        print(f"vctrl moves sum by {bench.sum_per_vctrl:.4f} V/V, so the sum step gives "
+              f"{via_sum / 1e9:.3f} GHz/V against {sensitivity['vctrl'] / 1e9:.3f} GHz/V from the vctrl step",
+              flush=True)
         theta = 2 * math.pi * phases / period
         falls = {node: waves.crossings(free["time"], free[f"v({node})"], bench.vdd / 2, rising=False)
                  for node in HOLD_NODES}
@@ -1102,6 +1117,7 @@ def budget(workdir, blocks, params, bias_filter=None):
             "sources_ps": {name: jitter_s(f, ssb[name], carrier) * 1e12 for name in SOURCES},
             "parts_ps": {name: jitter_s(f, density, carrier) * 1e12 for name, density in part_ssb.items()},
             "sensitivity_hz_v": sensitivity,
+            "vctrl_via_sum_hz_v": via_sum,
             "kvco_hz_v": entry["kvco_hz_v"],
             "isf_rms": isf_rms,
             "isf_mean": isf_mean,
@@ -1127,7 +1143,8 @@ def budget(workdir, blocks, params, bias_filter=None):
         "parts_ps": chosen["parts_ps"],
         "worst_divide": worst_divide,
         "by_divide": {divide: {"jitter_ps": result["jitter_ps"], "sources_ps": result["sources_ps"],
-                               "sensitivity_hz_v": result["sensitivity_hz_v"], "kvco_hz_v": result["kvco_hz_v"]}
+                               "sensitivity_hz_v": result["sensitivity_hz_v"], "kvco_hz_v": result["kvco_hz_v"],
+                               "vctrl_via_sum_hz_v": result["vctrl_via_sum_hz_v"]}
                       for divide, result in results.items()},
         "frequency_hz": f,
         "dbc_hz": chosen["dbc_hz"],
@@ -1207,6 +1224,7 @@ def print_budget(budget, python_cpu):
     for divide, figures in sorted(budget["by_divide"].items()):
         for node, value in figures["sensitivity_hz_v"].items():
             print(f"sensitivity_n{divide}_{node}_ghz_v = {value / 1e9:.4f}")
+        print(f"sensitivity_n{divide}_vctrl_via_sum_ghz_v = {figures['vctrl_via_sum_hz_v'] / 1e9:.4f}")
         print(f"kvco_n{divide}_ghz_v = {figures['kvco_hz_v'] / 1e9:.4f}")
     print(f"free_ring_1mhz_dbc_hz = {budget['free_ring_1mhz_dbc_hz']:.2f}")
     print(f"isf_rms_rad_per_fc = {budget['isf_rms_rad_per_fc']:.5f}")
