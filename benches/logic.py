@@ -25,7 +25,7 @@ HALF_STEP_MV = 0.7
 CASE_RUNS = [
     ("main", "main", {"duty_pct": 48},
      ["lock_n16", "trim_offset_0.0mv", "div_refused_s5", "div_refused_s6", "div_refused_s7",
-      "recal_ctrl", "recal_div", "lock_n18", "lock_n14", "ref_stop"]),
+      "recal_ctrl", "recal_div", "lock_n18", "lock_n14", "ref_stop", "bias_boost"]),
     ("trim_half_step", "trim", {"cmp_offset_mv": HALF_STEP_MV, "duty_pct": 52}, ["trim_offset_0.7mv"]),
     ("trim_20mv", "trim", {"cmp_offset_mv": 20, "duty_pct": 48}, ["trim_offset_20.0mv"]),
     ("trim_35mv", "trim", {"cmp_offset_mv": 35, "duty_pct": 52}, ["trim_offset_35.0mv"]),
@@ -35,6 +35,16 @@ CASE_RUNS = [
     ("slip", "slip", {"run_ns": 3500}, ["slip"]),
     # At N = 14 the 255 codes of 0.5 ps span 44.6 % of the period, too little for a 3 % input duty.
     ("code_end", "code_end", {"duty_pct": 3, "run_ns": 20000}, ["trim_code_end"]),
+    # N fref two to four bands from the seed (band 25 at N = 16), 0.7 to 0.9 of a spacing from
+    # one band of the pair around it
+    ("refine_up_2", "refine", {"case": "refine_up_2", "refine_band": 26, "refine_fraction": 0.8}, ["refine_up_2"]),
+    ("refine_up_4", "refine", {"case": "refine_up_4", "refine_band": 29, "refine_fraction": 0.25},
+     ["refine_up_4"]),
+    ("refine_down_3", "refine", {"case": "refine_down_3", "refine_band": 21, "refine_fraction": 0.85},
+     ["refine_down_3"]),
+    ("refine_down_4", "refine", {"case": "refine_down_4", "refine_band": 21, "refine_fraction": 0.2},
+     ["refine_down_4"]),
+    ("band_sweep", "sweep", {}, ["band_sweep"]),
 ]
 CASE_LINE = re.compile(r"CASE (\S+) (PASS|FAIL (\S.*))")
 
@@ -133,6 +143,14 @@ def parse_stat(text):
     return cells, latches
 
 
+def err_without_reference(text):
+    """Whether the reset test's power-on without a reference ended with err high."""
+    value = parse_value(text, "err_without_reference")
+    if value not in (0, 1):
+        raise LogicError(f"err_without_reference = {value} is neither 0 nor 1")
+    return value == 1
+
+
 def unknown_names(text):
     """Output bits that the reset test found unknown."""
     return [line.split(":", 1)[1].strip() for line in text.splitlines() if line.startswith("unknown:")]
@@ -205,6 +223,8 @@ def main():
         unknown = parse_value(output, "unknown_outputs")
         for name in unknown_names(output):
             print(f"unknown after reset: {name}", flush=True)
+        err_raised = err_without_reference(output)
+        print(f"power-on without a reference: err {'high' if err_raised else 'low'}", flush=True)
 
         # synthesise and count latches
         print("synthesising pll_logic with Yosys", flush=True)
@@ -222,13 +242,15 @@ def main():
     print(f"cells = {cells}")
     missed = [name for name, reason in results.items() if reason is not None]
 
-    # A latch in the synthesised logic is a failed check of its own.
+    # A latch in the synthesised logic and err low without a reference are failed checks of their own.
     print(f"cases = {len(results)}")
-    print(f"failures = {len(missed) + (1 if latches else 0)}")
+    print(f"failures = {len(missed) + (1 if latches else 0) + (0 if err_raised else 1)}")
     for name in missed:
         print(f"missed case {name}: {results[name]}")
     if latches:
         print(f"missed check: Yosys infers {latches} latches in pll_logic")
+    if not err_raised:
+        print("missed check: err stayed low after a power-on without a reference")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

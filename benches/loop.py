@@ -183,11 +183,13 @@ def settle_run(workdir, header, netlist, params, result, entry):
 
 # real-number model
 
-def preset_level(workdir, header, netlist, params, result, entry):
-    """The level that the core's preset buffer holds, from the settling deck's first 20 ps.
+def preset_level(workdir, header, netlist, params, result, entry, drive=False):
+    """The level that the core's preset holds, from the settling deck's first 20 ps.
 
     The level is the deck's operating point, which no capacitance moves, so the ring's
-    input is given the filter's own C3 in place of its AC measurement.
+    input is given the filter's own C3 in place of its AC measurement. With drive the
+    preset buffer drives the filter, as in the first part of every preset, and otherwise
+    the filter is tied to vmid.
     """
     vdd = params["vdd"]
     fit = behave.fit_frequency(entry["points"])
@@ -197,11 +199,23 @@ def preset_level(workdir, header, netlist, params, result, entry):
     compared = behave.divider_edges(delay, 2.5e-9, 2.5e-9 + PERIOD)[0]
     codes = level_codes(entry["range_code"], entry["band"], entry["gain_code"], DIVIDE)
     kit = behave.write_kit(workdir)
-    run_deck(workdir, "settle_preset", lambda step: behave.settle_deck(
-        header, netlist, kit, draws, fit, DIVIDE, result["filter"]["C3"], delay, codes,
-        reference_pulse(compared - STEP, vdd), compared - RELEASE_LEAD, 20e-12, step, result["vmid_v"],
-        "settle_preset.txt"))
-    preset = waves.read_wrdata(os.path.join(workdir, "settle_preset.txt"),
+    name = "settle_drive" if drive else "settle_preset"
+
+    # The settling deck ties drive low, so the drive run moves that one tie to the high level.
+    def deck(step):
+        text = behave.settle_deck(
+            header, netlist, kit, draws, fit, DIVIDE, result["filter"]["C3"], delay, codes,
+            reference_pulse(compared - STEP, vdd), compared - RELEASE_LEAD, 20e-12, step, result["vmid_v"],
+            f"{name}.txt")
+        if drive:
+            tied = " release release_b release tie_low "
+            if text.count(tied) != 1:
+                raise LoopError("the settling deck's drive input is not where the drive run expects it")
+            text = text.replace(tied, " release release_b release tie_high ")
+        return text
+
+    run_deck(workdir, name, deck)
+    preset = waves.read_wrdata(os.path.join(workdir, f"{name}.txt"),
                                ["ref", "fdiv", "vctrl", "cpout", "c2", "phase", "up", "dn"])
     return float(preset["vctrl"][0])
 
@@ -211,14 +225,16 @@ def model_lock(workdir, header, netlist, params, result, entry):
     missed = []
     start = cpu_seconds()
     held = preset_level(workdir, header, netlist, params, result, entry)
-    print(f"model: preset at {held:.4f} V against vmid {result['vmid_v']:.4f} V, "
+    driven = preset_level(workdir, header, netlist, params, result, entry, drive=True)
+    print(f"model: preset at {held:.4f} V tied and {driven:.4f} V driven against vmid {result['vmid_v']:.4f} V, "
           f"{cpu_seconds() - start:.1f} CPU s", flush=True)
     law = svmodel.fit_ring(svmodel.ring_runs(result), result["vmid_v"])
     extrapolated = ", ".join(map(str, law["extrapolated"])) or "none"
     print(f"model: ring law worst residual {law['residual'] / 1e6:.2f} MHz over {law['runs']} runs, "
           f"t0 {law['delay'] * 1e12:.0f} ps, ranges extrapolated: {extrapolated}", flush=True)
     source = f"the model bench at {result['corner']}, seed {result['seed']}"
-    path = svmodel.write_params(os.path.join(workdir, "model_params.sv"), result, law, held, source)
+    path = svmodel.write_params(os.path.join(workdir, "model_params.sv"), result, law, held, source,
+                                drive_v=driven)
 
     # one run from reset for each N
     start = cpu_seconds()

@@ -23,8 +23,19 @@ module parts_tb;
   logic [4:0] band;
   int code;
   int count;
+  logic preset_closed;
+  real driven_level;
+  real driven_tau;
+  real tied_level;
+  real tied_tau;
 
   pll_filter filter (.current, .closed, .level, .tau, .sample, .cpout, .vctrl);
+
+  pll_preset driven (.running(1'b1), .preset(1'b1), .preset_n(1'b0), .preset_drive(1'b1), .closed(preset_closed),
+                     .level(driven_level), .tau(driven_tau));
+
+  pll_preset tied (.running(1'b1), .preset(1'b1), .preset_n(1'b0), .preset_drive(1'b0), .closed(),
+                   .level(tied_level), .tau(tied_tau));
 
   pll_ring ring (.running, .range_code, .band, .swallow(3'd2), .vctrl(ring_vctrl), .clk(ring_clk), .frequency);
 
@@ -54,6 +65,10 @@ module parts_tb;
     #1234.5 sample = ~sample;
     #(at_ns * 1.0e3 - 1234.5) sample = ~sample;
     #0.001;
+    $display("preset_drive_v = %.9e", driven_level);
+    $display("preset_tied_v = %.9e", tied_level);
+    $display("preset_drive_tau_s = %.9e", driven_tau);
+    $display("preset_tied_tau_s = %.9e", tied_tau);
     $display("filter_cpout_v = %.9e", cpout);
     $display("filter_vctrl_v = %.9e", vctrl);
   end

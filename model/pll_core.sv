@@ -9,6 +9,7 @@ module pll_core (
     input  logic       preset,
     input  logic       preset_n,
     input  logic       preset_drive,
+    input  logic       boost,
     input  logic       div_rst_n,
     input  logic [1:0] range_code,
     input  logic [4:0] band,
@@ -19,7 +20,8 @@ module pll_core (
     input  logic       cmp_swap,
     output logic       fdiv,
     output logic       phase_ok,
-    output logic       cmp_out
+    output logic       cmp_out,
+    output logic       tap_slow
 );
   logic running;
   logic ring_clk;
@@ -34,6 +36,7 @@ module pll_core (
   real vctrl;
   real duty;
   real detected;
+  int  tap_edges;
 
   pll_bias bias (.bias_en, .running);
 
@@ -54,4 +57,16 @@ module pll_core (
   pll_dutydet dutydet (.duty, .sample(cmp_clk), .level(detected));
 
   pll_comparator comparator (.level(detected), .cmp_clk, .cmp_swap, .cmp_out);
+
+  // Divide the ring by 16 for the watchdog's tap. The bias pull-up (boost) is taken into the
+  // fixed bias start time, so the model leaves it unused.
+  initial begin
+    tap_slow = 1'b0;
+    tap_edges = 0;
+  end
+
+  always @(posedge ring_clk) begin
+    tap_edges = (tap_edges + 1) % 8;
+    if (tap_edges == 0) tap_slow = !tap_slow;
+  end
 endmodule

@@ -13,15 +13,16 @@ module pll_preset
     output real  tau
 );
   // While preset_drive is high the buffer sources and sinks at least 100 uA through the
-  // switches, taken as a 20 ns time constant on C2. Afterwards the filter is tied to vmid,
-  // whose diode and pmos give about 60 ns. Both phases aim at the measured preset level,
-  // so the buffer's own offset during the drive phase is left out.
+  // switches, taken as a 20 ns time constant on C2, and it holds the core's level with drive
+  // high, offset included. Afterwards the filter is tied to vmid, whose diode and pmos give
+  // about 60 ns.
   localparam real DRIVE_TAU_S = 20.0e-9;
   localparam real TIE_TAU_S = 60.0e-9;
 
-  initial level = PRESET_V;
-
-  always_comb tau = preset_drive ? DRIVE_TAU_S : TIE_TAU_S;
+  always_comb begin
+    level = preset_drive ? DRIVE_V : PRESET_V;
+    tau = preset_drive ? DRIVE_TAU_S : TIE_TAU_S;
+  end
 
   assign closed = running && preset && !preset_n;
 endmodule

@@ -22,9 +22,9 @@ module step_tb;
   real first_ns;
   real stop_ns;
 
-  pll_core core (.ref_in, .clk_out, .bias_en(1'b1), .pfd_en, .preset, .preset_n, .preset_drive(1'b0), .div_rst_n, .range_code,
+  pll_core core (.ref_in, .clk_out, .bias_en(1'b1), .pfd_en, .preset, .preset_n, .preset_drive(1'b0), .boost(1'b0), .div_rst_n, .range_code,
                  .band, .gain, .swallow, .trim(9'h100), .cmp_clk(1'b0), .cmp_swap(1'b0), .fdiv, .phase_ok,
-                 .cmp_out);
+                 .cmp_out, .tap_slow());
 
   // read the case
   initial begin

@@ -51,6 +51,13 @@ module pll_bandcal (
   // A band spacing is 4.4 to 5.2 counts of the final window, so half is over 2.
   localparam int FINAL_TOLERANCE = 2;
 
+  // A zero count of a short window still leaves the ring up to 1.7 bands off at tt, so the
+  // final window moves the band by its error at 4.8 counts a band (5/24 of a band a count),
+  // rounded, rather than by one band.
+  localparam int FINAL_NUMERATOR = 10;
+  localparam int FINAL_ROUNDING = 24;
+  localparam int FINAL_DENOMINATOR = 48;
+
   typedef enum logic [1:0] {IDLE, RANGE, STEP, FINAL} phase_t;
   typedef enum logic [1:0] {NONE, UP, DOWN} direction_t;
 
@@ -64,6 +71,8 @@ module pll_bandcal (
   int         error_size;
   int         last_error_size;
   int         final_error;
+  int         final_move;
+  int         final_band;
   int         jump;
   int         jumped;
   int         band_change;
@@ -75,7 +84,8 @@ module pll_bandcal (
   logic signed [11:0] secant_numerator;
   logic signed [7:0]  secant_denominator;
   direction_t direction;
-  logic       final_pending;
+  logic       range_start;
+  logic       band_pending;
   logic [6:0] seed;
 
   always_comb begin
@@ -85,6 +95,16 @@ module pll_bandcal (
     direction = error < 0 ? UP : DOWN;
     error_size = error < 0 ? -error : error;
     last_error_size = last_error < 0 ? -int'(last_error) : int'(last_error);
+
+    // move by the final window's error, within the bank
+    final_move = final_error < -FINAL_TOLERANCE || final_error > FINAL_TOLERANCE
+                 ? ((final_error < 0 ? -final_error : final_error) * FINAL_NUMERATOR + FINAL_ROUNDING)
+                   / FINAL_DENOMINATOR : 0;
+    final_band = final_error < 0 ? int'(band) + final_move : int'(band) - final_move;
+    if (final_band < 0)
+      final_band = 0;
+    else if (final_band > 31)
+      final_band = 31;
 
     // jump toward the target and clamp to the bank
     jump = (error_size * JUMP_NUMERATOR) / JUMP_DENOMINATOR;
@@ -121,24 +141,22 @@ module pll_bandcal (
       last_error <= '0;
       finished <= 1'b0;
       failed <= 1'b0;
-      count_start <= 1'b0;
+      range_start <= 1'b0;
       count_window <= 9'(SHORT_WINDOW);
-      final_pending <= 1'b0;
+      band_pending <= 1'b0;
       secant_ready <= 1'b0;
     end else begin
       finished <= 1'b0;
       failed <= 1'b0;
-      count_start <= 1'b0;
+      range_start <= 1'b0;
 
-      // start the final window once the preset holds vmid
-      if (final_pending && preset_settled) begin
-        final_pending <= 1'b0;
-        count_start <= 1'b1;
-      end
+      // a band window starts once the tie holds vmid
+      if (band_pending && preset_settled)
+        band_pending <= 1'b0;
 
       if (!search) begin
         phase <= IDLE;
-        final_pending <= 1'b0;
+        band_pending <= 1'b0;
       end
 
       else if (begin_search) begin
@@ -148,7 +166,8 @@ module pll_bandcal (
         secant_ready <= 1'b0;
         phase <= RANGE;
         count_window <= 9'(SHORT_WINDOW);
-        count_start <= 1'b1;
+        band_pending <= 1'b0;
+        range_start <= 1'b1;
 
       end else if (phase != IDLE && count_timeout) begin
         failed <= 1'b1;
@@ -160,15 +179,15 @@ module pll_bandcal (
             if (error <= RANGE_UP_COUNT - SHORT_WINDOW && range_code != 2'd3 && range_direction != DOWN) begin
               range_code <= range_code + 2'd1;
               range_direction <= UP;
-              count_start <= 1'b1;
+              range_start <= 1'b1;
             end else if (error >= RANGE_DOWN_COUNT - SHORT_WINDOW && range_code != 2'd0 && range_direction != UP) begin
               range_code <= range_code - 2'd1;
               range_direction <= DOWN;
-              count_start <= 1'b1;
+              range_start <= 1'b1;
             end else if (error == 0) begin
               phase <= FINAL;
               count_window <= 9'(FINAL_WINDOW);
-              final_pending <= 1'b1;
+              band_pending <= 1'b1;
             end else begin
               band <= 5'(jumped);
               last_band <= band;
@@ -176,21 +195,21 @@ module pll_bandcal (
               secant_ready <= 1'b1;
               step_direction <= NONE;
               phase <= STEP;
-              count_start <= 1'b1;
+              band_pending <= 1'b1;
             end
 
           STEP:
             if (error == 0) begin
               phase <= FINAL;
               count_window <= 9'(FINAL_WINDOW);
-              final_pending <= 1'b1;
+              band_pending <= 1'b1;
             end else if (step_direction != NONE && direction != step_direction) begin
               // bracketed, so keep the nearer band
               if (error_size > last_error_size)
                 band <= last_band;
               phase <= FINAL;
               count_window <= 9'(FINAL_WINDOW);
-              final_pending <= 1'b1;
+              band_pending <= 1'b1;
             end else if (secant_ready && error_size >= SECANT_COUNTS && secant_fits
                          && (secant_move >= 2 || secant_move <= -2) && secant_band != int'(band)) begin
               // re-jump once, then step one band at a time
@@ -199,7 +218,7 @@ module pll_bandcal (
               last_band <= band;
               last_error <= 13'(error);
               band <= 5'(secant_band);
-              count_start <= 1'b1;
+              band_pending <= 1'b1;
             end else begin
               secant_ready <= 1'b0;
               step_direction <= direction;
@@ -212,12 +231,12 @@ module pll_bandcal (
                 end else if (range_direction == DOWN) begin
                   phase <= FINAL;
                   count_window <= 9'(FINAL_WINDOW);
-                  final_pending <= 1'b1;
+                  band_pending <= 1'b1;
                 end else begin
                   range_code <= range_code + 2'd1;
                   range_direction <= UP;
                   phase <= RANGE;
-                  count_start <= 1'b1;
+                  range_start <= 1'b1;
                 end
               end else if (direction == DOWN && band == 5'd0) begin
                 if (range_code == 2'd0) begin
@@ -226,16 +245,16 @@ module pll_bandcal (
                 end else if (range_direction == UP) begin
                   phase <= FINAL;
                   count_window <= 9'(FINAL_WINDOW);
-                  final_pending <= 1'b1;
+                  band_pending <= 1'b1;
                 end else begin
                   range_code <= range_code - 2'd1;
                   range_direction <= DOWN;
                   phase <= RANGE;
-                  count_start <= 1'b1;
+                  range_start <= 1'b1;
                 end
               end else begin
                 band <= direction == UP ? band + 5'd1 : band - 5'd1;
-                count_start <= 1'b1;
+                band_pending <= 1'b1;
               end
             end
 
@@ -249,10 +268,7 @@ module pll_bandcal (
             else if (final_error < -FINAL_TOLERANCE && band == 5'd31 && range_code == 2'd3)
               failed <= 1'b1;
             else begin
-              if (final_error > FINAL_TOLERANCE && band != 5'd0)
-                band <= band - 5'd1;
-              else if (final_error < -FINAL_TOLERANCE && band != 5'd31)
-                band <= band + 5'd1;
+              band <= 5'(final_band);
               finished <= 1'b1;
             end
           end
@@ -261,5 +277,8 @@ module pll_bandcal (
             phase <= IDLE;
         endcase
     end
+
+  // Range windows start at once, because a range decision tolerates the tie's settling.
+  assign count_start = range_start || (band_pending && preset_settled);
 
 endmodule

@@ -9,6 +9,7 @@ module pll_core (
   input  logic       preset,
   input  logic       preset_n,
   input  logic       preset_drive,
+  input  logic       boost,
   input  logic       div_rst_n,
   input  logic [1:0] range_code,
   input  logic [4:0] band,
@@ -19,7 +20,8 @@ module pll_core (
   input  logic       cmp_swap,
   output logic       fdiv,
   output logic       phase_ok,
-  output logic       cmp_out
+  output logic       cmp_out,
+  output logic       tap_slow
 );
 
   // Pass the reference through, so that every logic input is driven.
@@ -27,5 +29,6 @@ module pll_core (
   assign fdiv = ref_in && div_rst_n;
   assign phase_ok = pfd_en;
   assign cmp_out = cmp_swap;
+  assign tap_slow = ref_in;
 
 endmodule

@@ -25,6 +25,7 @@ module pll_logic (
   output logic        preset,
   output logic        preset_n,
   output logic        preset_drive,
+  output logic        bias_boost,
   output logic        div_rst_n,
   output logic [1:0]  range_code,
   output logic [4:0]  band,
@@ -37,7 +38,8 @@ module pll_logic (
   // core feedback
   input  logic        fdiv,
   input  logic        phase_ok,
-  input  logic        cmp_out
+  input  logic        cmp_out,
+  input  logic        tap_slow
 );
 
   // The pump runs at code 8 until a gain calibration exists.
@@ -46,6 +48,8 @@ module pll_logic (
   logic        rst_ref_n;
   logic        rst_fdiv_n;
   logic        fdiv_reset;
+  logic        rst_watch_n;
+  logic        watch_reset;
 
   logic        enable;
   logic        restart_write;
@@ -100,8 +104,8 @@ module pll_logic (
     .q(rst_ref_n)
   );
 
-  // The divider domain is also reset while the swallow counter is held, which
-  // clears the watchdog and the counter on every restart.
+  // The counter's divider domain is also reset while the swallow counter is held,
+  // which clears it on every restart.
   assign fdiv_reset = rst_n && div_rst_n;
 
   pll_sync fdiv_reset_sync (
@@ -181,6 +185,7 @@ module pll_logic (
     .preset_n(preset_n),
     .preset_drive(preset_drive),
     .preset_settled(preset_settled),
+    .bias_boost(bias_boost),
     .pfd_en(pfd_run),
     .div_rst_n(div_rst_n),
     .search(search),
@@ -239,11 +244,25 @@ module pll_logic (
     .count(count)
   );
 
+  // The watchdog's divider sampler runs only while the detector does, because fdiv may run
+  // far from the reference during the search. Its tap sampler is reset by rst_n alone.
+  assign watch_reset = rst_n && pfd_run;
+
+  pll_sync watch_reset_sync (
+    .clk(fdiv),
+    .rst_n(watch_reset),
+    .d(1'b1),
+    .q(rst_watch_n)
+  );
+
   // reference watchdog
   pll_refwatch refwatch (
+    .clk_ref(clk_ref),
+    .rst_ref_n(rst_ref_n),
     .fdiv(fdiv),
-    .rst_n(rst_fdiv_n),
-    .ref_toggle(cmp_clk),
+    .rst_fdiv_n(rst_watch_n),
+    .tap_slow(tap_slow),
+    .rst_n(rst_n),
     .lost(lost)
   );
 
@@ -269,8 +288,8 @@ module pll_logic (
 
   // Lock and the detector enable drop on the watchdog alone, because the
   // reference-domain flops stop with the reference. Lock is also gated by the
-  // run state, which falls on the same edge as div_rst_n, so that the watchdog
-  // clearing in the divider reset cannot show a stale lock for a cycle.
+  // run state, which falls on the same edge as the detector's own enable, so that
+  // the divider sampler clearing with it cannot show a stale lock for a cycle.
   assign lock = lock_ref && running && !lost;
   assign pfd_en = pfd_run && !lost;
   assign err = err_flags || lost;

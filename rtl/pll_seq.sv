@@ -13,6 +13,7 @@ module pll_seq (
   output logic preset_n,
   output logic preset_drive,
   output logic preset_settled,
+  output logic bias_boost,
   output logic pfd_en,
   output logic div_rst_n,
   output logic search,
@@ -22,23 +23,24 @@ module pll_seq (
   output logic abort
 );
 
-  // The preset settles for 64 cycles before the first count.
-  localparam logic [5:0] SETTLE_LAST = 6'd63;
+  // The preset buffer drives the filter for the first 128 cycles of a preset, which covers a
+  // bias that starts late at power-on, and the pull-up of the bias lines runs for the first 64.
+  localparam logic [7:0] BOOST_LAST = 8'd63;
+  localparam logic [7:0] DRIVE_LAST = 8'd127;
+
+  // No count is taken while the buffer drives, because its offset (53 to 60 mV at seed 1) is
+  // worth a band or more. The search starts as the filter is tied to vmid, and the range window
+  // runs while the tie settles. The band windows wait 48 cycles, 3.2 time constants of the tie,
+  // which bring a 60 mV offset within 5 mV of vmid.
+  localparam logic [7:0] TIE_SETTLED = 8'd175;
 
   // The divider leaves reset 8 cycles before the first count, so its output runs by then.
-  localparam logic [5:0] DIVIDER_START = 6'd56;
-
-  // The preset buffer drives the filter for the first 128 cycles of a preset, which covers a
-  // bias that starts late at power-on. The filter is then tied to vmid, which removes the
-  // buffer's offset within 64 cycles, so the final count waits until then.
-  localparam logic [7:0] DRIVE_LAST = 8'd127;
-  localparam logic [7:0] TIE_SETTLED = 8'd191;
+  localparam logic [7:0] DIVIDER_START = 8'd120;
 
   typedef enum logic [2:0] {OFF, SETTLE, SEARCH, RUN, HALT} state_t;
 
   state_t     state;
   state_t     next;
-  logic [5:0] timer;
   logic       enable_last;
   logic [7:0] preset_timer;
   logic       preset_start;
@@ -52,9 +54,9 @@ module pll_seq (
     else
       case (state)
         SETTLE:
-          if (timer == SETTLE_LAST && band_manual)
+          if (preset_timer == DRIVE_LAST && band_manual)
             next = RUN;
-          else if (timer == SETTLE_LAST)
+          else if (preset_timer == DRIVE_LAST)
             next = SEARCH;
         SEARCH:
           if (search_failed)
@@ -69,7 +71,6 @@ module pll_seq (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= SETTLE;
-      timer <= '0;
       enable_last <= 1'b1;
       begin_search <= 1'b0;
       abort <= 1'b0;
@@ -78,10 +79,6 @@ module pll_seq (
       state <= next;
       begin_search <= next == SEARCH && state != SEARCH;
       abort <= (next == SETTLE && (state != SETTLE || restart)) || (next == OFF && state != OFF);
-      if (next != state || restart)
-        timer <= '0;
-      else if (timer != '1)
-        timer <= timer + 6'd1;
     end
 
   // drive the core controls
@@ -99,7 +96,7 @@ module pll_seq (
       preset_n <= next == RUN;
       pfd_en <= next == RUN;
       div_rst_n <= next == SEARCH || next == RUN || next == HALT
-                   || (next == SETTLE && state == SETTLE && !restart && timer >= DIVIDER_START - 6'd1);
+                   || (next == SETTLE && !preset_start && preset_timer >= DIVIDER_START - 8'd1);
       search <= next == SEARCH;
       running <= next == RUN;
       cal_done <= next == RUN;
@@ -113,6 +110,7 @@ module pll_seq (
       preset_timer <= '0;
       preset_drive <= 1'b1;
       preset_settled <= 1'b0;
+      bias_boost <= 1'b1;
     end else begin
       if (next == RUN || preset_start)
         preset_timer <= '0;
@@ -120,6 +118,7 @@ module pll_seq (
         preset_timer <= preset_timer + 8'd1;
       preset_drive <= next != RUN && (preset_start || preset_timer < DRIVE_LAST);
       preset_settled <= next != RUN && !preset_start && preset_timer >= TIE_SETTLED;
+      bias_boost <= next != RUN && (preset_start || preset_timer < BOOST_LAST);
     end
 
 endmodule

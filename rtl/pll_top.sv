@@ -22,6 +22,7 @@ module pll_top (
   logic       preset;
   logic       preset_n;
   logic       preset_drive;
+  logic       bias_boost;
   logic       div_rst_n;
   logic [1:0] range_code;
   logic [4:0] band;
@@ -33,6 +34,7 @@ module pll_top (
   logic       fdiv;
   logic       phase_ok;
   logic       cmp_out;
+  logic       tap_slow;
   logic [7:0] status;
 
   pll_logic logic_block (
@@ -54,6 +56,7 @@ module pll_top (
     .preset(preset),
     .preset_n(preset_n),
     .preset_drive(preset_drive),
+    .bias_boost(bias_boost),
     .div_rst_n(div_rst_n),
     .range_code(range_code),
     .band(band),
@@ -64,7 +67,8 @@ module pll_top (
     .cmp_swap(cmp_swap),
     .fdiv(fdiv),
     .phase_ok(phase_ok),
-    .cmp_out(cmp_out)
+    .cmp_out(cmp_out),
+    .tap_slow(tap_slow)
   );
 
   pll_core core (
@@ -75,6 +79,7 @@ module pll_top (
     .preset(preset),
     .preset_n(preset_n),
     .preset_drive(preset_drive),
+    .boost(bias_boost),
     .div_rst_n(div_rst_n),
     .range_code(range_code),
     .band(band),
@@ -85,7 +90,8 @@ module pll_top (
     .cmp_swap(cmp_swap),
     .fdiv(fdiv),
     .phase_ok(phase_ok),
-    .cmp_out(cmp_out)
+    .cmp_out(cmp_out),
+    .tap_slow(tap_slow)
   );
 
 endmodule

@@ -53,6 +53,29 @@ def test_repeated_value_fails():
         logic.parse_value("unknown_outputs = 0\nunknown_outputs = 4\n", "unknown_outputs")
 
 
+def test_err_without_reference_known_answer():
+    print("reset test output whose power-on without a reference left err low, then one with err high")
+    text = read_case("logic_reset_run.txt")
+    assert logic.err_without_reference(text) is False
+    assert logic.err_without_reference(text.replace("err_without_reference = 0", "err_without_reference = 1"))
+
+
+@pytest.mark.parametrize("line", ["err_without_reference = 2", "err_without_reference = x",
+                                  "err_without_reference = 1 0"])
+def test_garbled_err_without_reference_fails(line):
+    print(f"garbled result line {line!r}")
+    text = read_case("logic_reset_run.txt").replace("err_without_reference = 0", line)
+    with pytest.raises(logic.LogicError):
+        logic.err_without_reference(text)
+
+
+def test_missing_err_without_reference_fails():
+    print("reset test output from before the power-on without a reference")
+    text = read_case("logic_reset_run.txt").replace("err_without_reference = 0\n", "")
+    with pytest.raises(logic.LogicError, match="no 'err_without_reference = ' line"):
+        logic.err_without_reference(text)
+
+
 # synthesis statistics
 def test_latches_from_last_statistics():
     print("two statistics sections, the last with 3 latches in 12 cells")
@@ -173,7 +196,9 @@ def test_run_table_names_each_case_once():
     print("case names of the runner's table")
     names = [name for *_, expected in logic.CASE_RUNS for name in expected]
     assert len(names) == len(set(names))
-    assert len(names) >= 18
+    assert len(names) >= 24
+    print("the refinement cases and the band sweep are in the table")
+    assert {"refine_up_2", "refine_up_4", "refine_down_3", "refine_down_4", "band_sweep", "bias_boost"} <= set(names)
 
 
 # midway probe

@@ -4,7 +4,10 @@
 module cases_tb;
   import pll_model_params::*;
 
+  `include "pll_seeds.svh"
+
   localparam real HALF_PS = 2000.0;
+  localparam real PERIOD_S = 4.0e-9;
 
   localparam logic [3:0] CTRL = 4'h0;
   localparam logic [3:0] DIV = 4'h1;
@@ -36,16 +39,27 @@ module cases_tb;
   localparam real DUTY_LOW = 0.49;
   localparam real DUTY_HIGH = 0.51;
 
-  // The watchdog trips 8 fdiv cycles after the last change of cmp_clk, which toggles every
-  // second reference edge. Two cycles of its synchroniser and one of its edge detector come on
-  // top, so the limit counts 13 fdiv cycles from the last reference edge.
-  localparam int WATCHDOG_LIMIT = 13;
+  // The watchdog must hold the detector in reset within three fdiv cycles of the last
+  // reference edge, counted from the fdiv edge compared with it, and the pump may sink for
+  // no longer than that.
+  localparam int WATCHDOG_LIMIT = 3;
 
   // The pump sinks until the watchdog trips, and the charge then shares out over the filter's
   // slow mode (8.8 ns at tt). The hold is judged from 150 ns on, where that sharing is done.
   localparam real HOLD_SETTLE_NS = 150.0;
   localparam real HOLD_SPAN_NS = 400.0;
   localparam real HOLD_TOLERANCE_V = 1.0e-3;
+
+  // Every preset drives the filter for 128 reference cycles, and the bias pull-up runs for
+  // the first 64 of them.
+  localparam int DRIVE_CYCLES = 128;
+  localparam int BOOST_CYCLES = 64;
+
+  // The band sweep runs the search from reset at 51 ring scales from 0.90 to 1.10.
+  localparam int SWEEP_POINTS = 51;
+  localparam real SWEEP_LOW = 0.90;
+  localparam real SWEEP_HIGH = 1.10;
+  localparam real SEARCH_LIMIT_NS = 3000.0;
 
   // Lock rises on the reference edge three cycles after the last of its 32 clean detector
   // samples, because phase_ok passes the detector's own register and a two-flop synchroniser.
@@ -86,6 +100,11 @@ module cases_tb;
   logic [63:0] phase_history;
   int    early_locks;
   int    early_locks_at_start;
+  int    drive_cycles;
+  int    boost_cycles;
+  int    drive_phases;
+  int    boost_faults;
+  string boost_fault;
 
   pll_top dut (.ref_in, .clk_out, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
                .lock, .err);
@@ -122,6 +141,33 @@ module cases_tb;
       early_locks++;
       $display("lock rose at %.1f ns without %0d clean cycles before it", $realtime * 1.0e-3, LOCK_COUNT);
     end
+
+  // Check bias_boost against each drive phase, sampled half a cycle after the logic's edge.
+  task automatic boost_miss(input string text);
+    boost_faults++;
+    if (boost_fault == "") boost_fault = $sformatf("%s at %.1f ns", text, $realtime * 1.0e-3);
+  endtask
+
+  always @(negedge ref_in) begin
+    if (!dut.logic_block.rst_ref_n) begin
+      drive_cycles = 0;
+      boost_cycles = 0;
+    end else if (dut.preset_drive) begin
+      drive_cycles++;
+      if (dut.bias_boost) boost_cycles++;
+      if (dut.bias_boost != (drive_cycles <= BOOST_CYCLES))
+        boost_miss($sformatf("bias_boost %0b in drive cycle %0d", dut.bias_boost, drive_cycles));
+    end else begin
+      if (dut.bias_boost) boost_miss("bias_boost high without the drive phase");
+      if (drive_cycles != 0) begin
+        drive_phases++;
+        if (drive_cycles != DRIVE_CYCLES || boost_cycles != BOOST_CYCLES)
+          boost_miss($sformatf("a drive phase of %0d cycles with %0d boosted", drive_cycles, boost_cycles));
+      end
+      drive_cycles = 0;
+      boost_cycles = 0;
+    end
+  end
 
   always @(posedge dut.preset) preset_rises++;
   always @(negedge dut.preset) preset_falls++;
@@ -214,6 +260,16 @@ module cases_tb;
     #1;
     seen = !lock;
   endtask
+
+  // Filter level once the charge has shared out over the three capacitors, from the charge mode.
+  function automatic real shared_level();
+    return filter_mode(2, 0) * dut.core.filter.mode[0];
+  endfunction
+
+  // down current of the pump at the code in use
+  function automatic real pump_down();
+    return pump_down_a(dut.swallow) * (8.0 + dut.gain) / (8.0 + pump_code(dut.swallow));
+  endfunction
 
   // checks shared by the cases
   task automatic check_locked_status(input string where);
@@ -375,6 +431,8 @@ module cases_tb;
     logic seen;
     int fdiv_edges;
     real hold_v;
+    real stop_v;
+    real drop_limit_v;
     real offset;
     string name;
 
@@ -400,20 +458,27 @@ module cases_tb;
     if (!lock) miss("not locked at the start");
     @(negedge ref_in);
     ref_run = 1'b0;
+    stop_v = shared_level();
+    drop_limit_v = WATCHDOG_LIMIT * PERIOD_S * pump_down() * filter_mode(2, 0) * filter_input(0);
     fdiv_edges = 0;
     fork
-      wait (err);
-      forever @(posedge dut.fdiv) if ($realtime > last_ref_rise) fdiv_edges++;
+      wait (!dut.pfd_en);
+      forever @(posedge dut.fdiv) if ($realtime > last_ref_rise + HALF_PS) fdiv_edges++;
       #100000;
     join_any
     disable fork;
-    if (!err) miss("err pin low 100 ns after the last reference edge");
-    else if (fdiv_edges > WATCHDOG_LIMIT) miss($sformatf("err after %0d fdiv cycles", fdiv_edges));
-    $display("%s: err after %0d fdiv cycles, lock %0b, pfd_en %0b", name, fdiv_edges, lock, dut.pfd_en);
+    #1;
+    if (dut.pfd_en) miss("pfd_en high 100 ns after the last reference edge");
+    else if (fdiv_edges > WATCHDOG_LIMIT) miss($sformatf("detector held after %0d fdiv cycles", fdiv_edges));
+    $display("%s: detector held after %0d fdiv cycles, %.2f ns after the last reference edge, err %0b, lock %0b",
+             name, fdiv_edges, ($realtime - last_ref_rise) * 1.0e-3, err, lock);
+    if (!err) miss("err pin low with the reference stopped");
     if (lock) miss("lock high with the reference stopped");
-    if (dut.pfd_en) miss("pfd_en high with the reference stopped");
     #(HOLD_SETTLE_NS * 1.0e3);
     hold_v = dut.core.vctrl;
+    $display("%s: vctrl %.4f V at the last reference edge, %.4f V held, a drop of %.2f mV against %.2f mV for %0d fdiv cycles of the pump's down current",
+             name, stop_v, hold_v, 1.0e3 * (stop_v - hold_v), 1.0e3 * drop_limit_v, WATCHDOG_LIMIT);
+    if (stop_v - hold_v > drop_limit_v) miss($sformatf("vctrl dropped %.2f mV", 1.0e3 * (stop_v - hold_v)));
     #(HOLD_SPAN_NS * 1.0e3);
     $display("%s: vctrl %.4f V at lock, %.4f V held, %.4f V %.0f ns later", name, vctrl_at_lock, hold_v,
              dut.core.vctrl, HOLD_SPAN_NS);
@@ -433,6 +498,13 @@ module cases_tb;
     read(STATUS, value);
     if (value[ERR_REF] || err) miss("err_ref not cleared");
     end_case(name);
+
+    // every preset of the run above: reset, CTRL.recal, the two divide writes and ref_stop
+    start_case("bias_boost");
+    $display("bias_boost: %0d drive phases, %0d faults %s", drive_phases, boost_faults, boost_fault);
+    if (drive_phases < 5) miss($sformatf("only %0d drive phases", drive_phases));
+    if (boost_faults != 0) miss(boost_fault);
+    end_case("bias_boost");
   endtask
 
   // Lock ahead of a trim case. A miss here fails that case, while the band at lock is left
@@ -525,6 +597,115 @@ module cases_tb;
     end_case("midway");
   endtask
 
+  // Band of a range whose frequency at vmid lies nearest N fref at a ring scale.
+  function automatic int nearest_band(input int code, input real scale, input real target);
+    real best;
+    nearest_band = 0;
+    best = 1.0e30;
+    for (int band = 0; band < 32; band++)
+      if ((scale * dut.core.ring.law(code, band, VMID_V) - target) ** 2 < best) begin
+        best = (scale * dut.core.ring.law(code, band, VMID_V) - target) ** 2;
+        nearest_band = band;
+      end
+  endfunction
+
+  // Place N fref a fraction of a spacing above a band of range 1 by the ring scale, which the
+  // ring reads on each half period, and check that the search ends on the nearer band.
+  task automatic run_refine();
+    string name;
+    int low;
+    int expected;
+    real fraction;
+    real target;
+    real scale;
+    logic seen;
+    logic [6:0] seed;
+    if (!$value$plusargs("case=%s", name)) name = "refine";
+    if (!$value$plusargs("refine_band=%d", low)) low = 0;
+    if (!$value$plusargs("refine_fraction=%f", fraction)) fraction = 0.0;
+    seed = seed_code(3'd2);
+    target = (14 + 2) * FREF_HZ;
+    scale = target / ((1.0 - fraction) * dut.core.ring.law(1, low, VMID_V) + fraction * dut.core.ring.law(1, low + 1, VMID_V));
+    expected = fraction < 0.5 ? low : low + 1;
+    #1 dut.core.ring.scale = scale;
+    start_case(name);
+    $display("%s: ring scale %.6f puts N fref %.2f of a spacing above band %0d, the seed is band %0d", name, scale,
+             fraction, low, seed[4:0]);
+    if (low < 0 || low > 30 || (fraction > 0.3 && fraction < 0.7) || fraction < 0.0 || fraction > 1.0)
+      miss("the case does not put N fref near one band of a pair");
+    if (expected - int'(seed[4:0]) < 2 && int'(seed[4:0]) - expected < 2)
+      miss("the nearer band is less than two bands from the seed");
+    if (nearest_band(1, scale, target) != expected) miss("the ring law does not put the nearer band where the case expects");
+    release_reset();
+    wait_lock(LOCK_LIMIT_NS, seen);
+    if (!seen) miss($sformatf("no lock within %.0f ns", LOCK_LIMIT_NS));
+    else begin
+      report_lock(name, released);
+      check_vctrl_at_lock();
+      check_locked_status("at lock");
+    end
+    if (dut.range_code != 2'd1 || dut.band != 5'(expected))
+      miss($sformatf("range %0d band %0d picked, the nearest is range 1 band %0d", dut.range_code, dut.band, expected));
+    end_case(name);
+  endtask
+
+  // Run the search from reset over a sweep of ring scales, and count the scales where it ends
+  // on a band other than the nearest one of the range it picked. One count of the final window
+  // is 0.2 of a band spacing, so where N fref lies within 0.05 of a spacing of the midpoint
+  // between two bands, either band is taken as picked right and the scale is counted apart.
+  task automatic run_sweep();
+    real scale;
+    real target;
+    real low;
+    real high;
+    real fraction;
+    int expected;
+    int below;
+    int wrong;
+    int midway;
+    logic ended;
+    logic even;
+    string first;
+    target = (14 + 2) * FREF_HZ;
+    wrong = 0;
+    midway = 0;
+    first = "";
+    start_case("band_sweep");
+    #1;
+    for (int point = 0; point < SWEEP_POINTS; point++) begin
+      scale = SWEEP_LOW + (SWEEP_HIGH - SWEEP_LOW) * point / (SWEEP_POINTS - 1);
+      dut.core.ring.scale = scale;
+      release_reset();
+      fork
+        wait (dut.status[CAL_DONE] || dut.status[ERR_BAND]);
+        #(SEARCH_LIMIT_NS * 1.0e3);
+      join_any
+      disable fork;
+      #1;
+      ended = dut.status[CAL_DONE];
+      expected = nearest_band(dut.range_code, scale, target);
+      below = 0;
+      for (int band = 0; band < 31; band++)
+        if (scale * dut.core.ring.law(dut.range_code, band, VMID_V) <= target) below = band;
+      low = scale * dut.core.ring.law(dut.range_code, below, VMID_V);
+      high = scale * dut.core.ring.law(dut.range_code, below + 1, VMID_V);
+      fraction = (target - low) / (high - low);
+      even = fraction > 0.45 && fraction < 0.55 && (dut.band == 5'(below) || dut.band == 5'(below + 1));
+      $display("band_sweep: scale %.3f, range %0d band %0d, nearest band %0d, N fref %.3f of a spacing above band %0d, search %s at %.1f ns",
+               scale, dut.range_code, dut.band, expected, fraction, below, ended ? "done" : "not done",
+               ($realtime - released) * 1.0e-3);
+      if (ended && dut.band != 5'(expected) && even) midway++;
+      else if (!ended || dut.band != 5'(expected)) begin
+        wrong++;
+        if (first == "") first = $sformatf("scale %.3f ends on band %0d against %0d", scale, dut.band, expected);
+      end
+    end
+    $display("band_sweep: %0d of %0d scales off the nearest band, %0d more within 0.05 of a spacing of the midpoint",
+             wrong, SWEEP_POINTS, midway);
+    if (wrong != 0) miss($sformatf("%0d of %0d scales off the nearest band, first %s", wrong, SWEEP_POINTS, first));
+    end_case("band_sweep");
+  endtask
+
   // The band is the nearest one of range 1 that stays 2 % short of N fref where the up
   // current has fallen to zero, as a loop one band off at the window's edge would.
   task automatic run_slip(input real run_ns);
@@ -593,6 +774,11 @@ module cases_tb;
     phase_ok_rises = 0;
     phase_history = '0;
     early_locks = 0;
+    drive_cycles = 0;
+    boost_cycles = 0;
+    drive_phases = 0;
+    boost_faults = 0;
+    boost_fault = "";
     vctrl_peak = 0.0;
     last_ref_rise = 0.0;
     last_fdiv_rise = 0.0;
@@ -613,6 +799,8 @@ module cases_tb;
     else if (scenario == "midway") run_midway();
     else if (scenario == "slip") run_slip(run_ns);
     else if (scenario == "code_end") run_code_end(run_ns);
+    else if (scenario == "refine") run_refine();
+    else if (scenario == "sweep") run_sweep();
     else $display("unknown scenario %s", scenario);
 
     checks.report();

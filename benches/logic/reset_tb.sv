@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-  localparam int WIDTH = 59;
+  localparam int WIDTH = 60;
 
   logic        clk_ref;
   logic        rst_n;
@@ -15,6 +15,7 @@ module reset_tb;
   logic        fdiv;
   logic        phase_ok;
   logic        cmp_out;
+  logic        tap_slow;
 
   logic [15:0] prdata;
   logic        pready;
@@ -27,6 +28,7 @@ module reset_tb;
   logic        preset;
   logic        preset_n;
   logic        preset_drive;
+  logic        bias_boost;
   logic        div_rst_n;
   logic [1:0]  range_code;
   logic [4:0]  band;
@@ -37,6 +39,7 @@ module reset_tb;
   logic        cmp_swap;
 
   logic             running;
+  logic             tap_running;
   logic [WIDTH-1:0] outputs;
   logic [WIDTH-1:0] unknown;
   string            names [WIDTH];
@@ -46,7 +49,7 @@ module reset_tb;
   pll_logic dut (.*);
 
   assign outputs = {prdata, pready, pslverr, lock, err, status, bias_en, pfd_en, preset, preset_n,
-                    preset_drive, div_rst_n, range_code, band, gain, swallow, trim, cmp_clk, cmp_swap};
+                    preset_drive, bias_boost, div_rst_n, range_code, band, gain, swallow, trim, cmp_clk, cmp_swap};
 
   // name every output bit, most significant first as in the vector
   task automatic name_bits(inout int index, input string name, input int width);
@@ -73,6 +76,7 @@ module reset_tb;
     name_bits(index, "preset", 1);
     name_bits(index, "preset_n", 1);
     name_bits(index, "preset_drive", 1);
+    name_bits(index, "bias_boost", 1);
     name_bits(index, "div_rst_n", 1);
     name_bits(index, "range_code", 2);
     name_bits(index, "band", 5);
@@ -103,6 +107,17 @@ module reset_tb;
     end
   end
 
+  // The ring's tap runs with the other clocks, or alone with the reference missing.
+  initial begin
+    tap_slow = 1'b0;
+    #300;
+    forever begin
+      #2100;
+      if (running || tap_running)
+        tap_slow = !tap_slow;
+    end
+  end
+
   // look at every output with the register port on every address
   task automatic check(input string phase);
     int found;
@@ -128,6 +143,7 @@ module reset_tb;
   initial begin
     unknown = '0;
     running = 1'b0;
+    tap_running = 1'b0;
     rst_n = 1'b0;
     psel = 1'b0;
     penable = 1'b0;
@@ -163,6 +179,20 @@ module reset_tb;
     running = 1'b0;
     #10000;
     check("released, clocks held");
+
+    // Power on again with no reference and the divider held, where only the ring's tap
+    // runs. The watchdog must raise err.
+    rst_n = 1'b0;
+    clk_ref = 1'b0;
+    fdiv = 1'b0;
+    #10000;
+    tap_running = 1'b1;
+    #20000;
+    rst_n = 1'b1;
+    #1000000;
+    check("no reference, 1 us after release");
+    $display("no reference: err %b, div_rst_n %b, pfd_en %b, lock %b", err, div_rst_n, pfd_en, lock);
+    $display("err_without_reference = %0d", err === 1'b1);
 
     total = 0;
     for (int bit_index = WIDTH - 1; bit_index >= 0; bit_index--)

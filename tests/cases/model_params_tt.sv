@@ -9,6 +9,7 @@ package pll_model_params;
   localparam real FREF_HZ = 250000000;
   localparam real VMID_V = 0.4330896;
   localparam real PRESET_V = 0.432993271;
+  localparam real DRIVE_V = 0.489820152;
   localparam real DIVIDER_DELAY_S = 4.195210641e-11;
 
   // ring law

@@ -16,7 +16,7 @@ module name and ports as the logic sees them.
 | `rtl/pll_freqcnt.sv` | `pll_freqcnt` | fdiv-domain counter with synchronised request and done |
 | `rtl/pll_bandcal.sv` | `pll_bandcal` | range and band search with the count timeout |
 | `rtl/pll_lockdet.sv` | `pll_lockdet` | lock and loss-of-lock detector |
-| `rtl/pll_refwatch.sv` | `pll_refwatch` | reference watchdog clocked by fdiv |
+| `rtl/pll_refwatch.sv` | `pll_refwatch` | reference watchdog, sampled by fdiv while the detector runs and by the ring's tap from rst_n on |
 | `rtl/pll_dutytrim.sv` | `pll_dutytrim` | chopped duty trim |
 | `rtl/pll_regs.sv` | `pll_regs` | register block |
 | `rtl/pll_logic.sv` | `pll_logic` | the logic, as it is synthesised |
@@ -43,6 +43,7 @@ module name and ports as the logic sees them.
 | pfd_en | logic | low holds the detector in reset |
 | preset, preset_n | logic | close the preset switches on both filter capacitors |
 | preset_drive | logic | high while the preset buffer drives the filter, low while the filter is tied to vmid (drive in the transistor core) |
+| bias_boost | logic | high for the first 64 reference cycles of each preset's drive phase, where it turns on the pull-up that charges the bias lines' low-pass (boost in the transistor core) |
 | div_rst_n | logic | low holds the swallow counter (rstb of the core) |
 | range_code[1:0], band[4:0] | logic | ring range DAC and capacitor bank |
 | gain[3:0] | logic | pump gain code, Icp = Icopy (8 + g)/16 |
@@ -53,11 +54,14 @@ module name and ports as the logic sees them.
 | fdiv | core | divider output, 250 MHz in lock |
 | phase_ok | core | detector sampler, high when the last comparison was in phase |
 | cmp_out | core | comparator decision, valid from 1 ns after a rising cmp_clk until the next |
+| tap_slow | core | the ring's tap divided by 16, 220 to 280 MHz in lock, running whenever the ring runs |
 
 pll_logic also gives the STATUS bits on status[7:0], which the model's assertions watch
 and pll_top does not bring out. The transistor core (`top/pll_core.sp`) has no fdiv,
 cmp_clk, cmp_swap or cmp_out port yet, because the duty detector and comparator are not built and fdiv has no logic load in
-the transistor loop.
+the transistor loop. It has no tap_slow or boost port either: the counter on the ring's
+tap and the bias lines' low-pass with its pull-up are not built, so only the real-number
+model drives tap_slow.
 
 ## Registers
 
@@ -82,10 +86,11 @@ calibration yet, so without gain_manual the pump runs at code 8.
 Reset sets bias_en, closes the preset switches and holds the detector and the swallow
 counter in reset. The preset has two phases. For the first 128 reference cycles the preset
 buffer drives both filter capacitors, which brings them near vmid quickly but with the
-buffer's offset (57 mV at tt in the core at seed 1). The buffer then turns off and the
-filter is tied to vmid itself, which removes the offset within 64 cycles. The swallow
-counter leaves reset 8 cycles before the first count, and after 64 reference cycles the
-band search starts from the seed of the current S.
+buffer's offset (57 mV at tt in the core at seed 1), and bias_boost is high for the first 64
+of them. The buffer then turns off and the filter is tied to vmid itself. No count is taken
+while the buffer drives, because its offset is worth a band or more. The swallow counter
+leaves reset 8 cycles before the drive phase ends, and the band search starts from the seed
+of the current S as the filter is tied to vmid.
 
 Every count is a window of reference cycles over which the fdiv-domain counter counts fdiv
 edges, so a count equal to the window length means that the ring runs at N fref. The
@@ -97,14 +102,17 @@ been synchronised back.
 |---|---|---|
 | range | 32 | count at the seed; step the range while the count is 23 or less or 56 or more, then move the band by the count error times 3/2 |
 | step | 32 each | when the first count after the jump is 2 or more off, re-jump once along the line through it and the range window's count; then step one band toward the target until two counts bracket the window, and keep the nearer band |
-| final | 256 | move the band one step if the count is more than 2 off (half a band spacing is 2.2 to 2.6 counts) |
+| final | 256 | move the band by the count error at 4.8 counts a band, rounded, if the count is more than 2 off (half a band spacing is 2.2 to 2.6 counts) |
 
 The re-jump matters at the fast and slow corners, where a count of a 32-cycle window is
 worth 2.5 bands or more against about 1.7 at tt. A step past band 31 or below band 0 moves
-to the next range, as long as the search has not already moved the other way. The coarse windows run during the preset's drive phase,
-because a count of a 32-cycle window is worth about 90 mV of vctrl. The final window waits
-until the filter has been tied to vmid for 64 cycles, so the band is picked at vmid. The
-preset then opens, and the detector and the lock detector start.
+to the next range, as long as the search has not already moved the other way. The range
+windows run while the tie settles, because a range decision tolerates 30 mV. The step and
+final windows wait until the filter has been tied to vmid for 48 cycles (3.2 time
+constants of the tie, which bring a 60 mV offset within 5 mV of vmid), so the band is
+picked at vmid. Because a zero count of a 32-cycle window can leave the ring 1.7 bands off
+at tt, the final window moves the band by its whole error and not by one band. The preset
+then opens, and the detector and the lock detector start.
 
 Lock is declared after 32 reference cycles in a row with phase_ok high. It drops on 4
 misses within any 32 cycles, or when a 128-cycle count of fdiv taken while locked is off
@@ -121,12 +129,21 @@ reversed its direction four times, their mean is loaded and trim_done is set.
 | Flag | Cause | Action |
 |---|---|---|
 | err_band | the search needs a band past band 31 of range 3 or below band 0 of range 0, or a count's done has not returned 64 reference cycles after its window | the end band is held, the preset stays closed and the detector stays in reset, so vctrl holds, until a restart |
-| err_ref | the watchdog, clocked by fdiv, sees no change of cmp_clk (the reference divided by 4) for 8 fdiv cycles | lock and pfd_en fall at once without the reference clock, so vctrl holds; when the reference returns the logic sets err_ref and restarts from the preset |
+| err_ref | the watchdog sees no reference edge for one fdiv cycle while the detector runs, or no echo of its request through the reference domain for 16 cycles of tap_slow at any time | err rises, and lock and pfd_en fall at once without the reference clock, so vctrl holds; when the reference returns the logic sets err_ref and restarts from the preset |
 | err_trim | a trim code reaches -255 or 255 | the trim stops and holds its codes |
 | err_div | a DIV write with S of 5 to 7 | the write is refused with pslverr |
 
-The watchdog samples a divided reference, so it trips falsely when fdiv runs below about
-67 MHz, which a ring in any band of any range never does. With band_manual the search is
+The watchdog has two samplers. The divider sampler takes a Gray count of rising reference
+edges and a toggle of falling ones on the falling fdiv edge and compares them on the rising
+edge, so it holds the detector in reset within three fdiv cycles of the last reference
+edge. It runs only while the detector does, because it needs an fdiv cycle between 2 and
+30 ns (33 to 500 MHz), which the band search guarantees and the search itself does not. The
+tap sampler is reset by rst_n alone and runs from tap_slow whenever the ring runs, also
+while the sequencer waits with the divider held. It sends a request through a
+synchroniser in the reference domain and waits for the echo, which cannot alias at any
+tap frequency. With no reference from power-on the reference domain stays in reset, no
+echo returns and err rises. Its flag clears after five echoes in a row, long after the
+reference domain has seen it. With band_manual the search is
 skipped and the BAND register is used. CTRL.enable low holds the preset closed and the
 detector and divider in reset, and setting it again restarts.
 
@@ -147,9 +164,10 @@ window.
 | pump compliance | full current from 0.25 to 0.55 V, falling to zero 30 mV beyond | the plan's budget, because the pump bench reads only 0.30 to 0.50 V |
 | filter | C1, R2, C2, R3, C3 at the corner's rscale and cscale | the lpf cell |
 | divider | delay from a ring edge to fdiv | divider run of the block runs |
-| preset | level held with the filter tied to vmid, 20 ns while the buffer drives, 60 ns while tied | level from the settling deck's first 20 ps at the corner, time constants from the design |
+| preset | the level with drive high (buffer offset included) while the buffer drives, and the level with the filter tied to vmid after, reached with 20 ns and 60 ns | levels from the settling deck's first 20 ps at the corner, with drive tied high and low (0.4898 and 0.4330 V against vmid 0.4331 V at tt, seed 1), time constants from the design |
+| tap | the ring divided by 16 on tap_slow | design value of the counter on the ring's tap |
 | detector | reset overlap 35 ps, lock window +/-200 ps | design values, between the pump bench's 30 to 39 ps and the detector bench's 100 ps in phase and 300 ps out |
-| bias | 150 ns from bias_en to a running ring and pump | design value, above the bias bench's 80 to 130 ns at seed 1 |
+| bias | 150 ns from bias_en to a running ring and pump, boost unused | design value, above the bias bench's 80 to 130 ns at seed 1 |
 | trim | 0.5 ps a code, detector poles 2 x 2 ns, decision 500 ps after cmp_clk | design values until the corrector bench exists |
 
 A testbench can scale the ring's frequency (`+ring_scale`), stop fdiv at a time
@@ -163,3 +181,33 @@ start, with the settling run's own first phase error, and prints the largest dif
 of the two phase-error responses over the settling run's largest error (step_error_pct).
 The logic bench runs with the typical parameter file in `tests/cases/`, which
 `make model-params` remakes from the model bench at tt.
+
+## Logic bench
+
+The logic bench (`benches/logic.py`) runs the Icarus reset test, a Yosys synthesis of
+`pll_logic` that must infer no latch, and the cases of `benches/logic/cases_tb.sv` around
+the model with the typical parameter file. The reset test counts every output bit that is
+unknown after reset with every input at a defined level, and it then powers the logic on
+again with only tap_slow running, where err must be high 1 us after rst_n is released.
+A case that fails stays in the count as a listed miss.
+
+| Case | What must happen |
+|---|---|
+| lock_n14, lock_n16, lock_n18 | lock within 3 us of reset or of the DIV write, cal_done set, no error, vctrl at lock in 0.30 to 0.50 V |
+| midway | with the ring scaled so that N fref falls midway between two bands at vmid, the loop locks in the window |
+| refine_up_2, refine_up_4, refine_down_3, refine_down_4 | with the ring scaled so that N fref at N = 16 lies 2 to 4 bands above or below the seed (band 25) and 0.7 to 0.9 of a spacing from one band of the pair around it, the search ends on the nearer band of range 1 and the loop locks as in lock_n16 |
+| band_sweep | the search from reset at 51 ring scales from 0.90 to 1.10 ends on the band nearest N fref at vmid at every scale, where a scale that puts N fref within 0.05 of a spacing of the midpoint between two bands takes either (one count of the final window is 0.2 of a spacing) |
+| slip | a band forced 2 % short of N fref where the pump's up current has gone never locks, although phase_ok does rise |
+| ref_stop | with the reference stopped after a falling edge while locked, the detector is held in reset within three fdiv cycles of the last reference edge with err high and lock low, vctrl falls by no more than three fdiv cycles of the pump's down current give and then holds within 1 mV, and the loop relocks with err_ref set when the reference returns |
+| bias_boost | over the five presets of the main run, bias_boost is high for the first 64 of the 128 drive cycles and low otherwise |
+| ring_slow | a ring at half speed, which range 3 band 31 cannot lift to N fref, sets err_band and never locks, with the preset closed |
+| fdiv_stop | fdiv stopped during a count sets err_band after the timeout |
+| div_refused_s5, s6, s7 | a DIV write of S = 5 to 7 answers pslverr, sets err_div, leaves DIV and the loop alone |
+| recal_ctrl, recal_div | CTRL.recal and a legal DIV write drop lock, calibrate again and lock again |
+| trim_offset_0.0mv, 0.7mv, 20.0mv, 35.0mv | with comparator offsets of 0, half a step, 20 and 35 mV, trim_done only after four reversals of each code, and the pin's duty within 50 +/- 1 % |
+| trim_code_end | an input duty of 3 %, beyond the trim's span, sets err_trim |
+
+Two planted faults guard the bench. `logic_lock_slip` stops the lock detector's
+clean-cycle counter from restarting on a miss, and `logic_final_move` deletes the final
+window's band move, which leaves refine_up_2 one band from the nearest.
+
