@@ -691,7 +691,7 @@ module cases_tb;
       high = scale * dut.core.ring.law(dut.range_code, below + 1, VMID_V);
       fraction = (target - low) / (high - low);
       even = fraction > 0.45 && fraction < 0.55 && (dut.band == 5'(below) || dut.band == 5'(below + 1));
-      $display("band_sweep: scale %.3f, range %0d band %0d, nearest band %0d, N fref %.3f of a spacing above band %0d, search %s at %.1f ns",
+      $display("band_sweep: scale %.3f, range %0d band %0d, nearest band %0d, N fref %.3f of a spacing above band %0d, search %0s at %.1f ns",
                scale, dut.range_code, dut.band, expected, fraction, below, ended ? "done" : "not done",
                ($realtime - released) * 1.0e-3);
       if (ended && dut.band != 5'(expected) && even) midway++;
