@@ -137,7 +137,8 @@ The watchdog has two samplers. The divider sampler takes a Gray count of rising 
 edges and a toggle of falling ones on the falling fdiv edge and compares them on the rising
 edge, so it holds the detector in reset within three fdiv cycles of the last reference
 edge. It runs only while the detector does, because it needs an fdiv cycle between 2 and
-30 ns (33 to 500 MHz), which the band search guarantees and the search itself does not. The
+30 ns (33 to 500 MHz), which the band search guarantees and the search itself does not. Note
+that a manual band that puts fdiv outside that span can set err_ref. The
 tap sampler is reset by rst_n alone and runs from tap_slow whenever the ring runs, also
 while the sequencer waits with the divider held. It sends a request through a
 synchroniser in the reference domain and waits for the echo, which cannot alias at any
