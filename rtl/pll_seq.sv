@@ -30,9 +30,9 @@ module pll_seq (
 
   // No count is taken while the buffer drives, because its offset (53 to 60 mV at seed 1) is
   // worth a band or more. The search starts as the filter is tied to vmid, and the range window
-  // runs while the tie settles. The band windows wait 48 cycles, 3.2 time constants of the tie,
-  // which bring a 60 mV offset within 5 mV of vmid.
-  localparam logic [7:0] TIE_SETTLED = 8'd175;
+  // runs while the tie settles. The band windows wait 80 cycles, which bring a 60 mV offset
+  // within 5 mV of vmid, because the tie settles with 129 ns in the core (tt, seed 1).
+  localparam logic [7:0] TIE_SETTLED = 8'd207;
 
   // The divider leaves reset 8 cycles before the first count, so its output runs by then.
   localparam logic [7:0] DIVIDER_START = 8'd120;

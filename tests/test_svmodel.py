@@ -167,5 +167,5 @@ def test_icarus_runs_the_filter_and_ring(tmp_path):
     assert levels["preset_drive_v"] == pytest.approx(0.4898, abs=1e-9)
     assert levels["preset_tied_v"] == pytest.approx(0.4331, abs=1e-9)
     assert levels["preset_drive_tau_s"] == pytest.approx(20e-9, rel=1e-9)
-    assert levels["preset_tied_tau_s"] == pytest.approx(60e-9, rel=1e-9)
+    assert levels["preset_tied_tau_s"] == pytest.approx(130e-9, rel=1e-9)
     assert os.path.exists(tmp_path / "parts.log")

@@ -650,9 +650,10 @@ module cases_tb;
   endtask
 
   // Run the search from reset over a sweep of ring scales, and count the scales where it ends
-  // on a band other than the nearest one of the range it picked. One count of the final window
-  // is 0.2 of a band spacing, so where N fref lies within 0.05 of a spacing of the midpoint
-  // between two bands, either band is taken as picked right and the scale is counted apart.
+  // on a band other than the nearest one of the range it picked. A count of the final window
+  // can be one off, which is 0.2 of a band spacing, so where N fref lies within 0.1 of a spacing
+  // of the midpoint between two bands, either band is taken as picked right and the scale is
+  // counted apart.
   task automatic run_sweep();
     real scale;
     real target;
@@ -690,7 +691,7 @@ module cases_tb;
       low = scale * dut.core.ring.law(dut.range_code, below, VMID_V);
       high = scale * dut.core.ring.law(dut.range_code, below + 1, VMID_V);
       fraction = (target - low) / (high - low);
-      even = fraction > 0.45 && fraction < 0.55 && (dut.band == 5'(below) || dut.band == 5'(below + 1));
+      even = fraction > 0.4 && fraction < 0.6 && (dut.band == 5'(below) || dut.band == 5'(below + 1));
       $display("band_sweep: scale %.3f, range %0d band %0d, nearest band %0d, N fref %.3f of a spacing above band %0d, search %0s at %.1f ns",
                scale, dut.range_code, dut.band, expected, fraction, below, ended ? "done" : "not done",
                ($realtime - released) * 1.0e-3);
@@ -700,7 +701,7 @@ module cases_tb;
         if (first == "") first = $sformatf("scale %.3f ends on band %0d against %0d", scale, dut.band, expected);
       end
     end
-    $display("band_sweep: %0d of %0d scales off the nearest band, %0d more within 0.05 of a spacing of the midpoint",
+    $display("band_sweep: %0d of %0d scales off the nearest band, %0d more within 0.1 of a spacing of the midpoint",
              wrong, SWEEP_POINTS, midway);
     if (wrong != 0) miss($sformatf("%0d of %0d scales off the nearest band, first %s", wrong, SWEEP_POINTS, first));
     end_case("band_sweep");

@@ -108,9 +108,10 @@ The re-jump matters at the fast and slow corners, where a count of a 32-cycle wi
 worth 2.5 bands or more against about 1.7 at tt. A step past band 31 or below band 0 moves
 to the next range, as long as the search has not already moved the other way. The range
 windows run while the tie settles, because a range decision tolerates 30 mV. The step and
-final windows wait until the filter has been tied to vmid for 48 cycles (3.2 time
-constants of the tie, which bring a 60 mV offset within 5 mV of vmid), so the band is
-picked at vmid. Because a zero count of a 32-cycle window can leave the ring 1.7 bands off
+final windows wait until the filter has been tied to vmid for 80 cycles, which bring a
+60 mV offset within 5 mV of vmid, so the band is picked at vmid. The tie settles with
+129 ns in the core (settling deck with drive falling, tt, seed 1), and it lifts vmid by
+25 mV for a moment as it closes. Because a zero count of a 32-cycle window can leave the ring 1.7 bands off
 at tt, the final window moves the band by its whole error and not by one band. The preset
 then opens, and the detector and the lock detector start.
 
@@ -165,7 +166,7 @@ window.
 | pump compliance | full current from 0.25 to 0.55 V, falling to zero 30 mV beyond | the plan's budget, because the pump bench reads only 0.30 to 0.50 V |
 | filter | C1, R2, C2, R3, C3 at the corner's rscale and cscale | the lpf cell |
 | divider | delay from a ring edge to fdiv | divider run of the block runs |
-| preset | the level with drive high (buffer offset included) while the buffer drives, and the level with the filter tied to vmid after, reached with 20 ns and 60 ns | levels from the settling deck's first 20 ps at the corner, with drive tied high and low (0.4898 and 0.4330 V against vmid 0.4331 V at tt, seed 1), time constants from the design |
+| preset | the level with drive high (buffer offset included) while the buffer drives, and the level with the filter tied to vmid after, reached with 20 ns and 130 ns | levels from the settling deck's first 20 ps at the corner, with drive tied high and low (0.4898 and 0.4330 V against vmid 0.4331 V at tt, seed 1); the tie's time constant from the settling deck with drive falling (129 ns at tt, seed 1), the buffer's from the design |
 | tap | the ring divided by 16 on tap_slow | design value of the counter on the ring's tap |
 | detector | reset overlap 35 ps, lock window +/-200 ps | design values, between the pump bench's 30 to 39 ps and the detector bench's 100 ps in phase and 300 ps out |
 | bias | 150 ns from bias_en to a running ring and pump, boost unused | design value, above the bias bench's 80 to 130 ns at seed 1 |
@@ -197,7 +198,7 @@ A case that fails stays in the count as a listed miss.
 | lock_n14, lock_n16, lock_n18 | lock within 3 us of reset or of the DIV write, cal_done set, no error, vctrl at lock in 0.30 to 0.50 V |
 | midway | with the ring scaled so that N fref falls midway between two bands at vmid, the loop locks in the window |
 | refine_up_2, refine_up_4, refine_down_3, refine_down_4 | with the ring scaled so that N fref at N = 16 lies 2 to 4 bands above or below the seed (band 25) and 0.7 to 0.9 of a spacing from one band of the pair around it, the search ends on the nearer band of range 1 and the loop locks as in lock_n16 |
-| band_sweep | the search from reset at 51 ring scales from 0.90 to 1.10 ends on the band nearest N fref at vmid at every scale, where a scale that puts N fref within 0.05 of a spacing of the midpoint between two bands takes either (one count of the final window is 0.2 of a spacing) |
+| band_sweep | the search from reset at 51 ring scales from 0.90 to 1.10 ends on the band nearest N fref at vmid at every scale, where a scale that puts N fref within 0.1 of a spacing of the midpoint between two bands takes either (a count of the final window can be one off, which is 0.2 of a spacing) |
 | slip | a band forced 2 % short of N fref where the pump's up current has gone never locks, although phase_ok does rise |
 | ref_stop | with the reference stopped after a falling edge while locked, the detector is held in reset within three fdiv cycles of the last reference edge with err high and lock low, vctrl falls by no more than three fdiv cycles of the pump's down current give and then holds within 1 mV, and the loop relocks with err_ref set when the reference returns |
 | bias_boost | over the five presets of the main run, bias_boost is high for the first 64 of the 128 drive cycles and low otherwise |
