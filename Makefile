@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset pytest signoff test plots clean
+.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
 
 all: lock
 
@@ -64,6 +64,10 @@ model-params:
 # two-phase preset of the filter from power-on
 preset:
 	$(PYTHON) -m pll.spice benches/aid/cp_preset.sp --corner $(CORNER)
+
+# trim sweep of the output buffer, outside CI
+outbuf:
+	mkdir -p build/aid/outbuf_sweep_$(CORNER) && $(PYTHON) -c "from pll import spice; print(spice.kit_cell('BUFx16f_ASAP7_75t_L') + spice.kit_cell('INVx2_ASAP7_75t_L'))" > build/aid/outbuf_sweep_$(CORNER)/outbuf_kit.sp && $(PYTHON) -m pll.spice benches/aid/outbuf_sweep.sp --corner $(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
