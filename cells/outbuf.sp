@@ -27,8 +27,9 @@ Npnot8 t8_b t8 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ s
 * the node the same way for either sign. The legs shift each stage's switching point,
 * and a leg's weight grows with the code's other legs, because their slower edges
 * amplify the shift. The bit sizes are therefore set from the code sweep at ss, so that
-* each carry with the upper bits clear steps forward by less than 0.4 ps, and they are
-* not binary in fins.
+* each carry with the upper bits clear steps forward by less than 0.7 ps there, and they
+* are not binary in fins. Carries with the upper bits set still step from -0.3 to 2.2 ps
+* at ss.
 
 * Trim bits 0 to 2 on the input stage
 Nmain1 stage1 in vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ 1.4 fF on the ring's tap at tt, legs included
