@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all lock ring ring-cold bias divider pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset pytest signoff test plots clean
+.PHONY: all lock ring ring-cold bias bias-loop bypass divider pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset pytest signoff test plots clean
 
 all: lock
 
@@ -19,6 +19,14 @@ ring-cold:
 
 bias:
 	$(PYTHON) -m pll.spice benches/bias.sp --corner $(CORNER)
+
+# margin of the bias's reference loop with the ring's low-pass bypassed and open
+bias-loop:
+	$(PYTHON) benches/aid/bias_loop.py --corner $(CORNER)
+
+# ring frequency step when the low-pass bypass opens
+bypass:
+	$(PYTHON) -m pll.spice benches/aid/bfilt_bypass.sp --corner $(CORNER)
 
 divider:
 	$(PYTHON) benches/divider.py --corner $(CORNER)

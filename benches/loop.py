@@ -290,8 +290,8 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
     the whole loop) to their source shapes; every other input is tied. With stop None the
     deck writes its operating point, with the .ic nodes held, to data as an ASCII raw file.
     """
-    levels = dict(codes, bias_en=1, rstb=1, preset=0, presetb=1, drive=0)
-    ports = ["bias_en", "pfd_en", "preset", "presetb", "drive", "rstb", "r0", "r1", "g0", "g1", "g2", "g3",
+    levels = dict(codes, bias_en=1, rstb=1, preset=0, presetb=1, drive=0, boost=0)
+    ports = ["bias_en", "pfd_en", "preset", "presetb", "drive", "boost", "rstb", "r0", "r1", "g0", "g1", "g2", "g3",
              "b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2"] + [f"t{index}" for index in range(9)]
     nets = [port if port in shapes else ("tie_high" if levels[port] else "tie_low") for port in ports]
     lines = ["Synthesizer core",
@@ -337,14 +337,14 @@ def operating_point(workdir, name, deck):
 
 
 def core_start(bench, vctrl):
-    """Bias and ring nodes from the oscillator bench's balance point, the filter at vctrl."""
+    """Bias, ring and low-pass nodes from the oscillator bench's balance point, the filter at vctrl."""
     ic = {}
     for node, value in bench.nodes.items():
         if node.startswith("xb."):
             ic["xcore.xbias." + node[3:]] = value
         elif node.startswith("xr."):
             ic["xcore.xring." + node[3:]] = value
-        elif node in ("vbn", "vbp", "vmid"):
+        elif node in ("vbn", "vbp", "vmid") + ringsim.FILTERED:
             ic["xcore." + node] = value
     ic.pop("xcore.xring.vctrl", None)
     ic["xcore.xring.o3"] = 0.0

@@ -23,8 +23,6 @@ def main(argv):
     parser.add_argument("--corner", default=None)
     parser.add_argument("--blocks", default=None, help="block results (JSON) of an earlier run at the corner")
     parser.add_argument("--plot", default=None, help="PNG to draw the phase noise of the worst divide into")
-    parser.add_argument("--bias-filter", nargs=2, type=float, default=None, metavar=("OHMS", "FARADS"),
-                        help="low-pass of this series resistance and capacitance on vbn and vmid at the ring")
     args = parser.parse_args(argv)
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
@@ -48,10 +46,7 @@ def main(argv):
 
     # run the budget
     start = cpu_seconds()
-    if args.bias_filter:
-        print(f"bias filter at the ring: {args.bias_filter[0]:.4g} ohm and {args.bias_filter[1]:.4g} F on vbn "
-              f"and vmid", flush=True)
-    budget = noise.budget(workdir, result, params, args.bias_filter)
+    budget = noise.budget(workdir, result, params)
     noise.print_budget(budget, cpu_seconds() - start)
     if args.plot:
         noise.plot_curves(budget["curves"], args.plot, f"Phase noise by source at {corner}, "

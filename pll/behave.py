@@ -199,8 +199,15 @@ Vrg vddr 0 {{vdd}}
 Xb vdd 0 vdd vbn vbp vmid bias
 Vc vctrl 0 dc {vctrl:.5f} ac 1
 {bits}
-Xr vddr 0 vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck ring
-.nodeset v(vbn)=0.37 v(vbp)=0.29 v(vmid)=0.4 v(xb.st)=0 v(xb.enb)=0 v(xb.sx)={vdd}
+Xr vddr 0 vctrl vmidf vbnf vbp r0 r1 b0 b1 b2 b3 b4 ck ring
+Xf vdd 0 preset presetb boost vbn vmid vbnf vmidf bfilt
+Rpre 0 preset 1k
+Cpre preset 0 1f
+Rpreb vdd presetb 1k
+Cpreb presetb 0 1f
+Rbst 0 boost 1k
+Cbst boost 0 1f
+.nodeset v(vbn)=0.37 v(vbnf)=0.37 v(vbp)=0.29 v(vmid)=0.4 v(vmidf)=0.4 v(xb.st)=0 v(xb.enb)=0 v(xb.sx)={vdd}
 .options rshunt=1e9
 .control
 set num_threads=1
@@ -217,8 +224,8 @@ echo SIMULATION DONE
 def input_capacitance(header, netlist, workdir, range_code, band, vctrl, vdd):
     """Capacitance of the ring's control input at its operating point, from one AC point.
 
-    The bias and ring come in the oscillator bench's order, so they draw the same
-    threshold offsets as there.
+    The bias, ring and low-pass come in the oscillator bench's order, so the ring draws
+    the same threshold offsets as there.
     """
     bits = [f"Vr{bit} r{bit} 0 {vdd * ((range_code >> bit) & 1)}" for bit in range(2)]
     bits += [f"Vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(5)]

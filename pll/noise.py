@@ -270,20 +270,6 @@ def stage_copy(text, cell, drains, ports):
     return f".subckt {cell}_stage vdd vss {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends\n"
 
 
-def check_filter(bias_filter):
-    """Series resistance (ohm) and capacitance to vss (F) of a low-pass on vbn and vmid at the
-    ring, or None."""
-    if bias_filter is None:
-        return None
-    try:
-        resistance, capacitance = (float(value) for value in bias_filter)
-    except (TypeError, ValueError) as error:
-        raise NoiseError(f"bias filter {bias_filter!r} is not a resistance and a capacitance") from error
-    if not (resistance > 0 and capacitance > 0 and math.isfinite(resistance * capacitance)):
-        raise NoiseError(f"bias filter {bias_filter!r} needs a positive resistance and capacitance")
-    return resistance, capacitance
-
-
 def sweep(span):
     low, high, per_decade = span
     return f"dec {per_decade} {low:g} {high:g}"
@@ -292,9 +278,8 @@ def sweep(span):
 class Budget:
     """Device noise of every block at one corner, measured at the design divide."""
 
-    def __init__(self, workdir, blocks, params, bias_filter=None):
+    def __init__(self, workdir, blocks, params):
         self.workdir = workdir
-        self.bias_filter = check_filter(bias_filter)
         self.blocks = blocks
         self.params = params
         self.vdd = float(params["vdd"])
@@ -355,12 +340,12 @@ class Budget:
 
     # ring
     def ring_inputs(self):
-        """Lines between the bias and the ring's vbn and vmid, and the ring-side nets."""
-        if self.bias_filter is None:
-            return [], "vbn", "vmid"
-        resistance, capacitance = self.bias_filter
-        return [f"Rfn vbn vbnf {resistance:.6g}", f"Cfn vbnf 0 {capacitance:.6g}",
-                f"Rfm vmid vmidf {resistance:.6g}", f"Cfm vmidf 0 {capacitance:.6g}"], "vbnf", "vmidf"
+        """The low-pass between the bias and the ring, bypass open, and the ring-side nets.
+
+        It goes after the ring and its loads, as in the oscillator bench, so that the ring
+        draws the same threshold offsets.
+        """
+        return ["Xf vdd 0 lo hi lo vbn vmid vbnf vmidf bfilt"], "vbnf", "vmidf"
 
     def ring_deck(self, title, stop, step, kicks):
         entry = self.entry
@@ -374,21 +359,19 @@ class Budget:
             inner = node[3:] if node.startswith("xr.") else None
             renamed[inner if inner in RING_PORTS else node] = value
         filtered, vbn, vmid = self.ring_inputs()
-        if filtered:
-            renamed.update(vbnf=renamed["vbn"], vmidf=renamed["vmid"])
         ic = " ".join(f"v({node})={value:.5f}" for node, value in renamed.items())
         # Keep the ring ahead of its loads, because every device draws its threshold offset in
         # the order of the deck, and the ring's frequency must match the block bench's.
         lines = [self.head(title),
                  "Vrg vddr 0 {vdd}",
                  "Xb vdd 0 hi vbn vbp vmid bias",
-                 *filtered,
                  f"Vc vcs 0 {vctrl:.5f}",
                  "R3 vcs vctrl {18.9k*rscale}",
                  "C3 vctrl 0 {0.11p*cscale}",
                  f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
                  f"ck {' '.join(RING_PORTS)} ring_open",
-                 ringsim.LOADS]
+                 ringsim.LOADS,
+                 *filtered]
         if kicks:
             points = ["0 0"]
             for time, charge in kicks:
@@ -478,11 +461,11 @@ class Budget:
         lines = [self.head("Ring noise at bias points of the cycle"),
                  "Vrg vddr 0 {vdd}",
                  "Xb vdd 0 hi vbn vbp vmid bias",
-                 *filtered,
                  f"Vc vcs 0 {entry['vctrl_lock_v']:.5f} ac 1",
                  "Rc vcs vctrl 1k noisy=0",
                  f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
-                 f"ck {' '.join(RING_PORTS)} ring_open"]
+                 f"ck {' '.join(RING_PORTS)} ring_open",
+                 *filtered]
         for index, node in enumerate(HOLD_NODES, 1):
             lines += [f"Vh{index} {node} 0 {held[node][0]:.5f}", f"Hs{index} s{index} 0 Vh{index} 1",
                       f"Rs{index} s{index} 0 1e9 noisy=0"]
@@ -708,7 +691,7 @@ def shaped(f, loop, sources):
     return result
 
 
-def budget(workdir, blocks, params, bias_filter=None):
+def budget(workdir, blocks, params):
     """Integrated jitter from 100 kHz to 125 MHz, total and by source, worst over N.
 
     Device noise is measured once at N = 16, and only the loop shaping and the output
@@ -716,7 +699,7 @@ def budget(workdir, blocks, params, bias_filter=None):
     from the ring's impulse sensitivity, because ngspice has no periodic noise analysis.
     """
     os.makedirs(workdir, exist_ok=True)
-    bench = Budget(workdir, blocks, params, bias_filter)
+    bench = Budget(workdir, blocks, params)
     f = grid()
 
     # ring: impulse sensitivity and device noise

@@ -14,13 +14,17 @@ STEPS = ("4p", "2p", "1p")
 FINER = dict(zip(STEPS, STEPS[1:]))
 # start the ring from the tapped stage node pulled low
 KICK = "xr.o3"
-START_PREFIXES = ("xb", "xr")
+START_PREFIXES = ("xb", "xf", "xr")
+# bias lines at the ring, after the low-pass
+FILTERED = ("vbnf", "vmidf")
 # Nodes that follow the band and range codes. The op of each run finds them, because the
 # balance point holds them at band 16 and range 1, and a bank switch's gate then takes about
 # a nanosecond to reach its own level through the 1-fin bit inverter.
 CODED = re.compile(r"^xr\.(n\d|m\d\d|s0|s1|sum|tail|vsn)$")
 # saved vectors of a band run
 SAVED = "v(ck) i(vrg) @n.xr.npd[ids]"
+# concurrent runs of Bench.many, one where the machine is shared
+JOBS = int(os.environ.get("RING_JOBS", "2"))
 NODE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 DECK = """* Ring band run
@@ -34,8 +38,9 @@ Xb vdd 0 hi vbn vbp vmid bias
 {vctrl_source}
 R3 vcs vctrl {{18.9k*rscale}}
 C3 vctrl 0 {{0.11p*cscale}}
-Xr vddr 0 vctrl vmid vbn vbp {bits} ck ring
+Xr vddr 0 vctrl vmidf vbnf vbp {bits} ck ring
 {loads}
+Xf vdd 0 lo hi lo vbn vmid vbnf vmidf bfilt
 {start}
 * shunt every node with 1 Gohm so that the operating point converges at ff, where the
 * prescaler's dynamic nodes float, and leave abstol at 0.1 nA, far below the bias's branch
@@ -69,14 +74,16 @@ PIN = "Xpin out 0 vdd pin BUFx16f_ASAP7_75t_L"
 # bias and ring nodes at its voltages with .ic, the tapped node at vss, while its own
 # operating point is found. Avoid uic here, because the devices' internal nodes then
 # start at zero and the decoupled bias takes tens of ns to recover.
-BALANCE = """.nodeset v(vbn)=0.33 v(vbp)=0.26 v(vmid)=0.43 v(xb.enb)=0 v(xb.vd)=0.12 v(xb.vr)=0.31 v(xb.g2)=0.05"""
+BALANCE = """.nodeset v(vbn)=0.33 v(vbnf)=0.33 v(vbp)=0.26 v(vmid)=0.43 v(vmidf)=0.43 v(xb.enb)=0 v(xb.vd)=0.12 v(xb.vr)=0.31 v(xb.g2)=0.05"""
 
 OPERATING_POINT = """op
 let iunit_a = @n.xb.nn1[ids]
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
 let vmid_v = v(vmid)
-print iunit_a vbn_v vbp_v vmid_v
+let vbnf_v = v(vbnf)
+let vmidf_v = v(vmidf)
+print iunit_a vbn_v vbp_v vmid_v vbnf_v vmidf_v
 print all"""
 
 # Keep the print step far below the maximum step, because a 4 ps print step gave "timestep
@@ -117,7 +124,7 @@ def node_voltages(log):
     for supply in ("vdd", "vddr", "0"):
         nodes.pop(supply, None)
     return {name: value for name, value in nodes.items()
-            if name.split(".")[0] in START_PREFIXES or name in ("vbn", "vbp", "vmid")}
+            if name.split(".")[0] in START_PREFIXES or name in ("vbn", "vbp", "vmid") + FILTERED}
 
 
 class Bench:
@@ -198,17 +205,19 @@ class Bench:
         self.nodes = node_voltages(log)
         if KICK not in self.nodes:
             raise spice.SimError(f"balance: node {KICK} is missing from the operating point")
-        for key in ("iunit_a", "vbn_v", "vbp_v", "vmid_v"):
+        for key in ("iunit_a", "vbn_v", "vbp_v", "vmid_v", "vbnf_v", "vmidf_v"):
             if key not in values:
                 raise spice.SimError(f"balance: measure {key} is missing")
-        self.bias = {node: values[f"{node}_v"] for node in ("vbn", "vbp", "vmid")}
+        self.bias = {node: values[f"{node}_v"] for node in ("vbn", "vbp", "vmid", "vbnf", "vmidf")}
         self.iunit = values["iunit_a"]
-        print(f"vmid = {self.bias['vmid']:.4f} V, Iunit = {self.iunit * 1e6:.3f} uA", flush=True)
+        print(f"vmid = {self.bias['vmid']:.4f} V, Iunit = {self.iunit * 1e6:.3f} uA, drop across the low-pass "
+              f"{(self.bias['vbn'] - self.bias['vbnf']) * 1e3:.3f} mV on vbn and "
+              f"{(self.bias['vmid'] - self.bias['vmidf']) * 1e3:.3f} mV on vmid", flush=True)
         return self.bias["vmid"]
 
     def many(self, jobs):
-        """Runs two at a time, in order; the first failure cancels the rest."""
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        """Runs JOBS at a time, in order; the first failure cancels the rest."""
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
             futures = [pool.submit(self.run, *job) for job in jobs]
             try:
                 return [future.result() for future in futures]

@@ -157,15 +157,6 @@ def test_opened_cell():
         noise.opened(text, "inv", ("q",))
 
 
-def test_bias_filter_values():
-    print("a bias filter needs a positive resistance and capacitance")
-    assert noise.check_filter(None) is None
-    assert noise.check_filter(("1e4", 2e-12)) == (1e4, 2e-12)
-    for bad in ((0, 1e-12), (1e4, -1e-12), ("ten", 1e-12), (1e4,)):
-        with pytest.raises(noise.NoiseError):
-            noise.check_filter(bad)
-
-
 def test_isf_at_two_period_spacing():
     print("kicks two periods apart still give each step, with the budget's settle window")
     period = 250e-12

@@ -17,15 +17,26 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 {vdd}
-Xr vddr 0 vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck ring
+Xr vddr 0 vctrl vmidf vbnf vbp r0 r1 b0 b1 b2 b3 b4 ck ring
 
 * prescaler, output buffer at mid code, serializer pin
 Xpresc vdd 0 ck 0 pout presc
 Xbuf vdd 0 ck out 0 0 0 0 0 0 0 0 vdd outbuf
 Cpin out 0 25f
 
-.nodeset v(vbn)=0.38 v(vbp)=0.26 v(vmid)=0.41 v(xb.enb)=0 v(xb.vd)=0.17 v(xb.vr)=0.36 v(xb.g2)=0.12
+* low-pass at the ring, bypass open and pull-ups off
+* It comes last, so that it moves no other threshold draw, and the op sets its lines.
+Xf vdd 0 preset presetb boost vbn vmid vbnf vmidf bfilt
+Rpre 0 preset 1k
+Cpre preset 0 1f
+Rpreb vdd presetb 1k
+Cpreb presetb 0 1f
+Rbst 0 boost 1k
+Cbst boost 0 1f
+
+.nodeset v(vbn)=0.38 v(vbnf)=0.38 v(vbp)=0.26 v(vmid)=0.41 v(vmidf)=0.41 v(xb.enb)=0 v(xb.vd)=0.17 v(xb.vr)=0.36 v(xb.g2)=0.12
 .nodeset v(xr.sum)=0.3 v(xr.vsn)=0.4 v(xr.tail)=0.13 v(xr.o1)=0.35 v(xr.o2)=0.35 v(xr.o3)=0.35
+.options rshunt=1e9
 .control
 set num_threads=1
 tran 2p 4n 0 2p

@@ -1,0 +1,147 @@
+"""Tests of the ring's bias low-pass in the decks that carry it."""
+
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+from pll import behave, ringsim, spice
+
+sys.path.insert(0, os.path.join(spice.ROOT, "benches"))
+sys.path.insert(0, os.path.join(spice.ROOT, "benches", "aid"))
+
+import bias_loop  # noqa: E402
+import loop  # noqa: E402
+
+INSTANCE = re.compile(r"^x(\S+)\s.*\s(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def core_text():
+    with open(os.path.join(spice.ROOT, "top", "pll_core.sp")) as handle:
+        return handle.read()
+
+
+def core_ports():
+    text = core_text()
+    head = re.search(r"^\.subckt\s+pll_core\s+(.*?)\n(?!\+)", text, re.MULTILINE | re.DOTALL).group(1)
+    return head.replace("\n+", " ").split()
+
+
+def test_core_port_boost_follows_drive():
+    print("checking that boost is the core's port right after drive")
+    ports = core_ports()
+    assert ports[ports.index("drive") + 1] == "boost"
+
+
+def test_core_places_the_low_pass_last():
+    print("checking that every cell with threshold draws comes before the low-pass in the core")
+    cells = [match.group(2).lower() for match in INSTANCE.finditer(core_text())]
+    assert cells[-1] == "bfilt"
+    assert cells[:4] == ["bias", "ring", "presc", "outbuf"]
+
+
+def test_low_pass_draws():
+    print("checking that the low-pass makes one draw for each of its six transistors")
+    text = spice.netlist_text(("bfilt",))
+    assert behave.draw_count(text, ("bfilt",)) == 6
+
+
+def test_ring_takes_the_filtered_lines():
+    print("checking that the ring bench feeds the ring from the low-pass, placed after it")
+    deck = ringsim.DECK
+    ring = re.search(r"^Xr .*$", deck, re.MULTILINE).group(0).split()
+    assert ring[4:6] == ["vmidf", "vbnf"]
+    assert deck.index("Xr ") < deck.index("{loads}") < deck.index("Xf ")
+    nodes = ringsim.node_voltages("v(vbnf) = 0.388\nv(vmidf) = 0.431\nv(vbn) = 0.390\nv(xq.a) = 0.1\n")
+    assert nodes == {"vbnf": 0.388, "vmidf": 0.431, "vbn": 0.390}
+
+
+def test_core_deck_ports_match_the_core(tmp_path):
+    print("checking that the loop bench's core instance names every port in the core's order")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(spice.netlist_text())
+    codes = loop.level_codes(1, 25, 8, 16)
+    deck = loop.core_deck("h", str(netlist), "k", codes, "dc 0", {"pfd_en": "pwl(0 0 1 0)"}, {"xcore.vbnf": 0.388}, 1e-9, 1e-12, ["v(vctrl)"], "d.txt")
+    line = next(line for line in deck.splitlines() if line.startswith("xcore "))
+    nets = line.split()[1:-1]
+    ports = core_ports()
+    assert len(nets) == len(ports)
+    assert nets[ports.index("boost")] == "tie_low"
+    assert "v(xcore.vbnf)=0.38800" in deck
+
+
+def test_core_start_holds_the_filtered_lines():
+    print("checking that the cycles runs start the filtered lines at the balance point's level")
+
+    class Balance:
+        nodes = {"xb.vd": 0.17, "xr.sum": 0.3, "vbn": 0.390, "vbnf": 0.388, "vmidf": 0.431, "xr.o3": 0.2}
+
+    ic = loop.core_start(Balance(), 0.42)
+    assert ic["xcore.vbnf"] == 0.388 and ic["xcore.vmidf"] == 0.431 and ic["xcore.vbn"] == 0.390
+
+
+# loop margin
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_a_single_pole():
+    print("a single-pole loop crosses unity at gain times its pole with 90 degrees of margin")
+    frequency = np.logspace(2, 9, 701)
+    unity, margin = bias_loop.phase_margin(frequency, 1000 / (1 + 1j * frequency / 1e4))
+    assert unity == pytest.approx(1e7, rel=0.01)
+    assert margin == pytest.approx(90.06, abs=0.5)
+
+
+def test_phase_margin_of_two_poles():
+    print("a second pole at the unity crossing leaves about 52 degrees")
+    frequency = np.logspace(2, 10, 1601)
+    loop_gain = two_pole(frequency, 1000, 1e4, 1e7)
+    unity, margin = bias_loop.phase_margin(frequency, loop_gain)
+    magnitude = np.abs(two_pole(unity, 1000, 1e4, 1e7))
+    expected = 180 - np.degrees(np.arctan(unity / 1e4) + np.arctan(unity / 1e7))
+    assert magnitude == pytest.approx(1, rel=0.02)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_rejects_a_bad_loop():
+    frequency = np.logspace(2, 9, 101)
+    print("a positive feedback loop, a loop that never falls to unity and garbled vectors fail")
+    with pytest.raises(bias_loop.LoopError):
+        bias_loop.phase_margin(frequency, -1000 / (1 + 1j * frequency / 1e4))
+    with pytest.raises(bias_loop.LoopError):
+        bias_loop.phase_margin(frequency, 1e9 / (1 + 1j * frequency / 1e4))
+    with pytest.raises(bias_loop.LoopError):
+        bias_loop.phase_margin(frequency[::-1], 1000 / (1 + 1j * frequency[::-1] / 1e4))
+    with pytest.raises(bias_loop.LoopError):
+        bias_loop.phase_margin(frequency[:50], 1000 / (1 + 1j * frequency / 1e4))
+
+
+def test_opened_bias():
+    print("the opened bias cell moves Nf's gate alone to the new port")
+    text = (".subckt bias vdd vss en vbn\nNn1 vd vbn vss vss nmos_lvt\nNf vss vd vbn vdd pmos_lvt\n.ends\n")
+    opened = bias_loop.opened_bias(text)
+    assert opened.splitlines()[0] == ".subckt bias_loop vdd vss en vbn vd vdx"
+    assert "Nf vss vdx vbn vdd pmos_lvt" in opened and "Nn1 vd vbn vss vss nmos_lvt" in opened
+    with pytest.raises(bias_loop.LoopError):
+        bias_loop.opened_bias(text.replace("Nf vss vd", "Nf vss vq"))
+
+
+def test_read_loop(tmp_path):
+    print("the loop gain file needs its named columns: frequency and both parts of the gain")
+    good = tmp_path / "loop.txt"
+    good.write_text(" frequency real(loop) imag(loop)\n 1e3 100 -1\n 1e4 10 -5\n")
+    frequency, gain = bias_loop.read_loop(str(good))
+    assert list(frequency) == [1e3, 1e4] and list(gain) == [100 - 1j, 10 - 5j]
+    for text in ("frequency real(loop)\n1e3 100\n1e4 10\n", " frequency real(loop) imag(loop)\n1e3 100 -1\n1e4 ten 2\n",
+                 " frequency imag(loop) real(loop)\n1e3 100 -1\n1e4 10 -5\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(bias_loop.LoopError):
+            bias_loop.read_loop(str(bad))
+    with pytest.raises(bias_loop.LoopError):
+        bias_loop.read_loop(str(tmp_path / "missing.txt"))
