@@ -471,7 +471,9 @@ class Budget:
                       f"Rs{index} s{index} 0 1e9 noisy=0"]
         lines += [f"Cs{node} {node} 0 {SHORT}" for node in ("sum", "vsn")]
         lines += [f"Cq{node} {node} 0 1e-18" for node in (vbn, vmid)]
-        lines += [ringsim.BALANCE, ".options rshunt=1e9 abstol=1e-10",
+        # Pivot on a larger share of each column, because with the ring's gates on the 1 MOhm
+        # lines the default left one held point's branch current at 1e29 A (tt, seed 1).
+        lines += [ringsim.BALANCE, ".options rshunt=1e9 abstol=1e-10 pivrel=1e-2",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         for phase in range(PHASES):
             for index, node in enumerate(HOLD_NODES, 1):

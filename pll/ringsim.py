@@ -23,6 +23,9 @@ FILTERED = ("vbnf", "vmidf")
 CODED = re.compile(r"^xr\.(n\d|m\d\d|s0|s1|sum|tail|vsn)$")
 # saved vectors of a band run
 SAVED = "v(ck) i(vrg) @n.xr.npd[ids]"
+# low-pass resistor at the ring and the deck's shunt on every node
+LOW_PASS_OHMS = 1e6
+SHUNT_OHMS = 1e9
 # concurrent runs of Bench.many, one where the machine is shared
 JOBS = int(os.environ.get("RING_JOBS", "2"))
 NODE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -45,7 +48,7 @@ Xf vdd 0 lo hi lo vbn vmid vbnf vmidf bfilt
 * shunt every node with 1 Gohm so that the operating point converges at ff, where the
 * prescaler's dynamic nodes float, and leave abstol at 0.1 nA, far below the bias's branch
 * currents of microamperes
-.options rshunt=1e9 abstol=1e-10
+.options rshunt={shunt:g} abstol=1e-10
 .control
 set num_threads=1
 {analysis}
@@ -155,7 +158,7 @@ class Bench:
         start.update(vctrl=vctrl, vcs=vctrl)
         start[KICK] = 0.0
         start = " ".join(f"v({node})={value:.5f}" for node, value in start.items())
-        deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra,
+        deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra, shunt=SHUNT_OHMS,
                            ties=TIES, vctrl_source=f"Vc vcs 0 {vctrl:.5f}",
                            bits=bit_nets(code, range_code),
                            loads=LOADS + ("\n" + PIN if pin else ""),
@@ -196,7 +199,7 @@ class Bench:
 
     def balance(self):
         """Bias voltages, vmid and Iunit at this corner, from the operating point."""
-        deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra,
+        deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra, shunt=SHUNT_OHMS,
                            ties=TIES, vctrl_source="Vc vcs 0 0.4", bits=bit_nets(16, 1),
                            loads="", start=BALANCE.format(vdd=self.vdd),
                            analysis=OPERATING_POINT, vdd=self.vdd)
@@ -210,9 +213,14 @@ class Bench:
                 raise spice.SimError(f"balance: measure {key} is missing")
         self.bias = {node: values[f"{node}_v"] for node in ("vbn", "vbp", "vmid", "vbnf", "vmidf")}
         self.iunit = values["iunit_a"]
+        # The deck's shunt on each filtered line draws its level over 1 GOhm through the
+        # low-pass resistor, which the chip does not, so that share is printed apart.
+        resistance = LOW_PASS_OHMS * spice.corner_params()["rscale"]
+        drops = {line: self.bias[line] - self.bias[line + "f"] for line in ("vbn", "vmid")}
+        shunt = {line: self.bias[line + "f"] / SHUNT_OHMS * resistance for line in ("vbn", "vmid")}
         print(f"vmid = {self.bias['vmid']:.4f} V, Iunit = {self.iunit * 1e6:.3f} uA, drop across the low-pass "
-              f"{(self.bias['vbn'] - self.bias['vbnf']) * 1e3:.3f} mV on vbn and "
-              f"{(self.bias['vmid'] - self.bias['vmidf']) * 1e3:.3f} mV on vmid", flush=True)
+              f"{drops['vbn'] * 1e3:.3f} mV on vbn and {drops['vmid'] * 1e3:.3f} mV on vmid, of which the "
+              f"deck's shunts give {shunt['vbn'] * 1e3:.3f} and {shunt['vmid'] * 1e3:.3f} mV", flush=True)
         return self.bias["vmid"]
 
     def many(self, jobs):
