@@ -47,7 +47,7 @@ meas tran t_start when v(iunit)=$&threshold rise=1
 let start_ns = t_start*1e9
 let settle_pct = 100*abs(iunit_ua - iunit_early_ua)/iunit_ua
 
-* settling of the filtered lines after boost falls, to within 1 mV of their end values
+* settling of the filtered lines after boost falls (Vbst), to within 1 mV of their end values
 let boost_off = 276n
 let late = time gt boost_off
 let vbnf_out = late*(abs(v(vbnf) - vbnf_v) gt 1m)*(time - boost_off)
