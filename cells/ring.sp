@@ -1,47 +1,50 @@
 * Current-starved ring oscillator
 .subckt ring vdd vss vctrl vmid vbn vbp r0 r1 b0 b1 b2 b3 b4 ck
 * range DAC
-Nrf sum vbn vss vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ 6 Iunit, fixed part of the starving reference
-Nr0 sum vbn s0 vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ 6 Iunit for r0
-Ns0 s0 r0 vss vss nmos_lvt l=40n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
-Nr1 sum vbn s1 vss nmos_lvt l=40n nfin=36 delvtrand={agauss(0,vtsigma,1)} $ 18 Iunit for r1, so that ss takes code 2 and tt and ff code 1
-Ns1 s1 r1 vss vss nmos_lvt l=40n nfin=64 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
+Nrf sum vbn vss vss nmos_lvt l=40n nfin=180 delvtrand={agauss(0,vtsigma,1)} $ 90 Iunit, fixed part of the starving reference
+Nr0 sum vbn s0 vss nmos_lvt l=40n nfin=180 delvtrand={agauss(0,vtsigma,1)} $ 90 Iunit for r0
+Ns0 s0 r0 vss vss nmos_lvt l=40n nfin=360 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
+Nr1 sum vbn s1 vss nmos_lvt l=40n nfin=540 delvtrand={agauss(0,vtsigma,1)} $ 270 Iunit for r1, so that ss takes code 2 and tt and ff code 1
+Ns1 s1 r1 vss vss nmos_lvt l=40n nfin=960 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
 
 * control transconductor
-Nta sum vctrl tail vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ reference density at code 1, a few fF on vctrl
-Ntb vdd vmid tail vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ matches Nta so balance sits at vctrl = vmid
-Ntt tail vbn vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the fixed leg, so the tail follows the range
-Nt0 tail vbn s0 vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r0 leg
-Nt1 tail vbn s1 vss nmos_lvt l=40n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r1 leg
+Nta sum vctrl tail vss nmos_lvt l=40n nfin=60 delvtrand={agauss(0,vtsigma,1)} $ reference density at code 1, tail bootstraps most of its gate
+Ntb vdd vmid tail vss nmos_lvt l=40n nfin=60 delvtrand={agauss(0,vtsigma,1)} $ matches Nta so balance sits at vctrl = vmid
+Ntt tail vbn vss vss nmos_lvt l=40n nfin=30 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the fixed leg, so the tail follows the range
+Nt0 tail vbn s0 vss nmos_lvt l=40n nfin=30 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r0 leg
+Nt1 tail vbn s1 vss nmos_lvt l=40n nfin=90 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r1 leg
 
 * starving mirrors
-Npd sum sum vdd vdd pmos_lvt l=40n nfin=60 delvtrand={agauss(0,vtsigma,1)} $ low density keeps sum near 0.35 V, so the pair stays saturated at ss
-Npm vsn sum vdd vdd pmos_lvt l=40n nfin=60 delvtrand={agauss(0,vtsigma,1)} $ copies the reference to the nmos side
-Nnd vsn vsn vss vss nmos_lvt l=40n nfin=40 delvtrand={agauss(0,vtsigma,1)} $ 17x to the nmos starving devices
+* The reference branch carries 0.45 of a stage's current. Its white noise reaches every
+* stage multiplied by the mirror ratio, so a ratio near 2 keeps it to the stages' own level.
+Npd sum sum vdd vdd pmos_lvt l=40n nfin=900 delvtrand={agauss(0,vtsigma,1)} $ low density keeps sum near 0.35 V, so the pair stays saturated at ss
+Npm vsn sum vdd vdd pmos_lvt l=40n nfin=900 delvtrand={agauss(0,vtsigma,1)} $ copies the reference to the nmos side
+Nnd vsn vsn vss vss nmos_lvt l=40n nfin=600 delvtrand={agauss(0,vtsigma,1)} $ 2.2x to the nmos starving devices
 
 * stages
-Nsp1 a1 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
-Np1 o1 o3 a1 vdd pmos_lvt l=40n nfin=2100 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
-Nn1 o1 o3 c1 vss nmos_lvt l=40n nfin=1260 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
-Nsn1 c1 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
-Nsp2 a2 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
-Np2 o2 o1 a2 vdd pmos_lvt l=40n nfin=2100 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
-Nn2 o2 o1 c2 vss nmos_lvt l=40n nfin=1260 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
-Nsn2 c2 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
-Nsp3 a3 sum vdd vdd pmos_lvt l=40n nfin=1000 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
-Np3 o3 o2 a3 vdd pmos_lvt l=40n nfin=2100 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
-Nn3 o3 o2 c3 vss nmos_lvt l=40n nfin=1260 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
-Nsn3 c3 vsn vss vss nmos_lvt l=40n nfin=670 delvtrand={agauss(0,vtsigma,1)} $ 17x mirror of the reference
+Nsp1 a1 sum vdd vdd pmos_lvt l=40n nfin=2000 delvtrand={agauss(0,vtsigma,1)} $ 2.2x mirror of the reference
+Np1 o1 o3 a1 vdd pmos_lvt l=40n nfin=4200 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
+Nn1 o1 o3 c1 vss nmos_lvt l=40n nfin=2520 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
+Nsn1 c1 vsn vss vss nmos_lvt l=40n nfin=1340 delvtrand={agauss(0,vtsigma,1)} $ 2.2x mirror of the reference
+Nsp2 a2 sum vdd vdd pmos_lvt l=40n nfin=2000 delvtrand={agauss(0,vtsigma,1)} $ 2.2x mirror of the reference
+Np2 o2 o1 a2 vdd pmos_lvt l=40n nfin=4200 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
+Nn2 o2 o1 c2 vss nmos_lvt l=40n nfin=2520 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
+Nsn2 c2 vsn vss vss nmos_lvt l=40n nfin=1340 delvtrand={agauss(0,vtsigma,1)} $ 2.2x mirror of the reference
+Nsp3 a3 sum vdd vdd pmos_lvt l=40n nfin=2000 delvtrand={agauss(0,vtsigma,1)} $ 2.2x mirror of the reference
+Np3 o3 o2 a3 vdd pmos_lvt l=40n nfin=4200 delvtrand={agauss(0,vtsigma,1)} $ twice Nsp, so the starving devices set the edges
+Nn3 o3 o2 c3 vss nmos_lvt l=40n nfin=2520 delvtrand={agauss(0,vtsigma,1)} $ about twice Nsn, so the starving devices set the edges
+Nsn3 c3 vsn vss vss nmos_lvt l=40n nfin=1340 delvtrand={agauss(0,vtsigma,1)} $ 2.2x mirror of the reference
 
 * fixed load
 * The fixed load is gate capacitance, not a capacitor, because it follows the transistors
-* over corners and so narrows the ss to ff spread of a band at a fixed code.
-Ncn1 vss o1 vss vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncp1 vdd o1 vdd vdd pmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncn2 vss o2 vss vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncp2 vdd o2 vdd vdd pmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncn3 vss o3 vss vss nmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncp3 vdd o3 vdd vdd pmos_lvt l=40n nfin=100 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+* over corners and so narrows the ss to ff spread of a band at a fixed code. It is kept
+* small enough that band 31 of range 1 reaches 4.5 GHz at vmid at tt, where N = 18 seeds.
+Ncn1 vss o1 vss vss nmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp1 vdd o1 vdd vdd pmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncn2 vss o2 vss vss nmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp2 vdd o2 vdd vdd pmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncn3 vss o3 vss vss nmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp3 vdd o3 vdd vdd pmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
 
 * bank bit inverters
 Nbp0 n0 b0 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
@@ -56,36 +59,36 @@ Nbp4 n4 b4 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ stati
 Nbn4 n4 b4 vss vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
 
 * capacitor bank, a low bit switches its capacitor in
-Cb10 o1 m10 {7f*cscale}
-Nw10 m10 n0 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb11 o1 m11 {14f*cscale}
-Nw11 m11 n1 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb12 o1 m12 {28f*cscale}
-Nw12 m12 n2 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb13 o1 m13 {56f*cscale}
-Nw13 m13 n3 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb14 o1 m14 {112f*cscale}
-Nw14 m14 n4 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb20 o2 m20 {7f*cscale}
-Nw20 m20 n0 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb21 o2 m21 {14f*cscale}
-Nw21 m21 n1 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb22 o2 m22 {28f*cscale}
-Nw22 m22 n2 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb23 o2 m23 {56f*cscale}
-Nw23 m23 n3 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb24 o2 m24 {112f*cscale}
-Nw24 m24 n4 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb30 o3 m30 {7f*cscale}
-Nw30 m30 n0 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb31 o3 m31 {14f*cscale}
-Nw31 m31 n1 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb32 o3 m32 {28f*cscale}
-Nw32 m32 n2 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb33 o3 m33 {56f*cscale}
-Nw33 m33 n3 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
-Cb34 o3 m34 {112f*cscale}
-Nw34 m34 n4 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb10 o1 m10 {14f*cscale}
+Nw10 m10 n0 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb11 o1 m11 {28f*cscale}
+Nw11 m11 n1 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb12 o1 m12 {56f*cscale}
+Nw12 m12 n2 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb13 o1 m13 {112f*cscale}
+Nw13 m13 n3 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb14 o1 m14 {224f*cscale}
+Nw14 m14 n4 vss vss nmos_lvt l=20n nfin=192 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb20 o2 m20 {14f*cscale}
+Nw20 m20 n0 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb21 o2 m21 {28f*cscale}
+Nw21 m21 n1 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb22 o2 m22 {56f*cscale}
+Nw22 m22 n2 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb23 o2 m23 {112f*cscale}
+Nw23 m23 n3 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb24 o2 m24 {224f*cscale}
+Nw24 m24 n4 vss vss nmos_lvt l=20n nfin=192 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb30 o3 m30 {14f*cscale}
+Nw30 m30 n0 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb31 o3 m31 {28f*cscale}
+Nw31 m31 n1 vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb32 o3 m32 {56f*cscale}
+Nw32 m32 n2 vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb33 o3 m33 {112f*cscale}
+Nw33 m33 n3 vss vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
+Cb34 o3 m34 {224f*cscale}
+Nw34 m34 n4 vss vss nmos_lvt l=20n nfin=192 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 
 * output tap
 Ntp1 t1 o3 vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ light load on o3

@@ -5,33 +5,35 @@
 CORNER = 'tt'
 MISMATCH_SEED = 1
 VMID_V = 0.4331
-RING_RUNS = 16
-CPU_S = 79
+RING_RUNS = 18
+CPU_S = 144
 
 # S: range, band and ring frequency at vmid, and whether any range reaches (14 + S) x 250 MHz
-SEEDS = {0: {'band': 18, 'freq_ghz': 3.5142, 'range': 1, 'reached': True},
- 1: {'band': 22, 'freq_ghz': 3.7769, 'range': 1, 'reached': True},
- 2: {'band': 25, 'freq_ghz': 4.0002, 'range': 1, 'reached': True},
- 3: {'band': 28, 'freq_ghz': 4.2466, 'range': 1, 'reached': True},
- 4: {'band': 31, 'freq_ghz': 4.5143, 'range': 1, 'reached': True}}
+SEEDS = {0: {'band': 18, 'freq_ghz': 3.5291, 'range': 1, 'reached': True},
+ 1: {'band': 21, 'freq_ghz': 3.7319, 'range': 1, 'reached': True},
+ 2: {'band': 24, 'freq_ghz': 3.9602, 'range': 1, 'reached': True},
+ 3: {'band': 27, 'freq_ghz': 4.2094, 'range': 1, 'reached': True},
+ 4: {'band': 30, 'freq_ghz': 4.4904, 'range': 1, 'reached': True}}
 
 # every (range, band) run, GHz at vmid
-MEASURED_GHZ = {(0, 31): 3.1126,
- (1, 0): 2.6588,
- (1, 17): 3.4535,
- (1, 18): 3.5142,
- (1, 21): 3.7076,
- (1, 22): 3.7769,
- (1, 24): 3.9257,
- (1, 25): 4.0002,
- (1, 28): 4.2466,
- (1, 29): 4.3321,
- (1, 30): 4.423,
- (1, 31): 4.5143,
- (2, 0): 4.3751,
- (2, 31): 6.9781,
- (3, 0): 4.9438,
- (3, 31): 7.7325}
+MEASURED_GHZ = {(0, 31): 3.1356,
+ (1, 0): 2.6455,
+ (1, 17): 3.4654,
+ (1, 18): 3.5291,
+ (1, 21): 3.7319,
+ (1, 22): 3.8047,
+ (1, 24): 3.9602,
+ (1, 25): 4.0401,
+ (1, 27): 4.2094,
+ (1, 28): 4.3014,
+ (1, 30): 4.4904,
+ (1, 31): 4.5893,
+ (2, 0): 4.3962,
+ (2, 1): 4.4559,
+ (2, 2): 4.5182,
+ (2, 31): 7.1376,
+ (3, 0): 4.9785,
+ (3, 31): 7.9147}
 
 
 def codes(swallow):
