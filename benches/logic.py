@@ -29,7 +29,7 @@ CASE_RUNS = [
     ("trim_half_step", "trim", {"cmp_offset_mv": HALF_STEP_MV, "duty_pct": 52}, ["trim_offset_0.7mv"]),
     ("trim_20mv", "trim", {"cmp_offset_mv": 20, "duty_pct": 48}, ["trim_offset_20.0mv"]),
     ("trim_35mv", "trim", {"cmp_offset_mv": 35, "duty_pct": 52}, ["trim_offset_35.0mv"]),
-    ("ring_slow", "ring_slow", {"ring_scale": 0.5, "run_ns": 3000}, ["ring_slow"]),
+    ("ring_slow", "ring_slow", {"ring_scale": 0.45, "run_ns": 3000}, ["ring_slow"]),
     ("fdiv_stop", "fdiv_stop", {"fdiv_stop_ns": 1000, "run_ns": 2300}, ["fdiv_stop"]),
     ("midway", "midway", {}, ["midway"]),
     ("slip", "slip", {"run_ns": 3500}, ["slip"]),

@@ -15,7 +15,7 @@ KVCO_STEP = 0.025
 BANDS = 32
 RANGES = 4
 # range DAC legs in Iunit: the fixed leg, then r0 and r1
-DAC_LEGS = (90, 90, 270)
+DAC_LEGS = (90, 90, 294)
 # step of the run that checks the bench's step at the lock band
 FINE_STEP = "1p"
 

@@ -1,12 +1,12 @@
 * Charge pump
 .subckt cp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb drive vmid cpout c2
 
-* copy of the ring's range DAC at a quarter of its fins
-Ncf copy vbn vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ fixed 6 Iunit leg of the ring at a quarter
-Nc0 copy vbn x0 vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ 6 Iunit leg for r0
-Nx0 x0 r0 vss vss nmos_lvt l=40n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ a quarter of the ring's r0 switch, same drop
-Nc1 copy vbn x1 vss nmos_lvt l=40n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ 18 Iunit leg for r1
-Nx1 x1 r1 vss vss nmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ a quarter of the ring's r1 switch, same drop
+* copy of the ring's range DAC, a sixtieth of its fins and more on r1
+Ncf copy vbn vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ the ring's fixed leg at a sixtieth, 1.5 Iunit
+Nc0 copy vbn x0 vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ the r0 leg at a sixtieth
+Nx0 x0 r0 vss vss nmos_lvt l=40n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ the ring's r0 switch at a sixtieth, same drop
+Nc1 copy vbn x1 vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ the r1 leg at a 49th, so ss keeps a spare gain step on range 2
+Nx1 x1 r1 vss vss nmos_lvt l=40n nfin=21 delvtrand={agauss(0,vtsigma,1)} $ same density as the ring's r1 switch, same drop
 Npcopy copy copy pc vdd pmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ the gain legs sum to its 16 fins at g = 8
 Rpc vdd pc {2.25k*rscale} $ 36 kOhm over 16 fins
 

@@ -4,15 +4,15 @@
 Nrf sum vbn vss vss nmos_lvt l=40n nfin=180 delvtrand={agauss(0,vtsigma,1)} $ 90 Iunit, fixed part of the starving reference
 Nr0 sum vbn s0 vss nmos_lvt l=40n nfin=180 delvtrand={agauss(0,vtsigma,1)} $ 90 Iunit for r0
 Ns0 s0 r0 vss vss nmos_lvt l=40n nfin=360 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
-Nr1 sum vbn s1 vss nmos_lvt l=40n nfin=540 delvtrand={agauss(0,vtsigma,1)} $ 270 Iunit for r1, so that ss takes code 2 and tt and ff code 1
-Ns1 s1 r1 vss vss nmos_lvt l=40n nfin=960 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
+Nr1 sum vbn s1 vss nmos_lvt l=40n nfin=588 delvtrand={agauss(0,vtsigma,1)} $ 294 Iunit for r1, so that ss takes code 2, tt and ff code 1, and range 2 starts above 4.5 GHz at tt
+Ns1 s1 r1 vss vss nmos_lvt l=40n nfin=1045 delvtrand={agauss(0,vtsigma,1)} $ switch, wide against its leg
 
 * control transconductor
 Nta sum vctrl tail vss nmos_lvt l=40n nfin=60 delvtrand={agauss(0,vtsigma,1)} $ reference density at code 1, tail bootstraps most of its gate
 Ntb vdd vmid tail vss nmos_lvt l=40n nfin=60 delvtrand={agauss(0,vtsigma,1)} $ matches Nta so balance sits at vctrl = vmid
 Ntt tail vbn vss vss nmos_lvt l=40n nfin=30 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the fixed leg, so the tail follows the range
 Nt0 tail vbn s0 vss nmos_lvt l=40n nfin=30 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r0 leg
-Nt1 tail vbn s1 vss nmos_lvt l=40n nfin=90 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r1 leg
+Nt1 tail vbn s1 vss nmos_lvt l=40n nfin=98 delvtrand={agauss(0,vtsigma,1)} $ a sixth of the r1 leg
 
 * starving mirrors
 * The reference branch carries 0.45 of a stage's current. Its white noise reaches every
@@ -37,14 +37,15 @@ Nsn3 c3 vsn vss vss nmos_lvt l=40n nfin=1340 delvtrand={agauss(0,vtsigma,1)} $ 2
 
 * fixed load
 * The fixed load is gate capacitance, not a capacitor, because it follows the transistors
-* over corners and so narrows the ss to ff spread of a band at a fixed code. It is kept
-* small enough that band 31 of range 1 reaches 4.5 GHz at vmid at tt, where N = 18 seeds.
-Ncn1 vss o1 vss vss nmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncp1 vdd o1 vdd vdd pmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncn2 vss o2 vss vss nmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncp2 vdd o2 vdd vdd pmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncn3 vss o3 vss vss nmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
-Ncp3 vdd o3 vdd vdd pmos_lvt l=40n nfin=120 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+* over corners and so narrows the ss to ff spread of a band at a fixed code. Its size puts
+* band 24 of range 1 at 4.0 GHz at vmid at tt, so N = 16 locks at vmid. Half a band off,
+* Kvco is 12 % higher and the typical bandwidth passes 5.5 MHz.
+Ncn1 vss o1 vss vss nmos_lvt l=40n nfin=80 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp1 vdd o1 vdd vdd pmos_lvt l=40n nfin=80 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncn2 vss o2 vss vss nmos_lvt l=40n nfin=80 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp2 vdd o2 vdd vdd pmos_lvt l=40n nfin=80 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncn3 vss o3 vss vss nmos_lvt l=40n nfin=80 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
+Ncp3 vdd o3 vdd vdd pmos_lvt l=40n nfin=80 delvtrand={agauss(0,vtsigma,1)} $ gate load, see the note above
 
 * bank bit inverters
 Nbp0 n0 b0 vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive

@@ -5,35 +5,34 @@
 CORNER = 'tt'
 MISMATCH_SEED = 1
 VMID_V = 0.4331
-RING_RUNS = 18
-CPU_S = 144
+RING_RUNS = 17
+CPU_S = 81
 
 # S: range, band and ring frequency at vmid, and whether any range reaches (14 + S) x 250 MHz
-SEEDS = {0: {'band': 18, 'freq_ghz': 3.5291, 'range': 1, 'reached': True},
- 1: {'band': 21, 'freq_ghz': 3.7319, 'range': 1, 'reached': True},
- 2: {'band': 24, 'freq_ghz': 3.9602, 'range': 1, 'reached': True},
- 3: {'band': 27, 'freq_ghz': 4.2094, 'range': 1, 'reached': True},
- 4: {'band': 30, 'freq_ghz': 4.4904, 'range': 1, 'reached': True}}
+SEEDS = {0: {'band': 17, 'freq_ghz': 3.4978, 'range': 1, 'reached': True},
+ 1: {'band': 21, 'freq_ghz': 3.7692, 'range': 1, 'reached': True},
+ 2: {'band': 24, 'freq_ghz': 4.002, 'range': 1, 'reached': True},
+ 3: {'band': 27, 'freq_ghz': 4.2566, 'range': 1, 'reached': True},
+ 4: {'band': 30, 'freq_ghz': 4.5434, 'range': 1, 'reached': True}}
 
 # every (range, band) run, GHz at vmid
-MEASURED_GHZ = {(0, 31): 3.1356,
- (1, 0): 2.6455,
- (1, 17): 3.4654,
- (1, 18): 3.5291,
- (1, 21): 3.7319,
- (1, 22): 3.8047,
- (1, 24): 3.9602,
- (1, 25): 4.0401,
- (1, 27): 4.2094,
- (1, 28): 4.3014,
- (1, 30): 4.4904,
- (1, 31): 4.5893,
- (2, 0): 4.3962,
- (2, 1): 4.4559,
- (2, 2): 4.5182,
- (2, 31): 7.1376,
- (3, 0): 4.9785,
- (3, 31): 7.9147}
+MEASURED_GHZ = {(0, 31): 3.1751,
+ (1, 0): 2.6644,
+ (1, 17): 3.4978,
+ (1, 18): 3.5625,
+ (1, 20): 3.6987,
+ (1, 21): 3.7692,
+ (1, 23): 3.9191,
+ (1, 24): 4.002,
+ (1, 26): 4.1691,
+ (1, 27): 4.2566,
+ (1, 29): 4.4442,
+ (1, 30): 4.5434,
+ (1, 31): 4.6447,
+ (2, 0): 4.6166,
+ (2, 31): 7.4723,
+ (3, 0): 5.1813,
+ (3, 31): 8.2202}
 
 
 def codes(swallow):

@@ -3,7 +3,7 @@
 
 function automatic logic [6:0] seed_code(input logic [2:0] divide_word);
   case (divide_word)
-    3'd0: seed_code = {2'd1, 5'd18};
+    3'd0: seed_code = {2'd1, 5'd17};
     3'd1: seed_code = {2'd1, 5'd21};
     3'd2: seed_code = {2'd1, 5'd24};
     3'd3: seed_code = {2'd1, 5'd27};
