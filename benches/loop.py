@@ -2,8 +2,10 @@
 """Loop bench: block runs, the settling run and the transistor cycles."""
 
 import argparse
+import concurrent.futures
 import json
 import os
+import re
 import resource
 import shutil
 import sys
@@ -22,7 +24,6 @@ STEP = 50e-12
 EDGE = 30e-12
 SHIFT = 10e-12
 CYCLES = 10
-SHIFT_CYCLES = 2
 SPAN_ZEROS = 2
 # BSIM-CMG stalls ("timestep too small") when one step crosses a detector edge or reset.
 # Edges are fastest at ff, so that corner starts at a finer maximum step.
@@ -30,6 +31,13 @@ TIME_STEPS = {"tt": (4e-12, 3e-12), "ss": (4e-12, 3e-12), "ff": (2.5e-12, 2e-12)
 RELEASE_LEAD = 0.5e-9
 SETTLE_MARGIN = 1.1
 SETTLE_EXTRA_CYCLES = 30
+# The settling run ends once the divider's phase has held within LOCK_CHECK_TOLERANCE over
+# the lock rule's span and LOCK_CHECK_CYCLES more, checked every LOCK_CHECK_INTERVAL, and
+# at the latest at SETTLE_CAP times the length that the loop model gives.
+LOCK_CHECK_CYCLES = 24
+LOCK_CHECK_TOLERANCE = 0.95e-12
+LOCK_CHECK_INTERVAL = 4 * PERIOD
+SETTLE_CAP = 1.5
 PRE_ROLL = 6.4e-9
 DIVIDER_SETTLED = 2e-9
 CHARGE_DELAY = 0.8e-9
@@ -45,6 +53,18 @@ TIGHT = "reltol=1e-4 vntol=1e-8 abstol=1e-13"
 
 class LoopError(RuntimeError):
     pass
+
+
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def analysis_seconds(workdir, name):
+    """Analysis time that a run's rusage line printed."""
+    with open(os.path.join(workdir, name + ".log")) as handle:
+        found = ANALYSIS_TIME.findall(handle.read())
+    if not found:
+        raise LoopError(f"{name}: no analysis time in its log")
+    return float(found[-1])
 
 
 def cpu_seconds():
@@ -116,7 +136,7 @@ def settle_length(fit, icp, values, span, offset, error):
     return max(SETTLE_MARGIN * lock, span) + SETTLE_EXTRA_CYCLES * PERIOD
 
 
-def settle_run(workdir, header, netlist, params, result, entry):
+def settle_run(workdir, header, netlist, params, result, entry, kit):
     vdd = params["vdd"]
     values = result["filter"]
     span = SPAN_ZEROS * values["R2"] * values["C2"]
@@ -136,11 +156,11 @@ def settle_run(workdir, header, netlist, params, result, entry):
     compared = behave.divider_edges(delay, 2.5e-9, 2.5e-9 + PERIOD)[0]
     release = compared - RELEASE_LEAD
     codes = level_codes(entry["range_code"], entry["band"], entry["gain_code"], DIVIDE)
-    kit = behave.write_kit(workdir)
 
-    def deck(step, stop=None, data="settle.txt"):
+    def deck(step, stop=None, data="settle.txt", check=None):
         return behave.settle_deck(header, netlist, kit, draws, fit, DIVIDE, capacitance, delay, codes,
-                                  reference_pulse(compared - STEP, vdd), release, stop, step, vmid, data)
+                                  reference_pulse(compared - STEP, vdd), release, stop, step, vmid, data,
+                                  check=check)
 
     # size the run from the voltage that the preset holds, which sets the frequency at release
     run_deck(workdir, "settle_preset", lambda step: deck(step, 20e-12, "settle_preset.txt"))
@@ -148,13 +168,17 @@ def settle_run(workdir, header, netlist, params, result, entry):
                                ["ref", "fdiv", "vctrl", "cpout", "c2", "phase", "up", "dn"])
     held = float(preset["vctrl"][0])
     offset = float(behave.frequency(fit, held)) - DIVIDE * FREF
-    stop = compared + settle_length(fit, entry["icp_a"], values, span, offset, STEP)
-    print(f"settling run to {stop * 1e9:.0f} ns, preset at {held:.4f} V against vmid {vmid:.4f} V, "
-          f"{offset / 1e6:.1f} MHz off, lock judged over {span * 1e9:.1f} ns", flush=True)
+    cap = compared + SETTLE_CAP * settle_length(fit, entry["icp_a"], values, span, offset, STEP)
+    window = span + LOCK_CHECK_CYCLES * PERIOD
+    check = behave.lock_stop(release + window, cap, window, LOCK_CHECK_TOLERANCE / PERIOD, LOCK_CHECK_INTERVAL)
+    print(f"settling run until the phase holds within {LOCK_CHECK_TOLERANCE * 1e12:.2f} ps over "
+          f"{window * 1e9:.1f} ns, at most to {cap * 1e9:.0f} ns; preset at {held:.4f} V against vmid "
+          f"{vmid:.4f} V, {offset / 1e6:.1f} MHz off, lock judged over {span * 1e9:.1f} ns", flush=True)
 
-    step = run_deck(workdir, "settle", lambda step: deck(step, stop))
+    step = run_deck(workdir, "settle", lambda step: deck(step, cap, check=check))
     run = waves.read_wrdata(os.path.join(workdir, "settle.txt"),
                             ["ref", "fdiv", "vctrl", "cpout", "c2", "phase", "up", "dn"])
+    stop = float(run["time"][-1])
     edges, errors = loopmeas.phase_errors(run["time"], run["ref"], run["fdiv"], vdd / 2, PERIOD)
     keep = edges > release
     edges, errors = edges[keep], errors[keep]
@@ -168,7 +192,8 @@ def settle_run(workdir, header, netlist, params, result, entry):
     with open(os.path.join(workdir, "settle.log")) as handle:
         offsets = behave.shown_offsets(handle.read())
     settled = {"locked_cycles": figures["locked_cycles"], "start_error": float(errors[0]), "stop": stop,
-               "preset": held, "compared": compared, "release": release,
+               "cap": cap, "cpu": analysis_seconds(workdir, "settle"), "preset": held, "compared": compared,
+               "release": release,
                "step": step, "span": span, "fit": fit, "capacitance": capacitance, "offsets": offsets,
                "pad": pad}
     if figures["locked_cycles"]:
@@ -316,7 +341,7 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
                   f"tran 0.1p {stop:.6e} 0 {step:.3g}",
                   f"wrdata {data} {' '.join(saved)}",
                   *(f"show {device} : delvtrand" for device in behave.probe_devices(netlist)),
-                  "rusage totiter traniter tranpoints"]
+                  "rusage time totiter traniter tranpoints"]
     lines += ["echo SIMULATION DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -358,11 +383,28 @@ CYCLE_SAVED = ("v(ref_in)", "v(xcore.fdiv)", "v(vctrl)", "v(xcore.cpout)", "v(xc
 CYCLE_NAMES = ["ref", "fdiv", "vctrl", "cpout", "c2", "idd", "ck", "up", "dn"]
 
 
-def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad, offsets):
-    """Ten cycles with every block as transistors, then two short runs with the reference moved."""
+def shifted_reference(first_edge, shifts, vdd):
+    """A reference like reference_pulse's whose k-th rising edge is moved earlier by shifts[k].
+
+    The edges keep the pulse's rise, fall and width, and the source stays low after the last.
+    """
+    points = [(0.0, 0.0)]
+    for index, shift in enumerate(shifts):
+        rise = first_edge + index * PERIOD - shift - EDGE / 2
+        fall = rise + PERIOD / 2
+        if rise <= points[-1][0]:
+            raise LoopError(f"reference edge {index} would start at {rise:g} s")
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+
+
+def cycles_prepare(workdir, header, netlist, kit, bench, params, entry):
+    """The transistor core's start for the cycles runs, which needs nothing of the settling run.
+
+    Returns what cycles_finish needs: the divider edge to compare, the start, the operating
+    point and the ring's frequency with the detector held.
+    """
     vdd = params["vdd"]
-    values = result["filter"]
-    kit = behave.write_kit(workdir, ("BUFx16f_ASAP7_75t_L",))
     codes = level_codes(entry["range_code"], entry["band"], entry["gain_code"], DIVIDE)
     target = DIVIDE * FREF
     vctrl = entry["vctrl_lock_v"]
@@ -371,27 +413,31 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
     # the default-tolerance point (sign-off run, ss, seed 1). A run whose operating point
     # fails is then repeated with that point held by .ic, and every later run starts so too,
     # so that the runs that are compared start alike.
-    pinned = {"on": False}
+    state = {"pinned": False, "codes": codes, "kit": kit, "vdd": vdd}
 
     def tight_run(name, reference, shapes, stop, ic, operating):
+        pinned = state["pinned"]
+
         def deck_for(step):
-            if pinned["on"]:
+            if pinned:
                 return core_deck(header, netlist, kit, codes, reference, shapes, {**operating, **ic}, stop, step,
                                  CYCLE_SAVED, f"{name}.txt", TIGHT)
             return core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, CYCLE_SAVED,
                              f"{name}.txt", TIGHT, operating)
 
         try:
-            return run_deck(workdir, name, deck_for)
+            return run_deck(workdir, name, deck_for), pinned
         except spice.SimError:
             with open(os.path.join(workdir, name + ".log")) as handle:
                 no_point = "operating point could not be simulated" in handle.read()
-            if pinned["on"] or not no_point:
+            if pinned or not no_point:
                 raise
             print(f"{name}: no operating point at the tightened tolerances, repeated with the "
                   f"default-tolerance point held by .ic", flush=True)
-            pinned["on"] = True
-            return run_deck(workdir, name, deck_for)
+            state["pinned"] = pinned = True
+            return run_deck(workdir, name, deck_for), pinned
+
+    state["tight_run"] = tight_run
 
     # Find the divider's edges with the detector held, at the tolerances of the runs below.
     # The transistor ring is measured in the same run, and a ring more than 0.01 % off
@@ -425,19 +471,48 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
         if abs(ring_hz - target) < VCTRL_TOLERANCE * target or attempt == VCTRL_TRIES - 1:
             break
         vctrl += (target - ring_hz) / entry["kvco_hz_v"]
+    state.update(ic=ic, operating=operating, compared=compared, vctrl=vctrl, ring_hz=ring_hz)
+    return state
+
+
+def cycles_finish(workdir, netlist, state, values, spe, pad, offsets):
+    """Ten cycles from the settled state, and beside them a run whose reference swings early then late.
+
+    The swung run moves the first compared reference edge SHIFT early and the second
+    SHIFT late, so one run shows the sign of the correction both ways.
+    """
+    vdd = state["vdd"]
+    compared = state["compared"]
     release = compared - RELEASE_LEAD
     enable = f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})"
+    first = compared - spe - pad
+    base_stop = compared + CYCLES * PERIOD + 0.5e-9
+    swing_stop = compared + PERIOD + CHARGE_DELAY + 0.6e-9
 
-    def shifted_run(name, shift, stop):
-        reference = reference_pulse(compared - spe - pad - shift, vdd)
-        step = tight_run(name, reference, {"pfd_en": enable}, stop, ic, operating)
-        return waves.read_wrdata(os.path.join(workdir, f"{name}.txt"), CYCLE_NAMES), step
+    def run(name, reference, stop):
+        return state["tight_run"](name, reference, {"pfd_en": enable}, stop, state["ic"], state["operating"])
 
-    # ten cycles from the settled state
-    print(f"cycles: ten cycles from {spe * 1e12:.2f} ps", flush=True)
-    main, step = shifted_run("cycles", 0.0, compared + CYCLES * PERIOD + 0.5e-9)
+    # run the ten cycles and the swung run side by side
+    print(f"cycles: ten cycles from {spe * 1e12:.2f} ps, and the reference {SHIFT * 1e12:.0f} ps early "
+          f"then late beside them", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        base_job = pool.submit(run, "cycles", reference_pulse(first, vdd), base_stop)
+        swing_job = pool.submit(run, "cycles_swing", shifted_reference(first, (SHIFT, -SHIFT), vdd), swing_stop)
+        (step, base_pinned), (_, swing_pinned) = base_job.result(), swing_job.result()
+
+    # Runs that are compared must start alike, so a run that kept the nodesets while the
+    # other needed the held point is repeated held.
+    if base_pinned != swing_pinned:
+        if not base_pinned:
+            step, base_pinned = run("cycles", reference_pulse(first, vdd), base_stop)
+        else:
+            _, swing_pinned = run("cycles_swing", shifted_reference(first, (SHIFT, -SHIFT), vdd), swing_stop)
+    main = waves.read_wrdata(os.path.join(workdir, "cycles.txt"), CYCLE_NAMES)
+    swing = waves.read_wrdata(os.path.join(workdir, "cycles_swing.txt"), CYCLE_NAMES)
     with open(os.path.join(workdir, "cycles.log")) as handle:
         behave.same_draws(offsets, behave.shown_offsets(handle.read()), behave.probe_devices(netlist))
+
+    # figures of the ten cycles
     time = main["time"]
     edges, errors = loopmeas.phase_errors(time, main["ref"], main["fdiv"], vdd / 2, PERIOD)
     keep = edges > release
@@ -452,29 +527,25 @@ def cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, pad
     ripple = loopmeas.tone_amplitude(time, main["vctrl"], FREF, start, end, detrend=True)
     power = loopmeas.average_power(time, main["idd"], vdd, start, end)
     figures = {"miscounts": miscounts, "counts": counts, "errors": errors, "spe": float(np.mean(errors)),
-               "held_start": pinned["on"],
-               "start_vctrl": vctrl, "ring_hz": ring_hz,
-               "drift": float(errors[-1] - errors[0]), "ripple": ripple, "power": power, "step": step,
-               "vctrl": float(np.mean(main["vctrl"][(time > start) & (time < end)]))}
+               "held_start": base_pinned, "start_vctrl": state["vctrl"], "ring_hz": state["ring_hz"],
+               "drift": float(errors[-1] - errors[0]), "spe_drift": loopmeas.largest_departure(errors),
+               "ripple": ripple, "power": power, "step": step,
+               "vctrl": float(np.mean(main["vctrl"][(time > start) & (time < end)])),
+               "cpu": {name: analysis_seconds(workdir, name) for name in ("cycles_phase", "cycles", "cycles_swing")}}
     np.savetxt(os.path.join(workdir, "cycles_error.txt"), np.column_stack([edges, errors]))
 
-    # filter charge before the first compared edge and after each
-    samples = [edges[0] - 0.1e-9] + [edge + CHARGE_DELAY for edge in edges[:SHIFT_CYCLES]]
+    # filter charge before the first compared edge and after the first two
+    samples = [edges[0] - 0.1e-9] + [edge + CHARGE_DELAY for edge in edges[:2]]
 
     def charges(run):
         return [float(loopmeas.filter_charge(values, *(np.interp(sample, run["time"], run[key])
                                                        for key in ("cpout", "c2", "vctrl")))) for sample in samples]
 
-    base = charges(main)
-    wrong = 0
-    steps = {}
-    for name, shift, sign in (("cycles_early", SHIFT, 1), ("cycles_late", -SHIFT, -1)):
-        print(f"cycles: reference {abs(shift) * 1e12:.0f} ps {'early' if sign > 0 else 'late'}", flush=True)
-        run, _ = shifted_run(name, shift, edges[SHIFT_CYCLES - 1] + CHARGE_DELAY + 0.1e-9)
-        count, steps[name] = loopmeas.wrong_corrections(base, charges(run), sign)
-        wrong += count
+    if swing["time"][-1] < samples[-1]:
+        raise LoopError(f"the swung run ends at {swing['time'][-1] * 1e9:.3f} ns, before its last charge sample")
+    wrong, steps = loopmeas.wrong_corrections(charges(main), charges(swing), [1, -1])
     figures["wrong_sign"] = wrong
-    figures["charge_steps"] = steps
+    figures["charge_steps"] = {"early": steps[0], "late": steps[1]}
     return figures
 
 
@@ -596,13 +667,24 @@ def main(argv):
             failed.append("the whole loop did not lock")
 
     else:
-        # settle with the behavioural ring and divider
-        settled = settle_run(workdir, header, netlist, params, result, entry)
+        kit = behave.write_kit(workdir, ("BUFx16f_ASAP7_75t_L",))
+        bench = ringsim.Bench(workdir)
+
+        # Settle with the behavioural ring and divider, and meanwhile find the transistor
+        # core's start, which needs nothing of the settling run.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            settling = pool.submit(settle_run, workdir, header, netlist, params, result, entry, kit)
+            bench.balance()
+            prepared = cycles_prepare(workdir, header, netlist, kit, bench, params, entry)
+            settled = settling.result()
         print(f"settle_locked_cycles = {settled['locked_cycles']}")
         print(f"settle_start_error_ps = {settled['start_error'] * 1e12:.2f}")
         print(f"settle_pad_delay_ps = {settled['pad'] * 1e12:.2f}")
         print(f"settle_preset_v = {settled['preset']:.4f}")
         print(f"settle_ns = {settled['stop'] * 1e9:.0f}")
+        print(f"settle_cap_ns = {settled['cap'] * 1e9:.0f}")
+        print(f"settle_time_step_ps = {settled['step'] * 1e12:.1f}")
+        print(f"settle_cpu_s = {settled['cpu']:.1f}")
         print(f"settle_ring_input_ff = {settled['capacitance'] * 1e15:.3f}")
         if settled["locked_cycles"]:
             print(f"settle_spe_ps = {abs(settled['spe']) * 1e12:.3f}")
@@ -613,26 +695,27 @@ def main(argv):
             failed.append("the settling run did not lock")
             spe = float(np.loadtxt(os.path.join(workdir, "settle_error.txt"), ndmin=2)[-1, 1])
 
-        # Compare the model's step response. A model that cannot run leaves its own row
-        # without a value and the transistor runs below still go on.
-        try:
-            agreement, step_cpu = step_compare(workdir, result, entry, settled)
-            print(f"step_error_pct = {agreement:.2f}")
-            print(f"step_model_cpu_s = {step_cpu:.1f}", flush=True)
-        except (svmodel.ModelError, stepmeas.StepError, LoopError) as error:
-            print(f"step_error_pct is not given: {error}", flush=True)
+        # Compare the model's step response beside the ten transistor cycles. A model that
+        # cannot run leaves its own row without a value and the transistor runs still go on.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            stepping = pool.submit(step_compare, workdir, result, entry, settled)
+            cycles = cycles_finish(workdir, netlist, prepared, result["filter"], spe, settled["pad"],
+                                   settled["offsets"])
+            try:
+                agreement, step_cpu = stepping.result()
+                print(f"step_error_pct = {agreement:.2f}")
+                print(f"step_model_cpu_s = {step_cpu:.1f}", flush=True)
+            except (svmodel.ModelError, stepmeas.StepError, LoopError) as error:
+                print(f"step_error_pct is not given: {error}", flush=True)
 
-        # run ten transistor cycles from the settled state
-        bench = ringsim.Bench(workdir)
-        bench.balance()
-        cycles = cycles_runs(workdir, header, netlist, bench, params, result, entry, spe, settled["pad"],
-                             settled["offsets"])
         print(f"divider counts: {cycles['counts']}")
         print(f"phase error (ps): {np.round(cycles['errors'] * 1e12, 2).tolist()}")
         print(f"charge steps against the base run (fC): "
-              f"{ {key: np.round(np.array(value) * 1e15, 3).tolist() for key, value in cycles['charge_steps'].items()} }")
+              f"{ {key: round(value * 1e15, 3) for key, value in cycles['charge_steps'].items()} }")
         print("cycles runs started from the default-tolerance operating point "
               + ("held by .ic" if cycles["held_start"] else "as nodesets"), flush=True)
+        print(f"cycles run analysis times (s): { {key: round(value, 1) for key, value in cycles['cpu'].items()} }")
+        print(f"cycles_cpu_s = {sum(cycles['cpu'].values()):.1f}")
         print(f"cycles_miscounts = {cycles['miscounts']}")
         print(f"cycles_wrong_sign = {cycles['wrong_sign']}")
         print(f"cycles_power_mw = {cycles['power'] * 1e3:.4f}")
@@ -643,6 +726,7 @@ def main(argv):
         if settled["locked_cycles"]:
             print(f"cycles_spe_ps = {abs(cycles['spe']) * 1e12:.3f}")
             print(f"cycles_spe_signed_ps = {cycles['spe'] * 1e12:.3f}")
+            print(f"cycles_spe_drift_ps = {cycles['spe_drift'] * 1e12:.3f}")
             print(f"cycles_ripple_uv = {cycles['ripple'] * 1e6:.3f}")
             print(f"cycles_spur_dbc = {loopmeas.spur_dbc(cycles['ripple'], entry['kvco_hz_v'], FREF):.2f}")
 

@@ -283,13 +283,55 @@ SETTLE_SAVED = ("v(ref_in)", "v(fdiv)", "v(vctrl)", "v(xcore.cpout)", "v(xcore.c
                 "v(xcore.up)", "v(xcore.dn)")
 
 
+def lock_stop(first, stop, window, tolerance, interval, node="p"):
+    """Control lines before and after tran that end the run once the loop holds still.
+
+    From first on, every interval the divider's phase on node (in reference cycles) is
+    checked over the window before the present time, and the run ends as soon as it has
+    moved by less than tolerance (cycles) there, or at stop. The stretches are paused
+    with stop when and resumed, so the run keeps its state and time step throughout.
+    """
+    if not (0 < window < first < stop and tolerance > 0 and interval > 0):
+        raise BehaviourError("the lock check needs 0 < window < first < stop and a positive tolerance and interval")
+    checks = math.ceil((stop - first) / interval) + 2
+    before = [f"stop when time > {first:.6e}"]
+    after = [
+        "let checks = 0",
+        f"while checks < {checks}",
+        "let checks = checks + 1",
+        "let last = time[length(time)-1]",
+        f"if last >= {stop * (1 - 1e-9):.6e}",
+        "break",
+        "end",
+        f"let since = last - {window:.6e}",
+        # a failed meas keeps its old value, so both are reset to a wide swing first
+        "let phase_high = 1",
+        "let phase_low = -1",
+        f"meas tran phase_high max v({node}) from=$&since to=$&last",
+        f"meas tran phase_low min v({node}) from=$&since to=$&last",
+        f"if phase_high - phase_low < {tolerance:.6e}",
+        "echo lock check passed",
+        "break",
+        "end",
+        "delete all",
+        f"let next = last + {interval:.6e}",
+        "stop when time > $&next",
+        "resume",
+        "end",
+        "let settle_end = time[length(time)-1]",
+        "print settle_end checks",
+    ]
+    return before, after
+
+
 def settle_deck(header, netlist, kit, draws, fit, divide, capacitance, delay, codes, reference,
-                release, stop, step, vmid, data="settle.txt", extra=()):
+                release, stop, step, vmid, data="settle.txt", extra=(), check=None):
     """The settling run: bias, detector, pump and filter as transistors, ring and divider behavioural.
 
     codes maps the core's logic inputs (r0, r1, g0 to g3) to levels, reference is the
     reference source's pulse, and release the time at which the preset opens and the
-    detector starts.
+    detector starts. With check, the two lists of lock_stop, the run ends once the loop holds
+    still, and stop is only its longest length.
     """
     lines = ["Synthesizer settling run",
              f".include {header}", f".include {netlist}", f".include {kit}",
@@ -316,10 +358,12 @@ def settle_deck(header, netlist, kit, draws, fit, divide, capacitance, delay, co
               "set num_threads=1",
               "set wr_singlescale",
               f"save {' '.join(SETTLE_SAVED)}",
+              *(check[0] if check else []),
               f"tran 1p {stop:.6e} 0 {step:.3g}",
+              *(check[1] if check else []),
               f"wrdata {data} {' '.join(SETTLE_SAVED)}",
               *(f"show {device} : delvtrand" for device in probe_devices(netlist)),
-              "rusage totiter traniter tranpoints",
+              "rusage time totiter traniter tranpoints",
               "echo SIMULATION DONE",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -92,6 +92,17 @@ def lock_figures(edges, errors, span, period, tolerance=LOCK_TOLERANCE):
             "spe": float(np.mean(errors[start:]))}
 
 
+def largest_departure(errors):
+    """The signed change from the first error to the one furthest from it."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise WaveError("two phase errors or more are needed")
+    if not np.all(np.isfinite(errors)):
+        raise WaveError("a phase error is not finite")
+    change = errors - errors[0]
+    return float(change[np.argmax(np.abs(change))])
+
+
 def tone_amplitude(time, value, frequency, start, stop, detrend=False):
     """Peak amplitude of one tone over whole periods between start and stop.
 
@@ -169,16 +180,19 @@ def wrong_corrections(base, shifted, sign):
     """Cycles whose charge step differs from the base run's with the wrong sign.
 
     base and shifted hold the filter charge before the first compared edge and after each
-    compared edge. A reference moved early must add charge (sign +1), one moved late
-    must take it away (sign -1).
+    compared edge. A reference edge moved early must add charge (sign +1), one moved late
+    must take it away (sign -1). sign is one value for every cycle or one a cycle.
     """
     base = np.asarray(base, dtype=float)
     shifted = np.asarray(shifted, dtype=float)
-    if sign not in (1, -1):
-        raise ValueError("sign must be +1 or -1")
     if base.shape != shifted.shape or base.ndim != 1 or base.size < 2:
         raise WaveError("base and shifted must be equal arrays of two samples or more")
     if not (np.all(np.isfinite(base)) and np.all(np.isfinite(shifted))):
         raise WaveError("a charge sample is not finite")
+    signs = np.broadcast_to(np.asarray(sign), (base.size - 1,)) if np.ndim(sign) == 0 else np.asarray(sign)
+    if signs.shape != (base.size - 1,):
+        raise ValueError(f"{signs.size} signs for {base.size - 1} charge steps")
+    if not np.all((signs == 1) | (signs == -1)):
+        raise ValueError("every sign must be +1 or -1")
     steps = np.diff(shifted) - np.diff(base)
-    return int(np.count_nonzero(sign * steps <= 0)), steps.tolist()
+    return int(np.count_nonzero(signs * steps <= 0)), steps.tolist()

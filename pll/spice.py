@@ -16,6 +16,9 @@ WIDTH = re.compile(r"\s[Ww]=\S+")
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 
+PAUSE = re.compile(r"^doAnalyses: [^\n]*\n\s*(?:tran )?simulation interrupted$", re.MULTILINE)
+
+
 class SimError(RuntimeError):
     pass
 
@@ -144,9 +147,13 @@ def run(deck, workdir, name):
         handle.write(text)
     if result.returncode != 0:
         raise SimError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    # A transient paused by stop when reports the pause through doAnalyses, with the last
+    # message left over from a rejected step or with "pause requested", and then says that
+    # it was interrupted, which ngspice says for a pause only.
+    checked = PAUSE.sub("", text)
     for bad in ("Timestep too small", "simulation(s) aborted", "doAnalyses:", "Error:",
                 "error:", "Could not find", "unknown subckt", "Unknown model"):
-        if bad in text:
+        if bad in checked:
             raise SimError(f"{name}: '{bad}' in {log}")
     if DONE not in text:
         raise SimError(f"{name}: run did not finish, see {log}")

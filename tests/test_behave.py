@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from pll import behave
+from pll import behave, spice
 
 POINTS = [[0.35, 3.85e9], [0.375, 3.925e9], [0.40, 4.0e9], [0.425, 4.075e9], [0.45, 4.15e9]]
 FILTER = {"C1": 0.56e-12, "R2": 13.22e3, "C2": 10.86e-12, "R3": 18.89e3, "C3": 0.112e-12}
@@ -165,3 +165,39 @@ def test_ring_and_divider_lines():
     print("at the fit's centre the divider runs at the reference rate")
     assert evaluate(rate, 0.40) == pytest.approx(0, abs=1)
     assert evaluate(rate, 0.41) == pytest.approx(3e9 * 0.01 / 16)
+
+
+def decaying_phase_deck(tolerance, stop=1e-6):
+    """A phase node that decays as exp(-t / 100 ns), run under the lock check."""
+    before, after = behave.lock_stop(100e-9, stop, 50e-9, tolerance, 20e-9)
+    lines = ["Lock check on a decaying phase", "bp p 0 v=exp(-time/100n)", "rp p 0 1k", ".control",
+             "set num_threads=1", *before, f"tran 0.1n {stop:.6e} 0 1n", *after,
+             "echo SIMULATION DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settle_end(tmp_path, name, deck):
+    values = spice.measures(spice.run(deck, str(tmp_path), name))
+    assert "settle_end" in values, "the lock check printed no end time"
+    return values["settle_end"]
+
+
+def test_lock_stop_ends_once_the_phase_holds(tmp_path):
+    print("exp(-t / 100 ns) moves by less than 0.01 over 50 ns from 417 ns on, checked every 20 ns")
+    end = settle_end(tmp_path, "decay", decaying_phase_deck(0.01))
+    assert 417e-9 < end < 441e-9
+    print("half the tolerance holds 69 ns later")
+    later = settle_end(tmp_path, "decay_half", decaying_phase_deck(0.005))
+    assert 486e-9 < later < 510e-9
+
+
+def test_lock_stop_runs_to_the_end_when_the_phase_never_holds(tmp_path):
+    deck = decaying_phase_deck(0.01, stop=300e-9)
+    assert settle_end(tmp_path, "short", deck) == pytest.approx(300e-9)
+
+
+def test_lock_stop_rejects_a_bad_window():
+    with pytest.raises(behave.BehaviourError):
+        behave.lock_stop(100e-9, 1e-6, 200e-9, 0.01, 20e-9)
+    with pytest.raises(behave.BehaviourError):
+        behave.lock_stop(100e-9, 1e-6, 50e-9, 0, 20e-9)

@@ -230,6 +230,23 @@ def test_miscounts_garbled():
         loopmeas.miscounts(ring[20:], divider, 16)
 
 
+def test_largest_departure():
+    print("errors that fall 3 ps and come back partway")
+    errors = np.array([10.0, 9.0, 7.0, 8.5, 9.5]) * 1e-12
+    assert loopmeas.largest_departure(errors) == pytest.approx(-3e-12)
+    print("the same errors reversed, where the last one departs most")
+    assert loopmeas.largest_departure(errors[::-1]) == pytest.approx(-2.5e-12)
+    print("a rise outweighs a smaller fall")
+    assert loopmeas.largest_departure([0.0, -1e-12, 2e-12]) == pytest.approx(2e-12)
+
+
+def test_largest_departure_garbled():
+    with pytest.raises(WaveError):
+        loopmeas.largest_departure([1e-12])
+    with pytest.raises(WaveError):
+        loopmeas.largest_departure([1e-12, np.nan])
+
+
 def test_wrong_corrections_sign():
     print("early reference adds 0.2 fC a cycle against the base run")
     base = np.array([0.0, 0.05e-15, 0.1e-15, 0.15e-15])
@@ -247,7 +264,24 @@ def test_wrong_corrections_sign():
     assert steps[1] == pytest.approx(-0.1e-15)
 
 
+def test_wrong_corrections_sign_by_cycle():
+    print("reference early at the first edge and late at the second")
+    base = np.array([0.0, 0.05e-15, 0.1e-15])
+    swung = base + np.array([0.0, 0.2e-15, 0.02e-15])
+    count, steps = loopmeas.wrong_corrections(base, swung, [1, -1])
+    assert count == 0
+    assert steps == pytest.approx([0.2e-15, -0.18e-15])
+    print("the same run with the signs swapped, and with one sign for both")
+    assert loopmeas.wrong_corrections(base, swung, [-1, 1])[0] == 2
+    assert loopmeas.wrong_corrections(base, swung, 1)[0] == 1
+    assert loopmeas.wrong_corrections(base, swung, -1)[0] == 1
+
+
 def test_wrong_corrections_garbled():
+    with pytest.raises(ValueError):
+        loopmeas.wrong_corrections([0.0, 1.0, 2.0], [0.0, 2.0, 3.0], [1])
+    with pytest.raises(ValueError):
+        loopmeas.wrong_corrections([0.0, 1.0, 2.0], [0.0, 2.0, 3.0], [1, 0])
     with pytest.raises(WaveError):
         loopmeas.wrong_corrections([0.0, 1.0], [0.0, 1.0, 2.0], 1)
     with pytest.raises(WaveError):

@@ -48,3 +48,35 @@ def test_seeded_header_replaces_the_seed(tmp_path):
     text = open(copy).read()
     assert ".option seed=4" in text and "seed=1" not in text
     assert ".param vtsigma=0.015" in text
+
+
+class FakeRun:
+    def __init__(self, text):
+        self.returncode = 0
+        self.stdout = text
+        self.stderr = ""
+
+
+PAUSED = """9 : condition met: stop  when time > 3.8668e-07
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+10: condition met: stop  when time > 4.02681e-07
+doAnalyses: pause requested
+
+simulation interrupted
+SIMULATION DONE
+"""
+
+
+def test_run_passes_a_paused_and_resumed_transient(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: FakeRun(PAUSED))
+    assert "SIMULATION DONE" in spice.run("* deck\n", str(tmp_path), "paused")
+
+
+@pytest.mark.parametrize("ending", ["tran simulation(s) aborted", "Error: no such vector"])
+def test_run_fails_an_analysis_error_that_is_not_a_pause(tmp_path, monkeypatch, ending):
+    text = f"doAnalyses: Too many iterations without convergence\n\n{ending}\nSIMULATION DONE\n"
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: FakeRun(text))
+    with pytest.raises(spice.SimError):
+        spice.run("* deck\n", str(tmp_path), "failed")

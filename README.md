@@ -218,13 +218,23 @@ The loop bench is split as the specification allows. The settling run has the de
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
 block runs at the corner (frequency against vctrl at the locked band, the ring's control
 input capacitance and the divider delay). It starts from the preset with a 50 ps phase
-error and runs until the error has varied by less than 1 ps over two zero time constants.
+error. The loop counts as locked once the error has varied by less than 1 ps over two zero
+time constants, and the run stops as soon as the behavioural divider's phase has held
+within 0.95 ps over that span and 24 cycles more, which leaves at least 20 locked cycles.
+ngspice checks this itself every four cycles, pausing the transient with `stop when` and
+going on with `resume`, and 1.5 times the loop model's length bounds the run.
+
 The cycles run has every block as transistors for ten reference cycles, started at the
-settled state with vctrl where the transistor ring runs at N fref, and two short runs with
-the reference 10 ps early and 10 ps late check the sign of the correction. Phase error and
-spur are printed only for a locked loop, over the locked stretch, and the bench fails
-otherwise. The spur is 20 log10(Kvco A/(2 fref)) for a control ripple of peak A at 250 MHz
-in the cycles run, which is printed beside it.
+settled state with vctrl where the transistor ring runs at N fref. A short run beside it
+moves the first compared reference edge 10 ps early and the second 10 ps late, and the
+filter charge after each edge must move the right way against the cycles run. The cycles
+run starts at the settling run's phase error, so its first error equals that figure, and
+cycles_spe_drift_ps gives the largest change from it over the ten cycles. The settling run
+and the start of the cycles runs go side by side, and so do the two cycles runs.
+
+Phase error and spur are printed only for a locked loop, over the locked stretch, and the
+bench fails otherwise. The spur is 20 log10(Kvco A/(2 fref)) for a control ripple of peak A
+at 250 MHz in the cycles run, which is printed beside it.
 
 ## Open items
 
