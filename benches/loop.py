@@ -26,7 +26,8 @@ SHIFT = 10e-12
 CYCLES = 10
 SPAN_ZEROS = 2
 # BSIM-CMG stalls ("timestep too small") when one step crosses a detector edge or reset.
-# Edges are fastest at ff, so that corner starts at a finer maximum step.
+# Edges are fastest at ff, so that corner starts at a finer maximum step: the settling
+# deck at ff stalled at the reference pad within 33 ns at 3 and 4 ps.
 TIME_STEPS = {"tt": (4e-12, 3e-12), "ss": (4e-12, 3e-12), "ff": (2.5e-12, 2e-12)}
 RELEASE_LEAD = 0.5e-9
 SETTLE_MARGIN = 1.1

@@ -211,7 +211,7 @@ pump_msb_switch, which runs the model bench again at every corner. The whole CI 
 (loop bench 1736 / 2809 / 2907 CPU s against 2616 / 3265 / 3337 before), and the model
 bench gained the preset run, the model's lock runs (25 to 32 CPU s) and the noise budget
 (152 to 161 CPU s). Most of the time is still the loop bench's settling run at a 4 ps
-step (2.5 ps at ff); the record "CPU time of the whole CI run" holds three attempts to cut
+step (2.5 ps at ff); the record "CPU time of the whole CI run" holds the attempts to cut
 it.
 
 The loop bench is split as the specification allows. The settling run has the detector,
@@ -265,14 +265,17 @@ operating point then failed at the tightened tolerances even from the default-to
 nodesets. Such a run is now repeated with that point held by `.ic`, which the ss cycles
 runs of the sign-off run needed, and the bench prints which start its cycles runs took.
 
-The whole CI run is over its budget of 90 CPU minutes and 30 minutes on 8 cores (see the
-table above). The record "CPU time of the whole CI run" holds three attempts: shorter ring
-runs and the split loop bench; longer steps in the settling run, which stall BSIM-CMG at
-every step over 4 ps that was tried, with gear, KLU, looser tolerances, kit-cell receivers
-and even with gate tunnelling off in a copy of the model; and a settling run sized at 1.1
-times the loop model's lock time in place of 1.3 times. The settling runs alone still need
-about 70 CPU minutes, so the row stays open until the preset offset is mended and the
-settling deck gets cheaper.
+The whole CI run took 236 CPU minutes in the sign-off run above and 156 in a fresh clone,
+against a limit of 180 and an aim of 120, and the planned benches add about 50. The record
+"CPU time of the whole CI run" holds four attempts: shorter ring runs and the split loop
+bench; longer steps in the settling run, which stall BSIM-CMG at every step over 4 ps that
+was tried (and over 2.5 ps at ff), with gear, KLU, looser tolerances, kit-cell receivers
+and even with gate tunnelling off in a copy of the model; a settling run sized at 1.1
+times the loop model's lock time in place of 1.3 times; and a settling run that stops once
+the lock rule holds, with two cycles runs in place of three, which took the loop bench
+from 1736 to 1485 CPU s at tt and from 2907 to 2364 CPU s at ff (ss not run yet). The
+settling runs are still most of the loop bench, so the row stays open until the loop
+settles faster or the settling deck gets cheaper.
 
 The whole transistor loop from the preset at tt (`make loop-whole`, schematic, seed 1,
 1268 ns at a 4 ps step, with the one-phase preset of the previous revision, not run again

@@ -1,8 +1,10 @@
 # CPU time of the whole CI run
 
-The plan's budget: the whole CI run within 90 CPU minutes, and within 30 minutes on 8
-cores, because CI may run on a machine with 2 cores and stops at two hours. The own
-pending row ci_cpu_budget holds it while it is missed.
+The plan's budget: the whole CI run within 180 CPU minutes (120 as the aim), and within
+30 minutes on 8 cores where the loop allows, because CI may run on a machine with 2 cores
+and stops at two hours. It was 90 CPU minutes until the plan's revision, which attempts 1
+to 3 below were measured against. The own pending row ci_cpu_budget holds it while it is
+missed.
 
 ## Attempt 1: shorter ring runs and a split loop bench
 
@@ -51,13 +53,77 @@ Result: sign-off run of this version (schematic, seed 1): settling runs of 1268 
 CI run took 237 CPU minutes and 70 minutes on 8 cores, with one other simulation sharing
 the machine. The budget stays missed.
 
+## Attempt 4: a settling run that stops at lock, and two cycles runs
+
+The settling run's points are most of the loop bench (about 940,000 of its million time
+points in the sign-off run), and its step cannot grow, so this attempt cuts points.
+
+The settling run now stops once the lock rule can be met, in place of running to a length
+sized in advance from the loop model. ngspice 45 pauses a transient with `stop when time >
+t` and continues it with `resume`, keeping the state and the time step, so the control
+block checks the behavioural divider's phase (node p, in reference cycles) every four
+cycles. The run ends once the phase has held within 0.95 ps over two zero time constants
+and 24 cycles more, which leaves at least 20 cycles that the bench's own rule (less than
+1 ps over two zero time constants, judged on the measured edges) counts as locked. The
+bound is 1.5 times the model's length. A transient split into separate runs would lose the
+state between segments, and a tighter model margin still has to cover the model's error,
+so the run judges itself. The pause is reported as `doAnalyses:` followed by "simulation
+interrupted", which the run helper now accepts while it still fails an aborted run.
+
+The ff run was tried at longer steps on the settling deck at ff (schematic, seed 1, the
+previous fixed length): at 4 ps it stopped with "timestep too small" at 8.09 ns and at
+3 ps at 32.1 ns, both at node ref_in, so ff stays at 2.5 ps.
+
+The cycles runs went from three to two. The early and late runs became one run whose
+reference moves 10 ps early at the first compared edge and 10 ps late at the second, and
+the filter charge after each edge must move the right way against the cycles run. The
+cycles run and this run go side by side, and the settling run goes beside the cycles
+runs' start (bias balance, operating point and the divider phase runs), which needs
+nothing of the settling run.
+
+| Run | Corner | Before | After |
+|---|---|---|---|
+| settling run | tt | 806 ns, 204,000 points, about 966 CPU s | 723 ns, 183,011 points, 867 CPU s, 26 locked cycles |
+| settling run | ff | 881 ns, 354,983 points, about 1600 CPU s | 775 ns, 312,338 points, 1409 CPU s, 27 locked cycles |
+| early and late runs | tt | two runs, about 149 CPU s | one run, 74 CPU s |
+| early and late runs | ff | two runs, about 265 CPU s | one run, 133 CPU s |
+| loop bench | tt | 1736 CPU s | 1485 CPU s, 21.6 minutes |
+| loop bench | ff | 2907 CPU s | 2364 CPU s, 34.9 minutes |
+
+Before is the sign-off run of the previous version (schematic, seed 1), except the ff
+settling run's length and points, which come from that version's settling deck run alone
+at ff (schematic, seed 1). The per-run CPU time of the previous version was not printed, so
+its settling and shifted runs are given at the rate of the run after. After is the loop
+bench of this version at tt and at ff (schematic, seed 1), with ngspice's own analysis
+time for each run and the bench's cpu_s line. The wall times are those of a machine that
+other simulations shared. Every loop row stayed met at both corners:
+
+| Figure | tt | ff |
+|---|---|---|
+| settle_locked_cycles | 26 | 27 |
+| settle_spe_ps | 2.666 | 1.011 |
+| step_error_pct | 12.64 | 18.38 |
+| cycles_miscounts | 0 | 0 |
+| cycles_wrong_sign | 0 | 0 |
+| cycles_spe_ps | 1.105 | 0.533 |
+| cycles_spe_drift_ps | 7.592 | 2.916 |
+| cycles_spur_dbc | -82.21 | -87.97 |
+| cycles_power_mw | 2.7118 | 3.9212 |
+
+The ss corner was not run with this version.
+
+Result: the settling run is a tenth shorter at tt and at ff, and the loop bench took 14 %
+less CPU at tt and 19 % less at ff, about 800 CPU s over the two. The runs side by side
+cut its wall time, not its CPU.
+
 ## Why the row stays open
 
-At a 4 ps step the settling runs alone take about 1.2 CPU s a nanosecond at tt and more at
-ff (2.5 ps), so the three settling runs need some 70 CPU minutes, and the cycles runs,
-ring, divider, pump, model bench and the two planted faults add more than 60. Most of the
-settling time is the frequency error that the preset leaves (57 to 60 mV above vmid at
-seed 1, row preset_offset): with the preset on frequency the model's lock times fall to
-616 / 788 / 516 ns. Meeting the budget needs the preset offset mended and then either a
-cheaper settling deck or fewer transistor-level corners in CI, which the specification's
-corner rows do not allow.
+The preset now holds vctrl within a few millivolts of vmid, so most of a settling run is
+the lock rule itself: at tt the error stops moving by 1 ps after about 330 ns, and the rule
+then needs two zero time constants (287 ns) and 20 cycles of it. At a 4 ps step (2.5 ps at
+ff) the three settling runs still take most of the loop bench, and the cuts of attempt 4
+save about a tenth of each settling run and one short transistor run a corner. With the
+noise runs at three bands, the corrector bench and the flow still to come (about 50 CPU
+minutes), the whole CI run stays near the limit of 180 CPU minutes and over the aim of
+120. Further cuts need a loop that settles faster (a calibrated gain at ss) or a cheaper
+settling deck.
