@@ -211,20 +211,30 @@ pump_msb_switch, which runs the model bench again at every corner. The whole CI 
 (loop bench 1736 / 2809 / 2907 CPU s against 2616 / 3265 / 3337 before), and the model
 bench gained the preset run, the model's lock runs (25 to 32 CPU s) and the noise budget
 (152 to 161 CPU s). Most of the time is still the loop bench's settling run at a 4 ps
-step (2.5 ps at ff); the record "CPU time of the whole CI run" holds three attempts to cut
+step (2.5 ps at ff); the record "CPU time of the whole CI run" holds the attempts to cut
 it.
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
 block runs at the corner (frequency against vctrl at the locked band, the ring's control
 input capacitance and the divider delay). It starts from the preset with a 50 ps phase
-error and runs until the error has varied by less than 1 ps over two zero time constants.
+error. The loop counts as locked once the error has varied by less than 1 ps over two zero
+time constants, and the run stops as soon as the behavioural divider's phase has held
+within 0.95 ps over that span and 24 cycles more, which leaves at least 20 locked cycles.
+ngspice checks this itself every four cycles, pausing the transient with `stop when` and
+going on with `resume`, and 1.5 times the loop model's length bounds the run.
+
 The cycles run has every block as transistors for ten reference cycles, started at the
-settled state with vctrl where the transistor ring runs at N fref, and two short runs with
-the reference 10 ps early and 10 ps late check the sign of the correction. Phase error and
-spur are printed only for a locked loop, over the locked stretch, and the bench fails
-otherwise. The spur is 20 log10(Kvco A/(2 fref)) for a control ripple of peak A at 250 MHz
-in the cycles run, which is printed beside it.
+settled state with vctrl where the transistor ring runs at N fref. A short run beside it
+moves the first compared reference edge 10 ps early and the second 10 ps late, and the
+filter charge after each edge must move the right way against the cycles run. The cycles
+run starts at the settling run's phase error, so its first error equals that figure, and
+cycles_spe_drift_ps gives the largest change from it over the ten cycles. The settling run
+and the start of the cycles runs go side by side, and so do the two cycles runs.
+
+Phase error and spur are printed only for a locked loop, over the locked stretch, and the
+bench fails otherwise. The spur is 20 log10(Kvco A/(2 fref)) for a control ripple of peak A
+at 250 MHz in the cycles run, which is printed beside it.
 
 ## Open items
 
@@ -255,14 +265,17 @@ operating point then failed at the tightened tolerances even from the default-to
 nodesets. Such a run is now repeated with that point held by `.ic`, which the ss cycles
 runs of the sign-off run needed, and the bench prints which start its cycles runs took.
 
-The whole CI run is over its budget of 90 CPU minutes and 30 minutes on 8 cores (see the
-table above). The record "CPU time of the whole CI run" holds three attempts: shorter ring
-runs and the split loop bench; longer steps in the settling run, which stall BSIM-CMG at
-every step over 4 ps that was tried, with gear, KLU, looser tolerances, kit-cell receivers
-and even with gate tunnelling off in a copy of the model; and a settling run sized at 1.1
-times the loop model's lock time in place of 1.3 times. The settling runs alone still need
-about 70 CPU minutes, so the row stays open until the preset offset is mended and the
-settling deck gets cheaper.
+The whole CI run took 236 CPU minutes in the sign-off run above and 156 in a fresh clone,
+against a limit of 180 and an aim of 120, and the planned benches add about 50. The record
+"CPU time of the whole CI run" holds four attempts: shorter ring runs and the split loop
+bench; longer steps in the settling run, which stall BSIM-CMG at every step over 4 ps that
+was tried (and over 2.5 ps at ff), with gear, KLU, looser tolerances, kit-cell receivers
+and even with gate tunnelling off in a copy of the model; a settling run sized at 1.1
+times the loop model's lock time in place of 1.3 times; and a settling run that stops once
+the lock rule holds, with two cycles runs in place of three, which took the loop bench
+from 1736 to 1485 CPU s at tt and from 2907 to 2364 CPU s at ff (ss not run yet). The
+settling runs are still most of the loop bench, so the row stays open until the loop
+settles faster or the settling deck gets cheaper.
 
 The whole transistor loop from the preset at tt (`make loop-whole`, schematic, seed 1,
 1268 ns at a 4 ps step, with the one-phase preset of the previous revision, not run again
