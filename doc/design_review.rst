@@ -286,9 +286,8 @@ Cases met while closing the loop
        tt, seed 1, N = 14), because vbn sets the whole range current and, in the budget's
        referral, moves the frequency about ten times as much as vctrl, and neither vbn nor
        vmid is filtered at the ring.
-     - Open. A low-pass of about 1 MOhm and 2 pF on vbn and vmid at the ring, bypassed
-       while the preset is closed, takes the bias term to 2.9 ps in the budget, and the
-       ring's own 5.2 ps is then what is left.
+     - The cell bfilt puts 1 MOhm and 10 pF on vbn and vmid at the ring, bypassed while
+       the preset is closed (finding 26 of the next review).
      - Row jitter and the record "Integrated jitter".
    * - 11
      - In the settling runs the filter takes 1.22 times the pump's DC current per
@@ -301,3 +300,108 @@ Cases met while closing the loop
        detector, and the charge-step calibration, which holds the pump on for 8 cycles,
        must aim at that gain.
      - Row model_agreement at every corner and the own pending row pump_pulse_gain.
+
+Review of the logic, the model and every corner
+-----------------------------------------------
+
+The loop, the logic and the model were reviewed once they met 27 of 36 rows at tt, ss and
+ff, by reading the cells, benches, logic and budget, by a logic-bench sweep with the model
+changed, by the noise budget split by device group, and by short runs of the settling deck.
+The plan was revised after it, and the revised plan was reviewed again (findings 29 to 34).
+Findings 30 to 32 belong to the logic's gain calibration, which is not built yet, and stay
+open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The band search counted while the preset buffer drove the filter, 53 to 60 mV above
+       vmid at seed 1. With that level in the model, a sweep of ring scale from 0.90 to 1.10
+       picked one band low at 14 of 51 scales.
+     - wrong band, lock_time
+     - The search starts when the filter is tied to vmid, and the band windows wait 80
+       cycles of the tie (its time constant in the core is 129 ns). The model drives the
+       filter to the core's level with drive high (0.4898 V against vmid 0.4331 V at tt).
+     - Logic bench case band_sweep (51 scales, the nearest band or either band within 0.1 of
+       a spacing of the midpoint), row lock_time at tt, ss and ff.
+   * - 21
+     - No case exercised the refinement. A 32-cycle count of exactly 32 sent the search to
+       the final window 1.9 bands off, which then moved only one band.
+     - band search can regress unseen
+     - The final window moves the band by its whole count error. Four cases place the
+       target two to four bands from the seed, 0.2 to 0.85 of a spacing from a band.
+     - Logic bench cases refine_up_2, refine_up_4, refine_down_3, refine_down_4, and the
+       planted fault logic_final_move (3 failures).
+   * - 22
+     - vctrl fell 51 mV when the reference stopped, because the watchdog took 8 fdiv cycles
+       and a synchroniser.
+     - vctrl lost, longer relock
+     - The watchdog samples both reference edges on the falling fdiv edge and holds the
+       detector on the next rising edge.
+     - Logic bench case ref_stop: held after 2 fdiv cycles, a drop of 8.6 mV against the
+       25.7 mV of three divider cycles of DN.
+   * - 23, 34
+     - With no reference from power-on, the watchdog stayed in reset and err stayed low.
+     - wrong error output
+     - A second watchdog path, reset by rst_n alone and clocked by the ring's tap divided
+       by 16 (logic input tap_slow), runs while the divider is held. The transistor core
+       has no such output yet, so only the model drives it.
+     - Reset test case without a reference (err must end high); the core's output is
+       listed in signoff/pending as tap_slow_output.
+   * - 24
+     - The cycles runs start at the settling run's phase error, so static_phase_error_cycles
+       repeats that figure.
+     - margin reading
+     - The loop bench prints the drift over the ten cycles beside it.
+     - Loop bench figure cycles_spe_drift_ps, README.
+   * - 25
+     - The budget referred every control device to vctrl through vsn, which overstated the
+       mirror diodes by 2.5 times, and measured every N at the N = 16 band.
+     - jitter figure off
+     - Each device group is referred through the ring's measured sensitivity to its own node
+       (sum, vsn, vbn, vmid, vctrl), and each N is measured at its own band.
+     - Known-answer tests of the referral in tests/test_noise.py, the jitter row.
+   * - 26
+     - Bias lines 10.5 ps, the ring's reference branch (mirror ratio 17) 5.1 ps, and a
+       buffer with minimum-size stages.
+     - blocks jitter
+     - The cell bfilt (1 MOhm and 10 pF on vbn and vmid, bypassed with the preset), a ring
+       with a mirror ratio of 2.2 and stages of twice the size, a buffer with no minimum
+       stage, counted stage by stage.
+     - Row jitter at tt, ss and ff and the phase noise by source.
+   * - 27, 33
+     - The settling runs were about 940,000 of the loop bench's million points, and the
+       whole CI run took 156 to 236 CPU minutes.
+     - CI on 2 cores
+     - The settling run ends once the lock rule holds, the cycles runs are two, side by side
+       with the settling run.
+     - The CI run's own CPU time (printed by .ci/run), the record "CPU time of the whole CI
+       run", attempt 4.
+   * - 28
+     - At ss every N needs the top gain code.
+     - gain_product margin
+     - Open until the 5-bit gain code of the logic's calibration. Re-weighting the pump's
+       copy legs cannot give a spare step at both ends, because a larger range 1 leg pushes
+       ff below code 0.
+     - Row gain_product, codes per corner and N on the model bench.
+   * - 29
+     - The bias low-pass capacitors charged through the bias alone, in 0.5 to 1.5 us.
+     - lock_time, bias start
+     - A follower pull-up on each filtered line while boost is high (the first 64 cycles of
+       the drive phase). The vmid pull-up is kept at 2 fins, below the plan's 50 uA, because
+       a stronger one overshoots vmid by 37 mV, which the bias's diode cannot pull back
+       within the next 64 cycles at ss.
+     - Start-up deck (rows bias_start_time and bias_start_current, settling of each line
+       after boost), make bias-loop (margin with 10 pF on vbn).
+   * - 30, 31, 32
+     - The charge step drives cpout past compliance, a one-sided step is biased, and the
+       lock-time budget did not add up.
+     - gain_product, lock_time
+     - Open with the logic's gain calibration.
+     - signoff/pending row gain_calibration.

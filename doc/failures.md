@@ -18,6 +18,13 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Band 16 ran slower than band 15 at ss.** Every band run started from the balance point's node voltages, taken at band 16, so the gate of the largest bank switch started at 0 V in bands 0 to 15 and charged during the measured periods. Each run now solves its bank and DAC nodes in its own operating point.
 - **Kvco read 6 % high at ff** when one of its two runs fell back to a 2 ps step. Both points are now rerun at one step.
 - **tt and ff share a range code**, so the ring's own gain law leaves Icp Kvco at 1.55 of tt at ff (attempts 2 and 3 of the gain product record).
+- **Six draws ahead of the ring moved band 16 at tt from 3.361 to 2.508 GHz** (seed 1), when the bias low-pass cell was first placed between the bias and the ring. The ring's frequency depends strongly on its own offsets, so the cell now comes last in every deck, and every other block keeps the offsets it drew before.
+- **The bias low-pass held a DC drop.** The ring's gate tunnelling current (about 1.2 nA) and the decks' 1 GOhm shunts drop 1.3 to 1.8 mV across each 1 MOhm, which slows the ring by about 1 % once the bypass opens, after the band is chosen. This is open (bias_filter_drift in the pending list).
+- **A strong vmid pull-up overshot.** A follower strong enough for 50 uA near vmid overshot it by 37 mV at tt, which the bias's diode needs over 256 ns to pull back at ss. The follower was cut to 2 fins.
+- **The ring noise run returned a branch current of -3.8e29 A** at one of its 36 held points once the ring's gates sat on the 1 MOhm lines (tt, seed 1), which made the ring term 127264 ps. That deck now pivots with pivrel=1e-2.
+- **A band midway between two at vmid broke the typical bandwidth** of the rescaled ring. N = 16 locked 26 mV above vmid, where Kvco is 12 % higher, and the model bench read 5.80 MHz against 5.5. The fixed load now centres band 24 on 4.0 GHz at vmid at tt.
+- **The seed table took range 2 at tt** with the rescaled ring, because range 2's lowest band came nearest 4.5 GHz. The r1 leg now puts range 2 above 4.6 GHz at tt.
+- **The slow-ring case of the logic bench lost its scenario** with the rescaled ring's parameters, because range 3 at half speed reached N fref. The case now scales the ring by 0.45, and its own precondition check caught the change.
 
 ## Charge pump
 
@@ -44,6 +51,10 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The output stopped toggling at all ones** when bit 7 was spread over three stages. Bit 7 now spans two stages with smaller legs.
 - **A failed meas voided the sweep deck**, and a `<` inside a control `let` was read as a redirection. The deck counts output edges before it measures and uses `lt` and `gt`.
 - **Backward steps of up to 1.6 ps at the major carries at ss**, and no output at all ones at ss. These are open.
+- **The buffer's noise was an upper bound** that held stage6 with predrive and out together, so predrive sat in its high-gain region and its noise reached out amplified (2.34 ps at tt against 0.18 ps counted stage by stage). The detector inputs had the same two-stage bound. Each inverter is now held alone at its own switching point with its load.
+- **Minimum-size stages in the clock path.** Stages 3 to 6 had one-fin mains. They now have four fins, the predrive eight and the output 24/28.
+- **The trim sweep drove the buffer from two kit INVx2 cells and its trim gates from DC sources.** The stand-in inflated the first stage's weights (bit 0 0.52 ps against 0.35 ps with a copy of the ring's tap). The deck now drives the buffer from a copy of the tap and the trim bits through 1 kOhm and 0.5 fF.
+- **The carries with the upper bits set step backward or too far** (-0.32 to +2.23 ps at ss, -1.11 to +1.14 ps at ff), because the upper bits change the lower bits' weights by up to 3.4 times. This is open with the corrector bench.
 
 ## Detector and divider
 
@@ -87,3 +98,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The band search took seven 32-cycle windows at ff**, and the model locked N = 15 at 2882 ns against the 3000 ns limit (model bench, ff, seed 1). A count there is worth about 2.5 bands against the 1.5 that the jump takes from the typical seeds, so the search stepped one band a window for five windows. The first step window now re-jumps once along the line through its count and the range window's when it is 2 or more counts off, which puts the worst N at ff at 2534 ns (the same model parameters).
 - **The first re-jump clamped at band 31 measured the same band again** at ss (N = 17, 2610 ns in place of 2346 ns), because the line pointed past the end of the bank. A re-jump that lands on the band it starts from is now a plain step, which moves to the next range at the end band.
 - **The cycles runs' operating point failed at ss** after the pump gained its preset switches (sign-off run, ss, seed 1): the tightened tolerances did not converge even from the nodesets of the default-tolerance point, so the loop bench stopped and its ss rows had no value. A run whose operating point fails is now repeated with that point held by `.ic`, and the bench prints which start its cycles runs took.
+- **Counts during the drive phase.** The search counted while the preset buffer drove the filter, so a model with that drive level picked one band low at 14 of 51 ring scales. Band windows now wait for 80 cycles of the tie.
+- **A one-band final move.** A first count of exactly 32 sent the search to the final window 1.9 bands off, which moved one band and ended a band off (case refine_up_2). The final window now moves by its whole count error.
+- **The tie's speed was taken from a cell comment** (60 ns). In the core the tie settles with 129 ns, so 48 cycles of wait left the band windows about 12 mV off. The wait is 80 cycles and the model's tie has 130 ns.
+- **A slow watchdog.** It needed 8 fdiv cycles and a synchroniser, and vctrl fell 51 mV after the reference stopped. It now samples both reference edges on fdiv and holds the detector within three divider cycles.
+- **No error without a reference at power-on.** The watchdog was reset with the held divider. A second path, reset by rst_n alone and clocked by the ring's tap divided by 16, now sets err.
+- **The ring's frequency periods alternate by 0.6 ps** with the prescaler's phase, so the noise budget's sensitivity windows with an odd count of periods read it as drift. The windows are cut to whole pairs.
