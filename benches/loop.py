@@ -288,20 +288,34 @@ def model_lock(workdir, header, netlist, params, result, entry):
         print(f"lock_ns = {max(times.values()):.1f}")
 
 
-def step_compare(workdir, result, entry, settled):
-    """The model's response from the settling run's start against the settling run's."""
+def step_compare(workdir, result, entry, settled, transfer):
+    """The model's response from the settling run's start against the settling run's.
+
+    transfer holds the charge per unit of phase error (A) and the zero-charge phase error
+    (s) of the transistor detector and pump from the cycles runs. The model's pump takes
+    that charge in place of the DC current, which the filter receives about 1.1 to 1.2 times
+    over from real pulses, and its detector takes the input skew that puts its own
+    zero-charge point there.
+    """
     start = cpu_seconds()
     points = [(entry["range_code"], entry["band"], vctrl, frequency) for vctrl, frequency in entry["points"]]
     law = svmodel.fit_ring(points, result["vmid_v"])
+    slope, offset = transfer
+    scale = slope / (0.5 * (entry["icp_up_a"] + entry["icp_dn_a"]))
+    up, down = entry["icp_up_a"] * scale, entry["icp_dn_a"] * scale
+    skew = svmodel.detector_overlap() * (down - up) / up - offset
+    print(f"step: detector and pump give {slope * 1e6:.2f} uA per unit of phase error, {scale:.3f} times the "
+          f"DC current, zero charge at {offset * 1e12:.2f} ps, model detector skew {skew * 1e12:.2f} ps", flush=True)
     path = svmodel.write_params(os.path.join(workdir, "step_params.sv"), result, law, settled["preset"],
-                                f"the loop bench at {result['corner']}, seed {result['seed']}", derive=False)
+                                f"the loop bench at {result['corner']}, seed {result['seed']}", derive=False,
+                                pump=(up, down))
     print(f"step: ring law worst residual {law['residual'] / 1e6:.2f} MHz over the locked band's "
           f"{len(points)} points", flush=True)
     start_point = {
         "swallow": DIVIDE - 2 * gaincal.P, "range_code": entry["range_code"], "band": entry["band"],
         "gain_code": entry["gain_code"], "release_s": settled["release"],
         "first_s": settled["compared"] - STEP + settled["pad"], "stop_s": settled["stop"],
-        "preset_v": settled["preset"]}
+        "preset_v": settled["preset"], "skew_s": skew}
     run = np.loadtxt(os.path.join(workdir, "settle_error.txt"), ndmin=2)
 
     # Start the model from the settling run's own first error. The settling deck's divider
@@ -563,6 +577,13 @@ def cycles_finish(workdir, netlist, state, values, spe, pad, offsets):
     wrong, steps = loopmeas.wrong_corrections(charges(main), charges(swing), [1, -1])
     figures["wrong_sign"] = wrong
     figures["charge_steps"] = {"early": steps[0], "late": steps[1]}
+
+    # charge per unit of phase error and zero-charge error of the detector and pump
+    swing_edges, swing_errors = loopmeas.phase_errors(swing["time"], swing["ref"], swing["fdiv"], vdd / 2, PERIOD)
+    swing_errors = swing_errors[swing_edges > release][:2]
+    if swing_errors.size < 2:
+        raise LoopError(f"only {swing_errors.size} compared cycles in the swung run")
+    figures["transfer"] = loopmeas.detector_transfer(charges(main), charges(swing), errors[:2], swing_errors)
     return figures
 
 
@@ -712,18 +733,16 @@ def main(argv):
             failed.append("the settling run did not lock")
             spe = float(np.loadtxt(os.path.join(workdir, "settle_error.txt"), ndmin=2)[-1, 1])
 
-        # Compare the model's step response beside the ten transistor cycles. A model that
-        # cannot run leaves its own row without a value and the transistor runs still go on.
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            stepping = pool.submit(step_compare, workdir, result, entry, settled)
-            cycles = cycles_finish(workdir, netlist, prepared, result["filter"], spe, settled["pad"],
-                                   settled["offsets"])
-            try:
-                agreement, step_cpu = stepping.result()
-                print(f"step_error_pct = {agreement:.2f}")
-                print(f"step_model_cpu_s = {step_cpu:.1f}", flush=True)
-            except (svmodel.ModelError, stepmeas.StepError, LoopError) as error:
-                print(f"step_error_pct is not given: {error}", flush=True)
+        # Compare the model's step response once the cycles runs have measured the detector
+        # and pump. A model that cannot run leaves its own row without a value.
+        cycles = cycles_finish(workdir, netlist, prepared, result["filter"], spe, settled["pad"],
+                               settled["offsets"])
+        try:
+            agreement, step_cpu = step_compare(workdir, result, entry, settled, cycles["transfer"])
+            print(f"step_error_pct = {agreement:.2f}")
+            print(f"step_model_cpu_s = {step_cpu:.1f}", flush=True)
+        except (svmodel.ModelError, stepmeas.StepError, LoopError) as error:
+            print(f"step_error_pct is not given: {error}", flush=True)
 
         print(f"divider counts: {cycles['counts']}")
         print(f"phase error (ps): {np.round(cycles['errors'] * 1e12, 2).tolist()}")

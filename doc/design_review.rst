@@ -296,9 +296,9 @@ Cases met while closing the loop
        (step_error_pct 12.3, 5.9 and 18.1 % at tt, ss and ff, sign-off run), and the loop's bandwidth
        lies about that much
        above the linear model's 5.27 MHz at tt.
-     - Open. The block runs must measure the charge per unit of phase error with the
-       detector, and the charge-step calibration, which holds the pump on for 8 cycles,
-       must aim at that gain.
+     - The loop bench's step model takes the charge per unit of phase error and the
+       zero-charge point that the cycles runs measure on the transistor core. The model
+       bench and the charge-step calibration still use the DC current and stay open.
      - Row model_agreement at every corner and the own pending row pump_pulse_gain.
 
 Review of the logic, the model and every corner

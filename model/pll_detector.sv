@@ -17,17 +17,27 @@ module pll_detector (
   real dn_rise;
   logic early;
 
+  // Input skew of the transistor detector and pump at its zero-charge point. A positive
+  // skew delays fdiv and a negative one the reference. Only the phase-step testbench sets
+  // it, from the loop bench's transistor cycles.
+  real skew_s;
+
   initial begin
     up = 1'b0;
     dn = 1'b0;
     phase_ok = 1'b0;
     dn_rise = 0.0;
+    skew_s = 0.0;
   end
 
   // set on each input's rising edge
-  always @(posedge ref_in) if (pfd_en) up = 1'b1;
+  always @(posedge ref_in) begin
+    if (skew_s < 0.0) #(-skew_s * 1.0e12);
+    if (pfd_en) up = 1'b1;
+  end
 
   always @(posedge fdiv) begin
+    if (skew_s > 0.0) #(skew_s * 1.0e12);
     if (pfd_en) begin
       dn = 1'b1;
       dn_rise = $realtime;

@@ -21,6 +21,7 @@ module step_tb;
   real release_ns;
   real first_ns;
   real stop_ns;
+  real skew_ns;
 
   pll_core core (.ref_in, .clk_out, .bias_en(1'b1), .pfd_en, .preset, .preset_n, .preset_drive(1'b0), .boost(1'b0), .div_rst_n, .range_code,
                  .band, .gain, .swallow, .trim(9'h100), .cmp_clk(1'b0), .cmp_swap(1'b0), .fdiv, .phase_ok,
@@ -39,6 +40,8 @@ module step_tb;
     if (!$value$plusargs("release_ns=%f", release_ns)) release_ns = 3.5;
     if (!$value$plusargs("first_ns=%f", first_ns)) first_ns = 4.0;
     if (!$value$plusargs("stop_ns=%f", stop_ns)) stop_ns = 1000.0;
+    if (!$value$plusargs("skew_ns=%f", skew_ns)) skew_ns = 0.0;
+    core.detector.skew_s = skew_ns * 1.0e-9;
     ref_in = 1'b0;
     pfd_en = 1'b0;
     preset = 1'b1;

@@ -196,3 +196,36 @@ def wrong_corrections(base, shifted, sign):
         raise ValueError("every sign must be +1 or -1")
     steps = np.diff(shifted) - np.diff(base)
     return int(np.count_nonzero(signs * steps <= 0)), steps.tolist()
+
+
+
+def detector_transfer(base_charges, swing_charges, base_errors, swing_errors):
+    """Charge per unit of phase error (A) and zero-charge phase error (s) of detector and pump.
+
+    The charges are the filter charge before the first compared edge and after each of the
+    next two, in a run at the settled state and in one whose reference is early at the first
+    edge and late at the second. The errors are each run's feedback-minus-reference phase
+    errors at those two edges. The swung edges straddle the zero-charge point, so one slope
+    is taken through both, and the zero-charge error comes from the settled run's first
+    cycle through it.
+    """
+    base = np.asarray(base_charges, dtype=float)
+    swing = np.asarray(swing_charges, dtype=float)
+    base_errors = np.asarray(base_errors, dtype=float)
+    swing_errors = np.asarray(swing_errors, dtype=float)
+    if base.shape != (3,) or swing.shape != (3,):
+        raise WaveError("three charge samples of each run are needed")
+    if base_errors.shape != (2,) or swing_errors.shape != (2,):
+        raise WaveError("two phase errors of each run are needed")
+    values = np.concatenate([base, swing, base_errors, swing_errors])
+    if not np.all(np.isfinite(values)):
+        raise WaveError("a charge or phase error is not finite")
+    moved = swing_errors - base_errors
+    if not (moved[0] > 0 and moved[1] < 0):
+        raise WaveError(f"the swung run's errors moved by {moved * 1e12} ps, not later then earlier")
+    steps = np.diff(swing) - np.diff(base)
+    slope = (steps[0] - steps[1]) / (moved[0] - moved[1])
+    if not slope > 0:
+        raise WaveError(f"charge per phase error of {slope:.4g} A is not positive")
+    offset = base_errors[0] - (base[1] - base[0]) / slope
+    return float(slope), float(offset)

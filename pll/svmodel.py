@@ -257,15 +257,23 @@ def _case(name, kind, arguments, values, index=None):
     return lines
 
 
-def params_text(result, law, preset_v, source, derive=True, drive_v=None):
+def params_text(result, law, preset_v, source, derive=True, drive_v=None, pump=None):
     """The model's parameter package for one corner.
 
     preset_v is the level with the filter tied to vmid and drive_v the level while the
     preset buffer drives. A file for runs that start with the filter tied (drive_v None)
-    gives the tied level to both, and its header says so.
+    gives the tied level to both, and its header says so. pump, when given, holds the up
+    and down currents (A) that the detector and pump deliver per unit of phase error, which
+    then stand for every S in place of the block runs' DC currents.
     """
     modes = filter_modes(result["filter"])
     table = core_table(result, law, derive)
+    if pump is not None:
+        up, down = (float(value) for value in pump)
+        if not (0 < up < 1e-3 and 0 < down < 1e-3):
+            raise ModelError(f"pump currents {pump!r} A are not plausible")
+        for divide in table:
+            table[divide] = dict(table[divide], up=up, down=down)
     entries = {int(divide): entry for divide, entry in result["divides"].items()}
     delays = {entry["divider_delay_s"] for entry in entries.values()}
     if len(delays) != 1:
@@ -278,6 +286,7 @@ def params_text(result, law, preset_v, source, derive=True, drive_v=None):
              f"// Ring fit worst residual {law['residual'] / 1e6:.2f} MHz over {law['runs']} runs"
              f"{', ranges ' + ', '.join(map(str, law['extrapolated'])) + ' from the typical seed runs' if law['extrapolated'] else ''}.",
              *([] if drive_v is not None else ["// No drive-phase level was measured, so DRIVE_V is the tied level."]),
+             *([] if pump is None else ["// The pump currents are the detector and pump's charge per unit of phase error."]),
              "`timescale 1ps/1fs", "",
              f"package {PACKAGE};",
              f'  localparam string CORNER = "{result["corner"]}";',
@@ -313,9 +322,9 @@ def params_text(result, law, preset_v, source, derive=True, drive_v=None):
     return "\n".join(lines)
 
 
-def write_params(path, result, law, preset_v, source, derive=True, drive_v=None):
+def write_params(path, result, law, preset_v, source, derive=True, drive_v=None, pump=None):
     with open(path, "w") as handle:
-        handle.write(params_text(result, law, preset_v, source, derive, drive_v))
+        handle.write(params_text(result, law, preset_v, source, derive, drive_v, pump))
     return path
 
 
@@ -444,8 +453,22 @@ def step_run(workdir, params_path, start):
                 "gain": start["gain_code"], "release_ns": f"{start['release_s'] * 1e9:.6f}",
                 "first_ns": f"{start['first_s'] * 1e9:.6f}", "stop_ns": f"{start['stop_s'] * 1e9:.6f}",
                 "ring_hold_ns": f"{start['release_s'] * 1e9:.6f}", "bias_start_ns": 0,
-                "filter_start_v": f"{start['preset_v']:.6f}"}
+                "filter_start_v": f"{start['preset_v']:.6f}",
+                "skew_ns": f"{start.get('skew_s', 0.0) * 1e9:.6f}"}
     text = run(executable, plusargs, os.path.join(workdir, "step.log"))
     edges, errors = stepmeas.phase_errors(times(text, "ref"), times(text, "fdiv"), 1 / FREF)
     keep = edges > start["release_s"]
     return edges[keep], errors[keep]
+
+
+def detector_overlap():
+    """The model detector's reset overlap (s), read from its source."""
+    path = os.path.join(MODEL, "pll_detector.sv")
+    try:
+        with open(path) as handle:
+            match = re.search(r"localparam\s+real\s+OVERLAP_S\s*=\s*([0-9.eE+-]+)\s*;", handle.read())
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    if not match:
+        raise ModelError(f"{path} gives no OVERLAP_S")
+    return float(match.group(1))

@@ -294,3 +294,48 @@ def test_filter_charge():
     values = {"C1": 1e-12, "C2": 10e-12, "C3": 0.1e-12}
     assert loopmeas.filter_charge(values, 0.4, 0.4, 0.4) == pytest.approx(4.44e-12)
     assert loopmeas.filter_charge(values, 0.5, 0.4, 0.4) == pytest.approx(4.54e-12)
+
+
+
+# detector and pump transfer from the cycles runs
+def transfer_case(slope=45e-6, offset=-7e-12, first=-3e-12, shift=10e-12):
+    """Charges and errors of a detector with a known transfer, and a swung run beside it."""
+    def charge(error):
+        return slope * (error - offset)
+
+    base_errors = [first, first + 0.5e-12]
+    swing_errors = [first + shift, first + 0.5e-12 - shift]
+    base = np.cumsum([1e-12, charge(base_errors[0]), charge(base_errors[1])])
+    swing = np.cumsum([1e-12, charge(swing_errors[0]), charge(swing_errors[1])])
+    return base, swing, base_errors, swing_errors
+
+
+def test_transfer_known_answer():
+    slope, offset = loopmeas.detector_transfer(*transfer_case())
+    assert slope == pytest.approx(45e-6, rel=1e-9)
+    assert offset == pytest.approx(-7e-12, abs=1e-18)
+
+
+def test_transfer_slope_and_offset_both_ways():
+    slope, offset = loopmeas.detector_transfer(*transfer_case(slope=90e-6, offset=4e-12, first=-2e-12))
+    assert slope == pytest.approx(90e-6, rel=1e-9)
+    assert offset == pytest.approx(4e-12, abs=1e-18)
+    slope, offset = loopmeas.detector_transfer(*transfer_case(slope=20e-6, offset=-4e-12, first=2e-12))
+    assert slope == pytest.approx(20e-6, rel=1e-9)
+    assert offset == pytest.approx(-4e-12, abs=1e-18)
+
+
+def test_transfer_refuses_swapped_swing():
+    base, swing, base_errors, swing_errors = transfer_case()
+    with pytest.raises(WaveError):
+        loopmeas.detector_transfer(base, swing, swing_errors, base_errors)
+
+
+def test_transfer_refuses_wrong_sign_and_garbled():
+    base, swing, base_errors, swing_errors = transfer_case()
+    with pytest.raises(WaveError):
+        loopmeas.detector_transfer(swing, base, base_errors, swing_errors)
+    with pytest.raises(WaveError):
+        loopmeas.detector_transfer(base[:2], swing, base_errors, swing_errors)
+    with pytest.raises(WaveError):
+        loopmeas.detector_transfer(base, swing, [np.nan, 0.0], swing_errors)

@@ -7,13 +7,23 @@ current-starved ring with a 5-bit capacitor bank and a 2-bit range DAC, followed
 inverter buffer whose trim legs correct the output duty.
 
 ```
- ref_in 250 MHz                 vbn, range[1:0], gain[3:0]  vbn, range[1:0]
+ ref_in 250 MHz                 vbn, range[1:0], gain[3:0]  vbnf, vmidf, range[1:0]
  50 ohm, 30 ps ---> pfd --up/dn--> cp --> lpf --vctrl--> ring (3 stages, 5-bit bank) --> outbuf (trim legs) --> clk_out
-                    ^  |           ^  ^                  |  ^                              ^
-                 fb |  phase_ok    |  preset (vmid)      |  band[4:0]                      trim[8:0]
-                    |              bias (threshold-referenced, vbn, vmid)
+                    ^  |           ^  ^                  |  ^  ^                           ^
+                 fb |  phase_ok    |  preset (vmid)      |  |  band[4:0]                   trim[8:0]
+                    |              bias (vbn, vmid) ---> bfilt (1 MOhm, 10 pF, bypassed with the preset)
                  swallow (P = 7, S = 0 to 4) <--mc/pout-- presc (TSPC 2/3) <------- ring tap (ck)
 ```
+
+The ring is sized for noise. Its starving reference branch (range DAC, control pair and
+mirror diodes) carries 0.45 of a stage's current, so the mirror ratio into the stages is
+2.2 and the branch's own white noise is not multiplied into every stage. The bias lines
+reach the ring through the cell bfilt, a low-pass of 1 MOhm and 10 pF on vbn and on vmid
+(pole near 16 kHz), because a millivolt on vbn moves the frequency about twenty times as
+much as a millivolt on vctrl. A transmission gate across each resistor is closed while the
+filter preset is closed, and a follower on each filtered line charges it while the logic
+holds boost high (the first 64 reference cycles of each drive phase), so start-up and band
+search are not slowed. The pump keeps the unfiltered lines.
 
 The loop gain is held in two steps. The pump copies the ring's range DAC, with legs
 switched by the same range bits, so the pump current follows the starving current that the
@@ -31,7 +41,9 @@ range and band by counting fdiv against the reference, judges lock by phase, wat
 reference and trims the output duty. Its ports, registers and sequence are in the document
 "Logic and real-number model". The filter preset has two phases: the preset buffer drives
 both capacitors for the first 128 reference cycles, and the filter is then tied to vmid
-itself, so the band is picked at vmid without the buffer's offset. The real-number model
+itself. The search starts only once the filter is tied, and its band windows wait 80
+cycles of the tie, so the band is picked at vmid without the buffer's offset (53 to 60 mV
+at seed 1). The real-number model
 (`model/`) stands for the core around the real logic. It takes its parameters from the
 block runs of the model bench at the same corner, and it asserts that vctrl at lock lies
 in 0.30 to 0.50 V, that lock is high only while the phase error is inside the lock window,
@@ -40,7 +52,8 @@ and that the trim code stays in range and finishes only after its reversals.
 Every transistor of every cell carries a threshold offset, `delvtrand={agauss(0,vtsigma,1)}`,
 which ngspice draws per instance when it reads the deck, seeded by the run's seed. The
 draws follow the netlist order, so the loop's core lists its blocks in the order that the
-ring bench uses. The pump bench runs five seeds, and every other bench runs at the run's
+ring bench uses, and bfilt comes last in every deck, after the blocks whose offsets the
+ring bench sets. The pump bench runs five seeds, and every other bench runs at the run's
 seed, which it prints.
 
 ## Results
@@ -93,9 +106,10 @@ The rows that are not met, and the parts that are not built, are listed in
 ## Logic bench
 
 The logic bench (`benches/logic.py`) runs the Icarus reset test on `pll_logic`, which
-counts every output bit that is unknown after reset with every input at a defined level,
-a Yosys synthesis of `pll_logic` that must infer no latch (2603 cells, 0 latches), and
-the closed-loop cases of `benches/logic/cases_tb.sv`, in which `pll_top` runs around the
+counts every output bit that is unknown after reset with every input at a defined level and
+then powers the logic on with only tap_slow running, where err must end high; a Yosys
+synthesis of `pll_logic` that must infer no latch (LOGIC_CELLS cells, 0 latches); and the
+closed-loop cases of `benches/logic/cases_tb.sv`, in which `pll_top` runs around the
 real-number model with the typical parameter file. Each case checks its own outcome and
 the model's assertions, and a case that fails stays in the count as a listed miss.
 
@@ -103,55 +117,52 @@ the model's assertions, and a case that fails stays in the count as a listed mis
 |---|---|
 | lock_n14, lock_n16, lock_n18 | lock within 3 us of reset or of the DIV write, cal_done set, no error, vctrl at lock in 0.30 to 0.50 V |
 | midway | with the ring scaled so that N fref falls midway between two bands at vmid, the loop locks in the window |
+| refine_up_2, refine_up_4, refine_down_3, refine_down_4 | with the ring scaled so that N fref at N = 16 lies 2 to 4 bands above or below the seed (band 24 of range 1 in the present seed table) and 0.7 to 0.9 of a spacing from one band of the pair around it, the search ends on the nearer band of range 1 and the loop locks as in lock_n16 |
+| band_sweep | the search from reset at 51 ring scales from 0.90 to 1.10 ends on the band nearest N fref at vmid at every scale, where a scale that puts N fref within 0.1 of a spacing of the midpoint between two bands takes either (a count of the final window can be one off, which is 0.2 of a spacing) |
 | slip | a band forced 2 % short of N fref where the pump's up current has gone never locks, although phase_ok does rise |
-| ref_stop | with the reference stopped while locked, err_ref within 8 fdiv cycles and the synchroniser, lock and pfd_en low with no reference edge, vctrl held within 1 mV, and a relock when the reference returns |
-| ring_slow | a ring at half speed, which range 3 band 31 cannot lift to N fref, sets err_band and never locks, with the preset closed |
+| ref_stop | with the reference stopped after a falling edge while locked, the detector is held in reset within three fdiv cycles of the last reference edge with err high and lock low, vctrl falls by no more than three fdiv cycles of the pump's down current give and then holds within 1 mV, and the loop relocks with err_ref set when the reference returns |
+| bias_boost | over the five presets of the main run, bias_boost is high for the first 64 of the 128 drive cycles and low otherwise |
+| ring_slow | a ring at 0.45 of its speed, which range 3 band 31 cannot lift to N fref, sets err_band and never locks, with the preset closed |
 | fdiv_stop | fdiv stopped during a count sets err_band after the timeout |
 | div_refused_s5, s6, s7 | a DIV write of S = 5 to 7 answers pslverr, sets err_div, leaves DIV and the loop alone |
 | recal_ctrl, recal_div | CTRL.recal and a legal DIV write drop lock, calibrate again and lock again |
 | trim_offset_0.0mv, 0.7mv, 20.0mv, 35.0mv | with comparator offsets of 0, half a step, 20 and 35 mV, trim_done only after four reversals of each code, and the pin's duty within 50 +/- 1 % |
 | trim_code_end | an input duty of 3 %, beyond the trim's span, sets err_trim |
 
-The planted fault `logic_lock_slip` stops the lock detector's clean-cycle counter from
-restarting on a miss. With it the bench reports 9 failures, among them the slip case,
-which then locks.
+Two planted faults guard the bench. `logic_lock_slip` stops the lock detector's
+clean-cycle counter from restarting on a miss, so the slip case locks. `logic_final_move`
+deletes the final window's band move, so refine_up_2 ends a band from the nearest
+(LOGIC_FAULTS).
 
 ## Noise budget
 
 The jitter row is an estimate from .noise and impulse sensitivity, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The budget (model bench,
-`pll/noise.py`) takes the ring's impulse sensitivity from 16 kicks of 1.5 fC on one stage
-node at the locked band of N = 16, two periods apart, and the device noise, flicker
-included, from .noise with the nodes held at twelve points through the cycle. It shapes
-each source by the linear loop model at the corner and integrates from 100 kHz to
-125 MHz. The device noise is measured at N = 16, and only the shaping changes with N. The
-reference's own phase noise is left out, the pump is taken as on for the plan's 40 ps a
-cycle, and the buffer and detector inputs are an upper bound (output noise over output
-slope). The worst N is 14 at every corner.
+`pll/noise.py`) measures the ring at each N's own locked band. It takes the ring's impulse
+sensitivity from 16 kicks of 1.5 fC on one stage node, two periods apart, and the stage
+devices' noise, flicker included, from .noise with the stage nodes held at six points
+through the cycle. The starving reference branch and the bias lines move all three stages
+together, so their noise is read by .noise at the node each group moves (sum for the range
+DAC and control pair, vsn for the mirror, vbnf and vmidf for the bias cell behind its
+low-pass and the low-pass resistors) and referred to frequency through the ring's own
+sensitivity to that node. The sensitivities come from small voltage steps on each node in
+the free-running ring at the same band (finding 25 of the design review, with a
+known-answer test of the referral). The buffer and the detector inputs are counted stage by
+stage, each inverter held alone at its switching point with its load and its output noise
+divided by its own slope. Every source is shaped by the linear loop model at the corner
+and integrated from 100 kHz to 125 MHz. The reference's own phase noise is left out, and
+the pump is taken as on for the plan's 40 ps a cycle.
 
-| Source (ps rms) | tt | ss | ff |
-|---|---|---|---|
-| bias lines (vbn, vmid) | 10.48 | 16.01 | 10.46 |
-| ring | 5.16 | 6.20 | 5.32 |
-| buffer (upper bound) | 2.34 | 3.09 | 1.24 |
-| filter resistors | 0.82 | 0.85 | 0.99 |
-| reference path | 0.46 | 0.55 | 0.33 |
-| pump | 0.22 | 0.16 | 0.23 |
-| divider | 0.05 | 0.05 | 0.03 |
-| total, N = 14 | 11.95 | 17.48 | 11.85 |
-
-The free-running ring reads -77.4, -76.4 and -76.9 dBc/Hz at 1 MHz. The row is missed by
-a factor of 3 to 4, mostly through the bias lines, whose noise moves the ring's starving
-current directly. The record "Integrated jitter" holds three attempts, and a bias filter
-bypassed during the preset (1 MOhm and 2 pF on vbn and vmid at the ring) brings the tt
-estimate to 6.5 ps in the budget alone, which leaves the ring's own noise over the row.
+NOISE_TABLE
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
 ## Tools
 
-You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy,
-pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`).
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog and Yosys
+for the logic bench, Python 3.11 with NumPy, pytest and matplotlib, and `signoff`, the
+project's sign-off command (`signoff help`). `make`, `make test` and `make plots` install
+NumPy, pytest and matplotlib with pip when Python cannot import them.
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -170,17 +181,20 @@ calibration seed table `pll/seeds.py` from the typical ring, `make filter` print
 filter, and `make behavioural` runs the behavioural loop that sized the filter.
 `make logic` runs the logic bench (the Icarus reset test, the Yosys latch check and the
 closed-loop cases around the model), `make noise CORNER=ss` the noise budget alone,
-`make preset` the power-on preset of the filter, and `make model-params` remakes the
+`make preset` the power-on preset of the filter, `make bias-loop` the loop gain of the
+bias's reference loop with the bypass closed and open, `make bypass` the ring's frequency
+step when the bias low-pass's bypass opens, `make outbuf CORNER=ss` the buffer's trim sweep,
+and `make model-params` remakes the
 typical parameter file of the logic bench (`tests/cases/model_params_tt.sv`) from the
 model bench at tt.
-`make plots` redraws the PNG files in `doc/` from the typical ring and loop runs in `build/`
-(`doc/plots.py` is their generator).
+`make plots` redraws the PNG files in `doc/` from the typical ring and loop runs and the
+model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block: bias, cp, lpf, pfd, presc, swallow, ring, outbuf |
+| `cells/` | One hand-written SPICE subcircuit a block: bias, bfilt, cp, lpf, pfd, presc, swallow, ring, outbuf |
 | `top/pll_core.sp` | The core that connects the blocks, included by the loop bench |
 | `benches/` | Sign-off benches (`ring.py`, `divider.py`, `pump.py`, `loop.py`, `pfd.sp`, `bias.sp`, `logic.py` with its testbenches in `benches/logic/`), the noise budget's runner, the seed table generator and design-aid decks in `benches/aid/` |
 | `rtl/` | The logic, one SystemVerilog module a file, and the IP's top |

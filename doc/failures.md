@@ -82,6 +82,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The cycles runs' operating point did not converge at ff** at the tightened tolerances (reltol 1e-4), so the loop bench failed there after its settling run had locked (sign-off run, ff, seed 1). The operating point is now found once at the default tolerances, written as an ASCII raw file, and handed to every cycles run as nodesets.
 - **The whole transistor loop stopped after one hour** with a missing log: the run helper limited every ngspice run to 3600 s of wall-clock time (1800 s in the divider runs), so a run's result depended on the machine's load. No run is limited by its time now; a deck's length is its stop time over its maximum step, and under sign-off the bench's own time-out applies.
 - **The loop bench saw only the pump.** A command bench's netlist holds only the cells that its `cell` key names, so the loop bench lists every cell and the ring bench lists the ring, bias, prescaler and buffer.
+- **The model missed the settling run at ss by 25 %** once the quieted ring raised the product there from 0.75 to 0.88 (model_agreement, sign-off run of the merged design, ss, seed 1). The transistor detector and pump give 1.11 times the DC current per unit of phase error and settle 7.5 ps early, while the model took the DC current and no offset, so the faster transistor loop crossed zero a cycle sooner. The loop bench now measures the charge per unit of phase error and the zero-charge point in its cycles runs (the swung run against the ten cycles), and the step model takes both, which gives 3.8 % at ss and 2.1 % at tt on the same runs.
 
 ## Gain calibration
 

@@ -197,12 +197,12 @@ A case that fails stays in the count as a listed miss.
 |---|---|
 | lock_n14, lock_n16, lock_n18 | lock within 3 us of reset or of the DIV write, cal_done set, no error, vctrl at lock in 0.30 to 0.50 V |
 | midway | with the ring scaled so that N fref falls midway between two bands at vmid, the loop locks in the window |
-| refine_up_2, refine_up_4, refine_down_3, refine_down_4 | with the ring scaled so that N fref at N = 16 lies 2 to 4 bands above or below the seed (band 25) and 0.7 to 0.9 of a spacing from one band of the pair around it, the search ends on the nearer band of range 1 and the loop locks as in lock_n16 |
+| refine_up_2, refine_up_4, refine_down_3, refine_down_4 | with the ring scaled so that N fref at N = 16 lies 2 to 4 bands above or below the seed (band 24 of range 1 in the present seed table) and 0.7 to 0.9 of a spacing from one band of the pair around it, the search ends on the nearer band of range 1 and the loop locks as in lock_n16 |
 | band_sweep | the search from reset at 51 ring scales from 0.90 to 1.10 ends on the band nearest N fref at vmid at every scale, where a scale that puts N fref within 0.1 of a spacing of the midpoint between two bands takes either (a count of the final window can be one off, which is 0.2 of a spacing) |
 | slip | a band forced 2 % short of N fref where the pump's up current has gone never locks, although phase_ok does rise |
 | ref_stop | with the reference stopped after a falling edge while locked, the detector is held in reset within three fdiv cycles of the last reference edge with err high and lock low, vctrl falls by no more than three fdiv cycles of the pump's down current give and then holds within 1 mV, and the loop relocks with err_ref set when the reference returns |
 | bias_boost | over the five presets of the main run, bias_boost is high for the first 64 of the 128 drive cycles and low otherwise |
-| ring_slow | a ring at half speed, which range 3 band 31 cannot lift to N fref, sets err_band and never locks, with the preset closed |
+| ring_slow | a ring at 0.45 of its speed, which range 3 band 31 cannot lift to N fref, sets err_band and never locks, with the preset closed |
 | fdiv_stop | fdiv stopped during a count sets err_band after the timeout |
 | div_refused_s5, s6, s7 | a DIV write of S = 5 to 7 answers pslverr, sets err_div, leaves DIV and the loop alone |
 | recal_ctrl, recal_div | CTRL.recal and a legal DIV write drop lock, calibrate again and lock again |

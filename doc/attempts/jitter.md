@@ -44,12 +44,33 @@ unchanged, tt, blocks of the model bench at tt) the bias term falls from 10.5 to
 and the total to 6.5 ps at N = 14. The ring's own 5.2 ps and the buffer's upper bound of
 2.3 ps are then what is left.
 
-## What the row still needs
+## Attempt 4: a bias low-pass, a ring sized for noise and a budget referred by node
 
-The bias filter with its bypass switch in the ring cell, which the ring, divider and loop
-benches would then have to pass again. The ring's own noise must fall by about a third,
-which means more current in the ring (it draws 2.5 mW at tt, and the specification allows
-25 mW for the whole IP) or less flicker from its starving devices, and that resizes the
-bands, the gain law and the seed table. The edge stages need a per-inverter estimate in
-place of the upper bound, and the sensitivity of the frequency to vbn needs a clean
-measurement on the plain ring cell.
+Three changes went in together, each checked on its own first.
+
+- The cell bfilt puts 1 MOhm and 10 pF on vbn and on vmid at the ring, with a transmission
+  gate across each resistor that is closed with the preset and a follower pull-up on each
+  line while boost is high. With the previous ring and budget it took the bias term from
+  10.48 to 0.66 ps at tt and from 16.01 to 0.61 ps at ss (noise bench, schematic, seed 1).
+- The ring's starving reference branch was made 15 times larger and the stages twice, so
+  the mirror ratio into the stages fell from 16.7 to 2.2. With the previous budget the ring
+  term fell from 5.16 to 1.61 ps at tt and from 6.20 to 1.78 ps at ss (model bench,
+  schematic, seed 1), and the free-running ring from -77.4 to -87.7 dBc/Hz at 1 MHz at tt.
+  The ring draws 8.7 mW at tt against 2.5 mW before (ring bench).
+- The budget now refers each control device group through the ring's measured sensitivity
+  to the node that it moves, measures every N at its own band, and counts the buffer and
+  detector inputs stage by stage. On the previous cells this moved the totals from 11.95
+  to 12.16 ps at tt and from 17.48 to 17.40 ps at ss, and the buffer's share from an upper
+  bound of 2.34 ps to 0.18 ps at tt.
+
+Result: with the three together the model bench gave 1.71 ps at tt (ring 1.32, filter
+0.83, bias 0.66, pump 0.21 ps) and 2.02 ps at ss (ring 1.67, filter 0.94, bias 0.59 ps),
+worst at N = 14 (development runs of the merged design, schematic, seed 1). The row and its
+3 ps stretch are met. The sign-off run's figures are in the README.
+
+## What is left
+
+The bias low-pass holds a DC drop of 1.3 to 1.8 mV from the ring's gate current, which
+slows the ring by about 1 % after the bypass opens (pending row bias_filter_drift), and
+its vmid pull-up is below the plan's 50 uA (bfilt_vmid_pullup). The filter resistors of
+the loop filter are now the largest source after the ring.
