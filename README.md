@@ -63,39 +63,48 @@ local net, at mismatch seed 1, except the logic rows, which come from the logic 
 around the real-number model with the typical parameter file, and the model rows, which
 come from the model fitted at each corner. The figures come from one `signoff run` of
 `signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit
-that repeats a failed cycles run with its start held by `.ic` (the sign-off run), which
-ended in SIGNOFF OPEN with 27 of the 36 rows of the spec check met and the three
-planted faults caught (logic_lock_slip by logic_bench with 9 failures, pfd_lead_blind by
-phase_ok_far, pump_msb_switch by gain_product at ff).
+that gives the step model the measured detector and pump (the sign-off run). It ended in
+SIGNOFF FAIL: spec OPEN with 28 of the 36 rows met and every failing row on the pending
+list, goals OPEN, and faults 3 of 4 caught (logic_lock_slip by logic_bench with 12
+failures, logic_final_move with 2, pfd_lead_blind by phase_ok_far), while pump_msb_switch no
+longer moved gain_product. That fault now stands on the pending list as a listed miss (see
+Open items), which is the only change after the run besides these documents.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| ring_low (GHz) | at most 3.5 | 2.578 | 3.222 | 3.395 | ring bench |
-| ring_high (GHz) | at least 4.5 | 4.626 | 5.729 | 5.530 | ring bench |
-| band_overlap (of spacing) | at least 1/3 | 1.54 | 0.90 | 1.98 | ring bench |
-| divider_count (wrong periods) | 0 | 0 | 0 | 0 | divider bench, highest seed frequency 4.51, 3.60 and 5.42 GHz |
-| pump_offset (ps) | at most 20 | 9.4 | 10.2 | 9.7 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
-| gain_product (of design) | 0.707 to 1.414 | 1.08 | 0.75 | 0.87 | model bench, farthest from 1 of N = 14, 16, 18 |
-| bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 5.27 | | | model bench, N = 16 |
-| bandwidth_low (MHz) | at least 2.5 | 4.94 | 4.34 | 3.71 | model bench |
-| bandwidth_high (MHz) | at most 10 | 5.27 | 5.16 | 4.77 | model bench |
-| peaking (dB) | at most 3 | 1.64 | 1.47 | 2.57 | model bench |
-| lock_time (ns) | at most 3000 | 2298 | 2466 | 2538 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
-| jitter (ps) | at most 4 | 11.95 | 17.48 | 11.85 | model bench, noise budget (estimate), N = 14; missed, see Noise budget |
-| lock_typical, lock (locked cycles) | at least 20 | 47 | 62 | 55 | loop bench, settling run (806, 1475 and 885 ns) |
-| static_phase_error (ps) | at most 20 | 2.65 | 6.49 | 0.99 | loop bench, settling run |
-| model_agreement (%) | at most 20 | 12.3 | 5.9 | 18.1 | loop bench, the model against the settling run, 50 ps step |
+| ring_low (GHz) | at most 3.5 | 2.550 | 3.363 | 3.372 | ring bench |
+| ring_high (GHz) | at least 4.5 | 4.708 | 6.069 | 5.662 | ring bench |
+| band_overlap (of spacing) | at least 1/3 | 1.40 | 0.84 | 1.97 | ring bench |
+| divider_count (wrong periods) | 0 | 0 | 0 | 0 | divider bench, highest seed frequency 4.49, 3.57 and 5.43 GHz |
+| pump_offset (ps) | at most 20 | 9.4 | 9.9 | 9.7 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
+| gain_product (of design) | 0.707 to 1.414 | 1.19 | 0.88 | 0.78 | model bench, farthest from 1 of N = 14, 16, 18 |
+| bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 4.67 | | | model bench, N = 16 |
+| bandwidth_low (MHz) | at least 2.5 | 4.67 | 4.96 | 3.41 | model bench |
+| bandwidth_high (MHz) | at most 10 | 5.71 | 5.37 | 3.76 | model bench |
+| peaking (dB) | at most 3 | 1.71 | 1.54 | 2.73 | model bench |
+| lock_time (ns) | at most 3000 | 2446 | 2850 | 2890 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
+| jitter (ps) | at most 4, stretch 3 | 1.71 | 2.02 | 1.91 | model bench, noise budget (estimate), worst N = 14 |
+| lock_typical, lock (locked cycles) | at least 20 | 23 | 31 | 27 | loop bench, settling run (1027, 992 and 791 ns) |
+| static_phase_error (ps) | at most 20 | 2.68 | 7.49 | 1.16 | loop bench, settling run |
+| model_agreement (%) | at most 20 | 2.09 | 3.82 | 3.23 | loop bench, the model against the settling run, 50 ps step |
 | lock_count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, cycles run |
-| lock_correction (wrong signs) | 0 | 0 | 0 | 0 | loop bench, cycles runs 10 ps early and late |
-| static_phase_error_cycles (ps) | at most 20 | 1.11 | 1.47 | 0.56 | loop bench, cycles run |
-| ref_spur (dBc) | at most -35 | -82.2 (27.0 uV) | -81.7 (44.4 uV) | -87.8 (12.0 uV) | loop bench, cycles run, ripple in brackets |
-| power (mW) | at most 25 at tt | 2.71 | 2.98 | 3.92 | loop bench, cycles run, every analog block (the row bounds tt only) |
+| lock_correction (wrong signs) | 0 | 0 | 0 | 0 | loop bench, cycles run beside a run 10 ps early then late |
+| static_phase_error_cycles (ps) | at most 20 | 1.28 | 5.78 | 0.64 | loop bench, cycles run, started at the settling run's error |
+| drift over the ten cycles (ps, printed only) | | 8.05 | 3.69 | 3.59 | loop bench, cycles run |
+| ref_spur (dBc) | at most -35, stretch -40 | -85.9 (18.9 uV) | -90.3 (16.4 uV) | -88.3 (11.2 uV) | loop bench, cycles run, ripple in brackets |
+| power (mW) | at most 25 at tt | 8.79 | 10.29 | 13.10 | loop bench, cycles run, every analog block (the row bounds tt only) |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench, no corners |
-| logic_cases (cases) | at least 8 | 18 | | | logic bench, no corners |
+| logic_cases (cases) | at least 8 | 24 | | | logic bench, no corners |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test, no corners |
-| bias_start_time (ns, own row) | at most 200 | 130 | 113 | 80 | start-up deck |
+| bias_start_time (ns, own row) | at most 200 | 93 | 136 | 55 | start-up deck, with the bias low-pass and the ring's inputs |
 | bias_start_current (uA, own row) | at least 5 | 10.9 | 8.45 | 14.3 | start-up deck |
 | phase_ok_far, phase_ok_near (own rows) | 0 wrong flags | 0, 0 | 0, 0 | 0, 0 | detector bench |
+
+The cycles run starts at the settling run's phase error, so static_phase_error_cycles
+begins at that figure, and the drift beside it is the largest change from it over the ten
+cycles. The gain codes that the block runs' charge-step calibration picks for N = 14, 16
+and 18 are 10, 10 and 12 at tt, 15 at every N at ss and 0, 1 and 1 at ff, so the code has
+no spare step at ss and none below at ff (pending row gain_code_spare).
 
 The rows that are not met, and the parts that are not built, are listed in
 `signoff/pending` with their reasons.
@@ -108,7 +117,7 @@ The rows that are not met, and the parts that are not built, are listed in
 The logic bench (`benches/logic.py`) runs the Icarus reset test on `pll_logic`, which
 counts every output bit that is unknown after reset with every input at a defined level and
 then powers the logic on with only tap_slow running, where err must end high; a Yosys
-synthesis of `pll_logic` that must infer no latch (LOGIC_CELLS cells, 0 latches); and the
+synthesis of `pll_logic` that must infer no latch (2895 cells, 0 latches); and the
 closed-loop cases of `benches/logic/cases_tb.sv`, in which `pll_top` runs around the
 real-number model with the typical parameter file. Each case checks its own outcome and
 the model's assertions, and a case that fails stays in the count as a listed miss.
@@ -131,8 +140,8 @@ the model's assertions, and a case that fails stays in the count as a listed mis
 
 Two planted faults guard the bench. `logic_lock_slip` stops the lock detector's
 clean-cycle counter from restarting on a miss, so the slip case locks. `logic_final_move`
-deletes the final window's band move, so refine_up_2 ends a band from the nearest
-(LOGIC_FAULTS).
+deletes the final window's band move, so refine_up_2 ends a band from the nearest. In the
+sign-off run the bench reported 12 failures with the first and 2 with the second.
 
 ## Noise budget
 
@@ -153,7 +162,26 @@ divided by its own slope. Every source is shaped by the linear loop model at the
 and integrated from 100 kHz to 125 MHz. The reference's own phase noise is left out, and
 the pump is taken as on for the plan's 40 ps a cycle.
 
-NOISE_TABLE
+| Source (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| ring | 1.32 | 1.67 | 1.21 |
+| of it, stage devices | 0.74 | 0.93 | 0.64 |
+| of it, reference branch at sum | 1.01 | 1.28 | 0.96 |
+| of it, mirror at vsn | 0.41 | 0.54 | 0.37 |
+| filter resistors | 0.83 | 0.93 | 0.99 |
+| bias lines (vbnf, vmidf) | 0.66 | 0.59 | 1.07 |
+| pump | 0.21 | 0.21 | 0.23 |
+| buffer, stage by stage | 0.07 | 0.11 | 0.05 |
+| reference path | 0.07 | 0.10 | 0.04 |
+| divider | 0.04 | 0.06 | 0.04 |
+| total, N = 14 | 1.71 | 2.02 | 1.91 |
+| total, N = 16 / 18 | 1.71 / 1.52 | 1.39 / 1.39 | 1.78 / 1.78 |
+
+The free-running ring reads -89.7, -88.2 and -91.8 dBc/Hz at 1 MHz (N = 14). The row and
+its 3 ps stretch are met at every corner. N = 14 is the worst everywhere, and at ss it is
+the only N that locks on range 1. The budget took 517, 437 and 568 CPU s of the model bench
+at tt, ss and ff, because the ring is now measured at three bands. The record "Integrated
+jitter" holds the four attempts.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
@@ -208,25 +236,21 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
-| bias | the bias cell from a supply ramped from 0 V with every node at zero | start_ns, iunit_ua | 3 / 4 / 4 (elapsed) |
-| ring | bias, ring, prescaler and buffer; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 303 / 329 / 495 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 347 / 338 / 442 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 201 / 197 / 213 |
-| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | 89 / 81 / 80 (elapsed) |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level, the real-number model with the logic from reset for N = 14 to 18, and the noise budget | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 338 / 452 / 599 |
-| loop | block runs for N = 16, the settling run, the model's step response, the cycles runs | settle_*, step_error_pct, cycles_* | 1736 / 2809 / 2907 |
-| logic | Icarus reset test, Yosys latch check and 18 cases around the model, no corners | unknown_outputs, latches, cases, failures | 87 |
+| bias | the bias cell and the ring's bias low-pass from a supply ramped from 0 V with every node at zero, the ring's gate load on the filtered lines | start_ns, iunit_ua | a few s each |
+| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 350 / 352 / 571 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 284 / 284 / 359 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 199 / 194 / 146 |
+| pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | about 80 each |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 620 / 631 / 954 |
+| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 1714 / 1665 / 2104 |
+| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 241 |
 
-The CPU times are those of the sign-off run (the benches' own `cpu_s` lines, or the
-elapsed time of a deck). The planted faults took 1244 s of the run's wall time, most of it
-pump_msb_switch, which runs the model bench again at every corner. The whole CI run took
-75 minutes and 236 CPU minutes (user time of `.ci/run`), so it misses the budget of
-90 CPU minutes and of 30 minutes on 8 cores. The exact preset shortened the settling runs
-(loop bench 1736 / 2809 / 2907 CPU s against 2616 / 3265 / 3337 before), and the model
-bench gained the preset run, the model's lock runs (25 to 32 CPU s) and the noise budget
-(152 to 161 CPU s). Most of the time is still the loop bench's settling run at a 4 ps
-step (2.5 ps at ff); the record "CPU time of the whole CI run" holds the attempts to cut
-it.
+The CPU times are those of the sign-off run (the benches' own `cpu_s` lines). The planted
+faults added 2,742 CPU s, most of it pump_msb_switch, which runs the model bench again at
+every corner, and they ran one after another for 26 minutes of the run's wall time. The
+model bench grew by about 300 CPU s a corner with the noise budget at three bands, and the
+ring by the larger ring's runs at ff. The record "CPU time of the whole CI run" holds the
+attempts to cut it.
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -246,78 +270,101 @@ run starts at the settling run's phase error, so its first error equals that fig
 cycles_spe_drift_ps gives the largest change from it over the ten cycles. The settling run
 and the start of the cycles runs go side by side, and so do the two cycles runs.
 
+The two cycles runs also measure the transistor detector and pump. The charge that the 10 ps
+swings add against the cycles run gives the charge per unit of phase error, and the cycles
+run's first cycle gives the zero-charge point through it (1.15, 1.11 and 1.13 times the DC current, zero charge
+at -2.10, -8.58 and -0.62 ps at tt, ss and ff in the sign-off run). The real-number model's step response then runs with that charge in its pump and
+with the input skew that puts its own detector's zero-charge point there, from the
+settling run's preset and first error, and model_agreement is the largest difference of
+the two phase errors over the settling run's largest.
+
 Phase error and spur are printed only for a locked loop, over the locked stretch, and the
 bench fails otherwise. The spur is 20 log10(Kvco A/(2 fref)) for a control ripple of peak A
 at 250 MHz in the cycles run, which is printed beside it.
 
 ## Open items
 
-The jitter row is missed at every corner (see Noise budget). The bias lines need a filter
-at the ring, bypassed while the preset is closed, and the ring's own noise must fall by
-about a third, which takes more ring current or less flicker from its starving devices.
+The bias low-pass holds a DC drop of 1.3 to 1.9 mV across each 1 MOhm, from the ring's
+gate current and the decks' 1 GOhm shunts (ring bench balance, seed 1). The band is chosen
+with the bypass closed, so once it opens the ring slows by about 1 % over the filter's
+10 us, and vctrl moves by about 27 mV at tt to follow it. The loop tracks the drift, but it
+takes a share of the 0.30 to 0.50 V window. A smaller resistor with a larger capacitor at
+the same R C^2, or a compensation of the gate current, is needed (pending row
+bias_filter_drift). The vmid pull-up gives 13 uA at 0.2 V at ss against the plan's 50 uA,
+because a stronger follower overshoots vmid by 37 mV at tt, which the bias's diode cannot
+pull back within the drive phase at ss. vmid still settles within 1 mV 251 ns after boost
+falls at ss, 5 ns inside the drive phase (start-up deck, schematic, seed 1). The filter's
+immediate step when the bypass opens is 10 ppm of ring frequency, 2 % of the lock window
+(`make bypass`, tt, schematic, seed 1). The bias's reference loop keeps 121 to 127 degrees
+of phase margin with the bypass closed and 66 to 92 degrees with it open (`make bias-loop`,
+tt, ss, ff).
 
-In the settling runs the filter takes 1.22 times the pump's DC current per picosecond of
-phase error at tt and 1.15 times at ff (development runs of the loop bench), so the
-real-number model, which uses the DC current, answers the step more slowly than the
-transistors (model_agreement 12.3 and 18.1 % against 20) and the loop's bandwidth lies
-about that much above the linear model's. The block runs should measure the charge per
-unit of phase error with the detector, and the charge-step calibration should aim at that
-gain.
+The filter takes 1.11 to 1.15 times the pump's DC current per unit of phase error from the
+detector's pulses, and the detector and pump settle at their own zero-charge point (cycles
+runs of the loop bench, seed 1). The loop bench's step model takes both from the cycles
+runs, but the model bench, the linear loop model and the gain code still use the DC
+current, so the loop's real bandwidth lies about that much above the model bench's figure.
+The block runs should measure the charge per unit of phase error with the detector, and
+the charge-step calibration should aim at that gain (pending row pump_pulse_gain).
 
 The logic has no gain calibration yet, so the model and the benches write the code that
 the block runs' charge-step calibration picks through GAIN with gain_manual, and lock_ns
-does not include the calibration's time (about 0.7 us in the plan).
+does not include the calibration's time (about 0.7 us in the plan). At ss every N takes the
+top code and at ff N = 14 takes code 0, so the present 4-bit code keeps no spare step at
+either end (pending row gain_code_spare). The pump current at one code spreads from -38 %
+to +26 % over seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy shares.
+The calibration measures that spread with the rest of the product.
 
-The preset buffer held vctrl 57, 53 and 60 mV above vmid in the core at seed 1, from the
-threshold offsets of its input pair and mirror, so the band search counted at that level
-and picked a band about one low. The buffer now drives the filter only for the first 128
-reference cycles, and switches then tie the filter to vmid itself. The settling runs' preset
-sits at 0.4330, 0.4174 and 0.4436 V against vmid 0.4331, 0.4151 and 0.4437 V, and the
-settling runs last 806, 1475 and 885 ns in place of 1268, 1730 and 964 ns (sign-off run).
-The new devices moved every later threshold draw of the core, and at ss the cycles runs'
-operating point then failed at the tightened tolerances even from the default-tolerance
-nodesets. Such a run is now repeated with that point held by `.ic`, which the ss cycles
-runs of the sign-off run needed, and the bench prints which start its cycles runs took.
+The logic's reference watchdog takes a ring tap divided by 16 (tap_slow) so that it runs
+while the divider is held and a reference absent from power-on sets err. Only the
+real-number model drives tap_slow. The transistor core gains it with the fast counter on
+the ring's tap (pending row tap_slow_output). The logic now waits for the whole 128-cycle
+drive phase before it counts, which put lock_time at 2850 and 2890 ns at ss and ff.
 
-The whole CI run took 236 CPU minutes in the sign-off run above and 156 in a fresh clone,
-against a limit of 180 and an aim of 120, and the planned benches add about 50. The record
-"CPU time of the whole CI run" holds four attempts: shorter ring runs and the split loop
-bench; longer steps in the settling run, which stall BSIM-CMG at every step over 4 ps that
-was tried (and over 2.5 ps at ff), with gear, KLU, looser tolerances, kit-cell receivers
-and even with gate tunnelling off in a copy of the model; a settling run sized at 1.1
-times the loop model's lock time in place of 1.3 times; and a settling run that stops once
-the lock rule holds, with two cycles runs in place of three, which took the loop bench
-from 1736 to 1485 CPU s at tt and from 2907 to 2364 CPU s at ff (ss not run yet). The
-settling runs are still most of the loop bench, so the row stays open until the loop
-settles faster or the settling deck gets cheaper.
+The ring draws 8.6, 10.0 and 12.9 mW at tt, ss and ff at the band nearest 4 GHz (ring
+bench), against 2.5 mW before it was sized for noise, and the analog blocks draw 8.8 mW at
+tt in the cycles run. The row bounds 25 mW at tt for the whole IP, and the plan gives the
+ring 6 to 10 mW, which ff passes.
 
-The whole transistor loop from the preset at tt (`make loop-whole`, schematic, seed 1,
-1268 ns at a 4 ps step, with the one-phase preset of the previous revision, not run again
-on this one) locked for the last 66 cycles with a static phase
-error of 2.67 ps (the settling run gave 2.63 ps) and 2.71 mW over the locked stretch, in
-8482 CPU s (2.4 CPU hours). It printed -99.6 dBc of spur from 3.6 uV of ripple, but it runs
-at the default tolerances, which do not resolve a ripple that small, so the spur row
-comes from the cycles run with tightened tolerances. A first whole run stopped after 60
-minutes at a wall-clock limit of one hour that the run helper then had; no run is limited
-by its time any more.
+The sign-off run took 64 minutes on 8 cores, and its benches printed 13,409 CPU s (about
+224 CPU minutes) without the detector bench, the start-up deck and pytest, against a limit
+of 180 and an aim of 120 CPU minutes and 30 minutes. `.ci/run` stopped at the failed
+sign-off before it printed its own time, and it now prints it on every exit.
+The record "CPU time of the whole CI run" holds four attempts: shorter ring runs and the
+split loop bench; longer steps in the settling run, which stall BSIM-CMG at every step over
+4 ps that was tried (and over 2.5 ps at ff); a settling run sized at 1.1 times the loop
+model's lock time; and a settling run that stops once the lock rule holds, with two cycles
+runs in place of three, side by side. The noise budget at three bands added about 300 CPU s
+to each model bench run, and the planted fault pump_msb_switch runs the model bench again
+at every corner.
 
-The gain product has little margin at ss (0.75 against 0.707, model bench, ss, seed 1),
-where every gain code is at its top: at N = 14 the ring locks on range 1, band 30, where the
-pump's copy of the DAC is small, and the gain legs compress at ss because their source
-resistors take headroom. The pump current at one code spreads from -38 % to +26 % over
-seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy shares. The calibration
-measures that spread with the rest of the product.
+The whole transistor loop from the preset at tt (`make loop-whole`) was last run on the
+revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps step, locked
+for the last 66 cycles with a static phase error of 2.67 ps, in 8482 CPU s. It was not run
+again on this revision.
 
 The detector's reset overlap is 32.3 to 40.9 ps over five seeds at ss (pump bench), so one
-seed passes the plan's 40 ps by 0.9 ps, while ff stays at 32.2 ps or more (sign-off run). The record "Reset
-overlap of the detector" holds three attempts: threshold offsets alone spread the overlap
-of one corner over 8 to 10 ps of the 10 ps window, mostly in the reset path and in the
-output drivers, whose rise the overlap subtracts, and wider output drivers left the spread
-at 8.4 ps.
+seed passes the plan's 40 ps by 0.9 ps, while ff stays at 32.2 ps or more. The record
+"Reset overlap of the detector" holds three attempts.
 
 One range setting covers 3.5 to 4.5 GHz at every corner, and a code stays spare on both
-sides: tt and ff take range 1, and ss takes range 2 of 0 to 3. At ss and -40 C the ring takes range 1, with
-ring_low 2.25 GHz, ring_high 4.70 GHz and band_overlap 0.78 (ring bench with `--temp -40`,
-schematic, seed 1, 275 CPU s), so codes 2 and 3 stay spare at the slow-cold crossing.
+sides: tt and ff take range 1, and ss takes range 2 of 0 to 3. At ss and -40 C the ring
+takes range 1, with ring_low 2.24 GHz, ring_high 4.82 GHz and band_overlap 0.67 (`make
+ring-cold`, schematic, seed 1, 324 CPU s), so codes 2 and 3 stay spare at the slow-cold
+crossing.
+
+The output buffer has no minimum-size stage in its clock path. Its trim reaches 43.7 and
+38.6 ps for the two signs at ff, but carries with the upper bits set step backward by up to
+0.32 ps or forward by up to 2.23 ps at ss (`make outbuf`, schematic, seed 1, 15 carries a
+sign), because the upper bits change the lower bits' weights. This is open with the
+corrector bench (rows trim_step and duty).
+
+The planted circuit fault pump_msb_switch drives the pump's most significant gain switch
+from bit 2. With the quieted ring the block runs' calibration picks code 10 at tt, 15 at ss
+and 0 or 1 at ff, and in the fault run it moved to code 15 at tt around the slip, so
+gain_product stayed at 1.38, 0.88 and 1.04 while the slip moved bandwidth_typical to
+6.14 MHz at tt (sign-off run's fault run, model bench, seed 1). The fault stays aimed at
+gain_product as a listed miss (pending row pll:faults:pump_msb_switch), and a circuit
+fault that moves a model row past the calibration is still to be planted.
 
 Everything else that is open stands in `signoff/pending`.

@@ -116,6 +116,18 @@ Result: the settling run is a tenth shorter at tt and at ff, and the loop bench 
 less CPU at tt and 19 % less at ff, about 800 CPU s over the two. The runs side by side
 cut its wall time, not its CPU.
 
+### The sign-off run of the quieted ring
+
+The fresh-clone run of the merged design (bias low-pass, ring sized for noise, budget at
+three bands, the logic's repairs and the cuts above; schematic, seed 1) took 64 minutes on
+8 cores. Its benches printed these CPU seconds at tt / ss / ff: ring 350 / 352 / 571,
+divider 284 / 284 / 359, pump 199 / 194 / 146, model 620 / 631 / 954, loop 1714 / 1665 /
+2104, logic 241, and the planted faults 2,742 (the model bench three times again for
+pump_msb_switch, 2,199 of it), 13,409 CPU s or about 224 CPU minutes in all without the
+detector bench and the start-up deck. The loop bench at ss fell from 2809 to 1665 CPU s
+with the cuts. The model bench grew by about 300 CPU s a corner with the noise budget at
+three bands, so the whole run stays over the limit of 180 CPU minutes.
+
 ## Why the row stays open
 
 The preset now holds vctrl within a few millivolts of vmid, so most of a settling run is
