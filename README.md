@@ -68,7 +68,8 @@ SIGNOFF FAIL: spec OPEN with 28 of the 36 rows met and every failing row on the 
 list, goals OPEN, and faults 3 of 4 caught (logic_lock_slip by logic_bench with 12
 failures, logic_final_move with 2, pfd_lead_blind by phase_ok_far), while pump_msb_switch no
 longer moved gain_product. That fault now stands on the pending list as a listed miss (see
-Open items), which is the only change after the run besides these documents.
+Open items). That row, `.ci/run` printing its CPU time on every exit, and these documents
+are the only changes after the run.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
