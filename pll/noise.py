@@ -7,7 +7,7 @@ import resource
 
 import numpy as np
 
-from pll import drive, loopmodel, ringsim, spice, waves
+from pll import behave, drive, loopmodel, ringsim, spice, waves
 
 F_LOW = 100e3
 F_HIGH = 125e6
@@ -16,8 +16,10 @@ SOURCES = ("ring", "pump", "filter", "bias", "reference", "divider", "buffer")
 
 # ring impulse sensitivity
 # 16 kicks 2 periods apart at 100 steps a cycle gave the ISF rms and mean of 24 kicks 3 periods
-# apart at 200 steps within 3 % at tt, for a quarter of the CPU.
-KICKS = 16
+# apart at 200 steps within 3 % at tt. Every other kick of those 16 gave the jitter of each N
+# within 3 % at tt, ss and ff, because the ISF is smooth, so 8 are taken. At 70 steps a cycle
+# the check kicks read 1.89 to 2.43 times the step (tt and ss, N = 14), so the step stays.
+KICKS = 8
 KICK_SPACING = 2
 KICK_CHARGE = 1.5e-15
 KICK_EDGE = 1e-12
@@ -31,6 +33,15 @@ ISF_SETTLE = 0.9
 # 6 phases gave the stage term of 12 within 2.5 % at tt for every N, for half the CPU
 PHASES = 6
 HOLD_NODES = ("o1", "o2", "o3")
+# A held point whose white noise exceeds the node's median by this factor in power has not
+# solved. The held points of one node spread by less than 2 (tt, seed 1), and a point
+# left unsolved read 4e8 times the median.
+HELD_SPREAD = 100
+# Pivot thresholds of the held-point runs, in the order tried. With the ring's gates on the
+# 1 MOhm lines the default left one held point's branch current at 1e29 A (tt), 1e-2 left
+# one point of o3 at 6e-7 A/rtHz (tt, N = 18), and 1e-1 failed every operating point at
+# ff, N = 16 (seed 1, 8 kicks). 3e-2 ran both cases.
+PIVOTS = (3e-2, 1e-1, 1e-2)
 # detector input inverters, each counted alone
 DETECTOR_NODES = ("refb", "refi", "fbb", "fbi")
 RING_PORTS = ("o1", "o2", "o3", "sum", "vsn")
@@ -39,13 +50,16 @@ RING_PORTS = ("o1", "o2", "o3", "sum", "vsn")
 # Each node gets a source in series with the gates that it drives, stepped in turn to its
 # offset at the end of the kick-free run and read against the periods just before the
 # first step. Steps to +offset and -offset in a run of their own gave the same slopes
-# within 3 % at tt, N = 14, for more CPU. Every node settled within 3 periods of its step,
-# and the ring's periods alternate by 0.6 ps with the prescaler's phase, so each half
-# window holds an even count of periods.
-SENSED = ("sum", "vsn", "vbn", "vmid", "vctrl")
+# within 3 % at tt, N = 14, for more CPU. The ring's periods alternate by 0.6 ps with the
+# prescaler's phase, so each window is read over its first 4 periods, 2 to a half. A
+# window of 5.2 periods holds 5 edges even with the sum step's 2 % longer period.
+# Reading 1 period after each step in place of 3 moved every slope by less than 2.5 % at
+# tt, ss and ff (vmid, the smallest, the most). vctrl is not stepped, because the block
+# run's Kvco already checks the referral through sum.
+SENSED = ("sum", "vsn", "vbn", "vmid")
 OFFSET = {"sum": 2e-3, "vsn": 2e-3, "vbn": 2e-3, "vmid": 4e-3, "vctrl": 8e-3}
-SENSE_SETTLE = 3
-SENSE_WINDOW = 6
+SENSE_SETTLE = 1
+SENSE_WINDOW = 5.2
 SENSE_RAMP = 10e-12
 # the window's two halves must agree to this share of the shift, or the node has not settled
 SENSE_DRIFT = 0.2
@@ -61,6 +75,10 @@ SHORT = 1.0
 # plan's upper value of 40 ps, the overlap at ss.
 OVERLAP = 40e-12
 PAD = 50e-15
+# The counter input rises at 0.3 ns and falls 0.3 ns later, so every slope's edge falls
+# within the first 0.7 ns of the slope run.
+SLOPE_B4 = (0.3e-9, 0.3e-9)
+SLOPE_STOP = 0.8e-9
 PUMP_NETS = {"vdd": "vddp", "vss": "0", "cpout": "out", "c2": "out", "drive": "lo"}
 SOURCE_OHMS = 50.0
 EDGE = 30e-12
@@ -215,6 +233,19 @@ def isf_samples(free_edges, kicked_edges, kick_times, period, charge, settle=1.2
         steps.append(-2 * math.pi * (mean - previous) / period / charge)
         previous = mean
     return np.array(phases), np.array(steps)
+
+
+def held_spread(white, name, limit=HELD_SPREAD):
+    """Largest white density of a node's held points over their median, which must stay
+    within the limit."""
+    white = np.asarray(white, dtype=float)
+    if white.size == 0 or not np.all(np.isfinite(white)) or np.any(white <= 0):
+        raise NoiseError(f"{name}: the held points' white noise {white.tolist()} is not a set of positive numbers")
+    spread = float(np.max(white) / np.median(white))
+    if spread > limit:
+        raise NoiseError(f"{name}: held point {int(np.argmax(white))} reads {spread:.3g} times the median "
+                         f"white noise, so its operating point has not solved")
+    return spread
 
 
 def periodic(phases, values, at):
@@ -480,6 +511,30 @@ def stage_copy(text, cell, drains, ports):
     return f".subckt {cell}_stage vdd vss {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends\n"
 
 
+def element_nets(fields):
+    """Nets of a deck line: every port of an instance, the two terminals of anything else."""
+    if fields[0][0] in "Xx":
+        return fields[1:-1]
+    return fields[1:3]
+
+
+def connected(lines, node, shared=("0", "vdd", "vss", "hi", "lo")):
+    """The lines of a deck that reach node through nets other than the shared ones, in order."""
+    rows = [(line, set(element_nets(line.split())) - set(shared)) for line in lines if line.split()]
+    reached = {node}
+    grown = True
+    while grown:
+        grown = False
+        for _, nets in rows:
+            if nets & reached and not nets <= reached:
+                reached |= nets
+                grown = True
+    picked = [line for line, nets in rows if nets & reached]
+    if not picked:
+        raise NoiseError(f"no line of the deck reaches {node}")
+    return picked
+
+
 def sweep(span):
     low, high, per_decade = span
     return f"dec {per_decade} {low:g} {high:g}"
@@ -524,6 +579,8 @@ class Budget:
         self.kit = os.path.join(workdir, "noise_kit.spice")
         with open(self.kit, "w") as handle:
             handle.write(drive.kit_text(("INVxp67_ASAP7_75t_L",)))
+        with open(self.open_cells) as handle, open(self.kit) as kit:
+            self.draw_text = "\n".join((text, handle.read(), kit.read()))
 
     def head(self, title, driven=False):
         """Deck head; driven takes the levels hi and lo from kit inverters in place of tie cells."""
@@ -694,22 +751,21 @@ class Budget:
         held = {node: np.interp(sample_times, free["time"], free[f"v({node})"]) for node in HOLD_NODES}
         entry = self.entry
         filtered, vbn, vmid = self.ring_inputs()
+        held_ports = {"sum": "sum", "vsn": "vsn", "vbn": vbn, "vmid": vmid, "vctrl": "vctrl"}
         lines = [self.head("Ring noise at bias points of the cycle"),
                  "Vrg vddr 0 {vdd}",
                  "Xb vdd 0 hi vbn vbp vmid bias",
                  f"Vc vcs 0 {entry['vctrl_lock_v']:.5f} ac 1",
                  "Rc vcs vctrl 1k noisy=0",
                  f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
-                 f"ck {' '.join(RING_PORTS)} sum vsn {vbn} {vmid} vctrl ring_open",
+                 f"ck {' '.join(RING_PORTS)} {' '.join(held_ports[node] for node in SENSED)} ring_open",
                  *filtered]
         for index, node in enumerate(HOLD_NODES, 1):
             lines += [f"Vh{index} {node} 0 {held[node][0]:.5f}", f"Hs{index} s{index} 0 Vh{index} 1",
                       f"Rs{index} s{index} 0 1e9 noisy=0"]
         lines += [f"Cs{node} {node} 0 {SHORT}" for node in ("sum", "vsn")]
         lines += [f"Cq{node} {node} 0 1e-18" for node in (vbn, vmid)]
-        # Pivot on a larger share of each column, because with the ring's gates on the 1 MOhm
-        # lines the default left one held point's branch current at 1e29 A (tt, seed 1).
-        lines += [ringsim.BALANCE, ".options rshunt=1e9 abstol=1e-10 pivrel=1e-2",
+        lines += [ringsim.BALANCE, ".options rshunt=1e9 abstol=1e-10 pivrel=PIVOT",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         for phase in range(PHASES):
             for index, node in enumerate(HOLD_NODES, 1):
@@ -730,13 +786,30 @@ class Budget:
             lines += [f"noise {output} vc {sweep(SWEEP)}", "setplot previous",
                       f"wrdata {self.tag}group_{group}.txt onoise_spectrum"]
 
-        # move sum with vctrl at DC, which checks the sum referral against the vctrl step
+        # move sum with vctrl at DC, which checks the sum referral against the block run's Kvco
         vctrl = entry["vctrl_lock_v"]
         for tag, sign in (("low", -1), ("high", 1)):
             lines += [f"alter vc = {vctrl + sign * OFFSET['vctrl']:.5f}", "op", f"let sum_{tag} = v(sum)",
                       f"print sum_{tag}"]
         lines += ["echo SIMULATION DONE", ".endc", ".end"]
-        log = self.run("ring noise", "\n".join(lines) + "\n", self.tag + "ring_noise")
+        deck = "\n".join(lines) + "\n"
+
+        # run again at the next pivot threshold where a held point does not solve
+        for attempt, pivot in enumerate(PIVOTS, 1):
+            try:
+                log = self.run("ring noise", deck.replace("pivrel=PIVOT", f"pivrel={pivot:g}"),
+                               self.tag + "ring_noise")
+                stages, control = self.ring_spectra(log, groups)
+                break
+            except (spice.SimError, NoiseError) as error:
+                if attempt == len(PIVOTS):
+                    raise
+                print(f"ring noise at pivrel {pivot:g} failed ({error}), run again at pivrel "
+                      f"{PIVOTS[attempt]:g}", flush=True)
+        return sample_times - reference, stages, control
+
+    def ring_spectra(self, log, groups):
+        """Stage noise at each held point and the control groups' noise of a ring noise run."""
         values = spice.measures(log)
         if "sum_low" not in values or "sum_high" not in values:
             raise NoiseError("ring_noise: the DC move of sum with vctrl is missing")
@@ -746,8 +819,10 @@ class Budget:
         for node in HOLD_NODES:
             spectra = [read_spectrum(self.path(f"{self.tag}stage_p{phase:02d}_{node}.txt")) for phase in range(PHASES)]
             stages[node] = (spectra[0][0], np.array([density for _, density in spectra]))
+            white = [float(log_interp(np.array([WHITE_AT]), *spectrum)[0]) for spectrum in spectra]
+            held_spread(white, f"{self.tag}stage noise of {node}")
         control = {group: read_spectrum(self.path(f"{self.tag}group_{group}.txt")) for group in groups}
-        return sample_times - reference, stages, control
+        return stages, control
 
     # pump, bias into the pump
     def pump_noise(self):
@@ -849,51 +924,67 @@ class Budget:
         return stages + [(f"buf{index}", f"bo{index}", "buffer") for index in range(1, len(self.buffer_stages) + 1)]
 
     def edge_noise(self):
-        """Voltage noise of each edge stage at its switching point, and the switching levels."""
+        """Voltage noise of each edge stage at its switching point, and the switching levels.
+
+        Each stage runs in a deck of its own. With every stage in one deck, each analysis
+        took about 840 Newton iterations of gmin stepping to find the operating point.
+        """
         half = self.vdd / 2
         stages = self.edge_stages()
         levels = {source: half for source, _, _ in stages}
+        control = [".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
+                   "set wr_vecnames"]
 
-        # sweep every stage's input at once, each stage being held alone
-        names = {source_name(source).lower() for source, _, _ in stages}
-        circuits = []
-        for line in self.edge_circuits(levels):
-            fields = line.split()
-            if fields[0].lower() in names:
-                line = f"E{fields[0][1:]} {fields[1]} {fields[2]} sweep 0 1"
-            circuits.append(line)
-        nodes = [f"v({node})" for _, node, _ in stages]
-        lines = [self.head("Switching points of the edge stages"), *circuits, "Vsweep sweep 0 0",
-                 ".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
-                 "set wr_vecnames", f"dc vsweep 0 {self.vdd:.4f} {TRIP_STEP:g}", f"wrdata edge_trip.txt {' '.join(nodes)}",
-                 "echo SIMULATION DONE", ".endc", ".end"]
-        self.run("edges", "\n".join(lines) + "\n", "edge_trip")
-        columns = read_columns(self.path("edge_trip.txt"), nodes)
+        def stage_deck(title, node):
+            return [self.head(title), *self.stage_lines(self.edge_circuits(levels), node), *control]
+
+        # sweep each stage's input
         for source, node, _ in stages:
+            lines = [*stage_deck(f"Switching point of {node}", node),
+                     f"dc {source_name(source)} 0 {self.vdd:.4f} {TRIP_STEP:g}",
+                     f"wrdata edge_trip_{node}.txt v({node})", "echo SIMULATION DONE", ".endc", ".end"]
+            self.run("edges", "\n".join(lines) + "\n", f"edge_trip_{node}")
+            columns = read_columns(self.path(f"edge_trip_{node}.txt"), [f"v({node})"])
             crossings = np.concatenate([waves.crossings(columns["scale"], columns[f"v({node})"], half, rising)
                                         for rising in (True, False)])
             if crossings.size != 1:
-                raise NoiseError(f"edge_trip: {node} crosses {half:.3f} V {crossings.size} times in the "
+                raise NoiseError(f"edge_trip_{node}: {node} crosses {half:.3f} V {crossings.size} times in the "
                                  f"sweep of {source}")
             levels[source] = float(crossings[0])
         print("switching points: " + ", ".join(f"{source} {level:.4f} V" for source, level in levels.items()),
               flush=True)
 
-        lines = [self.head("Edge stages at their switching points"), *self.edge_circuits(levels),
-                 ".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
-                 "set wr_vecnames", "op"]
-        lines += [f"print v({node})" for _, node, _ in self.edge_stages()]
-        for source, node, _ in self.edge_stages():
-            lines += [f"noise v({node}) {source_name(source)} {sweep(WIDE_SWEEP)}", "setplot previous",
-                      f"wrdata edge_{node}.txt onoise_spectrum"]
-        lines += ["echo SIMULATION DONE", ".endc", ".end"]
-        log = self.run("edges", "\n".join(lines) + "\n", "edge_noise")
-        held = spice.measures(log.replace("v(", "v_").replace(") =", " ="))
-        for _, node, _ in self.edge_stages():
-            value = held.get(f"v_{node}")
+        # hold each stage at its switching point
+        spectra = {}
+        for source, node, _ in stages:
+            lines = [*stage_deck(f"Edge stage {node} at its switching point", node), "op", f"print v({node})",
+                     f"noise v({node}) {source_name(source)} {sweep(WIDE_SWEEP)}", "setplot previous",
+                     f"wrdata edge_{node}.txt onoise_spectrum", "echo SIMULATION DONE", ".endc", ".end"]
+            log = self.run("edges", "\n".join(lines) + "\n", f"edge_noise_{node}")
+            value = spice.measures(log.replace("v(", "v_").replace(") =", " =")).get(f"v_{node}")
             if value is None or abs(value - half) > 0.1 * self.vdd:
-                raise NoiseError(f"edge_noise: {node} sits at {value!r} V, off its switching point")
-        return {node: read_spectrum(self.path(f"edge_{node}.txt")) for _, node, _ in self.edge_stages()}
+                raise NoiseError(f"edge_noise_{node}: {node} sits at {value!r} V, off its switching point")
+            spectra[node] = read_spectrum(self.path(f"edge_{node}.txt"))
+        return spectra
+
+    def stage_lines(self, circuits, node):
+        """One stage's lines of the edge circuits, each instance behind a sink for the threshold
+        draws that the other stages' instances ahead of it make, so that its devices draw what
+        they draw in the full list."""
+        picked = set(connected(circuits, node))
+        lines, pending = [], 0
+        for line in circuits:
+            instance = line.split()[0][0] in "Xx"
+            if line not in picked:
+                if instance:
+                    pending += behave.draw_count(self.draw_text, [line.split()[-1].lower()])
+                continue
+            if instance and pending:
+                sink = f"edge_draws{len(lines)}"
+                lines += [behave.draw_sink(pending, sink), f"x{sink} 0 {sink}"]
+                pending = 0
+            lines.append(line)
+        return lines
 
     def edge_slopes(self):
         """Rising slopes (V/s) at half supply of the detector inputs and the counter output."""
@@ -906,12 +997,12 @@ class Budget:
         lines = [self.head("Edges of the detector inputs and the counter output", driven=True),
                  f"Vref refsrc 0 {shape}", f"Rref refsrc ref {SOURCE_OHMS:g}", f"Cpad ref 0 {PAD:.3g}",
                  "Xpfd vdd 0 ref fdiv hi up upb dn dnb ok refb refi fbb fbi pfd_open",
-                 *drive.wave("b4", f"pulse(0 {self.vdd:.3f} 0.7n 20p 20p {period / 2:.5g} {period:.5g})"),
+                 *drive.wave("b4", f"pulse(0 {self.vdd:.3f} {SLOPE_B4[0]:.4g} 20p 20p {SLOPE_B4[1]:.4g} {period:.5g})"),
                  "Xsw vdd 0 hi hi lo hi lo mcs fdiv b4 swallow_open",
                  "Cw2 fdiv 0 {cwire}",
                  ".options rshunt=1e9 abstol=1e-10",
                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                 "tran 0.1p 3.5n 0 0.5p", "wrdata edges.txt v(refb) v(refi) v(fbb) v(fbi) v(fdiv)",
+                 f"tran 0.1p {SLOPE_STOP:.4g} 0 0.5p", "wrdata edges.txt v(refb) v(refi) v(fbb) v(fbi) v(fdiv)",
                  "echo SIMULATION DONE", ".endc", ".end"]
         self.run("edges", "\n".join(lines) + "\n", "edge_slopes")
         run = read_columns(self.path("edges.txt"), ["v(refb)", "v(refi)", "v(fbb)", "v(fbi)", "v(fdiv)"])
@@ -1032,7 +1123,7 @@ def budget(workdir, blocks, params):
         phases, stages, control = bench.ring_noise(free, edges, period)
         via_sum = sensitivity["sum"] * bench.sum_per_vctrl
         print(f"vctrl moves sum by {bench.sum_per_vctrl:.4f} V/V, so the sum step gives "
-              f"{via_sum / 1e9:.3f} GHz/V against {sensitivity['vctrl'] / 1e9:.3f} GHz/V from the vctrl step",
+              f"{via_sum / 1e9:.3f} GHz/V against the block run's Kvco of {entry['kvco_hz_v'] / 1e9:.3f} GHz/V",
               flush=True)
         theta = 2 * math.pi * phases / period
         falls = {node: waves.crossings(free["time"], free[f"v({node})"], bench.vdd / 2, rising=False)

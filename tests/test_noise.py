@@ -213,7 +213,7 @@ def schedule_edges(slopes, period=250e-12, start=5e-9, alternation=0.0):
 
 def test_sensitivities_from_stepped_offsets():
     print("node sensitivities from a synthetic ring with known slopes, in both signs")
-    slopes = {"sum": -30e9, "vsn": 12e9, "vbn": 15e9, "vmid": -3e9, "vctrl": 1.3e9}
+    slopes = {"sum": -30e9, "vsn": 12e9, "vbn": 15e9, "vmid": -3e9}
     edges, windows = schedule_edges(slopes)
     result = noise.sensitivities_from_edges(edges, windows)
     for node, slope in slopes.items():
@@ -307,3 +307,44 @@ Cw1 refb vss 1f
     assert {line.split()[0] for line in subckt.splitlines()[1:-1]} == {"Np1", "Nn1", "Np2", "Nn2", "Cw1"}
     with pytest.raises(noise.NoiseError):
         noise.held_stage(cell, "pfd", "refi", "pfd_refi")
+
+
+def test_held_point_spread():
+    print("held points that spread by 1.5 pass, and one unsolved point fails in either place")
+    assert noise.held_spread([2e-22, 3e-22, 2.5e-22, 2.2e-22], "o1") == pytest.approx(3 / 2.35, rel=1e-9)
+    for white in ([2e-22, 3e-22, 1e-13, 2.2e-22], [1e-13, 3e-22, 2.5e-22, 2.2e-22]):
+        with pytest.raises(noise.NoiseError):
+            noise.held_spread(white, "o3")
+    print("a missing or garbled set fails")
+    for white in ([], [2e-22, float("nan")], [2e-22, 0.0, 3e-22]):
+        with pytest.raises(noise.NoiseError):
+            noise.held_spread(white, "o2")
+
+
+def test_connected_lines_of_one_stage():
+    print("each stage's deck keeps its own source, load and wire, and the shared nets join nothing")
+    lines = ["Vref refsrc 0 0.32 ac 1", "Rref refsrc ref 50", "Cpad ref 0 5e-14",
+             "Xpfd_refb vdd 0 ref refb pfd_refb",
+             "Vz z 0 0.32 ac 1", "Xpresc vdd 0 z pout presc_stage", "xpl1 0 vdd pout pl1 INVx2_ASAP7_75t_L",
+             "Vbuf1 bi1 0 0.34 ac 1", "Xoutbuf_s1 vdd 0 lo hi bi1 bo1 outbuf_s1", "Cpin bo1 0 20f"]
+    assert noise.connected(lines, "refb") == lines[:4]
+    assert noise.connected(lines, "pout") == lines[4:7]
+    assert noise.connected(lines, "bo1") == lines[7:]
+    print("a node that no line reaches fails")
+    with pytest.raises(noise.NoiseError):
+        noise.connected(lines, "fdiv")
+
+
+def test_stage_lines_keep_the_draws_ahead():
+    print("a stage held alone still draws after the other stages' devices ahead of it")
+    budget = noise.Budget.__new__(noise.Budget)
+    budget.draw_text = (".subckt inva a y\n"
+                        "N1 y a 0 0 nmos_lvt delvtrand={agauss(0,vtsigma,1)}\n"
+                        "N2 y a vdd vdd pmos_lvt delvtrand={agauss(0,vtsigma,1)}\n"
+                        ".ends\n")
+    circuits = ["Va a 0 0.3 ac 1", "Xa vdd 0 a ya inva", "Vb b 0 0.3 ac 1", "Xb vdd 0 b yb inva"]
+    assert budget.stage_lines(circuits, "ya") == circuits[:2]
+    source, sink, instance, stage = budget.stage_lines(circuits, "yb")
+    assert (source, stage) == (circuits[2], circuits[3])
+    assert sink.count("agauss") == 2
+    assert instance.split()[-1] == sink.split()[1]

@@ -149,7 +149,7 @@ sign-off run the bench reported 12 failures with the first and 2 with the second
 The jitter row is an estimate from .noise and impulse sensitivity, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The budget (model bench,
 `pll/noise.py`) measures the ring at each N's own locked band. It takes the ring's impulse
-sensitivity from 16 kicks of 1.5 fC on one stage node, two periods apart, and the stage
+sensitivity from 8 kicks of 1.5 fC on one stage node, two periods apart, and the stage
 devices' noise, flicker included, from .noise with the stage nodes held at six points
 through the cycle. The starving reference branch and the bias lines move all three stages
 together, so their noise is read by .noise at the node each group moves (sum for the range
