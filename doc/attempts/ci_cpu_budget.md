@@ -128,6 +128,104 @@ detector bench and the start-up deck. The loop bench at ss fell from 2809 to 166
 with the cuts. The model bench grew by about 300 CPU s a corner with the noise budget at
 three bands, so the whole run stays over the limit of 180 CPU minutes.
 
+## Attempt 5: a cheaper noise budget, and the 4 ps step at ff
+
+The noise budget (`pll/noise.py`) was the largest part of the model bench, and the model
+bench runs again at every corner for each planted fault that aims at a model row. Its CPU
+went to the ring's impulse sensitivity (two transients a divide), the edge stages and the
+held-point .noise runs. The method stays as it was: each N at its own band, referral
+through the measured sensitivities, the ISF from charge kicks, and the buffer and detector
+stage by stage.
+
+These changes were kept:
+
+- 8 kicks in place of 16. Every other kick of the sign-off run's kick runs, put through the
+  budget again, gave the jitter of each N within 3 % at tt, ss and ff.
+- Sensitivity windows read 1 period after each step over 5.2 periods, in place of 3 and 6.
+  The slopes from the sign-off run's free runs moved by less than 2.5 % (vmid the most). The
+  vctrl step is left out, because the block run's Kvco checks the referral through sum.
+- Each edge stage in a deck of its own, behind a sink for the threshold draws that the
+  stages ahead of it make, so that every stage keeps its draws and switching point. With
+  all 14 stages in one deck, each of the 15 operating points took about 840 Newton
+  iterations of gmin stepping. One stage alone took 140 iterations for its whole analysis.
+- The slope run of the detector inputs and the counter output ends at 0.8 ns, with the
+  counter input's pulse moved so that every edge falls inside it. The slopes are unchanged.
+
+| Lever | Result | Kept |
+|---|---|---|
+| 8 kicks in place of 16 | jitter within 3 % (every other kick of the sign-off run) | yes |
+| windows of 1 + 5.2 periods, no vctrl step | slopes within 2.5 % | yes |
+| edge stages one to a deck | edges 61 to 24 CPU s at tt, same switching points | yes |
+| slope run 0.8 ns in place of 3.5 ns | same slopes | yes |
+| 70 steps a cycle in place of 100 | 14 % less CPU on one free run, but the check kicks read 1.89 and 2.43 times the step (tt and ss, N = 14), outside 1.7 to 2.3 at ss | no |
+| SETTLE 0.5 ns in place of 1 ns | the check kicks read 2.33 at tt, N = 18 | no |
+| KLU on the ring transients | 58.1 against 57.5 s on one free run | no |
+| reltol 1e-3 on the ring transients | 77.6 against 78 CPU s at tt, N = 14 | no |
+| 4 bias points a cycle and 4 points a decade | jitter 1.2 % lower, stage term 7 % lower, ring noise 14.7 against 16 CPU s at N = 14 | no |
+| 3 points a decade in the edge runs | no less CPU, because the operating points took it | no |
+| 6 kicks | within 1 % when the 16-kick ISF is sampled at 6 phases, not run, because earlier check kicks read higher | no |
+| offsets stepped during the kicks in both runs, so that one run serves both | the check kicks read 0.67 times the step, and the vmid slope moved by 10 % (tt, N = 14) | no |
+
+The held-point .noise runs of the ring failed in two new ways at the new kick times, which
+move the held voltages: pivrel 1e-2 left one point of o3 at 6e-7 A/rtHz (tt, N = 18) and
+pivrel 1e-1 failed the held points' operating points (ff, N = 16). The ring noise now checks that no
+held point's white noise exceeds the node's median by 100 in power, and it runs again at
+the next pivot threshold (3e-2, then 1e-1, then 1e-2) when a point fails. At ss, N = 14 the
+first run left a point at 1e10 times the median, and the second run passed.
+
+Result (noise bench on the sign-off run's block results, schematic, seed 1):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| budget CPU s, sign-off run | 424.6 | 351.9 | 488.7 |
+| budget CPU s, old budget on this machine | 489.5 | 339.6 | 480.0 |
+| budget CPU s, this budget | 228.5 | 216.5 | 247.0 |
+| of it, ring ISF | 175.5 | 166.0 | 182.2 |
+| of it, edges | 23.5 | 17.1 | 14.5 |
+| of it, ring noise | 25.0 | 29.6 | 42.3 |
+| jitter ps, sign-off run | 1.710 | 2.020 | 1.909 |
+| jitter ps, this budget | 1.666 | 1.986 | 1.895 |
+
+N = 14 stays the worst at every corner. The machine was shared with other simulations, so
+the old budget was run again on it for the comparison (ring ISF 375, 258 and 352 CPU s at
+tt, ss and ff, against 303, 273 and 361 in the sign-off run). The ring runs now simulate 21.6 ns at N = 14
+against 36.5 ns, 59 to 60 % of the old length at every N. The budget took 47 %,
+64 % and 51 % of the old budget's CPU at tt, ss and ff, so the aim of half is met at tt,
+nearly met at ff and missed at ss.
+The ring noise ran a second time at ss, N = 14, where a held point failed at the first pivot
+threshold.
+
+### The settling run at ff at 4 ps
+
+The ff settling deck of the sign-off run (schematic, seed 1) was run from a copy at a 4 ps
+maximum step, with the reference source changed and the rest as it was:
+
+| Change | Result at 4 ps |
+|---|---|
+| none | "timestep too small" at 8.08 ns |
+| pad 100 fF in place of 50 fF | stops at 12.0 ns |
+| pad 200 fF | stops at 8.09 ns |
+| the same edges as a tanh of a sine (no breakpoints) | stops at 4.10 ns |
+| PWL with the same edges and breakpoints every 10 ps for 200 ps after each rise | stops at 4.10 ns |
+| PWL with breakpoints every 20 ps for 200 ps after each rise | runs 100 ns (129 s, 26,386 points against 40,310 at 2.5 ps), stops at 137.9 ns |
+| method=gear | stops at 4.10 ns |
+| itl4=50 or 100 | stops at 8.08 ns |
+| trtol=1, trtol=3, reltol=1e-4 | stop at 33.9, 16.1 and 12.0 ns |
+
+The stop at 8.08 ns falls on a detector reset (rst rising with up and dn high), 80 ps after
+the reference edge has ended, and the stops at 33.9 and 137.9 ns fall 1.9 ns after a
+reference rise, between its edges. The node that ngspice names follows the order of the
+deck. With the reference source's lines moved to the end of the deck, the same run stopped
+at the same 8.08 ns at node xinv_tie_high.n_m0_d. The Newton failure is not local to
+ref_in, so a change of the reference source only moves where it happens. Result: no source change or tolerance ran the ff deck to its end
+at 4 ps, and ff stays at 2.5 ps.
+
+### The planted filter fault
+
+The fault lpf_r2_decade reruns the model bench at all three corners. Its run at tt took
+419 CPU s, 214 of it in the budget (`signoff sim` of the model bench on a patched copy,
+schematic, seed 1).
+
 ## Why the row stays open
 
 The preset now holds vctrl within a few millivolts of vmid, so most of a settling run is
