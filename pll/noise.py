@@ -39,8 +39,9 @@ HOLD_NODES = ("o1", "o2", "o3")
 HELD_SPREAD = 100
 # Pivot thresholds of the held-point runs, in the order tried. With the ring's gates on the
 # 1 MOhm lines the default left one held point's branch current at 1e29 A (tt), 1e-2 left
-# one point of o3 at 6e-7 A/rtHz (tt, N = 18), and 1e-1 failed every operating point at
-# ff, N = 16 (seed 1, 8 kicks). 3e-2 ran both cases.
+# one point of o3 at 6e-7 A/rtHz (tt, N = 18), and 1e-1 failed the operating points at
+# ff, N = 16 (seed 1, 8 kicks). 3e-2 ran both cases but left one point at ss, N = 14,
+# which 1e-1 ran.
 PIVOTS = (3e-2, 1e-1, 1e-2)
 # detector input inverters, each counted alone
 DETECTOR_NODES = ("refb", "refi", "fbb", "fbi")
