@@ -191,7 +191,8 @@ the old budget was run again on it for the comparison (ring ISF 375, 258 and 352
 tt, ss and ff, against 303, 273 and 361 in the sign-off run). The ring runs now simulate 21.6 ns at N = 14
 against 36.5 ns, 59 to 60 % of the old length at every N. The budget took 47 %,
 64 % and 51 % of the old budget's CPU at tt, ss and ff, so the aim of half is met at tt,
-nearly met at ff and missed at ss.
+nearly met at ff and missed at ss. Run side by side at ss, the old and the new budget took
+410.7 and 256.1 CPU s (62 %).
 The ring noise ran a second time at ss, N = 14, where a held point failed at the first pivot
 threshold.
 
