@@ -1,8 +1,8 @@
 * Bias start-up from zero current
 * The supply ramps from 0 V with en tied to it and every node at zero, so the bias has to
-* leave its zero-current state through Rf alone. The low-pass at the ring follows with its
-* bypass closed and its pull-ups on for the first 64 reference cycles, as the logic drives
-* them from reset.
+* leave its zero-current state through Rf alone. The low-pass at the ring follows with the
+* preset closed and boost high for the first 64 reference cycles, as the logic drives them
+* from reset, so its pull-ups charge the lines and the vmid bypass opens until boost falls.
 Vsup vsup 0 PWL(0 0 20n {vdd})
 Rsup vsup vdd 1
 Cdec vdd 0 10p
@@ -35,7 +35,9 @@ Bsense iunit 0 V=1e6*(v(vdd)-v(xb.vr))/(34k*rscale)
 
 .control
 set num_threads=1
-tran 10p 1000n 0 100p uic
+* The vmid clamp's inverters switch within a few ps, and a 100 ps maximum step stopped the
+* run at ff with "timestep too small".
+tran 10p 1000n 0 20p uic
 meas tran iunit_ua find v(iunit) at=995n
 meas tran iunit_early_ua find v(iunit) at=950n
 meas tran vbn_v find v(vbn) at=995n

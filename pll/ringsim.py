@@ -23,9 +23,13 @@ FILTERED = ("vbnf", "vmidf")
 CODED = re.compile(r"^xr\.(n\d|m\d\d|s0|s1|sum|tail|vsn)$")
 # saved vectors of a band run
 SAVED = "v(ck) i(vrg) @n.xr.npd[ids]"
-# low-pass resistor at the ring and the deck's shunt on every node
-LOW_PASS_OHMS = 1e6
+# the deck's shunt on every node
 SHUNT_OHMS = 1e9
+# cell of the ring's bias low-pass, and a resistor of it written {value*rscale}
+LOW_PASS_CELL = re.compile(r"^\.subckt\s+bfilt\s.*?^\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+LOW_PASS_RESISTOR = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+LOW_PASS_VALUE = re.compile(r"^\{([0-9.]+(?:e[-+]?[0-9]+)?)(meg|k)?\*rscale\}$", re.IGNORECASE)
+LOW_PASS_SUFFIX = {None: 1.0, "k": 1e3, "meg": 1e6}
 # concurrent runs of Bench.many, one where the machine is shared
 JOBS = int(os.environ.get("RING_JOBS", "2"))
 NODE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -112,6 +116,29 @@ def bit_nets(code, range_code):
 
 
 TIES = "\n".join(drive.levels([("hi", True), ("lo", False)]))
+
+
+def low_pass_ohms(netlist_text, rscale):
+    """Resistance from vbn to vbnf and from vmid to vmidf in the cell bfilt, at a corner's rscale."""
+    cell = LOW_PASS_CELL.search(netlist_text)
+    if not cell:
+        raise spice.SimError("cell bfilt is not in the netlist")
+    found = {}
+    for first, second, value in LOW_PASS_RESISTOR.findall(cell.group(0)):
+        for line in ("vbn", "vmid"):
+            if {first.lower(), second.lower()} != {line, line + "f"}:
+                continue
+            match = LOW_PASS_VALUE.match(value)
+            if not match:
+                raise spice.SimError(f"bfilt: resistor value {value} on {line} is not {{number*rscale}}")
+            if line in found:
+                raise spice.SimError(f"bfilt: more than one resistor from {line} to {line}f")
+            suffix = match.group(2).lower() if match.group(2) else None
+            found[line] = float(match.group(1)) * LOW_PASS_SUFFIX[suffix] * rscale
+    for line in ("vbn", "vmid"):
+        if line not in found:
+            raise spice.SimError(f"bfilt: no resistor from {line} to {line}f")
+    return found
 
 
 def node_voltages(log):
@@ -215,9 +242,10 @@ class Bench:
         self.iunit = values["iunit_a"]
         # The deck's shunt on each filtered line draws its level over 1 GOhm through the
         # low-pass resistor, which the chip does not, so that share is printed apart.
-        resistance = LOW_PASS_OHMS * spice.corner_params()["rscale"]
+        with open(self.netlist) as handle:
+            resistance = low_pass_ohms(handle.read(), spice.corner_params()["rscale"])
         drops = {line: self.bias[line] - self.bias[line + "f"] for line in ("vbn", "vmid")}
-        shunt = {line: self.bias[line + "f"] / SHUNT_OHMS * resistance for line in ("vbn", "vmid")}
+        shunt = {line: self.bias[line + "f"] / SHUNT_OHMS * resistance[line] for line in ("vbn", "vmid")}
         print(f"vmid = {self.bias['vmid']:.4f} V, Iunit = {self.iunit * 1e6:.3f} uA, drop across the low-pass "
               f"{drops['vbn'] * 1e3:.3f} mV on vbn and {drops['vmid'] * 1e3:.3f} mV on vmid, of which the "
               f"deck's shunts give {shunt['vbn'] * 1e3:.3f} and {shunt['vmid'] * 1e3:.3f} mV", flush=True)

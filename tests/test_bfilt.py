@@ -43,9 +43,46 @@ def test_core_places_the_low_pass_last():
 
 
 def test_low_pass_draws():
-    print("checking that the low-pass makes one draw for each of its six transistors")
+    print("checking that the low-pass makes one draw for each of its 21 transistors")
     text = spice.netlist_text(("bfilt",))
-    assert behave.draw_count(text, ("bfilt",)) == 6
+    transistors = re.findall(r"^N\S+\s", text, re.MULTILINE)
+    assert len(transistors) == 21
+    assert behave.draw_count(text, ("bfilt",)) == 21
+
+
+# low-pass resistance read from the cell
+CELL = """.subckt bfilt vdd vss preset presetb boost vbn vmid vbnf vmidf
+Rn vbn vbnf {500k*rscale}
+Cn vbnf vss {14p*cscale}
+Rm vmidf vmid {1meg*rscale}
+Cm vmidf vss {5p*cscale}
+.ends
+"""
+
+
+def test_low_pass_ohms_of_each_line():
+    print("the resistances of both lines are read at the corner's rscale, in either node order")
+    assert ringsim.low_pass_ohms(CELL, 1.0) == {"vbn": 5e5, "vmid": 1e6}
+    assert ringsim.low_pass_ohms(CELL, 1.2) == {"vbn": pytest.approx(6e5), "vmid": pytest.approx(1.2e6)}
+    swapped = CELL.replace("{500k*rscale}", "{X}").replace("{1meg*rscale}", "{500k*rscale}").replace("{X}", "{1meg*rscale}")
+    assert ringsim.low_pass_ohms(swapped, 1.0) == {"vbn": 1e6, "vmid": 5e5}
+
+
+def test_low_pass_ohms_of_the_cell_itself():
+    print("the project's own cell gives 1 MOhm on each line")
+    assert ringsim.low_pass_ohms(spice.netlist_text(), 1.0) == {"vbn": 1e6, "vmid": 1e6}
+
+
+def test_low_pass_ohms_rejects_a_bad_cell():
+    print("a missing cell or resistor, a second resistor on a line and an unscaled or garbled value fail")
+    bad = [CELL.replace("bfilt", "lowpass"),
+           CELL.replace("Rm vmidf vmid {1meg*rscale}\n", ""),
+           CELL.replace("Cn vbnf", "Rx vbnf vbn {2meg*rscale}\nCn vbnf"),
+           CELL.replace("{500k*rscale}", "500k"),
+           CELL.replace("{1meg*rscale}", "{1mega*rscale}")]
+    for text in bad:
+        with pytest.raises(spice.SimError):
+            ringsim.low_pass_ohms(text, 1.0)
 
 
 def test_ring_takes_the_filtered_lines():
