@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: deps all lock ring ring-cold bias bias-loop bypass divider pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
+.PHONY: deps all lock ring ring-cold bias bias-loop bypass divider fcount pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
 
 all: lock
 
@@ -35,6 +35,9 @@ bypass:
 
 divider:
 	$(PYTHON) benches/divider.py --corner $(CORNER)
+
+fcount:
+	$(PYTHON) benches/fcount.py --corner $(CORNER)
 
 pump:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/pump.py
