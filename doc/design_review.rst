@@ -393,15 +393,18 @@ open with it.
    * - 29
      - The bias low-pass capacitors charged through the bias alone, in 0.5 to 1.5 us.
      - lock_time, bias start
-     - A follower pull-up on each filtered line while boost is high (the first 64 cycles of
-       the drive phase). The vmid pull-up is kept at 2 fins, below the plan's 50 uA, because
-       a stronger one overshoots vmid by 37 mV, which the bias's diode cannot pull back
-       within the next 64 cycles at ss.
+     - A pull-up on each filtered line while boost is high (the first 64 cycles of the drive
+       phase). vmid has a clamp against the bias's own vmid that stops about 45 mV below it,
+       so it gives 74 to 184 uA at 0.2 V and cannot overshoot, and its line has 5 pF. vbn
+       keeps its follower (51 to 130 uA at 0.2 V).
      - Start-up deck (rows bias_start_time and bias_start_current, settling of each line
-       after boost), make bias-loop (margin with 10 pF on vbn).
+       after boost), make bias-loop, benches/aid/bfilt_pullup.sp.
    * - 30, 31, 32
      - The charge step drives cpout past compliance, a one-sided step is biased, and the
        lock-time budget did not add up.
      - gain_product, lock_time
-     - Open with the logic's gain calibration.
+     - Open. A version with the join switch (at most 886 Ohm at ss), the centred step counted
+       on the ring's tap over 64 cycles with T of 8 reference cycles, and the 5-bit code ran
+       through the model bench with lock within 2.5 us, but the pump's gain legs give about
+       half the law's step above code 16, so its calibrated gain fell to 0.77 of design at tt.
      - signoff/pending row gain_calibration.

@@ -11,19 +11,21 @@ inverter buffer whose trim legs correct the output duty.
  50 ohm, 30 ps ---> pfd --up/dn--> cp --> lpf --vctrl--> ring (3 stages, 5-bit bank) --> outbuf (trim legs) --> clk_out
                     ^  |           ^  ^                  |  ^  ^                           ^
                  fb |  phase_ok    |  preset (vmid)      |  |  band[4:0]                   trim[8:0]
-                    |              bias (vbn, vmid) ---> bfilt (1 MOhm, 10 pF, bypassed with the preset)
+                    |              bias (vbn, vmid) ---> bfilt (1 MOhm, 10 / 5 pF, bypassed with the preset)
                  swallow (P = 7, S = 0 to 4) <--mc/pout-- presc (TSPC 2/3) <------- ring tap (ck)
 ```
 
 The ring is sized for noise. Its starving reference branch (range DAC, control pair and
 mirror diodes) carries 0.45 of a stage's current, so the mirror ratio into the stages is
 2.2 and the branch's own white noise is not multiplied into every stage. The bias lines
-reach the ring through the cell bfilt, a low-pass of 1 MOhm and 10 pF on vbn and on vmid
-(pole near 16 kHz), because a millivolt on vbn moves the frequency about twenty times as
+reach the ring through the cell bfilt, a low-pass of 1 MOhm with 10 pF on vbn and 5 pF on
+vmid (poles near 16 and 32 kHz), because a millivolt on vbn moves the frequency about twenty times as
 much as a millivolt on vctrl. A transmission gate across each resistor is closed while the
-filter preset is closed, and a follower on each filtered line charges it while the logic
+filter preset is closed, and a pull-up on each filtered line charges it while the logic
 holds boost high (the first 64 reference cycles of each drive phase), so start-up and band
-search are not slowed. The pump keeps the unfiltered lines.
+search are not slowed. The vmid pull-up is a clamp that compares the filtered line with the
+bias's own vmid (its bypass is held open while boost is high) and stops about 45 mV below
+it. It cannot overshoot, and the bias itself closes the rest. The pump keeps the unfiltered lines.
 
 The loop gain is held in two steps. The pump copies the ring's range DAC, with legs
 switched by the same range bits, so the pump current follows the starving current that the
@@ -62,14 +64,12 @@ Every figure is from the schematic (no layout exists) with 0.15 fF of wire load 
 local net, at mismatch seed 1, except the logic rows, which come from the logic bench
 around the real-number model with the typical parameter file, and the model rows, which
 come from the model fitted at each corner. The figures come from one `signoff run` of
-`signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit
-that gives the step model the measured detector and pump (the sign-off run). It ended in
-SIGNOFF FAIL: spec OPEN with 28 of the 36 rows met and every failing row on the pending
-list, goals OPEN, and faults 3 of 4 caught (logic_lock_slip by logic_bench with 12
-failures, logic_final_move with 2, pfd_lead_blind by phase_ok_far), while pump_msb_switch no
-longer moved gain_product. That fault now stands on the pending list as a listed miss (see
-Open items). That row, `.ci/run` printing its CPU time on every exit, and these documents
-are the only changes after the run.
+`signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit that
+adds the fast counter cell (the sign-off run). It ended in SIGNOFF OPEN: spec OPEN with 28
+of the 36 rows met and every failing row on the pending list, goals OPEN, and faults 4 of 5
+caught (logic_lock_slip by logic_bench with 12 failures, logic_final_move with 2,
+pfd_lead_blind by phase_ok_far, lpf_r2_decade by peaking), with pump_msb_switch a listed
+miss (see Open items). Only these documents changed after the run.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -83,21 +83,21 @@ are the only changes after the run.
 | bandwidth_low (MHz) | at least 2.5 | 4.67 | 4.96 | 3.41 | model bench |
 | bandwidth_high (MHz) | at most 10 | 5.71 | 5.37 | 3.76 | model bench |
 | peaking (dB) | at most 3 | 1.71 | 1.54 | 2.73 | model bench |
-| lock_time (ns) | at most 3000 | 2446 | 2850 | 2890 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
-| jitter (ps) | at most 4, stretch 3 | 1.71 | 2.02 | 1.91 | model bench, noise budget (estimate), worst N = 14 |
+| lock_time (ns) | at most 3000 | 2446 | 2850 | 2894 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
+| jitter (ps) | at most 4, stretch 3 | 1.67 | 1.99 | 1.90 | model bench, noise budget (estimate), worst N = 14 |
 | lock_typical, lock (locked cycles) | at least 20 | 23 | 31 | 27 | loop bench, settling run (1027, 992 and 791 ns) |
 | static_phase_error (ps) | at most 20 | 2.68 | 7.49 | 1.16 | loop bench, settling run |
-| model_agreement (%) | at most 20 | 2.09 | 3.82 | 3.23 | loop bench, the model against the settling run, 50 ps step |
+| model_agreement (%) | at most 20 | 1.44 | 3.84 | 2.27 | loop bench, the model against the settling run, 50 ps step |
 | lock_count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, cycles run |
 | lock_correction (wrong signs) | 0 | 0 | 0 | 0 | loop bench, cycles run beside a run 10 ps early then late |
-| static_phase_error_cycles (ps) | at most 20 | 1.28 | 5.78 | 0.64 | loop bench, cycles run, started at the settling run's error |
-| drift over the ten cycles (ps, printed only) | | 8.05 | 3.69 | 3.59 | loop bench, cycles run |
-| ref_spur (dBc) | at most -35, stretch -40 | -85.9 (18.9 uV) | -90.3 (16.4 uV) | -88.3 (11.2 uV) | loop bench, cycles run, ripple in brackets |
+| static_phase_error_cycles (ps) | at most 20 | 1.32 | 5.80 | 0.22 | loop bench, cycles run, started at the settling run's error |
+| drift over the ten cycles (ps, printed only) | | 8.00 | 3.64 | 1.98 | loop bench, cycles run |
+| ref_spur (dBc) | at most -35, stretch -40 | -85.8 (19.1 uV) | -90.3 (16.4 uV) | -94.2 (5.7 uV) | loop bench, cycles run, ripple in brackets |
 | power (mW) | at most 25 at tt | 8.79 | 10.29 | 13.10 | loop bench, cycles run, every analog block (the row bounds tt only) |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench, no corners |
 | logic_cases (cases) | at least 8 | 24 | | | logic bench, no corners |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test, no corners |
-| bias_start_time (ns, own row) | at most 200 | 93 | 136 | 55 | start-up deck, with the bias low-pass and the ring's inputs |
+| bias_start_time (ns, own row) | at most 200 | 87 | 127 | 53 | start-up deck, with the bias low-pass and the ring's inputs |
 | bias_start_current (uA, own row) | at least 5 | 10.9 | 8.45 | 14.3 | start-up deck |
 | phase_ok_far, phase_ok_near (own rows) | 0 wrong flags | 0, 0 | 0, 0 | 0, 0 | detector bench |
 
@@ -165,18 +165,18 @@ the pump is taken as on for the plan's 40 ps a cycle.
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.32 | 1.67 | 1.21 |
-| of it, stage devices | 0.74 | 0.93 | 0.64 |
+| ring | 1.26 | 1.63 | 1.19 |
+| of it, stage devices | 0.63 | 0.85 | 0.60 |
 | of it, reference branch at sum | 1.01 | 1.28 | 0.96 |
-| of it, mirror at vsn | 0.41 | 0.54 | 0.37 |
+| of it, mirror at vsn | 0.41 | 0.53 | 0.37 |
 | filter resistors | 0.83 | 0.93 | 0.99 |
-| bias lines (vbnf, vmidf) | 0.66 | 0.59 | 1.07 |
+| bias lines (vbnf, vmidf) | 0.66 | 0.59 | 1.08 |
 | pump | 0.21 | 0.21 | 0.23 |
 | buffer, stage by stage | 0.07 | 0.11 | 0.05 |
 | reference path | 0.07 | 0.10 | 0.04 |
 | divider | 0.04 | 0.06 | 0.04 |
-| total, N = 14 | 1.71 | 2.02 | 1.91 |
-| total, N = 16 / 18 | 1.71 / 1.52 | 1.39 / 1.39 | 1.78 / 1.78 |
+| total, N = 14 | 1.67 | 1.99 | 1.90 |
+| total, N = 16 / 18 | 1.66 / 1.48 | 1.35 / 1.35 | 1.73 / 1.73 |
 
 The free-running ring reads -89.7, -88.2 and -91.8 dBc/Hz at 1 MHz (N = 14). The row and
 its 3 ps stretch are met at every corner. N = 14 is the worst everywhere, and at ss it is
@@ -223,7 +223,7 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 
 | Path | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block: bias, bfilt, cp, lpf, pfd, presc, swallow, ring, outbuf |
+| `cells/` | One hand-written SPICE subcircuit a block: bias, bfilt, cp, lpf, pfd, presc, swallow, ring, outbuf, fcount |
 | `top/pll_core.sp` | The core that connects the blocks, included by the loop bench |
 | `benches/` | Sign-off benches (`ring.py`, `divider.py`, `pump.py`, `loop.py`, `pfd.sp`, `bias.sp`, `logic.py` with its testbenches in `benches/logic/`), the noise budget's runner, the seed table generator and design-aid decks in `benches/aid/` |
 | `rtl/` | The logic, one SystemVerilog module a file, and the IP's top |
@@ -238,20 +238,22 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
 | bias | the bias cell and the ring's bias low-pass from a supply ramped from 0 V with every node at zero, the ring's gate load on the filtered lines | start_ns, iunit_ua | a few s each |
-| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 350 / 352 / 571 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 284 / 284 / 359 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 199 / 194 / 146 |
+| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 237 / 254 / 554 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 235 / 240 / 353 |
+| fcount | the fast counter on a kit-inverter stand-in for the ring tap, loaded by the prescaler and the buffer's input, windows of 32 and 64 reference cycles at 4.7 GHz (5.5 GHz at ff), read after busy falls; a make target, outside the sign-off run | miscounts, counts, slow_ratio, power_mw | 1915 / 1714 / 1318 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 129 / 125 / 192 |
 | pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | about 80 each |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 620 / 631 / 954 |
-| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 1714 / 1665 / 2104 |
-| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 241 |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 533 / 579 / 745 |
+| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 1637 / 1509 / 2073 |
+| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 303 |
 
-The CPU times are those of the sign-off run (the benches' own `cpu_s` lines). The planted
-faults added 2,742 CPU s, most of it pump_msb_switch, which runs the model bench again at
-every corner, and they ran one after another for 26 minutes of the run's wall time. The
-model bench grew by about 300 CPU s a corner with the noise budget at three bands, and the
-ring by the larger ring's runs at ff. The record "CPU time of the whole CI run" holds the
-attempts to cut it.
+The CPU times are those of the sign-off run (the benches' own `cpu_s` lines). The five
+planted faults ran one after another for 1902 s of the run's wall time. pump_msb_switch and
+lpf_r2_decade each run the model bench again at every corner (about 1700 CPU s each). The
+noise budget took 244, 190 and 251 CPU s of the model bench at tt, ss and ff, about half
+of its time before (8 kicks in place of 16, shorter sensitivity windows, one deck per edge
+stage). The cycles runs at ss and ff stopped once at their first step and ran again at the
+finer one. The record "CPU time of the whole CI run" holds the attempts to cut it.
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -285,59 +287,85 @@ at 250 MHz in the cycles run, which is printed beside it.
 
 ## Open items
 
-The bias low-pass holds a DC drop of 1.3 to 1.9 mV across each 1 MOhm, from the ring's
+The bias low-pass holds a DC drop of 1.3 to 2.0 mV across each 1 MOhm, from the ring's
 gate current and the decks' 1 GOhm shunts (ring bench balance, seed 1). The band is chosen
-with the bypass closed, so once it opens the ring slows by about 1 % over the filter's
-10 us, and vctrl moves by about 27 mV at tt to follow it. The loop tracks the drift, but it
-takes a share of the 0.30 to 0.50 V window. A smaller resistor with a larger capacitor at
-the same R C^2, or a compensation of the gate current, is needed (pending row
-bias_filter_drift). The vmid pull-up gives 13 uA at 0.2 V at ss against the plan's 50 uA,
-because a stronger follower overshoots vmid by 37 mV at tt, which the bias's diode cannot
-pull back within the drive phase at ss. vmid still settles within 1 mV 251 ns after boost
-falls at ss, 5 ns inside the drive phase (start-up deck, schematic, seed 1). The filter's
-immediate step when the bypass opens is 10 ppm of ring frequency, 2 % of the lock window
-(`make bypass`, tt, schematic, seed 1). The bias's reference loop keeps 121 to 127 degrees
-of phase margin with the bypass closed and 66 to 92 degrees with it open (`make bias-loop`,
-tt, ss, ff).
+with the bypass closed, so once it opens the ring slows by 0.97 to 1.32 % over the filter's
+10 us (`make bypass`, settled step -48.0, -42.5 and -48.4 MHz at tt, ss and ff, schematic,
+seed 1), and vctrl moves by about 32 mV at tt to follow it. The loop tracks the drift, but
+it takes a share of the 0.30 to 0.50 V window (pending row bias_filter_drift). A vbn
+resistor of 500 kOhm with 14 pF halved the drop, but it moved vbn's level so far that the
+noise budget's kick check failed at ss (twice the charge gave 2.64 times the step against
+1.7 to 2.3), so it was not kept. The vmid clamp gives 74 to 184 uA and the vbn follower 51
+to 130 uA at 0.2 V over the corners, and both lines settle within 1 mV 185 ns or less after
+boost falls, inside the drive phase's remaining 256 ns (start-up deck, tt, ss, ff). The
+bias's reference loop keeps 121 to 127 degrees of phase margin with the bypass closed and
+66 to 92 degrees with it open (`make bias-loop`).
 
-The filter takes 1.11 to 1.15 times the pump's DC current per unit of phase error from the
-detector's pulses, and the detector and pump settle at their own zero-charge point (cycles
-runs of the loop bench, seed 1). The loop bench's step model takes both from the cycles
-runs, but the model bench, the linear loop model and the gain code still use the DC
-current, so the loop's real bandwidth lies about that much above the model bench's figure.
-The block runs should measure the charge per unit of phase error with the detector, and
-the charge-step calibration should aim at that gain (pending row pump_pulse_gain).
+The loop bench's cycles runs measure 1.11 to 1.15 times the DC current per unit of phase
+error, against the DC current of the pump current runs, which draw other thresholds than
+the core's pump. The step model takes the measured charge and zero-charge point, while the
+model bench and the linear loop model use the DC current (pending row pump_pulse_gain).
 
 The logic has no gain calibration yet, so the model and the benches write the code that
 the block runs' charge-step calibration picks through GAIN with gain_manual, and lock_ns
-does not include the calibration's time (about 0.7 us in the plan). At ss every N takes the
-top code and at ff N = 14 takes code 0, so the present 4-bit code keeps no spare step at
-either end (pending row gain_code_spare). The pump current at one code spreads from -38 %
-to +26 % over seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy shares.
-The calibration measures that spread with the rest of the product.
+does not include the calibration's time. A version with the 5-bit code
+(Icp = Icopy (16 + g)/32), the pump forced through the detector's output stage, a join
+switch across R2 and the step counted on the ring's tap ran through the model bench at tt,
+ss and ff (seed 1). Its step moved exactly Icp T into the joined filter, and the detector's
+pulses gave 0.95 to 1.02 times the pump's DC current once the pump runs drew the core
+pump's own thresholds. The pump's gain legs, however, give about half the law's step above
+code 16 (24.0 against 26.6 uA at code 24, tt), because their drains share the nref node,
+whose level rises with the current. The calibration, which scales linearly from code 16,
+then left the loop at 0.77 of the design gain at tt (bandwidth 3.87 MHz against 4.5 to
+5.5) and 0.704 at ss, so it is not part of this design until the legs follow the law
+(pending rows gain_calibration and gain_code_spare). The pump current at one code spreads
+from -38 % to +26 % over seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy
+shares.
 
 The logic's reference watchdog takes a ring tap divided by 16 (tap_slow) so that it runs
 while the divider is held and a reference absent from power-on sets err. Only the
-real-number model drives tap_slow. The transistor core gains it with the fast counter on
-the ring's tap (pending row tap_slow_output). The logic now waits for the whole 128-cycle
-drive phase before it counts, which put lock_time at 2850 and 2890 ns at ss and ff.
+real-number model drives tap_slow. The fast counter cell gives it (below), but the core
+does not carry the counter yet (pending row tap_slow_output). The logic waits for the whole
+128-cycle drive phase before it counts, which put lock_time at 2850 and 2890 ns at ss and
+ff.
+
+The fast counter (`cells/fcount.sp`, 317 devices) is a 12-bit ripple counter on the ring's
+tap. Two flip-flops retime the logic's enable to the tap, bit 0 is a TSPC stage that counts
+only while the retimed enable is high and is read through a latch open while the tap is
+low, and bits 1 to 11 are static toggles that hold the count once busy falls. A separate
+four-stage divider gives tap_slow. Its bench (`make fcount CORNER=ss`) drives the tap from a
+kit-inverter chain through a source resistance and reads the count after busy falls.
+
+| fcount bench (schematic, seed 1) | tt | ss | ff |
+|---|---|---|---|
+| tap frequency (GHz) | 4.7 | 4.7 | 5.5 |
+| count of a 32-cycle window, against tap cycles in the retimed window | 602, 602 | 602, 602 | 704, 704 |
+| count of a 64-cycle window | 1203, 1203 | 1203, 1203 | not run |
+| tap periods in each tap_slow period | 16 | 16 | 16 |
+| counter power, counting (mW) | 0.021 | 0.019 | 0.029 |
+| CPU (s) | 1915 | 1714 | 1318 |
+
+A 32-cycle window at 3.3 GHz at tt read 423 of 423. The bench is not part of the sign-off
+run, because its 317 devices are evaluated at every time point and a corner takes 1300 to
+1900 CPU s. With the counter on the ring's tap the ring band runs' operating point failed
+at range 1 and 2 (tt), so the ring, divider and noise decks do not carry it yet. Its load
+moved the bands by at most 16 ppm in single band runs at tt.
 
 The ring draws 8.6, 10.0 and 12.9 mW at tt, ss and ff at the band nearest 4 GHz (ring
 bench), against 2.5 mW before it was sized for noise, and the analog blocks draw 8.8 mW at
 tt in the cycles run. The row bounds 25 mW at tt for the whole IP, and the plan gives the
 ring 6 to 10 mW, which ff passes.
 
-The sign-off run took 64 minutes on 8 cores, and its benches printed 13,409 CPU s (about
-224 CPU minutes) without the detector bench, the start-up deck and pytest, against a limit
-of 180 and an aim of 120 CPU minutes and 30 minutes. `.ci/run` stopped at the failed
-sign-off before it printed its own time, and it now prints it on every exit.
-The record "CPU time of the whole CI run" holds four attempts: shorter ring runs and the
-split loop bench; longer steps in the settling run, which stall BSIM-CMG at every step over
-4 ps that was tried (and over 2.5 ps at ff); a settling run sized at 1.1 times the loop
-model's lock time; and a settling run that stops once the lock rule holds, with two cycles
-runs in place of three, side by side. The noise budget at three bands added about 300 CPU s
-to each model bench run, and the planted fault pump_msb_switch runs the model bench again
-at every corner.
+The sign-off run took 67 minutes on 8 cores, and `.ci/run` printed 239 CPU minutes of user
+time for itself and its children, against a limit of 180 and an aim of 120 CPU minutes and
+30 minutes (pending row ci_cpu_budget). The benches printed 9,693 CPU s at the three
+corners, and the planted faults took most of the rest, because two of them repeat the
+model bench at every corner. The record "CPU time of the whole CI run" holds five attempts:
+shorter ring runs and the split loop bench; longer steps in the settling run, which stall
+BSIM-CMG at every step over 4 ps that was tried (and over 2.5 ps at ff, where no source
+shape or tolerance helped); a settling run sized at 1.1 times the loop model's lock time; a
+settling run that stops once the lock rule holds, with two cycles runs in place of three;
+and the noise budget at half its CPU.
 
 The whole transistor loop from the preset at tt (`make loop-whole`) was last run on the
 revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps step, locked
@@ -361,11 +389,12 @@ sign), because the upper bits change the lower bits' weights. This is open with 
 corrector bench (rows trim_step and duty).
 
 The planted circuit fault pump_msb_switch drives the pump's most significant gain switch
-from bit 2. With the quieted ring the block runs' calibration picks code 10 at tt, 15 at ss
-and 0 or 1 at ff, and in the fault run it moved to code 15 at tt around the slip, so
-gain_product stayed at 1.38, 0.88 and 1.04 while the slip moved bandwidth_typical to
-6.14 MHz at tt (sign-off run's fault run, model bench, seed 1). The fault stays aimed at
-gain_product as a listed miss (pending row pll:faults:pump_msb_switch), and a circuit
-fault that moves a model row past the calibration is still to be planted.
+from bit 2. The block runs' calibration picks codes around the slip (15 at tt in the fault
+run), so gain_product stayed at 1.38, 0.88 and 1.04 while bandwidth_typical moved to
+6.14 MHz at tt (fault run of the sign-off run, model bench, seed 1). It stays aimed at
+gain_product as a listed miss (pending row pll:faults:pump_msb_switch). The circuit fault
+that moves a model row is lpf_r2_decade, R2 of the loop filter written a decade low, which
+the charge step cannot see because it charges the capacitors whatever R2 is. It put
+peaking at 17.6, 15.3 and 21.9 dB at tt, ss and ff (fault run of the sign-off run).
 
 Everything else that is open stands in `signoff/pending`.

@@ -25,6 +25,12 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A band midway between two at vmid broke the typical bandwidth** of the rescaled ring. N = 16 locked 26 mV above vmid, where Kvco is 12 % higher, and the model bench read 5.80 MHz against 5.5. The fixed load now centres band 24 on 4.0 GHz at vmid at tt.
 - **The seed table took range 2 at tt** with the rescaled ring, because range 2's lowest band came nearest 4.5 GHz. The r1 leg now puts range 2 above 4.6 GHz at tt.
 - **The slow-ring case of the logic bench lost its scenario** with the rescaled ring's parameters, because range 3 at half speed reached N fref. The case now scales the ring by 0.45, and its own precondition check caught the change.
+- **A vmid pull-up strong enough for 50 uA overshot vmid.** A follower has no sense of its level. A clamp compares the filtered line with the bias's own vmid (bypass held open while boost is high) and stops about 45 mV below it (start-up deck, tt, ss, ff). A pair with a tail on vbn had no headroom, and a mirror output alone left the follower half on, so two inverters drive the follower's gate rail to rail.
+- **A smaller vbn resistor tripped the noise budget's kick check** (500 kOhm and 14 pF, ss, N = 16: twice the charge gave 2.64 times the step against 1.7 to 2.3), through vbn's DC level. The drift stays open.
+- **The start-up deck stopped at ff at a 100 ps step** once the clamp's inverters were added. It runs at 20 ps.
+- **The fast counter's TSPC outputs sagged at ss, 125 C**, from 0.665 to 0.52 V in the low phase, by charge sharing with the footer node, so tap_slow gave 1.6 tap periods and the count ran 4/3 high. The divider stages put the clocked device next to the output, and bit 0 is read through a latch open while the tap is low.
+- **Bit 0 of the fast counter read its own output** through a node that floated and was coupled up by 0.2 V, so the count was 13 against 19 (ss). Its input stage reads the latched value.
+- **The ring band runs' operating point failed with the fast counter on the tap** (tt, range 1 and 2, also at 2 and 1 ps). The counter stays out of those decks and of the core for now.
 
 ## Charge pump
 
@@ -42,6 +48,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The preset buffer held vctrl 57, 53 and 60 mV above vmid** in the core at seed 1 (settling runs at tt, ss and ff), from its input pair (42 mV between the two draws) and mirror (32 mV). The band search then counted at that level and picked a band about one low, so the model locked N = 14 and 15 at 0.504 and 0.507 V, past the window (model bench, tt). Because every device draws the same offset whatever its size, a larger buffer would not help. The buffer now drives the filter only for the first 128 reference cycles, and switches then tie the filter to vmid itself. The settling run's preset sits at 0.4330 V against vmid 0.4331 V at tt, and the settling run shortens from 1268 to 806 ns (loop bench, tt, seed 1).
 - **A bias that starts late leaves the buffer nothing to drive.** At ss, seed 3, in the power-on preset deck the bias took about 300 ns to start, so a drive phase of 56 cycles ended with the filter 238 mV low, and the tie to vmid, which sources only 1.5 Iunit, needed another 700 ns. The drive phase is 128 cycles.
 - **A 4 ps maximum step moved the bench's offset by 2 ps.** The bench keeps 2 ps and runs its charge cycles at a 1.2 ns period, which agrees with a 4 ns period within 0.4 ps.
+- **A forced up current ran away**, from 25.5 to 61.9 uA in 4 ns at tt, because the balance amplifier railed (5-bit version). A transmission gate cuts the amplifier off pgate while the current is forced.
+- **The pump current runs drew other thresholds than the core's pump**, 21.3 against 29.8 uA at tt, which had read as a pulse gain of 1.11 to 1.45 times the DC current. With a sink of unused draws ahead of their pump, the same instance gives 0.95 to 1.02 (5-bit version).
+- **The pump's gain legs follow the code at about half the law's step above code 16** (24.0 against 26.6 uA at code 24, tt, 5-bit version), because the legs' drains share nref, whose level rises with the current. Not fixed yet.
 
 ## Output buffer
 
@@ -90,6 +99,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A calibration of Kvco alone left Icp Kvco at 0.54 of design at ss** (model bench, ss, seed 1), because it trusts a typical pump current, and the pump current follows Iunit, which follows 1/R. The calibration now steps the filter with a known number of pump cycles and counts the prescaler before and after, which measures the product itself.
 - **A 64-cycle count resolved only 6 counts of the charge step at ss.** The step is counted over 128 reference cycles.
 - **A gain code aimed at one product for every N moved the crossover as 1/N**, 1.29 times from N = 18 to N = 14. The code now aims at 40 uA x 1.0 GHz/V x N/16.
+- **A 4 ns charge step moved only 3 counts** at the design point, a third of the product a count. The step of the 5-bit version holds the up current for 8 reference cycles (32 ns), 22 to 28 counts of target.
+- **The 256-cycle fdiv final window pushed lock to 2974 to 3034 ns at tt** once the calibration was added to the logic. That version searches on 32-cycle tap windows, and its final window checks fdiv against the tap.
+- **The settling deck stalled at a 4 ps step after 168 ns at tt** once the detector, pump and filter gained their forcing and join devices (5-bit version). Those runs start at 3 ps.
 
 ## Logic and model
 
@@ -106,3 +118,6 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A slow watchdog.** It needed 8 fdiv cycles and a synchroniser, and vctrl fell 51 mV after the reference stopped. It now samples both reference edges on fdiv and holds the detector within three divider cycles.
 - **No error without a reference at power-on.** The watchdog was reset with the held divider. A second path, reset by rst_n alone and clocked by the ring's tap divided by 16, now sets err.
 - **The ring's frequency periods alternate by 0.6 ps** with the prescaler's phase, so the noise budget's sensitivity windows with an odd count of periods read it as drift. The windows are cut to whole pairs.
+- **The noise budget's held-point runs were silently wrong** when an operating point did not solve (one point at 4e8 times the median, 1078 ps of jitter with no error). Any point over 100 times the node's median in power now fails, and the run repeats at other pivot thresholds.
+- **Edge stages split into their own decks drew the first stage's offsets.** A draw sink goes ahead of each instance.
+- **"Trouble with node ref_in" at ff is not at ref_in.** The settling deck at ff stops at the same time with the reference lines moved, at another node, because the node that ngspice names follows the deck's order. No source shape or tolerance ran the deck at 4 ps.

@@ -227,6 +227,19 @@ The fault lpf_r2_decade reruns the model bench at all three corners. Its run at 
 419 CPU s, 214 of it in the budget (`signoff sim` of the model bench on a patched copy,
 schematic, seed 1).
 
+### The sign-off run of this version
+
+The fresh-clone run with the cheaper budget, the bias low-pass's vmid clamp and the filter
+fault (schematic, seed 1) took 67 minutes on 8 cores, and `.ci/run` printed 239 CPU
+minutes of user time for itself and its children. Its benches printed these CPU seconds at
+tt / ss / ff: ring 237 / 254 / 554, divider 235 / 240 / 353, pump 129 / 125 / 192, model
+533 / 579 / 745 (noise budget 244 / 190 / 251), loop 1637 / 1509 / 2073, logic 303, 9,693
+CPU s in all. The five planted faults ran for 1902 s of wall time, and pump_msb_switch and
+lpf_r2_decade each ran the model bench again at every corner (560 to 600 CPU s a run where
+printed). The cycles runs at ss and ff stopped once at their first step and ran again at
+the finer one. The budget's saving of about 750 CPU s over the three model bench runs is
+more than taken back by the second fault's three model bench runs, so the whole run grew.
+
 ## Why the row stays open
 
 The preset now holds vctrl within a few millivolts of vmid, so most of a settling run is
