@@ -69,7 +69,8 @@ adds the fast counter cell (the sign-off run). It ended in SIGNOFF OPEN: spec OP
 of the 36 rows met and every failing row on the pending list, goals OPEN, and faults 4 of 5
 caught (logic_lock_slip by logic_bench with 12 failures, logic_final_move with 2,
 pfd_lead_blind by phase_ok_far, lpf_r2_decade by peaking), with pump_msb_switch a listed
-miss (see Open items). Only these documents changed after the run.
+miss (see Open items). Only these documents and the plots, redrawn from it, changed after
+the run.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
