@@ -166,17 +166,11 @@ def run_case(header, netlist, kit, workdir, tag, frequency, vdd, windows=WINDOWS
     data = f"{tag}.txt"
 
     # repeat at a finer step when BSIM-CMG stalls
-    for steps in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE):
-        text, names = deck(header, netlist, kit, frequency, plan, end, vdd, data, steps)
-        try:
-            spice.run(text, workdir, tag)
-            break
-        except spice.SimError:
-            with open(os.path.join(workdir, tag + ".log")) as handle:
-                stalled = "Timestep too small" in handle.read()
-            if not stalled or steps == 2 * STEPS_PER_CYCLE:
-                raise
-            print(f"{tag}: timestep too small at {steps} steps a cycle, repeating at {2 * steps}", flush=True)
+    def deck_for(steps):
+        return deck(header, netlist, kit, frequency, plan, end, vdd, data, steps)
+
+    _, (_, names) = spice.run_finer(deck_for, (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE), workdir, tag,
+                                    lambda steps: f"{steps} steps a cycle")
     return measure(os.path.join(workdir, data), names, frequency, plan, vdd)
 
 

@@ -83,17 +83,9 @@ def time_steps():
 
 def run_deck(workdir, name, deck_for):
     """Run a deck at the first time step, once more at a finer one if the models stall."""
-    steps = time_steps()
-    for step in steps:
-        try:
-            spice.run(deck_for(step), workdir, name)
-            return step
-        except spice.SimError as error:
-            with open(os.path.join(workdir, name + ".log")) as handle:
-                stalled = "Timestep too small" in handle.read()
-            if not stalled or step == steps[-1]:
-                raise
-            print(f"{name}: {error}; repeating at a {steps[-1] * 1e12:.1f} ps step", flush=True)
+    step, _ = spice.run_finer(lambda step: (deck_for(step),), time_steps(), workdir, name,
+                              lambda step: f"a {step * 1e12:.1f} ps step")
+    return step
 
 
 def level_codes(range_code, band, gain, divide, trim=0):

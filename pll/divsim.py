@@ -113,18 +113,9 @@ def run(header, netlist, workdir, cases, name, vdd):
     data = name + ".txt"
 
     # repeat at a finer step when BSIM-CMG stalls, as it does at ff on some cases
-    for steps in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE, 4 * STEPS_PER_CYCLE):
-        text, vectors = deck(header, netlist, kit, cases, vdd, data, steps)
-        try:
-            spice.run(text, workdir, name)
-            break
-        except spice.SimError:
-            with open(os.path.join(workdir, name + ".log")) as handle:
-                stalled = "Timestep too small" in handle.read()
-            if not stalled or steps == 4 * STEPS_PER_CYCLE:
-                raise
-            print(f"{name}: timestep too small at {steps} steps a cycle, repeating at {2 * steps}",
-                  flush=True)
+    _, (_, vectors) = spice.run_finer(lambda steps: deck(header, netlist, kit, cases, vdd, data, steps),
+                                      (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE, 4 * STEPS_PER_CYCLE),
+                                      workdir, name, lambda steps: f"{steps} steps a cycle")
     time, columns = divmeas.read_columns(os.path.join(workdir, data), vectors)
     results = {}
     for case in cases:

@@ -4,7 +4,7 @@ import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 
-from pll import drive, spice
+from pll import behave, drive, spice
 
 EDGES = (2, 5)
 STOP = 2.0
@@ -25,8 +25,7 @@ CODED = re.compile(r"^xr\.(n\d|m\d\d|s0|s1|sum|tail|vsn)$")
 SAVED = "v(ck) i(vrg) @n.xr.npd[ids]"
 # the deck's shunt on every node
 SHUNT_OHMS = 1e9
-# cell of the ring's bias low-pass, and a resistor of it written {value*rscale}
-LOW_PASS_CELL = re.compile(r"^\.subckt\s+bfilt\s.*?^\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+# a resistor of the ring's bias low-pass, written {value*rscale}
 LOW_PASS_RESISTOR = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 LOW_PASS_VALUE = re.compile(r"^\{([0-9.]+(?:e[-+]?[0-9]+)?)(meg|k)?\*rscale\}$", re.IGNORECASE)
 LOW_PASS_SUFFIX = {None: 1.0, "k": 1e3, "meg": 1e6}
@@ -120,11 +119,11 @@ TIES = "\n".join(drive.levels([("hi", True), ("lo", False)]))
 
 def low_pass_ohms(netlist_text, rscale):
     """Resistance from vbn to vbnf and from vmid to vmidf in the cell bfilt, at a corner's rscale."""
-    cell = LOW_PASS_CELL.search(netlist_text)
-    if not cell:
+    cell = behave.subcircuits(netlist_text).get("bfilt")
+    if cell is None:
         raise spice.SimError("cell bfilt is not in the netlist")
     found = {}
-    for first, second, value in LOW_PASS_RESISTOR.findall(cell.group(0)):
+    for first, second, value in LOW_PASS_RESISTOR.findall(cell):
         for line in ("vbn", "vmid"):
             if {first.lower(), second.lower()} != {line, line + "f"}:
                 continue

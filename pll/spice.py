@@ -160,6 +160,28 @@ def run(deck, workdir, name):
     return text
 
 
+def run_finer(deck_for, settings, workdir, name, describe=str):
+    """Run deck_for(setting) at the first setting, and at the next one each time BSIM-CMG
+    stalls with "Timestep too small"; return the setting that ran and what deck_for gave.
+
+    deck_for gives the deck's text first, then anything the caller needs along with it.
+    Any other failure, or a stall at the last setting, is raised.
+    """
+    settings = list(settings)
+    for index, setting in enumerate(settings):
+        built = deck_for(setting)
+        try:
+            run(built[0], workdir, name)
+            return setting, built
+        except SimError as error:
+            with open(os.path.join(workdir, name + ".log")) as handle:
+                stalled = "Timestep too small" in handle.read()
+            if not stalled or index == len(settings) - 1:
+                raise
+            print(f"{name}: {error}; repeating at {describe(settings[index + 1])}", flush=True)
+    raise SimError(f"{name}: no setting to run at")
+
+
 def measures(log):
     """Values of 'name = number' lines of a log; failed measures are left out."""
     values = {}

@@ -1,5 +1,7 @@
 """Run seed and seeded header tests."""
 
+import os
+
 import pytest
 
 from pll import spice
@@ -80,3 +82,46 @@ def test_run_fails_an_analysis_error_that_is_not_a_pause(tmp_path, monkeypatch, 
     monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: FakeRun(text))
     with pytest.raises(spice.SimError):
         spice.run("* deck\n", str(tmp_path), "failed")
+
+
+def fake_runs(monkeypatch, logs):
+    """spice.run replaced by one that writes each given log in turn and fails on a bad one."""
+    calls = []
+
+    def run(deck, workdir, name):
+        log = logs[len(calls)]
+        calls.append(deck)
+        with open(os.path.join(workdir, name + ".log"), "w") as handle:
+            handle.write(log)
+        if "SIMULATION DONE" not in log:
+            raise spice.SimError(f"{name}: failed")
+        return log
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_run_finer_moves_on_only_after_a_stall(tmp_path, monkeypatch):
+    print("a stall at the first step runs the second, which is returned with its deck")
+    calls = fake_runs(monkeypatch, ["doAnalyses: Timestep too small", "SIMULATION DONE"])
+    setting, built = spice.run_finer(lambda step: (f"deck at {step}", step * 2), (4, 3), str(tmp_path), "case")
+    assert (setting, built) == (3, ("deck at 3", 6))
+    assert calls == ["deck at 4", "deck at 3"]
+
+    print("a first run that passes is the only run")
+    calls = fake_runs(monkeypatch, ["SIMULATION DONE"])
+    assert spice.run_finer(lambda step: (f"deck at {step}",), (4, 3), str(tmp_path), "case")[0] == 4
+    assert calls == ["deck at 4"]
+
+
+def test_run_finer_raises_other_failures_and_the_last_stall(tmp_path, monkeypatch):
+    print("a failure that is not a stall is raised at once")
+    calls = fake_runs(monkeypatch, ["Error: unknown subckt", "SIMULATION DONE"])
+    with pytest.raises(spice.SimError):
+        spice.run_finer(lambda step: (f"deck at {step}",), (4, 3), str(tmp_path), "case")
+    assert len(calls) == 1
+
+    print("a stall at the last setting is raised")
+    fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(spice.SimError):
+        spice.run_finer(lambda step: (f"deck at {step}",), (4, 3), str(tmp_path), "case")
