@@ -16,6 +16,7 @@ WIDTH = re.compile(r"\s[Ww]=\S+")
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 
+STALL = re.compile(r"Timestep too small; time = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 PAUSE = re.compile(r"^doAnalyses: [^\n]*\n\s*(?:tran )?simulation interrupted$", re.MULTILINE)
 
 
@@ -160,6 +161,12 @@ def run(deck, workdir, name):
     return text
 
 
+def stall_time(log):
+    """Simulated time in s of a log's first "timestep too small", or None if none gives a time."""
+    times = STALL.findall(log)
+    return float(times[0]) if times else None
+
+
 def run_finer(deck_for, settings, workdir, name, describe=str):
     """Run deck_for(setting) at the first setting, and at the next one each time BSIM-CMG
     stalls with "Timestep too small"; return the setting that ran and what deck_for gave.
@@ -173,12 +180,21 @@ def run_finer(deck_for, settings, workdir, name, describe=str):
         try:
             run(built[0], workdir, name)
             return setting, built
-        except SimError as error:
-            with open(os.path.join(workdir, name + ".log")) as handle:
+        except SimError:
+            log = os.path.join(workdir, name + ".log")
+            with open(log) as handle:
                 stalled = "Timestep too small" in handle.read()
             if not stalled or index == len(settings) - 1:
                 raise
-            print(f"{name}: {error}; repeating at {describe(settings[index + 1])}", flush=True)
+
+            # keep the stalled run's log beside the one that follows
+            kept = os.path.join(workdir, f"{name}_stalled{index}.log")
+            os.replace(log, kept)
+            with open(kept) as handle:
+                when = stall_time(handle.read())
+            at = "at an unstated time" if when is None else f"at {when * 1e9:.4f} ns"
+            print(f"{name}: stalled {at} with {describe(setting)}, see {kept}; repeating at "
+                  f"{describe(settings[index + 1])}", flush=True)
     raise SimError(f"{name}: no setting to run at")
 
 

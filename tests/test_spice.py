@@ -125,3 +125,38 @@ def test_run_finer_raises_other_failures_and_the_last_stall(tmp_path, monkeypatc
     fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
     with pytest.raises(spice.SimError):
         spice.run_finer(lambda step: (f"deck at {step}",), (4, 3), str(tmp_path), "case")
+
+
+STALLED = """doAnalyses: TRAN:  Timestep too small; time = 1.06674e-10, timestep = 5e-24: trouble with node "xtie_hi.n_m0_g"
+
+tran simulation(s) aborted
+"""
+
+
+def test_stall_time_of_a_log():
+    print("the first stall's time is read, and a log without one gives None")
+    assert spice.stall_time(STALLED) == pytest.approx(1.06674e-10)
+    twice = STALLED.replace("1.06674e-10", "6.59395e-10") + STALLED
+    assert spice.stall_time(twice) == pytest.approx(6.59395e-10)
+    assert spice.stall_time("SIMULATION DONE\n") is None
+    assert spice.stall_time("Timestep too small; time = nothing\n") is None
+
+
+def test_run_finer_keeps_the_stalled_log(tmp_path, monkeypatch):
+    print("the stalled run's log is kept under its own name, and the run that follows writes the usual one")
+    fake_runs(monkeypatch, [STALLED, STALLED.replace("1.06674e-10", "2e-9"), "SIMULATION DONE"])
+    setting, _ = spice.run_finer(lambda step: (f"deck at {step}",), (4, 2, 1), str(tmp_path), "case")
+    assert setting == 1
+    with open(tmp_path / "case_stalled0.log") as handle:
+        assert spice.stall_time(handle.read()) == pytest.approx(1.06674e-10)
+    with open(tmp_path / "case_stalled1.log") as handle:
+        assert spice.stall_time(handle.read()) == pytest.approx(2e-9)
+    with open(tmp_path / "case.log") as handle:
+        assert handle.read() == "SIMULATION DONE"
+
+    print("a stall at the last setting leaves its log under the usual name")
+    fake_runs(monkeypatch, [STALLED, STALLED])
+    with pytest.raises(spice.SimError):
+        spice.run_finer(lambda step: (f"deck at {step}",), (4, 2), str(tmp_path), "last")
+    assert os.path.exists(tmp_path / "last_stalled0.log")
+    assert os.path.exists(tmp_path / "last.log")
