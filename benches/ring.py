@@ -18,6 +18,12 @@ RANGES = 4
 DAC_LEGS = (90, 90, 294)
 # step of the run that checks the bench's step at the lock band
 FINE_STEP = "1p"
+# Range 0 ran 1.46 to 1.55 times the period of range 1 at band 16, and band 0 of the chosen
+# range 1.28 to 1.34 times the period of its band 16 at vctrl 0.30 V (sign-off run, seed 1).
+# These ratios bound the first runs, and a run that ends before its last edge runs again
+# over twice its time.
+RANGE_ZERO_RATIO = 1.7
+BAND_ZERO_RATIO = 1.5
 
 
 def dac_units(range_code):
@@ -27,6 +33,14 @@ def dac_units(range_code):
 def next_stop(result):
     """Stop time in ns for the next band up, which is faster than this one."""
     return min(ringsim.STOP, 1.04 * result["t_last"] * 1e9 + 0.03)
+
+
+def slower_stop(result, ratio, ceiling=ringsim.STOP):
+    """Stop time in ns for a run whose period is at most ratio times this run's."""
+    last = result.get("t_last")
+    if not (isinstance(last, float) and last > 0 and ratio >= 1):
+        raise ringmeas.RingError(f"no stop from t_last {last!r} at a ratio of {ratio!r}")
+    return min(ceiling, ratio * last * 1e9 + 0.03)
 
 
 def retemp(header, temp, workdir):
@@ -68,18 +82,25 @@ def main(argv):
         if args.temp is not None:
             bench.header = retemp(bench.header, args.temp, workdir)
 
-        # find the balance point, then pick the range from band 16 there
+        # find the balance point, then run ranges 1 and 2 at band 16 there
+        step = ringsim.first_step(corner)
         vmid = bench.balance()
-        mids = bench.many([(f"range{code}", 16, code, vmid, ringsim.STOP, ringsim.STEP, False)
-                           for code in range(RANGES)])
+        mids = dict(zip((1, 2), bench.many([(f"range{code}", 16, code, vmid, ringsim.STOP, step, False)
+                                            for code in (1, 2)])))
+
+        # run ranges 0 and 3 over stops from ranges 1 and 2, then pick the range
+        outer = bench.many([("range0", 16, 0, vmid, slower_stop(mids[1], RANGE_ZERO_RATIO, 2 * ringsim.STOP),
+                             step, False),
+                            ("range3", 16, 3, vmid, next_stop(mids[2]), step, False)])
+        mids.update(zip((0, 3), outer))
         chosen = ringmeas.choose_range({code: mids[code]["freq_ghz"] for code in range(RANGES)})
         print(f"range {chosen} chosen", flush=True)
 
         # sweep every band at the window ends, each end over the time the band below took
         low, high, low_stops = [], [], []
-        stops = [ringsim.STOP, ringsim.STOP]
+        stops = [slower_stop(mids[chosen], BAND_ZERO_RATIO)] * 2
         for code in range(BANDS):
-            pair = bench.many([(f"band{code:02d}_{end}", code, chosen, vctrl, stop, ringsim.STEP, False)
+            pair = bench.many([(f"band{code:02d}_{end}", code, chosen, vctrl, stop, step, False)
                                for end, vctrl, stop in zip(("low", "high"), WINDOW, stops)])
             low.append(pair[0]["freq_ghz"])
             high.append(pair[1]["freq_ghz"])
@@ -90,8 +111,7 @@ def main(argv):
         # gain and power at the band nearest 4 GHz, and on request the mid run at a finer step
         band = ringmeas.nearest_band(low, high)
         stop = low_stops[band]
-        sides = [("below", vmid - KVCO_STEP, ringsim.STEP), ("mid", vmid, ringsim.STEP),
-                 ("above", vmid + KVCO_STEP, ringsim.STEP)]
+        sides = [("below", vmid - KVCO_STEP, step), ("mid", vmid, step), ("above", vmid + KVCO_STEP, step)]
         if args.check_step:
             sides.append(("mid_fine", vmid, FINE_STEP))
         near = bench.many([(f"lock_{side}", band, chosen, vctrl, stop, step, False)

@@ -12,6 +12,10 @@ STEP = "4p"
 # steps of the reruns after "timestep too small", in order
 STEPS = ("4p", "2p", "1p")
 FINER = dict(zip(STEPS, STEPS[1:]))
+# First step of a run by corner. At ff BSIM-CMG stalled at 4 ps on the first edges of ck in
+# 54 of the 71 ring runs of the sign-off run (seed 1), and each stall cost about two thirds
+# of the 2 ps run that followed it, so ff starts at 2 ps. No run stalled at tt or ss.
+FIRST_STEPS = {"tt": "4p", "ss": "4p", "ff": "2p"}
 # start the ring from the tapped stage node pulled low
 KICK = "xr.o3"
 START_PREFIXES = ("xb", "xf", "xr")
@@ -106,6 +110,13 @@ let freq_ghz = {periods}/(t_last - t_first)/1e9
 let ring_mw = -ring_a*{vdd}*1e3
 let isum_ua = abs(sum_a)*1e6
 print freq_ghz ring_mw isum_ua"""
+
+
+def first_step(corner):
+    """Maximum step of a ring run's first try at a corner."""
+    if corner not in FIRST_STEPS:
+        raise spice.SimError(f"no first ring step for corner {corner}")
+    return FIRST_STEPS[corner]
 
 
 def bit_nets(code, range_code):
