@@ -15,6 +15,17 @@ HIGH = 4.7e9
 DELAY_FREQUENCY = 4e9
 DELAY_DIVIDE = 16
 DIVIDES = range(14, 19)
+# First steps a cycle by corner and case, 50 where not listed. Every 3.3 GHz case stalled at
+# 50 steps a cycle at ff, 0.66 ns into the run (sign-off run, seed 1, and the same decks
+# again at 50 steps), and ran at 100.
+FIRST_STEPS = {"ff": {"low": 2 * divsim.STEPS_PER_CYCLE}}
+
+
+def first_steps(corner, label):
+    """Steps a cycle of a case's first try at a corner."""
+    if corner not in ("tt", "ss", "ff"):
+        raise divmeas.DividerError(f"no divider steps for corner {corner}")
+    return FIRST_STEPS.get(corner, {}).get(label, divsim.STEPS_PER_CYCLE)
 
 
 def seed_frequency(workdir):
@@ -23,8 +34,9 @@ def seed_frequency(workdir):
     vmid = bench.balance()
     table = {swallow: seeds.codes(swallow) for swallow in seeds.SEEDS}
     frequencies = {}
+    step = ringsim.first_step(spice.corner_name())
     for range_code, band in divmeas.fastest_codes(table.values()):
-        result = bench.run(f"seed_r{range_code}_b{band:02d}", band, range_code, vmid)
+        result = bench.run(f"seed_r{range_code}_b{band:02d}", band, range_code, vmid, ringsim.STOP, step)
         frequencies[(range_code, band)] = result["freq_ghz"] * 1e9
     (range_code, band), frequency = divmeas.highest(frequencies)
     swallow = min(s for s in table if table[s] == (range_code, band))
@@ -64,12 +76,14 @@ def main(argv):
         cases = [divsim.Case(f"{label}_{n}", frequency, n)
                  for label, frequency in (("low", LOW), ("high", HIGH), ("seed", top)) for n in DIVIDES]
         cases.append(divsim.Case("delay", DELAY_FREQUENCY, DELAY_DIVIDE))
+        first = {case.tag: first_steps(corner, case.tag.split("_")[0]) for case in cases}
         lines = {}
         total = 0
         delay = None
         for case in cases:
             before = cpu_seconds()
-            result = divsim.run(header, netlist, workdir, [case], f"divider_{case.tag}", vdd)[case.tag]
+            result = divsim.run(header, netlist, workdir, [case], f"divider_{case.tag}", vdd,
+                                first[case.tag])[case.tag]
             total += result["miscounts"]
             lines[f"case_seed_n{case.divide}" if case.tag.startswith("seed") else case_name(case)] = result["miscounts"]
             print(f"{case.frequency / 1e9:.3f} GHz N {case.divide}: periods "

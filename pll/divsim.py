@@ -104,8 +104,11 @@ def deck(header, netlist, kit, cases, vdd, data, steps=STEPS_PER_CYCLE):
     return "\n".join(lines), vectors
 
 
-def run(header, netlist, workdir, cases, name, vdd):
-    """One deck holding every case side by side; per-case counts, miscounts and delay."""
+def run(header, netlist, workdir, cases, name, vdd, steps=STEPS_PER_CYCLE):
+    """One deck holding every case side by side; per-case counts, miscounts and delay.
+
+    steps is the first try's steps a cycle, doubled at each rerun after a stall.
+    """
     check_cells(netlist)
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {spice.OSDI}\n")
@@ -113,9 +116,9 @@ def run(header, netlist, workdir, cases, name, vdd):
     data = name + ".txt"
 
     # repeat at a finer step when BSIM-CMG stalls, as it does at ff on some cases
-    _, (_, vectors) = spice.run_finer(lambda steps: deck(header, netlist, kit, cases, vdd, data, steps),
-                                      (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE, 4 * STEPS_PER_CYCLE),
-                                      workdir, name, lambda steps: f"{steps} steps a cycle")
+    _, (_, vectors) = spice.run_finer(lambda count: deck(header, netlist, kit, cases, vdd, data, count),
+                                      (steps, 2 * steps, 4 * steps), workdir, name,
+                                      lambda count: f"{count} steps a cycle")
     time, columns = divmeas.read_columns(os.path.join(workdir, data), vectors)
     results = {}
     for case in cases:
