@@ -240,6 +240,90 @@ printed). The cycles runs at ss and ff stopped once at their first step and ran 
 the finer one. The budget's saving of about 750 CPU s over the three model bench runs is
 more than taken back by the second fault's three model bench runs, so the whole run grew.
 
+## Attempt 6: retries and run lengths of the ring, divider and cycles runs
+
+The sign-off run's logs of the ring, divider and loop benches were read run by run, and
+the decks whose logs a retry had overwritten were run again alone at the step that had
+stalled (schematic, seed 1). Every stall was a BSIM-CMG "timestep too small" early in its
+run, and the run that followed at the finer step started again from its operating point.
+
+| Bench at ff | Stalled tries | Where they stalled | CPU of one stalled try |
+|---|---|---|---|
+| ring | 54 of 71 runs at 4 ps (ranges 1 and 2, 49 band runs, the three gain runs) | 55 to 131 ps, on the first edges of ck | 5.35 s for band00_high, against 8.20 s for its 2 ps run |
+| divider | the five 3.3 GHz cases, high_15 and high_16 at 50 steps a cycle, and the seed ring run at 4 ps | 0.659 ns (3.3 GHz) and 0.477 ns (4.7 GHz) | 2.1 to 2.8 s |
+| loop, cycles runs | cycles_phase, cycles and cycles_swing at 2.5 ps | 85 ps, at node ref_in | 8.3, 8.6 and 10.1 s |
+
+No ring or divider run stalled at tt or ss. A stalled ring try costs its operating point
+(1.0 to 1.4 CPU s, about 430 Newton iterations with gmin stepping) and the step cuts that
+follow the stall, about two thirds of the 2 ps run. The ring bench at ff therefore ran 125
+transient decks against 71 at tt, and its 2 ps runs cost about 1.4 times a 4 ps run (band00_high at
+tt: 8.30 against 5.84 CPU s), which together make up its double CPU. The ring runs also
+simulated 10.9, 11.1 and 11.5 ns past their last measured edge at tt, ss and ff, out of
+101, 83 and 83 ns, mostly in the four range runs and the two band 0 runs, which ran to
+2 ns. At ss range 0 needs 2.56 ns, so its 2 ns run ended without its last edge and ran
+again over 4 ns.
+
+These changes were kept:
+
+- The ring runs start at 2 ps at ff (`FIRST_STEPS` in `pll/ringsim.py`), and tt and ss
+  keep 4 ps. The divider's seed ring run takes the same first step.
+- The divider's 3.3 GHz cases start at 100 steps a cycle at ff (`FIRST_STEPS` in
+  `benches/divider.py`). The 4.7 GHz cases keep 50, because three of the five ran there.
+- Ranges 1 and 2 run first. Range 0 then stops at 1.7 times range 1's last edge and
+  range 3 at range 2's stop rule, and both band 0 runs at 1.5 times the last edge of the
+  chosen range's band 16 run. The stop time does not change the time points before it, so
+  these runs give the same figures to the last digit.
+- A stalled run's log is kept beside the one that follows (`<run>_stalled0.log`), and the
+  message gives the simulated time of the stall.
+
+| Lever | Result | Kept |
+|---|---|---|
+| ring runs at ff start at 2 ps | every run ran at its first step, see the table below | yes |
+| range 0, range 3 and band 0 stopped from the runs before them | same figures, 1 to 5 ns less simulated time a corner | yes |
+| divider's 3.3 GHz cases at ff start at 100 steps a cycle | the five stalled tries gone | yes |
+| ring runs paused every 50 ps and stopped once ck has risen five times | 507 time points against 437 and 6.9 against 6.0 CPU s, and the frequency moved by 39 ppm, because each resume restarts the step (tt, band05_low) | no |
+| nodesets for the prescaler and buffer from another band's operating point | 746 Newton iterations against 429, 8.9 against 6.0 CPU s, the same figures (tt, band05_low) | no |
+| noopiter | 411 Newton iterations against 429, the same figures (tt, band05_low) | no |
+| delmin=1e-16 to end a stall sooner | the stalled try took 5.00 against 5.35 CPU s (ff, band00_high), and a run that passes at 4 ps gave the same figures | no |
+| divider's 3.3 GHz cases at ff at a 5 ps step | three of the five stalled at 0.659 ns | no |
+| divider's 3.3 GHz cases at ff at 4.26 ps | N = 14 and 18 ran, but high_15 and high_16 stall at 4.255 ps, their own 50 steps a cycle | no |
+| cycles runs at ff start at 2 ps | about 27 CPU s a run of the loop bench at ff, the figures of the 2 ps runs unchanged | proposed for `benches/loop.py` |
+
+Each bench ran before and after the change at the same corner, the two side by side on
+the shared machine (schematic, seed 1). The ring benches ran one deck at a time
+(`RING_JOBS=1`), and the load of other simulations moved a corner's CPU by about 5 %.
+
+| Run | Before | After |
+|---|---|---|
+| ring bench, tt | 258.9 CPU s, 71 decks, 101.2 ns | 257.1 CPU s, 71 decks, 100.1 ns, every figure the same |
+| ring bench, ss | 271.6 CPU s, 72 decks, 85.0 ns | 278.3 CPU s, 71 decks, 79.8 ns, every figure the same |
+| ring bench, ff | 805.7 CPU s, 125 decks (54 stalled) | 563.4 CPU s, 71 decks, no stall |
+| divider bench, ff | 270.3 CPU s, 7 stalled tries | 257.1 CPU s, 2 stalled tries, every figure the same |
+
+The simulated time counts the runs that reached their stop. At tt and ss the difference in
+CPU lies within the load's spread, and the saving is the 1.1 and 5.2 ns that the runs no
+longer simulate, about 1 % and 6 % of the transients.
+
+At ff the ring's fmin_ghz (3.372), fmax_ghz (5.662), kvco_ghz_v (1.786), gamma,
+ring_power_mw and vctrl_4g_v are the same, because they came from runs that had stalled at
+4 ps and ran at 2 ps. overlap_min moved from 1.972 to 2.033 and span_min from 2.907 to
+3.018. The 17 runs that had passed at 4 ps now run at 2 ps and read 0.06 % to 0.18 % higher
+(range 3 0.32 %). The narrowest overlap before lay between band 28's high end, which had
+run at 4 ps, and band 29's low end, which had run at 2 ps, so it held the 4 ps step's error.
+With every band at 2 ps the narrowest overlap is that of bands 30 and 31. The row
+band_overlap (at least 1/3) is met either way.
+
+The cycles runs' change is for `benches/loop.py`: a step table of their own that starts
+ff at 2 ps, while the settling run keeps 2.5 ps, at which it runs. It saves the three
+stalled tries, about 27 CPU s of the loop bench at ff, and leaves the figures of the 2 ps
+runs as they are. It was not run as a loop bench.
+
+Result: the ring bench at ff takes 30 % less CPU, about 240 CPU s, and the divider bench at
+ff about 5 % less. The ring bench at tt and ss and the divider bench at tt and ss keep
+their CPU within the load's spread, because no run stalled there. The whole CI run is not
+yet within its limit, because the settling runs and the planted faults' model bench runs
+are most of it.
+
 ## Why the row stays open
 
 The preset now holds vctrl within a few millivolts of vmid, so most of a settling run is
