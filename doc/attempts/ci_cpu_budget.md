@@ -299,6 +299,7 @@ the shared machine (schematic, seed 1). The ring benches ran one deck at a time
 | ring bench, ss | 271.6 CPU s, 72 decks, 85.0 ns | 278.3 CPU s, 71 decks, 79.8 ns, every figure the same |
 | ring bench, ff | 805.7 CPU s, 125 decks (54 stalled) | 563.4 CPU s, 71 decks, no stall |
 | divider bench, ff | 270.3 CPU s, 7 stalled tries | 257.1 CPU s, 2 stalled tries, every figure the same |
+| ring bench, ff, `signoff sim` (two decks at a time, one run after the other) | 490.1 CPU s, band_overlap 1.97224 | 346.1 CPU s, band_overlap 2.03291 |
 
 The simulated time counts the runs that reached their stop. At tt and ss the difference in
 CPU lies within the load's spread, and the saving is the 1.1 and 5.2 ns that the runs no
@@ -318,11 +319,15 @@ ff at 2 ps, while the settling run keeps 2.5 ps, at which it runs. It saves the 
 stalled tries, about 27 CPU s of the loop bench at ff, and leaves the figures of the 2 ps
 runs as they are. It was not run as a loop bench.
 
-Result: the ring bench at ff takes 30 % less CPU, about 240 CPU s, and the divider bench at
-ff about 5 % less. The ring bench at tt and ss and the divider bench at tt and ss keep
-their CPU within the load's spread, because no run stalled there. The whole CI run is not
-yet within its limit, because the settling runs and the planted faults' model bench runs
-are most of it.
+Result: the ring bench at ff takes 29 to 30 % less CPU (144 to 242 CPU s, depending on the
+load), and the divider bench at ff about 5 % less. The ring bench at tt and ss keeps its CPU
+within the load's spread, because no run stalled there. The divider bench at tt and ss
+changes nothing but the retry's message, and its new runs gave the sign-off run's figures
+(divider_delay_ps 41.9521 and 54.4695, f_seed_ghz 4.49187 and 3.57072). The whole CI run
+is not yet within its limit, because the settling runs and the planted faults' model bench
+runs are most of it. The model and loop benches' own ring runs stalled at 4 ps at ff as
+well (26 of 29 and 9 of 11 in the sign-off run), and `pll/blocks.py` could give them the
+same first step once those benches have been run with it.
 
 ## Why the row stays open
 
