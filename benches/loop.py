@@ -29,6 +29,9 @@ SPAN_ZEROS = 2
 # Edges are fastest at ff, so that corner starts at a finer maximum step: the settling
 # deck at ff stalled at the reference pad within 33 ns at 3 and 4 ps.
 TIME_STEPS = {"tt": (4e-12, 3e-12), "ss": (4e-12, 3e-12), "ff": (2.5e-12, 2e-12)}
+# The three cycles runs at ff stalled at 2.5 ps, 85 ps into each run at node ref_in, and ran
+# at 2 ps (sign-off run, seed 1), so they start there.
+CYCLE_TIME_STEPS = {**TIME_STEPS, "ff": (2e-12, 1e-12)}
 RELEASE_LEAD = 0.5e-9
 SETTLE_MARGIN = 1.1
 SETTLE_EXTRA_CYCLES = 30
@@ -74,16 +77,16 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
-def time_steps():
+def time_steps(table=TIME_STEPS):
     corner = spice.corner_name()
-    if corner not in TIME_STEPS:
+    if corner not in table:
         raise LoopError(f"no time steps for corner {corner}")
-    return TIME_STEPS[corner]
+    return table[corner]
 
 
-def run_deck(workdir, name, deck_for):
+def run_deck(workdir, name, deck_for, table=TIME_STEPS):
     """Run a deck at the first time step, once more at a finer one if the models stall."""
-    step, _ = spice.run_finer(lambda step: (deck_for(step),), time_steps(), workdir, name,
+    step, _ = spice.run_finer(lambda step: (deck_for(step),), time_steps(table), workdir, name,
                               lambda step: f"a {step * 1e12:.1f} ps step")
     return step
 
@@ -449,7 +452,7 @@ def cycles_prepare(workdir, header, netlist, kit, bench, params, entry):
                              f"{name}.txt", TIGHT, operating)
 
         try:
-            return run_deck(workdir, name, deck_for), pinned
+            return run_deck(workdir, name, deck_for, CYCLE_TIME_STEPS), pinned
         except spice.SimError:
             with open(os.path.join(workdir, name + ".log")) as handle:
                 no_point = "operating point could not be simulated" in handle.read()
@@ -458,7 +461,7 @@ def cycles_prepare(workdir, header, netlist, kit, bench, params, entry):
             print(f"{name}: no operating point at the tightened tolerances, repeated with the "
                   f"default-tolerance point held by .ic", flush=True)
             state["pinned"] = pinned = True
-            return run_deck(workdir, name, deck_for), pinned
+            return run_deck(workdir, name, deck_for, CYCLE_TIME_STEPS), pinned
 
     state["tight_run"] = tight_run
 

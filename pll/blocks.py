@@ -35,7 +35,8 @@ class Ring:
         """Frequencies (Hz) of (range, band, vctrl) jobs, running the new ones in pairs."""
         keys = [(range_code, band, round(vctrl, 4)) for range_code, band, vctrl in jobs]
         new = [key for key in dict.fromkeys(keys) if key not in self.found]
-        runs = [(f"r{r}_b{b:02d}_v{round(v * 1e4):04d}", b, r, v) for r, b, v in new]
+        step = ringsim.first_step(spice.corner_name())
+        runs = [(f"r{r}_b{b:02d}_v{round(v * 1e4):04d}", b, r, v, ringsim.STOP, step) for r, b, v in new]
         for start in range(0, len(runs), self.parallel):
             batch = runs[start:start + self.parallel]
             results = self.bench.many(batch) if len(batch) > 1 else [self.bench.run(*batch[0])]

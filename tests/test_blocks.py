@@ -164,12 +164,14 @@ class FakeBench:
         self.iunit = 10e-6
         self.ring = FakeRing()
         self.names = []
+        self.steps = []
 
     def balance(self):
         return 0.4
 
-    def run(self, name, band, range_code, vctrl):
+    def run(self, name, band, range_code, vctrl, stop, step):
         self.names.append(name)
+        self.steps.append(step)
         return {"freq_ghz": self.ring.frequency(range_code, band, vctrl) / 1e9}
 
     def many(self, jobs):
@@ -269,3 +271,21 @@ def test_measure_fixed_code(tmp_path, monkeypatch):
     with pytest.raises(blocks.BlockError, match="fixed gain code"):
         blocks.measure(str(tmp_path), "tt", fixed_gain_code=16, **arguments)
 
+
+
+@pytest.mark.parametrize("corner, step", [("tt", "4p"), ("ff", "2p")])
+def test_ring_runs_take_the_corner_first_step(tmp_path, monkeypatch, corner, step):
+    print(f"checking that the block runs' ring runs start at {step} at {corner}")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    benches = []
+
+    def bench(workdir):
+        benches.append(FakeBench(workdir))
+        return benches[-1]
+
+    monkeypatch.setattr(blocks.ringsim, "Bench", bench)
+    blocks.measure(str(tmp_path), corner, seed_table={s: (1, 15) for s in range(5)},
+                   pump=lambda jobs: [(10e-6, 11e-6)] * len(jobs), divider=lambda frequency, divide: 80e-12)
+    steps = [step for each in benches for step in each.steps]
+    assert steps and set(steps) == {step}
