@@ -50,7 +50,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A 4 ps maximum step moved the bench's offset by 2 ps.** The bench keeps 2 ps and runs its charge cycles at a 1.2 ns period, which agrees with a 4 ns period within 0.4 ps.
 - **A forced up current ran away**, from 25.5 to 61.9 uA in 4 ns at tt, because the balance amplifier railed (5-bit version). A transmission gate cuts the amplifier off pgate while the current is forced.
 - **The pump current runs drew other thresholds than the core's pump**, 21.3 against 29.8 uA at tt, which had read as a pulse gain of 1.11 to 1.45 times the DC current. With a sink of unused draws ahead of their pump, the same instance gives 0.95 to 1.02 (5-bit version).
-- **The pump's gain legs follow the code at about half the law's step above code 16** (24.0 against 26.6 uA at code 24, tt, 5-bit version), because the legs' drains share nref, whose level rises with the current. Not fixed yet.
+- **The pump's gain legs follow the code at about half the law's step above code 16** (24.0 against 26.6 uA at code 24, tt, 5-bit version). Without mismatch the legs' drains followed nref, which rises with the current (2.4 % at tt, 4.5 % at ss on range 1), and cascoded switches with a matching cascode on the copy diode cut that to 1.7 and 2.3 %. At seed 1, though, the legs' own draws dominate: each leg runs at about 0.65 uA a fin with 23 mV across its source resistor, so a 15 mV draw moves it by about 25 %, the code falls at codes 4, 8, 12, 20, 24 and 28, and the worst ratio to the law is 1.24 to 1.37 at every corner (code sweep, 5-bit version). Not fixed. The next design sets the ratio with an amplifier and switched resistors (Gain calibration by the logic).
+- **Switched-off gain legs leaked into nref at 125 C**, 2 % of the code 0 current at ss, because an off leg's drain floated up to its source (5-bit version). A pmos dump takes an off leg's current to ground.
+- **A low-nref nmos source held range 2 within 4.1 % at ss** but widened the pump current's spread over seeds 1 to 5 at tt from 30 to 39 % (5-bit version), so it was not kept.
 
 ## Output buffer
 
@@ -90,6 +92,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The settling run also stalls at 5 to 25 ps with gear, KLU or looser tolerances**, and with gate tunnelling off in a copy of the model; only a 4 ps step ran the settling deck to its end (CPU time of the whole CI run, attempt 2). The step stays, and the settling run is sized at 1.1 times the loop model's lock time plus 30 cycles in place of 1.3 times (attempt 3).
 - **The cycles runs' operating point did not converge at ff** at the tightened tolerances (reltol 1e-4), so the loop bench failed there after its settling run had locked (sign-off run, ff, seed 1). The operating point is now found once at the default tolerances, written as an ASCII raw file, and handed to every cycles run as nodesets.
 - **The whole transistor loop stopped after one hour** with a missing log: the run helper limited every ngspice run to 3600 s of wall-clock time (1800 s in the divider runs), so a run's result depended on the machine's load. No run is limited by its time now; a deck's length is its stop time over its maximum step, and under sign-off the bench's own time-out applies.
+- **Retries at a finer step threw most of a run away.** A BSIM-CMG stall at 4 ps cost about two thirds of the finer run that followed, even within the first 100 ps, and at ff 54 of the ring bench's 71 runs, 26 of the model bench's 29 ring runs and all three cycles runs stalled (sign-off run, ff, seed 1). Those runs start at the step that runs at ff, and a stalled run's log is kept beside the finer one with the time of the stall.
+- **One figure held two time steps.** band_overlap at ff compared band 28's high end, run at 4 ps, with band 29's low end, rerun at 2 ps after a stall, so which runs stalled set the figure (1.972). With one first step a corner every band runs at 2 ps at ff and the narrowest overlap is 2.033.
 - **The loop bench saw only the pump.** A command bench's netlist holds only the cells that its `cell` key names, so the loop bench lists every cell and the ring bench lists the ring, bias, prescaler and buffer.
 - **The model missed the settling run at ss by 25 %** once the quieted ring raised the product there from 0.75 to 0.88 (model_agreement, sign-off run of the merged design, ss, seed 1). The transistor detector and pump give 1.11 times the DC current per unit of phase error and settle 7.5 ps early, while the model took the DC current and no offset, so the faster transistor loop crossed zero a cycle sooner. The loop bench now measures the charge per unit of phase error and the zero-charge point in its cycles runs (the swung run against the ten cycles), and the step model takes both, which gives 3.8 % at ss and 2.1 % at tt on the same runs.
 - **The planted pump slip stopped moving gain_product.** With the quieted ring, tt takes code 10, ss code 15 and ff codes 0 and 1. The slip (the MSB switch driven by bit 2) changes nothing at code 15 and below 4, and at tt the calibration moves to code 15 around it, so gain_product stays at 1.38, 0.88 and 1.04 in the fault run while bandwidth_typical goes to 6.14 MHz at tt. The fault stays aimed at gain_product as a listed miss in the pending list, and a model-row fault that the calibration cannot absorb is still to be planted.
@@ -102,6 +106,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A 4 ns charge step moved only 3 counts** at the design point, a third of the product a count. The step of the 5-bit version holds the up current for 8 reference cycles (32 ns), 22 to 28 counts of target.
 - **The 256-cycle fdiv final window pushed lock to 2974 to 3034 ns at tt** once the calibration was added to the logic. That version searches on 32-cycle tap windows, and its final window checks fdiv against the tap.
 - **The settling deck stalled at a 4 ps step after 168 ns at tt** once the detector, pump and filter gained their forcing and join devices (5-bit version). Those runs start at 3 ps.
+- **A step centred on vmid read Kvco up to 10 % away from the lock point**, because Kvco rises with vctrl and the loop locks up to half a band from vmid (1.484 GHz/V from the counts against 1.347 at the lock point, tt, N = 16, 5-bit version). That version carries the rise to the lock point by 3/16 of a count for each count that the frequency at vmid lies off 64 N, which moved the product at tt from 0.770 to 0.852 of design.
+- **N = 14 and 15 at ss ended on range 1 at code 31**, where range 1's copy is too small for the slow ring (5-bit version). That version's band search tries band 0 of the next range for a pick in the top six bands, which put them on range 2 at codes 14 and 17.
 
 ## Logic and model
 
