@@ -380,15 +380,20 @@ open with it.
        whole CI run took 156 to 236 CPU minutes.
      - CI on 2 cores
      - The settling run ends once the lock rule holds, the cycles runs are two, side by side
-       with the settling run.
+       with the settling run. Runs that stalled at ff start at the step that runs there
+       (ring runs at 2 ps, the cycles runs at 2 ps, the divider's 3.3 GHz cases at 100 steps
+       a cycle), and the ring's range and band 0 runs stop from the runs before them. Still
+       over the limit.
      - The CI run's own CPU time (printed by .ci/run), the record "CPU time of the whole CI
-       run", attempt 4.
+       run", attempts 4 to 6.
    * - 28
      - At ss every N needs the top gain code.
      - gain_product margin
      - Open until the 5-bit gain code of the logic's calibration. Re-weighting the pump's
        copy legs cannot give a spare step at both ends, because a larger range 1 leg pushes
-       ff below code 0.
+       ff below code 0. A version whose band search tries the next range for a pick in the
+       top bands kept codes 14 to 18 at ss and 3 to 4 at ff (record "Gain calibration by the
+       logic", attempt 3).
      - Row gain_product, codes per corner and N on the model bench.
    * - 29
      - The bias low-pass capacitors charged through the bias alone, in 0.5 to 1.5 us.
@@ -407,4 +412,6 @@ open with it.
        on the ring's tap over 64 cycles with T of 8 reference cycles, and the 5-bit code ran
        through the model bench with lock within 2.5 us, but the pump's gain legs give about
        half the law's step above code 16, so its calibrated gain fell to 0.77 of design at tt.
-     - signoff/pending row gain_calibration.
+       With the rise carried to the lock point and cascoded legs it reached 0.852, because
+       the legs' own threshold draws miss the law by 21 to 37 % at seed 1.
+     - signoff/pending row gain_calibration, record "Gain calibration by the logic".
