@@ -314,12 +314,17 @@ does not include the calibration's time. A version with the 5-bit code
 switch across R2 and the step counted on the ring's tap ran through the model bench at tt,
 ss and ff (seed 1). Its step moved exactly Icp T into the joined filter, and the detector's
 pulses gave 0.95 to 1.02 times the pump's DC current once the pump runs drew the core
-pump's own thresholds. The pump's gain legs, however, give about half the law's step above
-code 16 (24.0 against 26.6 uA at code 24, tt), because their drains share the nref node,
-whose level rises with the current. The calibration, which scales linearly from code 16,
-then left the loop at 0.77 of the design gain at tt (bandwidth 3.87 MHz against 4.5 to
-5.5) and 0.704 at ss, so it is not part of this design until the legs follow the law
-(pending rows gain_calibration and gain_code_spare). The pump current at one code spreads
+pump's own thresholds. The pump's gain legs, however, do not follow the law. A later
+version carried the rise to the lock point, because Kvco rises with vctrl, let the band
+search try the next range for a pick in the top bands (which put N = 14 and 15 at ss on
+range 2 with a spare code), and cascoded the legs. It met gain_product, the bandwidth
+rows, peaking and lock_time at ss, but its code sweep showed each binary leg 21 to 37 % off
+the law at seed 1, with the current falling at codes 4, 8, 12, 20, 24 and 28, because every
+leg draws 15 mV at about 0.65 uA a fin. The calibration, which scales from code 16, left
+the loop at 0.852 of the design gain at tt with the lock-point rise and the earlier legs
+(bandwidth 4.24 MHz against 4.5 to 5.5), so it is not part of this design. The record "Gain
+calibration by the logic" holds the three versions and the next design, a gain ratio set by
+an amplifier and switched resistors (pending rows gain_calibration and gain_code_spare). The pump current at one code spreads
 from -38 % to +26 % over seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy
 shares.
 
