@@ -65,7 +65,8 @@ local net, at mismatch seed 1, except the logic rows, which come from the logic 
 around the real-number model with the typical parameter file, and the model rows, which
 come from the model fitted at each corner. The figures come from one `signoff run` of
 `signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit that
-adds the fast counter cell (the sign-off run). It ended in SIGNOFF OPEN: spec OPEN with 28
+records the gain calibration's versions and starts the ff runs at their running step (the
+sign-off run). It ended in SIGNOFF OPEN: spec OPEN with 28
 of the 36 rows met and every failing row on the pending list, goals OPEN, and faults 4 of 5
 caught (logic_lock_slip by logic_bench with 12 failures, logic_final_move with 2,
 pfd_lead_blind by phase_ok_far, lpf_r2_decade by peaking), with pump_msb_switch a listed
@@ -76,24 +77,24 @@ the run.
 |---|---|---|---|---|---|
 | ring_low (GHz) | at most 3.5 | 2.550 | 3.363 | 3.372 | ring bench |
 | ring_high (GHz) | at least 4.5 | 4.708 | 6.069 | 5.662 | ring bench |
-| band_overlap (of spacing) | at least 1/3 | 1.40 | 0.84 | 1.97 | ring bench |
+| band_overlap (of spacing) | at least 1/3 | 1.40 | 0.84 | 2.03 | ring bench |
 | divider_count (wrong periods) | 0 | 0 | 0 | 0 | divider bench, highest seed frequency 4.49, 3.57 and 5.43 GHz |
 | pump_offset (ps) | at most 20 | 9.4 | 9.9 | 9.7 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
 | gain_product (of design) | 0.707 to 1.414 | 1.19 | 0.88 | 0.78 | model bench, farthest from 1 of N = 14, 16, 18 |
 | bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 4.67 | | | model bench, N = 16 |
 | bandwidth_low (MHz) | at least 2.5 | 4.67 | 4.96 | 3.41 | model bench |
-| bandwidth_high (MHz) | at most 10 | 5.71 | 5.37 | 3.76 | model bench |
+| bandwidth_high (MHz) | at most 10 | 5.71 | 5.37 | 3.65 | model bench |
 | peaking (dB) | at most 3 | 1.71 | 1.54 | 2.73 | model bench |
-| lock_time (ns) | at most 3000 | 2446 | 2850 | 2894 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
+| lock_time (ns) | at most 3000 | 2446 | 2850 | 2890 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
 | jitter (ps) | at most 4, stretch 3 | 1.67 | 1.99 | 1.90 | model bench, noise budget (estimate), worst N = 14 |
-| lock_typical, lock (locked cycles) | at least 20 | 23 | 31 | 27 | loop bench, settling run (1027, 992 and 791 ns) |
-| static_phase_error (ps) | at most 20 | 2.68 | 7.49 | 1.16 | loop bench, settling run |
-| model_agreement (%) | at most 20 | 1.44 | 3.84 | 2.27 | loop bench, the model against the settling run, 50 ps step |
+| lock_typical, lock (locked cycles) | at least 20 | 23 | 31 | 28 | loop bench, settling run (1027, 992 and 807 ns) |
+| static_phase_error (ps) | at most 20 | 2.68 | 7.49 | 1.17 | loop bench, settling run |
+| model_agreement (%) | at most 20 | 1.44 | 3.84 | 1.36 | loop bench, the model against the settling run, 50 ps step |
 | lock_count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, cycles run |
 | lock_correction (wrong signs) | 0 | 0 | 0 | 0 | loop bench, cycles run beside a run 10 ps early then late |
-| static_phase_error_cycles (ps) | at most 20 | 1.32 | 5.80 | 0.22 | loop bench, cycles run, started at the settling run's error |
-| drift over the ten cycles (ps, printed only) | | 8.00 | 3.64 | 1.98 | loop bench, cycles run |
-| ref_spur (dBc) | at most -35, stretch -40 | -85.8 (19.1 uV) | -90.3 (16.4 uV) | -94.2 (5.7 uV) | loop bench, cycles run, ripple in brackets |
+| static_phase_error_cycles (ps) | at most 20 | 1.32 | 5.80 | 0.68 | loop bench, cycles run, started at the settling run's error |
+| drift over the ten cycles (ps, printed only) | | 8.00 | 3.64 | 3.58 | loop bench, cycles run |
+| ref_spur (dBc) | at most -35, stretch -40 | -85.8 (19.1 uV) | -90.3 (16.4 uV) | -88.4 (11.5 uV) | loop bench, cycles run, ripple in brackets |
 | power (mW) | at most 25 at tt | 8.79 | 10.29 | 13.10 | loop bench, cycles run, every analog block (the row bounds tt only) |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench, no corners |
 | logic_cases (cases) | at least 8 | 24 | | | logic bench, no corners |
@@ -239,22 +240,24 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
 | bias | the bias cell and the ring's bias low-pass from a supply ramped from 0 V with every node at zero, the ring's gate load on the filtered lines | start_ns, iunit_ua | a few s each |
-| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 237 / 254 / 554 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 235 / 240 / 353 |
+| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 387 / 398 / 531 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 339 / 327 / 414 |
 | fcount | the fast counter on a kit-inverter stand-in for the ring tap, loaded by the prescaler and the buffer's input, windows of 32 and 64 reference cycles at 4.7 GHz (5.5 GHz at ff), read after busy falls; a make target, outside the sign-off run | miscounts, counts, slow_ratio, power_mw | 1915 / 1714 / 1318 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 129 / 125 / 192 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 210 / 205 / 204 |
 | pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | about 80 each |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 533 / 579 / 745 |
-| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 1637 / 1509 / 2073 |
-| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 303 |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 625 / 720 / 920 |
+| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 1971 / 1939 / 2279 |
+| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 311 |
 
-The CPU times are those of the sign-off run (the benches' own `cpu_s` lines). The five
-planted faults ran one after another for 1902 s of the run's wall time. pump_msb_switch and
-lpf_r2_decade each run the model bench again at every corner (about 1700 CPU s each). The
-noise budget took 244, 190 and 251 CPU s of the model bench at tt, ss and ff, about half
-of its time before (8 kicks in place of 16, shorter sensitivity windows, one deck per edge
-stage). The cycles runs at ss and ff stopped once at their first step and ran again at the
-finer one. The record "CPU time of the whole CI run" holds the attempts to cut it.
+The CPU times are those of the sign-off run (the benches' own `cpu_s` lines), which shared
+the machine with other simulations, one to four at a time. That load alone raised the CPU
+of unchanged runs by 40 to 60 % against the run before (the settling runs took 1542, 1472
+and 1651 CPU s against 1042, 959 and 1160, the noise budget 363, 325 and 397 against 244,
+190 and 251), so these figures are high. The ring bench at ff, whose runs now start at
+2 ps, fell from 554 to 531 CPU s under that load, against 237 to 387 at tt with no change.
+The five planted faults ran one after another for 1682 s of the run's wall time, and
+pump_msb_switch and lpf_r2_decade each run the model bench again at every corner (424 to
+718 CPU s a run). The record "CPU time of the whole CI run" holds the attempts to cut it.
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -276,8 +279,8 @@ and the start of the cycles runs go side by side, and so do the two cycles runs.
 
 The two cycles runs also measure the transistor detector and pump. The charge that the 10 ps
 swings add against the cycles run gives the charge per unit of phase error, and the cycles
-run's first cycle gives the zero-charge point through it (1.15, 1.11 and 1.13 times the DC current, zero charge
-at -2.10, -8.58 and -0.62 ps at tt, ss and ff in the sign-off run). The real-number model's step response then runs with that charge in its pump and
+run's first cycle gives the zero-charge point through it (1.15, 1.11 and 1.14 times the DC current, zero charge
+at -1.84, -8.58 and -0.57 ps at tt, ss and ff in the sign-off run). The real-number model's step response then runs with that charge in its pump and
 with the input skew that puts its own detector's zero-charge point there, from the
 settling run's preset and first error, and model_agreement is the largest difference of
 the two phase errors over the settling run's largest.
@@ -362,16 +365,19 @@ bench), against 2.5 mW before it was sized for noise, and the analog blocks draw
 tt in the cycles run. The row bounds 25 mW at tt for the whole IP, and the plan gives the
 ring 6 to 10 mW, which ff passes.
 
-The sign-off run took 67 minutes on 8 cores, and `.ci/run` printed 239 CPU minutes of user
+The sign-off run took 75 minutes on 8 cores, and `.ci/run` printed 269 CPU minutes of user
 time for itself and its children, against a limit of 180 and an aim of 120 CPU minutes and
-30 minutes (pending row ci_cpu_budget). The benches printed 9,693 CPU s at the three
-corners, and the planted faults took most of the rest, because two of them repeat the
-model bench at every corner. The record "CPU time of the whole CI run" holds five attempts:
-shorter ring runs and the split loop bench; longer steps in the settling run, which stall
-BSIM-CMG at every step over 4 ps that was tried (and over 2.5 ps at ff, where no source
-shape or tolerance helped); a settling run sized at 1.1 times the loop model's lock time; a
-settling run that stops once the lock rule holds, with two cycles runs in place of three;
-and the noise budget at half its CPU.
+30 minutes (pending row ci_cpu_budget). Other simulations shared the machine during the
+run and raised the CPU of unchanged runs by 40 to 60 %, so the figure is high; the run
+before, on a quiet machine, printed 239. The benches take most of it, and the planted
+faults most of the rest, because two of them repeat the model bench at every corner. The
+record "CPU time of the whole CI run" holds six attempts: shorter ring runs and the split
+loop bench; longer steps in the settling run, which stall BSIM-CMG at every step over 4 ps
+that was tried (and over 2.5 ps at ff, where no source shape or tolerance helped); a
+settling run sized at 1.1 times the loop model's lock time; a settling run that stops once
+the lock rule holds, with two cycles runs in place of three; the noise budget at half its
+CPU; and the runs that stalled at ff started at the step that runs there, with shorter
+range and band 0 runs in the ring bench.
 
 The whole transistor loop from the preset at tt (`make loop-whole`) was last run on the
 revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps step, locked
@@ -396,7 +402,7 @@ corrector bench (rows trim_step and duty).
 
 The planted circuit fault pump_msb_switch drives the pump's most significant gain switch
 from bit 2. The block runs' calibration picks codes around the slip (15 at tt in the fault
-run), so gain_product stayed at 1.38, 0.88 and 1.04 while bandwidth_typical moved to
+run), so gain_product stayed at 1.38, 0.88 and 1.06 while bandwidth_typical moved to
 6.14 MHz at tt (fault run of the sign-off run, model bench, seed 1). It stays aimed at
 gain_product as a listed miss (pending row pll:faults:pump_msb_switch). The circuit fault
 that moves a model row is lpf_r2_decade, R2 of the loop filter written a decade low, which

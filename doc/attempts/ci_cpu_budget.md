@@ -314,10 +314,10 @@ run at 4 ps, and band 29's low end, which had run at 2 ps, so it held the 4 ps s
 With every band at 2 ps the narrowest overlap is that of bands 30 and 31. The row
 band_overlap (at least 1/3) is met either way.
 
-The cycles runs' change is for `benches/loop.py`: a step table of their own that starts
-ff at 2 ps, while the settling run keeps 2.5 ps, at which it runs. It saves the three
-stalled tries, about 27 CPU s of the loop bench at ff, and leaves the figures of the 2 ps
-runs as they are. It was not run as a loop bench.
+The cycles runs took a step table of their own that starts ff at 2 ps, while the settling
+run keeps 2.5 ps, at which it runs. It saves the three stalled tries, about 27 CPU s of the
+loop bench at ff, and leaves the figures of the 2 ps runs as they are. The model and loop
+benches' own ring runs (`pll/blocks.py`) take the ring bench's first step for the corner.
 
 Result: the ring bench at ff takes 29 to 30 % less CPU (144 to 242 CPU s, depending on the
 load), and the divider bench at ff about 5 % less. The ring bench at tt and ss keeps its CPU
@@ -327,7 +327,30 @@ changes nothing but the retry's message, and its new runs gave the sign-off run'
 is not yet within its limit, because the settling runs and the planted faults' model bench
 runs are most of it. The model and loop benches' own ring runs stalled at 4 ps at ff as
 well (26 of 29 and 9 of 11 in the sign-off run), and `pll/blocks.py` could give them the
-same first step once those benches have been run with it.
+same first step once those benches have been run with it, which the sign-off run below did.
+
+### The sign-off run of this version
+
+The fresh-clone run with these cuts (schematic, seed 1) ended in SIGNOFF OPEN as before,
+with every row met before still met. It took 75 minutes on 8 cores, and `.ci/run` printed
+269 CPU minutes, against 239 for the run before. Other simulations (one to four at a time)
+shared the machine through the whole run, and they raised the CPU of runs that did not
+change at all by 40 to 60 %:
+
+| Run | Run before | This run |
+|---|---|---|
+| settling run, tt / ss / ff | 1042 / 959 / 1160 CPU s | 1542 / 1472 / 1651 CPU s |
+| noise budget, tt / ss / ff | 244 / 190 / 251 CPU s | 363 / 325 / 397 CPU s |
+| ring bench, tt / ss (no change) | 237 / 254 CPU s | 387 / 398 CPU s |
+| ring bench, ff (2 ps first step, shorter runs) | 554 CPU s | 531 CPU s |
+| model bench block runs, ff (2 ps first step) | 462 CPU s | 470 CPU s |
+
+The run's own total therefore cannot show the saving. Against the load's rise of about 60 %
+on the ring bench at tt, the ring bench at ff took 4 % less, which agrees with the 29 to
+30 % measured side by side. The ff figures moved within their rows: band_overlap 1.97 to
+2.03, bandwidth_high 3.76 to 3.65 MHz, lock_time 2894 to 2890 ns, 28 locked cycles against
+27, static_phase_error_cycles 0.22 to 0.68 ps and ref_spur -94.2 to -88.4 dBc, because the
+block runs' ring fit now comes from runs at one step.
 
 ## Why the row stays open
 
@@ -336,7 +359,9 @@ the lock rule itself: at tt the error stops moving by 1 ps after about 330 ns, a
 then needs two zero time constants (287 ns) and 20 cycles of it. At a 4 ps step (2.5 ps at
 ff) the three settling runs still take most of the loop bench, and the cuts of attempt 4
 save about a tenth of each settling run and one short transistor run a corner. With the
-noise runs at three bands, the corrector bench and the flow still to come (about 50 CPU
-minutes), the whole CI run stays near the limit of 180 CPU minutes and over the aim of
-120. Further cuts need a loop that settles faster (a calibrated gain at ss) or a cheaper
-settling deck.
+noise runs at three bands, and the corrector bench and the flow still to come (about 50
+CPU minutes), the whole CI run stays over the limit of 180 CPU minutes (239 on a quiet
+machine). The stalls at ff are gone (attempt 6), so what remains is the settling runs'
+points and the two planted circuit faults' model bench runs. Further cuts need a loop that
+settles faster (a calibrated gain at ss), a cheaper settling deck, or a circuit fault aimed
+at a bench without the noise budget.
