@@ -326,8 +326,9 @@ the law at seed 1, with the current falling at codes 4, 8, 12, 20, 24 and 28, be
 leg draws 15 mV at about 0.65 uA a fin. The calibration, which scales from code 16, left
 the loop at 0.852 of the design gain at tt with the lock-point rise and the earlier legs
 (bandwidth 4.24 MHz against 4.5 to 5.5), so it is not part of this design. The record "Gain
-calibration by the logic" holds the three versions and the next design, a gain ratio set by
-an amplifier and switched resistors (pending rows gain_calibration and gain_code_spare). The pump current at one code spreads
+calibration by the logic" holds these versions and a fourth, a resistor bank held by an
+amplifier, which followed the law within 1.6 % but whose level spread from 3.1 to 25 uA
+over seeds 1 to 5 at tt (pending rows gain_calibration and gain_code_spare). The pump current at one code spreads
 from -38 % to +26 % over seeds 1 to 5 at tt (pump bench), mostly from vbn, which every copy
 shares.
 

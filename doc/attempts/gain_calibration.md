@@ -5,7 +5,7 @@ so that Icp Kvco lands near 40 uA x 1.0 GHz/V x N/16 at every corner and N with 
 code at both ends. Today the block runs' charge step picks a 4-bit code and the benches
 write it through GAIN, so the open parts gain_calibration and gain_code_spare stay on the
 pending list. This record holds the versions tried. Every figure is from the schematic at
-mismatch seed 1.
+mismatch seed 1 unless other seeds are named.
 
 ## Attempt 1: the block runs' step and the 4-bit code
 
@@ -65,13 +65,33 @@ the corner's own parameter file put N = 17 at code 31 with err_gain (the count a
 counts above 64 N) and N = 18 on range 2 while the block runs kept range 1, so the bench
 refused the codes. The version is kept off the design.
 
+## Attempt 4: a resistor bank held by an amplifier
+
+The binary legs and the nref mirror gave way to a bank of resistors. A fifth of the range
+DAC's copy flows through a 24.5 kOhm reference resistor to ground (about 0.13 V, divided by
+5 on range 2 by a second resistor that r1 switches in). A two-stage amplifier holds the
+source of the down-current follower at that level, and the follower's source carries legs of
+16/32 and 1/32 to 16/32 of the reference's conductance to ground, switched by g0 to g4
+(range 2 adds legs for 3/5 of the copy's range ratio). The cell had 76 transistors against
+84.
+
+Result (code sweep on the core pump's draws, and the pump bench; schematic): the law held
+within 1.6 % and was monotonic on ranges 1 and 2 at 0.30, 0.40 and 0.50 V, at tt and ss for
+seed 1 (every code) and at tt for seeds 2 to 5 (12 codes). pump_offset stayed met (11.5,
+17.1 and 12.6 ps at tt, ss and ff). The level, however, spread from 3.13 to 24.96 uA at code
+16 on range 1 over seeds 1 to 5 at tt, and the pump bench's calibration pump at seed 5 read
+1.31 uA at tt and 0.62 uA at ff, which no code can bring to the design product. The
+amplifier's offset (20 to 55 mV where it was read) acts against a 0.13 V reference made by
+a weak-inversion diode and mirror at about 0.6 uA a fin. The bank was not swept at ff, and
+the model and loop benches were not run with it. It is kept off the design.
+
 ## Why the part stays open
 
 A code that is scaled from one measured code needs legs that follow the law within a few
 percent, and binary legs whose every device draws 15 mV cannot, because the supply leaves no
-room for the 300 mV or so of degeneration that would bring a leg under 5 %. The next design
-sets the ratio by feedback and resistors, which carry no mismatch: the copy current through
-one resistor, and an amplifier that holds the output device's source at the same drop across
-a bank of conductances switched as (16 + g)/32. One amplifier's offset then scales every
-code alike, and the step at code 16 measures it. The tt model's offset at N = 17 and the
-thin margin of the next-range window at N = 18 (2 fine counts) must be understood with it.
+room for the 300 mV or so of degeneration that would bring a leg under 5 %. A ratio set by
+resistors and feedback follows the law (attempt 4), and what is left is its level: the
+reference's drop must stand well above the amplifier's offset on range 1, for example a
+larger drop, more devices averaged in the amplifier's input, or a reference without a
+weak-inversion mirror. The tt model's offset at N = 17 and the thin margin of the
+next-range window at N = 18 (2 fine counts) must be understood with it.
