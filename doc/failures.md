@@ -52,6 +52,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The pump current runs drew other thresholds than the core's pump**, 21.3 against 29.8 uA at tt, which had read as a pulse gain of 1.11 to 1.45 times the DC current. With a sink of unused draws ahead of their pump, the same instance gives 0.95 to 1.02 (5-bit version).
 - **The pump's gain legs follow the code at about half the law's step above code 16** (24.0 against 26.6 uA at code 24, tt, 5-bit version). Without mismatch the legs' drains followed nref, which rises with the current (2.4 % at tt, 4.5 % at ss on range 1), and cascoded switches with a matching cascode on the copy diode cut that to 1.7 and 2.3 %. At seed 1, though, the legs' own draws dominate: each leg runs at about 0.65 uA a fin with 23 mV across its source resistor, so a 15 mV draw moves it by about 25 %, the code falls at codes 4, 8, 12, 20, 24 and 28, and the worst ratio to the law is 1.24 to 1.37 at every corner (code sweep, 5-bit version). Not fixed. The next design sets the ratio with an amplifier and switched resistors (Gain calibration by the logic).
 - **Switched-off gain legs leaked into nref at 125 C**, 2 % of the code 0 current at ss, because an off leg's drain floated up to its source (5-bit version). A pmos dump takes an off leg's current to ground.
+- **A resistor bank held by an amplifier followed the law but not the level** (5-bit version, gain ratio set by switched conductances against a 0.13 V reference). The law held within 1.6 % and was monotonic, but the amplifier's 20 to 55 mV offset against that reference spread Icp at code 16 from 3.1 to 25 uA over seeds 1 to 5 at tt. Not kept; the reference's drop must grow against the offset.
 - **A low-nref nmos source held range 2 within 4.1 % at ss** but widened the pump current's spread over seeds 1 to 5 at tt from 30 to 39 % (5-bit version), so it was not kept.
 
 ## Output buffer
