@@ -76,14 +76,13 @@ def main(argv):
         cases = [divsim.Case(f"{label}_{n}", frequency, n)
                  for label, frequency in (("low", LOW), ("high", HIGH), ("seed", top)) for n in DIVIDES]
         cases.append(divsim.Case("delay", DELAY_FREQUENCY, DELAY_DIVIDE))
-        first = {case.tag: first_steps(corner, case.tag.split("_")[0]) for case in cases}
         lines = {}
         total = 0
         delay = None
         for case in cases:
             before = cpu_seconds()
             result = divsim.run(header, netlist, workdir, [case], f"divider_{case.tag}", vdd,
-                                first[case.tag])[case.tag]
+                                first_steps(corner, case.tag.split("_")[0]))[case.tag]
             total += result["miscounts"]
             lines[f"case_seed_n{case.divide}" if case.tag.startswith("seed") else case_name(case)] = result["miscounts"]
             print(f"{case.frequency / 1e9:.3f} GHz N {case.divide}: periods "

@@ -183,15 +183,14 @@ def run_finer(deck_for, settings, workdir, name, describe=str):
         except SimError:
             log = os.path.join(workdir, name + ".log")
             with open(log) as handle:
-                stalled = "Timestep too small" in handle.read()
-            if not stalled or index == len(settings) - 1:
+                text = handle.read()
+            if "Timestep too small" not in text or index == len(settings) - 1:
                 raise
 
             # keep the stalled run's log beside the one that follows
             kept = os.path.join(workdir, f"{name}_stalled{index}.log")
             os.replace(log, kept)
-            with open(kept) as handle:
-                when = stall_time(handle.read())
+            when = stall_time(text)
             at = "at an unstated time" if when is None else f"at {when * 1e9:.4f} ns"
             print(f"{name}: stalled {at} with {describe(setting)}, see {kept}; repeating at "
                   f"{describe(settings[index + 1])}", flush=True)
