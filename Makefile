@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: deps all lock ring ring-cold bias bias-loop bypass divider fcount pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
+.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
 
 all: lock
 
@@ -24,6 +24,10 @@ ring-cold:
 
 bias:
 	$(PYTHON) -m pll.spice benches/bias.sp --corner $(CORNER)
+
+# settling of the low-pass lines after boost over seeds 1 to 5, outside CI
+bias-seeds:
+	$(PYTHON) benches/aid/bias_seeds.py --corner $(CORNER)
 
 # margin of the bias's reference loop with the ring's low-pass bypassed and open
 bias-loop:

@@ -56,9 +56,16 @@ let vbnf_out = late*(abs(v(vbnf) - vbnf_v) gt 1m)*(time - boost_off)
 let vmidf_out = late*(abs(v(vmidf) - vmidf_v) gt 1m)*(time - boost_off)
 let vbnf_settle_ns = vecmax(vbnf_out)*1e9
 let vmidf_settle_ns = vecmax(vmidf_out)*1e9
+* distance of each filtered line from its source as boost falls, where the clamp has stopped
+meas tran vbn_boost_v find v(vbn) at=276n
+meas tran vmid_boost_v find v(vmid) at=276n
+meas tran vbnf_boost_v find v(vbnf) at=276n
+meas tran vmidf_boost_v find v(vmidf) at=276n
+let vbnf_boost_mv = 1e3*(vbnf_boost_v - vbn_boost_v)
+let vmidf_boost_mv = 1e3*(vmidf_boost_v - vmid_boost_v)
 let vbnf_peak_mv = 1e3*(vecmax(late*v(vbnf)) - vbnf_v)
 let vmidf_peak_mv = 1e3*(vecmax(late*v(vmidf)) - vmidf_v)
-print iunit_ua start_ns settle_pct vbn_v vmid_v vbnf_settle_ns vmidf_settle_ns vbnf_peak_mv vmidf_peak_mv
+print iunit_ua start_ns settle_pct vbn_v vmid_v vbnf_settle_ns vmidf_settle_ns vbnf_boost_mv vmidf_boost_mv vbnf_peak_mv vmidf_peak_mv
 echo SIMULATION DONE
 .endc
 .end
