@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+SEEDS ?= 1-5
 
 .PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
 
@@ -25,9 +26,9 @@ ring-cold:
 bias:
 	$(PYTHON) -m pll.spice benches/bias.sp --corner $(CORNER)
 
-# settling of the low-pass lines after boost over seeds 1 to 5, outside CI
+# settling of the low-pass lines after boost over seeds (1 to 5 unless SEEDS is given), outside CI
 bias-seeds:
-	$(PYTHON) benches/aid/bias_seeds.py --corner $(CORNER)
+	$(PYTHON) benches/aid/bias_seeds.py --corner $(CORNER) --seeds $(SEEDS)
 
 # margin of the bias's reference loop with the ring's low-pass bypassed and open
 bias-loop:
