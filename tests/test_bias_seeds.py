@@ -124,6 +124,15 @@ def test_judge_against_the_drive_phase():
         bias_seeds.judge(results, 522.0, 266.0)
 
 
+def test_late_seeds():
+    print("every seed with either line at or past the time left is listed, whichever line is late")
+    results = {3: figures(300.0, 100.0), 1: figures(100.0, 100.0), 2: figures(100.0, 256.0)}
+    assert bias_seeds.late_seeds(results, 256.0) == [2, 3]
+    assert bias_seeds.late_seeds(results, 512.0) == []
+    assert bias_seeds.late_seeds(results, 128.0) == [2, 3]
+    assert bias_seeds.late_seeds(results, 99.0) == [1, 2, 3]
+
+
 def test_seed_list():
     print("seeds are read as ranges and lists, and a garbled list fails")
     assert bias_seeds.seed_list("1-5") == [1, 2, 3, 4, 5]

@@ -106,6 +106,12 @@ def judge(results, fall, end):
     return worst, end - fall, worst[0] < end - fall
 
 
+def late_seeds(results, left):
+    """Seeds whose slower line settles after the drive phase ends, in order."""
+    return sorted(seed for seed, figures in results.items()
+                  if max(figures[f"{line}_settle_ns"] for line in LINES) >= left)
+
+
 def seed_list(text):
     seeds = []
     for part in text.split(","):
@@ -161,6 +167,9 @@ def main(argv):
     verdict = "within" if met else "NOT within"
     print(f"{line} of seed {seed} settles {settle:.1f} ns after boost falls, {verdict} the "
           f"{left:g} ns left in the drive phase", flush=True)
+    late = late_seeds(results, left)
+    if late:
+        print(f"late seeds: {' '.join(map(str, late))} of {len(results)}", flush=True)
     return 0 if met else 1
 
 
