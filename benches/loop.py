@@ -359,7 +359,11 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
               f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}"]
     if nodesets:
         lines += [f".nodeset {' '.join(f'v({node})={value:.7f}' for node, value in nodesets.items())}"]
-    lines += [f".options rshunt=1e9 {options}", ".control", "set num_threads=1", "set wr_singlescale"]
+    # Leave out a global shunt, because it also loads the devices' internal drain nodes on the
+    # bias low-pass's lines and drops millivolts across its resistors.
+    if options:
+        lines.append(f".options {options}")
+    lines += [".control", "set num_threads=1", "set wr_singlescale"]
     if stop is None:
         lines += ["set filetype=ascii", "save all", "tran 0.1p 0.1p", f"write {data}"]
     else:

@@ -208,7 +208,6 @@ Cpreb presetb 0 1f
 Rbst 0 boost 1k
 Cbst boost 0 1f
 .nodeset v(vbn)=0.37 v(vbnf)=0.37 v(vbp)=0.29 v(vmid)=0.4 v(vmidf)=0.4 v(xb.st)=0 v(xb.enb)=0 v(xb.sx)={vdd}
-.options rshunt=1e9
 .control
 set num_threads=1
 op

@@ -27,8 +27,6 @@ FILTERED = ("vbnf", "vmidf")
 CODED = re.compile(r"^xr\.(n\d|m\d\d|s0|s1|sum|tail|vsn)$")
 # saved vectors of a band run
 SAVED = "v(ck) i(vrg) @n.xr.npd[ids]"
-# the deck's shunt on every node
-SHUNT_OHMS = 1e9
 # a resistor of the ring's bias low-pass, written {value*rscale}
 LOW_PASS_RESISTOR = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 LOW_PASS_VALUE = re.compile(r"^\{([0-9.]+(?:e[-+]?[0-9]+)?)(meg|k)?\*rscale\}$", re.IGNORECASE)
@@ -52,10 +50,10 @@ Xr vddr 0 vctrl vmidf vbnf vbp {bits} ck ring
 {loads}
 Xf vdd 0 lo hi lo vbn vmid vbnf vmidf bfilt
 {start}
-* shunt every node with 1 Gohm so that the operating point converges at ff, where the
-* prescaler's dynamic nodes float, and leave abstol at 0.1 nA, far below the bias's branch
-* currents of microamperes
-.options rshunt={shunt:g} abstol=1e-10
+* Leave out a global shunt, because it also loads the devices' internal drain nodes on the
+* filtered lines and drops millivolts across the low-pass. Keep abstol at 0.1 nA, far below
+* the bias's branch currents of microamperes.
+.options abstol=1e-10
 .control
 set num_threads=1
 {analysis}
@@ -151,6 +149,19 @@ def low_pass_ohms(netlist_text, rscale):
     return found
 
 
+def low_pass_drops(bias, resistance):
+    """Drop from each bias line to its filtered line, and the current that it drives through the resistor."""
+    drops, currents = {}, {}
+    for line in ("vbn", "vmid"):
+        if line not in bias or line + "f" not in bias:
+            raise spice.SimError(f"no level for {line} or {line}f")
+        if not resistance.get(line, 0) > 0:
+            raise spice.SimError(f"no low-pass resistance on {line}")
+        drops[line] = bias[line] - bias[line + "f"]
+        currents[line] = drops[line] / resistance[line]
+    return drops, currents
+
+
 def node_voltages(log):
     """Node voltages of an operating point printed with 'print all'."""
     nodes = {}
@@ -195,7 +206,7 @@ class Bench:
         start.update(vctrl=vctrl, vcs=vctrl)
         start[KICK] = 0.0
         start = " ".join(f"v({node})={value:.5f}" for node, value in start.items())
-        deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra, shunt=SHUNT_OHMS,
+        deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra,
                            ties=TIES, vctrl_source=f"Vc vcs 0 {vctrl:.5f}",
                            bits=bit_nets(code, range_code),
                            loads=LOADS + ("\n" + PIN if pin else ""),
@@ -236,7 +247,7 @@ class Bench:
 
     def balance(self):
         """Bias voltages, vmid and Iunit at this corner, from the operating point."""
-        deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra, shunt=SHUNT_OHMS,
+        deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra,
                            ties=TIES, vctrl_source="Vc vcs 0 0.4", bits=bit_nets(16, 1),
                            loads="", start=BALANCE.format(vdd=self.vdd),
                            analysis=OPERATING_POINT, vdd=self.vdd)
@@ -250,15 +261,13 @@ class Bench:
                 raise spice.SimError(f"balance: measure {key} is missing")
         self.bias = {node: values[f"{node}_v"] for node in ("vbn", "vbp", "vmid", "vbnf", "vmidf")}
         self.iunit = values["iunit_a"]
-        # The deck's shunt on each filtered line draws its level over 1 GOhm through the
-        # low-pass resistor, which the chip does not, so that share is printed apart.
+        # print the drop across each low-pass resistor and the current it carries
         with open(self.netlist) as handle:
             resistance = low_pass_ohms(handle.read(), spice.corner_params()["rscale"])
-        drops = {line: self.bias[line] - self.bias[line + "f"] for line in ("vbn", "vmid")}
-        shunt = {line: self.bias[line + "f"] / SHUNT_OHMS * resistance[line] for line in ("vbn", "vmid")}
+        drops, currents = low_pass_drops(self.bias, resistance)
         print(f"vmid = {self.bias['vmid']:.4f} V, Iunit = {self.iunit * 1e6:.3f} uA, drop across the low-pass "
-              f"{drops['vbn'] * 1e3:.3f} mV on vbn and {drops['vmid'] * 1e3:.3f} mV on vmid, of which the "
-              f"deck's shunts give {shunt['vbn'] * 1e3:.3f} and {shunt['vmid'] * 1e3:.3f} mV", flush=True)
+              f"{drops['vbn'] * 1e3:.4f} mV on vbn and {drops['vmid'] * 1e3:.4f} mV on vmid "
+              f"({currents['vbn'] * 1e12:.1f} and {currents['vmid'] * 1e12:.1f} pA)", flush=True)
         return self.bias["vmid"]
 
     def many(self, jobs):

@@ -85,6 +85,39 @@ def test_low_pass_ohms_rejects_a_bad_cell():
             ringsim.low_pass_ohms(text, 1.0)
 
 
+def test_low_pass_drops_and_currents():
+    print("a known drop on each line gives its own current, with the sign of the line above its filtered side")
+    bias = {"vbn": 0.390031, "vbnf": 0.390, "vmid": 0.4330, "vmidf": 0.4331}
+    drops, currents = ringsim.low_pass_drops(bias, {"vbn": 1e6, "vmid": 5e5})
+    assert drops["vbn"] == pytest.approx(31e-6, abs=1e-9) and drops["vmid"] == pytest.approx(-100e-6, abs=1e-9)
+    assert currents["vbn"] == pytest.approx(31e-12, rel=1e-3) and currents["vmid"] == pytest.approx(-200e-12, rel=1e-3)
+
+
+def test_low_pass_drops_reject_missing_levels():
+    print("a missing filtered level or resistance fails")
+    with pytest.raises(spice.SimError):
+        ringsim.low_pass_drops({"vbn": 0.39, "vbnf": 0.39, "vmid": 0.43}, {"vbn": 1e6, "vmid": 1e6})
+    with pytest.raises(spice.SimError):
+        ringsim.low_pass_drops({"vbn": 0.39, "vbnf": 0.39, "vmid": 0.43, "vmidf": 0.43}, {"vbn": 1e6})
+
+
+def test_decks_with_the_low_pass_have_no_global_shunt(tmp_path):
+    print("checking that no deck that carries the low-pass sets a global shunt, which would load its lines")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(spice.netlist_text())
+    codes = loop.level_codes(1, 25, 8, 16)
+    core = loop.core_deck("h", str(netlist), "k", codes, "dc 0", {"pfd_en": "pwl(0 0 1 0)"}, {}, 1e-9, 1e-12,
+                          ["v(vctrl)"], "d.txt")
+    decks = {"ring bench": ringsim.DECK, "ring input": behave.AC_DECK, "bias loop": bias_loop.DECK, "core": core}
+    for name in ("bfilt_bypass.sp", "bfilt_pullup.sp", "ring_band.sp"):
+        with open(os.path.join(spice.ROOT, "benches", "aid", name)) as handle:
+            decks[name] = handle.read()
+    for name, deck in decks.items():
+        print(f"  {name}")
+        assert re.search(r"\bbfilt\b|pll_core", deck), name
+        assert "rshunt" not in deck.lower(), name
+
+
 def test_ring_takes_the_filtered_lines():
     print("checking that the ring bench feeds the ring from the low-pass, placed after it")
     deck = ringsim.DECK

@@ -53,7 +53,6 @@ Cbst boost 0 1f
 
 .nodeset v(vbn)=0.39 v(vbnf)=0.39 v(vbp)=0.26 v(vmid)=0.43 v(vmidf)=0.43 v(xb.enb)=0 v(xb.vd)=0.17 v(xb.vr)=0.36 v(xb.g2)=0.12
 .nodeset v(xr.sum)=0.3 v(xr.vsn)=0.4 v(xr.tail)=0.13 v(xr.o1)=0.35 v(xr.o2)=0.35 v(xr.o3)=0.35
-.options rshunt=1e9
 .control
 set num_threads=1
 

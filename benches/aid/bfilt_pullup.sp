@@ -23,7 +23,6 @@ Vn vbnf 0 0.2
 Vm vmidf 0 0.2
 
 .nodeset v(vbn)=0.38 v(vbp)=0.26 v(vmid)=0.43 v(xb.enb)=0 v(xb.vd)=0.17 v(xb.vr)=0.36 v(xb.g2)=0.12
-.options rshunt=1e9
 .control
 set num_threads=1
 op

@@ -50,7 +50,6 @@ Nlt vdd vmidf tt 0 nmos_lvt l=40n nfin=4
 Rlt tt 0 {{20k*rscale}}
 
 .nodeset v(vbn)=0.38 v(vbnf)=0.38 v(vbp)=0.26 v(vmid)=0.42 v(vmidf)=0.42 v(vd)=0.17 v(vdx)=0.17
-.options rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale

@@ -36,7 +36,6 @@ Cbst boost 0 1f
 
 .nodeset v(vbn)=0.38 v(vbnf)=0.38 v(vbp)=0.26 v(vmid)=0.41 v(vmidf)=0.41 v(xb.enb)=0 v(xb.vd)=0.17 v(xb.vr)=0.36 v(xb.g2)=0.12
 .nodeset v(xr.sum)=0.3 v(xr.vsn)=0.4 v(xr.tail)=0.13 v(xr.o1)=0.35 v(xr.o2)=0.35 v(xr.o3)=0.35
-.options rshunt=1e9
 .control
 set num_threads=1
 tran 2p 4n 0 2p
