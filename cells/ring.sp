@@ -97,6 +97,34 @@ Ntn1 t1 o3 vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ light
 Ntp2 ck t1 vdd vdd pmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ drives prescaler and buffer input
 Ntn2 ck t1 vss vss nmos_lvt l=40n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ drives prescaler and buffer input
 
+* bank bottom-plate holds
+* A switched-off plate would float and swing below ground with its stage node, where the
+* off switch conducts in reverse. A follower on each bit lifts a shared node to a threshold
+* below vdd, and a diode from it holds each plate of that bit a second threshold lower. The
+* diode conducts only near the plate's lowest point, where it supplies the off switch's
+* leakage, so an off capacitor keeps its floating value within about 0.01 fF. Note that the
+* plate's top then reaches about 1 V, against 0.55 V floating.
+Nh0 vdd b0 h0 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ follower, its current only has to beat the off switches' leakage
+Nh1 vdd b1 h1 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ follower, its current only has to beat the off switches' leakage
+Nh2 vdd b2 h2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ follower, its current only has to beat the off switches' leakage
+Nh3 vdd b3 h3 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ follower, its current only has to beat the off switches' leakage
+Nh4 vdd b4 h4 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ follower, its current only has to beat the off switches' leakage
+Nd10 h0 h0 m10 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd11 h1 h1 m11 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd12 h2 h2 m12 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd13 h3 h3 m13 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd14 h4 h4 m14 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd20 h0 h0 m20 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd21 h1 h1 m21 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd22 h2 h2 m22 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd23 h3 h3 m23 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd24 h4 h4 m24 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd30 h0 h0 m30 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd31 h1 h1 m31 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd32 h2 h2 m32 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd33 h3 h3 m33 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+Nd34 h4 h4 m34 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ second threshold, smallest junction on the plate
+
 * wire load
 Cw1 sum vss {cwire}
 Cw2 s0 vss {cwire}
@@ -133,4 +161,9 @@ Cw32 m31 vss {cwire}
 Cw33 m32 vss {cwire}
 Cw34 m33 vss {cwire}
 Cw35 m34 vss {cwire}
+Cw36 h0 vss {cwire}
+Cw37 h1 vss {cwire}
+Cw38 h2 vss {cwire}
+Cw39 h3 vss {cwire}
+Cw40 h4 vss {cwire}
 .ends

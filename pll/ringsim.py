@@ -24,7 +24,7 @@ FILTERED = ("vbnf", "vmidf")
 # Nodes that follow the band and range codes. The op of each run finds them, because the
 # balance point holds them at band 16 and range 1, and a bank switch's gate then takes about
 # a nanosecond to reach its own level through the 1-fin bit inverter.
-CODED = re.compile(r"^xr\.(n\d|m\d\d|s0|s1|sum|tail|vsn)$")
+CODED = re.compile(r"^xr\.(n\d|h\d|m\d\d|s0|s1|sum|tail|vsn)$")
 # saved vectors of a band run
 SAVED = "v(ck) i(vrg) @n.xr.npd[ids]"
 # a resistor of the ring's bias low-pass, written {value*rscale}

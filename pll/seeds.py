@@ -6,33 +6,33 @@ CORNER = 'tt'
 MISMATCH_SEED = 1
 VMID_V = 0.4331
 RING_RUNS = 17
-CPU_S = 81
+CPU_S = 158
 
 # S: range, band and ring frequency at vmid, and whether any range reaches (14 + S) x 250 MHz
-SEEDS = {0: {'band': 17, 'freq_ghz': 3.4978, 'range': 1, 'reached': True},
- 1: {'band': 21, 'freq_ghz': 3.7692, 'range': 1, 'reached': True},
- 2: {'band': 24, 'freq_ghz': 4.002, 'range': 1, 'reached': True},
- 3: {'band': 27, 'freq_ghz': 4.2566, 'range': 1, 'reached': True},
- 4: {'band': 30, 'freq_ghz': 4.5434, 'range': 1, 'reached': True}}
+SEEDS = {0: {'band': 17, 'freq_ghz': 3.4966, 'range': 1, 'reached': True},
+ 1: {'band': 21, 'freq_ghz': 3.7663, 'range': 1, 'reached': True},
+ 2: {'band': 24, 'freq_ghz': 3.9975, 'range': 1, 'reached': True},
+ 3: {'band': 27, 'freq_ghz': 4.2498, 'range': 1, 'reached': True},
+ 4: {'band': 30, 'freq_ghz': 4.5335, 'range': 1, 'reached': True}}
 
 # every (range, band) run, GHz at vmid
-MEASURED_GHZ = {(0, 31): 3.1751,
- (1, 0): 2.6644,
- (1, 17): 3.4978,
- (1, 18): 3.5625,
- (1, 20): 3.6987,
- (1, 21): 3.7692,
- (1, 23): 3.9191,
- (1, 24): 4.002,
- (1, 26): 4.1691,
- (1, 27): 4.2566,
- (1, 29): 4.4442,
- (1, 30): 4.5434,
- (1, 31): 4.6447,
- (2, 0): 4.6166,
- (2, 31): 7.4723,
- (3, 0): 5.1813,
- (3, 31): 8.2202}
+MEASURED_GHZ = {(0, 31): 3.1684,
+ (1, 0): 2.6658,
+ (1, 17): 3.4966,
+ (1, 18): 3.5608,
+ (1, 20): 3.6962,
+ (1, 21): 3.7663,
+ (1, 24): 3.9975,
+ (1, 25): 4.0783,
+ (1, 27): 4.2498,
+ (1, 28): 4.3425,
+ (1, 29): 4.4357,
+ (1, 30): 4.5335,
+ (1, 31): 4.6339,
+ (2, 0): 4.6202,
+ (2, 31): 7.4564,
+ (3, 0): 5.1865,
+ (3, 31): 8.2062}
 
 
 def codes(swallow):
