@@ -31,7 +31,7 @@ bias-loop:
 
 # ring frequency step when the low-pass bypass opens
 bypass:
-	$(PYTHON) -m pll.spice benches/aid/bfilt_bypass.sp --corner $(CORNER)
+	mkdir -p build/aid/bfilt_bypass_$(CORNER) && $(PYTHON) -c "from pll import ringsim, spice; print(ringsim.load_shunts(spice.netlist_text()))" > build/aid/bfilt_bypass_$(CORNER)/load_shunts.sp && $(PYTHON) -m pll.spice benches/aid/bfilt_bypass.sp --corner $(CORNER)
 
 divider:
 	$(PYTHON) benches/divider.py --corner $(CORNER)

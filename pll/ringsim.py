@@ -31,6 +31,13 @@ SAVED = "v(ck) i(vrg) @n.xr.npd[ids]"
 LOW_PASS_RESISTOR = re.compile(r"^R\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 LOW_PASS_VALUE = re.compile(r"^\{([0-9.]+(?:e[-+]?[0-9]+)?)(meg|k)?\*rscale\}$", re.IGNORECASE)
 LOW_PASS_SUFFIX = {None: 1.0, "k": 1e3, "meg": 1e6}
+# Load cells whose internal nodes take an explicit shunt. At -40 C the prescaler's dynamic
+# nodes and the buffer's switched-off trim legs float, and the loaded operating point
+# failed at ff and at ss, -40 C without one. None of them is on a bias line.
+LOAD_INSTANCES = (("xpresc", "presc"), ("xbuf", "outbuf"))
+LOAD_SHUNT_OHMS = 1e9
+# terminals by device letter
+TERMINALS = {"n": 4, "c": 2, "r": 2}
 # concurrent runs of Bench.many, one where the machine is shared
 JOBS = int(os.environ.get("RING_JOBS", "2"))
 NODE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -162,6 +169,30 @@ def low_pass_drops(bias, resistance):
     return drops, currents
 
 
+def load_shunts(netlist_text, instances=LOAD_INSTANCES):
+    """A 1 GOhm resistor to ground on every internal node of the ring's load cells."""
+    bodies = behave.subcircuits(netlist_text)
+    lines = []
+    for instance, cell in instances:
+        if cell not in bodies:
+            raise spice.SimError(f"cell {cell} is not in the netlist")
+        header, _, body = bodies[cell].partition("\n")
+        ports = {port.lower() for port in header.split()}
+        nodes = []
+        for line in body.splitlines():
+            fields = line.split()
+            if not fields or fields[0][0].lower() not in TERMINALS:
+                continue
+            for node in fields[1:1 + TERMINALS[fields[0][0].lower()]]:
+                node = node.lower()
+                if node not in ports and node != "0" and node not in nodes:
+                    nodes.append(node)
+        if not nodes:
+            raise spice.SimError(f"cell {cell} has no internal node")
+        lines += [f"Rshunt_{instance}_{node} {instance}.{node} 0 {LOAD_SHUNT_OHMS:g}" for node in nodes]
+    return "\n".join(lines)
+
+
 def node_voltages(log):
     """Node voltages of an operating point printed with 'print all'."""
     nodes = {}
@@ -188,6 +219,8 @@ class Bench:
             handle.write(drive.kit_text(("BUFx16f_ASAP7_75t_L",)))
         self.extra = f".include {self.kit}"
         self.check_cells()
+        with open(self.netlist) as handle:
+            self.shunts = load_shunts(handle.read())
 
     def check_cells(self):
         with open(self.netlist) as handle:
@@ -209,7 +242,7 @@ class Bench:
         deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra,
                            ties=TIES, vctrl_source=f"Vc vcs 0 {vctrl:.5f}",
                            bits=bit_nets(code, range_code),
-                           loads=LOADS + ("\n" + PIN if pin else ""),
+                           loads=LOADS + "\n" + self.shunts + ("\n" + PIN if pin else ""),
                            start=f".ic {start}",
                            analysis=TRANSIENT.format(saved=SAVED, stop=stop, step=step, half=self.vdd / 2, first=first,
                                                      last=last, periods=last - first,

@@ -115,7 +115,35 @@ def test_decks_with_the_low_pass_have_no_global_shunt(tmp_path):
     for name, deck in decks.items():
         print(f"  {name}")
         assert re.search(r"\bbfilt\b|pll_core", deck), name
-        assert "rshunt" not in deck.lower(), name
+        assert not re.search(r"^\s*\.options?\b.*\brshunt\b", deck, re.IGNORECASE | re.MULTILINE), name
+
+
+def test_load_shunts_known_cell():
+    print("every internal node of a load cell gets one resistor, ports and ground none")
+    text = """.subckt inv vdd vss a y
+N1 y a mid vss nmos_lvt l=20n nfin=1 $ pull-down
+N2 mid a vss vss nmos_lvt l=20n nfin=1
+N3 y a vdd vdd pmos_lvt l=20n nfin=1
+Cw1 mid vss {cwire}
+Cw2 y 0 {cwire}
+.ends
+"""
+    lines = ringsim.load_shunts(text, (("xq", "inv"),)).splitlines()
+    assert lines == ["Rshunt_xq_mid xq.mid 0 1e+09"]
+    with pytest.raises(spice.SimError):
+        ringsim.load_shunts(text, (("xq", "nand"),))
+    with pytest.raises(spice.SimError):
+        ringsim.load_shunts(text.replace("mid", "y"), (("xq", "inv"),))
+
+
+def test_load_shunts_skip_the_ring_and_bias_lines():
+    print("the ring bench and the core shunt only their load cells, none on the bias or ring")
+    text = spice.netlist_text()
+    for instances in (ringsim.LOAD_INSTANCES, loop.CORE_SHUNTED):
+        lines = ringsim.load_shunts(text, instances).splitlines()
+        assert lines and all(line.split()[1].split(".")[-2] in ("xpresc", "xbuf", "xswallow", "xpfd", "xcp")
+                             for line in lines)
+        assert not any(re.search(r"\.(vbnf|vmidf|vbn|vmid)$", line.split()[1]) for line in lines)
 
 
 def test_ring_takes_the_filtered_lines():

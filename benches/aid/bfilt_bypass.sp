@@ -38,6 +38,10 @@ Xpresc vdd 0 ck 0 pout presc
 Xbuf vdd 0 ck out 0 0 0 0 0 0 0 0 vdd outbuf
 Cpin out 0 25f
 
+* 1 GOhm on each internal node of the prescaler and buffer, written by the make target,
+* because their dynamic nodes and open trim legs float at -40 C and the operating point fails
+.include load_shunts.sp
+
 * low-pass at the ring, last so that the ring keeps its threshold draws
 Xf vdd 0 preset presetb boost vbn vmid vbnf vmidf bfilt
 
