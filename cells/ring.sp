@@ -98,12 +98,13 @@ Ntp2 ck t1 vdd vdd pmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ driv
 Ntn2 ck t1 vss vss nmos_lvt l=40n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ drives prescaler and buffer input
 
 * bank bottom-plate holds
-* A switched-off plate would float and swing below ground with its stage node, where the
-* off switch conducts in reverse. A follower on each bit lifts a shared node to a threshold
-* below vdd, and a diode from it holds each plate of that bit a second threshold lower. The
-* diode conducts only near the plate's lowest point, where it supplies the off switch's
+* A switched-off plate would float and swing about 0.2 V below ground with its stage node,
+* where the off switch conducts in reverse. A follower on each bit lifts a shared node to a
+* threshold below vdd, and a diode from it lifts each plate of that bit until its lowest
+* point sits about a second threshold lower, or near ground at ss, where the largest
+* switches leak most. The diode conducts only near that point and supplies the switch's
 * leakage, so an off capacitor keeps its floating value within about 0.01 fF. Note that the
-* plate's top then reaches about 1 V, against 0.55 V floating.
+* plate's top then reaches 0.85 to 1.0 V, against 0.55 V floating.
 Nh0 vdd b0 h0 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ follower, its current only has to beat the off switches' leakage
 Nh1 vdd b1 h1 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ follower, its current only has to beat the off switches' leakage
 Nh2 vdd b2 h2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ follower, its current only has to beat the off switches' leakage
