@@ -398,13 +398,20 @@ def operating_point(workdir, name, deck):
     return nodes
 
 
+# Leave the bank's nodes to the operating point, because the balance point holds them at
+# band 16. A bank plate that starts at another band's level is pumped up by its hold during
+# the cycles runs, which gave a drift of 15.9 ps over the ten cycles at tt against 5.6 ps
+# with the bank solved at its own band (seed 1).
+BANK_NODE = re.compile(r"^xr\.(n\d|h\d|m\d\d)$")
+
+
 def core_start(bench, vctrl):
     """Bias, ring and low-pass nodes from the oscillator bench's balance point, the filter at vctrl."""
     ic = {}
     for node, value in bench.nodes.items():
         if node.startswith("xb."):
             ic["xcore.xbias." + node[3:]] = value
-        elif node.startswith("xr."):
+        elif node.startswith("xr.") and not BANK_NODE.match(node):
             ic["xcore.xring." + node[3:]] = value
         elif node in ("vbn", "vbp", "vmid") + ringsim.FILTERED:
             ic["xcore." + node] = value

@@ -180,6 +180,17 @@ def test_core_start_holds_the_filtered_lines():
     assert ic["xcore.vbnf"] == 0.388 and ic["xcore.vmidf"] == 0.431 and ic["xcore.vbn"] == 0.390
 
 
+def test_core_start_leaves_the_bank_to_the_operating_point():
+    print("checking that the cycles runs solve the bank's gates, holds and plates at their own band")
+
+    class Balance:
+        nodes = {"xr.sum": 0.3, "xr.n3": 0.7, "xr.h4": 0.3, "xr.m24": 0.1, "xr.o1": 0.35, "vbnf": 0.388}
+
+    ic = loop.core_start(Balance(), 0.42)
+    assert "xcore.xring.sum" in ic and "xcore.xring.o1" in ic
+    assert not any(node in ic for node in ("xcore.xring.n3", "xcore.xring.h4", "xcore.xring.m24"))
+
+
 # loop margin
 def two_pole(frequency, gain, first, second):
     s = 1j * frequency
