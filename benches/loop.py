@@ -54,6 +54,8 @@ CORE = os.path.join(spice.ROOT, "top", "pll_core.sp")
 # low-pass's lines.
 CORE_SHUNTED = (("xcore.xpresc", "presc"), ("xcore.xbuf", "outbuf"), ("xcore.xswallow", "swallow"),
                 ("xcore.xpfd", "pfd"), ("xcore.xcp", "cp"))
+# The detector's outputs need one too, or the cycles runs' operating point fails at ff.
+CORE_NETS_SHUNTED = ("xcore.up", "xcore.upb", "xcore.dn", "xcore.dnb")
 STEP_ALIGN = 0.2e-12
 
 # The cycles runs resolve a ripple of a few microvolts, so their tolerances are tightened.
@@ -363,6 +365,7 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
               "xok 0 vbench phase_ok phase_ok_out INVx1_ASAP7_75t_L"]
     with open(netlist) as handle:
         lines.append(ringsim.load_shunts(handle.read(), CORE_SHUNTED))
+    lines += [f"Rshunt_{net.replace('.', '_')} {net} 0 {ringsim.LOAD_SHUNT_OHMS:g}" for net in CORE_NETS_SHUNTED]
     lines.append(f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}")
     if nodesets:
         lines += [f".nodeset {' '.join(f'v({node})={value:.7f}' for node, value in nodesets.items())}"]

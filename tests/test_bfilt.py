@@ -108,6 +108,7 @@ def test_decks_with_the_low_pass_have_no_global_shunt(tmp_path):
     codes = loop.level_codes(1, 25, 8, 16)
     core = loop.core_deck("h", str(netlist), "k", codes, "dc 0", {"pfd_en": "pwl(0 0 1 0)"}, {}, 1e-9, 1e-12,
                           ["v(vctrl)"], "d.txt")
+    assert all(f" {net} 0 " in core for net in loop.CORE_NETS_SHUNTED)
     decks = {"ring bench": ringsim.DECK, "ring input": behave.AC_DECK, "bias loop": bias_loop.DECK, "core": core}
     for name in ("bfilt_bypass.sp", "bfilt_pullup.sp", "ring_band.sp"):
         with open(os.path.join(spice.ROOT, "benches", "aid", name)) as handle:
