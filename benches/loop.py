@@ -49,13 +49,6 @@ VCTRL_TRIES = 2
 VCTRL_TOLERANCE = 1e-4
 WHOLE_PRESET_END = 20e-9
 CORE = os.path.join(spice.ROOT, "top", "pll_core.sp")
-# Core blocks whose internal nodes take an explicit 1 GOhm shunt in place of a global one.
-# Their dynamic nodes and open switch stacks float at -40 C. None of them carries the bias
-# low-pass's lines.
-CORE_SHUNTED = (("xcore.xpresc", "presc"), ("xcore.xbuf", "outbuf"), ("xcore.xswallow", "swallow"),
-                ("xcore.xpfd", "pfd"), ("xcore.xcp", "cp"))
-# The detector's outputs need one too, or the cycles runs' operating point fails at ff.
-CORE_NETS_SHUNTED = ("xcore.up", "xcore.upb", "xcore.dn", "xcore.dnb")
 STEP_ALIGN = 0.2e-12
 
 # The cycles runs resolve a ripple of a few microvolts, so their tolerances are tightened.
@@ -362,18 +355,16 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
     lines += [f"xcore vdd 0 ref_in clk_out {' '.join(nets)} phase_ok vctrl pll_core",
               "xload clk_out 0 vbench pin_out BUFx16f_ASAP7_75t_L",
               "cpin clk_out 0 {20f*cscale}",
-              "xok 0 vbench phase_ok phase_ok_out INVx1_ASAP7_75t_L"]
-    with open(netlist) as handle:
-        lines.append(ringsim.load_shunts(handle.read(), CORE_SHUNTED))
-    lines += [f"Rshunt_{net.replace('.', '_')} {net} 0 {ringsim.LOAD_SHUNT_OHMS:g}" for net in CORE_NETS_SHUNTED]
-    lines.append(f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}")
+              "xok 0 vbench phase_ok phase_ok_out INVx1_ASAP7_75t_L",
+              f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}"]
     if nodesets:
         lines += [f".nodeset {' '.join(f'v({node})={value:.7f}' for node, value in nodesets.items())}"]
-    # Leave out a global shunt, because it also loads the devices' internal drain nodes on the
-    # bias low-pass's lines and drops millivolts across its resistors.
-    if options:
-        lines.append(f".options {options}")
-    lines += [".control", "set num_threads=1", "set wr_singlescale"]
+    # Keep the global shunt here, although it loads the low-pass's lines. Without it the
+    # operating point failed at ff, with explicit shunts on the load cells and the detector's
+    # outputs too, depending on vctrl by a millivolt. A run lasts 40 ns against the low-pass's
+    # 10 us and starts from the balance point's levels without the shunt, so its 1.6 nA moves
+    # the filtered lines by microvolts.
+    lines += [f".options rshunt=1e9 {options}", ".control", "set num_threads=1", "set wr_singlescale"]
     if stop is None:
         lines += ["set filetype=ascii", "save all", "tran 0.1p 0.1p", f"write {data}"]
     else:

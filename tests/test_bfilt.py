@@ -102,14 +102,15 @@ def test_low_pass_drops_reject_missing_levels():
 
 
 def test_decks_with_the_low_pass_have_no_global_shunt(tmp_path):
-    print("checking that no deck that carries the low-pass sets a global shunt, which would load its lines")
+    print("checking that no deck that carries the low-pass sets a global shunt, which would load its lines, "
+          "except the loop bench's core, whose runs are short against the low-pass")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(spice.netlist_text())
     codes = loop.level_codes(1, 25, 8, 16)
     core = loop.core_deck("h", str(netlist), "k", codes, "dc 0", {"pfd_en": "pwl(0 0 1 0)"}, {}, 1e-9, 1e-12,
                           ["v(vctrl)"], "d.txt")
-    assert all(f" {net} 0 " in core for net in loop.CORE_NETS_SHUNTED)
-    decks = {"ring bench": ringsim.DECK, "ring input": behave.AC_DECK, "bias loop": bias_loop.DECK, "core": core}
+    assert re.search(r"^\.options rshunt", core, re.MULTILINE)
+    decks = {"ring bench": ringsim.DECK, "ring input": behave.AC_DECK, "bias loop": bias_loop.DECK}
     for name in ("bfilt_bypass.sp", "bfilt_pullup.sp", "ring_band.sp"):
         with open(os.path.join(spice.ROOT, "benches", "aid", name)) as handle:
             decks[name] = handle.read()
@@ -138,13 +139,11 @@ Cw2 y 0 {cwire}
 
 
 def test_load_shunts_skip_the_ring_and_bias_lines():
-    print("the ring bench and the core shunt only their load cells, none on the bias or ring")
+    print("the ring bench shunts only its load cells, none on the bias or ring")
     text = spice.netlist_text()
-    for instances in (ringsim.LOAD_INSTANCES, loop.CORE_SHUNTED):
-        lines = ringsim.load_shunts(text, instances).splitlines()
-        assert lines and all(line.split()[1].split(".")[-2] in ("xpresc", "xbuf", "xswallow", "xpfd", "xcp")
-                             for line in lines)
-        assert not any(re.search(r"\.(vbnf|vmidf|vbn|vmid)$", line.split()[1]) for line in lines)
+    lines = ringsim.load_shunts(text).splitlines()
+    assert lines and all(line.split()[1].split(".")[-2] in ("xpresc", "xbuf") for line in lines)
+    assert not any(re.search(r"\.(vbnf|vmidf|vbn|vmid)$", line.split()[1]) for line in lines)
 
 
 def test_ring_takes_the_filtered_lines():
