@@ -359,6 +359,11 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
               f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}"]
     if nodesets:
         lines += [f".nodeset {' '.join(f'v({node})={value:.7f}' for node, value in nodesets.items())}"]
+    # Keep the global shunt here, although it loads the low-pass's lines. Without it the
+    # operating point failed at ff, with explicit shunts on the load cells and the detector's
+    # outputs too, depending on vctrl by a millivolt. A run lasts 40 ns against the low-pass's
+    # 10 us and starts from the balance point's levels without the shunt, so its 1.6 nA moves
+    # the filtered lines by microvolts.
     lines += [f".options rshunt=1e9 {options}", ".control", "set num_threads=1", "set wr_singlescale"]
     if stop is None:
         lines += ["set filetype=ascii", "save all", "tran 0.1p 0.1p", f"write {data}"]
@@ -387,13 +392,20 @@ def operating_point(workdir, name, deck):
     return nodes
 
 
+# Leave the bank's nodes to the operating point, because the balance point holds them at
+# band 16. A bank plate that starts at another band's level is pumped up by its hold during
+# the cycles runs, which gave a drift of 15.9 ps over the ten cycles at tt against 5.6 ps
+# with the bank solved at its own band (seed 1).
+BANK_NODE = re.compile(r"^xr\.(n\d|h\d|m\d\d)$")
+
+
 def core_start(bench, vctrl):
     """Bias, ring and low-pass nodes from the oscillator bench's balance point, the filter at vctrl."""
     ic = {}
     for node, value in bench.nodes.items():
         if node.startswith("xb."):
             ic["xcore.xbias." + node[3:]] = value
-        elif node.startswith("xr."):
+        elif node.startswith("xr.") and not BANK_NODE.match(node):
             ic["xcore.xring." + node[3:]] = value
         elif node in ("vbn", "vbp", "vmid") + ringsim.FILTERED:
             ic["xcore." + node] = value

@@ -85,6 +85,67 @@ def test_low_pass_ohms_rejects_a_bad_cell():
             ringsim.low_pass_ohms(text, 1.0)
 
 
+def test_low_pass_drops_and_currents():
+    print("a known drop on each line gives its own current, with the sign of the line above its filtered side")
+    bias = {"vbn": 0.390031, "vbnf": 0.390, "vmid": 0.4330, "vmidf": 0.4331}
+    drops, currents = ringsim.low_pass_drops(bias, {"vbn": 1e6, "vmid": 5e5})
+    assert drops["vbn"] == pytest.approx(31e-6, abs=1e-9) and drops["vmid"] == pytest.approx(-100e-6, abs=1e-9)
+    assert currents["vbn"] == pytest.approx(31e-12, rel=1e-3) and currents["vmid"] == pytest.approx(-200e-12, rel=1e-3)
+
+
+def test_low_pass_drops_reject_missing_levels():
+    print("a missing filtered level or resistance fails")
+    with pytest.raises(spice.SimError):
+        ringsim.low_pass_drops({"vbn": 0.39, "vbnf": 0.39, "vmid": 0.43}, {"vbn": 1e6, "vmid": 1e6})
+    with pytest.raises(spice.SimError):
+        ringsim.low_pass_drops({"vbn": 0.39, "vbnf": 0.39, "vmid": 0.43, "vmidf": 0.43}, {"vbn": 1e6})
+
+
+def test_decks_with_the_low_pass_have_no_global_shunt(tmp_path):
+    print("checking that no deck that carries the low-pass sets a global shunt, which would load its lines, "
+          "except the loop bench's core, whose runs are short against the low-pass")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(spice.netlist_text())
+    codes = loop.level_codes(1, 25, 8, 16)
+    core = loop.core_deck("h", str(netlist), "k", codes, "dc 0", {"pfd_en": "pwl(0 0 1 0)"}, {}, 1e-9, 1e-12,
+                          ["v(vctrl)"], "d.txt")
+    assert re.search(r"^\.options rshunt", core, re.MULTILINE)
+    decks = {"ring bench": ringsim.DECK, "ring input": behave.AC_DECK, "bias loop": bias_loop.DECK}
+    for name in ("bfilt_bypass.sp", "bfilt_pullup.sp", "ring_band.sp"):
+        with open(os.path.join(spice.ROOT, "benches", "aid", name)) as handle:
+            decks[name] = handle.read()
+    for name, deck in decks.items():
+        print(f"  {name}")
+        assert re.search(r"\bbfilt\b|pll_core", deck), name
+        assert not re.search(r"^\s*\.options?\b.*\brshunt\b", deck, re.IGNORECASE | re.MULTILINE), name
+
+
+def test_load_shunts_known_cell():
+    print("every internal node of a load cell gets one resistor, ports and ground none")
+    text = """.subckt inv vdd vss a y
+N1 y a mid vss nmos_lvt l=20n nfin=1 $ pull-down
+N2 mid a vss vss nmos_lvt l=20n nfin=1
+N3 y a vdd vdd pmos_lvt l=20n nfin=1
+Cw1 mid vss {cwire}
+Cw2 y 0 {cwire}
+.ends
+"""
+    lines = ringsim.load_shunts(text, (("xq", "inv"),)).splitlines()
+    assert lines == ["Rshunt_xq_mid xq.mid 0 1e+09"]
+    with pytest.raises(spice.SimError):
+        ringsim.load_shunts(text, (("xq", "nand"),))
+    with pytest.raises(spice.SimError):
+        ringsim.load_shunts(text.replace("mid", "y"), (("xq", "inv"),))
+
+
+def test_load_shunts_skip_the_ring_and_bias_lines():
+    print("the ring bench shunts only its load cells, none on the bias or ring")
+    text = spice.netlist_text()
+    lines = ringsim.load_shunts(text).splitlines()
+    assert lines and all(line.split()[1].split(".")[-2] in ("xpresc", "xbuf") for line in lines)
+    assert not any(re.search(r"\.(vbnf|vmidf|vbn|vmid)$", line.split()[1]) for line in lines)
+
+
 def test_ring_takes_the_filtered_lines():
     print("checking that the ring bench feeds the ring from the low-pass, placed after it")
     deck = ringsim.DECK
@@ -117,6 +178,17 @@ def test_core_start_holds_the_filtered_lines():
 
     ic = loop.core_start(Balance(), 0.42)
     assert ic["xcore.vbnf"] == 0.388 and ic["xcore.vmidf"] == 0.431 and ic["xcore.vbn"] == 0.390
+
+
+def test_core_start_leaves_the_bank_to_the_operating_point():
+    print("checking that the cycles runs solve the bank's gates, holds and plates at their own band")
+
+    class Balance:
+        nodes = {"xr.sum": 0.3, "xr.n3": 0.7, "xr.h4": 0.3, "xr.m24": 0.1, "xr.o1": 0.35, "vbnf": 0.388}
+
+    ic = loop.core_start(Balance(), 0.42)
+    assert "xcore.xring.sum" in ic and "xcore.xring.o1" in ic
+    assert not any(node in ic for node in ("xcore.xring.n3", "xcore.xring.h4", "xcore.xring.m24"))
 
 
 # loop margin

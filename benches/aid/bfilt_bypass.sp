@@ -38,6 +38,10 @@ Xpresc vdd 0 ck 0 pout presc
 Xbuf vdd 0 ck out 0 0 0 0 0 0 0 0 vdd outbuf
 Cpin out 0 25f
 
+* 1 GOhm on each internal node of the prescaler and buffer, written by the make target,
+* because their dynamic nodes and open trim legs float at -40 C and the operating point fails
+.include load_shunts.sp
+
 * low-pass at the ring, last so that the ring keeps its threshold draws
 Xf vdd 0 preset presetb boost vbn vmid vbnf vmidf bfilt
 
@@ -53,7 +57,6 @@ Cbst boost 0 1f
 
 .nodeset v(vbn)=0.39 v(vbnf)=0.39 v(vbp)=0.26 v(vmid)=0.43 v(vmidf)=0.43 v(xb.enb)=0 v(xb.vd)=0.17 v(xb.vr)=0.36 v(xb.g2)=0.12
 .nodeset v(xr.sum)=0.3 v(xr.vsn)=0.4 v(xr.tail)=0.13 v(xr.o1)=0.35 v(xr.o2)=0.35 v(xr.o3)=0.35
-.options rshunt=1e9
 .control
 set num_threads=1
 
