@@ -3,7 +3,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: deps all lock ring ring-cold bias bias-loop bypass divider fcount pump pfd model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
+# WIRE_LOAD=1 runs the detector and pump at the single wire load, outside sign-off only.
+# Make passes it to the benches through the environment.
+
+.PHONY: deps all lock ring ring-cold bias bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
 
 all: lock
 
@@ -44,6 +47,10 @@ pump:
 
 pfd:
 	$(PYTHON) -m pll.spice benches/pfd.sp --corner $(CORNER)
+
+# lock flag against feedback lead, the detector bench's detectors in their places
+pfd-window:
+	$(PYTHON) -m pll.spice benches/aid/pfd_window.sp --corner $(CORNER)
 
 model:
 	$(PYTHON) benches/loop.py --stage model --corner $(CORNER)

@@ -644,9 +644,11 @@ def main(argv):
         os.environ["SIGNOFF_CORNER"] = args.corner
     corner = spice.corner_name()
     name = "model" if args.stage == "model" else ("whole" if args.whole else "loop")
-    workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "loop", f"{name}_{corner}")
+    folder = f"{name}_{corner}{spice.load_tag()}"
+    workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "loop", folder)
     os.makedirs(workdir, exist_ok=True)
-    print(f"{name} bench at {corner}, seed {spice.run_seed()}, N = {DIVIDE}, in {workdir}", flush=True)
+    print(f"{name} bench at {corner}, seed {spice.run_seed()}, N = {DIVIDE}, {spice.wire_note()}, in {workdir}",
+          flush=True)
     header, netlist = spice.setup(workdir)
     params = spice.corner_params(corner)
     failed = []

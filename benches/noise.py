@@ -27,7 +27,7 @@ def main(argv):
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
     corner = spice.corner_name()
-    workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "noise", corner)
+    workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "noise", corner + spice.load_tag())
     os.makedirs(workdir, exist_ok=True)
     print(f"noise bench at {corner}, seed {spice.run_seed()}, in {workdir}", flush=True)
     params = spice.corner_params(corner)

@@ -168,7 +168,7 @@ def main():
     children = os.times()
     corner = spice.corner_name()
     params = spice.corner_params()
-    workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "pump", f"bench_{corner}")
+    workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "pump", f"bench_{corner}{spice.load_tag()}")
     header, netlist = spice.setup(workdir)
     with open(netlist) as handle:
         text = handle.read().lower()
@@ -182,7 +182,8 @@ def main():
     # run each seed from its own header
     base = spice.run_seed()
     seeds = [base + k for k in range(int(params["mmseeds"]))]
-    print(f"pump bench at {corner}, range {RANGE_CODE[corner]}, gain {GAIN_CODE}, seeds {seeds}", flush=True)
+    print(f"pump bench at {corner}, range {RANGE_CODE[corner]}, gain {GAIN_CODE}, seeds {seeds}, "
+          f"{spice.wire_note()}", flush=True)
     results = []
     for seed in seeds:
         seeded = spice.seeded_header(header, seed, workdir)

@@ -1,5 +1,5 @@
 * Charge pump
-.subckt cp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb drive vmid cpout c2
+.subckt cp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb drive vmid cpout c2 wire=2
 
 * copy of the ring's range DAC, a sixtieth of its fins and more on r1
 Ncf copy vbn vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ the ring's fixed leg at a sixtieth, 1.5 Iunit
@@ -126,41 +126,45 @@ Npfine1 bufout presetb fine_p vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsi
 Npfine2 fine_p drive vmid vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ series with Npfine1
 
 * wire load
-Cw1 copy vss {cwire}
-Cw2 x0 vss {cwire}
-Cw3 x1 vss {cwire}
-Cw4 gb0 vss {cwire}
-Cw5 gb1 vss {cwire}
-Cw6 gb2 vss {cwire}
-Cw7 gb3 vss {cwire}
-Cw8 lf vss {cwire}
-Cw9 l0 vss {cwire}
-Cw10 l1 vss {cwire}
-Cw11 l2 vss {cwire}
-Cw12 l3 vss {cwire}
-Cw13 nref vss {cwire}
-Cw14 pgate vss {cwire}
-Cw15 psrc vss {cwire}
-Cw16 nsrc vss {cwire}
-Cw17 idle vss {cwire}
-Cw18 pbias vss {cwire}
-Cw19 antail vss {cwire}
-Cw20 anload vss {cwire}
-Cw21 aptail vss {cwire}
-Cw22 apload vss {cwire}
-Cw23 bufbias vss {cwire}
-Cw24 buftail vss {cwire}
-Cw25 bufmirror vss {cwire}
-Cw26 bufout vss {cwire}
-Cw27 pc vss {cwire}
-Cw28 slf vss {cwire}
-Cw29 sl0 vss {cwire}
-Cw30 sl1 vss {cwire}
-Cw31 sl2 vss {cwire}
-Cw32 sl3 vss {cwire}
-Cw33 snref vss {cwire}
-Cw34 snsrc vss {cwire}
-Cw35 driveb vss {cwire}
-Cw36 fine_n vss {cwire}
-Cw37 fine_p vss {cwire}
+* Every net that the pump drives carries wire times cwire, cpout and c2 to the filter
+* included. The default of 2 doubles the load in place of a layout.
+Cw1 copy vss {wire*cwire}
+Cw2 x0 vss {wire*cwire}
+Cw3 x1 vss {wire*cwire}
+Cw4 gb0 vss {wire*cwire}
+Cw5 gb1 vss {wire*cwire}
+Cw6 gb2 vss {wire*cwire}
+Cw7 gb3 vss {wire*cwire}
+Cw8 lf vss {wire*cwire}
+Cw9 l0 vss {wire*cwire}
+Cw10 l1 vss {wire*cwire}
+Cw11 l2 vss {wire*cwire}
+Cw12 l3 vss {wire*cwire}
+Cw13 nref vss {wire*cwire}
+Cw14 pgate vss {wire*cwire}
+Cw15 psrc vss {wire*cwire}
+Cw16 nsrc vss {wire*cwire}
+Cw17 idle vss {wire*cwire}
+Cw18 pbias vss {wire*cwire}
+Cw19 antail vss {wire*cwire}
+Cw20 anload vss {wire*cwire}
+Cw21 aptail vss {wire*cwire}
+Cw22 apload vss {wire*cwire}
+Cw23 bufbias vss {wire*cwire}
+Cw24 buftail vss {wire*cwire}
+Cw25 bufmirror vss {wire*cwire}
+Cw26 bufout vss {wire*cwire}
+Cw27 pc vss {wire*cwire}
+Cw28 slf vss {wire*cwire}
+Cw29 sl0 vss {wire*cwire}
+Cw30 sl1 vss {wire*cwire}
+Cw31 sl2 vss {wire*cwire}
+Cw32 sl3 vss {wire*cwire}
+Cw33 snref vss {wire*cwire}
+Cw34 snsrc vss {wire*cwire}
+Cw35 driveb vss {wire*cwire}
+Cw36 fine_n vss {wire*cwire}
+Cw37 fine_p vss {wire*cwire}
+Cw38 cpout vss {wire*cwire}
+Cw39 c2 vss {wire*cwire}
 .ends cp

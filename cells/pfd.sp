@@ -1,5 +1,5 @@
 * Phase-frequency detector
-.subckt pfd vdd vss ref fb en up upb dn dnb phase_ok
+.subckt pfd vdd vss ref fb en up upb dn dnb phase_ok wire=2
 * input inverters, with a dummy on fbb to match the sampler clock buffer on refb
 Np1 refb ref vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ pad input through 50 ohm
 Nn1 refb ref vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
@@ -90,7 +90,10 @@ Np36 ddr yd vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ stro
 Nn32 ddr yd vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ same
 Np37 dum yu vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ dummy, balances the load on yu and yd
 Nn33 dum yu vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ same
-Rd1 ddr ddc {20k*rscale}
+* The lead delay sets the early edge of the lock flag's window, which must lie between
+* 100 and 300 ps at every corner. It spreads about 2.3 times from ff to ss, and the doubled
+* wire load moved ss past 300 ps at 20 kOhm, so the resistor centres it at 15 kOhm.
+Rd1 ddr ddc {15k*rscale}
 Cd1 ddc vss {10f*cscale}
 Np38 db ddc vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ squares the RC ramp
 Nn34 db ddc vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
@@ -135,57 +138,65 @@ Nn48 phase_ok bada vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)}
 Nn49 phase_ok badb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 Nn50 phase_ok enb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 
-Cw1 refb vss {cwire}
-Cw2 refi vss {cwire}
-Cw3 fbb vss {cwire}
-Cw4 fbi vss {cwire}
-Cw5 refs vss {cwire}
-Cw6 fbs vss {cwire}
-Cw7 pu vss {cwire}
-Cw8 xu vss {cwire}
-Cw9 yu vss {cwire}
-Cw10 nu vss {cwire}
-Cw11 ku vss {cwire}
-Cw12 pd vss {cwire}
-Cw13 xd vss {cwire}
-Cw14 yd vss {cwire}
-Cw15 nd vss {cwire}
-Cw16 kd vss {cwire}
-Cw17 ra vss {cwire}
-Cw22 qru vss {cwire}
-Cw23 qrd vss {cwire}
-Cw18 rand vss {cwire}
-Cw19 rdel vss {cwire}
-Cw20 rn vss {cwire}
-Cw21 rst vss {cwire}
-Cw24 qu vss {cwire}
-Cw25 upm vss {cwire}
-Cw26 upt vss {cwire}
-Cw27 qd vss {cwire}
-Cw28 dnm vss {cwire}
-Cw29 dnt vss {cwire}
-Cw30 oa vss {cwire}
-Cw31 da vss {cwire}
-Cw32 ddr vss {cwire}
-Cw33 dum vss {cwire}
-Cw34 ddc vss {cwire}
-Cw35 db vss {cwire}
-Cw36 rdr vss {cwire}
-Cw37 rdc vss {cwire}
-Cw38 refd vss {cwire}
-Cw39 sa1 vss {cwire}
-Cw40 sa2 vss {cwire}
-Cw41 sa3 vss {cwire}
-Cw42 sa4 vss {cwire}
-Cw43 sa5 vss {cwire}
-Cw44 bada vss {cwire}
-Cw45 sb1 vss {cwire}
-Cw46 sb2 vss {cwire}
-Cw47 sb3 vss {cwire}
-Cw48 sb4 vss {cwire}
-Cw49 sb5 vss {cwire}
-Cw50 badb vss {cwire}
-Cw51 enb vss {cwire}
-Cw52 ok1 vss {cwire}
-Cw53 ok2 vss {cwire}
+* wire load
+* Every net that the detector drives carries wire times cwire. The default of 2 doubles the
+* load in place of a layout, and only runs outside sign-off set 1.
+Cw1 refb vss {wire*cwire}
+Cw2 refi vss {wire*cwire}
+Cw3 fbb vss {wire*cwire}
+Cw4 fbi vss {wire*cwire}
+Cw5 refs vss {wire*cwire}
+Cw6 fbs vss {wire*cwire}
+Cw7 pu vss {wire*cwire}
+Cw8 xu vss {wire*cwire}
+Cw9 yu vss {wire*cwire}
+Cw10 nu vss {wire*cwire}
+Cw11 ku vss {wire*cwire}
+Cw12 pd vss {wire*cwire}
+Cw13 xd vss {wire*cwire}
+Cw14 yd vss {wire*cwire}
+Cw15 nd vss {wire*cwire}
+Cw16 kd vss {wire*cwire}
+Cw17 ra vss {wire*cwire}
+Cw22 qru vss {wire*cwire}
+Cw23 qrd vss {wire*cwire}
+Cw18 rand vss {wire*cwire}
+Cw19 rdel vss {wire*cwire}
+Cw20 rn vss {wire*cwire}
+Cw21 rst vss {wire*cwire}
+Cw24 qu vss {wire*cwire}
+Cw25 upm vss {wire*cwire}
+Cw26 upt vss {wire*cwire}
+Cw27 qd vss {wire*cwire}
+Cw28 dnm vss {wire*cwire}
+Cw29 dnt vss {wire*cwire}
+Cw30 oa vss {wire*cwire}
+Cw31 da vss {wire*cwire}
+Cw32 ddr vss {wire*cwire}
+Cw33 dum vss {wire*cwire}
+Cw34 ddc vss {wire*cwire}
+Cw35 db vss {wire*cwire}
+Cw36 rdr vss {wire*cwire}
+Cw37 rdc vss {wire*cwire}
+Cw38 refd vss {wire*cwire}
+Cw39 sa1 vss {wire*cwire}
+Cw40 sa2 vss {wire*cwire}
+Cw41 sa3 vss {wire*cwire}
+Cw42 sa4 vss {wire*cwire}
+Cw43 sa5 vss {wire*cwire}
+Cw44 bada vss {wire*cwire}
+Cw45 sb1 vss {wire*cwire}
+Cw46 sb2 vss {wire*cwire}
+Cw47 sb3 vss {wire*cwire}
+Cw48 sb4 vss {wire*cwire}
+Cw49 sb5 vss {wire*cwire}
+Cw50 badb vss {wire*cwire}
+Cw51 enb vss {wire*cwire}
+Cw52 ok1 vss {wire*cwire}
+Cw53 ok2 vss {wire*cwire}
+Cw54 up vss {wire*cwire}
+Cw55 upb vss {wire*cwire}
+Cw56 dn vss {wire*cwire}
+Cw57 dnb vss {wire*cwire}
+Cw58 phase_ok vss {wire*cwire}
 .ends pfd

@@ -272,16 +272,12 @@ xcp vdd vss up upb dn dnb vbn r0 r1 g0 g1 g2 g3 preset presetb drive vmid cpout 
 xlpf vss cpout c2 vctrl lpf
 
 * wire load
+* The detector's and pump's outputs (up, upb, dn, dnb, phase_ok, cpout, c2) carry theirs
+* inside those cells.
 cw1 vbn vss {{cwire}}
 cw2 vbp vss {{cwire}}
 cw3 vmid vss {{cwire}}
 cw4 fdiv vss {{cwire}}
-cw5 up vss {{cwire}}
-cw6 upb vss {{cwire}}
-cw7 dn vss {{cwire}}
-cw8 dnb vss {{cwire}}
-cw9 cpout vss {{cwire}}
-cw10 c2 vss {{cwire}}
 cw11 vctrl vss {{cwire}}
 .ends settle_core
 """

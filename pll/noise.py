@@ -286,6 +286,20 @@ def edge_phase(timing, rate):
 
 
 # decks
+def header_fields(line):
+    """Ports and parameters (name=value) of a .subckt line's remainder."""
+    fields = line.split()
+    return [field for field in fields if "=" not in field], [field for field in fields if "=" in field]
+
+
+def cell_params(text, cell):
+    """The parameters of a cell's .subckt line, to carry onto a copy of its lines."""
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise NoiseError(f"cell {cell} is not in the netlist")
+    return header_fields(match.group(1))[1]
+
+
 def opened(text, cell, nodes):
     """A copy of a cell named cell_open whose listed internal nodes are ports."""
     match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends[^\n]*", text,
@@ -296,8 +310,8 @@ def opened(text, cell, nodes):
     for node in nodes:
         if not re.search(rf"\s{re.escape(node)}\s", body):
             raise NoiseError(f"node {node} is not in cell {cell}")
-    ports = match.group(1).split()
-    return f".subckt {cell}_open {' '.join(ports + list(nodes))}\n{body}.ends\n"
+    ports, params = header_fields(match.group(1))
+    return f".subckt {cell}_open {' '.join(ports + list(nodes) + params)}\n{body}.ends\n"
 
 
 def sensed(subckt, nodes):
@@ -399,7 +413,8 @@ def devices(text, cell):
     if not match:
         raise NoiseError(f"cell {cell} is not in the netlist")
     rows = [(line, line.split()) for line in match.group(2).splitlines()]
-    return match.group(1).split(), [(line, fields) for line, fields in rows if len(fields) > 2 and fields[0][0] in "NnCc"]
+    return header_fields(match.group(1))[0], [(line, fields) for line, fields in rows
+                                              if len(fields) > 2 and fields[0][0] in "NnCc"]
 
 
 def channel_groups(rows, rails=("vdd", "vss")):
@@ -463,7 +478,8 @@ def held_stage(text, cell, node, name):
     lines = [line for line, _ in groups[0]["rows"]]
     lines += [line for line, fields in rows if fields[0][0] in "Nn" and fields[2] == node]
     lines += [line for line, fields in rows if fields[0][0] in "Cc" and fields[1] in groups[0]["nets"]]
-    return inputs[0], f".subckt {name} vdd vss {inputs[0]} {node}\n" + "\n".join(lines) + "\n.ends\n"
+    header = " ".join(["vdd", "vss", inputs[0], node] + cell_params(text, cell))
+    return inputs[0], f".subckt {name} {header}\n" + "\n".join(lines) + "\n.ends\n"
 
 
 def stage_cells(text, cell, prefix):
@@ -487,7 +503,8 @@ def stage_cells(text, cell, prefix):
         nets |= {net for other in static for net in other["nets"]}
         lines += [line for line, fields in caps if fields[1] in nets]
         name = f"{prefix}{index + 1}"
-        cells.append((name, node, output, f".subckt {name} vdd vss {' '.join(fixed + [node, output])}\n"
+        header = " ".join(["vdd", "vss"] + fixed + [node, output] + cell_params(text, cell))
+        cells.append((name, node, output, f".subckt {name} {header}\n"
                       + "\n".join(lines) + "\n.ends\n"))
     return fixed, cells
 
@@ -509,7 +526,8 @@ def stage_copy(text, cell, drains, ports):
             lines.append(line)
     if not lines:
         raise NoiseError(f"cell {cell} has no device on {', '.join(drains)}")
-    return f".subckt {cell}_stage vdd vss {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends\n"
+    header = " ".join(["vdd", "vss"] + list(ports) + cell_params(text, cell))
+    return f".subckt {cell}_stage {header}\n" + "\n".join(lines) + "\n.ends\n"
 
 
 def element_nets(fields):
@@ -559,7 +577,7 @@ class Budget:
         match = re.search(r"^\.subckt\s+cp\s+([^\n]*)", text, re.IGNORECASE | re.MULTILINE)
         if not match:
             raise NoiseError("cell cp is not in the netlist")
-        self.pump_ports = match.group(1).split()
+        self.pump_ports = header_fields(match.group(1))[0]
         self.open_cells = os.path.join(workdir, "noise_cells.spice")
         with open(self.open_cells, "w") as handle:
             handle.write(sensed(opened(text, "ring", RING_PORTS), SENSED))

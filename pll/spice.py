@@ -101,8 +101,54 @@ def header_text(name):
     return "\n".join(lines) + "\n"
 
 
+# cells whose wire load is a parameter, doubled by default in place of a layout
+WIRE_CELLS = ("pfd", "cp")
+WIRE_LOADS = ("1", "2")
+
+
+def wire_load():
+    """The detector's and pump's wire load that WIRE_LOAD asks for, or None for the cells' default.
+
+    The variable serves runs outside sign-off at the single load (WIRE_LOAD=1). Sign-off
+    runs the cells' own default, so the variable is refused there.
+    """
+    value = os.environ.get("WIRE_LOAD", "").strip()
+    if not value:
+        return None
+    if "SIGNOFF_HEADER" in os.environ or "SIGNOFF_NETLIST" in os.environ:
+        raise SimError("WIRE_LOAD is set under sign-off, which runs the cells' own wire load")
+    if value not in WIRE_LOADS:
+        raise SimError(f"WIRE_LOAD = {value!r} is not one of {', '.join(WIRE_LOADS)}")
+    return int(value)
+
+
+def load_tag():
+    """Suffix of a bench's build folder for a run at a wire load other than the default."""
+    load = wire_load()
+    return "" if load is None else f"_wire{load}"
+
+
+def wire_note():
+    """The detector's and pump's wire load of the run, as the benches print it."""
+    load = wire_load()
+    return "detector and pump at their cells' own wire load" if load is None \
+        else f"detector and pump at {load} x cwire of wire load (WIRE_LOAD)"
+
+
+def set_wire_load(text, load):
+    """A netlist whose detector and pump default to the given wire load (times cwire)."""
+    for cell in WIRE_CELLS:
+        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE):
+            continue
+        pattern = re.compile(rf"^(\.subckt\s+{cell}\s[^\n]*\swire=)\S+[ \t]*$", re.IGNORECASE | re.MULTILINE)
+        text, count = pattern.subn(rf"\g<1>{load}", text)
+        if count != 1:
+            raise SimError(f"cell {cell} has no single wire parameter on its .subckt line")
+    return text
+
+
 def netlist_text(cells=None):
-    """The project's own cells, concatenated."""
+    """The project's own cells, concatenated, at the wire load that WIRE_LOAD asks for."""
     paths = sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp")))
     text = []
     for path in paths:
@@ -110,7 +156,9 @@ def netlist_text(cells=None):
         if cells is None or name in cells:
             with open(path) as handle:
                 text.append(handle.read())
-    return "\n".join(text)
+    text = "\n".join(text)
+    load = wire_load()
+    return text if load is None else set_wire_load(text, load)
 
 
 def setup(workdir, name=None):
@@ -250,13 +298,13 @@ def main(argv):
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
     base = os.path.splitext(os.path.basename(args.deck))[0]
-    workdir = args.dir or os.path.join(ROOT, "build", "aid", f"{base}_{args.corner}")
+    workdir = args.dir or os.path.join(ROOT, "build", "aid", f"{base}_{args.corner}{load_tag()}")
     header, netlist = setup(workdir, args.corner)
     with open(args.deck) as handle:
         body = handle.read()
     title, _, rest = body.partition("\n")
     deck = f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-    print(f"running {args.deck} at {args.corner} in {workdir}", flush=True)
+    print(f"running {args.deck} at {args.corner}, {wire_note()}, in {workdir}", flush=True)
     log = run(deck, workdir, base)
     for key, value in measures(log).items():
         print(f"{key} = {value:g}")

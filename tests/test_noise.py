@@ -348,3 +348,22 @@ def test_stage_lines_keep_the_draws_ahead():
     assert (source, stage) == (circuits[2], circuits[3])
     assert sink.count("agauss") == 2
     assert instance.split()[-1] == sink.split()[1]
+
+
+def test_copies_keep_the_cell_parameters():
+    print("an opened cell, a held stage and the pump's ports keep the wire parameter apart from the ports")
+    cell = """.subckt pfd vdd vss ref en refi wire=2
+Np1 refb ref vdd vdd pmos_lvt
+Nn1 refb ref vss vss nmos_lvt
+Np2 refi refb vdd vdd pmos_lvt
+Nn2 refi refb vss vss nmos_lvt
+Cw1 refb vss {wire*cwire}
+.ends
+"""
+    assert noise.opened(cell, "pfd", ("refb",)).splitlines()[0] == ".subckt pfd_open vdd vss ref en refi refb wire=2"
+    _, subckt = noise.held_stage(cell, "pfd", "refb", "pfd_refb")
+    assert subckt.splitlines()[0] == ".subckt pfd_refb vdd vss ref refb wire=2"
+    assert "Cw1 refb vss {wire*cwire}" in subckt
+    assert noise.stage_copy(cell, "pfd", ("refb",), ("ref", "refb")).splitlines()[0] == \
+        ".subckt pfd_stage vdd vss ref refb wire=2"
+    assert noise.devices(cell, "pfd")[0] == ["vdd", "vss", "ref", "en", "refi"]

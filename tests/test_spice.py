@@ -160,3 +160,60 @@ def test_run_finer_keeps_the_stalled_log(tmp_path, monkeypatch):
         spice.run_finer(lambda step: (f"deck at {step}",), (4, 2), str(tmp_path), "last")
     assert os.path.exists(tmp_path / "last_stalled0.log")
     assert os.path.exists(tmp_path / "last.log")
+
+
+CELLS = """.subckt pfd vdd vss ref up wire=2
+Cw1 up vss {wire*cwire}
+.ends pfd
+.subckt cp vdd vss up cpout wire=2
+Cw1 cpout vss {wire*cwire}
+.ends cp
+.subckt ring vdd vss ck wire=2
+.ends ring
+"""
+
+
+def test_wire_load_defaults_to_the_cells(monkeypatch):
+    print("without WIRE_LOAD the netlist keeps the cells' doubled default")
+    monkeypatch.delenv("WIRE_LOAD", raising=False)
+    assert spice.wire_load() is None and spice.load_tag() == ""
+    text = spice.netlist_text(("pfd", "cp"))
+    assert ".subckt pfd vdd vss ref fb en up upb dn dnb phase_ok wire=2" in text
+    assert "presetb drive vmid cpout c2 wire=2" in text
+
+
+def test_single_wire_load_reaches_only_the_detector_and_pump(monkeypatch):
+    print("WIRE_LOAD=1 sets the detector's and pump's default to 1 and leaves other cells alone")
+    monkeypatch.setenv("WIRE_LOAD", "1")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert spice.wire_load() == 1 and spice.load_tag() == "_wire1"
+    lines = spice.set_wire_load(CELLS, 1).splitlines()
+    assert lines[0] == ".subckt pfd vdd vss ref up wire=1"
+    assert lines[3] == ".subckt cp vdd vss up cpout wire=1"
+    assert lines[6] == ".subckt ring vdd vss ck wire=2"
+    text = spice.netlist_text()
+    assert "phase_ok wire=1" in text and "cpout c2 wire=1" in text and "wire=2" not in text
+
+
+def test_wire_load_without_a_parameter_fails():
+    print("a detector without the wire parameter cannot be set to the single load")
+    with pytest.raises(spice.SimError):
+        spice.set_wire_load(CELLS.replace(" up wire=2", " up"), 1)
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", "two", "3"])
+def test_garbled_wire_load(monkeypatch, value):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("WIRE_LOAD", value)
+    with pytest.raises(spice.SimError):
+        spice.wire_load()
+
+
+def test_wire_load_is_refused_under_signoff(tmp_path, monkeypatch):
+    print("sign-off runs the cells' own load, so WIRE_LOAD is refused there")
+    monkeypatch.setenv("WIRE_LOAD", "1")
+    monkeypatch.setenv("SIGNOFF_HEADER", write_header(tmp_path / "header.spice", ".option seed=1"))
+    with pytest.raises(spice.SimError):
+        spice.wire_load()

@@ -34,16 +34,12 @@ xswallow vdd vss pout rstb s0 s1 s2 mc fdiv swallow
 xbfilt vdd vss preset presetb boost vbn vmid vbnf vmidf bfilt
 
 * wire load
+* The detector's and pump's outputs (up, upb, dn, dnb, phase_ok, cpout, c2) carry theirs
+* inside those cells.
 cw1 vbn vss {cwire}
 cw2 vbp vss {cwire}
 cw3 vmid vss {cwire}
 cw4 fdiv vss {cwire}
-cw5 up vss {cwire}
-cw6 upb vss {cwire}
-cw7 dn vss {cwire}
-cw8 dnb vss {cwire}
-cw9 cpout vss {cwire}
-cw10 c2 vss {cwire}
 cw11 vctrl vss {cwire}
 cw12 ck vss {cwire}
 cw13 mc vss {cwire}
