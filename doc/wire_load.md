@@ -63,8 +63,8 @@ the seven detectors' edges lie between the two (run W, seed 1, with Rd1 as named
 
 | Corner | Load | Rd1 (kOhm) | Early feedback (ps) | Late feedback (ps) |
 |---|---|---|---|---|
-| tt | single | 15 | 160, 200 | 160, 200 |
-| tt | doubled | 15 | 160, 200 | 160, 200 |
+| tt | single | 15 | 160, 200 | 160, 240 |
+| tt | doubled | 15 | 160, 200 | 160, 240 |
 | ss | single | 20 | 280, 340 | 240, 280 |
 | ss | doubled | 20 | 300, 340 | 240, 280 |
 | ss | single | 15 | 200, 260 | 240, 280 |
@@ -121,34 +121,34 @@ wire load differs between them (run labels in the last column, listed under Runs
 | jitter (ps) | at most 4 | ss | 1.990 | 1.991 | 2.010 | 2.009 | 0.000 | M |
 | jitter (ps) | at most 4 | ff | 1.901 | 1.902 | 2.099 | 2.098 | -0.001 | M |
 | lock_typical, lock (cycles) | at least 20 | tt | 26 | 24 | 6 | 4 | -2 | L |
-| lock_typical, lock (cycles) | at least 20 | ss | 34 | 29 | 14 | 9 | -5 | L; L20 doubled |
-| lock_typical, lock (cycles) | at least 20 | ff | 28 | 28 | 8 | 8 | 0 | L; L20 doubled |
+| lock_typical, lock (cycles) | at least 20 | ss | 34 | 33 | 14 | 13 | -1 | L |
+| lock_typical, lock (cycles) | at least 20 | ff | 28 | 27 | 8 | 7 | -1 | L |
 | static_phase_error (ps) | at most 20 | tt | 2.52 | 0.97 | 17.48 | 19.02 | +1.55 | L |
-| static_phase_error (ps) | at most 20 | ss | 7.28 | 8.91 | 12.72 | 11.09 | -1.63 | L; L20 doubled |
-| static_phase_error (ps) | at most 20 | ff | 1.07 | 0.04 | 18.93 | 19.96 | +1.04 | L; L20 doubled |
+| static_phase_error (ps) | at most 20 | ss | 7.28 | 8.75 | 12.72 | 11.25 | -1.47 | L |
+| static_phase_error (ps) | at most 20 | ff | 1.07 | 0.06 | 18.93 | 19.94 | +1.01 | L |
 | model_agreement (%) | at most 20 | tt | 3.25 | 2.21 | 16.75 | 17.79 | +1.04 | L |
-| model_agreement (%) | at most 20 | ss | 3.33 | 4.44 | 16.67 | 15.56 | -1.11 | L; L20 doubled |
-| model_agreement (%) | at most 20 | ff | 0.54 | 3.54 | 19.46 | 16.46 | -3.00 | L; L20 doubled |
+| model_agreement (%) | at most 20 | ss | 3.33 | 4.58 | 16.67 | 15.42 | -1.25 | L |
+| model_agreement (%) | at most 20 | ff | 0.54 | 2.86 | 19.46 | 17.14 | -2.32 | L |
 | lock_count (wrong periods) | 0 | tt | 0 | 0 | 0 | 0 | 0 | L |
-| lock_count (wrong periods) | 0 | ss | 0 | 0 | 0 | 0 | 0 | L; L20 doubled |
-| lock_count (wrong periods) | 0 | ff | 0 | 0 | 0 | 0 | 0 | L; L20 doubled |
+| lock_count (wrong periods) | 0 | ss | 0 | 0 | 0 | 0 | 0 | L |
+| lock_count (wrong periods) | 0 | ff | 0 | 0 | 0 | 0 | 0 | L |
 | lock_correction (wrong signs) | 0 | tt | 0 | 0 | 0 | 0 | 0 | L |
-| lock_correction (wrong signs) | 0 | ss | 0 | 0 | 0 | 0 | 0 | L; L20 doubled |
-| lock_correction (wrong signs) | 0 | ff | 0 | 0 | 0 | 0 | 0 | L; L20 doubled |
+| lock_correction (wrong signs) | 0 | ss | 0 | 0 | 0 | 0 | 0 | L |
+| lock_correction (wrong signs) | 0 | ff | 0 | 0 | 0 | 0 | 0 | L |
 | static_phase_error_cycles (ps) | at most 20 | tt | 1.71 | 2.42 | 18.29 | 17.58 | -0.71 | L |
-| static_phase_error_cycles (ps) | at most 20 | ss | 5.60 | 7.42 | 14.40 | 12.59 | -1.81 | L; L20 doubled |
-| static_phase_error_cycles (ps) | at most 20 | ff | 0.79 | 1.54 | 19.21 | 18.45 | -0.76 | L; L20 doubled |
+| static_phase_error_cycles (ps) | at most 20 | ss | 5.60 | 7.25 | 14.40 | 12.75 | -1.65 | L |
+| static_phase_error_cycles (ps) | at most 20 | ff | 0.79 | 1.64 | 19.21 | 18.36 | -0.85 | L |
 | ref_spur (dBc) | at most -35 | tt | -86.0 | -84.5 | 51.0 | 49.5 | -1.5 | L |
-| ref_spur (dBc) | at most -35 | ss | -90.2 | -89.2 | 55.2 | 54.2 | -1.0 | L; L20 doubled |
-| ref_spur (dBc) | at most -35 | ff | -88.4 | -86.0 | 53.4 | 51.0 | -2.5 | L; L20 doubled |
+| ref_spur (dBc) | at most -35 | ss | -90.2 | -89.1 | 55.2 | 54.1 | -1.1 | L |
+| ref_spur (dBc) | at most -35 | ff | -88.4 | -85.9 | 53.4 | 50.9 | -2.5 | L |
 | power (mW) | at most 25 at tt | tt | 8.79 | 8.79 | 16.21 | 16.21 | 0.00 | L |
 
 Every row stays met at the doubled load. The model rows move by less than 0.1 %, because
 the doubled load moves the pump's current by 0.1 % or less and changes only the detector's
 input stages in the noise budget. pump_offset moves by -0.8 to +2.0 ps. The loop bench
-moves most: the spur loses 1.0 to 2.5 dB, the static phase error at ss loses 1.6 ps of
-margin in the settling run and 1.8 ps in the cycles run, and model_agreement at ff loses
-3.0 points. The settling run stops once its lock rule holds, so its locked-cycle count
+moves most: the spur loses 1.1 to 2.5 dB, the static phase error at ss loses 1.5 ps of
+margin in the settling run and 1.7 ps in the cycles run, and model_agreement at ff loses
+2.3 points. The settling run stops once its lock rule holds, so its locked-cycle count
 follows the run's length more than the loop's margin.
 
 These figures are this revision's. The ring and the noise budget change the loop's
@@ -190,11 +190,10 @@ had the same cells with the earlier resistor.
 | D | detector bench (`make pfd`) | tt, ss, ff, both loads | 15 kOhm |
 | W | lock flag window (`make pfd-window`) | tt, ss, ff, both loads | 15 kOhm, and 20 kOhm at ss and ff |
 | M | model bench (`make model`) | tt, ss, ff, both loads | 15 kOhm |
-| L | loop bench (`make loop`) | tt, both loads; ss and ff, single load | 15 kOhm |
-| L20 | loop bench (`make loop`) | ss and ff, doubled load | 20 kOhm |
+| L | loop bench (`make loop`) | tt, ss, ff, both loads | 15 kOhm |
 
-Rd1 only delays DN into the lock flag's sampler, which no loop row reads. At tt the loop bench ran at the doubled
-load with both values. With 20 kOhm it gave 26 locked cycles, 1.06 ps, 3.11 %, 2.38 ps and
--84.3 dBc (lock, static_phase_error, model_agreement, static_phase_error_cycles and
-ref_spur), and with 15 kOhm 24 cycles, 0.97 ps, 2.21 %, 2.42 ps and -84.5 dBc, so the
-figures of run L20 can differ by about that much from a run at 15 kOhm.
+Rd1 only delays DN into the lock flag's sampler, which no loop row reads, but the loop
+bench's figures still move a little with it. At tt and the doubled load, 20 kOhm gave 26
+locked cycles, 1.06 ps, 3.11 %, 2.38 ps and -84.3 dBc (lock, static_phase_error,
+model_agreement, static_phase_error_cycles and ref_spur), and 15 kOhm gave 24 cycles,
+0.97 ps, 2.21 %, 2.42 ps and -84.5 dBc.
