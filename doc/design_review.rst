@@ -415,3 +415,89 @@ open with it.
        With the rise carried to the lock point and cascoded legs it reached 0.852, because
        the legs' own threshold draws miss the law by 21 to 37 % at seed 1.
      - signoff/pending row gain_calibration, record "Gain calibration by the logic".
+
+Review of the quieted ring
+--------------------------
+
+The quieted ring, the bias low-pass, the reworked buffer, the noise budget and the gain
+calibration's versions were reviewed once the jitter row was met at tt, ss and ff, by
+reading the cells, the budget and the attempt records, by short decks of the bias, ring and
+low-pass at tt and ss with and without the decks' shunt, by the budget's weighting function
+on a two-stack case, and by a fresh-clone CI run on an otherwise idle machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The drop across each 1 MOhm of the bias low-pass was 1.6 to 2.0 mV with
+       ``.options rshunt=1e9`` and 0.01 to 0.06 mV without it (range 1, band 16, vctrl
+       0.4 V, seed 1, tt and ss). The option also loads the devices' internal drain nodes,
+       four on each filtered line, so the drop came from the decks, not from gate current.
+     - every deck with the low-pass ran the ring about 1 % slow
+     - No global shunt in the ring, divider, bypass, pull-up, bias-loop and noise decks
+       that carry the low-pass. The internal nodes of the prescaler and buffer, which float
+       at ff and at ss and -40 C, take their own 1 GOhm resistors.
+     - The ring bench's balance line (drop and current of each line), ``make bypass`` at
+       tt, ss and ff, ring rows at tt, ss and ff, ``make ring-cold``.
+   * - 36
+     - Six phases with w = 0.1, 1, 0.1, -0.1, -1, -0.1 and 1e-16 A^2/Hz on each stack at its
+       own edge gave about 1e-50 with both stacks weighted together, against 8e-18 added in
+       power, because the pull-up and pull-down stacks conduct where the sensitivity has
+       opposite signs.
+     - jitter method
+     - Each stage's pull-up and pull-down stacks are held on ports of their own, each
+       stack's flicker is weighted by its own sensitivity, and the stacks are added in
+       power.
+     - The two-stack known-answer test in the budget's unit tests, the jitter row at tt, ss
+       and ff.
+   * - 37
+     - A switched-off bank capacitor's bottom plate had no path but its off switch, swung
+       below ground with the stage node and leaked through the switch in reverse (a band at
+       tt moved 443 ppm over 24 ns).
+     - band frequency and noise at the temperature ends
+     - A one-fin follower on each bit, gated by the bit, and a one-fin diode from it to each
+       plate hold a plate's lowest point about two thresholds below vdd, and conduct only
+       there, so an off capacitor stays within 0.01 fF of a floating one (the same band
+       moved 155 ppm).
+     - Ring rows at tt, ss and ff, ``make ring-cold``, the ring cell's unit test of each
+       plate's switch and hold, the loop bench's cycles runs. Band overlap at the other
+       crossings is not run yet (pending row crossings).
+   * - 37, start-up
+     - The vmid line's settling after boost was shown at seed 1 only, while the clamp stops
+       9 to 106 mV below vmid over 24 draws at ss.
+     - bias start, lock_time
+     - Seeds 1 to 5 settle within 1 mV before the drive phase ends at tt, ss and ff. Seeds
+       13, 15, 19, 20 and 24 of 1 to 24 at ss, and 15 and 19 at tt, do not, which stays
+       open.
+     - ``make bias-seeds`` (``SEEDS=1-24`` for the wider run), pending row
+       bias_filter_settling.
+   * - 38
+     - The ring's tap inverter (4 and 3 fins), the prescaler's first TSPC stages and the
+       detector's flip-flops were counted nowhere, the buffer ran at trim code 0 only, and
+       the pin carried a bare 20 fF.
+     - jitter figure
+     - Every stage in the clock path is counted stage by stage, the tap inverter is sized
+       for the budget, and the buffer runs at the ends of its trim codes into a kit
+       BUFx16f_ASAP7_75t_L input with 20 fF of wire.
+     - The jitter row at tt, ss and ff, and the budget's rows by source.
+   * - 39
+     - Each binary leg of the pump's gain DAC is one instance with one threshold draw, so the
+       code is not monotonic.
+     - blocks the logic's gain calibration
+     - Covered by the gain calibration's own work, with a thermometer DAC of identical
+       units.
+     - Pending row gain_calibration.
+   * - 40
+     - The project's record gave 239 to 269 CPU minutes for CI, taken while other
+       simulations shared the machine, against 67.6 CPU minutes on an idle machine.
+     - ci_cpu_budget read as missed
+     - CPU is measured in a fresh clone with nothing else running, and the record says what
+       else ran.
+     - The CI run's own CPU time (printed by .ci/run), the record "CPU time of the whole CI
+       run".

@@ -6,7 +6,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 - **The range DAC hardly moved the frequency.** With light starving the frequency moved 1.16 times for a 1.7 times change of current, because the inverters, not the starving devices, set the edges. The reference diodes now run at low density and the inverters are stronger than the starving devices, so range 0 to range 3 spans about 1.55 times.
 - **The slow corner was not covered.** The first ring reached only 3.6 GHz at ss, with an overlap near 0.25 of a spacing. The transconductor tail now scales with the range code, and the fixed load went from 210 to 180 fF a node.
-- **The operating point did not converge.** The inverter chain after the ring sits at its trip points, and at ff the prescaler's dynamic nodes float. The ring runs now take the bias and ring voltages from an operating point without the loads, hold them with `.ic` while the loaded operating point is found, pull one stage node low as the start kick, and shunt every node with 1 Gohm.
+- **The operating point did not converge.** The inverter chain after the ring sits at its trip points, and at ff the prescaler's dynamic nodes float. The ring runs now take the bias and ring voltages from an operating point without the loads, hold them with `.ic` while the loaded operating point is found, pull one stage node low as the start kick, and put 1 GOhm on each internal node of the prescaler and the buffer.
 - **"Timestep too small" on vbn.** BSIM-CMG stalled on the bias node at ff with a 2 ps step and at tt with a 5 ps step. reltol is relaxed to 2e-3 (the frequency moves by under 0.01 %), and a ring run that still fails is repeated once at 1 ps.
 - **The 1/R gain law does not hold.** Iunit times Kvco is 0.32 of typical at ss and 1.68 at ff. The control pair runs in weak inversion, so its gm follows I/(n Vt) and falls hot. The pump now copies the range DAC and a calibrated gain code takes what is left (see the gain product record).
 - **The bias start-up deck failed in transient** with "timestep too small" on vbn right after en rose. The failure did not come back with the rebuilt bias at tt, ss or ff, and the start-up deck is now a bench of its own.
@@ -19,14 +19,17 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Kvco read 6 % high at ff** when one of its two runs fell back to a 2 ps step. Both points are now rerun at one step.
 - **tt and ff share a range code**, so the ring's own gain law leaves Icp Kvco at 1.55 of tt at ff (attempts 2 and 3 of the gain product record).
 - **Six draws ahead of the ring moved band 16 at tt from 3.361 to 2.508 GHz** (seed 1), when the bias low-pass cell was first placed between the bias and the ring. The ring's frequency depends strongly on its own offsets, so the cell now comes last in every deck, and every other block keeps the offsets it drew before.
-- **The bias low-pass held a DC drop.** The ring's gate tunnelling current (about 1.2 nA) and the decks' 1 GOhm shunts drop 1.3 to 1.8 mV across each 1 MOhm, which slows the ring by about 1 % once the bypass opens, after the band is chosen. This is open (bias_filter_drift in the pending list).
+- **The bias low-pass's DC drop came from the decks' shunt.** `.options rshunt=1e9` also loads the devices' internal drain nodes, four on each filtered line, and dropped 1.6 to 2.0 mV across each 1 MOhm against 0.01 to 0.06 mV of gate current. The ring therefore ran about 1 % slow in every deck with the low-pass, and 0.97 to 1.32 % slower once the bypass opened. Those decks set no global shunt now. The loaded ring runs then failed at ff and at ss and -40 C, where the prescaler's dynamic nodes and the buffer's open trim legs float, so each internal node of those cells takes its own 1 GOhm resistor. The bypass step now settles at -0.98, -1.48 and -0.73 MHz at tt, ss and ff (`make bypass`, schematic, seed 1).
+- **The bank's switched-off bottom plates floated.** An off plate swung from about -0.2 to 0.55 V with its stage node, and the off switch conducted in reverse at the bottom of the swing, so band 24 at tt ran 443 ppm slower after 24 ns than at its start. A one-fin follower on each bit, gated by the bit, and a one-fin diode from it to each plate lift the plate's lowest point to about two thresholds below vdd (-0.05 to 0.30 V over tt, ss and ff, band 31), and the same band moves 155 ppm over the same time. An off capacitor stays within 0.01 fF of a floating one.
+- **The cycles runs drifted 15.9 ps at tt once the plates were held.** The core started with the bank's nodes at the balance point's band 16, so the locked band's other plates were pumped up during the ten cycles. Each run now solves the bank in its own operating point, which gives 5.6 ps and a model agreement of 3.0 % (loop bench, tt, seed 1).
+- **The bias low-pass settled after the drive phase at some draws.** Seed 1 settled in 185 ns, but over seeds 1 to 24 vmidf took up to 552 ns after boost falls at ss. The vbn follower holds vbn 20 to 45 mV high while boost is high, which lifts the bias's own vmid through vbp, and the vmid line then settles through the bias's 1.5 Iunit branch on 5 pF. The clamp also ended 38 mV above vmid at seed 15. Seeds 1 to 5 settle in time at tt, ss and ff (`make bias-seeds`), and the wider spread is open (bias_filter_settling in the pending list).
 - **A strong vmid pull-up overshot.** A follower strong enough for 50 uA near vmid overshot it by 37 mV at tt, which the bias's diode needs over 256 ns to pull back at ss. The follower was cut to 2 fins.
 - **The ring noise run returned a branch current of -3.8e29 A** at one of its 36 held points once the ring's gates sat on the 1 MOhm lines (tt, seed 1), which made the ring term 127264 ps. That deck now pivots with pivrel=1e-2.
 - **A band midway between two at vmid broke the typical bandwidth** of the rescaled ring. N = 16 locked 26 mV above vmid, where Kvco is 12 % higher, and the model bench read 5.80 MHz against 5.5. The fixed load now centres band 24 on 4.0 GHz at vmid at tt.
 - **The seed table took range 2 at tt** with the rescaled ring, because range 2's lowest band came nearest 4.5 GHz. The r1 leg now puts range 2 above 4.6 GHz at tt.
 - **The slow-ring case of the logic bench lost its scenario** with the rescaled ring's parameters, because range 3 at half speed reached N fref. The case now scales the ring by 0.45, and its own precondition check caught the change.
 - **A vmid pull-up strong enough for 50 uA overshot vmid.** A follower has no sense of its level. A clamp compares the filtered line with the bias's own vmid (bypass held open while boost is high) and stops about 45 mV below it (start-up deck, tt, ss, ff). A pair with a tail on vbn had no headroom, and a mirror output alone left the follower half on, so two inverters drive the follower's gate rail to rail.
-- **A smaller vbn resistor tripped the noise budget's kick check** (500 kOhm and 14 pF, ss, N = 16: twice the charge gave 2.64 times the step against 1.7 to 2.3), through vbn's DC level. The drift stays open.
+- **A smaller vbn resistor tripped the noise budget's kick check** (500 kOhm and 14 pF, ss, N = 16: twice the charge gave 2.64 times the step against 1.7 to 2.3), through vbn's DC level. That drift came from the decks' shunt.
 - **The start-up deck stopped at ff at a 100 ps step** once the clamp's inverters were added. It runs at 20 ps.
 - **The fast counter's TSPC outputs sagged at ss, 125 C**, from 0.665 to 0.52 V in the low phase, by charge sharing with the footer node, so tap_slow gave 1.6 tap periods and the count ran 4/3 high. The divider stages put the clocked device next to the output, and bit 0 is read through a latch open while the tap is low.
 - **Bit 0 of the fast counter read its own output** through a node that floated and was coupled up by 0.2 V, so the count was 13 against 19 (ss). Its input stage reads the latched value.
@@ -78,6 +81,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **A tie cell stalled the divider runs** at start-up with a supply step and at ff. The supply ramps over 100 ps and the levels come from kit inverters.
 - **The first fdiv period after reset counted 12 in place of 16**, because the counter settles in it. The divider bench judges the periods after it.
 - **The divider bench took 600 to 990 CPU s a corner** with the output buffer cell on ck. A 0.8 fF capacitor gives the bench driver the same rising edge as the buffer cell (6.95 ps, and 6.0 against 5.1 ps falling), at half the devices.
+- **The doubled wire load moved the lock flag's early edge past 300 ps at ss.** With 0.30 fF on every detector net and Rd1 at 20 kOhm, every detector of the detector bench read a 300 ps lead in phase at ss (edges 300 to 340 ps), and phase_ok_far failed. Rd1 of 15 kOhm puts the edge at 240 to 290 ps at ss and 120 to 140 ps at ff (`make pfd-window`, seed 1).
+- **The doubled wire load lengthened the reset overlap** by 3.5 to 6.8 ps at every corner (pump bench, seeds 1 to 5, 38.8 to 47.5 ps at ss). A shorter reset resistor moves ss and ff together, so the ss miss stays open (reset_overlap_ss in the pending list).
 
 ## Loop
 

@@ -70,7 +70,6 @@ worst at N = 14 (development runs of the merged design, schematic, seed 1). The 
 
 ## What is left
 
-The bias low-pass holds a DC drop of 1.3 to 1.8 mV from the ring's gate current, which
-slows the ring by about 1 % after the bypass opens (pending row bias_filter_drift), and
-its vmid pull-up is below the plan's 50 uA (bfilt_vmid_pullup). The filter resistors of
+The bias low-pass's DC drop came from the decks' 1 GOhm shunt and is 0.01 to 0.06 mV
+without it (ring bench balance, schematic, seed 1), and its vmid pull-up is below the plan's 50 uA (bfilt_vmid_pullup). The filter resistors of
 the loop filter are now the largest source after the ring.

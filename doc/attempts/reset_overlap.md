@@ -42,6 +42,15 @@ overlap. Every output driver 1.5 times wider (qu and qd 6/6 fins, upm and dnm 6/
 6/9, the pass gates 2/2, upb and dnb 6/6) gave 31.4 to 39.8 ps at tt: the spread stayed at
 8.4 ps and the mean rose by 1 ps, so the cell stays as it was.
 
+## Attempt 4: a shorter reset resistor at the doubled wire load
+
+The doubled wire load on every detector and pump net lengthens the overlap by 3.5 to 6.8 ps
+at every corner (pump bench, seeds 1 to 5: 38.8 to 47.5 ps at ss, 36.1 to 40.9 ps at ff).
+With Rr at 16 kOhm in place of 19.5 kOhm (pump bench on an edited copy of the cells) the
+overlap was 33.9 to 43.0 ps at ss and 31.3 to 36.3 ps at ff over seeds 1 to 4, and seed 5
+at ff stopped in its operating point. The resistor moves both corners together, so ss
+cannot reach 40 ps before ff falls to 30 ps, and Rr stays at 19.5 kOhm.
+
 ## Why the row stays open
 
 The window of 30 to 40 ps is 10 ps wide, and threshold offsets alone spread the overlap of
@@ -50,4 +59,5 @@ is what keeps the corners together. Meeting it needs a reset whose length one ma
 element sets, for example a delay that both flip-flops' outputs pass through after the
 output drivers, with its corner spread held by other means. The pump offset, which the
 overlap feeds, stays at 11.6 ps or less against 20 ps at every corner (pump bench).
-Best figure: 40.9 ps at ss (seed 3, cpout 0.30 V), with 30.6 ps at ff.
+Best figure at the single wire load: 40.9 ps at ss (seed 3, cpout 0.30 V), with 30.6 ps at
+ff. At the doubled load, which the sign-off run uses, 47.5 ps at ss with 36.1 ps at ff.
