@@ -12,7 +12,7 @@ from pll import behave, drive, loopmodel, ringsim, spice, waves
 F_LOW = 100e3
 F_HIGH = 125e6
 GRID = 601
-SOURCES = ("ring", "pump", "filter", "bias", "reference", "divider", "buffer")
+SOURCES = ("ring", "tap", "pump", "filter", "bias", "reference", "divider", "buffer")
 
 # ring impulse sensitivity
 # 16 kicks 2 periods apart at 100 steps a cycle gave the ISF rms and mean of 24 kicks 3 periods
@@ -33,6 +33,10 @@ ISF_SETTLE = 0.9
 # 6 phases gave the stage term of 12 within 2.5 % at tt for every N, for half the CPU
 PHASES = 6
 HOLD_NODES = ("o1", "o2", "o3")
+# Each stage node is held in three parts: the pull-up stack, the pull-down stack and the
+# rest of the node (bank switches and gate loads). The stacks conduct on opposite edges,
+# where the impulse sensitivity has opposite signs, so each part is weighted on its own.
+STACKS = ("pu", "pd", "rest")
 # A held point whose white noise exceeds the node's median by this factor in power has not
 # solved. The held points of one node spread by less than 2 (tt, seed 1), and a point
 # left unsolved read 4e8 times the median.
@@ -43,8 +47,27 @@ HELD_SPREAD = 100
 # ff, N = 16 (seed 1, 8 kicks). 3e-2 ran both cases but left one point at ss, N = 14,
 # which 1e-1 ran.
 PIVOTS = (3e-2, 1e-1, 1e-2)
-# detector input inverters, each counted alone
-DETECTOR_NODES = ("refb", "refi", "fbb", "fbi")
+# Detector stages, each counted alone, with the side inputs that hold its edge enabled.
+# A flip-flop's evaluate stage falls with xu precharged high and its keeper's qu low.
+DETECTOR_NODES = ("refb", "refi", "fbb", "fbi", "yu", "qu", "yd", "qd")
+DETECTOR_SIDES = {"yu": {"xu": "hi", "qu": "lo"}, "yd": {"xd": "hi", "qd": "lo"}}
+# falling on the edge that sets UP or DN
+DETECTOR_FALLING = ("refb", "fbb", "yu", "yd")
+# Prescaler stages on the path from the rising ck to the rising pout: b2 evaluates with a2
+# high, y rises while ck is high, and z falls.
+PRESCALER_NODES = ("b2", "y", "z")
+PRESCALER_SIDES = {"b2": {"a2": "hi"}, "y": {"ck": "hi"}}
+PRESCALER_FALLING = ("b2", "z")
+# the ring's tap, from o3 to ck, with the prescaler and buffer inputs as the load of ck
+TAP_NODES = ("t1", "ck")
+TAP_FALLING = ("t1",)
+# Trim codes t[8:0] of the buffer runs: code 0 as in the ring runs, and the full magnitude
+# with either sign, where every leg driver is clocked.
+TRIMS = {"trim256": 256, "trim255": 255, "trim511": 511}
+# the serializer's clock input, the root of its clock tree, and its wire
+PIN_CELL = "BUFx16f_ASAP7_75t_L"
+PIN_WIRE = 20e-15
+BUFFER_PERIODS = 3
 RING_PORTS = ("o1", "o2", "o3", "sum", "vsn")
 
 # ring frequency sensitivity by node
@@ -178,10 +201,21 @@ def cyclostationary(weight, density, white):
     The low-frequency part of the noise moves with the bias, so it is weighted in
     amplitude, while the white part is uncorrelated from one instant to the next and is
     weighted in power, which adds its products with every harmonic of the weight.
+
+    Independent sources, such as the two stacks of a stage, are given as (source, phase, f)
+    with white as (source, phase), and are added in power. Summing them before the weighting
+    would cancel the flicker of two stacks that conduct where the weight has opposite signs.
     """
     weight = np.asarray(weight, dtype=float)
     density = np.asarray(density, dtype=float)
     white = np.asarray(white, dtype=float)
+    if density.ndim == 3:
+        if white.shape != density.shape[:2]:
+            raise NoiseError(f"white levels of shape {white.shape} do not match densities of shape {density.shape}")
+        return sum(cyclostationary(weight, part, level) for part, level in zip(density, white))
+    if density.ndim != 2 or density.shape[0] != weight.size or white.shape != weight.shape:
+        raise NoiseError(f"density of shape {density.shape} and white of shape {white.shape} do not match "
+                         f"{weight.size} phases")
     coherent = np.mean(weight[:, None] * np.sqrt(density), axis=0) ** 2
     white_dc = np.mean(weight * np.sqrt(white)) ** 2
     return coherent + np.mean(weight ** 2 * white) - white_dc
@@ -451,19 +485,71 @@ def clock_path(text, cell, start="in", end="out"):
     return ports, rows, stages, static
 
 
-def held_stage(text, cell, node, name):
-    """The stage that drives a node, alone, its input a port and the node's gates as load."""
+def held_stage(text, cell, node, name, sides=(), load=()):
+    """The stage that drives a node, alone, its input a port and the node's gates as load.
+
+    The listed side inputs, which hold the stage's edge enabled, are ports after the node,
+    and load holds further lines on the node (gates of other cells).
+    """
     _, rows = devices(text, cell)
     groups = [group for group in channel_groups(rows) if node in group["nets"]]
     if len(groups) != 1:
         raise NoiseError(f"cell {cell}: no single stage drives {node}")
-    inputs = sorted(groups[0]["gates"] - {"vdd", "vss"})
+    missing = [side for side in sides if side not in groups[0]["gates"]]
+    if missing:
+        raise NoiseError(f"cell {cell}: the stage that drives {node} has no gate on {', '.join(missing)}")
+    inputs = sorted(groups[0]["gates"] - {"vdd", "vss"} - set(sides))
     if len(inputs) != 1:
         raise NoiseError(f"cell {cell}: the stage that drives {node} has inputs {inputs}, not one")
     lines = [line for line, _ in groups[0]["rows"]]
-    lines += [line for line, fields in rows if fields[0][0] in "Nn" and fields[2] == node]
+    lines += [line for line, fields in rows if fields[0][0] in "Nn" and fields[2] == node and line not in lines]
     lines += [line for line, fields in rows if fields[0][0] in "Cc" and fields[1] in groups[0]["nets"]]
-    return inputs[0], f".subckt {name} vdd vss {inputs[0]} {node}\n" + "\n".join(lines) + "\n.ends\n"
+    lines += list(load)
+    ports = " ".join([inputs[0], node, *sides])
+    return inputs[0], f".subckt {name} vdd vss {ports}\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def gate_load(text, cell, port, node, prefix):
+    """The devices of a cell gated by one of its ports, their gates moved to node and their
+    other nets, rails apart, renamed with a prefix."""
+    _, rows = devices(text, cell)
+    lines = []
+    for _, fields in rows:
+        if fields[0][0] not in "Nn" or fields[2] != port:
+            continue
+        nets = [net if net in ("vdd", "vss") else f"{prefix}_{net}" for net in (fields[1], fields[3], fields[4])]
+        lines.append(" ".join([f"{fields[0]}_{prefix}", nets[0], node, nets[1], nets[2], *fields[5:]]))
+    if not lines:
+        raise NoiseError(f"cell {cell}: no device is gated by {port}")
+    return lines
+
+
+def split_stacks(subckt, nodes, name):
+    """A copy of an opened cell whose devices with a drain on each listed node hang on new
+    ports, node_pu for the p-channel ones and node_pd for the n-channel ones.
+
+    Holding each port alone gives each stack's own current noise.
+    """
+    lines = subckt.splitlines()
+    header = lines[0].split()
+    header[1] = name
+    result = [" ".join(header + [f"{node}_{stack}" for node in nodes for stack in ("pu", "pd")])]
+    moved = {(node, stack): 0 for node in nodes for stack in ("pu", "pd")}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Nn" and fields[1] in nodes and fields[1] != fields[2]:
+            kind = fields[5].lower()
+            stack = "pu" if kind.startswith("p") else "pd" if kind.startswith("n") else None
+            if stack is None:
+                raise NoiseError(f"device {fields[0]} has model {fields[5]}, neither p- nor n-channel")
+            moved[(fields[1], stack)] += 1
+            fields[1] = f"{fields[1]}_{stack}"
+            line = " ".join(fields)
+        result.append(line)
+    idle = [f"{node}_{stack}" for (node, stack), count in moved.items() if count == 0]
+    if idle:
+        raise NoiseError(f"no stack on {', '.join(idle)}")
+    return "\n".join(result) + "\n"
 
 
 def stage_cells(text, cell, prefix):
@@ -562,15 +648,35 @@ class Budget:
         self.pump_ports = match.group(1).split()
         self.open_cells = os.path.join(workdir, "noise_cells.spice")
         with open(self.open_cells, "w") as handle:
-            handle.write(sensed(opened(text, "ring", RING_PORTS), SENSED))
-            handle.write(opened(text, "pfd", ("refb", "refi", "fbb", "fbi")))
-            handle.write(opened(text, "presc", ("z",)))
+            ring = sensed(opened(text, "ring", RING_PORTS), SENSED)
+            handle.write(ring)
+            handle.write(split_stacks(ring, HOLD_NODES, "ring_split"))
+            handle.write(opened(text, "pfd", DETECTOR_NODES))
             handle.write(opened(text, "swallow", ("b4",)))
             handle.write(opened(text, "cp", ("pgate",)))
-            self.detector_stages = []
+
+            # detector, prescaler and tap stages, each held alone
+            self.held = []
             for node in DETECTOR_NODES:
-                source, subckt = held_stage(text, "pfd", node, f"pfd_{node}")
-                self.detector_stages.append((source, node))
+                sides = DETECTOR_SIDES.get(node, {})
+                source, subckt = held_stage(text, "pfd", node, f"pfd_{node}", tuple(sides))
+                self.held.append({"name": f"pfd_{node}", "source": source, "node": node, "sides": sides,
+                                  "group": "reference", "falling": node in DETECTOR_FALLING})
+                handle.write(subckt)
+            for node in PRESCALER_NODES:
+                sides = PRESCALER_SIDES.get(node, {})
+                source, subckt = held_stage(text, "presc", node, f"presc_{node}", tuple(sides))
+                self.held.append({"name": f"presc_{node}", "source": source, "node": f"presc_{node}",
+                                  "sides": sides, "group": "divider", "falling": node in PRESCALER_FALLING,
+                                  "vector": f"v(xpresc.{node})"})
+                handle.write(subckt)
+            ck_load = gate_load(text, "presc", "ck", "ck", "presc") + gate_load(text, "outbuf", "in", "ck", "buf")
+            for node in TAP_NODES:
+                source, subckt = held_stage(text, "ring", node, f"ring_{node}",
+                                            load=ck_load if node == "ck" else ())
+                self.held.append({"name": f"ring_{node}", "source": source, "node": f"ring_{node}", "sides": {},
+                                  "group": "tap", "falling": node in TAP_FALLING,
+                                  "vector": "v(ck)" if node == "ck" else f"v(xr.{node})"})
                 handle.write(subckt)
             handle.write(stage_copy(text, "presc", ("pout",), ("z", "pout")))
             handle.write(stage_copy(text, "swallow", ("fdiv", "d16"), ("b4", "pout", "fdiv")))
@@ -579,7 +685,7 @@ class Budget:
                 handle.write(subckt)
         self.kit = os.path.join(workdir, "noise_kit.spice")
         with open(self.kit, "w") as handle:
-            handle.write(drive.kit_text(("INVxp67_ASAP7_75t_L",)))
+            handle.write(drive.kit_text(("INVxp67_ASAP7_75t_L", PIN_CELL)))
         with open(self.open_cells) as handle, open(self.kit) as kit:
             self.draw_text = "\n".join((text, handle.read(), kit.read()))
 
@@ -663,8 +769,9 @@ class Budget:
                            f"{time + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
             # a kick is a test charge, injected into o1 as a current pulse
             lines.append(f"Ikick 0 o1 pwl({' '.join(points)})")
+        # No global shunt here: through the 1 MOhm low-pass it drops millivolts on vbnf and vmidf.
         lines += [f".ic {ic}",
-                  ".options rshunt=1e9 abstol=1e-10 reltol=1e-4",
+                  ".options abstol=1e-10 reltol=1e-4",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   f"save {' '.join(self.ring_vectors())}",
                   f"tran 0.1p {stop:.5e} 0 {step:.4e}",
@@ -673,8 +780,8 @@ class Budget:
         return "\n".join(lines) + "\n"
 
     def ring_vectors(self):
-        buffer = [f"v(xbuf.{output})" for _, _, output, _ in self.buffer_stages if output != "out"]
-        return ["v(ck)", "v(o1)", "v(o2)", "v(o3)", "v(pout)", "v(out)"] + buffer
+        held = [stage["vector"] for stage in self.held if "vector" in stage and stage["vector"] != "v(ck)"]
+        return ["v(ck)", "v(o1)", "v(o2)", "v(o3)", "v(pout)"] + held
 
     def ring_wave(self, name):
         columns = read_columns(self.path(self.tag + name + ".txt"), self.ring_vectors())
@@ -741,7 +848,9 @@ class Budget:
         """Drain-current noise into o1, o2 and o3 held at their voltages at equal phases, and
         the control devices' noise at the nodes that they move.
 
-        The ring is opened by holding every stage node. sum and vsn are shorted to ground
+        The ring is opened by holding every stage node, and each node's pull-up stack,
+        pull-down stack and remaining devices are held by sources of their own, so that
+        each part's noise is read alone. sum and vsn are shorted to ground
         for noise in the stage runs, so that the starving reference's noise, which moves
         all stages together, is taken once by node and not three times here. The bias cell
         moves vbn and vmid, the reference branch sum (and vsn through the mirror), and the
@@ -759,21 +868,31 @@ class Budget:
                  f"Vc vcs 0 {entry['vctrl_lock_v']:.5f} ac 1",
                  "Rc vcs vctrl 1k noisy=0",
                  f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
-                 f"ck {' '.join(RING_PORTS)} {' '.join(held_ports[node] for node in SENSED)} ring_open",
+                 f"ck {' '.join(RING_PORTS)} {' '.join(held_ports[node] for node in SENSED)} "
+                 f"{' '.join(f'{node}_{stack}' for node in HOLD_NODES for stack in ('pu', 'pd'))} ring_split",
                  *filtered]
+
+        # hold each stack and the rest of each node with its own source, read as a voltage
+        holders = []
         for index, node in enumerate(HOLD_NODES, 1):
-            lines += [f"Vh{index} {node} 0 {held[node][0]:.5f}", f"Hs{index} s{index} 0 Vh{index} 1",
-                      f"Rs{index} s{index} 0 1e9 noisy=0"]
+            for stack in STACKS:
+                net = node if stack == "rest" else f"{node}_{stack}"
+                holder = f"vh{index}{stack}"
+                holders.append((holder, node, stack))
+                lines += [f"{holder} {net} 0 {held[node][0]:.5f}", f"Hs{index}{stack} s{index}{stack} 0 {holder} 1",
+                          f"Rs{index}{stack} s{index}{stack} 0 1e9 noisy=0"]
         lines += [f"Cs{node} {node} 0 {SHORT}" for node in ("sum", "vsn")]
         lines += [f"Cq{node} {node} 0 1e-18" for node in (vbn, vmid)]
-        lines += [ringsim.BALANCE, ".options rshunt=1e9 abstol=1e-10 pivrel=PIVOT",
+        # No global shunt here: through the 1 MOhm low-pass it drops millivolts on vbnf and vmidf.
+        lines += [ringsim.BALANCE, ".options abstol=1e-10 pivrel=PIVOT",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         for phase in range(PHASES):
+            for holder, node, _ in holders:
+                lines.append(f"alter {holder} = {held[node][phase]:.5f}")
             for index, node in enumerate(HOLD_NODES, 1):
-                lines.append(f"alter vh{index} = {held[node][phase]:.5f}")
-            for index, node in enumerate(HOLD_NODES, 1):
-                lines += [f"noise v(s{index}) vc {sweep(SWEEP)}", "setplot previous",
-                          f"wrdata {self.tag}stage_p{phase:02d}_{node}.txt onoise_spectrum"]
+                for stack in STACKS:
+                    lines += [f"noise v(s{index}{stack}) vc {sweep(SWEEP)}", "setplot previous",
+                              f"wrdata {self.tag}stage_p{phase:02d}_{node}_{stack}.txt onoise_spectrum"]
 
         # bias cell at vbn and vmid, reference branch at sum, mirror at vsn
         groups = {"bias_vbn": f"v({vbn})", "bias_vmid": f"v({vmid})", "bias_difference": f"v({vbn},{vmid})",
@@ -816,11 +935,21 @@ class Budget:
             raise NoiseError("ring_noise: the DC move of sum with vctrl is missing")
         self.sum_per_vctrl = (values["sum_high"] - values["sum_low"]) / (2 * OFFSET["vctrl"])
 
+        # each node's parts as (part, phase, f), with the node's total held to the spread check
         stages = {}
         for node in HOLD_NODES:
-            spectra = [read_spectrum(self.path(f"{self.tag}stage_p{phase:02d}_{node}.txt")) for phase in range(PHASES)]
-            stages[node] = (spectra[0][0], np.array([density for _, density in spectra]))
-            white = [float(log_interp(np.array([WHITE_AT]), *spectrum)[0]) for spectrum in spectra]
+            parts = []
+            for stack in STACKS:
+                spectra = [read_spectrum(self.path(f"{self.tag}stage_p{phase:02d}_{node}_{stack}.txt"))
+                           for phase in range(PHASES)]
+                if any(not np.array_equal(freq, spectra[0][0]) for freq, _ in spectra):
+                    raise NoiseError(f"{self.tag}stage noise of {node}, {stack}: the held points' sweeps differ")
+                parts.append((spectra[0][0], np.array([density for _, density in spectra])))
+            if any(not np.array_equal(freq, parts[0][0]) for freq, _ in parts):
+                raise NoiseError(f"{self.tag}stage noise of {node}: the parts' sweeps differ")
+            stages[node] = (parts[0][0], np.array([density for _, density in parts]))
+            white = [float(log_interp(np.array([WHITE_AT]), parts[0][0], row)[0])
+                     for row in stages[node][1].sum(axis=0)]
             held_spread(white, f"{self.tag}stage noise of {node}")
         control = {group: read_spectrum(self.path(f"{self.tag}group_{group}.txt")) for group in groups}
         return stages, control
@@ -878,13 +1007,13 @@ class Budget:
         self.run("pump and filter", "\n".join(lines) + "\n", "filter_noise")
         return read_spectrum(self.path("filter.txt"))
 
-    # reference path, divider and buffer
+    # reference path, divider, tap and buffer
     def edge_circuits(self, levels):
-        """Detector inputs, prescaler output, counter output and buffer, each held at a level."""
+        """Detector, prescaler, counter, tap and buffer stages, each input held at a level."""
         return [f"Vref refsrc 0 {levels['ref']:.5f} ac 1", f"Rref refsrc ref {SOURCE_OHMS:g}",
                 f"Cpad ref 0 {PAD:.3g}",
                 f"Vfb fbsrc 0 {levels['fb']:.5f} ac 1", "Rfb fbsrc fb 1k noisy=0",
-                *self.detector_circuits(levels),
+                *self.held_circuits(levels),
                 f"Vz z 0 {levels['z']:.5f} ac 1",
                 "Xpresc vdd 0 z pout presc_stage",
                 "xpl1 0 vdd pout pl1 INVx2_ASAP7_75t_L", "xpl2 0 vdd pout pl2 INVx2_ASAP7_75t_L",
@@ -893,36 +1022,38 @@ class Budget:
                 "xfb 0 vdd fdiv fdb INVxp67_ASAP7_75t_L", "xfbi 0 vdd fdb fdi INVx1_ASAP7_75t_L",
                 "Cw1 pout 0 {cwire}", "Cw2 fdiv 0 {cwire}"] + self.buffer_circuits(levels)
 
-    def detector_circuits(self, levels):
-        """Each inverter of the detector's inputs held alone, the first ones from the pad and the divider."""
+    def held_circuits(self, levels):
+        """Each held stage alone, the detector's first ones from the pad and the divider, and
+        every other one from a source of its own, with its side inputs at their levels."""
         lines = []
-        for source, node in self.detector_stages:
-            if source in ("ref", "fb"):
-                lines.append(f"Xpfd_{node} vdd 0 {source} {node} pfd_{node}")
-            else:
-                lines += [f"V{source}_h {source}_h 0 {levels[source + '_h']:.5f} ac 1",
-                          f"Xpfd_{node} vdd 0 {source}_h {node} pfd_{node}"]
+        for stage in self.held:
+            source = held_source(stage)
+            if source not in ("ref", "fb"):
+                lines.append(f"V{source} {source} 0 {levels[source]:.5f} ac 1")
+            sides = " ".join(stage["sides"].values())
+            lines.append(f"X{stage['name']} vdd 0 {source} {stage['node']} {sides} {stage['name']}".replace("  ", " "))
         return lines
 
     def buffer_circuits(self, levels):
-        """Each stage of the buffer's clock path held alone, with the trim bits of the ring runs."""
-        match = re.search(r"^Xbuf\s+(.*?)\s+outbuf\s*$", ringsim.LOADS, re.MULTILINE)
-        if not match:
-            raise NoiseError("the ring runs' loads hold no outbuf instance")
-        nets = dict(zip(("vdd", "vss", "in", "out") + tuple(self.buffer_ports), match.group(1).split()))
-        fixed = " ".join(nets[port] for port in self.buffer_ports)
+        """Each stage of the buffer's clock path held alone at each trim code, the last one into
+        the serializer's clock input and its wire."""
         lines = []
-        for index, (name, _, _, _) in enumerate(self.buffer_stages, 1):
-            lines += [f"Vbuf{index} bi{index} 0 {levels[f'buf{index}']:.5f} ac 1",
-                      f"X{name} vdd 0 {fixed} bi{index} bo{index} {name}"]
-        return lines + [f"Cpin bo{len(self.buffer_stages)} 0 20f"]
+        for trim, code in TRIMS.items():
+            fixed = " ".join(trim_nets(self.buffer_ports, code))
+            for index, (name, _, _, _) in enumerate(self.buffer_stages, 1):
+                source, node = f"{trim}_bi{index}", f"{trim}_bo{index}"
+                lines += [f"V{source} {source} 0 {levels[source]:.5f} ac 1",
+                          f"X{name}_{trim} vdd 0 {fixed} {source} {node} {name}"]
+            last = f"{trim}_bo{len(self.buffer_stages)}"
+            lines += [f"Cpin_{trim} {last} 0 {PIN_WIRE:.3g}", f"Xpin_{trim} {last} 0 vdd {trim}_pin {PIN_CELL}"]
+        return lines
 
     def edge_stages(self):
         """Input source, observed node and source group of every edge stage."""
-        stages = [(source if source in ("ref", "fb") else source + "_h", node, "reference")
-                  for source, node in self.detector_stages]
+        stages = [(held_source(stage), stage["node"], stage["group"]) for stage in self.held]
         stages += [("z", "pout", "divider"), ("b4", "fdiv", "divider")]
-        return stages + [(f"buf{index}", f"bo{index}", "buffer") for index in range(1, len(self.buffer_stages) + 1)]
+        return stages + [(f"{trim}_bi{index}", f"{trim}_bo{index}", f"buffer_{trim}")
+                         for trim in TRIMS for index in range(1, len(self.buffer_stages) + 1)]
 
     def edge_noise(self):
         """Voltage noise of each edge stage at its switching point, and the switching levels.
@@ -988,45 +1119,44 @@ class Budget:
         return lines
 
     def edge_slopes(self):
-        """Rising slopes (V/s) at half supply of the detector inputs and the counter output."""
+        """Slopes (V/s) at half supply of the detector's stages and the counter output, each on
+        the edge that sets UP or DN."""
         half = self.vdd / 2
         period = 1 / FREF
         shape = (f"pulse(0 {self.vdd:.3f} 0.2n {EDGE / 0.8:.4g} {EDGE / 0.8:.4g} "
                  f"{period / 2 - EDGE / 0.8:.5g} {period:.5g})")
+        nodes = list(DETECTOR_NODES) + ["fdiv"]
+        vectors = [f"v({node})" for node in nodes]
         # At ff this run stalled on the counter's output edge at a 2 ps step, on a tie cell's
         # gate and then on the levels' own nodes, so it runs at 0.5 ps with driven levels.
-        lines = [self.head("Edges of the detector inputs and the counter output", driven=True),
+        lines = [self.head("Edges of the detector stages and the counter output", driven=True),
                  f"Vref refsrc 0 {shape}", f"Rref refsrc ref {SOURCE_OHMS:g}", f"Cpad ref 0 {PAD:.3g}",
-                 "Xpfd vdd 0 ref fdiv hi up upb dn dnb ok refb refi fbb fbi pfd_open",
+                 f"Xpfd vdd 0 ref fdiv hi up upb dn dnb ok {' '.join(DETECTOR_NODES)} pfd_open",
                  *drive.wave("b4", f"pulse(0 {self.vdd:.3f} {SLOPE_B4[0]:.4g} 20p 20p {SLOPE_B4[1]:.4g} {period:.5g})"),
                  "Xsw vdd 0 hi hi lo hi lo mcs fdiv b4 swallow_open",
                  "Cw2 fdiv 0 {cwire}",
                  ".options rshunt=1e9 abstol=1e-10",
                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                 f"tran 0.1p {SLOPE_STOP:.4g} 0 0.5p", "wrdata edges.txt v(refb) v(refi) v(fbb) v(fbi) v(fdiv)",
+                 f"tran 0.1p {SLOPE_STOP:.4g} 0 0.5p", f"wrdata edges.txt {' '.join(vectors)}",
                  "echo SIMULATION DONE", ".endc", ".end"]
         self.run("edges", "\n".join(lines) + "\n", "edge_slopes")
-        run = read_columns(self.path("edges.txt"), ["v(refb)", "v(refi)", "v(fbb)", "v(fbi)", "v(fdiv)"])
+        run = read_columns(self.path("edges.txt"), vectors)
         slopes = {}
-        # the first inverter falls as the flip-flops' clocks rise
-        for node in ("refb", "refi", "fbb", "fbi", "fdiv"):
+        for node in nodes:
             value = run[f"v({node})"]
             if np.max(value) - np.min(value) < 0.8 * self.vdd:
                 raise NoiseError(f"{node} swings only {np.max(value) - np.min(value):.3f} V")
-            slopes[node] = edge_slope(run["scale"], value, half, node not in ("refb", "fbb"))
+            slopes[node] = edge_slope(run["scale"], value, half, node not in DETECTOR_FALLING)
         print("slopes at half supply: " + ", ".join(f"{node} {slope * 1e-9:.1f} V/ns"
                                                          for node, slope in slopes.items()), flush=True)
         return slopes
 
     def ring_slopes(self, free):
-        """Slopes (V/s) at half supply in the ring run: pout rising, and each buffer stage on
-        the edge that makes out rise."""
+        """Slopes (V/s) at half supply in the ring run: pout rising, and the prescaler's and the
+        tap's stages each on the edge that makes pout and ck rise."""
         half = self.vdd / 2
         nodes = [("pout", "v(pout)", True)]
-        count = len(self.buffer_stages)
-        for index, (_, _, output, _) in enumerate(self.buffer_stages, 1):
-            vector = "v(out)" if output == "out" else f"v(xbuf.{output})"
-            nodes.append((f"bo{index}", vector, (count - index) % 2 == 0))
+        nodes += [(stage["node"], stage["vector"], not stage["falling"]) for stage in self.held if "vector" in stage]
         slopes = {}
         for node, vector, rising in nodes:
             value = free[vector]
@@ -1037,9 +1167,71 @@ class Budget:
                                                             for node, slope in slopes.items()), flush=True)
         return slopes
 
+    def buffer_slopes(self, ck_slope, carrier):
+        """Slopes (V/s) at half supply of each buffer stage at each trim code, on the edge that
+        makes out rise, into the serializer's clock input.
+
+        Each buffer is fed through 50 Ohm by edges at the carrier whose slope is the ring's ck
+        slope, because the ring run carries the buffer at one code only.
+        """
+        half = self.vdd / 2
+        period = 1 / carrier
+        edge = self.vdd / ck_slope
+        shape = f"pulse(0 {self.vdd:.3f} {period / 4:.5g} {edge:.4g} {edge:.4g} {period / 2 - edge:.5g} {period:.5g})"
+        count = len(self.buffer_stages)
+        lines = [self.head("Edges of the buffer stages at the trim codes' ends", driven=True)]
+        vectors = []
+        for trim, code in TRIMS.items():
+            lines += [f"Vck_{trim} cksrc_{trim} 0 {shape}", f"Rck_{trim} cksrc_{trim} ck_{trim} {SOURCE_OHMS:g}",
+                      f"Xbuf_{trim} vdd 0 ck_{trim} out_{trim} {' '.join(trim_nets(self.buffer_ports, code))} outbuf",
+                      f"Cpin_{trim} out_{trim} 0 {PIN_WIRE:.3g}",
+                      f"Xpin_{trim} out_{trim} 0 vdd pin_{trim} {PIN_CELL}"]
+            vectors += [f"v(out_{trim})" if output == "out" else f"v(xbuf_{trim}.{output})"
+                        for _, _, output, _ in self.buffer_stages]
+        stop = (BUFFER_PERIODS + 0.5) * period
+        lines += [".options rshunt=1e9 abstol=1e-10",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  f"tran 0.1p {stop:.5g} 0 0.5p", f"wrdata {self.tag}buffer_edges.txt {' '.join(vectors)}",
+                  "echo SIMULATION DONE", ".endc", ".end"]
+        self.run("edges", "\n".join(lines) + "\n", f"{self.tag}buffer_edges")
+        run = read_columns(self.path(f"{self.tag}buffer_edges.txt"), vectors)
+        settled = run["scale"] > period
+        slopes = {}
+        for trim in TRIMS:
+            for index, (_, _, output, _) in enumerate(self.buffer_stages, 1):
+                vector = f"v(out_{trim})" if output == "out" else f"v(xbuf_{trim}.{output})"
+                value = run[vector][settled]
+                if np.max(value) - np.min(value) < 0.8 * self.vdd:
+                    raise NoiseError(f"{vector} swings only {np.max(value) - np.min(value):.3f} V")
+                slopes[f"{trim}_bo{index}"] = edge_slope(run["scale"][settled], value, half, (count - index) % 2 == 0)
+        print("buffer slopes at half supply: " + ", ".join(f"{node} {slope * 1e-9:.1f} V/ns"
+                                                          for node, slope in slopes.items()), flush=True)
+        return slopes
+
 
 def source_name(source):
     return {"ref": "vref"}.get(source, f"v{source}")
+
+
+def held_source(stage):
+    """Input net of a held stage: the pad or the divider for the detector's first stages, and
+    a source of its own for every other one."""
+    if stage["source"] in ("ref", "fb") and stage["group"] == "reference":
+        return stage["source"]
+    return f"{stage['node']}_in"
+
+
+def trim_nets(ports, code):
+    """Levels hi and lo of the buffer's trim ports t0 to t8 for a code t[8:0]."""
+    if not 0 <= code < 512:
+        raise NoiseError(f"trim code {code} is not within 0 to 511")
+    nets = []
+    for port in ports:
+        match = re.fullmatch(r"t(\d)", port)
+        if not match:
+            raise NoiseError(f"buffer port {port} is not a trim bit")
+        nets.append("hi" if code >> int(match.group(1)) & 1 else "lo")
+    return nets
 
 
 def rising_slope(time, value, level):
@@ -1108,7 +1300,8 @@ def budget(workdir, blocks, params):
     slopes = bench.edge_slopes()
     edge_spectra = bench.edge_noise()
     timing = {node: edge_timing(f, *edge_spectra[node], slopes[node], fref) for node in slopes}
-    detector_timing = sum(timing[node] for _, node in bench.detector_stages)
+    detector = [stage["node"] for stage in bench.held if stage["group"] == "reference"]
+    detector_timing = sum(timing[node] for node in detector)
     bench.bench.balance()
 
     results = {}
@@ -1131,14 +1324,16 @@ def budget(workdir, blocks, params):
                  for node in HOLD_NODES}
         reference_fall = falls["o1"][falls["o1"] > edges[-4]][0]
         oscillator = np.zeros_like(f)
+        summed = np.zeros_like(f)
         for node in HOLD_NODES:
             # shift the o1 sensitivity by each node's delay behind o1
             delay = falls[node][falls[node] >= reference_fall - 1e-15][0] - reference_fall
             node_sensitivity = periodic(kick_phases, sensitivity_o1, theta - 2 * math.pi * delay / period)
             freq, density = stages[node]
-            on_grid = np.array([log_interp(f, freq, row) for row in density])
-            white = np.array([log_interp(np.array([WHITE_AT]), freq, row)[0] for row in density])
+            on_grid = np.array([[log_interp(f, freq, row) for row in part] for part in density])
+            white = np.array([[log_interp(np.array([WHITE_AT]), freq, row)[0] for row in part] for part in density])
             oscillator += 2 * hajimiri(f, node_sensitivity, on_grid, white)
+            summed += 2 * hajimiri(f, node_sensitivity, on_grid.sum(axis=0), white.sum(axis=0))
         isf_rms = float(np.sqrt(np.mean(sensitivity_o1 ** 2)))
         isf_mean = float(np.mean(periodic(kick_phases, sensitivity_o1, np.linspace(0, 2 * math.pi, 360, False))))
         node_density = {group: log_interp(f, *spectrum) for group, spectrum in control.items()}
@@ -1157,20 +1352,32 @@ def budget(workdir, blocks, params):
                         + duty * pump_white[tag] for tag in pump}
         pump_bias = np.maximum(pump_density["all"] - pump_density["pump"], 0.0)
 
-        # prescaler and buffer edges of this run
+        # prescaler and tap edges of this run, and the buffer at each trim code
         ring_slopes = bench.ring_slopes(free)
-        pout_timing = edge_timing(f, *edge_spectra["pout"], ring_slopes["pout"], fref)
-        stage_timing = {node: edge_timing(f, *edge_spectra[node], ring_slopes[node], carrier)
-                        for node in ring_slopes if node.startswith("bo")}
-        out_timing = sum(stage_timing.values())
+        divider_timing = {node: edge_timing(f, *edge_spectra[node], ring_slopes[node], fref)
+                          for node in ["pout"] + [stage["node"] for stage in bench.held if stage["group"] == "divider"]}
+        divider_timing["fdiv"] = timing["fdiv"]
+        tap_timing = {stage["node"]: edge_timing(f, *edge_spectra[stage["node"]], ring_slopes[stage["node"]], carrier)
+                      for stage in bench.held if stage["group"] == "tap"}
+        buffer_slopes = bench.buffer_slopes(ring_slopes["ring_ck"], carrier)
+        buffer_timing = {node: edge_timing(f, *edge_spectra[node], slope, carrier)
+                         for node, slope in buffer_slopes.items()}
+        by_trim = {trim: jitter_s(f, edge_phase(sum(density for node, density in buffer_timing.items()
+                                                    if node.startswith(trim + "_")), carrier) / 2, carrier)
+                   for trim in TRIMS}
+        worst_trim = worst(by_trim)
+        out_timing = sum(density for node, density in buffer_timing.items() if node.startswith(worst_trim + "_"))
+        print("buffer by trim code: " + ", ".join(f"{trim} {value * 1e12:.4f} ps" for trim, value in by_trim.items())
+              + f", the budget takes {worst_trim}", flush=True)
 
         sources = {
             "ring": [("oscillator", oscillator), ("frequency", frequency["sum"]), ("frequency", frequency["vsn"])],
+            "tap": [("oscillator", edge_phase(sum(tap_timing.values()), carrier))],
             "pump": [("pump", pump_density["pump"])],
             "filter": [("control", filter_density)],
             "bias": [("frequency", frequency["bias"]), ("pump", pump_bias)],
             "reference": [("reference", edge_phase(detector_timing, fref))],
-            "divider": [("reference", edge_phase(pout_timing + timing["fdiv"], fref))],
+            "divider": [("reference", edge_phase(sum(divider_timing.values()), fref))],
             "buffer": [("output", edge_phase(out_timing, carrier))],
         }
         parts = {
@@ -1180,11 +1387,23 @@ def budget(workdir, blocks, params):
             "bias_ring": [("frequency", frequency["bias"])],
             "bias_pump": [("pump", pump_bias)],
         }
-        parts.update({f"reference_{node}": [("reference", edge_phase(timing[node], fref))]
-                      for _, node in bench.detector_stages})
-        parts.update({f"buffer_{bench.buffer_stages[int(node[2:]) - 1][2]}": [("output", edge_phase(density, carrier))]
-                      for node, density in stage_timing.items()})
+        parts.update({f"reference_{node}": [("reference", edge_phase(timing[node], fref))] for node in detector})
+        parts.update({f"divider_{node}": [("reference", edge_phase(density, fref))]
+                      for node, density in divider_timing.items()})
+        parts.update({f"tap_{node[5:]}": [("oscillator", edge_phase(density, carrier))]
+                      for node, density in tap_timing.items()})
+        for node, density in buffer_timing.items():
+            trim, index = node.split("_bo")
+            parts[f"buffer_{trim}_{bench.buffer_stages[int(index) - 1][2]}"] = [("output", edge_phase(density, carrier))]
+        parts.update({f"buffer_{trim}": [("output", edge_phase(sum(
+            density for node, density in buffer_timing.items() if node.startswith(trim + "_")), carrier))]
+            for trim in TRIMS})
         output = shaped(f, loop, sources)
+        weighted = {name: jitter_s(f, density / 2, carrier) * 1e12
+                    for name, density in shaped(f, loop, {"stacks": [("oscillator", oscillator)],
+                                                          "summed": [("oscillator", summed)]}).items()}
+        print(f"ring stage devices: {weighted['stacks']:.4f} ps with each stack weighted on its own, "
+              f"{weighted['summed']:.4f} ps with each node's current weighted whole", flush=True)
         ssb = {name: density / 2 for name, density in output.items()}
         total = sum(ssb.values())
         part_ssb = {name: density / 2 for name, density in shaped(f, loop, parts).items()}
@@ -1199,6 +1418,7 @@ def budget(workdir, blocks, params):
             "isf_rms": isf_rms,
             "isf_mean": isf_mean,
             "kick_linearity": bench.linearity,
+            "buffer_trim": TRIMS[worst_trim],
             "dbc_hz": {name: dbc(ssb[name]) for name in SOURCES},
             "total_dbc_hz": dbc(total),
             "free_ring_dbc_hz": dbc(free_ring),
@@ -1231,6 +1451,7 @@ def budget(workdir, blocks, params):
         "isf_rms_rad_per_fc": chosen["isf_rms"] * 1e-15,
         "isf_mean_rad_per_fc": chosen["isf_mean"] * 1e-15,
         "kick_linearity": chosen["kick_linearity"],
+        "buffer_trim": chosen["buffer_trim"],
         "overlap_s": OVERLAP,
         "cpu_s": dict(bench.cpu),
     }
@@ -1307,6 +1528,7 @@ def print_budget(budget, python_cpu):
     print(f"isf_rms_rad_per_fc = {budget['isf_rms_rad_per_fc']:.5f}")
     print(f"isf_mean_rad_per_fc = {budget['isf_mean_rad_per_fc']:.5f}")
     print(f"kick_linearity = {budget['kick_linearity']:.3f}")
+    print(f"buffer_trim_code = {budget['buffer_trim']}")
     for part, seconds in budget["cpu_s"].items():
         print(f"noise_cpu_{part.replace(' ', '_')}_s = {seconds:.1f}")
     print(f"noise_cpu_s = {sum(budget['cpu_s'].values()):.1f}")
@@ -1315,5 +1537,6 @@ def print_budget(budget, python_cpu):
     print(f"Estimate, not a simulation of noise: ngspice has no periodic noise analysis, so the "
           f"figures come from .noise at bias points and the ring's impulse sensitivity. The pump is "
           f"on for an overlap of {budget['overlap_s'] * 1e12:.0f} ps a cycle (the plan's value), the "
-          f"reference's own phase noise is left out, and the control devices are referred through the "
-          f"ring's quasi-static sensitivity to the node that they move.", flush=True)
+          f"reference's own phase noise is left out, the control devices are referred through the "
+          f"ring's quasi-static sensitivity to the node that they move, and the buffer term is its "
+          f"worst trim code of {', '.join(str(code) for code in TRIMS.values())}.", flush=True)

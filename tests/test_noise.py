@@ -96,6 +96,30 @@ def test_pulsed_source_duty():
     assert result[0] == pytest.approx(1e-4 * flicker[0] + 1e-2 * white, rel=1e-9)
 
 
+def test_two_stacks_add_in_power():
+    print("two stacks on opposite edges of the ISF add in power, not cancel")
+    weight = np.array([0.1, 1, 0.1, -0.1, -1, -0.1])
+    up = np.array([1e-16, 1e-16, 1e-16, 0, 0, 0])[:, None]
+    down = up[::-1]
+    quiet = np.zeros(6)
+    stacked = noise.cyclostationary(weight, np.array([up, down]), np.array([quiet, quiet]))
+    assert stacked[0] == pytest.approx(8e-18, rel=1e-6)
+    print("the stacks in the other order give the same")
+    swapped = noise.cyclostationary(weight, np.array([down, up]), np.array([quiet, quiet]))
+    assert swapped[0] == pytest.approx(8e-18, rel=1e-6)
+    print("one stack alone gives half")
+    alone = noise.cyclostationary(weight, up, quiet)
+    assert alone[0] == pytest.approx(4e-18, rel=1e-6)
+    print("the node's total current weighted whole cancels")
+    summed = noise.cyclostationary(weight, up + down, quiet)
+    assert abs(summed[0]) < 1e-30
+    print("white levels that do not match the stacks fail")
+    with pytest.raises(noise.NoiseError):
+        noise.cyclostationary(weight, np.array([up, down]), np.array([quiet]))
+    with pytest.raises(noise.NoiseError):
+        noise.cyclostationary(weight[:5], up, quiet)
+
+
 def test_fm_noise():
     print("control noise of 10 nV/rtHz on 1 GHz/V at 1 MHz")
     result = noise.fm_phase_noise(np.array([1e6]), 1e9, np.array([1e-16]))
@@ -348,3 +372,70 @@ def test_stage_lines_keep_the_draws_ahead():
     assert (source, stage) == (circuits[2], circuits[3])
     assert sink.count("agauss") == 2
     assert instance.split()[-1] == sink.split()[1]
+
+
+RING = """.subckt ring_open vdd vss o1 o3 c1
+Np1 o1 o3 a1 vdd pmos_lvt l=40n nfin=4
+Nn1 o1 o3 c1 vss nmos_lvt l=40n nfin=3
+Ncn1 vss o1 vss vss nmos_lvt l=40n nfin=8
+Cb10 o1 m10 14f
+.ends
+"""
+
+
+def test_split_stacks():
+    print("each stage node's pull-up and pull-down stacks move to ports of their own")
+    lines = noise.split_stacks(RING, ("o1",), "ring_split").splitlines()
+    assert lines[0] == ".subckt ring_split vdd vss o1 o3 c1 o1_pu o1_pd"
+    assert lines[1].split()[:2] == ["Np1", "o1_pu"] and lines[2].split()[:2] == ["Nn1", "o1_pd"]
+    assert lines[3].split()[1] == "vss" and lines[4] == "Cb10 o1 m10 14f"
+    print("a node without both stacks fails")
+    with pytest.raises(noise.NoiseError):
+        noise.split_stacks(RING.replace("Nn1 o1", "Nn1 o2"), ("o1",), "ring_split")
+    with pytest.raises(noise.NoiseError):
+        noise.split_stacks(RING, ("o1", "o3"), "ring_split")
+
+
+def test_gate_load_of_another_cell():
+    print("the devices that a cell's input gates load a node, their other nets kept apart")
+    cell = ".subckt presc vdd vss ck pout\nNp5 b1 ck vdd vdd pmos_lvt nfin=1\nNn4 b1 a1 n4 vss nmos_lvt nfin=2\n.ends\n"
+    assert noise.gate_load(cell, "presc", "ck", "tap", "p") == ["Np5_p p_b1 tap vdd vdd pmos_lvt nfin=1"]
+    with pytest.raises(noise.NoiseError):
+        noise.gate_load(cell, "presc", "pout", "tap", "p")
+
+
+def test_held_stage_with_side_inputs():
+    print("a flip-flop's evaluate stage is held with its side inputs as ports after its node")
+    cell = """.subckt pfd vdd vss refi rst
+Np9 yu xu vdd vdd pmos_lvt
+Nn8 yu xu nu vss nmos_lvt
+Nn9 nu refi vss vss nmos_lvt
+Np11 yu qu vdd vdd pmos_lvt
+Np24 qu yu vdd vdd pmos_lvt
+Nn20 qu yu vss vss nmos_lvt
+.ends
+"""
+    source, subckt = noise.held_stage(cell, "pfd", "yu", "pfd_yu", ("xu", "qu"))
+    assert source == "refi"
+    assert subckt.splitlines()[0] == ".subckt pfd_yu vdd vss refi yu xu qu"
+    assert {line.split()[0] for line in subckt.splitlines()[1:-1]} == {"Np9", "Nn8", "Nn9", "Np11", "Np24", "Nn20"}
+    print("without the side inputs the stage has three inputs and fails, and a side it lacks fails")
+    with pytest.raises(noise.NoiseError):
+        noise.held_stage(cell, "pfd", "yu", "pfd_yu")
+    with pytest.raises(noise.NoiseError):
+        noise.held_stage(cell, "pfd", "yu", "pfd_yu", ("xu", "qu", "rst"))
+
+
+def test_trim_nets():
+    print("trim codes 255, 256 and 511 give the buffer's bit levels, t0 first")
+    ports = [f"t{bit}" for bit in range(9)]
+    assert noise.trim_nets(ports, 255) == ["hi"] * 8 + ["lo"]
+    assert noise.trim_nets(ports, 256) == ["lo"] * 8 + ["hi"]
+    assert noise.trim_nets(ports, 511) == ["hi"] * 9
+    assert noise.trim_nets(list(reversed(ports)), 1) == ["lo"] * 8 + ["hi"]
+    print("a code out of range or a port that is not a bit fails")
+    for code in (-1, 512):
+        with pytest.raises(noise.NoiseError):
+            noise.trim_nets(ports, code)
+    with pytest.raises(noise.NoiseError):
+        noise.trim_nets(ports + ["en"], 3)
