@@ -17,15 +17,17 @@ SOURCES = ("ring", "tap", "pump", "filter", "bias", "reference", "divider", "buf
 # ring impulse sensitivity
 # 16 kicks 2 periods apart at 100 steps a cycle gave the ISF rms and mean of 24 kicks 3 periods
 # apart at 200 steps within 3 % at tt. Every other kick of those 16 gave the jitter of each N
-# within 3 % at tt, ss and ff, because the ISF is smooth, so 8 are taken. At 70 steps a cycle
-# the check kicks read 1.89 to 2.43 times the step (tt and ss, N = 14), so the step stays.
+# within 3 % at tt, ss and ff, because the ISF is smooth, so 8 are taken.
 KICKS = 8
 KICK_SPACING = 2
 KICK_CHARGE = 1.5e-15
 KICK_EDGE = 1e-12
 KICK_FLAT = 4e-12
 SETTLE = 1e-9
-STEPS_PER_CYCLE = 100
+# At 100 steps a cycle the kicked run's edge shifts wandered by up to 130 fs within a settled
+# window and the check kicks read 2.85 times the step (ss, N = 18, seed 1). At 200 steps they
+# held within 20 fs and read 2.17 times.
+STEPS_PER_CYCLE = 200
 # the check kick carries twice the charge and must move the phase 1.7 to 2.3 times as far
 LINEAR = (1.7, 2.3)
 # first edge after a kick that counts, in periods, so that 2-period spacing leaves one edge
