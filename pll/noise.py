@@ -95,6 +95,9 @@ SWEEP = (1e4, 1e10, 6)
 WIDE_SWEEP = (1e4, 1e12, 6)
 WHITE_AT = 1e9
 TRIP_STEP = 1e-3
+# The detector's evaluate stages gain over 100 against their keepers, so at tt a 1 mV sweep
+# put yu's held point at 0.13 V. A second sweep of 4 mV in 1 uV steps finds the point.
+FINE_STEPS = 1000
 SHORT = 1.0
 
 # The detector's reset overlap is not in the block results, so the pump noise takes the
@@ -504,7 +507,14 @@ def held_stage(text, cell, node, name, sides=(), load=()):
     if len(inputs) != 1:
         raise NoiseError(f"cell {cell}: the stage that drives {node} has inputs {inputs}, not one")
     lines = [line for line, _ in groups[0]["rows"]]
-    lines += [line for line, fields in rows if fields[0][0] in "Nn" and fields[2] == node and line not in lines]
+
+    # Keep the load's channels off the side ports. The flip-flop's qu inverter is yu's load,
+    # and tied to the held qu it turned the keeper off and made the held stage bistable.
+    for line, fields in rows:
+        if fields[0][0] in "Nn" and fields[2] == node and line not in lines:
+            fields = [f"{net}_load" if index in (1, 3, 4) and net in sides else net
+                      for index, net in enumerate(fields)]
+            lines.append(" ".join(fields))
     lines += [line for line, fields in rows if fields[0][0] in "Cc" and fields[1] in groups[0]["nets"]]
     lines += list(load)
     ports = " ".join([inputs[0], node, *sides])
@@ -1012,14 +1022,14 @@ class Budget:
     # reference path, divider, tap and buffer
     def edge_circuits(self, levels):
         """Detector, prescaler, counter, tap and buffer stages, each input held at a level."""
-        return [f"Vref refsrc 0 {levels['ref']:.5f} ac 1", f"Rref refsrc ref {SOURCE_OHMS:g}",
+        return [f"Vref refsrc 0 {levels['ref']:.7f} ac 1", f"Rref refsrc ref {SOURCE_OHMS:g}",
                 f"Cpad ref 0 {PAD:.3g}",
-                f"Vfb fbsrc 0 {levels['fb']:.5f} ac 1", "Rfb fbsrc fb 1k noisy=0",
+                f"Vfb fbsrc 0 {levels['fb']:.7f} ac 1", "Rfb fbsrc fb 1k noisy=0",
                 *self.held_circuits(levels),
-                f"Vz z 0 {levels['z']:.5f} ac 1",
+                f"Vz z 0 {levels['z']:.7f} ac 1",
                 "Xpresc vdd 0 z pout presc_stage",
                 "xpl1 0 vdd pout pl1 INVx2_ASAP7_75t_L", "xpl2 0 vdd pout pl2 INVx2_ASAP7_75t_L",
-                f"Vb4 b4 0 {levels['b4']:.5f} ac 1",
+                f"Vb4 b4 0 {levels['b4']:.7f} ac 1",
                 "Xsw vdd 0 b4 hi fdiv swallow_stage",
                 "xfb 0 vdd fdiv fdb INVxp67_ASAP7_75t_L", "xfbi 0 vdd fdb fdi INVx1_ASAP7_75t_L",
                 "Cw1 pout 0 {cwire}", "Cw2 fdiv 0 {cwire}"] + self.buffer_circuits(levels)
@@ -1031,7 +1041,7 @@ class Budget:
         for stage in self.held:
             source = held_source(stage)
             if source not in ("ref", "fb"):
-                lines.append(f"V{source} {source} 0 {levels[source]:.5f} ac 1")
+                lines.append(f"V{source} {source} 0 {levels[source]:.7f} ac 1")
             sides = " ".join(stage["sides"].values())
             lines.append(f"X{stage['name']} vdd 0 {source} {stage['node']} {sides} {stage['name']}".replace("  ", " "))
         return lines
@@ -1044,7 +1054,7 @@ class Budget:
             fixed = " ".join(trim_nets(self.buffer_ports, code))
             for index, (name, _, _, _) in enumerate(self.buffer_stages, 1):
                 source, node = f"{trim}_bi{index}", f"{trim}_bo{index}"
-                lines += [f"V{source} {source} 0 {levels[source]:.5f} ac 1",
+                lines += [f"V{source} {source} 0 {levels[source]:.7f} ac 1",
                           f"X{name}_{trim} vdd 0 {fixed} {source} {node} {name}"]
             last = f"{trim}_bo{len(self.buffer_stages)}"
             lines += [f"Cpin_{trim} {last} 0 {PIN_WIRE:.3g}", f"Xpin_{trim} {last} 0 vdd {trim}_pin {PIN_CELL}"]
@@ -1069,22 +1079,27 @@ class Budget:
         control = [".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
                    "set wr_vecnames"]
 
+        # Drive the levels hi and lo from kit inverters, because at tt the sweep of the
+        # detector's yd stalled on a tie cell's gate.
         def stage_deck(title, node):
-            return [self.head(title), *self.stage_lines(self.edge_circuits(levels), node), *control]
+            return [self.head(title, driven=True), *self.stage_lines(self.edge_circuits(levels), node), *control]
 
-        # sweep each stage's input
+        # sweep each stage's input, then again finely around the crossing
         for source, node, _ in stages:
-            lines = [*stage_deck(f"Switching point of {node}", node),
-                     f"dc {source_name(source)} 0 {self.vdd:.4f} {TRIP_STEP:g}",
-                     f"wrdata edge_trip_{node}.txt v({node})", "echo SIMULATION DONE", ".endc", ".end"]
-            self.run("edges", "\n".join(lines) + "\n", f"edge_trip_{node}")
-            columns = read_columns(self.path(f"edge_trip_{node}.txt"), [f"v({node})"])
-            crossings = np.concatenate([waves.crossings(columns["scale"], columns[f"v({node})"], half, rising)
-                                        for rising in (True, False)])
-            if crossings.size != 1:
-                raise NoiseError(f"edge_trip_{node}: {node} crosses {half:.3f} V {crossings.size} times in the "
-                                 f"sweep of {source}")
-            levels[source] = float(crossings[0])
+            span = (0.0, self.vdd, TRIP_STEP)
+            for sweep_name in (f"edge_trip_{node}", f"edge_trip_fine_{node}"):
+                lines = [*stage_deck(f"Switching point of {node}", node),
+                         f"dc {source_name(source)} {span[0]:.6f} {span[1]:.6f} {span[2]:g}",
+                         f"wrdata {sweep_name}.txt v({node})", "echo SIMULATION DONE", ".endc", ".end"]
+                self.run("edges", "\n".join(lines) + "\n", sweep_name)
+                columns = read_columns(self.path(f"{sweep_name}.txt"), [f"v({node})"])
+                crossings = np.concatenate([waves.crossings(columns["scale"], columns[f"v({node})"], half, rising)
+                                            for rising in (True, False)])
+                if crossings.size != 1:
+                    raise NoiseError(f"{sweep_name}: {node} crosses {half:.3f} V {crossings.size} times in the "
+                                     f"sweep of {source}")
+                levels[source] = float(crossings[0])
+                span = (levels[source] - 2 * TRIP_STEP, levels[source] + 2 * TRIP_STEP, TRIP_STEP / FINE_STEPS)
         print("switching points: " + ", ".join(f"{source} {level:.4f} V" for source, level in levels.items()),
               flush=True)
 
@@ -1137,6 +1152,9 @@ class Budget:
                  *drive.wave("b4", f"pulse(0 {self.vdd:.3f} {SLOPE_B4[0]:.4g} 20p 20p {SLOPE_B4[1]:.4g} {period:.5g})"),
                  "Xsw vdd 0 hi hi lo hi lo mcs fdiv b4 swallow_open",
                  "Cw2 fdiv 0 {cwire}",
+                 # Start both flip-flops armed, because at ff the operating point left UP set
+                 # and the reference edge then found it in reset.
+                 ".ic v(yu)={vdd} v(yd)={vdd} v(xpfd.xu)={vdd} v(xpfd.xd)={vdd}",
                  ".options rshunt=1e9 abstol=1e-10",
                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                  f"tran 0.1p {SLOPE_STOP:.4g} 0 0.5p", f"wrdata edges.txt {' '.join(vectors)}",

@@ -419,6 +419,8 @@ Nn20 qu yu vss vss nmos_lvt
     assert source == "refi"
     assert subckt.splitlines()[0] == ".subckt pfd_yu vdd vss refi yu xu qu"
     assert {line.split()[0] for line in subckt.splitlines()[1:-1]} == {"Np9", "Nn8", "Nn9", "Np11", "Np24", "Nn20"}
+    print("the load inverter's output stays off the held side input qu")
+    assert "Np24 qu_load yu vdd vdd pmos_lvt" in subckt and "Np11 yu qu vdd vdd pmos_lvt" in subckt
     print("without the side inputs the stage has three inputs and fails, and a side it lacks fails")
     with pytest.raises(noise.NoiseError):
         noise.held_stage(cell, "pfd", "yu", "pfd_yu")
