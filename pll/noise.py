@@ -751,6 +751,12 @@ class Budget:
             inner = node[3:] if node.startswith("xr.") else None
             renamed[inner if inner in RING_PORTS else node] = value
         filtered, vbn, vmid = self.ring_inputs()
+
+        # Start the filtered lines at the bias's own levels. The balance point comes from a
+        # shunted deck, whose 1.6 to 2.0 mV drop across the low-pass the 16 kHz pole would
+        # hold through the whole run, while the lines' own leakage drops under 0.1 mV.
+        renamed[vbn] = renamed["vbn"]
+        renamed[vmid] = renamed["vmid"]
         ic = " ".join(f"v({node})={value:.5f}" for node, value in renamed.items())
         outer = {"sum": "sum", "vsn": "vsn", "vbn": vbn, "vmid": vmid, "vctrl": "vctrl"}
         sense = []
@@ -781,9 +787,11 @@ class Budget:
                            f"{time + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
             # a kick is a test charge, injected into o1 as a current pulse
             lines.append(f"Ikick 0 o1 pwl({' '.join(points)})")
-        # No global shunt here: through the 1 MOhm low-pass it drops millivolts on vbnf and vmidf.
+        # The operating point fails without the shunt at tt (N = 14, seed 1). The lines start
+        # from .ic, and 1.6 nA of shunt current moves 10 pF by under 3 uV in the run, so the
+        # shunt no longer sets their level.
         lines += [f".ic {ic}",
-                  ".options abstol=1e-10 reltol=1e-4",
+                  ".options rshunt=1e9 abstol=1e-10 reltol=1e-4",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   f"save {' '.join(self.ring_vectors())}",
                   f"tran 0.1p {stop:.5e} 0 {step:.4e}",
@@ -829,11 +837,14 @@ class Budget:
                              f"{1 / period / 1e9:.4f} GHz")
         period = measured
 
-        # place the check kicks where o1 falls through half supply
+        # Place both check kicks on falls of o1 through half supply in the free run. Two
+        # nominal periods after the first fall missed the second by 7 ps at tt (N = 14), where
+        # the ring ran 1.2 % fast, and the steep sensitivity there read 1.1 times the step.
         falls = waves.crossings(free["time"], free["v(o1)"], half, rising=False)
         last = kicks[-1] + spacing
         fall = falls[falls > last][0]
-        check = [fall - KICK_EDGE - KICK_FLAT / 2, fall - KICK_EDGE - KICK_FLAT / 2 + spacing]
+        second = falls[falls > fall + (KICK_SPACING - 0.5) * period][0]
+        check = [fall - KICK_EDGE - KICK_FLAT / 2, second - KICK_EDGE - KICK_FLAT / 2]
         charges = [(time, KICK_CHARGE) for time in kicks] + [(check[0], KICK_CHARGE),
                                                              (check[1], 2 * KICK_CHARGE)]
         stop = check[1] + spacing
