@@ -36,6 +36,9 @@ LOW_PASS_SUFFIX = {None: 1.0, "k": 1e3, "meg": 1e6}
 # failed at ff and at ss, -40 C without one. None of them is on a bias line.
 LOAD_INSTANCES = (("xpresc", "presc"), ("xbuf", "outbuf"))
 LOAD_SHUNT_OHMS = 1e9
+# The balance point's ring sits at its metastable point, which failed to solve at ss and
+# -40 C without a shunt. Its internal nodes take their own resistors there, its ports none.
+RING_INSTANCE = (("xr", "ring"),)
 # terminals by device letter
 TERMINALS = {"n": 4, "c": 2, "r": 2}
 # concurrent runs of Bench.many, one where the machine is shared
@@ -220,7 +223,9 @@ class Bench:
         self.extra = f".include {self.kit}"
         self.check_cells()
         with open(self.netlist) as handle:
-            self.shunts = load_shunts(handle.read())
+            text = handle.read()
+        self.shunts = load_shunts(text)
+        self.ring_shunts = load_shunts(text, RING_INSTANCE)
 
     def check_cells(self):
         with open(self.netlist) as handle:
@@ -282,7 +287,7 @@ class Bench:
         """Bias voltages, vmid and Iunit at this corner, from the operating point."""
         deck = DECK.format(header=self.header, netlist=self.netlist, extra=self.extra,
                            ties=TIES, vctrl_source="Vc vcs 0 0.4", bits=bit_nets(16, 1),
-                           loads="", start=BALANCE.format(vdd=self.vdd),
+                           loads=self.ring_shunts, start=BALANCE.format(vdd=self.vdd),
                            analysis=OPERATING_POINT, vdd=self.vdd)
         log = spice.run(deck, self.workdir, "balance")
         values = spice.measures(log)

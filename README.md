@@ -24,8 +24,8 @@ much as a millivolt on vctrl. A transmission gate across each resistor is closed
 filter preset is closed, and a pull-up on each filtered line charges it while the logic
 holds boost high (the first 64 reference cycles of each drive phase), so start-up and band
 search are not slowed. The vmid pull-up is a clamp that compares the filtered line with the
-bias's own vmid (its bypass is held open while boost is high) and stops about 45 mV below
-it. It cannot overshoot, and the bias itself closes the rest. The pump keeps the unfiltered lines.
+bias's own vmid (its bypass is held open while boost is high) and stops 85 mV below to
+16 mV above it over seeds 1 to 24, and the bias itself closes the rest. The pump keeps the unfiltered lines.
 
 The loop gain is held in two steps. The pump copies the ring's range DAC, with legs
 switched by the same range bits, so the pump current follows the starving current that the
@@ -151,19 +151,28 @@ sign-off run the bench reported 12 failures with the first and 2 with the second
 The jitter row is an estimate from .noise and impulse sensitivity, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The budget (model bench,
 `pll/noise.py`) measures the ring at each N's own locked band. It takes the ring's impulse
-sensitivity from 8 kicks of 1.5 fC on one stage node, two periods apart, and the stage
-devices' noise, flicker included, from .noise with the stage nodes held at six points
-through the cycle. The starving reference branch and the bias lines move all three stages
-together, so their noise is read by .noise at the node each group moves (sum for the range
-DAC and control pair, vsn for the mirror, vbnf and vmidf for the bias cell behind its
-low-pass and the low-pass resistors) and referred to frequency through the ring's own
-sensitivity to that node. The sensitivities come from small voltage steps on each node in
-the free-running ring at the same band (finding 25 of the design review, with a
-known-answer test of the referral). The buffer and the detector inputs are counted stage by
-stage, each inverter held alone at its switching point with its load and its output noise
-divided by its own slope. Every source is shaped by the linear loop model at the corner
-and integrated from 100 kHz to 125 MHz. The reference's own phase noise is left out, and
-the pump is taken as on for the plan's 40 ps a cycle.
+sensitivity from 8 kicks of 1.5 fC on one stage node, two periods apart, at 200 steps a
+cycle, and the stage devices' noise, flicker included, from .noise with the stage nodes
+held at six points through the cycle. Each stage's pull-up stack, pull-down stack and the
+rest of its node are held by sources of their own, weighted by their own sensitivity and
+added in power, because the two stacks conduct where the sensitivity has opposite signs
+(weighting the node's whole current cancels their flicker). The starving reference branch
+and the bias lines move all three stages together, so their noise is read by .noise at the
+node each group moves (sum for the range DAC and control pair, vsn for the mirror, vbnf and
+vmidf for the bias cell behind its low-pass and the low-pass resistors) and referred to
+frequency through the ring's own sensitivity to that node (finding 25 of the design
+review, with a known-answer test of the referral).
+
+Every other stage in the clock path is counted stage by stage, each inverter held alone at
+its switching point with its load and its output noise divided by its own slope: the
+ring's tap (t1 and ck), the prescaler's stages from ck to pout and the counter's output,
+the detector's input inverters and flip-flops, and the output buffer at trim codes 256,
+255 and 511 (code 0 and both ends of the magnitude), of which the budget takes the worst.
+The serializer's clock input is a kit BUFx16f_ASAP7_75t_L input with 20 fF of wire, the
+root of the serializers' clock tree, and it loads the buffer in these runs and in every
+bench. Every source is shaped by the linear loop model at the corner and integrated from
+100 kHz to 125 MHz. The reference's own phase noise is left out, and the pump is taken as
+on for the plan's 40 ps a cycle.
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
@@ -213,11 +222,16 @@ filter, and `make behavioural` runs the behavioural loop that sized the filter.
 `make logic` runs the logic bench (the Icarus reset test, the Yosys latch check and the
 closed-loop cases around the model), `make noise CORNER=ss` the noise budget alone,
 `make preset` the power-on preset of the filter, `make bias-loop` the loop gain of the
-bias's reference loop with the bypass closed and open, `make bypass` the ring's frequency
-step when the bias low-pass's bypass opens, `make outbuf CORNER=ss` the buffer's trim sweep,
+bias's reference loop with the bypass closed and open, `make bias-seeds CORNER=ss` the
+start-up deck over seeds 1 to 5 (or `SEEDS=1-24`), failing when a filtered line settles
+after the drive phase ends, `make bypass` the ring's frequency
+step when the bias low-pass's bypass opens, `make pfd-window CORNER=ss` the lock flag
+against the feedback lead on the detector bench's detectors, `make outbuf CORNER=ss` the buffer's trim sweep,
 and `make model-params` remakes the
 typical parameter file of the logic bench (`tests/cases/model_params_tt.sv`) from the
 model bench at tt.
+WIRE_LOAD=1 on a bench's make line runs the detector and pump at the single wire load
+(document "Wire load of the detector and pump"), outside sign-off only.
 `make plots` redraws the PNG files in `doc/` from the typical ring and loop runs and the
 model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 
@@ -291,17 +305,20 @@ at 250 MHz in the cycles run, which is printed beside it.
 
 ## Open items
 
-The bias low-pass holds a DC drop of 1.3 to 2.0 mV across each 1 MOhm, from the ring's
-gate current and the decks' 1 GOhm shunts (ring bench balance, seed 1). The band is chosen
-with the bypass closed, so once it opens the ring slows by 0.97 to 1.32 % over the filter's
-10 us (`make bypass`, settled step -48.0, -42.5 and -48.4 MHz at tt, ss and ff, schematic,
-seed 1), and vctrl moves by about 32 mV at tt to follow it. The loop tracks the drift, but
-it takes a share of the 0.30 to 0.50 V window (pending row bias_filter_drift). A vbn
-resistor of 500 kOhm with 14 pF halved the drop, but it moved vbn's level so far that the
-noise budget's kick check failed at ss (twice the charge gave 2.64 times the step against
-1.7 to 2.3), so it was not kept. The vmid clamp gives 74 to 184 uA and the vbn follower 51
-to 130 uA at 0.2 V over the corners, and both lines settle within 1 mV 185 ns or less after
-boost falls, inside the drive phase's remaining 256 ns (start-up deck, tt, ss, ff). The
+The ring's gate current drops 0.031, 0.061 and 0.019 mV across the vbn resistor and 0.014,
+0.011 and 0.016 mV across the vmid resistor at tt, ss and ff (ring bench balance,
+schematic, seed 1). The band is chosen with the bypass closed, so once it opens the ring
+settles 0.98, 1.48 and 0.73 MHz slower (`make bypass`, schematic, seed 1), which vctrl
+takes up with under 2 mV. No deck that carries the low-pass sets a global shunt in its
+runs, because `.options rshunt` also loads the devices' internal drain nodes and made the
+drop 1.6 to 2.0 mV. The internal nodes of the prescaler and the buffer, and of the ring in
+its balance point, take their own 1 GOhm resistors instead.
+
+The vmid clamp gives 74 to 184 uA and the vbn follower 51 to 130 uA at 0.2 V over the
+corners. Over seeds 1 to 5 both lines settle within 1 mV at most 212, 169 and 123 ns after
+boost falls at ss, tt and ff (vmidf, seed 2, `make bias-seeds`, start-up deck, schematic),
+inside the 256 ns that are left of the drive phase. Over seeds 1 to 24, though, vmidf
+settles too late at five seeds at ss and two at tt (pending row bias_filter_settling). The
 bias's reference loop keeps 121 to 127 degrees of phase margin with the bypass closed and
 66 to 92 degrees with it open (`make bias-loop`).
 
@@ -385,15 +402,16 @@ revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps ste
 for the last 66 cycles with a static phase error of 2.67 ps, in 8482 CPU s. It was not run
 again on this revision.
 
-The detector's reset overlap is 32.3 to 40.9 ps over five seeds at ss (pump bench), so one
-seed passes the plan's 40 ps by 0.9 ps, while ff stays at 32.2 ps or more. The record
-"Reset overlap of the detector" holds three attempts.
+The detector's reset overlap is 38.8 to 47.5 ps over five seeds at ss at the doubled wire
+load (32.1 to 40.6 ps at the single load, pump bench), so it misses the plan's 40 ps, while
+ff stays at 36.1 ps or more. The record "Reset overlap of the detector" holds four
+attempts. The lock flag's late edge at ff lies between 100 and 140 ps at both loads (`make
+pfd-window`, seed 1), so phase_ok_near keeps less than 20 ps there.
 
 One range setting covers 3.5 to 4.5 GHz at every corner, and a code stays spare on both
 sides: tt and ff take range 1, and ss takes range 2 of 0 to 3. At ss and -40 C the ring
-takes range 1, with ring_low 2.24 GHz, ring_high 4.82 GHz and band_overlap 0.67 (`make
-ring-cold`, schematic, seed 1, 324 CPU s), so codes 2 and 3 stay spare at the slow-cold
-crossing.
+takes range 1, with ring_low 2.24 GHz, ring_high 4.80 GHz and band_overlap 0.69 (`make
+ring-cold`, schematic, seed 1), so codes 2 and 3 stay spare at the slow-cold crossing.
 
 The output buffer has no minimum-size stage in its clock path. Its trim reaches 43.7 and
 38.6 ps for the two signs at ff, but carries with the upper bits set step backward by up to
