@@ -92,8 +92,8 @@ Cb34 o3 m34 {224f*cscale}
 Nw34 m34 n4 vss vss nmos_lvt l=20n nfin=192 delvtrand={agauss(0,vtsigma,1)} $ RC of 12 ps against a 250 ps period
 
 * output tap
-Ntp1 t1 o3 vdd vdd pmos_lvt l=40n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ sized for its own jitter, still under 0.5 % of the gate load on o3
-Ntn1 t1 o3 vss vss nmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ sized for its own jitter, still under 0.5 % of the gate load on o3
+Ntp1 t1 o3 vdd vdd pmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ light load on o3, counted in the noise budget at 0.17 ps at ss
+Ntn1 t1 o3 vss vss nmos_lvt l=40n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ light load on o3, counted in the noise budget at 0.17 ps at ss
 Ntp2 ck t1 vdd vdd pmos_lvt l=40n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ drives prescaler and buffer input
 Ntn2 ck t1 vss vss nmos_lvt l=40n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ drives prescaler and buffer input
 

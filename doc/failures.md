@@ -22,6 +22,10 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The bias low-pass's DC drop came from the decks' shunt.** `.options rshunt=1e9` also loads the devices' internal drain nodes, four on each filtered line, and dropped 1.6 to 2.0 mV across each 1 MOhm against 0.01 to 0.06 mV of gate current. The ring therefore ran about 1 % slow in every deck with the low-pass, and 0.97 to 1.32 % slower once the bypass opened. Those decks set no global shunt now. The loaded ring runs then failed at ff and at ss and -40 C, where the prescaler's dynamic nodes and the buffer's open trim legs float, so each internal node of those cells takes its own 1 GOhm resistor. The bypass step now settles at -0.98, -1.48 and -0.73 MHz at tt, ss and ff (`make bypass`, schematic, seed 1).
 - **The bank's switched-off bottom plates floated.** An off plate swung from about -0.2 to 0.55 V with its stage node, and the off switch conducted in reverse at the bottom of the swing, so band 24 at tt ran 443 ppm slower after 24 ns than at its start. A one-fin follower on each bit, gated by the bit, and a one-fin diode from it to each plate lift the plate's lowest point to about two thresholds below vdd (-0.05 to 0.30 V over tt, ss and ff, band 31), and the same band moves 155 ppm over the same time. An off capacitor stays within 0.01 fF of a floating one.
 - **The cycles runs drifted 15.9 ps at tt once the plates were held.** The core started with the bank's nodes at the balance point's band 16, so the locked band's other plates were pumped up during the ten cycles. Each run now solves the bank in its own operating point, which gives 5.6 ps and a model agreement of 3.0 % (loop bench, tt, seed 1).
+- **The noise budget cancelled the ring stages' flicker.** It weighted each node's total held current, in which the pull-up stack (positive impulse sensitivity) and the pull-down stack (negative) cancel. Six phases with 1e-16 A^2/Hz on each stack gave 1e-50 against 8e-18 added in power. Each stack and the rest of each node are now held by sources of their own and added in power. The stage term at ss, N = 14 moves only from 0.976 to 0.978 ps (model bench, seed 1), because each stack's sensitivity changes sign within its own window and the loop removes the ring's noise where the flicker sits.
+- **Stages of the clock path were left out of the jitter estimate.** The ring's tap, the prescaler's TSPC stages and the detector's flip-flops were counted nowhere, and the buffer ran only at trim code 0 into a bare 20 fF. Each stage is now held alone at its own switching point, and the buffer runs at codes 256, 255 and 511 into a BUFx16f input and 20 fF. The buffer's worst code is 511 (0.17 ps at ss against 0.11 ps at code 256).
+- **A larger tap inverter broke lock_time at ss.** The tap's first inverter at 16 and 12 fins took its own term from 0.17 to 0.07 ps at ss, but its gates slowed the ring by 0.1 %, and the band search for N = 16 at ss then landed two bands short after the range change and stepped twice more, so the model locked after 3062 ns against 3000 (model bench, ss, seed 1). The tap stays at 4 and 3 fins, counted in the budget, with lock after 2846 ns. The search's window count stays this sensitive to where N fref falls between bands (lock_time_search_spread in the pending list).
+- **The budget's kick check misread the ring.** At 100 steps a cycle the kicked run's edges wandered by up to 130 fs (ss, N = 18, twice the charge gave 2.85 times the step). The second check kick sat two nominal periods after the first and missed o1's fall by 7 ps at tt, where the ring ran 1.2 % fast. The runs now take 200 steps a cycle, and both check kicks sit on falls of o1.
 - **The bias low-pass settled after the drive phase at some draws.** Seed 1 settled in 185 ns, but over seeds 1 to 24 vmidf took up to 552 ns after boost falls at ss. The vbn follower holds vbn 20 to 45 mV high while boost is high, which lifts the bias's own vmid through vbp, and the vmid line then settles through the bias's 1.5 Iunit branch on 5 pF. The clamp also ended 38 mV above vmid at seed 15. Seeds 1 to 5 settle in time at tt, ss and ff (`make bias-seeds`), and the wider spread is open (bias_filter_settling in the pending list).
 - **A strong vmid pull-up overshot.** A follower strong enough for 50 uA near vmid overshot it by 37 mV at tt, which the bias's diode needs over 256 ns to pull back at ss. The follower was cut to 2 fins.
 - **The ring noise run returned a branch current of -3.8e29 A** at one of its 36 held points once the ring's gates sat on the 1 MOhm lines (tt, seed 1), which made the ring term 127264 ps. That deck now pivots with pivrel=1e-2.

@@ -87,8 +87,8 @@ out of phase at both loads, so phase_ok_near keeps less than 20 ps there.
 Each row is a sign-off row's figure at the single and at the doubled load, with its margin
 to the limit (positive while met) and the movement of the margin from the single to the
 doubled load. A two-sided row's margin is its distance to the nearer bound. Both loads come
-from this revision's own runs, which share the seed and every threshold draw, so only the
-wire load differs between them (run labels in the last column, listed under Runs).
+from runs of one commit (f4c96dd), which share the seed and every threshold draw, so only
+the wire load differs between them (run labels in the last column, listed under Runs).
 
 | Row | Limit | Corner | Single | Doubled | Margin, single | Margin, doubled | Movement | Runs |
 |---|---|---|---|---|---|---|---|---|
@@ -151,10 +151,12 @@ margin in the settling run and 1.7 ps in the cycles run, and model_agreement at 
 2.3 points. The settling run stops once its lock rule holds, so its locked-cycle count
 follows the run's length more than the loop's margin.
 
-These figures are this revision's. The ring and the noise budget change the loop's
-operating point, so once they change, run the pump, detector, model and loop benches
-again at both loads (`make pump CORNER=ss` and `make pump CORNER=ss WIRE_LOAD=1`, and so on)
-and refill the table with the runs named.
+These figures come from commit f4c96dd, which had the ring's earlier bank (floating bottom
+plates) and tap, and the noise budget before it counted each stack and every clock-path
+stage. The sign-off run's figures at the doubled load for the design as it stands are in
+the README. To refill the table for a later design, run the pump, detector, model and loop
+benches at both loads (`make pump CORNER=ss` and `make pump CORNER=ss WIRE_LOAD=1`, and so
+on) and name the runs.
 
 ## Reset overlap
 
@@ -180,7 +182,7 @@ record "Reset overlap of the detector", so Rr stays at 19.5 kOhm.
 ## Runs
 
 Every run is of the schematic at mismatch seed 1 (seeds 1 to 5 for the pump bench), made
-outside sign-off with the make targets on branch dev-wire at commit f4c96dd, whose cells
+outside sign-off with the make targets at commit f4c96dd, whose cells
 this document describes, and the single load with WIRE_LOAD=1. The runs at Rd1 = 20 kOhm
 had the same cells with the earlier resistor.
 
