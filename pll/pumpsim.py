@@ -36,6 +36,11 @@ Xb vdd 0 bias_en vbn vbp vmid bias
 
 {nodeset}
 {guesses}
+
+* Shunt every node with 1 GOhm, because the operating point failed at ff with cpout
+* 0.447 V against 0.449 V (model bench, seed 1). The deck has no bias low-pass, and the
+* shunt moves the pump currents by under 0.01 %.
+.options rshunt=1e9
 .control
 set num_threads=1
 tran 2p {stop} 0 2p

@@ -61,6 +61,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Switched-off gain legs leaked into nref at 125 C**, 2 % of the code 0 current at ss, because an off leg's drain floated up to its source (5-bit version). A pmos dump takes an off leg's current to ground.
 - **A resistor bank held by an amplifier followed the law but not the level** (5-bit version, gain ratio set by switched conductances against a 0.13 V reference). The law held within 1.6 % and was monotonic, but the amplifier's 20 to 55 mV offset against that reference spread Icp at code 16 from 3.1 to 25 uA over seeds 1 to 5 at tt. Not kept; the reference's drop must grow against the offset.
 - **A low-nref nmos source held range 2 within 4.1 % at ss** but widened the pump current's spread over seeds 1 to 5 at tt from 30 to 39 % (5-bit version), so it was not kept.
+- **The model bench's pump current run had no operating point at ff** with cpout at 0.447 V, while 0.449 V solved (seed 1), once the ring's tap went back to 4 and 3 fins and moved the lock point. The deck carries no bias low-pass, so it shunts every node with 1 GOhm, which moves the pump currents by under 0.01 %.
 
 ## Output buffer
 
