@@ -339,6 +339,40 @@ def cell_params(text, cell):
     return header_fields(match.group(1))[1]
 
 
+def node_shunts(lines, cells_text, skip, skip_cells=("bfilt",)):
+    """A 1 GOhm resistor to ground on every node of a deck's lines and of the cells they
+    instantiate, one level down, but none on the nodes in skip or inside skip_cells.
+
+    A global shunt would also load the devices' internal drain nodes on the bias low-pass's
+    lines and drop millivolts across its 1 MOhm resistors.
+    """
+    bodies = behave.subcircuits(cells_text)
+    top, instances = [], []
+    for line in "\n".join(lines).splitlines():
+        fields = [field for field in line.split() if "=" not in field]
+        if not fields or fields[0][0] in "*.+":
+            continue
+        kind = fields[0][0].lower()
+        if kind == "x":
+            nodes, cell = fields[1:-1], fields[-1].lower()
+            if cell not in skip_cells and cell in bodies \
+                    and re.search(r"^\s*[nNcCrR]", bodies[cell], re.MULTILINE):
+                instances.append((fields[0].lower(), cell))
+        elif kind in "vric":
+            nodes = fields[1:3]
+        else:
+            continue
+        top += [node.lower() for node in nodes if node.lower() not in top]
+    shunts = [f"Rshunt_{node} {node} 0 {ringsim.LOAD_SHUNT_OHMS:g}" for node in top
+              if node not in skip and node not in ("0", "vdd", "vddr", "gnd")]
+    for instance, cell in instances:
+        try:
+            shunts += ringsim.load_shunts(cells_text, ((instance, cell),)).splitlines()
+        except spice.SimError:
+            continue
+    return shunts
+
+
 def opened(text, cell, nodes):
     """A copy of a cell named cell_open whose listed internal nodes are ports."""
     match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends[^\n]*", text,
@@ -804,11 +838,11 @@ class Budget:
                            f"{time + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
             # a kick is a test charge, injected into o1 as a current pulse
             lines.append(f"Ikick 0 o1 pwl({' '.join(points)})")
-        # The operating point fails without the shunt at tt (N = 14, seed 1). The lines start
-        # from .ic, and 1.6 nA of shunt current moves 10 pF by under 3 uV in the run, so the
-        # shunt no longer sets their level.
+        # Shunt each node but the low-pass's, because the operating point failed at tt
+        # without a shunt (N = 14, seed 1).
+        lines += node_shunts(lines, self.draw_text, {"vbn", "vmid", vbn, vmid})
         lines += [f".ic {ic}",
-                  ".options rshunt=1e9 abstol=1e-10 reltol=1e-4",
+                  ".options abstol=1e-10 reltol=1e-4",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   f"save {' '.join(self.ring_vectors())}",
                   f"tran 0.1p {stop:.5e} 0 {step:.4e}",

@@ -460,3 +460,21 @@ def test_trim_nets():
             noise.trim_nets(ports, code)
     with pytest.raises(noise.NoiseError):
         noise.trim_nets(ports + ["en"], 3)
+
+
+def test_node_shunts_leave_the_low_pass_alone():
+    print("every node of a deck and of its cells takes a shunt, none on the low-pass or its lines")
+    cells = """.subckt ring_open vdd vss a b
+N1 b a n1 vss nmos_lvt nfin=1
+N2 n1 a vss vss nmos_lvt nfin=1
+.ends
+.subckt bfilt vdd vss x y
+R1 x m 1
+N3 m x vss vss nmos_lvt
+.ends
+"""
+    lines = ["Xr vdd 0 vbnf o1 ring_open", "Xf vdd 0 vbn vbnf bfilt", "Vc vcs 0 0.4", "R3 vcs vctrl 1k",
+             "Ikick 0 o1 pwl(0 0)", ".ic v(o1)=0"]
+    shunts = noise.node_shunts(lines, cells, {"vbn", "vbnf"})
+    assert [line.split()[1] for line in shunts] == ["o1", "vcs", "vctrl", "xr.n1"]
+    assert all(line.split()[3] == "1e+09" for line in shunts)
