@@ -803,9 +803,8 @@ class Budget:
             renamed[inner if inner in RING_PORTS else node] = value
         filtered, vbn, vmid = self.ring_inputs()
 
-        # Start the filtered lines at the bias's own levels. The balance point comes from a
-        # shunted deck, whose 1.6 to 2.0 mV drop across the low-pass the 16 kHz pole would
-        # hold through the whole run, while the lines' own leakage drops under 0.1 mV.
+        # Start the filtered lines at the bias's own levels, which the lines' own leakage moves
+        # by under 0.1 mV, because the 16 kHz pole would hold any start offset through the run.
         renamed[vbn] = renamed["vbn"]
         renamed[vmid] = renamed["vmid"]
         ic = " ".join(f"v({node})={value:.5f}" for node, value in renamed.items())
