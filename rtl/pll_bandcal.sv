@@ -51,6 +51,10 @@ module pll_bandcal (
   // A band spacing is 4.4 to 5.2 counts of the final window, so half is over 2.
   localparam int FINAL_TOLERANCE = 2;
 
+  // A short count one off at an end band is within the count's doubt, so the final window
+  // judges that band rather than a range change, which costs a range window and a search.
+  localparam int END_DOUBT = 1;
+
   // A zero count of a short window still leaves the ring up to 1.7 bands off at tt, so the
   // final window moves the band by its error at 4.8 counts a band (5/24 of a band a count),
   // rounded, rather than by one band.
@@ -228,7 +232,7 @@ module pll_bandcal (
                 if (range_code == 2'd3) begin
                   failed <= 1'b1;
                   phase <= IDLE;
-                end else if (range_direction == DOWN) begin
+                end else if (range_direction == DOWN || error_size <= END_DOUBT) begin
                   phase <= FINAL;
                   count_window <= 9'(FINAL_WINDOW);
                   band_pending <= 1'b1;
@@ -242,7 +246,7 @@ module pll_bandcal (
                 if (range_code == 2'd0) begin
                   failed <= 1'b1;
                   phase <= IDLE;
-                end else if (range_direction == UP) begin
+                end else if (range_direction == UP || error_size <= END_DOUBT) begin
                   phase <= FINAL;
                   count_window <= 9'(FINAL_WINDOW);
                   band_pending <= 1'b1;
