@@ -49,6 +49,8 @@ VCTRL_TRIES = 2
 VCTRL_TOLERANCE = 1e-4
 WHOLE_PRESET_END = 20e-9
 CORE = os.path.join(spice.ROOT, "top", "pll_core.sp")
+CORE_INSTANCE = "xcore"
+LOW_PASS_CELL = "bfilt"
 STEP_ALIGN = 0.2e-12
 
 # The cycles runs resolve a ripple of a few microvolts, so their tolerances are tightened.
@@ -333,6 +335,41 @@ def step_compare(workdir, result, entry, settled, transfer):
 
 # transistor core
 
+def core_shunts(netlist_text, core_text):
+    """A 1 GOhm resistor to ground on every node of the core but the bias low-pass's.
+
+    The low-pass's instance, its internal nodes and every core net that it connects to
+    (the 1 MOhm lines' both ends) get none, and neither do passive cells (the loop filter),
+    whose nodes are the core's nets.
+    """
+    core_text = re.sub(r"\n\s*\+", " ", core_text)
+    bodies = behave.subcircuits(core_text)
+    cells = behave.subcircuits(netlist_text)
+    if "pll_core" not in bodies:
+        raise LoopError("pll_core is not in the core's netlist")
+    instances, low_pass = [], None
+    for line in bodies["pll_core"].splitlines()[1:]:
+        fields = [field for field in line.split() if "=" not in field]
+        if not fields or fields[0][0].lower() != "x":
+            continue
+        cell = fields[-1].lower()
+        if cell == LOW_PASS_CELL:
+            low_pass = {node.lower() for node in fields[1:-1]}
+        elif cell not in cells:
+            raise LoopError(f"cell {cell} is not in the netlist")
+        elif re.search(r"^\s*n", cells[cell], re.IGNORECASE | re.MULTILINE):
+            instances.append((f"{CORE_INSTANCE}.{fields[0].lower()}", cell))
+    if low_pass is None:
+        raise LoopError(f"the core has no {LOW_PASS_CELL} instance")
+    if not instances:
+        raise LoopError("the core has no instance to shunt")
+    lines = ringsim.load_shunts(netlist_text, instances).splitlines()
+    for line in ringsim.load_shunts(core_text, ((CORE_INSTANCE, "pll_core"),)).splitlines():
+        if line.split()[1].split(".")[-1] not in low_pass:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, saved, data, options="",
               nodesets=None):
     """Every block as transistors, logic inputs from kit cells.
@@ -352,19 +389,19 @@ def core_deck(header, netlist, kit, codes, reference, shapes, ic, stop, step, sa
     lines += behave.tie_levels()
     for port, shape in shapes.items():
         lines += drive.wave(port, shape, vdd="vbench")
-    lines += [f"xcore vdd 0 ref_in clk_out {' '.join(nets)} phase_ok vctrl pll_core",
+    lines += [f"{CORE_INSTANCE} vdd 0 ref_in clk_out {' '.join(nets)} phase_ok vctrl pll_core",
               "xload clk_out 0 vbench pin_out BUFx16f_ASAP7_75t_L",
               "cpin clk_out 0 {20f*cscale}",
               "xok 0 vbench phase_ok phase_ok_out INVx1_ASAP7_75t_L",
               f".ic {' '.join(f'v({node})={value:.5f}' for node, value in ic.items())}"]
     if nodesets:
         lines += [f".nodeset {' '.join(f'v({node})={value:.7f}' for node, value in nodesets.items())}"]
-    # Keep the global shunt here, although it loads the low-pass's lines. Without it the
-    # operating point failed at ff, with explicit shunts on the load cells and the detector's
-    # outputs too, depending on vctrl by a millivolt. A run lasts 40 ns against the low-pass's
-    # 10 us and starts from the balance point's levels without the shunt, so its 1.6 nA moves
-    # the filtered lines by microvolts.
-    lines += [f".options rshunt=1e9 {options}", ".control", "set num_threads=1", "set wr_singlescale"]
+    # Shunt every node of the core but the low-pass's one by one. A global shunt would also
+    # load the devices' internal drain nodes on the filtered lines and drop about 2 mV across
+    # each 1 MOhm.
+    with open(netlist) as handle, open(CORE) as core:
+        lines.append(core_shunts(handle.read(), core.read()))
+    lines += [f".options {options}".rstrip(), ".control", "set num_threads=1", "set wr_singlescale"]
     if stop is None:
         lines += ["set filetype=ascii", "save all", "tran 0.1p 0.1p", f"write {data}"]
     else:
@@ -447,10 +484,10 @@ def cycles_prepare(workdir, header, netlist, kit, bench, params, entry):
     target = DIVIDE * FREF
     vctrl = entry["vctrl_lock_v"]
 
-    # At ss the operating point at the tightened tolerances failed even from the nodesets of
-    # the default-tolerance point (sign-off run, ss, seed 1). A run whose operating point
-    # fails is then repeated with that point held by .ic, and every later run starts so too,
-    # so that the runs that are compared start alike.
+    # At ss, and at ff with the nodes shunted one by one, the operating point at the tightened
+    # tolerances failed even from the nodesets of the default-tolerance point (seed 1). A run
+    # whose operating point fails is then repeated with that point held by .ic, and every
+    # later run starts so too, so that the runs that are compared start alike.
     state = {"pinned": False, "codes": codes, "kit": kit, "vdd": vdd}
 
     def tight_run(name, reference, shapes, stop, ic, operating):

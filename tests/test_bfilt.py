@@ -102,15 +102,13 @@ def test_low_pass_drops_reject_missing_levels():
 
 
 def test_decks_with_the_low_pass_have_no_global_shunt(tmp_path):
-    print("checking that no deck that carries the low-pass sets a global shunt, which would load its lines, "
-          "except the loop bench's core, whose runs are short against the low-pass")
+    print("checking that no deck that carries the low-pass sets a global shunt, which would load its lines")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(spice.netlist_text())
     codes = loop.level_codes(1, 25, 8, 16)
     core = loop.core_deck("h", str(netlist), "k", codes, "dc 0", {"pfd_en": "pwl(0 0 1 0)"}, {}, 1e-9, 1e-12,
                           ["v(vctrl)"], "d.txt")
-    assert re.search(r"^\.options rshunt", core, re.MULTILINE)
-    decks = {"ring bench": ringsim.DECK, "ring input": behave.AC_DECK, "bias loop": bias_loop.DECK}
+    decks = {"ring bench": ringsim.DECK, "ring input": behave.AC_DECK, "bias loop": bias_loop.DECK, "core": core}
     for name in ("bfilt_bypass.sp", "bfilt_pullup.sp", "ring_band.sp"):
         with open(os.path.join(spice.ROOT, "benches", "aid", name)) as handle:
             decks[name] = handle.read()
@@ -118,6 +116,36 @@ def test_decks_with_the_low_pass_have_no_global_shunt(tmp_path):
         print(f"  {name}")
         assert re.search(r"\bbfilt\b|pll_core", deck), name
         assert not re.search(r"^\s*\.options?\b.*\brshunt\b", deck, re.IGNORECASE | re.MULTILINE), name
+
+
+def test_core_shunts_skip_the_low_pass():
+    print("the core shunts every transistor cell's nodes and its own nets, none of the low-pass's")
+    with open(loop.CORE) as handle:
+        core = handle.read()
+    lines = loop.core_shunts(spice.netlist_text(), core).splitlines()
+    nodes = [line.split()[1] for line in lines]
+    print(f"  {len(nodes)} shunts")
+    assert len(set(nodes)) == len(nodes)
+    assert all(line.split()[2:] == ["0", "1e+09"] for line in lines)
+    for instance in ("xring", "xbias", "xcp", "xpfd", "xswallow", "xpresc", "xbuf"):
+        assert any(node.startswith(f"xcore.{instance}.") for node in nodes), instance
+    for net in ("up", "upb", "dn", "dnb", "cpout", "c2", "fdiv", "ck", "vbp"):
+        assert f"xcore.{net}" in nodes, net
+    assert not any(node.startswith(("xcore.xbfilt.", "xcore.xlpf.")) for node in nodes)
+    assert not any(node.split(".")[-1] in ("vbn", "vmid", "vbnf", "vmidf", "vctrl") for node in nodes)
+
+
+def test_core_shunts_reject_a_missing_cell_or_low_pass():
+    print("a core without the low-pass, or with an unknown cell, fails")
+    with open(loop.CORE) as handle:
+        core = handle.read()
+    text = spice.netlist_text()
+    with pytest.raises(loop.LoopError):
+        loop.core_shunts(text, core.replace(" bfilt\n", " other\n"))
+    with pytest.raises(loop.LoopError):
+        loop.core_shunts(text, core.replace("pll_core", "other_core"))
+    with pytest.raises(loop.LoopError):
+        loop.core_shunts(text.replace(".subckt swallow", ".subckt swallow2"), core)
 
 
 def test_load_shunts_known_cell():
