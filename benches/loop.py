@@ -484,10 +484,11 @@ def cycles_prepare(workdir, header, netlist, kit, bench, params, entry):
     target = DIVIDE * FREF
     vctrl = entry["vctrl_lock_v"]
 
-    # At ss, and at ff with the nodes shunted one by one, the operating point at the tightened
-    # tolerances failed even from the nodesets of the default-tolerance point (seed 1). A run
-    # whose operating point fails is then repeated with that point held by .ic, and every
-    # later run starts so too, so that the runs that are compared start alike.
+    # The operating point at the tightened tolerances can fail even from the nodesets of the
+    # default-tolerance point. It failed at ss with the global shunt, and at ff and at tt's
+    # second vctrl with the nodes shunted one by one (seed 1). A run whose operating point
+    # fails is then repeated with that point held by .ic, and every later run starts so too,
+    # so that the runs that are compared start alike.
     state = {"pinned": False, "codes": codes, "kit": kit, "vdd": vdd}
 
     def tight_run(name, reference, shapes, stop, ic, operating):
