@@ -347,8 +347,10 @@ def core_shunts(netlist_text, core_text):
     cells = behave.subcircuits(netlist_text)
     if "pll_core" not in bodies:
         raise LoopError("pll_core is not in the core's netlist")
-    instances, low_pass = [], None
-    for line in bodies["pll_core"].splitlines()[1:]:
+    instances, low_pass, nets = [], None, []
+    header, _, body = bodies["pll_core"].partition("\n")
+    ports = {port.lower() for port in header.split()}
+    for line in body.splitlines():
         fields = [field for field in line.split() if "=" not in field]
         if not fields or fields[0][0].lower() != "x":
             continue
@@ -359,6 +361,8 @@ def core_shunts(netlist_text, core_text):
             raise LoopError(f"cell {cell} is not in the netlist")
         elif re.search(r"^\s*n", cells[cell], re.IGNORECASE | re.MULTILINE):
             instances.append((f"{CORE_INSTANCE}.{fields[0].lower()}", cell))
+            # the nets between cells, which may carry no element of the core's own
+            nets += [node.lower() for node in fields[1:-1] if node.lower() not in ports and node != "0"]
     if low_pass is None:
         raise LoopError(f"the core has no {LOW_PASS_CELL} instance")
     if not instances:
@@ -367,6 +371,11 @@ def core_shunts(netlist_text, core_text):
     for line in ringsim.load_shunts(core_text, ((CORE_INSTANCE, "pll_core"),)).splitlines():
         if line.split()[1].split(".")[-1] not in low_pass:
             lines.append(line)
+    shunted = {line.split()[1] for line in lines}
+    for net in dict.fromkeys(nets):
+        node = f"{CORE_INSTANCE}.{net}"
+        if net not in low_pass and node not in shunted:
+            lines.append(f"Rshunt_{CORE_INSTANCE}_{net} {node} 0 {ringsim.LOAD_SHUNT_OHMS:g}")
     return "\n".join(lines)
 
 
