@@ -284,7 +284,11 @@ ngspice checks this itself every four cycles, pausing the transient with `stop w
 going on with `resume`, and 1.5 times the loop model's length bounds the run.
 
 The cycles run has every block as transistors for ten reference cycles, started at the
-settled state with vctrl where the transistor ring runs at N fref. A short run beside it
+settled state with vctrl where the transistor ring runs at N fref. Its decks carry no
+global shunt: every node of the core has its own 1 GOhm resistor except the bias
+low-pass's, so the filtered lines are not loaded. When the cycles runs' operating point at
+the tightened tolerances fails, the run is repeated with the default-tolerance point held
+by .ic, and the bench prints which start its runs took. A short run beside it
 moves the first compared reference edge 10 ps early and the second 10 ps late, and the
 filter charge after each edge must move the right way against the cycles run. The cycles
 run starts at the settling run's phase error, so its first error equals that figure, and
