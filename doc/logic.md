@@ -106,7 +106,11 @@ been synchronised back.
 
 The re-jump matters at the fast and slow corners, where a count of a 32-cycle window is
 worth 2.5 bands or more against about 1.7 at tt. A step past band 31 or below band 0 moves
-to the next range, as long as the search has not already moved the other way. The range
+to the next range, as long as the search has not already moved the other way and the
+count is more than one off. A count one off at an end band lies within the short window's
+doubt, so the final window judges that band instead, because a range change costs a range
+window and a new search (N = 14 at ff moved to range 0 and locked after 4026 ns, model
+bench, ff, seed 1, against 2810 ns with the end band kept). The range
 windows run while the tie settles, because a range decision tolerates 30 mV. The step and
 final windows wait until the filter has been tied to vmid for 80 cycles, which bring a
 60 mV offset within 5 mV of vmid, so the band is picked at vmid. The tie settles with
