@@ -1146,12 +1146,12 @@ class Budget:
             return [self.head(title, driven=True), *self.stage_lines(self.edge_circuits(levels), node), *extra,
                     *control]
 
-        # Sweep each stage's input down from vdd, then again finely around the crossing. Every
-        # stage inverts, and a sweep up from 0 V started on a false operating point at tt,
-        # with the tap's first inverter at its input plus 50 mV (seed 1).
+        # Sweep each stage's input, then again finely around the crossing, each from a guess of
+        # its output. Every stage inverts, and without the guess the sweep from 0 V started on
+        # a false operating point at tt, the tap's first inverter at its input plus 50 mV.
         for source, node, _ in stages:
-            span = (self.vdd, 0.0, -TRIP_STEP)
-            start = []
+            span = (0.0, self.vdd, TRIP_STEP)
+            start = [f".nodeset v({node})={self.vdd:.4f}"]
             for sweep_name in (f"edge_trip_{node}", f"edge_trip_fine_{node}"):
                 lines = [*stage_deck(f"Switching point of {node}", node, start),
                          f"dc {source_name(source)} {span[0]:.6f} {span[1]:.6f} {span[2]:g}",
@@ -1164,7 +1164,7 @@ class Budget:
                     raise NoiseError(f"{sweep_name}: {node} crosses {half:.3f} V {crossings.size} times in the "
                                      f"sweep of {source}")
                 levels[source] = float(crossings[0])
-                span = (levels[source] + 2 * TRIP_STEP, levels[source] - 2 * TRIP_STEP, -TRIP_STEP / FINE_STEPS)
+                span = (levels[source] - 2 * TRIP_STEP, levels[source] + 2 * TRIP_STEP, TRIP_STEP / FINE_STEPS)
                 start = [f".nodeset v({node})={half:.4f}"]
         print("switching points: " + ", ".join(f"{source} {level:.4f} V" for source, level in levels.items()),
               flush=True)
