@@ -1165,7 +1165,8 @@ class Budget:
                                      f"sweep of {source}")
                 levels[source] = float(crossings[0])
                 span = (levels[source] - 2 * TRIP_STEP, levels[source] + 2 * TRIP_STEP, TRIP_STEP / FINE_STEPS)
-                start = [f".nodeset v({node})={half:.4f}"]
+                guess = float(np.interp(span[0], columns["scale"], columns[f"v({node})"]))
+                start = [f".nodeset v({node})={guess:.4f}"]
         print("switching points: " + ", ".join(f"{source} {level:.4f} V" for source, level in levels.items()),
               flush=True)
 
