@@ -1140,20 +1140,23 @@ class Budget:
         control = [".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
                    "set wr_vecnames"]
 
+        # Leave the shunt out of the sweeps, because with it a sweep in 1 mV steps followed a
+        # false solution, the output at its input plus 50 mV (tt, buffer and tap stages).
+        sweep_control = [".options abstol=1e-10", *control[1:]]
+
         # Drive the levels hi and lo from kit inverters, because at tt the sweep of the
         # detector's yd stalled on a tie cell's gate.
-        def stage_deck(title, node, extra=()):
+        def stage_deck(title, node, extra=(), options=control):
             return [self.head(title, driven=True), *self.stage_lines(self.edge_circuits(levels), node), *extra,
-                    *control]
+                    *options]
 
         # Sweep each stage's input, then again finely around the crossing, each from a guess of
-        # its output. Every stage inverts, and without the guess the sweep from 0 V started on
-        # a false operating point at tt, the tap's first inverter at its input plus 50 mV.
+        # its output (every stage inverts).
         for source, node, _ in stages:
             span = (0.0, self.vdd, TRIP_STEP)
             start = [f".nodeset v({node})={self.vdd:.4f}"]
             for sweep_name in (f"edge_trip_{node}", f"edge_trip_fine_{node}"):
-                lines = [*stage_deck(f"Switching point of {node}", node, start),
+                lines = [*stage_deck(f"Switching point of {node}", node, start, sweep_control),
                          f"dc {source_name(source)} {span[0]:.6f} {span[1]:.6f} {span[2]:g}",
                          f"wrdata {sweep_name}.txt v({node})", "echo SIMULATION DONE", ".endc", ".end"]
                 self.run("edges", "\n".join(lines) + "\n", sweep_name)
