@@ -440,11 +440,14 @@ on a two-stack case, and by a fresh-clone CI run on an otherwise idle machine.
        0.4 V, seed 1, tt and ss). The option also loads the devices' internal drain nodes,
        four on each filtered line, so the drop came from the decks, not from gate current.
      - every deck with the low-pass ran the ring about 1 % slow
-     - No global shunt in the ring, divider, bypass, pull-up, bias-loop and noise decks
-       that carry the low-pass. The internal nodes of the prescaler and buffer, which float
-       at ff and at ss and -40 C, take their own 1 GOhm resistors.
+     - No global shunt in any deck that carries the low-pass (the ring, bypass, pull-up,
+       bias-loop and ring input decks, the noise budget's ring runs and the loop bench's
+       core). Nodes that need a shunt to solve take their own 1 GOhm resistors, none on the
+       low-pass or its lines.
      - The ring bench's balance line (drop and current of each line), ``make bypass`` at
-       tt, ss and ff, ring rows at tt, ss and ff, ``make ring-cold``.
+       tt, ss and ff, ring rows at tt, ss and ff, ``make ring-cold``, the unit test that no
+       deck with the low-pass sets a global shunt and that the core's and the budget's own
+       shunts leave the low-pass alone.
    * - 36
      - Six phases with w = 0.1, 1, 0.1, -0.1, -1, -0.1 and 1e-16 A^2/Hz on each stack at its
        own edge gave about 1e-50 with both stacks weighted together, against 8e-18 added in

@@ -25,6 +25,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The noise budget cancelled the ring stages' flicker.** It weighted each node's total held current, in which the pull-up stack (positive impulse sensitivity) and the pull-down stack (negative) cancel. Six phases with 1e-16 A^2/Hz on each stack gave 1e-50 against 8e-18 added in power. Each stack and the rest of each node are now held by sources of their own and added in power. The stage term at ss, N = 14 moves only from 0.976 to 0.978 ps (model bench, seed 1), because each stack's sensitivity changes sign within its own window and the loop removes the ring's noise where the flicker sits.
 - **Stages of the clock path were left out of the jitter estimate.** The ring's tap, the prescaler's TSPC stages and the detector's flip-flops were counted nowhere, and the buffer ran only at trim code 0 into a bare 20 fF. Each stage is now held alone at its own switching point, and the buffer runs at codes 256, 255 and 511 into a BUFx16f input and 20 fF. The buffer's worst code is 511 (0.17 ps at ss against 0.11 ps at code 256).
 - **A larger tap inverter broke lock_time at ss.** The tap's first inverter at 16 and 12 fins took its own term from 0.17 to 0.07 ps at ss, but its gates slowed the ring by 0.1 %, and the band search for N = 16 at ss then landed two bands short after the range change and stepped twice more, so the model locked after 3062 ns against 3000 (model bench, ss, seed 1). The tap stays at 4 and 3 fins, counted in the budget, with lock after 2846 ns. The search's window count stays this sensitive to where N fref falls between bands (lock_time_search_spread in the pending list).
+- **The edge stages' switching sweeps followed a false solution at tt.** With the decks' 1 GOhm shunt, a DC sweep of the tap's first inverter and of buffer stage 7 at code 255 in 1 mV steps gave the output at its input plus 50 mV over the whole sweep, so the budget held the stage 0.3 V off its switching point and stopped. The sweeps now run without the shunt, each from a guess of its output, and the held points keep it.
+- **The budget's ring runs and the loop bench's core kept the global shunt at first**, because their operating points failed without it (tt, N = 14, and ff, seed 1). Every node of those decks but the low-pass's now takes its own 1 GOhm resistor, generated from the netlist, and both solve at tt, ss and ff.
 - **The budget's kick check misread the ring.** At 100 steps a cycle the kicked run's edges wandered by up to 130 fs (ss, N = 18, twice the charge gave 2.85 times the step). The second check kick sat two nominal periods after the first and missed o1's fall by 7 ps at tt, where the ring ran 1.2 % fast. The runs now take 200 steps a cycle, and both check kicks sit on falls of o1.
 - **The bias low-pass settled after the drive phase at some draws.** Seed 1 settled in 185 ns, but over seeds 1 to 24 vmidf took up to 552 ns after boost falls at ss. The vbn follower holds vbn 20 to 45 mV high while boost is high, which lifts the bias's own vmid through vbp, and the vmid line then settles through the bias's 1.5 Iunit branch on 5 pF. The clamp also ended 38 mV above vmid at seed 15. Seeds 1 to 5 settle in time at tt, ss and ff (`make bias-seeds`), and the wider spread is open (bias_filter_settling in the pending list).
 - **A strong vmid pull-up overshot.** A follower strong enough for 50 uA near vmid overshot it by 37 mV at tt, which the bias's diode needs over 256 ns to pull back at ss. The follower was cut to 2 fins.
