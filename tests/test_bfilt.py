@@ -1,5 +1,6 @@
 """Tests of the ring's bias low-pass in the decks that carry it."""
 
+import inspect
 import os
 import re
 import sys
@@ -7,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from pll import behave, ringsim, spice
+from pll import behave, noise, ringsim, spice
 
 sys.path.insert(0, os.path.join(spice.ROOT, "benches"))
 sys.path.insert(0, os.path.join(spice.ROOT, "benches", "aid"))
@@ -109,6 +110,10 @@ def test_decks_with_the_low_pass_have_no_global_shunt(tmp_path):
     core = loop.core_deck("h", str(netlist), "k", codes, "dc 0", {"pfd_en": "pwl(0 0 1 0)"}, {}, 1e-9, 1e-12,
                           ["v(vctrl)"], "d.txt")
     decks = {"ring bench": ringsim.DECK, "ring input": behave.AC_DECK, "bias loop": bias_loop.DECK, "core": core}
+
+    # the noise budget's ring runs build their deck in code, which carries the low-pass
+    ring_runs = inspect.getsource(noise.Budget.ring_deck) + inspect.getsource(noise.Budget.ring_inputs)
+    assert "bfilt" in ring_runs and "rshunt" not in ring_runs
     for name in ("bfilt_bypass.sp", "bfilt_pullup.sp", "ring_band.sp"):
         with open(os.path.join(spice.ROOT, "benches", "aid", name)) as handle:
             decks[name] = handle.read()
