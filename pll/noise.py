@@ -1140,8 +1140,9 @@ class Budget:
         control = [".options rshunt=1e9 abstol=1e-10", ".control", "set num_threads=1", "set wr_singlescale",
                    "set wr_vecnames"]
 
-        # Leave the shunt out of the sweeps, because with it a sweep in 1 mV steps followed a
-        # false solution, the output at its input plus 50 mV (tt, buffer and tap stages).
+        # Leave the shunt out of the sweeps where they solve without it, because with it a sweep
+        # in 1 mV steps followed a false solution, the output at its input plus 50 mV (tt,
+        # buffer and tap stages).
         sweep_control = [".options abstol=1e-10", *control[1:]]
 
         # Drive the levels hi and lo from kit inverters, because at tt the sweep of the
@@ -1156,10 +1157,15 @@ class Budget:
             span = (0.0, self.vdd, TRIP_STEP)
             start = [f".nodeset v({node})={self.vdd:.4f}"]
             for sweep_name in (f"edge_trip_{node}", f"edge_trip_fine_{node}"):
-                lines = [*stage_deck(f"Switching point of {node}", node, start, sweep_control),
-                         f"dc {source_name(source)} {span[0]:.6f} {span[1]:.6f} {span[2]:g}",
-                         f"wrdata {sweep_name}.txt v({node})", "echo SIMULATION DONE", ".endc", ".end"]
-                self.run("edges", "\n".join(lines) + "\n", sweep_name)
+                analysis = [f"dc {source_name(source)} {span[0]:.6f} {span[1]:.6f} {span[2]:g}",
+                            f"wrdata {sweep_name}.txt v({node})", "echo SIMULATION DONE", ".endc", ".end"]
+                try:
+                    lines = [*stage_deck(f"Switching point of {node}", node, start, sweep_control), *analysis]
+                    self.run("edges", "\n".join(lines) + "\n", sweep_name)
+                except spice.SimError:
+                    # the detector's stages find no operating point without the shunt
+                    lines = [*stage_deck(f"Switching point of {node}", node, start), *analysis]
+                    self.run("edges", "\n".join(lines) + "\n", sweep_name)
                 columns = read_columns(self.path(f"{sweep_name}.txt"), [f"v({node})"])
                 crossings = np.concatenate([waves.crossings(columns["scale"], columns[f"v({node})"], half, rising)
                                             for rising in (True, False)])
