@@ -339,7 +339,7 @@ def cell_params(text, cell):
     return header_fields(match.group(1))[1]
 
 
-def node_shunts(lines, cells_text, skip, skip_cells=("bfilt",)):
+def node_shunts(lines, cells_text, skip, skip_cells=("bfilt",), noisy=True):
     """A 1 GOhm resistor to ground on every node of a deck's lines and of the cells they
     instantiate, one level down, but none on the nodes in skip or inside skip_cells.
 
@@ -362,7 +362,9 @@ def node_shunts(lines, cells_text, skip, skip_cells=("bfilt",)):
             nodes = fields[1:3]
         else:
             continue
-        top += [node.lower() for node in nodes if node.lower() not in top]
+        for node in nodes:
+            if node.lower() not in top:
+                top.append(node.lower())
     shunts = [f"Rshunt_{node} {node} 0 {ringsim.LOAD_SHUNT_OHMS:g}" for node in top
               if node not in skip and node not in ("0", "vdd", "vddr", "gnd")]
     for instance, cell in instances:
@@ -370,6 +372,8 @@ def node_shunts(lines, cells_text, skip, skip_cells=("bfilt",)):
             shunts += ringsim.load_shunts(cells_text, ((instance, cell),)).splitlines()
         except spice.SimError:
             continue
+    if not noisy:
+        shunts = [f"{line} noisy=0" for line in shunts]
     return shunts
 
 
@@ -956,7 +960,9 @@ class Budget:
                           f"Rs{index}{stack} s{index}{stack} 0 1e9 noisy=0"]
         lines += [f"Cs{node} {node} 0 {SHORT}" for node in ("sum", "vsn")]
         lines += [f"Cq{node} {node} 0 1e-18" for node in (vbn, vmid)]
-        # No global shunt here: through the 1 MOhm low-pass it drops millivolts on vbnf and vmidf.
+        # Shunt each node but the low-pass's, silently, because a held point at ff did not
+        # solve without (N = 18, seed 1). A global shunt would drop millivolts on vbnf and vmidf.
+        lines += node_shunts(lines, self.draw_text, {"vbn", "vmid", vbn, vmid}, noisy=False)
         lines += [ringsim.BALANCE, ".options abstol=1e-10 pivrel=PIVOT",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
         for phase in range(PHASES):

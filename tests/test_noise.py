@@ -478,3 +478,5 @@ N3 m x vss vss nmos_lvt
     shunts = noise.node_shunts(lines, cells, {"vbn", "vbnf"})
     assert [line.split()[1] for line in shunts] == ["o1", "vcs", "vctrl", "xr.n1"]
     assert all(line.split()[3] == "1e+09" for line in shunts)
+    print("a noise deck's shunts can be silent")
+    assert all(line.endswith(" noisy=0") for line in noise.node_shunts(lines, cells, {"vbn", "vbnf"}, noisy=False))
