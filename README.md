@@ -61,41 +61,40 @@ seed, which it prints.
 ## Results
 
 Every figure is from the schematic (no layout exists) with 0.15 fF of wire load on each
-local net, at mismatch seed 1, except the logic rows, which come from the logic bench
-around the real-number model with the typical parameter file, and the model rows, which
-come from the model fitted at each corner. The figures come from one `signoff run` of
-`signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit that
-records the gain calibration's versions and starts the ff runs at their running step (the
-sign-off run). It ended in SIGNOFF OPEN: spec OPEN with 28
-of the 36 rows met and every failing row on the pending list, goals OPEN, and faults 4 of 5
-caught (logic_lock_slip by logic_bench with 12 failures, logic_final_move with 2,
-pfd_lead_blind by phase_ok_far, lpf_r2_decade by peaking), with pump_msb_switch a listed
-miss (see Open items). Only these documents and the plots, redrawn from it, changed after
-the run.
+local net and twice that on every net of the detector and pump (document "Wire load of the
+detector and pump"), at mismatch seed 1, except the logic rows, which come from the logic
+bench around the real-number model with the typical parameter file, and the model rows,
+which come from the model fitted at each corner. The figures come from one `signoff run`
+of `signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit
+that shunts the ring noise runs node by node (the sign-off run), on a machine where nothing
+else ran. Its spec group ended OPEN with 28 of the 36 rows met and every failing row on the
+pending list, and goals OPEN. The planted faults were still running when these documents
+were written, so their count and the run's verdict line are not given here. Only these documents, the notes of the pending list and the
+plots, redrawn from it, changed after the run.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| ring_low (GHz) | at most 3.5 | 2.550 | 3.363 | 3.372 | ring bench |
-| ring_high (GHz) | at least 4.5 | 4.708 | 6.069 | 5.662 | ring bench |
-| band_overlap (of spacing) | at least 1/3 | 1.40 | 0.84 | 2.03 | ring bench |
-| divider_count (wrong periods) | 0 | 0 | 0 | 0 | divider bench, highest seed frequency 4.49, 3.57 and 5.43 GHz |
-| pump_offset (ps) | at most 20 | 9.4 | 9.9 | 9.7 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
-| gain_product (of design) | 0.707 to 1.414 | 1.19 | 0.88 | 0.78 | model bench, farthest from 1 of N = 14, 16, 18 |
-| bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 4.67 | | | model bench, N = 16 |
-| bandwidth_low (MHz) | at least 2.5 | 4.67 | 4.96 | 3.41 | model bench |
-| bandwidth_high (MHz) | at most 10 | 5.71 | 5.37 | 3.65 | model bench |
-| peaking (dB) | at most 3 | 1.71 | 1.54 | 2.73 | model bench |
-| lock_time (ns) | at most 3000 | 2446 | 2850 | 2890 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
-| jitter (ps) | at most 4, stretch 3 | 1.67 | 1.99 | 1.90 | model bench, noise budget (estimate), worst N = 14 |
-| lock_typical, lock (locked cycles) | at least 20 | 23 | 31 | 28 | loop bench, settling run (1027, 992 and 807 ns) |
-| static_phase_error (ps) | at most 20 | 2.68 | 7.49 | 1.17 | loop bench, settling run |
-| model_agreement (%) | at most 20 | 1.44 | 3.84 | 1.36 | loop bench, the model against the settling run, 50 ps step |
+| ring_low (GHz) | at most 3.5 | 2.584 | 3.401 | 3.410 | ring bench |
+| ring_high (GHz) | at least 4.5 | 4.744 | 6.086 | 5.703 | ring bench |
+| band_overlap (of spacing) | at least 1/3 | 1.38 | 0.82 | 2.02 | ring bench |
+| divider_count (wrong periods) | 0 | 0 | 0 | 0 | divider bench |
+| pump_offset (ps) | at most 20 | 11.1 | 10.1 | 7.9 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
+| gain_product (of design) | 0.707 to 1.414 | 1.11 | 0.78 | 0.86 | model bench, farthest from 1 of N = 14, 16, 18 |
+| bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 5.36 | | | model bench, N = 16 |
+| bandwidth_low (MHz) | at least 2.5 | 4.79 | 4.46 | 3.69 | model bench |
+| bandwidth_high (MHz) | at most 10 | 5.36 | 5.52 | 4.56 | model bench |
+| peaking (dB) | at most 3 | 1.68 | 1.58 | 2.59 | model bench |
+| lock_time (ns) | at most 3000 | 2546 | 2846 | 2986 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
+| jitter (ps) | at most 4, stretch 3 | 1.66 | 2.04 | 1.91 | model bench, noise budget (estimate), worst N = 14 |
+| lock_typical, lock (locked cycles) | at least 20 | 25 | 28 | 28 | loop bench, settling run (723, 1488 and 615 ns) |
+| static_phase_error (ps) | at most 20 | 0.27 | 7.08 | 0.48 | loop bench, settling run |
+| model_agreement (%) | at most 20 | 1.65 | 19.85 | 3.59 | loop bench, the model against the settling run, 50 ps step |
 | lock_count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, cycles run |
 | lock_correction (wrong signs) | 0 | 0 | 0 | 0 | loop bench, cycles run beside a run 10 ps early then late |
-| static_phase_error_cycles (ps) | at most 20 | 1.32 | 5.80 | 0.68 | loop bench, cycles run, started at the settling run's error |
-| drift over the ten cycles (ps, printed only) | | 8.00 | 3.64 | 3.58 | loop bench, cycles run |
-| ref_spur (dBc) | at most -35, stretch -40 | -85.8 (19.1 uV) | -90.3 (16.4 uV) | -88.4 (11.5 uV) | loop bench, cycles run, ripple in brackets |
-| power (mW) | at most 25 at tt | 8.79 | 10.29 | 13.10 | loop bench, cycles run, every analog block (the row bounds tt only) |
+| static_phase_error_cycles (ps) | at most 20 | 2.58 | 8.37 | 2.37 | loop bench, cycles run, started at the settling run's error |
+| drift over the ten cycles (ps, printed only) | | 4.47 | -1.91 | 3.54 | loop bench, cycles run |
+| ref_spur (dBc) | at most -35, stretch -40 | -84.3 (20.9 uV) | -94.9 (9.4 uV) | -84.9 (16.9 uV) | loop bench, cycles run, ripple in brackets |
+| power (mW) | at most 25 at tt | 8.94 | 10.44 | 13.26 | loop bench, cycles run, every analog block (the row bounds tt only) |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench, no corners |
 | logic_cases (cases) | at least 8 | 24 | | | logic bench, no corners |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test, no corners |
@@ -106,8 +105,12 @@ the run.
 The cycles run starts at the settling run's phase error, so static_phase_error_cycles
 begins at that figure, and the drift beside it is the largest change from it over the ten
 cycles. The gain codes that the block runs' charge-step calibration picks for N = 14, 16
-and 18 are 10, 10 and 12 at tt, 15 at every N at ss and 0, 1 and 1 at ff, so the code has
-no spare step at ss and none below at ff (pending row gain_code_spare).
+and 18 are 10, 11 and 11 at tt, 15 at every N at ss and 6, 1 and 1 at ff, so the code has
+no spare step at ss, and N = 17 takes code 0 at ff (pending row gain_code_spare).
+model_agreement at ss is 19.85 % against 20 %, the row's thinnest margin. It was 3.84 %
+before the ring's bank holds and the doubled wire load, and 14.55 % in a loop bench run of
+the same ring at the single load (ss, seed 1), so the model's step response at ss needs
+another look before the margin can be trusted (pending row model_agreement_ss).
 
 The rows that are not met, and the parts that are not built, are listed in
 `signoff/pending` with their reasons.
@@ -176,24 +179,25 @@ on for the plan's 40 ps a cycle.
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.26 | 1.63 | 1.19 |
-| of it, stage devices | 0.63 | 0.85 | 0.60 |
-| of it, reference branch at sum | 1.01 | 1.28 | 0.96 |
-| of it, mirror at vsn | 0.41 | 0.53 | 0.37 |
-| filter resistors | 0.83 | 0.93 | 0.99 |
-| bias lines (vbnf, vmidf) | 0.66 | 0.59 | 1.08 |
-| pump | 0.21 | 0.21 | 0.23 |
-| buffer, stage by stage | 0.07 | 0.11 | 0.05 |
-| reference path | 0.07 | 0.10 | 0.04 |
-| divider | 0.04 | 0.06 | 0.04 |
-| total, N = 14 | 1.67 | 1.99 | 1.90 |
-| total, N = 16 / 18 | 1.66 / 1.48 | 1.35 / 1.35 | 1.73 / 1.73 |
+| ring | 1.24 | 1.67 | 1.38 |
+| of it, stage devices (stacks added in power) | 0.65 | 0.84 | 0.74 |
+| of it, reference branch at sum | 0.98 | 1.33 | 1.05 |
+| of it, mirror at vsn | 0.39 | 0.56 | 0.49 |
+| ring's tap | 0.16 | 0.17 | 0.14 |
+| filter resistors | 0.85 | 0.87 | 1.06 |
+| bias lines (vbnf, vmidf) | 0.62 | 0.67 | 0.74 |
+| pump | 0.22 | 0.20 | 0.26 |
+| buffer, worst of trim codes 256, 255 and 511 | 0.12 | 0.17 | 0.08 |
+| reference path (detector inputs and flip-flops) | 0.15 | 0.21 | 0.10 |
+| divider (prescaler stages, pout, counter) | 0.07 | 0.09 | 0.05 |
+| total, N = 14 | 1.66 | 2.04 | 1.91 |
+| total, N = 16 / 18 | 1.59 / 1.59 | 1.36 / 1.35 | 1.74 / 1.71 |
 
-The free-running ring reads -89.7, -88.2 and -91.8 dBc/Hz at 1 MHz (N = 14). The row and
-its 3 ps stretch are met at every corner. N = 14 is the worst everywhere, and at ss it is
-the only N that locks on range 1. The budget took 517, 437 and 568 CPU s of the model bench
-at tt, ss and ff, because the ring is now measured at three bands. The record "Integrated
-jitter" holds the four attempts.
+The figures are those of the sign-off run's model bench (seed 1). N = 14 is the worst at
+every corner, and the row and its 3 ps stretch are met. The tap's first inverter (4 and 3
+fins) is the largest of the stages that the budget now counts one by one. At 16 and 12
+fins it gave 0.07 ps at ss, but it slowed the ring by 0.1 % and pushed lock_time at ss
+past its limit (see Open items). The record "Integrated jitter" holds the earlier attempts.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
@@ -254,24 +258,20 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
 | bias | the bias cell and the ring's bias low-pass from a supply ramped from 0 V with every node at zero, the ring's gate load on the filtered lines | start_ns, iunit_ua | a few s each |
-| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 387 / 398 / 531 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 339 / 327 / 414 |
+| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 142 / 160 / 207 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 130 / 128 / 165 |
 | fcount | the fast counter on a kit-inverter stand-in for the ring tap, loaded by the prescaler and the buffer's input, windows of 32 and 64 reference cycles at 4.7 GHz (5.5 GHz at ff), read after busy falls; a make target, outside the sign-off run | miscounts, counts, slow_ratio, power_mw | 1915 / 1714 / 1318 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 210 / 205 / 204 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 73 / 71 / 75 |
 | pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | about 80 each |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 625 / 720 / 920 |
-| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 1971 / 1939 / 2279 |
-| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 311 |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 580 / 590 / 754 |
+| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 730 / 1071 / 985 |
+| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 114 |
 
-The CPU times are those of the sign-off run (the benches' own `cpu_s` lines), which shared
-the machine with other simulations, one to four at a time. That load alone raised the CPU
-of unchanged runs by 40 to 60 % against the run before (the settling runs took 1542, 1472
-and 1651 CPU s against 1042, 959 and 1160, the noise budget 363, 325 and 397 against 244,
-190 and 251), so these figures are high. The ring bench at ff, whose runs now start at
-2 ps, fell from 554 to 531 CPU s under that load, against 237 to 387 at tt with no change.
-The five planted faults ran one after another for 1682 s of the run's wall time, and
-pump_msb_switch and lpf_r2_decade each run the model bench again at every corner (424 to
-718 CPU s a run). The record "CPU time of the whole CI run" holds the attempts to cut it.
+The CPU times are those of the sign-off run (the benches' own `cpu_s` lines), on a machine
+where nothing else ran. CPU time taken while other simulations share the machine is three
+to four times higher, so measure it in a fresh clone with nothing else running. The five
+planted faults ran one after another after the benches, and pump_msb_switch and
+lpf_r2_decade each run the model bench again at every corner.
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -357,8 +357,13 @@ The logic's reference watchdog takes a ring tap divided by 16 (tap_slow) so that
 while the divider is held and a reference absent from power-on sets err. Only the
 real-number model drives tap_slow. The fast counter cell gives it (below), but the core
 does not carry the counter yet (pending row tap_slow_output). The logic waits for the whole
-128-cycle drive phase before it counts, which put lock_time at 2850 and 2890 ns at ss and
-ff.
+128-cycle drive phase before it counts, which put lock_time at 2846 and 2986 ns at ss and
+ff. The search's window count follows where N fref falls between bands: a tap inverter
+0.1 % heavier sent N = 16 at ss two bands short after its range change and locked after
+3062 ns, and N = 14 at ff once moved to range 0 for a count one off at band 0 and locked
+after 4026 ns. A count one off at an end band now goes to the final window, but the window
+count still has no bound that holds over the ring's spread (pending row
+lock_time_search_spread).
 
 The fast counter (`cells/fcount.sp`, 317 devices) is a 12-bit ripple counter on the ring's
 tap. Two flip-flops retime the logic's enable to the tap, bit 0 is a TSPC stage that counts
@@ -387,19 +392,12 @@ bench), against 2.5 mW before it was sized for noise, and the analog blocks draw
 tt in the cycles run. The row bounds 25 mW at tt for the whole IP, and the plan gives the
 ring 6 to 10 mW, which ff passes.
 
-The sign-off run took 75 minutes on 8 cores, and `.ci/run` printed 269 CPU minutes of user
-time for itself and its children, against a limit of 180 and an aim of 120 CPU minutes and
-30 minutes (pending row ci_cpu_budget). Other simulations shared the machine during the
-run and raised the CPU of unchanged runs by 40 to 60 %, so the figure is high; the run
-before, on a quiet machine, printed 239. The benches take most of it, and the planted
-faults most of the rest, because two of them repeat the model bench at every corner. The
-record "CPU time of the whole CI run" holds six attempts: shorter ring runs and the split
-loop bench; longer steps in the settling run, which stall BSIM-CMG at every step over 4 ps
-that was tried (and over 2.5 ps at ff, where no source shape or tolerance helped); a
-settling run sized at 1.1 times the loop model's lock time; a settling run that stops once
-the lock rule holds, with two cycles runs in place of three; the noise budget at half its
-CPU; and the runs that stalled at ff started at the step that runs there, with shorter
-range and band 0 runs in the ring bench.
+The benches of the sign-off run took about 100 CPU minutes by their own `cpu_s` lines, on a
+machine where nothing else ran, against a limit of 180 for the whole run and an aim of 120.
+The planted faults, two of which run the model bench again at every corner, were still
+running when this was written, so the run's total is not read yet (pending row
+ci_cpu_budget). The model bench grew from 145 to 204 CPU s a corner to 580 to 754, because
+the noise budget now counts every clock-path stage and takes the ring at 200 steps a cycle.
 
 The whole transistor loop from the preset at tt (`make loop-whole`) was last run on the
 revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps step, locked
