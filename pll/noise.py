@@ -350,28 +350,19 @@ def node_shunts(lines, cells_text, skip, skip_cells=("bfilt",), noisy=True):
     top, instances = [], []
     for line in "\n".join(lines).splitlines():
         fields = [field for field in line.split() if "=" not in field]
-        if not fields or fields[0][0] in "*.+":
+        if not fields or fields[0][0].lower() not in "xvric":
             continue
-        kind = fields[0][0].lower()
-        if kind == "x":
-            nodes, cell = fields[1:-1], fields[-1].lower()
-            if cell not in skip_cells and cell in bodies \
-                    and re.search(r"^\s*[nNcCrR]", bodies[cell], re.MULTILINE):
-                instances.append((fields[0].lower(), cell))
-        elif kind in "vric":
-            nodes = fields[1:3]
-        else:
-            continue
-        for node in nodes:
+        cell = fields[-1].lower()
+        if fields[0][0] in "Xx" and cell not in skip_cells and cell in bodies \
+                and re.search(r"^\s*[nNcCrR]", bodies[cell], re.MULTILINE):
+            instances.append((fields[0].lower(), cell))
+        for node in element_nets(fields):
             if node.lower() not in top:
                 top.append(node.lower())
     shunts = [f"Rshunt_{node} {node} 0 {ringsim.LOAD_SHUNT_OHMS:g}" for node in top
               if node not in skip and node not in ("0", "vdd", "vddr", "gnd")]
     for instance, cell in instances:
-        try:
-            shunts += ringsim.load_shunts(cells_text, ((instance, cell),)).splitlines()
-        except spice.SimError:
-            continue
+        shunts += ringsim.load_shunts(cells_text, ((instance, cell),), allow_empty=True).splitlines()
     if not noisy:
         shunts = [f"{line} noisy=0" for line in shunts]
     return shunts

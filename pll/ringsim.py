@@ -172,8 +172,11 @@ def low_pass_drops(bias, resistance):
     return drops, currents
 
 
-def load_shunts(netlist_text, instances=LOAD_INSTANCES):
-    """A 1 GOhm resistor to ground on every internal node of the ring's load cells."""
+def load_shunts(netlist_text, instances=LOAD_INSTANCES, allow_empty=False):
+    """A 1 GOhm resistor to ground on every internal node of the listed instances' cells.
+
+    A cell with no internal node fails, unless allow_empty, where it adds nothing.
+    """
     bodies = behave.subcircuits(netlist_text)
     lines = []
     for instance, cell in instances:
@@ -190,7 +193,7 @@ def load_shunts(netlist_text, instances=LOAD_INSTANCES):
                 node = node.lower()
                 if node not in ports and node != "0" and node not in nodes:
                     nodes.append(node)
-        if not nodes:
+        if not nodes and not allow_empty:
             raise spice.SimError(f"cell {cell} has no internal node")
         lines += [f"Rshunt_{instance}_{node} {instance}.{node} 0 {LOAD_SHUNT_OHMS:g}" for node in nodes]
     return "\n".join(lines)
