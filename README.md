@@ -68,9 +68,12 @@ which come from the model fitted at each corner. The figures come from one `sign
 of `signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit
 that shunts the ring noise runs node by node (the sign-off run), on a machine where nothing
 else ran. Its spec group ended OPEN with 28 of the 36 rows met and every failing row on the
-pending list, and goals OPEN. The planted faults were still running when these documents
-were written, so their count and the run's verdict line are not given here. Only these documents, the notes of the pending list and the
-plots, redrawn from it, changed after the run.
+pending list, and goals OPEN. Every planted fault was caught (logic_lock_slip by
+logic_bench with 12 failures, logic_final_move with 2, pfd_lead_blind by phase_ok_far,
+lpf_r2_decade by peaking, pump_msb_switch by gain_product), so the pending row that listed
+pump_msb_switch as a miss was stale, and the run ended SIGNOFF FAIL on that row alone. The
+row was then removed. Only that row, these documents, the notes of the pending list and
+the plots, redrawn from the run, changed after it.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -271,7 +274,7 @@ The CPU times are those of the sign-off run (the benches' own `cpu_s` lines), on
 where nothing else ran. CPU time taken while other simulations share the machine is three
 to four times higher, so measure it in a fresh clone with nothing else running. The five
 planted faults ran one after another after the benches, and pump_msb_switch and
-lpf_r2_decade each run the model bench again at every corner.
+lpf_r2_decade each run the model bench again at every corner (2074 s of wall time in all).
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -392,12 +395,14 @@ bench), against 2.5 mW before it was sized for noise, and the analog blocks draw
 tt in the cycles run. The row bounds 25 mW at tt for the whole IP, and the plan gives the
 ring 6 to 10 mW, which ff passes.
 
-The benches of the sign-off run took about 100 CPU minutes by their own `cpu_s` lines, on a
-machine where nothing else ran, against a limit of 180 for the whole run and an aim of 120.
-The planted faults, two of which run the model bench again at every corner, were still
-running when this was written, so the run's total is not read yet (pending row
-ci_cpu_budget). The model bench grew from 145 to 204 CPU s a corner to 580 to 754, because
-the noise budget now counts every clock-path stage and takes the ring at 200 steps a cycle.
+The sign-off run took 53 minutes on 8 cores with nothing else running on the machine, and
+`.ci/run` printed 176.4 CPU minutes of user time for its children (0.005 s for the shell
+itself), against a limit of 180 and an aim of 120 CPU minutes and 30 minutes (pending row
+ci_cpu_budget). The benches took about 100 CPU minutes by their own `cpu_s` lines, and the
+five planted faults ran one after another for 2074 s of wall time, two of them repeating
+the model bench at every corner. The model bench grew from 145 to 204 CPU s a corner to
+580 to 754, because the noise budget now counts every clock-path stage and takes the ring
+at 200 steps a cycle. The record "CPU time of the whole CI run" holds the attempts.
 
 The whole transistor loop from the preset at tt (`make loop-whole`) was last run on the
 revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps step, locked
@@ -422,12 +427,11 @@ sign), because the upper bits change the lower bits' weights. This is open with 
 corrector bench (rows trim_step and duty).
 
 The planted circuit fault pump_msb_switch drives the pump's most significant gain switch
-from bit 2. The block runs' calibration picks codes around the slip (15 at tt in the fault
-run), so gain_product stayed at 1.38, 0.88 and 1.06 while bandwidth_typical moved to
-6.14 MHz at tt (fault run of the sign-off run, model bench, seed 1). It stays aimed at
-gain_product as a listed miss (pending row pll:faults:pump_msb_switch). The circuit fault
+from bit 2. With the bank holds, gain_product in the fault run reads 1.45, 0.78 and 1.98 at
+tt, ss and ff, so ff leaves its bounds (fault run of the sign-off run, model bench, seed 1),
+but the calibration still picks codes around the slip at ss. The circuit fault
 that moves a model row is lpf_r2_decade, R2 of the loop filter written a decade low, which
 the charge step cannot see because it charges the capacitors whatever R2 is. It put
-peaking at 17.6, 15.3 and 21.9 dB at tt, ss and ff (fault run of the sign-off run).
+peaking at 17.5, 15.8 and 21.5 dB at tt, ss and ff (fault run of the sign-off run).
 
 Everything else that is open stands in `signoff/pending`.

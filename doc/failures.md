@@ -110,6 +110,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The loop bench saw only the pump.** A command bench's netlist holds only the cells that its `cell` key names, so the loop bench lists every cell and the ring bench lists the ring, bias, prescaler and buffer.
 - **The model missed the settling run at ss by 25 %** once the quieted ring raised the product there from 0.75 to 0.88 (model_agreement, sign-off run of the merged design, ss, seed 1). The transistor detector and pump give 1.11 times the DC current per unit of phase error and settle 7.5 ps early, while the model took the DC current and no offset, so the faster transistor loop crossed zero a cycle sooner. The loop bench now measures the charge per unit of phase error and the zero-charge point in its cycles runs (the swung run against the ten cycles), and the step model takes both, which gives 3.8 % at ss and 2.1 % at tt on the same runs.
 - **The planted pump slip stopped moving gain_product.** With the quieted ring, tt takes code 10, ss code 15 and ff codes 0 and 1. The slip (the MSB switch driven by bit 2) changes nothing at code 15 and below 4, and at tt the calibration moves to code 15 around it, so gain_product stays at 1.38, 0.88 and 1.04 in the fault run while bandwidth_typical goes to 6.14 MHz at tt. The fault stays aimed at gain_product as a listed miss in the pending list, and a model-row fault that the calibration cannot absorb is still to be planted.
+- **The pump slip's pending row went stale.** With the bank holds the fault run's gain_product reads 1.98 at ff, so the fault is caught, and the sign-off run failed on its pending row as a miss that no longer missed. The row is removed.
 
 ## Gain calibration
 

@@ -365,3 +365,12 @@ machine). The stalls at ff are gone (attempt 6), so what remains is the settling
 points and the two planted circuit faults' model bench runs. Further cuts need a loop that
 settles faster (a calibrated gain at ss), a cheaper settling deck, or a circuit fault aimed
 at a bench without the noise budget.
+
+## Measurement on an idle machine
+
+A fresh-clone run of the quieted ring with nothing else on the machine took 67.6 CPU
+minutes and 19 minutes on 8 cores. After the noise budget began to count every clock-path
+stage, each stack of the ring and the buffer at three trim codes, with the ring at 200
+steps a cycle, the sign-off run took 176.4 CPU minutes and 53 minutes under the same
+conditions, of which the model bench took 580, 590 and 754 CPU s at tt, ss and ff. The
+limit holds by 3.6 CPU minutes, so the budget's stage runs are the next place to cut.
