@@ -62,6 +62,28 @@ module pll_bandcal (
   localparam int FINAL_ROUNDING = 24;
   localparam int FINAL_DENOMINATOR = 48;
 
+  // Quotient of the secant, truncated toward zero as by '/', with its size held at 32. A
+  // move of 32 bands or more clamps to the same end of the bank, and the six quotient bits
+  // take half the depth of a full 12 by 8 bit divide, which missed the reference period
+  // at the slow corner.
+  function automatic int secant_quotient(logic signed [11:0] numerator, logic signed [7:0] denominator);
+    logic [10:0] remainder;
+    logic [6:0]  divisor;
+    logic [5:0]  quotient;
+    remainder = numerator < 0 ? 11'(-numerator) : 11'(numerator);
+    divisor = denominator < 0 ? 7'(-denominator) : 7'(denominator);
+    quotient = '0;
+    if ({1'b0, remainder} >= {divisor, 5'd0})
+      quotient = 6'd32;
+    else
+      for (int bit_index = 4; bit_index >= 0; bit_index--)
+        if ({1'b0, remainder} >= ({5'd0, divisor} << bit_index)) begin
+          remainder = remainder - 11'({5'd0, divisor} << bit_index);
+          quotient[bit_index] = 1'b1;
+        end
+    return (numerator < 0) != (denominator < 0) ? -int'(quotient) : int'(quotient);
+  endfunction
+
   typedef enum logic [1:0] {IDLE, RANGE, STEP, FINAL} phase_t;
   typedef enum logic [1:0] {NONE, UP, DOWN} direction_t;
 
@@ -126,7 +148,7 @@ module pll_bandcal (
                   && error_size <= 63 && error_change <= 127 && error_change >= -127;
     secant_numerator = secant_fits ? 12'(-error * band_change) : 12'sd0;
     secant_denominator = secant_fits ? 8'(error_change) : 8'sd1;
-    secant_move = int'(secant_numerator / secant_denominator);
+    secant_move = secant_quotient(secant_numerator, secant_denominator);
     secant_band = int'(band) + secant_move;
     if (secant_band < 0)
       secant_band = 0;
