@@ -7,7 +7,7 @@ SEEDS ?= 1-5
 # WIRE_LOAD=1 runs the detector and pump at the single wire load, outside sign-off only.
 # Make passes it to the benches through the environment.
 
-.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic noise model-params preset outbuf pytest signoff test plots clean
+.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot noise model-params preset outbuf pytest signoff test plots clean
 
 all: lock
 
@@ -80,6 +80,14 @@ behavioural:
 # reset test, latch check and closed-loop cases around the model
 logic:
 	$(PYTHON) benches/logic.py
+
+# stock OpenROAD flow of pll_logic on ASAP7, with the slow, fast and typical corner timing
+flow:
+	$(PYTHON) benches/flow.py
+
+# plot of the flow's final layout, from build/flow
+layout-plot:
+	$$PYTHON_EXE doc/plot_layout.py
 
 noise:
 	$(PYTHON) benches/noise.py --corner $(CORNER)
