@@ -217,3 +217,65 @@ Two planted faults guard the bench. `logic_lock_slip` stops the lock detector's
 clean-cycle counter from restarting on a miss, and `logic_final_move` deletes the final
 window's band move, which leaves refine_up_2 one band from the nearest.
 
+
+## Layout flow
+
+`pll_logic` goes through the stock OpenROAD flow of the PDK (ORFS in `$FLOW_HOME`, platform
+asap7, LVT cells) by `flow/run.sh`, which the flow bench (`benches/flow.py`, `make flow`)
+runs. The script empties `build/flow/` and runs the flow there with `flow/config.mk` and
+`flow/constraints.sdc`, so nothing is written under `$FLOW_HOME`. Synthesis reads the
+SystemVerilog with slang, as the logic bench's synthesis check does, and maps it at the
+slow corner. Placement, clock tree and routing repair the slow and fast corners together,
+with 20 ps of setup and hold margin, and timing is repaired once more after the clock tree
+with the SDC sourced again, so the port delays count from the registers' mean clock
+arrival.
+
+The flow reports only the worst slack over its two corners, so the script then times each
+corner alone in OpenSTA, with that corner's Liberty, the routed netlist, the parasitics
+that the flow extracts (ASAP7 has one extraction corner) and the SDC. The bench reads the
+route's DRC report and metrics, the flow's final metrics and these corner reports, and it
+fails without printing a figure when the flow fails or a report is missing or cannot be
+read.
+
+| Clock or port | Constraint | Reason |
+|---|---|---|
+| clk_ref | 4000 ps | 250 MHz reference |
+| fdiv | 2200 ps | the ring's fastest band (6.09 GHz at ss) divided by N = 14 |
+| tap_slow | 2600 ps | the ring's tap at 6.1 GHz divided by 16 |
+| every delay | derate 1.05 late, 0.95 early | the specification's 5 % |
+| psel, penable, pwrite, paddr, pwdata, rst_n | input 1200 ps max, 100 ps min, on clk_ref | register port master and reset release |
+| prdata, pready, pslverr | output 1200 ps max, 0 min, on clk_ref | register port master |
+| cmp_out | input 1000 ps max, 0 min, on clk_ref | settles 1 ns after a rising cmp_clk |
+| phase_ok | input 0 on clk_ref, no hold check | taken by a synchroniser |
+| core controls, lock, err, status | output 1000 ps max, 0 min, on clk_ref | launched by the reference domain |
+| crossings of clk_ref with fdiv and tap_slow | max delay of the faster period, no hold check | only through pll_sync, the Gray edge count and the count taken after the synchronised done |
+
+Inputs are driven by BUFx2_ASAP7_75t_L and outputs carry 4 fF. lock, err and pfd_en also
+fall from the watchdog's fdiv and tap_slow flops, and those paths are bounded by the
+crossing constraints. No endpoint is left unconstrained (`check_setup` at every corner is
+empty).
+
+Power is given at the typical corner (TC Liberty, 0.70 V) with every input switching 0.1
+times a cycle of its clock and a duty of 0.5, carried through the logic by the timer.
+
+The figures below are from one run of the flow bench on this revision.
+
+| Figure (flow bench, routed layout) | Value |
+|---|---|
+| route violations | 0 |
+| setup slack, slow / fast (ns) | 0.231 / 0.904 |
+| hold slack, slow / fast (ns) | 0.040 / 0.019 |
+| power at typical (mW) | 0.226 |
+| cells (placed, with tap and tie cells, without fill) | 3725 |
+| cell area (um2) | 410.6 |
+| die (um) | 39.6 x 39.6 |
+| flow CPU (s) | 709 |
+
+The worst setup path at the slow corner runs from the frequency counter's count through
+the band search's arithmetic to the band register. The CPU time was taken on a machine
+that other simulations shared, and the detailed router takes about 8 of its 12 minutes. The flow's own `make lvs` fails as installed, so no LVS is claimed for the
+logic.
+
+![Routed logic, metals M1 to M7 and the die outline](logic_layout.png)
+
+`doc/plot_layout.py` draws the figure from the flow's final GDS (`make layout-plot`).
