@@ -269,7 +269,7 @@ The figures below are from one run of the flow bench on this revision.
 | cells (placed, with tap and tie cells, without fill) | 3725 |
 | cell area (um2) | 410.6 |
 | die (um) | 39.6 x 39.6 |
-| flow CPU (s) | 709 |
+| flow CPU (s) | 680 and 709 in two runs |
 
 The worst setup path at the slow corner runs from the frequency counter's count through
 the band search's arithmetic to the band register. The CPU time was taken on a machine
