@@ -49,6 +49,12 @@ HELD_SPREAD = 100
 # ff, N = 16 (seed 1, 8 kicks). 3e-2 ran both cases but left one point at ss, N = 14,
 # which 1e-1 ran.
 PIVOTS = (3e-2, 1e-1, 1e-2)
+# Every noise analysis solves its operating point again, and from the balance point's
+# nodesets each took about 1700 Newton iterations of gmin stepping (tt, N = 14). Each held
+# point is therefore solved once in a run of its own, and its noise run starts from that
+# solution, which took 5 to 10 iterations. A nodeset from another held point of the cycle
+# still needed gmin stepping.
+HELD_MARK = "HELD POINT"
 # Detector stages, each counted alone, with the side inputs that hold its edge enabled.
 # A flip-flop's evaluate stage falls with xu precharged high and its keeper's qu low.
 DETECTOR_NODES = ("refb", "refi", "fbb", "fbi", "yu", "qu", "yd", "qd")
@@ -69,7 +75,10 @@ TRIMS = {"trim256": 256, "trim255": 255, "trim511": 511}
 # the serializer's clock input, the root of its clock tree, and its wire
 PIN_CELL = "BUFx16f_ASAP7_75t_L"
 PIN_WIRE = 20e-15
-BUFFER_PERIODS = 3
+# Reading the buffer edges over 1 to 2.5 periods in place of 1 to 3.5 moved every stage's
+# slope by less than 0.2 % (tt and ss, N = 14 and 18, seed 1), because each period repeats
+# the last. The first period read up to 18 % off, so it is still left out.
+BUFFER_PERIODS = 2
 RING_PORTS = ("o1", "o2", "o3", "sum", "vsn")
 
 # ring frequency sensitivity by node
@@ -96,8 +105,10 @@ WIDE_SWEEP = (1e4, 1e12, 6)
 WHITE_AT = 1e9
 TRIP_STEP = 1e-3
 # The detector's evaluate stages gain over 100 against their keepers, so at tt a 1 mV sweep
-# put yu's held point at 0.13 V. A second sweep of 4 mV in 1 uV steps finds the point.
-FINE_STEPS = 1000
+# put yu's held point at 0.13 V. A second sweep of 4 mV finds the point. Its 1 uV steps
+# taken 40 at a time moved no stage's switching point by more than 0.005 uV, because the
+# stages gain 7 to 50 there (tt, seed 1), so it takes 40 uV steps.
+FINE_STEPS = 25
 SHORT = 1.0
 
 # The detector's reset overlap is not in the block results, so the pump noise takes the
@@ -286,6 +297,33 @@ def held_spread(white, name, limit=HELD_SPREAD):
         raise NoiseError(f"{name}: held point {int(np.argmax(white))} reads {spread:.3g} times the median "
                          f"white noise, so its operating point has not solved")
     return spread
+
+
+def held_points(log, count, mark=HELD_MARK):
+    """Node voltages of each operating point that a run printed with print all after an
+    echo of the mark and the point's index, internal device nodes and branches left out."""
+    parts = re.split(rf"^{re.escape(mark)} (\d+)\s*$", log, flags=re.MULTILINE)
+    points = {}
+    for index, text in zip(parts[1::2], parts[2::2]):
+        nodes = {}
+        for line in text.splitlines():
+            match = ringsim.NODE.match(line)
+            if match and "#" not in match.group(1):
+                nodes[match.group(1).lower()] = float(match.group(2))
+        points[int(index)] = nodes
+    if sorted(points) != list(range(count)):
+        raise NoiseError(f"held points {sorted(points)} printed, not 0 to {count - 1}")
+    empty = [index for index, nodes in points.items() if not nodes]
+    if empty:
+        raise NoiseError(f"held point {empty[0]} printed no node voltage")
+    return [points[index] for index in range(count)]
+
+
+def nodeset(nodes):
+    """A .nodeset line that starts an operating point at the given node voltages."""
+    if not nodes:
+        raise NoiseError("no node voltage to start from")
+    return ".nodeset " + " ".join(f"v({node})={value:.7g}" for node, value in nodes.items())
 
 
 def periodic(phases, values, at):
@@ -694,6 +732,7 @@ class Budget:
         self.params = params
         self.vdd = float(params["vdd"])
         self.cpu = {}
+        self.draws = {}
         self.entry = None
         self.sum_per_vctrl = None
         self.tag = ""
@@ -954,49 +993,62 @@ class Budget:
         # Shunt each node but the low-pass's, silently, because a held point at ff did not
         # solve without (N = 18, seed 1). A global shunt would drop millivolts on vbnf and vmidf.
         lines += node_shunts(lines, self.draw_text, {"vbn", "vmid", vbn, vmid}, noisy=False)
-        lines += [ringsim.BALANCE, ".options abstol=1e-10 pivrel=PIVOT",
-                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        body = lines + [".options abstol=1e-10 pivrel=PIVOT"]
+        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+        # solve each held point once, for the nodesets of its noise run
+        points = [*body, ringsim.BALANCE, *control]
         for phase in range(PHASES):
-            for holder, node, _ in holders:
-                lines.append(f"alter {holder} = {held[node][phase]:.5f}")
+            points += [f"alter {holder} = {held[node][phase]:.5f}" for holder, node, _ in holders]
+            points += ["op", f"echo {HELD_MARK} {phase}", "print all"]
+        points += ["echo SIMULATION DONE", ".endc", ".end"]
+
+        # stage noise at each held point
+        decks = []
+        for phase in range(PHASES):
+            deck = [f"alter {holder} = {held[node][phase]:.5f}" for holder, node, _ in holders]
             for index, node in enumerate(HOLD_NODES, 1):
                 for stack in STACKS:
-                    lines += [f"noise v(s{index}{stack}) vc {sweep(SWEEP)}", "setplot previous",
-                              f"wrdata {self.tag}stage_p{phase:02d}_{node}_{stack}.txt onoise_spectrum"]
+                    deck += [f"noise v(s{index}{stack}) vc {sweep(SWEEP)}", "setplot previous",
+                             f"wrdata {self.tag}stage_p{phase:02d}_{node}_{stack}.txt onoise_spectrum"]
+            decks.append(deck)
 
         # bias cell at vbn and vmid, reference branch at sum, mirror at vsn
         groups = {"bias_vbn": f"v({vbn})", "bias_vmid": f"v({vmid})", "bias_difference": f"v({vbn},{vmid})",
                   "sum": "v(sum)", "vsn": "v(vsn)"}
-        lines += [f"alter cs{node} = 1e-18" for node in ("sum", "vsn")]
+        decks[-1] += [f"alter cs{node} = 1e-18" for node in ("sum", "vsn")]
         for group, output in groups.items():
             if group == "sum":
-                lines += [f"alter cq{node} = {SHORT}" for node in (vbn, vmid)]
+                decks[-1] += [f"alter cq{node} = {SHORT}" for node in (vbn, vmid)]
             if group == "vsn":
-                lines.append(f"alter cssum = {SHORT}")
-            lines += [f"noise {output} vc {sweep(SWEEP)}", "setplot previous",
-                      f"wrdata {self.tag}group_{group}.txt onoise_spectrum"]
+                decks[-1].append(f"alter cssum = {SHORT}")
+            decks[-1] += [f"noise {output} vc {sweep(SWEEP)}", "setplot previous",
+                          f"wrdata {self.tag}group_{group}.txt onoise_spectrum"]
 
         # move sum with vctrl at DC, which checks the sum referral against the block run's Kvco
         vctrl = entry["vctrl_lock_v"]
         for tag, sign in (("low", -1), ("high", 1)):
-            lines += [f"alter vc = {vctrl + sign * OFFSET['vctrl']:.5f}", "op", f"let sum_{tag} = v(sum)",
-                      f"print sum_{tag}"]
-        lines += ["echo SIMULATION DONE", ".endc", ".end"]
-        deck = "\n".join(lines) + "\n"
+            decks[-1] += [f"alter vc = {vctrl + sign * OFFSET['vctrl']:.5f}", "op", f"let sum_{tag} = v(sum)",
+                          f"print sum_{tag}"]
 
         # run again at the next pivot threshold where a held point does not solve
         for attempt, pivot in enumerate(PIVOTS, 1):
+            def text(lines):
+                return "\n".join(lines).replace("pivrel=PIVOT", f"pivrel={pivot:g}") + "\n"
             try:
-                log = self.run("ring noise", deck.replace("pivrel=PIVOT", f"pivrel={pivot:g}"),
-                               self.tag + "ring_noise")
-                stages, control = self.ring_spectra(log, groups)
+                solved = held_points(self.run("ring noise", text(points), self.tag + "ring_held"), PHASES)
+                for phase, deck in enumerate(decks):
+                    log = self.run("ring noise", text([*body, nodeset(solved[phase]), *control, *deck,
+                                                       "echo SIMULATION DONE", ".endc", ".end"]),
+                                   f"{self.tag}ring_noise_p{phase:02d}")
+                stages, control_spectra = self.ring_spectra(log, groups)
                 break
             except (spice.SimError, NoiseError) as error:
                 if attempt == len(PIVOTS):
                     raise
                 print(f"ring noise at pivrel {pivot:g} failed ({error}), run again at pivrel "
                       f"{PIVOTS[attempt]:g}", flush=True)
-        return sample_times - reference, stages, control
+        return sample_times - reference, stages, control_spectra
 
     def ring_spectra(self, log, groups):
         """Stage noise at each held point and the control groups' noise of a ring noise run."""
@@ -1150,17 +1202,24 @@ class Budget:
 
         # Sweep each stage's input, then again finely around the crossing, each from a guess of
         # its output (every stage inverts).
+        # A stage whose coarse sweep needed the shunt takes it for its fine sweep, because the
+        # try without it failed again at every such stage (tt and ss, seed 1), and each failed
+        # try cost 3 to 5 CPU s of gmin and source stepping.
         for source, node, _ in stages:
             span = (0.0, self.vdd, TRIP_STEP)
             start = [f".nodeset v({node})={self.vdd:.4f}"]
+            shunted = False
             for sweep_name in (f"edge_trip_{node}", f"edge_trip_fine_{node}"):
                 analysis = [f"dc {source_name(source)} {span[0]:.6f} {span[1]:.6f} {span[2]:g}",
                             f"wrdata {sweep_name}.txt v({node})", "echo SIMULATION DONE", ".endc", ".end"]
                 try:
+                    if shunted:
+                        raise spice.SimError(f"{node} takes the shunt")
                     lines = [*stage_deck(f"Switching point of {node}", node, start, sweep_control), *analysis]
                     self.run("edges", "\n".join(lines) + "\n", sweep_name)
                 except spice.SimError:
                     # the detector's stages find no operating point without the shunt
+                    shunted = True
                     lines = [*stage_deck(f"Switching point of {node}", node, start), *analysis]
                     self.run("edges", "\n".join(lines) + "\n", sweep_name)
                 columns = read_columns(self.path(f"{sweep_name}.txt"), [f"v({node})"])
@@ -1189,6 +1248,12 @@ class Budget:
             spectra[node] = read_spectrum(self.path(f"edge_{node}.txt"))
         return spectra
 
+    def draw_count(self, cell):
+        """Threshold draws of one instance of a cell, counted once a budget."""
+        if cell not in self.draws:
+            self.draws[cell] = behave.draw_count(self.draw_text, [cell])
+        return self.draws[cell]
+
     def stage_lines(self, circuits, node):
         """One stage's lines of the edge circuits, each instance behind a sink for the threshold
         draws that the other stages' instances ahead of it make, so that its devices draw what
@@ -1199,7 +1264,7 @@ class Budget:
             instance = line.split()[0][0] in "Xx"
             if line not in picked:
                 if instance:
-                    pending += behave.draw_count(self.draw_text, [line.split()[-1].lower()])
+                    pending += self.draw_count(line.split()[-1].lower())
                 continue
             if instance and pending:
                 sink = f"edge_draws{len(lines)}"

@@ -362,6 +362,7 @@ def test_connected_lines_of_one_stage():
 def test_stage_lines_keep_the_draws_ahead():
     print("a stage held alone still draws after the other stages' devices ahead of it")
     budget = noise.Budget.__new__(noise.Budget)
+    budget.draws = {}
     budget.draw_text = (".subckt inva a y\n"
                         "N1 y a 0 0 nmos_lvt delvtrand={agauss(0,vtsigma,1)}\n"
                         "N2 y a vdd vdd pmos_lvt delvtrand={agauss(0,vtsigma,1)}\n"
@@ -372,6 +373,8 @@ def test_stage_lines_keep_the_draws_ahead():
     assert (source, stage) == (circuits[2], circuits[3])
     assert sink.count("agauss") == 2
     assert instance.split()[-1] == sink.split()[1]
+    print("the cell's draws are counted once and kept")
+    assert budget.draws == {"inva": 2}
 
 
 def test_copies_keep_the_cell_parameters():
@@ -480,3 +483,27 @@ N3 m x vss vss nmos_lvt
     assert all(line.split()[3] == "1e+09" for line in shunts)
     print("a noise deck's shunts can be silent")
     assert all(line.endswith(" noisy=0") for line in noise.node_shunts(lines, cells, {"vbn", "vbnf"}, noisy=False))
+
+
+def test_held_points_of_a_run():
+    print("reading the operating points that the held-point run printed")
+    with open(os.path.join(CASES, "ring_held_log.txt")) as handle:
+        log = handle.read()
+    points = noise.held_points(log, 2)
+    assert points[0]["o1"] == pytest.approx(0.25353) and points[1]["o1"] == pytest.approx(0.02073)
+    assert points[0]["xr.a1"] != points[1]["xr.a1"]
+    print("branch currents and internal device nodes are left out")
+    assert not any("#" in node for point in points for node in point)
+    print("the nodeset starts every node of a point at its voltage")
+    line = noise.nodeset(points[1])
+    assert line.startswith(".nodeset ") and "v(o1)=0.02073" in line and line.count("v(") == len(points[1])
+    print("a point left out, a point that printed nothing and a garbled log fail")
+    with pytest.raises(noise.NoiseError):
+        noise.held_points(log, 3)
+    with pytest.raises(noise.NoiseError):
+        noise.held_points(log.replace("HELD POINT 0", "HELD POINT 2"), 2)
+    with open(os.path.join(CASES, "ring_held_garbled.txt")) as handle:
+        with pytest.raises(noise.NoiseError):
+            noise.held_points(handle.read(), 2)
+    with pytest.raises(noise.NoiseError):
+        noise.nodeset({})
