@@ -1,16 +1,11 @@
 """Divider bench step table tests"""
 
-import importlib.util
-import os
-
 import pytest
 
+from benchload import load_bench
 from pll import divmeas, divsim
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = importlib.util.spec_from_file_location("divider_bench", os.path.join(ROOT, "benches", "divider.py"))
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
+bench = load_bench("divider")
 
 
 def test_first_steps_by_corner_and_case():

@@ -5,6 +5,7 @@ import os
 import numpy as np
 import pytest
 
+from benchload import load_bench
 from pll import divmeas
 from pll.divmeas import DividerError
 
@@ -202,12 +203,7 @@ def test_fastest_codes_refuse_empty():
 
 # seed table search
 def seed_table_module():
-    import importlib.util
-    path = os.path.join(os.path.dirname(CASES), "..", "benches", "seed_table.py")
-    spec = importlib.util.spec_from_file_location("seed_table", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("seed_table")
 
 
 class FakeRing:

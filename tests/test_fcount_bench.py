@@ -1,18 +1,13 @@
 """Fast counter bench measurement tests, on waveforms of an ideal counter"""
 
-import importlib.util
-import os
-
 import numpy as np
 import pytest
 
+from benchload import load_bench
 from pll import countmeas, waves
 
 VDD = 0.7
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = importlib.util.spec_from_file_location("fcount_bench", os.path.join(ROOT, "benches", "fcount.py"))
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
+bench = load_bench("fcount")
 
 WINDOWS = (2, 3)
 FREQUENCY = 4.7e9

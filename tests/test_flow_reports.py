@@ -1,27 +1,12 @@
 """Tests of the flow bench's report parsing"""
 
-import importlib.util
 import os
 
 import pytest
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "flow.py")
+from benchload import CASES, load_bench, read_case
 
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("flow_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def read_case(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
-
-
-flow = load_bench()
+flow = load_bench("flow")
 
 
 def swap_groups(text):

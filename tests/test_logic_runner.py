@@ -1,27 +1,10 @@
 """Tests of the logic bench's parsing"""
 
-import importlib.util
-import os
-
 import pytest
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "logic.py")
+from benchload import load_bench, read_case
 
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("logic_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def read_case(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
-
-
-logic = load_bench()
+logic = load_bench("logic")
 
 
 # reset test output

@@ -1,27 +1,19 @@
 """Tests of the pump bench measurements."""
 
-import importlib.util
 import math
 import os
 
 import pytest
 
+from benchload import load_bench
 from pll import pumpmeas, spice
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "pump.py")
 
 
 def linear_points(offset_charge, up, down, skews=(0.0, 40e-12, -40e-12)):
     """Cycles of a pump whose UP slope is up and DN slope down, with charge offset_charge at zero skew."""
     return [(skew, offset_charge + (up * skew if skew > 0 else down * skew)) for skew in skews]
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("pump_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def read_case(name):
@@ -97,7 +89,7 @@ def test_worst_keeps_sign_in_both_orders():
 
 def test_bench_reads_a_log():
     print("pump bench log with known offsets of +5, -4 and 0 ps")
-    bench = load_bench()
+    bench = load_bench("pump")
     results = bench.evaluate(read_case("pump_log.txt"), 7)
     offsets = [case["offset"] for case in results]
     assert offsets == pytest.approx([5e-12, -4e-12, 0.0], abs=1e-15)
@@ -108,6 +100,6 @@ def test_bench_reads_a_log():
 
 def test_bench_rejects_a_garbled_log():
     print("pump bench log with a measure missing and a value garbled")
-    bench = load_bench()
+    bench = load_bench("pump")
     with pytest.raises(spice.SimError):
         bench.evaluate(read_case("pump_log_garbled.txt"), 7)

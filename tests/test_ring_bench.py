@@ -1,16 +1,11 @@
 """Ring bench schedule tests"""
 
-import importlib.util
-import os
-
 import pytest
 
+from benchload import load_bench
 from pll import ringmeas, ringsim, spice
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = importlib.util.spec_from_file_location("ring_bench", os.path.join(ROOT, "benches", "ring.py"))
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
+bench = load_bench("ring")
 
 # t_last in s of range 1 and range 0 at band 16, and of band 16 and band 0 (vctrl 0.30 V) of
 # the chosen range, in the sign-off run at seed 1
