@@ -382,10 +382,13 @@ open with it.
      - The settling run ends once the lock rule holds, the cycles runs are two, side by side
        with the settling run. Runs that stalled at ff start at the step that runs there
        (ring runs at 2 ps, the cycles runs at 2 ps, the divider's 3.3 GHz cases at 100 steps
-       a cycle), and the ring's range and band 0 runs stop from the runs before them. Still
-       over the limit.
+       a cycle), and the ring's range and band 0 runs stop from the runs before them. The
+       noise budget solves each held point of the ring once and sweeps its switching points
+       in 40 uV steps, because the two circuit faults run the model bench again at every
+       corner. The logic flow (about 12 CPU minutes, twice with its layout fault) fits in
+       what that saved.
      - The CI run's own CPU time (printed by .ci/run), the record "CPU time of the whole CI
-       run", attempts 4 to 6.
+       run", attempts 4 to 7.
    * - 28
      - At ss every N needs the top gain code.
      - gain_product margin

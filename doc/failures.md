@@ -141,3 +141,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **The noise budget's held-point runs were silently wrong** when an operating point did not solve (one point at 4e8 times the median, 1078 ps of jitter with no error). Any point over 100 times the node's median in power now fails, and the run repeats at other pivot thresholds.
 - **Edge stages split into their own decks drew the first stage's offsets.** A draw sink goes ahead of each instance.
 - **"Trouble with node ref_in" at ff is not at ref_in.** The settling deck at ff stops at the same time with the reference lines moved, at another node, because the node that ngspice names follows the deck's order. No source shape or tolerance ran the deck at 4 ps.
+
+## Logic flow
+
+- **The band search's secant divide missed the reference period at the slow corner** (-0.49 ns, OpenROAD flow, slow Liberty with the 5 % derate, and repair stalled at -0.53 ns). The full 12 by 8 bit divide set the longest path. The quotient now has six bits and is held at 32, because a larger move clamps to the same end of the bank. An Icarus test compares it with the full divide over every numerator and divisor, and the slow setup slack is now positive.
+- **The detailed router takes most of the flow's CPU.** Its first pass leaves 579 to 679 violations on the 40 um block (M2 end-of-line keep-outs), and it takes about 8 of the flow's 12 CPU minutes. Utilisations of 45 %, 55 % and 30 % all routed clean, and 55 % took more router CPU (882 against 709 CPU s for the whole bench). A global-route layer adjustment of 0.5 gave 572 violations at the first pass and no saving.
+- **The first layout plot was white**, because the flow's GDS carries layer 235/0 over the whole die. The plot draws the die outline on a layer of its own and leaves that layer out.

@@ -352,6 +352,37 @@ on the ring bench at tt, the ring bench at ff took 4 % less, which agrees with t
 27, static_phase_error_cycles 0.22 to 0.68 ps and ref_spur -94.2 to -88.4 dBc, because the
 block runs' ring fit now comes from runs at one step.
 
+## Attempt 7: the noise budget's held points, sweeps and buffer runs
+
+The model bench was profiled deck by deck at tt (schematic, seed 1). Every noise analysis
+of the ring's held points solved its operating point again with about 1700 Newton
+iterations of gmin stepping, which made the ring noise 105 CPU s. The fine switching
+sweeps of 4000 points took 59 CPU s, and each try without the shunt that failed cost 3 to
+5 CPU s. The buffer edge runs took 13 CPU s a divide, and counting the threshold draws
+again for every stage deck took 26 CPU s of Python.
+
+| Lever | Result | Kept |
+|---|---|---|
+| each held point solved once, its noise run started from it by a nodeset | 5 to 10 iterations a point, the same spectra within 5e-4 | yes |
+| one nodeset from the first held point for all six | four of six points still took gmin stepping | no |
+| fine sweep in 40 uV steps | switching points within 0.005 uV | yes |
+| buffer edges over 1 to 2.5 periods | slopes within 0.2 % (tt and ss, N = 14 and 18) | yes |
+| buffer edges over the first period | slopes up to 18 % off | no |
+| buffer run at a 1 ps step | slopes 7 % off, no less CPU | no |
+| fine sweep with the shunt where the coarse sweep needed it | the same switching points | yes |
+| draw counts kept per cell | the same decks | yes |
+
+The model bench took 580.0, 737.1 and 774.6 CPU s at tt, ss and ff before and 440.3,
+426.3 and 520.2 after (schematic, seed 1, with one to three other simulations on the
+machine, so both columns are inflated). The parts changed took 294, 326 and 358 CPU s
+before and 100, 96 and 128 after. jitter_ps stayed 1.6660, 2.0406 and 1.9159 ps, and the
+bandwidth, peaking, gain product and lock time did not move. The ring's impulse
+sensitivity runs (165 to 200 CPU s a corner) were not changed, and are now the largest
+part of the budget.
+
+The logic flow was added in the same version. It takes about 12 CPU minutes, and its
+planted fault runs it again.
+
 ## Why the row stays open
 
 The preset now holds vctrl within a few millivolts of vmid, so most of a settling run is
