@@ -385,8 +385,8 @@ open with it.
        a cycle), and the ring's range and band 0 runs stop from the runs before them. The
        noise budget solves each held point of the ring once and sweeps its switching points
        in 40 uV steps, because the two circuit faults run the model bench again at every
-       corner. The logic flow (about 12 CPU minutes, twice with its layout fault) fits in
-       what that saved.
+       corner. With the logic flow and its layout fault (about 23 CPU minutes) the CI run
+       took 171.3 CPU minutes.
      - The CI run's own CPU time (printed by .ci/run), the record "CPU time of the whole CI
        run", attempts 4 to 7.
    * - 28

@@ -60,20 +60,20 @@ seed, which it prints.
 
 ## Results
 
-Every figure is from the schematic (no layout exists) with 0.15 fF of wire load on each
+Every analog figure is from the schematic (no analog layout exists) with 0.15 fF of wire load on each
 local net and twice that on every net of the detector and pump (document "Wire load of the
 detector and pump"), at mismatch seed 1, except the logic rows, which come from the logic
-bench around the real-number model with the typical parameter file, and the model rows,
-which come from the model fitted at each corner. The figures come from one `signoff run`
-of `signoff/pll.toml`, run by `.ci/run` in a fresh clone with an empty HOME at the commit
-that shunts the ring noise runs node by node (the sign-off run), on a machine where nothing
-else ran. Its spec group ended OPEN with 28 of the 36 rows met and every failing row on the
-pending list, and goals OPEN. Every planted fault was caught (logic_lock_slip by
-logic_bench with 12 failures, logic_final_move with 2, pfd_lead_blind by phase_ok_far,
-lpf_r2_decade by peaking, pump_msb_switch by gain_product), so the pending row that listed
-pump_msb_switch as a miss was stale, and the run ended SIGNOFF FAIL on that row alone. The
-row was then removed. Only that row, these documents, the notes of the pending list and
-the plots, redrawn from the run, changed after it.
+bench around the real-number model with the typical parameter file, the flow rows, which
+come from the routed logic, and the model rows, which come from the model fitted at each
+corner. The figures come from one `signoff run` of `signoff/pll.toml`, run by `.ci/run` in
+a fresh clone with an empty HOME at the commit that adds the logic's flow (the sign-off
+run), on a machine where nothing else ran. Its spec group ended OPEN with 33 of the 36 rows
+met, the three failing rows (the duty corrector's) on the pending list, and the goal
+ip_power_mw met. Every planted fault was caught
+(logic_lock_slip by logic_bench with 12 failures, logic_final_move with 1, pfd_lead_blind
+by phase_ok_far, lpf_r2_decade by peaking, pump_msb_switch by gain_product and
+flow_tap_period_ns by flow_setup_slow), and the run ended SIGNOFF OPEN. Only these
+documents and the unit tests' loading of the bench scripts changed after it.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -104,6 +104,11 @@ the plots, redrawn from the run, changed after it.
 | bias_start_time (ns, own row) | at most 200 | 87 | 127 | 53 | start-up deck, with the bias low-pass and the ring's inputs |
 | bias_start_current (uA, own row) | at least 5 | 10.9 | 8.45 | 14.3 | start-up deck |
 | phase_ok_far, phase_ok_near (own rows) | 0 wrong flags | 0, 0 | 0, 0 | 0, 0 | detector bench |
+| flow_route (violations) | 0 | 0 | | | flow bench, routed logic, no corners |
+| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 0.231, 0.040 | | | flow bench, slow Liberty alone, 5 % derate |
+| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 0.904, 0.019 | | | flow bench, fast Liberty alone, 5 % derate |
+| logic_power (mW, stretch) | | 0.226 | | | flow bench, typical Liberty, every input switching 0.1 a cycle |
+| ip_power_mw (mW, goal) | at most 25 | 9.17 | | | power at tt plus logic_power |
 
 The cycles run starts at the settling run's phase error, so static_phase_error_cycles
 begins at that figure, and the drift beside it is the largest change from it over the ten
@@ -126,7 +131,7 @@ The rows that are not met, and the parts that are not built, are listed in
 The logic bench (`benches/logic.py`) runs the Icarus reset test on `pll_logic`, which
 counts every output bit that is unknown after reset with every input at a defined level and
 then powers the logic on with only tap_slow running, where err must end high; a Yosys
-synthesis of `pll_logic` that must infer no latch (2895 cells, 0 latches); and the
+synthesis of `pll_logic` that must infer no latch (2750 cells, 0 latches); and the
 closed-loop cases of `benches/logic/cases_tb.sv`, in which `pll_top` runs around the
 real-number model with the typical parameter file. Each case checks its own outcome and
 the model's assertions, and a case that fails stays in the count as a listed miss.
@@ -150,7 +155,28 @@ the model's assertions, and a case that fails stays in the count as a listed mis
 Two planted faults guard the bench. `logic_lock_slip` stops the lock detector's
 clean-cycle counter from restarting on a miss, so the slip case locks. `logic_final_move`
 deletes the final window's band move, so refine_up_2 ends a band from the nearest. In the
-sign-off run the bench reported 12 failures with the first and 2 with the second.
+sign-off run the bench reported 12 failures with the first and 1 with the second.
+
+## Logic layout
+
+The logic is the design's one layout. `flow/run.sh` takes `pll_logic` through the stock
+OpenROAD flow of the PDK (ORFS, platform asap7, LVT cells) in `build/flow/`, and then times
+the routed netlist at the slow, fast and typical corners one at a time in OpenSTA, because
+the flow reports only the worst of its corners. The constraints (`flow/constraints.sdc`, in
+ps) declare the reference at 4000 ps, fdiv at 2200 ps and tap_slow at 2600 ps (the ring's
+fastest band divided by 14 and by 16), carry the 5 % derate on every delay, bound each
+clock crossing by the faster clock's period without a hold check, and time the register
+port, the core's controls and rst_n's release against the reference. The document "Logic
+and real-number model" lists them with their reasons.
+
+In the sign-off run the routed logic has 3725 cells (410.6 um2 of cells on a die of 39.6 by
+39.6 um), no routing violation, setup slacks of 0.231 and 0.904 ns and hold slacks of 0.040
+and 0.019 ns at the slow and fast corners, and draws 0.226 mW at the typical corner with
+every input switching 0.1 times a cycle of its clock. The planted fault flow_tap_period_ns
+writes tap_slow's period in ns, and its run gave a slow setup slack of -0.229 ns. The
+flow's own `make lvs` fails as installed, so no LVS is claimed for the logic.
+
+![Routed logic, metals M1 to M7 and the die outline](doc/logic_layout.png)
 
 ## Noise budget
 
@@ -207,7 +233,8 @@ past its limit (see Open items). The record "Integrated jitter" holds the earlie
 ## Tools
 
 You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog and Yosys
-for the logic bench, Python 3.11 with NumPy, pytest and matplotlib, and `signoff`, the
+for the logic bench, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` and OpenSTA
+for the logic flow, the KLayout Python module for the layout plot, Python 3.11 with NumPy, pytest and matplotlib, and `signoff`, the
 project's sign-off command (`signoff help`). `make`, `make test` and `make plots` install
 NumPy, pytest and matplotlib with pip when Python cannot import them.
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -227,7 +254,8 @@ transistor loop from the preset at tt (about 2.4 CPU hours, see Open items), `ma
 calibration seed table `pll/seeds.py` from the typical ring, `make filter` prints the loop
 filter, and `make behavioural` runs the behavioural loop that sized the filter.
 `make logic` runs the logic bench (the Icarus reset test, the Yosys latch check and the
-closed-loop cases around the model), `make noise CORNER=ss` the noise budget alone,
+closed-loop cases around the model), `make flow` the logic's flow and its corner timing,
+`make layout-plot` redraws `doc/logic_layout.png` from the flow's GDS, `make noise CORNER=ss` the noise budget alone,
 `make preset` the power-on preset of the filter, `make bias-loop` the loop gain of the
 bias's reference loop with the bypass closed and open, `make bias-seeds CORNER=ss` the
 start-up deck over seeds 1 to 5 (or `SEEDS=1-24`), failing when a filtered line settles
@@ -253,6 +281,7 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 | `model/` | The real-number model of the core, its assertions and its testbenches |
 | `pll/` | Simulation helpers, measurements, the loop filter script, the linear loop model, the gain calibration, the behavioural ring and divider of the settling run, the model's parameters and the noise budget |
 | `tests/` | Unit tests, their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `flow/` | The logic's OpenROAD flow: the script, the flow settings, the constraints and the timing of each corner |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design failures, attempts and plots |
 
@@ -261,20 +290,22 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
 | bias | the bias cell and the ring's bias low-pass from a supply ramped from 0 V with every node at zero, the ring's gate load on the filtered lines | start_ns, iunit_ua | a few s each |
-| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 142 / 160 / 207 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 130 / 128 / 165 |
+| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 157 / 173 / 235 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 146 / 144 / 187 |
 | fcount | the fast counter on a kit-inverter stand-in for the ring tap, loaded by the prescaler and the buffer's input, windows of 32 and 64 reference cycles at 4.7 GHz (5.5 GHz at ff), read after busy falls; a make target, outside the sign-off run | miscounts, counts, slow_ratio, power_mw | 1915 / 1714 / 1318 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 73 / 71 / 75 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 77 / 77 / 98 |
 | pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | about 80 each |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 580 / 590 / 754 |
-| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 730 / 1071 / 985 |
-| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 114 |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 401 / 429 / 525 |
+| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 756 / 1065 / 1006 |
+| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 113 |
+| flow | the stock OpenROAD flow on pll_logic (ASAP7 LVT), then OpenSTA at the slow, fast and typical corners on the routed netlist and its parasitics, no corners | route_violations, setup_slack_*_ns, hold_slack_*_ns, power_mw, cell_count, area_um2, flow_cpu_s | 690 |
 
 The CPU times are those of the sign-off run (the benches' own `cpu_s` lines), on a machine
 where nothing else ran. CPU time taken while other simulations share the machine is three
-to four times higher, so measure it in a fresh clone with nothing else running. The five
-planted faults ran one after another after the benches, and pump_msb_switch and
-lpf_r2_decade each run the model bench again at every corner (2074 s of wall time in all).
+to four times higher, so measure it in a fresh clone with nothing else running. The six
+planted faults ran side by side after the benches, for 1477 s of wall time. pump_msb_switch
+and lpf_r2_decade each run the model bench again at every corner, and flow_tap_period_ns
+runs the flow again (672 CPU s).
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -395,14 +426,17 @@ bench), against 2.5 mW before it was sized for noise, and the analog blocks draw
 tt in the cycles run. The row bounds 25 mW at tt for the whole IP, and the plan gives the
 ring 6 to 10 mW, which ff passes.
 
-The sign-off run took 53 minutes on 8 cores with nothing else running on the machine, and
-`.ci/run` printed 176.4 CPU minutes of user time for its children (0.005 s for the shell
+The sign-off run took 44 minutes on 8 cores with nothing else running on the machine, and
+`.ci/run` printed 171.3 CPU minutes of user time for its children (0.005 s for the shell
 itself), against a limit of 180 and an aim of 120 CPU minutes and 30 minutes (pending row
-ci_cpu_budget). The benches took about 100 CPU minutes by their own `cpu_s` lines, and the
-five planted faults ran one after another for 2074 s of wall time, two of them repeating
-the model bench at every corner. The model bench grew from 145 to 204 CPU s a corner to
-580 to 754, because the noise budget now counts every clock-path stage and takes the ring
-at 200 steps a cycle. The record "CPU time of the whole CI run" holds the attempts.
+ci_cpu_budget). The benches took about 105 CPU minutes by their own `cpu_s` lines, and the
+planted faults the rest, two of them repeating the model bench at every corner and one the
+flow. The noise budget now solves each held point of the ring once and sweeps its
+switching points in 40 uV steps, which brought the model bench from 580 to 754 CPU s a
+corner to 401 to 525, and the flow and its fault added about 23 CPU minutes. The ring's
+impulse-sensitivity runs (165 to 200 CPU s a corner) and the flow's detailed router (about
+8 CPU minutes a run) are the largest parts left to cut before the duty corrector's bench.
+The record "CPU time of the whole CI run" holds the attempts.
 
 The whole transistor loop from the preset at tt (`make loop-whole`) was last run on the
 revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps step, locked

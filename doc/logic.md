@@ -258,7 +258,8 @@ empty).
 Power is given at the typical corner (TC Liberty, 0.70 V) with every input switching 0.1
 times a cycle of its clock and a duty of 0.5, carried through the logic by the timer.
 
-The figures below are from one run of the flow bench on this revision.
+The figures below are from the flow bench of the sign-off run, in a fresh clone with
+nothing else on the machine.
 
 | Figure (flow bench, routed layout) | Value |
 |---|---|
@@ -269,12 +270,12 @@ The figures below are from one run of the flow bench on this revision.
 | cells (placed, with tap and tie cells, without fill) | 3725 |
 | cell area (um2) | 410.6 |
 | die (um) | 39.6 x 39.6 |
-| flow CPU (s) | 680 and 709 in two runs |
+| flow CPU (s) | 690 |
 
 The worst setup path at the slow corner runs from the frequency counter's count through
-the band search's arithmetic to the band register. The CPU time was taken on a machine
-that other simulations shared, and the detailed router takes about 8 of its 12 minutes. The flow's own `make lvs` fails as installed, so no LVS is claimed for the
-logic.
+the band search's arithmetic to the band register. The detailed router takes about 8 of
+the flow's 11.5 CPU minutes. The flow's own `make lvs` fails as installed, so no LVS is
+claimed for the logic.
 
 ![Routed logic, metals M1 to M7 and the die outline](logic_layout.png)
 

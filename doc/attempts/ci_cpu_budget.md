@@ -405,3 +405,8 @@ stage, each stack of the ring and the buffer at three trim codes, with the ring 
 steps a cycle, the sign-off run took 176.4 CPU minutes and 53 minutes under the same
 conditions, of which the model bench took 580, 590 and 754 CPU s at tt, ss and ff. The
 limit holds by 3.6 CPU minutes, so the budget's stage runs are the next place to cut.
+
+The sign-off run of attempt 7, with the logic flow and its planted fault added, took 171.3
+CPU minutes and 44 minutes on 8 cores in a fresh clone with nothing else running. The model
+bench took 401, 429 and 525 CPU s at tt, ss and ff, the flow 690 CPU s, and the flow's
+planted fault 672 CPU s.
