@@ -436,7 +436,9 @@ switching points in 40 uV steps, which brought the model bench from 580 to 754 C
 corner to 401 to 525, and the flow and its fault added about 23 CPU minutes. The ring's
 impulse-sensitivity runs (165 to 200 CPU s a corner) and the flow's detailed router (about
 8 CPU minutes a run) are the largest parts left to cut before the duty corrector's bench.
-The record "CPU time of the whole CI run" holds the attempts.
+A second fresh-clone run of the commit with the documents, under the same conditions, gave
+the same figure for every row, all six faults caught and SIGNOFF OPEN, in 166.9 CPU minutes
+and 43 minutes. The record "CPU time of the whole CI run" holds the attempts.
 
 The whole transistor loop from the preset at tt (`make loop-whole`) was last run on the
 revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps step, locked

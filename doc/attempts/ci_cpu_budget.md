@@ -410,3 +410,6 @@ The sign-off run of attempt 7, with the logic flow and its planted fault added, 
 CPU minutes and 44 minutes on 8 cores in a fresh clone with nothing else running. The model
 bench took 401, 429 and 525 CPU s at tt, ss and ff, the flow 690 CPU s, and the flow's
 planted fault 672 CPU s.
+A second run of the same code with only the documents and the unit tests' loading of the
+bench scripts changed, under the same conditions, gave the same figures in 166.9 CPU
+minutes and 43 minutes.
