@@ -1,5 +1,6 @@
 """Block measurements for the loop model."""
 
+import math
 import os
 import re
 import resource
@@ -15,6 +16,13 @@ OFFSETS = (-0.050, -0.025, 0.0, 0.025, 0.050)
 RANGES = range(4)
 BANDS = range(32)
 SEARCH_TRIES = 12
+# A run stops once ck has risen five times at the slowest frequency that the runs before
+# it allow, because the stop time does not move the time points before it. The first rise
+# came 0.07 to 0.13 ns into every run, so 4.5 periods and 0.1 ns hold the fifth. The ring's
+# gain stayed below 2 GHz/V in every block run, so 4 GHz/V bounds a run at lower vctrl.
+STOP_PERIODS = 4.5
+STOP_MARGIN_NS = 0.1
+SLOPE_BOUND = 4e9
 LPF = os.path.join(spice.ROOT, "cells", "lpf.sp")
 LPF_CELL = re.compile(r"^\s*\.subckt\s+lpf\b.*?^\s*\.ends\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 
@@ -36,13 +44,30 @@ class Ring:
         keys = [(range_code, band, round(vctrl, 4)) for range_code, band, vctrl in jobs]
         new = [key for key in dict.fromkeys(keys) if key not in self.found]
         step = ringsim.first_step(spice.corner_name())
-        runs = [(f"r{r}_b{b:02d}_v{round(v * 1e4):04d}", b, r, v, ringsim.STOP, step) for r, b, v in new]
+        runs = [(f"r{r}_b{b:02d}_v{round(v * 1e4):04d}", b, r, v, self.stop_ns((r, b, v)), step)
+                for r, b, v in new]
         for start in range(0, len(runs), self.parallel):
             batch = runs[start:start + self.parallel]
             results = self.bench.many(batch) if len(batch) > 1 else [self.bench.run(*batch[0])]
             for key, result in zip(new[start:start + self.parallel], results):
                 self.found[key] = result["freq_ghz"] * 1e9
         return [self.found[key] for key in keys]
+
+    def stop_ns(self, key):
+        """Stop time (ns) of a run, from the fastest lower bound that the runs so far give for
+        its frequency: a band no higher in the same range at vctrl no lower, or at higher
+        vctrl less SLOPE_BOUND for the difference."""
+        range_code, band, vctrl = key
+        bounds = [frequency - SLOPE_BOUND * max(0.0, known_vctrl - vctrl)
+                  for (known_range, known_band, known_vctrl), frequency in self.found.items()
+                  if known_range == range_code and known_band <= band]
+        if not all(math.isfinite(bound) for bound in bounds):
+            raise BlockError(f"a ring run before {key} gave no finite frequency")
+        bounds = [bound for bound in bounds if bound > 0]
+        if not bounds:
+            return ringsim.STOP
+        stop = STOP_PERIODS / max(bounds) * 1e9 + STOP_MARGIN_NS
+        return min(ringsim.STOP, math.ceil(stop * 20) / 20)
 
 
 def seed_codes(table, divide):

@@ -748,6 +748,7 @@ class Budget:
             ring = sensed(opened(text, "ring", RING_PORTS), SENSED)
             handle.write(ring)
             handle.write(split_stacks(ring, HOLD_NODES, "ring_split"))
+            handle.write(ringsim.input_stage(text, "outbuf", "in", ringsim.TAP_BUFFER))
             handle.write(opened(text, "pfd", DETECTOR_NODES))
             handle.write(opened(text, "swallow", ("b4",)))
             handle.write(opened(text, "cp", ("pgate",)))
@@ -860,7 +861,7 @@ class Budget:
                  f"Xr vddr 0 vctrl {vmid} {vbn} vbp {ringsim.bit_nets(entry['band'], entry['range_code'])} "
                  f"ck {' '.join(RING_PORTS)} {' '.join(node + '_x' for node in SENSED)} ring_open",
                  *sense,
-                 ringsim.LOADS,
+                 ringsim.TAP_LOADS,
                  *filtered]
         if kicks:
             points = ["0 0"]

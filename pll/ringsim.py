@@ -82,6 +82,14 @@ xclk2 0 vdd pout pl2 INVx2_ASAP7_75t_L
 Xbuf vdd 0 ck out lo lo lo lo lo lo lo lo hi outbuf
 Cpin out 0 20f"""
 
+# The noise budget's ring runs load the tap with the buffer's input stage, its trim
+# inverters and the gates of its second stage, in place of the whole buffer. The rest of the
+# buffer was 30 % of an impulse-sensitivity run's CPU and moved the ring by 4 ppm (tt, N = 14).
+# The band runs keep the whole buffer, because at 4 ps the cut stalled 63 of the ring bench's
+# 71 runs at tt.
+TAP_BUFFER = "outbuf_input"
+TAP_LOADS = LOADS.replace("hi outbuf\n", f"hi {TAP_BUFFER}\n")
+
 # The serializer pin's kit buffer loads the output buffer, not the ring, and its extracted
 # netlist costs a third of a run's time, so the ring bench leaves it out (the ring moves by
 # under 0.01 % at tt).
@@ -197,6 +205,63 @@ def load_shunts(netlist_text, instances=LOAD_INSTANCES, allow_empty=False):
             raise spice.SimError(f"cell {cell} has no internal node")
         lines += [f"Rshunt_{instance}_{node} {instance}.{node} 0 {LOAD_SHUNT_OHMS:g}" for node in nodes]
     return "\n".join(lines)
+
+
+def input_stage(text, cell, port, name):
+    """A copy of a cell with the stage gated by port, the groups that drive the stage's other
+    gates, the devices gated by the stage's nets and the wire loads on the nets they touch.
+
+    Every device left out stands in its place as a resistor that makes its draws, so that
+    each kept device and every device after the cell draw what they draw with the whole cell.
+    """
+    bodies = behave.subcircuits(text)
+    if cell not in bodies:
+        raise spice.SimError(f"cell {cell} is not in the netlist")
+    header, _, body = bodies[cell].partition("\n")
+    ports = [field for field in header.split() if "=" not in field]
+    params = [field for field in header.split() if "=" in field]
+    lines = [line for line in body.splitlines() if line.split() and line.split()[0][0] in "NnCc+"]
+    if any(line.lstrip().startswith("+") for line in lines):
+        raise spice.SimError(f"cell {cell} has a continued line")
+    rows = [(line, line.split()) for line in lines]
+    transistors = [(line, fields) for line, fields in rows if fields[0][0] in "Nn"]
+
+    # group the transistors by the nets their channels join, ports apart
+    rails = {"vdd", "vss", *ports}
+    groups = []
+    for line, fields in transistors:
+        nets = {fields[1], fields[3]} - rails
+        joined = [group for group in groups if group["nets"] & nets]
+        merged = {"nets": set(nets), "lines": {line}}
+        for group in joined:
+            merged["nets"] |= group["nets"]
+            merged["lines"] |= group["lines"]
+            groups.remove(group)
+        groups.append(merged)
+    gates = {line: fields[2] for line, fields in transistors}
+
+    # keep the stage, the drivers of its other gates and the next stage's gates
+    first = [group for group in groups if any(gates[line] == port for line in group["lines"])]
+    if not first:
+        raise spice.SimError(f"cell {cell}: no device is gated by {port}")
+    kept = set().union(*(group["lines"] for group in first))
+    stage_nets = set().union(*(group["nets"] for group in first))
+    inputs = {gates[line] for line in kept} - {port}
+    for group in groups:
+        if group["nets"] & inputs:
+            kept |= group["lines"]
+    kept |= {line for line, fields in transistors if fields[2] in stage_nets}
+    nets = {net for line, fields in transistors if line in kept for net in fields[1:4]}
+
+    # copy, with a sink resistor for each draw of a device left out
+    copy = []
+    for line, fields in rows:
+        if line in kept or (fields[0][0] in "Cc" and fields[1] in nets):
+            copy.append(line)
+        elif fields[0][0] in "Nn":
+            draws = len(behave.RANDOM_CALL.findall(line))
+            copy += [f"Rdraw_{fields[0]}_{index} sink vss {{1e12 + 0*agauss(0,vtsigma,1)}}" for index in range(draws)]
+    return f".subckt {name} {' '.join(ports + params)}\n" + "\n".join(copy) + "\n.ends\n"
 
 
 def node_voltages(log):

@@ -165,6 +165,7 @@ class FakeBench:
         self.ring = FakeRing()
         self.names = []
         self.steps = []
+        self.stops = []
 
     def balance(self):
         return 0.4
@@ -172,6 +173,7 @@ class FakeBench:
     def run(self, name, band, range_code, vctrl, stop, step):
         self.names.append(name)
         self.steps.append(step)
+        self.stops.append((stop, self.ring.frequency(range_code, band, vctrl)))
         return {"freq_ghz": self.ring.frequency(range_code, band, vctrl) / 1e9}
 
     def many(self, jobs):
@@ -289,3 +291,63 @@ def test_ring_runs_take_the_corner_first_step(tmp_path, monkeypatch, corner, ste
                    pump=lambda jobs: [(10e-6, 11e-6)] * len(jobs), divider=lambda frequency, divide: 80e-12)
     steps = [step for each in benches for step in each.steps]
     assert steps and set(steps) == {step}
+
+
+# stop time of the block runs
+def ring_with(found):
+    ring = blocks.Ring(bench=None)
+    ring.found = dict(found)
+    return ring
+
+
+@pytest.mark.parametrize("key, stop", [((1, 12, 0.4), 1.25), ((1, 10, 0.35), 1.3), ((1, 10, 0.45), 1.25)])
+def test_stop_known_answer(key, stop):
+    ring = ring_with({(1, 10, 0.4): 4.0e9})
+    print(f"{key}: stop {ring.stop_ns(key)} ns, expected {stop} ns")
+    assert ring.stop_ns(key) == pytest.approx(stop)
+
+
+@pytest.mark.parametrize("key", [(1, 9, 0.4), (0, 12, 0.4), (2, 12, 0.4)])
+def test_stop_without_bound(key):
+    ring = ring_with({(1, 10, 0.4): 4.0e9})
+    print(f"{key}: no run bounds it, stop {ring.stop_ns(key)} ns")
+    assert ring.stop_ns(key) == blocks.ringsim.STOP
+
+
+def test_stop_takes_the_fastest_bound():
+    slow, fast = ((1, 8, 0.4), 3.6e9), ((1, 10, 0.4), 4.0e9)
+    for found in ([slow, fast], [fast, slow]):
+        ring = ring_with(found)
+        print(f"runs {found}: stop {ring.stop_ns((1, 11, 0.4))} ns")
+        assert ring.stop_ns((1, 11, 0.4)) == pytest.approx(1.25)
+
+
+def test_stop_capped():
+    ring = ring_with({(1, 0, 0.4): 2.0e9})
+    assert ring.stop_ns((1, 0, 0.4)) == blocks.ringsim.STOP
+
+
+def test_stop_refuses_garbled_run():
+    ring = ring_with({(1, 10, 0.4): float("nan")})
+    with pytest.raises(blocks.BlockError, match="no finite frequency"):
+        ring.stop_ns((1, 12, 0.4))
+
+
+def test_measure_stops_after_the_fifth_rise(tmp_path, monkeypatch):
+    print("checking that every block run reaches its fifth rise of ck before it stops")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    benches = []
+
+    def bench(workdir):
+        benches.append(FakeBench(workdir))
+        return benches[-1]
+
+    monkeypatch.setattr(blocks.ringsim, "Bench", bench)
+    blocks.measure(str(tmp_path), "tt", seed_table={s: (1, 15) for s in range(5)},
+                   pump=lambda jobs: [(10e-6, 11e-6)] * len(jobs), divider=lambda frequency, divide: 80e-12)
+    stops = [stop for each in benches for stop in each.stops]
+    shorter = [stop for stop, _ in stops if stop < blocks.ringsim.STOP]
+    print(f"{len(stops)} runs, {len(shorter)} stopped early")
+    assert shorter
+    assert all(0.13 + 4e9 / frequency <= stop for stop, frequency in stops)
