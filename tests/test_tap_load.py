@@ -23,7 +23,8 @@ def test_input_stage_known_answer():
     cut = ringsim.input_stage(read_case(), "tapbuf", "in", "tapbuf_input")
     assert cut.splitlines()[0] == ".subckt tapbuf_input vdd vss in out t"
     assert element_lines(cut) == ["Nnot", "Npnot", "Nn1", "Np1", "Nleg", "Nlegdrive", "Nn2", "Np2",
-                                  "Rdraw_Nn3_0", "Rdraw_Np3_0", "Cw1", "Cw2", "Cw3"]
+                                  "Rdraw_Nleg2_0", "Nleg2drive", "Rdraw_Nn3_0", "Rdraw_Np3_0", "Cw1", "Cw2",
+                                  "Cw3", "Cw5"]
 
 
 def test_input_stage_keeps_every_draw_in_place():
@@ -32,15 +33,17 @@ def test_input_stage_keeps_every_draw_in_place():
     cut = ringsim.input_stage(text, "tapbuf", "in", "tapbuf_input")
     whole = [line.split()[0] for line in text.splitlines() if "agauss" in line]
     kept = [line.split()[0] for line in cut.splitlines() if "agauss" in line]
-    assert behave.draw_count(text + cut, ["tapbuf_input"]) == behave.draw_count(text, ["tapbuf"]) == 10
-    assert [name for name, other in zip(kept, whole) if name != other] == ["Rdraw_Nn3_0", "Rdraw_Np3_0"]
+    assert behave.draw_count(text + cut, ["tapbuf_input"]) == behave.draw_count(text, ["tapbuf"]) == 12
+    assert [name for name, other in zip(kept, whole) if name != other] == ["Rdraw_Nleg2_0", "Rdraw_Nn3_0",
+                                                                           "Rdraw_Np3_0"]
 
 
 def test_input_stage_from_another_port():
-    print("cut from the second stage, the input stage and its trim drivers are sunk")
+    print("cut from the second stage, the input stage is sunk and the trim inverter stays for the leg")
     cut = ringsim.input_stage(read_case(), "tapbuf", "s1", "tapbuf_mid")
-    assert "Nn2" in element_lines(cut) and "Nn3" in element_lines(cut)
-    assert "Rdraw_Nn1_0" in element_lines(cut) and "Rdraw_Nnot_0" in element_lines(cut)
+    assert element_lines(cut) == ["Nnot", "Npnot", "Rdraw_Nn1_0", "Rdraw_Np1_0", "Rdraw_Nleg_0",
+                                  "Rdraw_Nlegdrive_0", "Nn2", "Np2", "Nleg2", "Nleg2drive", "Nn3", "Np3",
+                                  "Cw1", "Cw3", "Cw4", "Cw5"]
 
 
 @pytest.mark.parametrize("text, cell, port, message", [

@@ -383,6 +383,83 @@ part of the budget.
 The logic flow was added in the same version. It takes about 12 CPU minutes, and its
 planted fault runs it again.
 
+## Attempt 8: the tap's load in the impulse-sensitivity runs, and the block runs' stop
+
+The CPU of the sign-off run's second fresh-clone run (schematic, seed 1, nothing else on the
+machine) was read bench by bench. The model bench took 397, 433 and 533 CPU s at tt, ss and
+ff, of which the block runs took 94, 163 and 223 CPU s and the ring's impulse-sensitivity
+runs 188, 160 and 165. The model bench runs three times a corner (the bench and its two
+planted circuit faults), so a second saved there saves three.
+
+The impulse-sensitivity runs carried the oscillator bench's loads on the ring's tap, the
+whole output buffer included. The tap sees only the buffer's input stage, but the whole
+buffer, which switches at 4 GHz in every run, cost 42 % of a run (free run at tt, N = 14).
+These runs now
+load the tap with a copy of the buffer (`input_stage` in `pll/ringsim.py`) that keeps the
+input stage, the trim inverters that drive its legs, the gates of the second stage and the
+wire loads on their nets. Every other device is replaced in place by a resistor that makes
+its threshold draw, so that the kept devices and the bias low-pass after the buffer draw
+what they drew before. The operating point of the low-pass's internal nodes agreed within
+3 uV with the whole buffer's, which it would not with shifted draws.
+
+The block runs' ring runs measure the frequency between the second and fifth rising edges
+of ck, but every run went on to 2 ns, 0.2 to 1.3 ns past the fifth edge. A run now
+stops at 4.5 periods of the slowest frequency that the runs before it allow, plus 0.1 ns
+(`Ring.stop_ns` in `pll/blocks.py`). The bound comes from a band no higher in the same range
+at vctrl no lower, or at higher vctrl less 4 GHz/V for the difference, and a run with no such
+bound keeps 2 ns. A run that misses its fifth edge is run again over twice the time, as
+before. The first rise came 0.07 to 0.13 ns into every block run of the sign-off run, and the
+stop time does not move the time points before it.
+
+| Lever | Result | Kept |
+|---|---|---|
+| tap loaded by the buffer's input stage in the impulse-sensitivity runs | 24.9 against 35.8 CPU s for the free run at tt, N = 14, 10,104 time points each, the period 4.4 ppm shorter | yes |
+| block runs stopped after the fifth rise of ck | 2.25 against 3.06 CPU s for one run (tt, band 24, 0.458 V), 328 against 515 time points, the same frequency to every digit | yes |
+| the tap without any buffer (for scale only) | 20.5 CPU s for the same free run | no |
+| the ring bench's band runs with the tap loaded by the input stage | 1.48 against 2.08 CPU s for band 5 low at tt, but 63 of the 71 runs at tt stalled at 4 ps and ran again at 2 ps, so the bench took 265 against 145 CPU s and overlap_min moved from 1.383 to 1.305 | no |
+| the ring bench's band runs with the buffer's first two stages whole | no stall in the 12 runs that had stalled, 1.59 against 1.82 CPU s for band 5 high, but the bench at tt took 141 CPU s on the shared machine against 145 on the idle one, and moved fmax_ghz by 32 ppm and overlap_min from 1.38294 to 1.38316 | no |
+| block runs without the serializer pin's kit buffer | 2.13 against 2.25 CPU s for one run, the frequency 20 ppm higher | no |
+| the flow's detailed router on one thread in place of two | 151 against 145 CPU s for its first iteration, the same 639 violations (route step alone, from the second fresh-clone run's global route) | no |
+| print step 1 ps in the impulse-sensitivity runs | 36.9 against 35.2 CPU s | no |
+
+The deck timings in the table ran one after the other on the same shared machine. The
+benches then ran with `signoff sim` of the model bench at each corner (schematic, seed 1)
+while other simulations shared the machine, against the second fresh-clone run:
+
+| Model bench | tt | ss | ff |
+|---|---|---|---|
+| cpu_s, before (idle machine) | 397.2 | 432.8 | 532.6 |
+| cpu_s, after (shared machine) | 330.2 | 396.0 | 482.5 |
+| block runs, before and after | 93.9, 87.1 | 162.7, 144.3 | 222.9, 175.0 |
+| impulse-sensitivity runs, before and after | 188.0, 127.7 | 159.6, 127.8 | 165.0, 140.9 |
+| parts not changed (edges and ring noise), before and after | 97.1, 95.4 | 88.6, 102.3 | 122.5, 141.0 |
+| simulated time of the block runs (ns), before and after | 42.0, 27.7 | 62.0, 47.7 | 68.0, 50.5 |
+| jitter_ps, before and after | 1.6635, 1.6631 | 2.0375, 2.0375 | 1.9134, 1.9130 |
+
+The loop bench at tt (`signoff sim`, schematic, seed 1, shared machine) gave every figure of
+the second fresh-clone run to the last digit, with its block runs at 32.7 against 44.0 CPU s.
+The block results (every value of the block runs' JSON output) and every other figure of
+the model bench (gain product, bandwidths, peaking, lock times and gain codes) are the same
+to the last digit at every corner. jitter_ps moved by at most 0.0004 ps, 0.02 % of its margin
+to the row's 4 ps. Of the budget's terms the divider's moved most (0.0487 to 0.0468 ps at
+ff), because the prescaler's edges in the free run follow the tap's load.
+
+The parts that did not change took up to 16 % more CPU than in the fresh-clone run, so the
+saving on an idle machine is larger than the table shows. Taken from the deck timings
+(30 % of the impulse-sensitivity runs, and 26, 17 and 22 % of the block ring runs at tt, ss
+and ff), it is about 72, 64 and 89 CPU s a model bench run at tt, ss and ff, or about
+11 CPU minutes over the nine model bench runs of a sign-off run, with about 30 CPU s more
+from the loop bench's own block runs. Measured on the shared machine it is 67, 37 and 50
+CPU s a run, or 7.7 CPU minutes. Either way it falls short of the 20 CPU minutes that the
+corrector's bench needs. The whole sign-off run was not repeated with these changes.
+
+The flow's detailed router took 465 of the flow's 690 CPU s in the second fresh-clone run:
+47 s of pin access, 145 and 151 s for its first two iterations, 31 s for the third, and 89 s
+for a last sweep of stubborn tiles over the whole core for one violation left after the
+fourth. Only settings that move the placement or the route would shorten it, and each of
+them would move the flow's slack, of which hold at the fast corner keeps 19 ps, so none was
+tried here.
+
 ## Why the row stays open
 
 The preset now holds vctrl within a few millivolts of vmid, so most of a settling run is
