@@ -416,6 +416,7 @@ stop time does not move the time points before it.
 | tap loaded by the buffer's input stage in the impulse-sensitivity runs | 24.9 against 35.8 CPU s for the free run at tt, N = 14, 10,104 time points each, the period 4.4 ppm shorter | yes |
 | block runs stopped after the fifth rise of ck | 2.25 against 3.06 CPU s for one run (tt, band 24, 0.458 V), 328 against 515 time points, the same frequency to every digit | yes |
 | the tap without any buffer (for scale only) | 20.5 CPU s for the same free run | no |
+| the tap loaded by the buffer's devices gated by its input alone | 21.0 against 24.6 CPU s for the same free run, the period 0.35 ppm off, but the largest ISF step read 7.67 against 8.09 mrad (tt, N = 14) and the check kicks 2.140, 1.998 and 1.911 at tt and 2.038, 2.032 and 2.200 at ss (N = 14, 16, 18), where the whole buffer gave 2.057, 2.043, 2.015 and 2.010, 2.002, 2.062 (noise bench on the fresh-clone run's block results) | no |
 | the ring bench's band runs with the tap loaded by the input stage | 1.48 against 2.08 CPU s for band 5 low at tt, but 63 of the 71 runs at tt stalled at 4 ps and ran again at 2 ps, so the bench took 265 against 145 CPU s and overlap_min moved from 1.383 to 1.305 | no |
 | the ring bench's band runs with the buffer's first two stages whole | no stall in the 12 runs that had stalled, 1.59 against 1.82 CPU s for band 5 high, but the bench at tt took 141 CPU s on the shared machine against 145 on the idle one, and moved fmax_ghz by 32 ppm and overlap_min from 1.38294 to 1.38316 | no |
 | block runs without the serializer pin's kit buffer | 2.13 against 2.25 CPU s for one run, the frequency 20 ppm higher | no |
@@ -442,7 +443,9 @@ The block results (every value of the block runs' JSON output) and every other f
 the model bench (gain product, bandwidths, peaking, lock times and gain codes) are the same
 to the last digit at every corner. jitter_ps moved by at most 0.0004 ps, 0.02 % of its margin
 to the row's 4 ps. Of the budget's terms the divider's moved most (0.0487 to 0.0468 ps at
-ff), because the prescaler's edges in the free run follow the tap's load.
+ff), because the prescaler's edges in the free run follow the tap's load. The largest ISF
+step of each N stayed within 0.6 % and each check kick within 0.05 of the whole buffer's at
+every corner.
 
 The parts that did not change took up to 16 % more CPU than in the fresh-clone run, so the
 saving on an idle machine is larger than the table shows. Taken from the deck timings
