@@ -394,10 +394,9 @@ planted circuit faults), so a second saved there saves three.
 The impulse-sensitivity runs carried the oscillator bench's loads on the ring's tap, the
 whole output buffer included. The tap sees only the buffer's input stage, but the whole
 buffer, which switches at 4 GHz in every run, cost 42 % of a run (free run at tt, N = 14).
-These runs now
-load the tap with a copy of the buffer (`input_stage` in `pll/ringsim.py`) that keeps the
-input stage, the trim inverters that drive its legs, the gates of the second stage and the
-wire loads on their nets. Every other device is replaced in place by a resistor that makes
+These runs now load the tap with a copy of the buffer (`input_stage` in `pll/ringsim.py`)
+that keeps the input stage, the trim inverters that drive its legs, the gates of the second
+stage and the wire loads on their nets. Every other device is replaced in place by a resistor that makes
 its threshold draw, so that the kept devices and the bias low-pass after the buffer draw
 what they drew before. The operating point of the low-pass's internal nodes agreed within
 3 uV with the whole buffer's, which it would not with shifted draws.
