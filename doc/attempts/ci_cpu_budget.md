@@ -436,8 +436,9 @@ while other simulations shared the machine, against the second fresh-clone run:
 | simulated time of the block runs (ns), before and after | 42.0, 27.7 | 62.0, 47.7 | 68.0, 50.5 |
 | jitter_ps, before and after | 1.6635, 1.6631 | 2.0375, 2.0375 | 1.9134, 1.9130 |
 
-The loop bench at tt (`signoff sim`, schematic, seed 1, shared machine) gave every figure of
-the second fresh-clone run to the last digit, with its block runs at 32.7 against 44.0 CPU s.
+The loop bench at tt and ff (`signoff sim`, schematic, seed 1, shared machine) gave every
+figure of the second fresh-clone run to the last digit, with its block runs at 32.7 against
+44.0 CPU s at tt and 63.3 against 75.5 at ff. The loop bench at ss was not run.
 The block results (every value of the block runs' JSON output) and every other figure of
 the model bench (gain product, bandwidths, peaking, lock times and gain codes) are the same
 to the last digit at every corner. jitter_ps moved by at most 0.0004 ps, 0.02 % of its margin
