@@ -7,7 +7,7 @@ SEEDS ?= 1-5
 # WIRE_LOAD=1 runs the detector and pump at the single wire load, outside sign-off only.
 # Make passes it to the benches through the environment.
 
-.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot noise model-params preset outbuf pytest signoff test plots clean
+.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot noise model-params preset outbuf cmp pytest signoff test plots clean
 
 all: lock
 
@@ -40,6 +40,10 @@ bias-loop:
 # ring frequency step when the low-pass bypass opens
 bypass:
 	mkdir -p build/aid/bfilt_bypass_$(CORNER) && $(PYTHON) -c "from pll import ringsim, spice; print(ringsim.load_shunts(spice.netlist_text()))" > build/aid/bfilt_bypass_$(CORNER)/load_shunts.sp && $(PYTHON) -m pll.spice benches/aid/bfilt_bypass.sp --corner $(CORNER)
+
+# comparator trip points through the duty detector over seeds, and the detector's step; FAULT=patch runs a planted fault
+cmp:
+	$(PYTHON) benches/aid/cmp_offset.py --corner $(CORNER) --seeds $(SEEDS) $(if $(FAULT),--fault $(FAULT))
 
 divider:
 	$(PYTHON) benches/divider.py --corner $(CORNER)

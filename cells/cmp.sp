@@ -1,11 +1,33 @@
 * Chopped StrongARM comparator
 .subckt cmp vdd vss inp inn clk swap out
 
-* clock and swap buffers
-Npclkb clkb clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ light load on the logic's clock cell
-Nnclkb clkb clk vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Npclki clki clkb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ drives the tail and four reset gates with a sharp edge
-Nnclki clki clkb vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+* Evaluation until decided
+* The StrongARM resets as soon as its decision has reached the latch, and stays reset until the
+* next clock rise, while the latch holds out for the logic. The reset kick then falls right after
+* the decision's own kick, and both have 16 ns to decay on det and ref before the next decision,
+* not the 8 ns of the clock's low phase.
+Npclkb clkb clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ clears the done latch while the clock is low
+Nnclkb clkb clk vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Npval1 valid sa vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ nand of the set inputs, high once either falls
+Npval2 valid sb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nnval1 valid sa sval vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nnval2 sval sb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Npdone1 pdone doneb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ done, nor of doneb and clkb
+Npdone2 done clkb pdone vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nndone1 done doneb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nndone2 done clkb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Npdoneb1 pdoneb done vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ doneb, nor of done and valid
+Npdoneb2 doneb valid pdoneb vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nndoneb1 doneb done vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nndoneb2 doneb valid vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
+Nppul1 pulseb clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ nand of the clock and doneb
+Nppul2 pulseb doneb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Nnpul1 pulseb clk spul vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same, two in series
+Nnpul2 spul doneb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
+Npclki clki pulseb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ drives the tail and four reset gates with a sharp edge
+Nnclki clki pulseb vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ same
+
+* swap buffer
 Npswapb swapb swap vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ drives four switch gates
 Nnswapb swapb swap vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 
@@ -25,8 +47,8 @@ Nppb gb swapb inp vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ sa
 * The clock edge kicks the gates through the pair's gate-source capacitance while the switches
 * recover them, and the switches' on-resistance differs with their thresholds and swap state.
 * The capacitors hold the gates during the decision, so that difference stays under a millivolt.
-Cga ga vss {4f*cscale}
-Cgb gb vss {4f*cscale}
+Cga ga vss {8f*cscale}
+Cgb gb vss {8f*cscale}
 
 * Input pair
 * Each side is four separate instances, because every instance draws its own threshold whatever
@@ -46,7 +68,7 @@ Nnlata outa outb xa vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ 
 Nnlatb outb outa xb vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Nplata outa outb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Nplatb outb outa vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Nprsta outa clki vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ reset within the 8 ns low phase, minimum for the least kickback
+Nprsta outa clki vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ minimum for the least kickback, the reset has 16 ns
 Nprstb outb clki vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
 Nprstxa xa clki vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same, clears the pair's drains so no decision is remembered
 Nprstxb xb clki vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ same
@@ -82,6 +104,14 @@ Nndum qdum q vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ sam
 
 * wire load
 Cw1 clkb vss {cwire}
+Cw20 valid vss {cwire}
+Cw21 sval vss {cwire}
+Cw22 done vss {cwire}
+Cw25 doneb vss {cwire}
+Cw26 pdone vss {cwire}
+Cw27 pdoneb vss {cwire}
+Cw23 pulseb vss {cwire}
+Cw24 spul vss {cwire}
 Cw2 clki vss {cwire}
 Cw3 swapb vss {cwire}
 Cw4 ga vss {cwire}

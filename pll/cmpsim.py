@@ -19,8 +19,9 @@ SAMPLE = 7.9e-9
 READ_BEFORE = 10e-12
 
 # time marks after each clock edge and pause, and the longest step between them
-MARKS = tuple(index * 5e-12 for index in range(31)) + (200e-12, 300e-12)
-MAX_STEP = 100e-12
+RISE_MARKS = tuple(index * 5e-12 for index in range(61)) + (400e-12, 500e-12, 700e-12)
+EDGE_MARKS = tuple(index * 5e-12 for index in range(13)) + (100e-12, 150e-12, 200e-12)
+MAX_STEP = 250e-12
 
 # search of det - ref in each swap state
 SPAN = 0.064
@@ -52,6 +53,9 @@ Xcmp vddc 0 det ref clk swap out cmp
 {swap}
 Xsample 0 vdd out out_y {inverter}
 
+* The operating point can leave the output latch at its balance, so it starts held at out low.
+.ic v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp.done)=0 v(xcmp.doneb)={vdd}
+
 * Time marks
 * One failed Newton step is fatal to BSIM-CMG here, so the corners of this source hold the time
 * step short around every clock edge and level change, and the run takes long steps elsewhere.
@@ -81,12 +85,14 @@ def kit_text():
 
 
 def search_plan():
-    """Pairs of decisions: (swap state, role), where role is 'search', 'above' or 'below'.
+    """Pairs of decisions: (swap state, role), where role is 'end', 'search', 'above' or 'below'.
 
     The states alternate pair by pair as the logic's trim does. Each pair's first decision is
-    dropped so the detector settles after the level changes, and the second is read.
+    dropped so the detector settles after the level changes, and the second is read. The
+    first pair of each state sits at the low end of the span and gives the out level that
+    reads below the trip point, so the search holds for either polarity.
     """
-    plan = []
+    plan = [(0, "end"), (1, "end")]
     for _ in range(STEPS):
         plan += [(0, "search"), (1, "search")]
     for role in ("above", "below"):
@@ -105,29 +111,29 @@ def pause_time(pair):
 
 def level_lines(state, role, half):
     """Control lines that set the pin source and swap for a pair."""
-    offset = {"search": "", "above": f" + {CHECK:.6e}", "below": f" - {CHECK:.6e}"}[role]
+    offset = {"end": f" - {SPAN:.6e}", "search": "", "above": f" + {CHECK:.6e}", "below": f" - {CHECK:.6e}"}[role]
+    middle = "0" if role == "end" else f"mid{state}"
     swap = f"{2 * half:.6f}" if state else "0"
-    return [f"let level = {half:.6f} + mid{state}{offset}",
+    return [f"let level = {half:.6f} + {middle}{offset}",
             "alter vpin dc = $&level",
             f"alter vsrc_swap dc = {swap}"]
 
 
 def search_control(plan, half):
-    """Unrolled control lines of the search: read each pair's decision, then set the next pair.
-
-    In state 0 a high out puts det - ref above the trip point, in state 1 below it.
-    """
+    """Unrolled control lines of the search: read each pair's decision, then set the next pair."""
     lines = [f"let lo{state} = {-SPAN:.6e}" for state in (0, 1)]
     lines += [f"let hi{state} = {SPAN:.6e}" for state in (0, 1)]
-    lines += ["let mid0 = 0", "let mid1 = 0"]
+    lines += ["let mid0 = 0", "let mid1 = 0", "let low0 = 0", "let low1 = 0"]
     for pair, (state, role) in enumerate(plan):
-        lines += ["delete all", f"let out_{pair} = v(out)[length(time)-1]", f"print out_{pair}"]
-        if role == "search":
-            above, below = ("hi", "lo") if state == 0 else ("lo", "hi")
-            lines += [f"if out_{pair} > {half:.6f}",
-                      f"let {above}{state} = mid{state}",
+        lines += ["delete all", f"let out_{pair} = v(out)[length(time)-1]", f"print out_{pair}",
+                  f"let high = out_{pair} gt {half:.6f}"]
+        if role == "end":
+            lines += [f"let low{state} = high"]
+        elif role == "search":
+            lines += [f"if high = low{state}",
+                      f"let lo{state} = mid{state}",
                       "else",
-                      f"let {below}{state} = mid{state}",
+                      f"let hi{state} = mid{state}",
                       "end",
                       f"let mid{state} = (lo{state} + hi{state}) / 2"]
         if pair + 1 < len(plan):
@@ -159,11 +165,11 @@ def measure_control(plan):
 
 def mark_times(plan):
     """Times that start a short step: each clock edge and each pause that changes the level."""
-    starts = []
-    for decision in range(2 * len(plan)):
-        starts += [rise_time(decision), rise_time(decision) + HIGH]
-    starts += [pause_time(pair) for pair in range(len(plan))]
-    return sorted(start - 5e-12 + mark for start in starts for mark in MARKS)
+    rises = [rise_time(decision) for decision in range(2 * len(plan))]
+    others = [rise + HIGH for rise in rises] + [pause_time(pair) for pair in range(len(plan))]
+    times = [start - 5e-12 + mark for start in rises for mark in RISE_MARKS]
+    times += [start - 5e-12 + mark for start in others for mark in EDGE_MARKS]
+    return sorted(times)
 
 
 def pwl_marks(times):
@@ -173,9 +179,13 @@ def pwl_marks(times):
 def deck_text(header, netlist, kit, vdd, plan=None):
     plan = plan or search_plan()
     half = vdd / 2
+    if plan[0] != (0, "end"):
+        raise CmpError("a search plan starts with the low end of swap state 0")
     clock = drive.wave("clk", f"pulse(0 {vdd} {FIRST_RISE:.6e} 20p 20p {HIGH - 20e-12:.6e} {PERIOD:.6e})")
     swap = drive.wave("swap", "dc 0")
-    return DECK.format(header=header, netlist=netlist, kit=kit, vdd=vdd, level=half,                        clock="\n".join(clock), swap="\n".join(swap), inverter=drive.INVERTER, marks=pwl_marks(mark_times(plan)),
+    return DECK.format(header=header, netlist=netlist, kit=kit, vdd=vdd, level=half - SPAN,
+                       clock="\n".join(clock), swap="\n".join(swap), inverter=drive.INVERTER,
+                       marks=pwl_marks(mark_times(plan)),
                        first_pause=pause_time(0), step=1e-12, stop=rise_time(2 * len(plan)),
                        max_step=MAX_STEP, search=search_control(plan, half), measures=measure_control(plan))
 
@@ -197,25 +207,47 @@ def decisions_from(values, plan, vdd):
     return decisions
 
 
-def is_above(decision):
-    """Whether a decision reads det - ref above the trip point of its swap state."""
-    return decision["out"] if decision["swap"] == 0 else not decision["out"]
+def low_level(decisions, state):
+    """Out of one swap state's end decision, the level that reads below the trip point."""
+    ends = [item for item in decisions if item["swap"] == state and item["role"] == "end"]
+    if len(ends) != 1:
+        raise CmpError(f"swap state {state} has {len(ends)} end decisions, not one")
+    return ends[0]["out"]
 
 
 def trip_point(decisions, state):
-    """Trip point (V) and its bracket width of one swap state, from its search decisions."""
-    chosen = [item for item in decisions if item["swap"] == state and item["role"] == "search"]
-    above = [item["input_v"] for item in chosen if is_above(item)]
-    below = [item["input_v"] for item in chosen if not is_above(item)]
-    if not above or not below:
-        side = "below" if not above else "above"
-        raise CmpError(f"swap state {state}: every search decision read {side} the trip point, "
-                       f"which lies outside +/-{SPAN * 1e3:.0f} mV")
-    low, high = max(below), min(above)
-    if low >= high:
-        raise CmpError(f"swap state {state}: decisions cross, below at {low * 1e3:.3f} mV "
-                       f"and above at {high * 1e3:.3f} mV")
-    return (low + high) / 2, high - low
+    """Trip point (V), bracket width and polarity of one swap state, from its end and search decisions.
+
+    The polarity is True where a high out reads det - ref above the trip point.
+    """
+    low = low_level(decisions, state)
+    chosen = [item for item in decisions if item["swap"] == state and item["role"] in ("end", "search")]
+    above = [item["input_v"] for item in chosen if item["out"] != low]
+    below = [item["input_v"] for item in chosen if item["out"] == low]
+    if not above:
+        raise CmpError(f"swap state {state}: every search decision read as at the low end, "
+                       f"so the trip point lies above +{SPAN * 1e3:.0f} mV or below -{SPAN * 1e3:.0f} mV")
+    last_below, first_above = max(below), min(above)
+    if last_below >= first_above:
+        raise CmpError(f"swap state {state}: decisions cross, below at {last_below * 1e3:.3f} mV "
+                       f"and above at {first_above * 1e3:.3f} mV")
+    return (last_below + first_above) / 2, first_above - last_below, not low
+
+
+def checks(decisions, trips):
+    """Each check decision and whether it reads the side of the trip point that the design gives.
+
+    By design out is high above the trip point with swap low and below it with swap high.
+    """
+    results = []
+    for item in decisions:
+        if item["role"] not in ("above", "below"):
+            continue
+        above = item["input_v"] > trips[item["swap"]]
+        expected = above if item["swap"] == 0 else not above
+        results.append({**item, "distance_v": item["input_v"] - trips[item["swap"]],
+                        "correct": item["out"] == expected})
+    return results
 
 
 def kickback(values):
@@ -241,10 +273,10 @@ def read_header_seed(header):
     return int(seeds[0])
 
 
-def check_kit(kit):
+def check_kit(kit, cells=TRIP_CELLS):
     with open(kit) as handle:
         text = handle.read()
-    missing = [name for name in TRIP_CELLS
+    missing = [name for name in cells
                if not re.search(rf"^\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE)]
     if missing:
         raise CmpError(f"{kit} lacks kit cells {', '.join(missing)}")
@@ -254,8 +286,9 @@ def trip_points(workdir, header, netlist, kit, seed, corner, vdd):
     """Trip points of det - ref (V) in each swap state, from one run of the detector and comparator.
 
     header is a seeded header of the corner and netlist holds dutydet and cmp. kit must hold
-    the kit cells of kit_text(). The result also carries the read decisions, the kickback
-    of the first decision and the comparator's supply power.
+    the kit cells of drive.CELLS. The result also carries the read decisions, whether each
+    state's polarity is the design's (polarity_ok), the decisions 0.5 mV either side of each
+    trip point (checks), the kickback of the first decision and the comparator's supply power.
     """
     if read_header_seed(header) != seed:
         raise CmpError(f"{header} is not seeded with {seed}")
@@ -274,10 +307,123 @@ def trip_points(workdir, header, netlist, kit, seed, corner, vdd):
 
     values = spice.measures(log)
     decisions = decisions_from(values, plan, vdd)
-    swap0, width0 = trip_point(decisions, 0)
-    swap1, width1 = trip_point(decisions, 1)
+    swap0, width0, rising0 = trip_point(decisions, 0)
+    swap1, width1, rising1 = trip_point(decisions, 1)
     if "supply_a" not in values:
         raise CmpError("the comparator's supply current was not measured")
     return {"swap0": swap0, "swap1": swap1, "resolution_v": max(width0, width1),
-            "decisions": decisions, "cpu_s": cpu, "kickback": kickback(values),
-            "power_w": -values["supply_a"] * vdd}
+            "decisions": decisions, "cpu_s": cpu,
+            "polarity_ok": rising0 and not rising1,
+            "checks": checks(decisions, (swap0, swap1)),
+            "kickback": kickback(values), "power_w": -values["supply_a"] * vdd}
+
+
+# duty step at the pin
+PIN_PERIOD = 250e-12
+PIN_EDGE = 30e-12
+STEP_AT = 2e-9
+STEP_DUTY = 0.01
+SETTLE_SPAN = 40e-9
+SETTLE_TOLERANCE = 0.1e-3
+SETTLE_MAX_STEP = 10e-12
+
+STEP_DECK = """* Duty detector step
+.include {header}
+.include {netlist}
+.include {kit}
+
+Vdd vdd 0 {vdd}
+
+* Two pins from kit drivers, one at 50 % throughout and one stepped to 51 %
+{drivers}
+
+* Pin loads: the serializer's clock buffer and 20 fF of wire
+Cpin_a pin_a 0 20f
+Xload_a pin_a 0 vdd load_a {pin_load}
+Cload_a load_a 0 5f
+Cpin_b pin_b 0 20f
+Xload_b pin_b 0 vdd load_b {pin_load}
+Cload_b load_b 0 5f
+
+* detectors and idle comparators
+Xdet_a vdd 0 pin_a det_a ref_a dutydet
+Xcmp_a vdd 0 det_a ref_a idle idle out_a cmp
+Xdet_b vdd 0 pin_b det_b ref_b dutydet
+Xcmp_b vdd 0 det_b ref_b idle idle out_b cmp
+{idle}
+
+.ic v(xcmp_a.q)=0 v(xcmp_a.qb)={vdd} v(xcmp_b.q)=0 v(xcmp_b.qb)={vdd}
+.ic v(xcmp_a.done)=0 v(xcmp_a.doneb)={vdd} v(xcmp_b.done)=0 v(xcmp_b.doneb)={vdd}
+.ic v(xdet_a.n1)={half:.4f} v(det_a)={half:.4f} v(xdet_b.n1)={half:.4f} v(det_b)={half:.4f}
+.save v(det_a) v(det_b) v(ref_a) v(ref_b)
+.control
+set num_threads=1
+tran {step:.3e} {stop:.6e} 0 {max_step:.3e}
+let difference = v(det_b) - v(det_a)
+meas tran final avg difference from={final_from:.6e} to={stop:.6e}
+set wr_singlescale
+wrdata {data} difference
+echo SIMULATION DONE
+.endc
+.end
+"""
+
+
+def clock_pwl(vdd, stop, high_before, high_after, change):
+    """A pin clock whose high time changes from the first period that starts at change."""
+    points = [(0.0, 0.0)]
+    start = PIN_EDGE
+    while start < stop:
+        high = high_after if start >= change else high_before
+        points += [(start, 0.0), (start + PIN_EDGE, vdd), (start + high, vdd), (start + high + PIN_EDGE, 0.0)]
+        start += PIN_PERIOD
+    return "pwl(" + " ".join(f"{time:.5e} {value:g}" for time, value in points) + ")"
+
+
+def step_deck(header, netlist, kit, vdd, data):
+    stop = STEP_AT + SETTLE_SPAN
+    half_period = PIN_PERIOD / 2
+    drivers = drive.wave("pin_a", clock_pwl(vdd, stop, half_period, half_period, STEP_AT))
+    drivers += drive.wave("pin_b", clock_pwl(vdd, stop, half_period, half_period + STEP_DUTY * PIN_PERIOD, STEP_AT))
+    return STEP_DECK.format(header=header, netlist=netlist, kit=kit, vdd=vdd, half=vdd / 2,
+                            drivers="\n".join(drivers), pin_load=PIN_LOAD,
+                            idle="\n".join(drive.wave("idle", "dc 0")), step=1e-12, stop=stop,
+                            max_step=SETTLE_MAX_STEP, final_from=stop - 4e-9, data=data)
+
+
+def settling_time(time, difference, final, start, tolerance=SETTLE_TOLERANCE):
+    """Time after start from which difference stays within tolerance of final, or None if it never does."""
+    if len(time) != len(difference) or len(time) < 2:
+        raise CmpError("the step response needs equal time and value arrays of two points or more")
+    outside = [moment for moment, value in zip(time, difference) if moment >= start and abs(value - final) > tolerance]
+    if not outside:
+        return 0.0
+    last = max(outside)
+    if last >= time[-1]:
+        return None
+    return last - start
+
+
+def detector_step(workdir, header, netlist, kit, corner, vdd):
+    """Settling of det after a 1 % duty step at the pin: final step (V), settling time (s) and CPU."""
+    from pll import waves
+
+    check_kit(kit, KIT_CELLS)
+    header, netlist, kit = (os.path.abspath(path) for path in (header, netlist, kit))
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {spice.OSDI}\n")
+    name = f"dutydet_step_{corner}"
+    data = f"{name}.txt"
+
+    before = os.times()
+    log = spice.run(step_deck(header, netlist, kit, vdd, data), workdir, name)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+    values = spice.measures(log)
+    if "final" not in values:
+        raise CmpError("the step's final value was not measured")
+    wave = waves.read_wrdata(os.path.join(workdir, data), ["difference"])
+    settle = settling_time(list(wave["time"]), list(wave["difference"]), values["final"], STEP_AT)
+    return {"step_v": values["final"], "settle_s": settle, "cpu_s": cpu}
