@@ -321,11 +321,11 @@ def trip_points(workdir, header, netlist, kit, seed, corner, vdd):
 # duty step at the pin
 PIN_PERIOD = 250e-12
 PIN_EDGE = 30e-12
-STEP_AT = 2e-9
+STEP_AT = 6e-9
 STEP_DUTY = 0.01
 SETTLE_SPAN = 40e-9
 SETTLE_TOLERANCE = 0.1e-3
-SETTLE_MAX_STEP = 10e-12
+SETTLE_MAX_STEP = 5e-12
 
 STEP_DECK = """* Duty detector step
 .include {header}
@@ -334,35 +334,27 @@ STEP_DECK = """* Duty detector step
 
 Vdd vdd 0 {vdd}
 
-* Two pins from kit drivers, one at 50 % throughout and one stepped to 51 %
-{drivers}
+* Pin clock from a source through 1 kOhm, stepped from 50 to 51 %
+Vpin pin_src 0 {clock}
+Rpin pin_src pin 1k
 
-* Pin loads: the serializer's clock buffer and 20 fF of wire
-Cpin_a pin_a 0 20f
-Xload_a pin_a 0 vdd load_a {pin_load}
-Cload_a load_a 0 5f
-Cpin_b pin_b 0 20f
-Xload_b pin_b 0 vdd load_b {pin_load}
-Cload_b load_b 0 5f
+* pin load: the serializer's clock buffer and 20 fF of wire
+Cpin pin 0 20f
+Xload pin 0 vdd load {pin_load}
+Cload load 0 5f
 
-* detectors and idle comparators
-Xdet_a vdd 0 pin_a det_a ref_a dutydet
-Xcmp_a vdd 0 det_a ref_a idle idle out_a cmp
-Xdet_b vdd 0 pin_b det_b ref_b dutydet
-Xcmp_b vdd 0 det_b ref_b idle idle out_b cmp
+* detector and idle comparator
+Xdet vdd 0 pin det ref dutydet
+Xcmp vdd 0 det ref idle idle out cmp
 {idle}
 
-.ic v(xcmp_a.q)=0 v(xcmp_a.qb)={vdd} v(xcmp_b.q)=0 v(xcmp_b.qb)={vdd}
-.ic v(xcmp_a.done)=0 v(xcmp_a.doneb)={vdd} v(xcmp_b.done)=0 v(xcmp_b.doneb)={vdd}
-.ic v(xdet_a.n1)={half:.4f} v(det_a)={half:.4f} v(xdet_b.n1)={half:.4f} v(det_b)={half:.4f}
-.save v(det_a) v(det_b) v(ref_a) v(ref_b)
+.ic v(xdet.n1)={half:.4f} v(det)={half:.4f}
+.save v(det)
 .control
 set num_threads=1
 tran {step:.3e} {stop:.6e} 0 {max_step:.3e}
-let difference = v(det_b) - v(det_a)
-meas tran final avg difference from={final_from:.6e} to={stop:.6e}
 set wr_singlescale
-wrdata {data} difference
+wrdata {data} v(det)
 echo SIMULATION DONE
 .endc
 .end
@@ -383,12 +375,25 @@ def clock_pwl(vdd, stop, high_before, high_after, change):
 def step_deck(header, netlist, kit, vdd, data):
     stop = STEP_AT + SETTLE_SPAN
     half_period = PIN_PERIOD / 2
-    drivers = drive.wave("pin_a", clock_pwl(vdd, stop, half_period, half_period, STEP_AT))
-    drivers += drive.wave("pin_b", clock_pwl(vdd, stop, half_period, half_period + STEP_DUTY * PIN_PERIOD, STEP_AT))
-    return STEP_DECK.format(header=header, netlist=netlist, kit=kit, vdd=vdd, half=vdd / 2,
-                            drivers="\n".join(drivers), pin_load=PIN_LOAD,
-                            idle="\n".join(drive.wave("idle", "dc 0")), step=1e-12, stop=stop,
-                            max_step=SETTLE_MAX_STEP, final_from=stop - 4e-9, data=data)
+    clock = clock_pwl(vdd, stop, half_period, half_period + STEP_DUTY * PIN_PERIOD, STEP_AT)
+    return STEP_DECK.format(header=header, netlist=netlist, kit=kit, vdd=vdd, half=vdd / 2, clock=clock,
+                            pin_load=PIN_LOAD, idle="\n".join(drive.wave("idle", "dc 0")), step=1e-12,
+                            stop=stop, max_step=SETTLE_MAX_STEP, data=data)
+
+
+def period_average(time, value, period, grid=1e-12):
+    """Mean of value over the period that ends at each point of a uniform grid, from the first full period."""
+    import numpy as np
+
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2 or time[-1] - time[0] < 2 * period:
+        raise CmpError("the step response needs equal arrays that span two periods or more")
+    uniform = np.arange(time[0], time[-1], grid)
+    sampled = np.interp(uniform, time, value)
+    width = int(round(period / grid))
+    running = np.convolve(sampled, np.ones(width) / width, mode="valid")
+    return uniform[width - 1:], running
 
 
 def settling_time(time, difference, final, start, tolerance=SETTLE_TOLERANCE):
@@ -405,7 +410,11 @@ def settling_time(time, difference, final, start, tolerance=SETTLE_TOLERANCE):
 
 
 def detector_step(workdir, header, netlist, kit, corner, vdd):
-    """Settling of det after a 1 % duty step at the pin: final step (V), settling time (s) and CPU."""
+    """Settling of det after a 1 % duty step at the pin: the step (V), settling time (s) and CPU.
+
+    det is averaged over each pin period, so its ripple drops out. The run starts with det at
+    mid-supply, and what is left of that start counts in the settling time.
+    """
     from pll import waves
 
     check_kit(kit, KIT_CELLS)
@@ -421,9 +430,11 @@ def detector_step(workdir, header, netlist, kit, corner, vdd):
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
-    values = spice.measures(log)
-    if "final" not in values:
-        raise CmpError("the step's final value was not measured")
-    wave = waves.read_wrdata(os.path.join(workdir, data), ["difference"])
-    settle = settling_time(list(wave["time"]), list(wave["difference"]), values["final"], STEP_AT)
-    return {"step_v": values["final"], "settle_s": settle, "cpu_s": cpu}
+    wave = waves.read_wrdata(os.path.join(workdir, data), ["det"])
+    time, average = period_average(wave["time"], wave["det"], PIN_PERIOD)
+    before = average[(time > STEP_AT - 0.5e-9) & (time <= STEP_AT)]
+    final = average[time >= time[-1] - 4e-9]
+    if before.size == 0 or final.size == 0:
+        raise CmpError("the step response has no points before the step or at its end")
+    settle = settling_time(list(time), list(average), float(final.mean()), STEP_AT)
+    return {"step_v": float(final.mean() - before.mean()), "settle_s": settle, "cpu_s": cpu}

@@ -203,3 +203,17 @@ def test_kit_and_seed_checks(tmp_path):
 
 def test_cases_folder():
     assert os.path.isfile(os.path.join(CASES, "cmp_trip_log.txt"))
+
+
+def test_period_average_removes_ripple():
+    print("a 1 mV square ripple at 4 GHz on a 7 mV step averages to the step alone")
+    time = [index * 5e-12 for index in range(4000)]
+    start = 5e-9
+    wave = [(7e-3 if moment >= start else 0.0) + (1e-3 if (moment % 250e-12) < 125e-12 else -1e-3) for moment in time]
+    grid, average = cmpsim.period_average(time, wave, 250e-12)
+    settled = average[grid > start + 0.3e-9]
+    early = average[grid < start - 0.1e-9]
+    assert max(abs(value - 7e-3) for value in settled) < 0.05e-3
+    assert max(abs(value) for value in early) < 0.05e-3
+    with pytest.raises(cmpsim.CmpError):
+        cmpsim.period_average(time[:10], wave[:10], 250e-12)
