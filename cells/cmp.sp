@@ -34,7 +34,7 @@ Nnswapb swapb swap vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)}
 * Swap switches
 * With swap low inp reaches side a, whose decision sets out high. Every gate node carries one
 * nmos and one pmos switch of each state, so the injected charge is the same on both sides.
-Nnpa ga swapb inp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ inp to side a, swap low; two fins keep the pole with the gate load near 50 ps at ss
+Nnpa ga swapb inp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ inp to side a, swap low, two fins so the gate capacitor follows within the 8 ns before a decision
 Nppa ga swap inp vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Nnnb gb swapb inn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ inn to side b, swap low
 Nppnb gb swap inn vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
@@ -46,7 +46,7 @@ Nppb gb swapb inp vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ sa
 * Gate capacitors
 * The clock edge kicks the gates through the pair's gate-source capacitance while the switches
 * recover them, and the switches' on-resistance differs with their thresholds and swap state.
-* The capacitors hold the gates during the decision, so that difference stays under a millivolt.
+* The capacitors hold the gates during the decision, so that difference hardly moves the trip point.
 Cga ga vss {8f*cscale}
 Cgb gb vss {8f*cscale}
 
@@ -61,10 +61,10 @@ Ninb1 xb gb tail vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ sam
 Ninb2 xb gb tail vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Ninb3 xb gb tail vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Ninb4 xb gb tail vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
-Ntail tail clki vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ resolves within 0.2 ns at ss, the pair's eight instances share it
+Ntail tail clki vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four fins for the eight instances of the pair
 
 * latch and reset
-Nnlata outa outb xa vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ as wide as one input instance, so the latch adds little offset
+Nnlata outa outb xa vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ as wide as one input instance
 Nnlatb outb outa xb vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Nplata outa outb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
 Nplatb outb outa vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ same
@@ -104,30 +104,30 @@ Nndum qdum q vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ sam
 
 * wire load
 Cw1 clkb vss {cwire}
-Cw20 valid vss {cwire}
-Cw21 sval vss {cwire}
-Cw22 done vss {cwire}
-Cw25 doneb vss {cwire}
-Cw26 pdone vss {cwire}
-Cw27 pdoneb vss {cwire}
-Cw23 pulseb vss {cwire}
-Cw24 spul vss {cwire}
-Cw2 clki vss {cwire}
-Cw3 swapb vss {cwire}
-Cw4 ga vss {cwire}
-Cw5 gb vss {cwire}
-Cw6 tail vss {cwire}
-Cw7 xa vss {cwire}
-Cw8 xb vss {cwire}
-Cw9 outa vss {cwire}
-Cw10 outb vss {cwire}
-Cw11 q vss {cwire}
-Cw12 qb vss {cwire}
-Cw13 sq vss {cwire}
-Cw14 sqb vss {cwire}
-Cw15 qdum vss {cwire}
-Cw16 ia vss {cwire}
-Cw17 ib vss {cwire}
-Cw18 sa vss {cwire}
-Cw19 sb vss {cwire}
+Cw2 valid vss {cwire}
+Cw3 sval vss {cwire}
+Cw4 done vss {cwire}
+Cw5 doneb vss {cwire}
+Cw6 pdone vss {cwire}
+Cw7 pdoneb vss {cwire}
+Cw8 pulseb vss {cwire}
+Cw9 spul vss {cwire}
+Cw10 clki vss {cwire}
+Cw11 swapb vss {cwire}
+Cw12 ga vss {cwire}
+Cw13 gb vss {cwire}
+Cw14 tail vss {cwire}
+Cw15 xa vss {cwire}
+Cw16 xb vss {cwire}
+Cw17 outa vss {cwire}
+Cw18 outb vss {cwire}
+Cw19 q vss {cwire}
+Cw20 qb vss {cwire}
+Cw21 sq vss {cwire}
+Cw22 sqb vss {cwire}
+Cw23 qdum vss {cwire}
+Cw24 ia vss {cwire}
+Cw25 ib vss {cwire}
+Cw26 sa vss {cwire}
+Cw27 sb vss {cwire}
 .ends cmp

@@ -62,7 +62,7 @@ Xsample 0 vdd out out_y {inverter}
 Vmark mark 0 pwl({marks})
 Rmark mark 0 1meg
 
-.save v(det) v(ref) v(out) v(clk) v(pin) i(Vcmp)
+.save v(det) v(ref) v(out) v(clk) v(pin) v(xcmp.valid) i(Vcmp)
 .control
 set num_threads=1
 stop when time > {first_pause:.6e}
@@ -143,13 +143,15 @@ def search_control(plan, half):
     return "\n".join(lines)
 
 
-def measure_control(plan):
-    """Measures of det and ref before each read decision, kickback, and the comparator's supply."""
+def measure_control(plan, half):
+    """Measures of det and ref before each read decision, its delay, kickback, and the comparator's supply."""
     lines = []
     for pair in range(len(plan)):
         at = rise_time(2 * pair + 1) - READ_BEFORE
         lines += [f"meas tran det_{pair} find v(det) at={at:.6e}",
-                  f"meas tran ref_{pair} find v(ref) at={at:.6e}"]
+                  f"meas tran ref_{pair} find v(ref) at={at:.6e}",
+                  f"meas tran delay_{pair} trig v(clk) val={half:.4f} rise={2 * pair + 2} "
+                  f"targ v(xcmp.valid) val={half:.4f} rise={2 * pair + 2}"]
 
     # kickback of the first decision, before any level change
     base = FIRST_RISE - READ_BEFORE
@@ -187,14 +189,14 @@ def deck_text(header, netlist, kit, vdd, plan=None):
                        clock="\n".join(clock), swap="\n".join(swap), inverter=drive.INVERTER,
                        marks=pwl_marks(mark_times(plan)),
                        first_pause=pause_time(0), step=1e-12, stop=rise_time(2 * len(plan)),
-                       max_step=MAX_STEP, search=search_control(plan, half), measures=measure_control(plan))
+                       max_step=MAX_STEP, search=search_control(plan, half), measures=measure_control(plan, half))
 
 
 def decisions_from(values, plan, vdd):
-    """Each read decision: pair, swap state, role, det - ref in V and out as a bool."""
+    """Each read decision: pair, swap state, role, det - ref in V, out as a bool and its delay in s."""
     decisions = []
     for pair, (state, role) in enumerate(plan):
-        keys = (f"out_{pair}", f"det_{pair}", f"ref_{pair}")
+        keys = (f"out_{pair}", f"det_{pair}", f"ref_{pair}", f"delay_{pair}")
         missing = [key for key in keys if key not in values]
         if missing:
             raise CmpError(f"decision {pair} has no {', '.join(missing)}")
@@ -203,7 +205,7 @@ def decisions_from(values, plan, vdd):
             raise CmpError(f"decision {pair}: out is {out:.3f} V, not a logic level")
         decisions.append({"pair": pair, "swap": state, "role": role,
                           "input_v": values[f"det_{pair}"] - values[f"ref_{pair}"],
-                          "out": out > vdd / 2})
+                          "out": out > vdd / 2, "delay_s": values[f"delay_{pair}"]})
     return decisions
 
 
@@ -288,7 +290,8 @@ def trip_points(workdir, header, netlist, kit, seed, corner, vdd):
     header is a seeded header of the corner and netlist holds dutydet and cmp. kit must hold
     the kit cells of drive.CELLS. The result also carries the read decisions, whether each
     state's polarity is the design's (polarity_ok), the decisions 0.5 mV either side of each
-    trip point (checks), the kickback of the first decision and the comparator's supply power.
+    trip point (checks), the longest delay from clk to a decision, the kickback of the first
+    decision and the comparator's supply power.
     """
     if read_header_seed(header) != seed:
         raise CmpError(f"{header} is not seeded with {seed}")
@@ -314,6 +317,7 @@ def trip_points(workdir, header, netlist, kit, seed, corner, vdd):
     return {"swap0": swap0, "swap1": swap1, "resolution_v": max(width0, width1),
             "decisions": decisions, "cpu_s": cpu,
             "polarity_ok": rising0 and not rising1,
+            "delay_s": max(item["delay_s"] for item in decisions),
             "checks": checks(decisions, (swap0, swap1)),
             "kickback": kickback(values), "power_w": -values["supply_a"] * vdd}
 

@@ -48,6 +48,7 @@ def values_of(decisions):
         values[f"out_{item['pair']}"] = VDD if item["out"] else 0.0
         values[f"det_{item['pair']}"] = VDD / 2 + item["input_v"]
         values[f"ref_{item['pair']}"] = VDD / 2
+        values[f"delay_{item['pair']}"] = 60e-12
     return values
 
 
@@ -76,6 +77,9 @@ def test_trip_points_read_from_a_log():
     assert width0 < 0.13e-3 and width1 < 0.13e-3
     assert rising0 and not rising1
     assert all(item["correct"] for item in cmpsim.checks(decisions, (found0, found1)))
+    assert max(item["delay_s"] for item in decisions) == pytest.approx(62.05892e-12)
+    kick = cmpsim.kickback(values)
+    assert kick["det_left_v"] == pytest.approx(0.0247e-3) and kick["ref_peak_v"] == pytest.approx(4.1412e-3)
 
 
 def test_same_polarity_shows_no_cancellation():

@@ -105,7 +105,8 @@ def main(argv):
             print(f"     kickback: det peak {kick['det_peak_v'] * 1e3:.3f} mV, left {kick['det_left_v'] * 1e3:.4f} mV; "
                   f"ref peak {kick['ref_peak_v'] * 1e3:.3f} mV, left {kick['ref_left_v'] * 1e3:.4f} mV; "
                   f"det - ref left {kick['difference_left_v'] * 1e3:.4f} mV; "
-                  f"comparator supply {result['power_w'] * 1e6:.3f} uW", flush=True)
+                  f"comparator supply {result['power_w'] * 1e6:.3f} uW; "
+                  f"slowest decision {result['delay_s'] * 1e12:.0f} ps after clk", flush=True)
             if figures["checks_wrong"]:
                 failures.append(f"seed {seed}: {figures['checks_wrong']} wrong decisions 0.5 mV from a trip point")
             if not figures["polarity_ok"]:
