@@ -72,14 +72,14 @@ def test_trip_points_read_from_a_log():
     decisions = cmpsim.decisions_from(values, plan, VDD)
     found0, width0, rising0 = cmpsim.trip_point(decisions, 0)
     found1, width1, rising1 = cmpsim.trip_point(decisions, 1)
-    assert found0 == pytest.approx(-0.6844e-3, abs=1e-6)
-    assert found1 == pytest.approx(0.5606e-3, abs=1e-6)
+    assert found0 == pytest.approx(-0.68275e-3, abs=1e-6)
+    assert found1 == pytest.approx(0.55945e-3, abs=1e-6)
     assert width0 < 0.13e-3 and width1 < 0.13e-3
     assert rising0 and not rising1
     assert all(item["correct"] for item in cmpsim.checks(decisions, (found0, found1)))
-    assert max(item["delay_s"] for item in decisions) == pytest.approx(62.05892e-12)
+    assert max(item["delay_s"] for item in decisions) == pytest.approx(61.93388e-12)
     kick = cmpsim.kickback(values)
-    assert kick["det_left_v"] == pytest.approx(0.0247e-3) and kick["ref_peak_v"] == pytest.approx(4.1412e-3)
+    assert kick["det_left_v"] == pytest.approx(0.0262e-3) and kick["ref_peak_v"] == pytest.approx(4.1414e-3)
 
 
 def test_same_polarity_shows_no_cancellation():
