@@ -3,7 +3,9 @@
 import os
 import re
 
-from pll import drive, spice
+import numpy as np
+
+from pll import drive, spice, waves
 
 PIN_LOAD = "BUFx16f_ASAP7_75t_L"
 KIT_CELLS = (*drive.CELLS, PIN_LOAD)
@@ -284,14 +286,15 @@ def check_kit(kit, cells=TRIP_CELLS):
         raise CmpError(f"{kit} lacks kit cells {', '.join(missing)}")
 
 
-def trip_points(workdir, header, netlist, kit, seed, corner, vdd):
+def trip_points(workdir, header, netlist, kit, seed, corner, vdd, design_polarity=True):
     """Trip points of det - ref (V) in each swap state, from one run of the detector and comparator.
 
     header is a seeded header of the corner and netlist holds dutydet and cmp. kit must hold
     the kit cells of drive.CELLS. The result also carries the read decisions, whether each
     state's polarity is the design's (polarity_ok), the decisions 0.5 mV either side of each
     trip point (checks), the longest delay from clk to a decision, the kickback of the first
-    decision and the comparator's supply power.
+    decision and the comparator's supply power. A swap state whose polarity is not the
+    design's raises CmpError unless design_polarity is False, because its trim would run away.
     """
     if read_header_seed(header) != seed:
         raise CmpError(f"{header} is not seeded with {seed}")
@@ -314,6 +317,10 @@ def trip_points(workdir, header, netlist, kit, seed, corner, vdd):
     swap1, width1, rising1 = trip_point(decisions, 1)
     if "supply_a" not in values:
         raise CmpError("the comparator's supply current was not measured")
+    if design_polarity and not (rising0 and not rising1):
+        raise CmpError(f"seed {seed} at {corner}: out is high {'above' if rising0 else 'below'} the trip point "
+                       f"with swap low and {'above' if rising1 else 'below'} it with swap high, "
+                       f"against above and below by design")
     return {"swap0": swap0, "swap1": swap1, "resolution_v": max(width0, width1),
             "decisions": decisions, "cpu_s": cpu,
             "polarity_ok": rising0 and not rising1,
@@ -387,8 +394,6 @@ def step_deck(header, netlist, kit, vdd, data):
 
 def period_average(time, value, period, grid=1e-12):
     """Mean of value over the period that ends at each point of a uniform grid, from the first full period."""
-    import numpy as np
-
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 2 or time[-1] - time[0] < 2 * period:
@@ -419,8 +424,6 @@ def detector_step(workdir, header, netlist, kit, corner, vdd):
     det is averaged over each pin period, so its ripple drops out. The run starts with det at
     mid-supply, and what is left of that start counts in the settling time.
     """
-    from pll import waves
-
     check_kit(kit, KIT_CELLS)
     header, netlist, kit = (os.path.abspath(path) for path in (header, netlist, kit))
     os.makedirs(workdir, exist_ok=True)

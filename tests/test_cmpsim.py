@@ -221,3 +221,48 @@ def test_period_average_removes_ripple():
     assert max(abs(value) for value in early) < 0.05e-3
     with pytest.raises(cmpsim.CmpError):
         cmpsim.period_average(time[:10], wave[:10], 250e-12)
+
+
+def fake_log(decisions):
+    values = values_of(decisions)
+    values.update({"det_base": 0.35, "det_next": 0.35, "det_max": 0.352, "det_min": 0.347,
+                   "ref_base": 0.35, "ref_next": 0.35, "ref_max": 0.352, "ref_min": 0.347, "supply_a": -2.8e-7})
+    return "\n".join(f"{name} = {value:.9e}" for name, value in values.items()) + "\nSIMULATION DONE\n"
+
+
+def kit_and_header(tmp_path):
+    kit = tmp_path / "kit.spice"
+    kit.write_text(cmpsim_kit_stub())
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=3\n")
+    return str(kit), str(header)
+
+
+def cmpsim_kit_stub():
+    return "".join(f".subckt {name} VSS VDD A Y\n.ends\n" for name in cmpsim.TRIP_CELLS)
+
+
+def test_wrong_polarity_raises_unless_asked(tmp_path, monkeypatch):
+    print("a swap state with the design's polarity lost must raise, and report only when asked")
+    kit, header = kit_and_header(tmp_path)
+    log = fake_log(run_plan(comparator(0.004, 0.004, same_polarity=True)))
+    monkeypatch.setattr(cmpsim.spice, "run", lambda deck, workdir, name: log)
+    with pytest.raises(cmpsim.CmpError, match="against above and below"):
+        cmpsim.trip_points(str(tmp_path / "run"), header, "cells.spice", kit, 3, "tt", VDD)
+    result = cmpsim.trip_points(str(tmp_path / "run"), header, "cells.spice", kit, 3, "tt", VDD,
+                                design_polarity=False)
+    assert not result["polarity_ok"]
+    assert (result["swap0"] + result["swap1"]) / 2 == pytest.approx(0.004, abs=0.1e-3)
+
+
+def test_trip_points_from_a_run(tmp_path, monkeypatch):
+    print("trip points, power and delay of a run whose log holds an ideal comparator's decisions")
+    kit, header = kit_and_header(tmp_path)
+    log = fake_log(run_plan(comparator(-0.0125, 0.0150)))
+    monkeypatch.setattr(cmpsim.spice, "run", lambda deck, workdir, name: log)
+    result = cmpsim.trip_points(str(tmp_path / "run"), header, "cells.spice", kit, 3, "tt", VDD)
+    assert result["polarity_ok"]
+    assert result["swap0"] == pytest.approx(-0.0125, abs=0.07e-3)
+    assert result["swap1"] == pytest.approx(0.0150, abs=0.07e-3)
+    assert result["power_w"] == pytest.approx(2.8e-7 * VDD)
+    assert result["delay_s"] == pytest.approx(60e-12)

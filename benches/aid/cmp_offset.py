@@ -91,7 +91,8 @@ def main(argv):
             workdir = os.path.join(base, f"seed{seed}")
             header, own_netlist = spice.setup(workdir, args.corner)
             header = spice.seeded_header(header, seed, workdir)
-            result = cmpsim.trip_points(workdir, header, netlist or own_netlist, kit, seed, args.corner, vdd)
+            result = cmpsim.trip_points(workdir, header, netlist or own_netlist, kit, seed, args.corner, vdd,
+                                         design_polarity=False)
             figures = summary(result, vdd)
             print(f"{seed:4d} {figures['offset0_mv']:10.3f} {figures['offset1_mv']:10.3f} "
                   f"{figures['mean_mv']:8.3f} {figures['offset0_pct']:11.3f} {figures['offset1_pct']:11.3f} "
