@@ -419,7 +419,8 @@ def settling_time(time, difference, final, start, tolerance=SETTLE_TOLERANCE):
 
 
 def detector_step(workdir, header, netlist, kit, corner, vdd):
-    """Settling of det after a 1 % duty step at the pin: the step (V), settling time (s) and CPU.
+    """Settling of det after a 1 % duty step at the pin: the step (V), settling time (s), the
+    peak-to-peak ripple of det over the last 2 ns (V) and CPU.
 
     det is averaged over each pin period, so its ripple drops out. The run starts with det at
     mid-supply, and what is left of that start counts in the settling time.
@@ -432,10 +433,10 @@ def detector_step(workdir, header, netlist, kit, corner, vdd):
     name = f"dutydet_step_{corner}"
     data = f"{name}.txt"
 
-    before = os.times()
-    log = spice.run(step_deck(header, netlist, kit, vdd, data), workdir, name)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    started = os.times()
+    spice.run(step_deck(header, netlist, kit, vdd, data), workdir, name)
+    ended = os.times()
+    cpu = (ended.children_user - started.children_user) + (ended.children_system - started.children_system)
 
     wave = waves.read_wrdata(os.path.join(workdir, data), ["det"])
     time, average = period_average(wave["time"], wave["det"], PIN_PERIOD)
@@ -444,4 +445,6 @@ def detector_step(workdir, header, netlist, kit, corner, vdd):
     if before.size == 0 or final.size == 0:
         raise CmpError("the step response has no points before the step or at its end")
     settle = settling_time(list(time), list(average), float(final.mean()), STEP_AT)
-    return {"step_v": float(final.mean() - before.mean()), "settle_s": settle, "cpu_s": cpu}
+    tail = wave["det"][wave["time"] >= wave["time"][-1] - 2e-9]
+    return {"step_v": float(final.mean() - before.mean()), "settle_s": settle,
+            "ripple_v": float(tail.max() - tail.min()), "cpu_s": cpu}

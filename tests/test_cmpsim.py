@@ -266,3 +266,28 @@ def test_trip_points_from_a_run(tmp_path, monkeypatch):
     assert result["swap1"] == pytest.approx(0.0150, abs=0.07e-3)
     assert result["power_w"] == pytest.approx(2.8e-7 * VDD)
     assert result["delay_s"] == pytest.approx(60e-12)
+
+
+def test_detector_step_known_answer(tmp_path, monkeypatch):
+    print("a 7 mV step on a 2 ns pole with 1 mV of ripple at 4 GHz: step, settling and ripple")
+    kit = tmp_path / "kit.spice"
+    kit.write_text("".join(f".subckt {name} VSS VDD A Y\n.ends\n" for name in cmpsim.KIT_CELLS))
+    workdir = tmp_path / "run"
+
+    def run(deck, folder, name):
+        lines = []
+        for index in range(int((cmpsim.STEP_AT + cmpsim.SETTLE_SPAN) / 2e-12) + 1):
+            moment = index * 2e-12
+            level = 0.35 + (7e-3 * (1 - math.exp(-(moment - cmpsim.STEP_AT) / 2e-9)) if moment > cmpsim.STEP_AT else 0.0)
+            level += 0.5e-3 * math.sin(2 * math.pi * moment / cmpsim.PIN_PERIOD)
+            lines.append(f"{moment:.6e} {level:.9e}")
+        with open(os.path.join(folder, f"{name}.txt"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return "SIMULATION DONE\n"
+
+    monkeypatch.setattr(cmpsim.spice, "run", run)
+    step = cmpsim.detector_step(str(workdir), "header.spice", "cells.spice", str(kit), "tt", VDD)
+    assert step["step_v"] == pytest.approx(7e-3, abs=0.05e-3)
+    # the average over the period before each point lags by half a period
+    assert step["settle_s"] == pytest.approx(2e-9 * math.log(70) + cmpsim.PIN_PERIOD / 2, abs=20e-12)
+    assert step["ripple_v"] == pytest.approx(1e-3, abs=0.02e-3)

@@ -122,8 +122,8 @@ def main(argv):
             settle = step["settle_s"]
             shown = "never" if settle is None else f"{settle * 1e9:.2f} ns"
             print(f"1 % duty step at 4 GHz (seed {seeds[0]}): det moves {step['step_v'] * 1e3:.3f} mV and "
-                  f"settles within {cmpsim.SETTLE_TOLERANCE * 1e3:.1f} mV after {shown}, "
-                  f"{step['cpu_s']:.1f} CPU s", flush=True)
+                  f"settles within {cmpsim.SETTLE_TOLERANCE * 1e3:.1f} mV after {shown}, with "
+                  f"{step['ripple_v'] * 1e3:.3f} mV of ripple peak to peak, {step['cpu_s']:.1f} CPU s", flush=True)
             if settle is None or settle > 2 * cmpsim.PERIOD:
                 failures.append("the detector does not settle within one pair of decisions")
     except (OSError, OffsetError, spice.SimError) as error:
