@@ -291,3 +291,11 @@ def test_detector_step_known_answer(tmp_path, monkeypatch):
     # the average over the period before each point lags by half a period
     assert step["settle_s"] == pytest.approx(2e-9 * math.log(70) + cmpsim.PIN_PERIOD / 2, abs=20e-12)
     assert step["ripple_v"] == pytest.approx(1e-3, abs=0.02e-3)
+
+
+def test_missing_files_fail(tmp_path):
+    print("a missing kit file or header must fail")
+    with pytest.raises(OSError):
+        cmpsim.check_kit(str(tmp_path / "none.spice"))
+    with pytest.raises(OSError):
+        cmpsim.read_header_seed(str(tmp_path / "none.spice"))
