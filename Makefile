@@ -101,9 +101,10 @@ model-params:
 preset:
 	$(PYTHON) -m pll.spice benches/aid/cp_preset.sp --corner $(CORNER)
 
-# trim sweep of the output buffer, outside CI
+# ladder and trim sweeps of the output buffer at the seed in SIGNOFF_SEED (1 unless given), outside CI
+OUTBUF_DIR = build/aid/outbuf_sweep_$(CORNER)_seed$(or $(SIGNOFF_SEED),1)
 outbuf:
-	mkdir -p build/aid/outbuf_sweep_$(CORNER) && $(PYTHON) -c "from pll import spice; print(spice.kit_cell('BUFx16f_ASAP7_75t_L') + spice.kit_cell('INVx2_ASAP7_75t_L'))" > build/aid/outbuf_sweep_$(CORNER)/outbuf_kit.sp && $(PYTHON) -m pll.spice benches/aid/outbuf_sweep.sp --corner $(CORNER)
+	mkdir -p $(OUTBUF_DIR) && $(PYTHON) -c "from pll import spice; print(spice.kit_cell('BUFx16f_ASAP7_75t_L') + spice.kit_cell('INVx2_ASAP7_75t_L'))" > $(OUTBUF_DIR)/outbuf_kit.sp && $(PYTHON) -m pll.spice benches/aid/outbuf_ladder.sp --corner $(CORNER) --dir $(CURDIR)/$(OUTBUF_DIR) && $(PYTHON) -m pll.spice benches/aid/outbuf_sweep.sp --corner $(CORNER) --dir $(CURDIR)/$(OUTBUF_DIR)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

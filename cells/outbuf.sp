@@ -1,121 +1,111 @@
 * Output buffer with duty trim
 .subckt outbuf vdd vss in out t0 t1 t2 t3 t4 t5 t6 t7 t8
 
-* Invert the trim and sign bits
-Nnot0 t0_b t0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot0 t0_b t0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Nnot1 t1_b t1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot1 t1_b t1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Nnot2 t2_b t2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot2 t2_b t2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Nnot3 t3_b t3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot3 t3_b t3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Nnot4 t4_b t4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot4 t4_b t4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Nnot5 t5_b t5 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot5 t5_b t5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Nnot6 t6_b t6 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot6 t6_b t6 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Nnot7 t7_b t7 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot7 t7_b t7 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Nnot8 t8_b t8 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
-Npnot8 t8_b t8 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static level, minimum size
+* Drive the ladder and the sign
+Nnot0 t0_b t0 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, on-resistance 0.2 to 0.35 % of 2R
+Npnot0 t0_b t0 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, matches the pull-down at tt
+Nnot1 t1_b t1 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, on-resistance 0.2 to 0.35 % of 2R
+Npnot1 t1_b t1 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, matches the pull-down at tt
+Nnot2 t2_b t2 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, on-resistance 0.2 to 0.35 % of 2R
+Npnot2 t2_b t2 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, matches the pull-down at tt
+Nnot3 t3_b t3 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, on-resistance 0.2 to 0.35 % of 2R
+Npnot3 t3_b t3 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, matches the pull-down at tt
+Nnot4 t4_b t4 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, on-resistance 0.2 to 0.35 % of 2R
+Npnot4 t4_b t4 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, matches the pull-down at tt
+Nnot5 t5_b t5 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, on-resistance 0.2 to 0.35 % of 2R
+Npnot5 t5_b t5 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, matches the pull-down at tt
+Nnot6 t6_b t6 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, on-resistance 0.2 to 0.35 % of 2R
+Npnot6 t6_b t6 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, matches the pull-down at tt
+Nnot7 t7_b t7 vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, on-resistance 0.2 to 0.35 % of 2R
+Npnot7 t7_b t7 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ ladder driver, matches the pull-down at tt
+Nnot8 t8_b t8 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
+Npnot8 t8_b t8 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ static gate drive
 
-* Pull-down legs on odd stages and pull-up legs on even stages move the rising edge
-* at out, and t8 high hands the trim to the legs of the other type, which move the
-* falling edge. Each leg puts its trim device at the stage node, so that code 0 loads
-* the node the same way for either sign. The legs shift each stage's switching point,
-* and a leg's weight grows with the code's other legs, because their slower edges
-* amplify the shift. The bit sizes are therefore set from the code sweep at ss, so that
-* each carry with the upper bits clear steps forward by less than 0.7 ps there, and they
-* are not binary in fins. Carries with the upper bits set still step from -0.3 to 2.2 ps
-* at ss.
+* Convert the magnitude in an R-2R ladder
+Rterm rung0 vss {200k*rscale}
+Rleg0 t0_b rung0 {200k*rscale}
+Rleg1 t1_b rung1 {200k*rscale}
+Rleg2 t2_b rung2 {200k*rscale}
+Rleg3 t3_b rung3 {200k*rscale}
+Rleg4 t4_b rung4 {200k*rscale}
+Rleg5 t5_b rung5 {200k*rscale}
+Rleg6 t6_b rung6 {200k*rscale}
+Rleg7 t7_b ladder_out {200k*rscale}
+Rseries0 rung0 rung1 {100k*rscale}
+Rseries1 rung1 rung2 {100k*rscale}
+Rseries2 rung2 rung3 {100k*rscale}
+Rseries3 rung3 rung4 {100k*rscale}
+Rseries4 rung4 rung5 {100k*rscale}
+Rseries5 rung5 rung6 {100k*rscale}
+Rseries6 rung6 ladder_out {100k*rscale}
 
-* Trim bits 0 to 2 on the input stage
-Nmain1 stage1 in vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ 1.4 fF on the ring's tap at tt, legs included
-Npmain1 stage1 in vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ 1.4 fF on the ring's tap at tt, legs included
-Nntrim1_0 stage1 t0 leg1_0_na vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ long devices for a step of about 0.2 ps at ss
-Nnsign1_0 leg1_0_na t8_b leg1_0_nb vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ long devices for a step of about 0.2 ps at ss
-Nndrive1_0 leg1_0_nb in vss vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ long devices for a step of about 0.2 ps at ss
-Nptrim1_0 stage1 t0_b leg1_0_pa vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ long trim and sign for the smallest step
-Npsign1_0 leg1_0_pa t8_b leg1_0_pb vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ long trim and sign for the smallest step
-Npdrive1_0 leg1_0_pb in vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ long trim and sign for the smallest step
-Nntrim1_1 stage1 t1 leg1_1_na vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at ss, long trim and sign
-Nnsign1_1 leg1_1_na t8_b leg1_1_nb vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at ss, long trim and sign
-Nndrive1_1 leg1_1_nb in vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at ss
-Nptrim1_1 stage1 t1_b leg1_1_pa vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at ss
-Npsign1_1 leg1_1_pa t8_b leg1_1_pb vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at ss
-Npdrive1_1 leg1_1_pb in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 1 weight at ss
-Nntrim1_2 stage1 t2 leg1_2_na vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at ss, long trim and sign
-Nnsign1_2 leg1_2_na t8_b leg1_2_nb vss nmos_lvt l=40n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at ss, long trim and sign
-Nndrive1_2 leg1_2_nb in vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at ss
-Nptrim1_2 stage1 t2_b leg1_2_pa vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at ss
-Npsign1_2 leg1_2_pa t8_b leg1_2_pb vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at ss
-Npdrive1_2 leg1_2_pb in vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 2 weight at ss
+* Scale the ladder between the legs' threshold and their full drive
+* Code 0 puts the line at 0.66 vdd, just past the level where the legs' channel charge
+* loads the stage more than their current helps it. The width moves backward there
+* before it moves forward, so a line held higher would make the first codes step back.
+* Code 255 stops at 0.25 vdd, where the legs' shift has nearly saturated.
+Rlift ladder_out vdd {165k*rscale}
+Rscale ladder_out vss {122k*rscale}
 
-* Trim bits 3 and 4
-Nmain2 stage2 stage1 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ 70 V/ns at ss into the bit 5 stage
-Npmain2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ 70 V/ns at ss into the bit 5 stage
-Nntrim2_3 stage2 t3 leg2_3_na vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight, set for the carry at ss
-Nnsign2_3 leg2_3_na t8 leg2_3_nb vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight, set for the carry at ss
-Nndrive2_3 leg2_3_nb stage1 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight, set for the carry at ss
-Nptrim2_3 stage2 t3_b leg2_3_pa vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight, set for the carry at ss
-Npsign2_3 leg2_3_pa t8 leg2_3_pb vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight, set for the carry at ss
-Npdrive2_3 leg2_3_pb stage1 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 3 weight, set for the carry at ss
-Nntrim2_4 stage2 t4 leg2_4_na vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight, set for the carry at ss
-Nnsign2_4 leg2_4_na t8 leg2_4_nb vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight, set for the carry at ss
-Nndrive2_4 leg2_4_nb stage1 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight, set for the carry at ss
-Nptrim2_4 stage2 t4_b leg2_4_pa vdd pmos_lvt l=20n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight, set for the carry at ss
-Npsign2_4 leg2_4_pa t8 leg2_4_pb vdd pmos_lvt l=20n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight, set for the carry at ss
-Npdrive2_4 leg2_4_pb stage1 vdd vdd pmos_lvt l=20n nfin=9 delvtrand={agauss(0,vtsigma,1)} $ bit 4 weight, set for the carry at ss
+* Hold the idle line at code 0's level
+* The divider copies the ladder's code 0, its drivers' on-resistance included, so the
+* two signs meet without a step.
+Rrest_top trim_rest vdd {62.5k*rscale}
+Rrest_bottom trim_rest vss {121.4k*rscale}
 
-* No stage in the clock path is a minimum device, because a one-fin stage at 4 GHz
-* adds its own flicker jitter.
+* Select the line by the sign
+Nselect_up trim_up t8 ladder_out vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ passes the low end of the line
+Npselect_up trim_up t8_b ladder_out vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ passes code 0's level
+Nprest_up trim_up t8 trim_rest vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ idle line at code 0's level
+Nselect_down trim_down t8_b ladder_out vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ passes the low end of the line
+Npselect_down trim_down t8 ladder_out vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ passes code 0's level
+Nprest_down trim_down t8_b trim_rest vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ idle line at code 0's level
 
-* Trim bit 5
-Nmain3 stage3 stage2 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four times the minimum, so the stage's flicker falls and its edges stay sharp at ss
-Npmain3 stage3 stage2 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four times the minimum, so the stage's flicker falls and its edges stay sharp at ss
-Nntrim3_5 stage3 t5 leg3_5_na vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight, set for the carry at ss
-Nnsign3_5 leg3_5_na t8_b leg3_5_nb vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight, set for the carry at ss
-Nndrive3_5 leg3_5_nb stage2 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight, set for the carry at ss
-Nptrim3_5 stage3 t5_b leg3_5_pa vdd pmos_lvt l=20n nfin=7 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight, set for the carry at ss
-Npsign3_5 leg3_5_pa t8_b leg3_5_pb vdd pmos_lvt l=20n nfin=7 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight, set for the carry at ss
-Npdrive3_5 leg3_5_pb stage2 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ bit 5 weight, set for the carry at ss
+* Filter the clock's kick on the lines
+* The caps go to vdd, the legs' source, so that supply noise leaves their drive alone.
+Cfilter_up trim_up vdd {6f*cscale}
+Cfilter_down trim_down vdd {6f*cscale}
 
-* Trim bit 6
-Nmain4 stage4 stage3 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four times the minimum, so the stage's flicker falls and its edges stay sharp at ss
-Npmain4 stage4 stage3 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four times the minimum, so the stage's flicker falls and its edges stay sharp at ss
-Nntrim4_6 stage4 t6 leg4_6_na vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight, set for the carry at ss
-Nnsign4_6 leg4_6_na t8 leg4_6_nb vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight, set for the carry at ss
-Nndrive4_6 leg4_6_nb stage3 vss vss nmos_lvt l=20n nfin=13 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight, set for the carry at ss
-Nptrim4_6 stage4 t6_b leg4_6_pa vdd pmos_lvt l=20n nfin=18 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight, set for the carry at ss
-Npsign4_6 leg4_6_pa t8 leg4_6_pb vdd pmos_lvt l=20n nfin=18 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight, set for the carry at ss
-Npdrive4_6 leg4_6_pb stage3 vdd vdd pmos_lvt l=20n nfin=22 delvtrand={agauss(0,vtsigma,1)} $ bit 6 weight, set for the carry at ss
+* Clock path
+* A leg's control device sits at vdd, so that its drain barely swings and little clock
+* reaches the line. Legs on trim_up lengthen the high time at out, legs on trim_down
+* shorten it, and every leg of one line takes the same voltage, so each sign's shift is
+* monotonic in code whatever the mismatch.
+Nmain1 stage1 in vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ 1.4 fF on the ring's tap at tt
+Npmain1 stage1 in vdd vdd pmos_lvt l=20n nfin=12 delvtrand={agauss(0,vtsigma,1)} $ 1.4 fF on the ring's tap at tt
 
-* Trim bit 7, first half
-Nmain5 stage5 stage4 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four times the minimum, so the stage's flicker falls and its edges stay sharp at ss
-Npmain5 stage5 stage4 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four times the minimum, so the stage's flicker falls and its edges stay sharp at ss
-Nntrim5_7 stage5 t7 leg5_7_na vss nmos_lvt l=20n nfin=15 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Nnsign5_7 leg5_7_na t8_b leg5_7_nb vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Nndrive5_7 leg5_7_nb stage4 vss vss nmos_lvt l=20n nfin=17 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Nptrim5_7 stage5 t7_b leg5_7_pa vdd pmos_lvt l=20n nfin=14 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Npsign5_7 leg5_7_pa t8_b leg5_7_pb vdd pmos_lvt l=20n nfin=14 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Npdrive5_7 leg5_7_pb stage4 vdd vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
+Nmain2 stage2 stage1 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four fins keep the falling edge sharp
+Npmain2 stage2 stage1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ weak pull-up, which the leg sets
+Npcontrol2 leg2 trim_up vdd vdd pmos_lvt l=20n nfin=28 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff, small gate load on the line
+Npclock2 stage2 stage1 leg2 vdd pmos_lvt l=20n nfin=40 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff
 
-* Trim bit 7, second half
-Nmain6 stage6 stage5 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four times the minimum, so the stage's flicker falls and its edges stay sharp at ss
-Npmain6 stage6 stage5 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four times the minimum, so the stage's flicker falls and its edges stay sharp at ss
-Nntrim6_7 stage6 t7 leg6_7_na vss nmos_lvt l=20n nfin=14 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Nnsign6_7 leg6_7_na t8 leg6_7_nb vss nmos_lvt l=20n nfin=14 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Nndrive6_7 leg6_7_nb stage5 vss vss nmos_lvt l=20n nfin=18 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Nptrim6_7 stage6 t7_b leg6_7_pa vdd pmos_lvt l=20n nfin=15 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Npsign6_7 leg6_7_pa t8 leg6_7_pb vdd pmos_lvt l=20n nfin=15 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
-Npdrive6_7 leg6_7_pb stage5 vdd vdd pmos_lvt l=20n nfin=17 delvtrand={agauss(0,vtsigma,1)} $ half of bit 7, set for the carry from 127 at ss
+Nmain3 stage3 stage2 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four fins keep the falling edge sharp
+Npmain3 stage3 stage2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ weak pull-up, which the leg sets
+Npcontrol3 leg3 trim_down vdd vdd pmos_lvt l=20n nfin=28 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff, small gate load on the line
+Npclock3 stage3 stage2 leg3 vdd pmos_lvt l=20n nfin=40 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff
+
+Nmain4 stage4 stage3 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four fins keep the falling edge sharp
+Npmain4 stage4 stage3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ weak pull-up, which the leg sets
+Npcontrol4 leg4 trim_up vdd vdd pmos_lvt l=20n nfin=28 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff, small gate load on the line
+Npclock4 stage4 stage3 leg4 vdd pmos_lvt l=20n nfin=40 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff
+
+Nmain5 stage5 stage4 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four fins keep the falling edge sharp
+Npmain5 stage5 stage4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ weak pull-up, which the leg sets
+Npcontrol5 leg5 trim_down vdd vdd pmos_lvt l=20n nfin=28 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff, small gate load on the line
+Npclock5 stage5 stage4 leg5 vdd pmos_lvt l=20n nfin=40 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff
+
+Nmain6 stage6 stage5 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,vtsigma,1)} $ four fins keep the falling edge sharp
+Npmain6 stage6 stage5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,vtsigma,1)} $ weak pull-up, which the leg sets
+Npcontrol6 leg6 trim_up vdd vdd pmos_lvt l=20n nfin=28 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff, small gate load on the line
+Npclock6 stage6 stage5 leg6 vdd pmos_lvt l=20n nfin=40 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff
+
+Nnpre predrive stage6 vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,vtsigma,1)} $ drives the output stage's 52 fins
+Nppre predrive stage6 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,vtsigma,1)} $ weak pull-up, which the leg sets
+Npcontrolpre leg_pre trim_down vdd vdd pmos_lvt l=20n nfin=28 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff, small gate load on the line
+Npclockpre predrive stage6 leg_pre vdd pmos_lvt l=20n nfin=40 delvtrand={agauss(0,vtsigma,1)} $ span of 45 ps at ff
 
 * Drive the serializer pin
-Nnpre predrive stage6 vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ fanout of 3 into the output stage
-Nppre predrive stage6 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,vtsigma,1)} $ fanout of 3 into the output stage
-Nnout out predrive vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ 24 V/ns at ss into the BUFx16f input and 20 fF of wire
+Nnout out predrive vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,vtsigma,1)} $ drives the BUFx16f input and 20 fF of wire
 Npout out predrive vdd vdd pmos_lvt l=20n nfin=28 delvtrand={agauss(0,vtsigma,1)} $ four more fins than the pull-down for equal edges
 
 * Wire load
@@ -128,48 +118,28 @@ Cw5 t5_b vss {cwire}
 Cw6 t6_b vss {cwire}
 Cw7 t7_b vss {cwire}
 Cw8 t8_b vss {cwire}
-Cw9 stage1 vss {cwire}
-Cw10 leg1_0_na vss {cwire}
-Cw11 leg1_0_nb vss {cwire}
-Cw12 leg1_0_pa vss {cwire}
-Cw13 leg1_0_pb vss {cwire}
-Cw14 leg1_1_na vss {cwire}
-Cw15 leg1_1_nb vss {cwire}
-Cw16 leg1_1_pa vss {cwire}
-Cw17 leg1_1_pb vss {cwire}
-Cw18 leg1_2_na vss {cwire}
-Cw19 leg1_2_nb vss {cwire}
-Cw20 leg1_2_pa vss {cwire}
-Cw21 leg1_2_pb vss {cwire}
-Cw22 stage2 vss {cwire}
-Cw23 leg2_3_na vss {cwire}
-Cw24 leg2_3_nb vss {cwire}
-Cw25 leg2_3_pa vss {cwire}
-Cw26 leg2_3_pb vss {cwire}
-Cw27 leg2_4_na vss {cwire}
-Cw28 leg2_4_nb vss {cwire}
-Cw29 leg2_4_pa vss {cwire}
-Cw30 leg2_4_pb vss {cwire}
-Cw31 stage3 vss {cwire}
-Cw32 leg3_5_na vss {cwire}
-Cw33 leg3_5_nb vss {cwire}
-Cw34 leg3_5_pa vss {cwire}
-Cw35 leg3_5_pb vss {cwire}
-Cw36 stage4 vss {cwire}
-Cw37 leg4_6_na vss {cwire}
-Cw38 leg4_6_nb vss {cwire}
-Cw39 leg4_6_pa vss {cwire}
-Cw40 leg4_6_pb vss {cwire}
-Cw41 stage5 vss {cwire}
-Cw42 leg5_7_na vss {cwire}
-Cw43 leg5_7_nb vss {cwire}
-Cw44 leg5_7_pa vss {cwire}
-Cw45 leg5_7_pb vss {cwire}
-Cw46 stage6 vss {cwire}
-Cw47 leg6_7_na vss {cwire}
-Cw48 leg6_7_nb vss {cwire}
-Cw49 leg6_7_pa vss {cwire}
-Cw50 leg6_7_pb vss {cwire}
-Cw51 predrive vss {cwire}
+Cw9 rung0 vss {cwire}
+Cw10 rung1 vss {cwire}
+Cw11 rung2 vss {cwire}
+Cw12 rung3 vss {cwire}
+Cw13 rung4 vss {cwire}
+Cw14 rung5 vss {cwire}
+Cw15 rung6 vss {cwire}
+Cw16 ladder_out vss {cwire}
+Cw17 trim_rest vss {cwire}
+Cw18 trim_up vss {cwire}
+Cw19 trim_down vss {cwire}
+Cw20 stage1 vss {cwire}
+Cw21 stage2 vss {cwire}
+Cw22 leg2 vss {cwire}
+Cw23 stage3 vss {cwire}
+Cw24 leg3 vss {cwire}
+Cw25 stage4 vss {cwire}
+Cw26 leg4 vss {cwire}
+Cw27 stage5 vss {cwire}
+Cw28 leg5 vss {cwire}
+Cw29 stage6 vss {cwire}
+Cw30 leg6 vss {cwire}
+Cw31 predrive vss {cwire}
+Cw32 leg_pre vss {cwire}
 .ends outbuf
-

@@ -514,13 +514,13 @@ def frequency_noise(sensitivity, densities, difference=None):
 
 
 def devices(text, cell):
-    """Device and capacitor lines of a cell, as (line, fields)."""
+    """Device, capacitor and resistor lines of a cell, as (line, fields)."""
     match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise NoiseError(f"cell {cell} is not in the netlist")
     rows = [(line, line.split()) for line in match.group(2).splitlines()]
     return header_fields(match.group(1))[0], [(line, fields) for line, fields in rows
-                                              if len(fields) > 2 and fields[0][0] in "NnCc"]
+                                              if len(fields) > 2 and fields[0][0] in "NnCcRr"]
 
 
 def channel_groups(rows, rails=("vdd", "vss")):
@@ -649,15 +649,17 @@ def split_stacks(subckt, nodes, name):
 def stage_cells(text, cell, prefix):
     """One subcircuit per clock-path stage, its input held from a port and the next stage as load.
 
-    Every stage keeps the cell's static groups (the trim bits' inverters), and ports are
-    vdd, vss, the cell's static ports, the stage's input and its output.
+    Every stage keeps the cell's static groups and resistors (the trim bits' inverters, the
+    ladder and the control lines' switches), and ports are vdd, vss, the cell's static
+    ports, the stage's input and its output.
     """
     ports, rows, stages, static = clock_path(text, cell)
     fixed = [port for port in ports if port not in ("vdd", "vss", "in", "out")]
     caps = [(line, fields) for line, fields in rows if fields[0][0] in "Cc"]
+    resistors = [line for line, fields in rows if fields[0][0] in "Rr"]
     cells = []
     for index, (node, output, group) in enumerate(stages):
-        lines = [line for other in static for line, _ in other["rows"]]
+        lines = [line for other in static for line, _ in other["rows"]] + resistors
         lines += [line for line, _ in group["rows"]]
         nets = set(group["nets"])
         if index + 1 < len(stages):
@@ -665,6 +667,7 @@ def stage_cells(text, cell, prefix):
             lines += [line for line, _ in load["rows"]]
             nets |= load["nets"]
         nets |= {net for other in static for net in other["nets"]}
+        nets |= {net for line in resistors for net in line.split()[1:3]}
         lines += [line for line, fields in caps if fields[1] in nets]
         name = f"{prefix}{index + 1}"
         header = " ".join(["vdd", "vss"] + fixed + [node, output] + cell_params(text, cell))

@@ -3,6 +3,7 @@
 import glob
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -304,10 +305,11 @@ def main(argv):
         body = handle.read()
     title, _, rest = body.partition("\n")
     deck = f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-    print(f"running {args.deck} at {args.corner}, {wire_note()}, in {workdir}", flush=True)
+    print(f"running {args.deck} at {args.corner}, seed {run_seed()}, {wire_note()}, in {workdir}", flush=True)
     log = run(deck, workdir, base)
     for key, value in measures(log).items():
         print(f"{key} = {value:g}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

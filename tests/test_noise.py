@@ -294,6 +294,46 @@ def test_clock_path_stages():
         noise.clock_path(BUFFER.replace("Nn2 x2 x1", "Nn2 x2 x9").replace("Np2 x2 x1", "Np2 x2 x9"), "buf")
 
 
+LADDER_BUFFER = """.subckt lbuf vdd vss in out t0 t1
+Nnot t0_b t0 vss vss nmos_lvt
+Npnot t0_b t0 vdd vdd pmos_lvt
+Rleg t0_b ladder {200k*rscale}
+Rscale ladder vss {100k*rscale}
+Nselect line t1 ladder vss nmos_lvt
+Nrest line t1 rest vdd pmos_lvt
+Rrest rest vdd {50k*rscale}
+Nn1 x1 in vss vss nmos_lvt
+Np1 x1 in vdd vdd pmos_lvt
+Nn2 x2 x1 vss vss nmos_lvt
+Np2 x2 x1 vdd vdd pmos_lvt
+Ncontrol leg line vdd vdd pmos_lvt
+Nclock x2 x1 leg vdd pmos_lvt
+Nn3 out x2 vss vss nmos_lvt
+Np3 out x2 vdd vdd pmos_lvt
+Cw1 ladder vss 1f
+Cw2 leg vss 1f
+Cfilter line vdd 6f
+.ends
+"""
+
+
+def test_clock_path_keeps_the_ladder():
+    print("a leg gated by a control line joins its stage, and every stage keeps the ladder")
+    ports, rows, stages, static = noise.clock_path(LADDER_BUFFER, "lbuf")
+    assert [(node, output) for node, output, _ in stages] == [("in", "x1"), ("x1", "x2"), ("x2", "out")]
+    assert {fields[0] for _, fields in stages[1][2]["rows"]} == {"Nn2", "Np2", "Ncontrol", "Nclock"}
+    assert stages[1][2]["gates"] == {"x1", "line"}
+    fixed, cells = noise.stage_cells(LADDER_BUFFER, "lbuf", "lbufs")
+    assert fixed == ["t0", "t1"]
+    for _, _, _, subckt in cells:
+        names = {line.split()[0] for line in subckt.splitlines()[1:-1]}
+        assert {"Rleg", "Rscale", "Rrest", "Nselect", "Nrest", "Cw1", "Cfilter"} <= names
+    print("a stage that no earlier stage drives breaks the chain, which fails")
+    with pytest.raises(noise.NoiseError):
+        noise.clock_path(LADDER_BUFFER.replace("Nn2 x2 x1", "Nn2 x2 x9").replace("Np2 x2 x1", "Np2 x2 x9")
+                         .replace("Nclock x2 x1", "Nclock x2 x9"), "lbuf")
+
+
 def test_sensed_gates():
     print("a node's gates move to node_x, except a diode's")
     cell = ".subckt r_open vdd vss a sum\nNd sum sum vdd vdd pmos_lvt\nNm y sum vdd vdd pmos_lvt\n.ends\n"
