@@ -1,0 +1,166 @@
+"""Output buffer runs at trim codes"""
+
+import math
+
+from pll import drive
+
+LOAD_CELL = "BUFx16f_ASAP7_75t_L"
+SWEEP_PERIOD = 250e-12
+EDGE = 25e-12
+DELAY = 50e-12
+STEP = "2p"
+# periods left to settle after the operating point, then periods measured
+SETTLE_PERIODS = 1
+MEASURE_PERIODS = 1
+TRIM_BITS = 9
+
+# The driver, tap copy and buffer lead every deck in the same order, because the threshold
+# draws follow the netlist order and the buffer must draw the same offsets in each run.
+FRONT = """* supplies
+Vsup vdd 0 {{vdd}}
+Vbuffer vdd_buffer 0 {{vdd}}
+
+* ring tap copy from a pulse through a source resistance
+Vpulse source 0 pulse(0 {{vdd}} {delay} {edge} {edge} {width} {period})
+Rsource source tap 3k
+Xtap 0 vdd tap tap_b INVx2_ASAP7_75t_L
+Ntp1 tap_mid tap_b vdd vdd pmos_lvt l=40n nfin=4 delvtrand={{agauss(0,vtsigma,1)}} $ copy of the ring's tap
+Ntn1 tap_mid tap_b 0 0 nmos_lvt l=40n nfin=3 delvtrand={{agauss(0,vtsigma,1)}} $ copy of the ring's tap
+Ntp2 in tap_mid vdd vdd pmos_lvt l=40n nfin=12 delvtrand={{agauss(0,vtsigma,1)}} $ copy of the ring's tap
+Ntn2 in tap_mid 0 0 nmos_lvt l=40n nfin=9 delvtrand={{agauss(0,vtsigma,1)}} $ copy of the ring's tap
+Cpresc in 0 1.1f
+Cw_tap tap_mid 0 {{cwire}}
+
+* buffer and serializer pin
+Xbuffer vdd_buffer 0 in out {trim_nets} outbuf
+Xload out 0 vdd load_out {load}
+Cload load_out 0 2f
+Cpin out 0 20f
+
+* trim bits through a logic output's resistance and capacitance
+{trim}"""
+
+
+def trim_lines(code):
+    """Sources, 1 kOhm and 0.5 fF on each trim bit, at a sign-magnitude code's levels."""
+    lines = []
+    for bit, high in enumerate(code_bits(code)):
+        level = "{vdd}" if high else "0"
+        lines += [f"Vt{bit} t{bit}_source 0 {level}",
+                  f"Rt{bit} t{bit}_source t{bit} 1k",
+                  f"Ct{bit} t{bit} 0 0.5f"]
+    return "\n".join(lines)
+
+
+def code_bits(code):
+    """Trim bits t0..t8 of a signed code: t8 high for a positive code, t7..t0 its magnitude."""
+    if not isinstance(code, int) or abs(code) > 255:
+        raise ValueError(f"trim code {code!r} is not a whole number within 255")
+    return drive.bits(abs(code), 8) + [1 if code > 0 else 0]
+
+
+def pulse_width(duty, period, skew):
+    """Source pulse width for a given duty at the buffer input.
+
+    The driver and the tap copy invert three times, so the input's high time is the
+    source's low time plus the chain's skew.
+    """
+    width = (1.0 - duty) * period + skew - EDGE
+    if not 0 < width < period - 2 * EDGE:
+        raise ValueError(f"duty {duty} at {period * 1e12:.0f} ps needs a pulse width of {width * 1e12:.1f} ps")
+    return width
+
+
+def front(width, period, code=0):
+    nets = " ".join(f"t{bit}" for bit in range(TRIM_BITS))
+    return FRONT.format(delay=f"{DELAY:.6g}", edge=f"{EDGE:.6g}", width=f"{width:.6g}",
+                        period=f"{period:.6g}", trim_nets=nets, load=LOAD_CELL, trim=trim_lines(code))
+
+
+def kit_text():
+    return drive.kit_text(extra=(LOAD_CELL,))
+
+
+def stop_time(period):
+    return DELAY + (SETTLE_PERIODS + MEASURE_PERIODS + 0.1) * period
+
+
+def run_lines(name, code, width, period, vdd):
+    """Control lines of one run: set the code and the source, run, count edges, measure."""
+    lines = []
+    for bit, high in enumerate(code_bits(code)):
+        lines.append(f"alter vt{bit} dc = {vdd if high else 0}")
+    lines.append(f"alter @vpulse[pulse] = [ 0 {vdd} {DELAY:.6g} {EDGE:.6g} {EDGE:.6g} {width:.6g} {period:.6g} ]")
+    lines.append(f"tran {STEP} {stop_time(period):.6g} 0 {STEP}")
+
+    # Count the pin's crossings first, because a failed measure keeps its old value.
+    half = vdd / 2
+    start = DELAY + SETTLE_PERIODS * period
+    lines += [f"let above = v(out) gt {half}",
+              "let samples = length(above)",
+              "let edges = mean(abs(above[1,samples-1] - above[0,samples-2]))*(samples-1)",
+              f"echo {name}_edges = $&edges",
+              f"if edges ge {2 * (SETTLE_PERIODS + MEASURE_PERIODS) - 1}"]
+    for node, label in (("out", "out"), ("in", "in")):
+        for index in range(1, MEASURE_PERIODS + 1):
+            lines.append(f"meas tran {name}_{label}_rise{index} when v({node})={half} rise={index} td={start:.6g}")
+            lines.append(f"meas tran {name}_{label}_fall{index} when v({node})={half} fall={index} td={start:.6g}")
+    lines.append(f"meas tran {name}_mean avg v(out) from={start:.6g} to={start + MEASURE_PERIODS * period:.6g}")
+    lines += ["end", "destroy all"]
+    return lines
+
+
+def crossings(values, name, label, edge):
+    times = []
+    for index in range(1, MEASURE_PERIODS + 1):
+        key = f"{name}_{label}_{edge}{index}"
+        if key not in values:
+            raise ValueError(f"measure {key} is missing")
+        times.append(values[key])
+    return times
+
+
+def result(values, name, period):
+    """Duty in %, high time in s and mean pin voltage of one run, from its measures."""
+    from pll import dccmeas
+
+    key = f"{name}_edges"
+    if key not in values:
+        raise ValueError(f"measure {key} is missing")
+    edges = values[key]
+    if not edges >= 2 * (SETTLE_PERIODS + MEASURE_PERIODS) - 1:
+        raise ValueError(f"{name}: the pin toggles {edges:g} times in the run, so the buffer does not pass the clock")
+    out = dccmeas.high_time(crossings(values, name, "out", "rise"), crossings(values, name, "out", "fall"), period)
+    source = dccmeas.high_time(crossings(values, name, "in", "rise"), crossings(values, name, "in", "fall"), period)
+    mean = values.get(f"{name}_mean")
+    if mean is None or not math.isfinite(mean):
+        raise ValueError(f"measure {name}_mean is missing")
+    return {"high": out, "duty": 100 * out / period, "input_duty": 100 * source / period, "mean": mean}
+
+
+DECK = """* {title}, seed {seed}
+.include {header}
+.include {netlist}
+.include {kit}
+
+{front}
+{extra}
+.control
+set num_threads=1
+{runs}
+echo SIMULATION DONE
+.endc
+.end
+"""
+
+
+def deck(title, header, netlist, kit, seed, runs, vdd, extra=""):
+    """A deck of one buffer that runs each (name, code, width, period) in turn from its operating point."""
+    if not runs:
+        raise ValueError("no runs")
+    _, code, width, period = runs[0]
+    lines = []
+    for name, code, width, period in runs:
+        lines += run_lines(name, code, width, period, vdd)
+    return DECK.format(title=title, seed=seed, header=header, netlist=netlist, kit=kit,
+                       front=front(width, period, code), extra=extra, runs="\n".join(lines))
