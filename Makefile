@@ -7,7 +7,7 @@ SEEDS ?= 1-5
 # WIRE_LOAD=1 runs the detector and pump at the single wire load, outside sign-off only.
 # Make passes it to the benches through the environment.
 
-.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot noise model-params preset outbuf pytest signoff test plots clean
+.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot noise model-params preset outbuf dcc pytest signoff test plots clean
 
 all: lock
 
@@ -104,6 +104,10 @@ preset:
 # trim sweep of the output buffer, outside CI
 outbuf:
 	mkdir -p build/aid/outbuf_sweep_$(CORNER) && $(PYTHON) -c "from pll import spice; print(spice.kit_cell('BUFx16f_ASAP7_75t_L') + spice.kit_cell('INVx2_ASAP7_75t_L'))" > build/aid/outbuf_sweep_$(CORNER)/outbuf_kit.sp && $(PYTHON) -m pll.spice benches/aid/outbuf_sweep.sp --corner $(CORNER)
+
+# corrector and buffer bench over the corner's mismatch seeds
+dcc:
+	$(PYTHON) benches/dcc.py --corner $(CORNER)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -57,7 +57,7 @@ def sweep_codes():
 def run_buffer(context, seed, label, runs):
     """One ngspice session of the buffer over (name, code, width, period) runs; results by name."""
     deck = bufsim.deck(f"Corrector bench {label}", context["headers"][seed], context["netlist"], context["kit"],
-                       seed, runs, context["vdd"])
+                       seed, runs, context["vdd"], context["lead"])
     children = os.times()
     log = spice.run(deck, context["workdir"], f"{label}_seed{seed}")
     after = os.times()
@@ -193,10 +193,10 @@ def trim_seed(context, seed):
 
     # comparator trip points through the detector
     started = children_cpu()
-    trips = context["trip_points"](workdir, context["headers"][seed], context["netlist"], context["kit"], seed,
+    found = context["trip_points"](workdir, context["headers"][seed], context["netlist"], context["kit"], seed,
                                    context["corner"], vdd)
     parts["comparator"] = (children_cpu() - started, None)
-    trips = tuple(trips[swap] for swap in (0, 1))
+    trips = (found["swap0"], found["swap1"])
     print(f"seed {seed}: trip points {trips[0] * 1e3:+.2f} mV unswapped, {trips[1] * 1e3:+.2f} mV swapped",
           flush=True)
 
@@ -241,6 +241,7 @@ def trim_seed(context, seed):
         trim = outcome["trim"]
         final = finals[key]
         row = {"seed": seed, "case": case_name(frequency, duty), "input_duty": zeros[key]["input_duty"],
+               "skew": skew,
                "untrimmed": zeros[key]["duty"], "untrimmed_error": abs(zeros[key]["duty"] - 50),
                "final": final["duty"], "error": abs(final["duty"] - 50), "trim": trim,
                "predicted": outcome["detector"][trim["trim"]], "mean": final["mean"],
@@ -251,7 +252,37 @@ def trim_seed(context, seed):
               f"(done {trim['done']}, err {trim['err']}, {trim['cycles']} cycles"
               f"{', corrected' if outcome['corrected'] else ''}), final {row['final']:.3f} %, "
               f"detector {row['mean'] * 1e3:.1f} mV against {row['predicted'] * 1e3:.1f} predicted", flush=True)
+
+    # buffer, detector and comparator together at the seed's worst case
+    started = children_cpu()
+    row = dccmeas.worst(rows, "error")
+    decisions, simulated = chain(context, seed, row, outcomes[row["key"]], trips)
+    parts["chain"] = (children_cpu() - started, simulated)
     return {"seed": seed, "signs": signs, "rows": rows, "parts": parts, "trips": trips}
+
+
+def chain(context, seed, row, outcome, trips):
+    """Decisions of the transistor chain at a case's final code in both swap states, against the table's."""
+    frequency, duty = row["key"]
+    period = 1 / frequency
+    code = row["trim"]["trim"]
+    vdd = context["vdd"]
+    deck = bufsim.chain_deck(context["headers"][seed], context["netlist"], context["kit"], seed, code,
+                             bufsim.pulse_width(duty, period, row["skew"]), period, vdd, row["mean"])
+    log = spice.run(deck, context["workdir"], f"chain_seed{seed}")
+    try:
+        decisions = bufsim.chain_decisions(spice.measures(log), vdd)
+    except ValueError as error:
+        raise BenchError(f"seed {seed}, chain: {error}") from error
+    table = dccmeas.decision_table(outcome["detector"], vdd / 2, trips)
+    for decision in decisions:
+        swap = decision["swap"]
+        duty_high = decision["out"] != swap
+        print(f"seed {seed} {row['case']} chain at code {code:+d}, swap {swap}: det - ref "
+              f"{decision['input_v'] * 1e3:+.2f} mV against a trip point of {trips[swap] * 1e3:+.2f} mV, "
+              f"out {decision['out']} (duty reads {'high' if duty_high else 'low'}), "
+              f"table {table[code][swap]}", flush=True)
+    return decisions, bufsim.CHAIN_RISES[1] + bufsim.CHAIN_READ
 
 
 def final_codes(context, seed, skew, outcomes, label):
@@ -332,7 +363,10 @@ def main(argv):
 
     base = spice.run_seed()
     seeds = [base + k for k in range(int(params["mmseeds"]))]
+    with open(netlist) as handle:
+        lead = bufsim.draw_lead(bufsim.cell_draws(handle.read(), "cmp"))
     context = {"corner": corner, "vdd": params["vdd"], "workdir": workdir, "netlist": netlist, "kit": kit,
+               "lead": lead,
                "headers": {seed: spice.seeded_header(header, seed, workdir) for seed in seeds},
                "image": build_trim(workdir), "trip_points": cmpsim.trip_points}
     print(f"dcc bench at {corner}, seeds {seeds}, {len(sweep_codes())} sweep codes, cases "
@@ -348,7 +382,7 @@ def main(argv):
             raise
 
     # CPU and simulated time of each part
-    for part in ("sweep", "untrimmed", "comparator", "logic", "trimmed", "corrected"):
+    for part in ("sweep", "untrimmed", "comparator", "logic", "trimmed", "corrected", "chain"):
         entries = [result["parts"][part] for result in results if part in result["parts"]]
         if entries:
             cpu = sum(entry[0] for entry in entries)

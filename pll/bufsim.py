@@ -1,6 +1,7 @@
 """Output buffer runs at trim codes"""
 
 import math
+import re
 
 from pll import drive
 
@@ -19,6 +20,8 @@ TRIM_BITS = 9
 FRONT = """* supplies
 Vsup vdd 0 {{vdd}}
 Vbuffer vdd_buffer 0 {{vdd}}
+
+{lead}
 
 * ring tap copy from a pulse through a source resistance
 Vpulse source 0 pulse(0 {{vdd}} {delay} {edge} {edge} {width} {period})
@@ -71,10 +74,30 @@ def pulse_width(duty, period, skew):
     return width
 
 
-def front(width, period, code=0):
+def front(width, period, code=0, lead=""):
     nets = " ".join(f"t{bit}" for bit in range(TRIM_BITS))
-    return FRONT.format(delay=f"{DELAY:.6g}", edge=f"{EDGE:.6g}", width=f"{width:.6g}",
+    return FRONT.format(delay=f"{DELAY:.6g}", edge=f"{EDGE:.6g}", width=f"{width:.6g}", lead=lead,
                         period=f"{period:.6g}", trim_nets=nets, load=LOAD_CELL, trim=trim_lines(code))
+
+
+def cell_draws(netlist_text, cell):
+    """Threshold draws of one instance of a cell: its agauss calls."""
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"cell {cell} is not in the netlist")
+    return len(re.findall(r"agauss\(", match.group(0), re.IGNORECASE))
+
+
+def draw_lead(count):
+    """Resistors that take count draws ahead of the buffer, where another deck places the comparator.
+
+    The comparator's trip-point deck draws its offsets first, so every buffer deck first
+    takes as many draws as the comparator, and the chain deck can place the comparator there
+    and keep the buffer's offsets of the other decks. The resistors hang on their own node.
+    """
+    lines = ["* draws in place of the comparator's"]
+    lines += [f"Rdraw{index} draw 0 {{1e9*(1+0*agauss(0,vtsigma,1))}}" for index in range(count)]
+    return "\n".join(lines)
 
 
 def kit_text():
@@ -154,7 +177,7 @@ echo SIMULATION DONE
 """
 
 
-def deck(title, header, netlist, kit, seed, runs, vdd, extra=""):
+def deck(title, header, netlist, kit, seed, runs, vdd, lead):
     """A deck of one buffer that runs each (name, code, width, period) in turn from its operating point."""
     if not runs:
         raise ValueError("no runs")
@@ -163,4 +186,51 @@ def deck(title, header, netlist, kit, seed, runs, vdd, extra=""):
     for name, code, width, period in runs:
         lines += run_lines(name, code, width, period, vdd)
     return DECK.format(title=title, seed=seed, header=header, netlist=netlist, kit=kit,
-                       front=front(width, period, code), extra=extra, runs="\n".join(lines))
+                       front=front(width, period, code, lead), extra="", runs="\n".join(lines))
+
+
+# comparator clock of the chain run: a decision in each swap state
+CHAIN_RISES = (0.8e-9, 1.9e-9)
+CHAIN_HIGH = 0.5e-9
+CHAIN_READ = 0.45e-9
+
+CHAIN = """* detector and comparator on the pin
+Xdet vdd 0 out det ref dutydet
+{clock}
+{swap}
+Xsample 0 vdd cmp_out cmp_y {inverter}
+.ic v(det)={mean:.6f} v(xdet.n1)={mean:.6f}"""
+
+
+def chain_deck(header, netlist, kit, seed, code, width, period, vdd, mean):
+    """Buffer, detector and comparator at one code, with the detector started at the pin's mean."""
+    clock = drive.wave("clk", f"pwl(0 0 {CHAIN_RISES[0]:.6g} 0 {CHAIN_RISES[0] + 20e-12:.6g} {vdd} "
+                              f"{CHAIN_RISES[0] + CHAIN_HIGH:.6g} {vdd} {CHAIN_RISES[0] + CHAIN_HIGH + 20e-12:.6g} 0 "
+                              f"{CHAIN_RISES[1]:.6g} 0 {CHAIN_RISES[1] + 20e-12:.6g} {vdd})")
+    swap_time = CHAIN_RISES[0] + CHAIN_HIGH + 100e-12
+    swap = drive.wave("swap", f"pwl(0 0 {swap_time:.6g} 0 {swap_time + 20e-12:.6g} {vdd})")
+    extra = CHAIN.format(clock="\n".join(clock), swap="\n".join(swap), inverter=drive.INVERTER, mean=mean)
+    lead = "* comparator, drawn first as in its trip-point deck\nXcmp vdd 0 det ref clk swap cmp_out cmp"
+    lines = [f"tran {STEP} {CHAIN_RISES[1] + CHAIN_READ + 20e-12:.6g} 0 {STEP}"]
+    for index, rise in enumerate(CHAIN_RISES):
+        at = rise + CHAIN_READ
+        lines += [f"meas tran chain_out{index} find v(cmp_out) at={at:.6g}",
+                  f"meas tran chain_det{index} find v(det) at={rise - 10e-12:.6g}",
+                  f"meas tran chain_ref{index} find v(ref) at={rise - 10e-12:.6g}"]
+    return DECK.format(title="Corrector bench chain", seed=seed, header=header, netlist=netlist, kit=kit,
+                       front=front(width, period, code, lead), extra=extra, runs="\n".join(lines))
+
+
+def chain_decisions(values, vdd):
+    """Comparator output and det - ref of each swap state's decision in a chain run."""
+    decisions = []
+    for swap in range(len(CHAIN_RISES)):
+        keys = [f"chain_{name}{swap}" for name in ("out", "det", "ref")]
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise ValueError(f"chain measures {', '.join(missing)} missing")
+        out = values[keys[0]]
+        if 0.2 * vdd < out < 0.8 * vdd:
+            raise ValueError(f"chain decision at swap {swap}: out is {out:.3f} V, not a logic level")
+        decisions.append({"swap": swap, "out": int(out > vdd / 2), "input_v": values[keys[1]] - values[keys[2]]})
+    return decisions
