@@ -116,14 +116,15 @@ def run_lines(name, code, width, period, vdd):
     lines.append(f"alter @vpulse[pulse] = [ 0 {vdd} {DELAY:.6g} {EDGE:.6g} {EDGE:.6g} {width:.6g} {period:.6g} ]")
     lines.append(f"tran {STEP} {stop_time(period):.6g} 0 {STEP}")
 
-    # Count the pin's crossings first, because a failed measure keeps its old value.
+    # Count the pin's crossings first, because a failed measure keeps its old value. The count
+    # is a mean times a length, so it is compared half a crossing below the whole number.
     half = vdd / 2
     start = DELAY + SETTLE_PERIODS * period
     lines += [f"let above = v(out) gt {half}",
               "let samples = length(above)",
               "let edges = mean(abs(above[1,samples-1] - above[0,samples-2]))*(samples-1)",
               f"echo {name}_edges = $&edges",
-              f"if edges ge {2 * (SETTLE_PERIODS + MEASURE_PERIODS) - 1}"]
+              f"if edges gt {2 * (SETTLE_PERIODS + MEASURE_PERIODS) - 1.5}"]
     for node, label in (("out", "out"), ("in", "in")):
         for index in range(1, MEASURE_PERIODS + 1):
             lines.append(f"meas tran {name}_{label}_rise{index} when v({node})={half} rise={index} td={start:.6g}")
@@ -151,7 +152,7 @@ def result(values, name, period):
     if key not in values:
         raise ValueError(f"measure {key} is missing")
     edges = values[key]
-    if not edges >= 2 * (SETTLE_PERIODS + MEASURE_PERIODS) - 1:
+    if not edges > 2 * (SETTLE_PERIODS + MEASURE_PERIODS) - 1.5:
         raise ValueError(f"{name}: the pin toggles {edges:g} times in the run, so the buffer does not pass the clock")
     out = dccmeas.high_time(crossings(values, name, "out", "rise"), crossings(values, name, "out", "fall"), period)
     source = dccmeas.high_time(crossings(values, name, "in", "rise"), crossings(values, name, "in", "fall"), period)
