@@ -1,6 +1,7 @@
 """Corrector and buffer bench: duty at the serializer pin before and after trim."""
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -54,8 +55,12 @@ def sweep_codes():
     return codes
 
 
-def run_buffer(context, seed, label, runs):
-    """One ngspice session of the buffer over (name, code, width, period) runs; results by name."""
+def run_buffer(context, seed, label, runs, stuck_allowed=False):
+    """One ngspice session of the buffer over (name, code, width, period) runs; results by name.
+
+    With stuck_allowed a pin that does not toggle reads 0 or 100 % by its mean level, as a
+    trimmed code can stop the clock. Anywhere else it fails the bench.
+    """
     deck = bufsim.deck(f"Corrector bench {label}", context["headers"][seed], context["netlist"], context["kit"],
                        seed, runs, context["vdd"], context["lead"])
     children = os.times()
@@ -65,7 +70,15 @@ def run_buffer(context, seed, label, runs):
     results = {}
     for name, code, width, period in runs:
         try:
-            results[name] = {**bufsim.result(values, name, period), "code": code, "period": period}
+            results[name] = {**bufsim.result(values, name, period), "code": code, "period": period, "stuck": False}
+        except bufsim.StuckPin as error:
+            mean = values.get(f"{name}_mean")
+            if not stuck_allowed or mean is None:
+                raise BenchError(f"seed {seed}, {label}: {error}") from error
+            duty = 100.0 if mean > context["vdd"] / 2 else 0.0
+            print(f"seed {seed}, {label}: {error}; the pin rests at {mean:.3f} V and reads {duty:.0f} %", flush=True)
+            results[name] = {"high": duty / 100 * period, "duty": duty, "input_duty": math.nan, "mean": mean,
+                             "code": code, "period": period, "stuck": True}
         except ValueError as error:
             raise BenchError(f"seed {seed}, {label}: {error}") from error
     cpu = after.children_user - children.children_user + after.children_system - children.children_system
@@ -209,7 +222,7 @@ def trim_seed(context, seed):
         detector = predict(curve, zeros[(frequency, duty)], frequency)
         table = dccmeas.decision_table(detector, reference, trips)
         trim = run_trim(context["image"], table, os.path.join(workdir, f"table_seed{seed}_{name}.txt"))
-        outcomes[(frequency, duty)] = {"detector": detector, "trim": trim, "corrected": False}
+        outcomes[(frequency, duty)] = {"detector": detector, "table": table, "trim": trim, "corrected": False}
     parts["logic"] = (children_cpu() - started, None)
 
     finals, cpu, simulated = final_codes(context, seed, skew, outcomes, "trimmed")
@@ -227,7 +240,7 @@ def trim_seed(context, seed):
             table = dccmeas.decision_table(detector, reference, trips)
             trim = run_trim(context["image"], table,
                             os.path.join(workdir, f"table_seed{seed}_{case_name(*key)}_corrected.txt"))
-            outcome.update({"detector": detector, "trim": trim, "corrected": True, "miss": miss})
+            outcome.update({"detector": detector, "table": table, "trim": trim, "corrected": True, "miss": miss})
             again[key] = outcome
     parts["logic"] = (parts["logic"][0] + children_cpu() - started, None)
     if again:
@@ -245,12 +258,14 @@ def trim_seed(context, seed):
                "untrimmed": zeros[key]["duty"], "untrimmed_error": abs(zeros[key]["duty"] - 50),
                "final": final["duty"], "error": abs(final["duty"] - 50), "trim": trim,
                "predicted": outcome["detector"][trim["trim"]], "mean": final["mean"],
-               "corrected": outcome["corrected"], "key": key}
+               "corrected": outcome["corrected"], "stuck": final["stuck"], "key": key}
         rows.append(row)
         print(f"seed {seed} {row['case']}: input {row['input_duty']:.2f} %, untrimmed {row['untrimmed']:.3f} %, "
               f"codes {trim['code_unswapped']:+d} / {trim['code_swapped']:+d} -> {trim['trim']:+d} "
               f"(done {trim['done']}, err {trim['err']}, {trim['cycles']} cycles"
-              f"{', corrected' if outcome['corrected'] else ''}), final {row['final']:.3f} %, "
+              f"{', corrected' if outcome['corrected'] else ''}), comparator at the final code "
+              f"{outcome['table'][trim['trim']][0]} unswapped and {outcome['table'][trim['trim']][1]} swapped, "
+              f"final {row['final']:.3f} %{' (no clock at the pin)' if row['stuck'] else ''}, "
               f"detector {row['mean'] * 1e3:.1f} mV against {row['predicted'] * 1e3:.1f} predicted", flush=True)
 
     # buffer, detector and comparator together at the seed's worst case
@@ -274,7 +289,7 @@ def chain(context, seed, row, outcome, trips):
         decisions = bufsim.chain_decisions(spice.measures(log), vdd)
     except ValueError as error:
         raise BenchError(f"seed {seed}, chain: {error}") from error
-    table = dccmeas.decision_table(outcome["detector"], vdd / 2, trips)
+    table = outcome["table"]
     for decision in decisions:
         swap = decision["swap"]
         duty_high = decision["out"] != swap
@@ -290,7 +305,7 @@ def final_codes(context, seed, skew, outcomes, label):
     for index, ((frequency, duty), outcome) in enumerate(outcomes.items()):
         period = 1 / frequency
         runs.append((f"final{index}", outcome["trim"]["trim"], bufsim.pulse_width(duty, period, skew), period))
-    results, cpu, simulated = run_buffer(context, seed, label, runs)
+    results, cpu, simulated = run_buffer(context, seed, label, runs, stuck_allowed=True)
     return {key: results[name] for key, (name, *_rest) in zip(outcomes, runs)}, cpu, simulated
 
 
@@ -336,6 +351,7 @@ def report(results):
     print(f"trim_end_distance_seed = {nearest['seed']}")
     print(f"trim_end_distance_case: {nearest['case']} {nearest['chop']}")
     print(f"trim_end_cases = {len(at_end)}")
+    print(f"stuck_pin_cases = {sum(row['stuck'] for row in rows)}")
 
 
 def main(argv):

@@ -129,8 +129,8 @@ def run_lines(name, code, width, period, vdd):
         for index in range(1, MEASURE_PERIODS + 1):
             lines.append(f"meas tran {name}_{label}_rise{index} when v({node})={half} rise={index} td={start:.6g}")
             lines.append(f"meas tran {name}_{label}_fall{index} when v({node})={half} fall={index} td={start:.6g}")
-    lines.append(f"meas tran {name}_mean avg v(out) from={start:.6g} to={start + MEASURE_PERIODS * period:.6g}")
-    lines += ["end", "destroy all"]
+    lines += ["end", f"meas tran {name}_mean avg v(out) from={start:.6g} to={start + MEASURE_PERIODS * period:.6g}",
+              "destroy all"]
     return lines
 
 
@@ -144,6 +144,10 @@ def crossings(values, name, label, edge):
     return times
 
 
+class StuckPin(ValueError):
+    pass
+
+
 def result(values, name, period):
     """Duty in %, high time in s and mean pin voltage of one run, from its measures."""
     from pll import dccmeas
@@ -153,7 +157,7 @@ def result(values, name, period):
         raise ValueError(f"measure {key} is missing")
     edges = values[key]
     if not edges > 2 * (SETTLE_PERIODS + MEASURE_PERIODS) - 1.5:
-        raise ValueError(f"{name}: the pin toggles {edges:g} times in the run, so the buffer does not pass the clock")
+        raise StuckPin(f"{name}: the pin toggles {edges:g} times in the run, so the buffer does not pass the clock")
     out = dccmeas.high_time(crossings(values, name, "out", "rise"), crossings(values, name, "out", "fall"), period)
     source = dccmeas.high_time(crossings(values, name, "in", "rise"), crossings(values, name, "in", "fall"), period)
     mean = values.get(f"{name}_mean")
