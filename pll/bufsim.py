@@ -173,6 +173,9 @@ DECK = """* {title}, seed {seed}
 
 {front}
 {extra}
+* Shunt every node with 1 GOhm, because the operating point failed without at ff (-40 C) for
+* most codes. No node of these decks is held at a level through a high resistance.
+.options rshunt=1e9
 .control
 set num_threads=1
 {runs}

@@ -177,7 +177,7 @@ def test_buffer_result_from_a_log():
 def test_buffer_result_fails_without_toggles_or_measures():
     print("a pin that does not toggle, then a missing measure")
     values = spice.measures(read_case("dcc_buffer_log.txt"))
-    with pytest.raises(ValueError, match="toggles"):
+    with pytest.raises(bufsim.StuckPin, match="toggles"):
         bufsim.result(values, "stuck", PERIOD)
     del values["final0_out_fall1"]
     with pytest.raises(ValueError, match="missing"):
