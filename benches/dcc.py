@@ -39,6 +39,11 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
+def steps(corner):
+    first = bufsim.STEPS.get(corner, bufsim.FINER)
+    return [first] if first == bufsim.FINER else [first, bufsim.FINER]
+
+
 def case_name(frequency, duty):
     return f"{frequency / 1e9:.1f}GHz_{round(duty * 100)}pct"
 
@@ -61,10 +66,15 @@ def run_buffer(context, seed, label, runs, stuck_allowed=False):
     With stuck_allowed a pin that does not toggle reads 0 or 100 % by its mean level, as a
     trimmed code can stop the clock. Anywhere else it fails the bench.
     """
-    deck = bufsim.deck(f"Corrector bench {label}", context["headers"][seed], context["netlist"], context["kit"],
-                       seed, runs, context["vdd"], context["lead"])
+    def deck_for(step):
+        return (bufsim.deck(f"Corrector bench {label}", context["headers"][seed], context["netlist"], context["kit"],
+                            seed, runs, context["vdd"], context["lead"], step),)
+
     children = os.times()
-    log = spice.run(deck, context["workdir"], f"{label}_seed{seed}")
+    name = f"{label}_seed{seed}"
+    spice.run_finer(deck_for, steps(context["corner"]), context["workdir"], name, lambda step: f"a {step} step")
+    with open(os.path.join(context["workdir"], name + ".log")) as handle:
+        log = handle.read()
     after = os.times()
     values = spice.measures(log)
     results = {}
@@ -282,9 +292,14 @@ def chain(context, seed, row, outcome, trips):
     period = 1 / frequency
     code = row["trim"]["trim"]
     vdd = context["vdd"]
-    deck = bufsim.chain_deck(context["headers"][seed], context["netlist"], context["kit"], seed, code,
-                             bufsim.pulse_width(duty, period, row["skew"]), period, vdd, row["mean"])
-    log = spice.run(deck, context["workdir"], f"chain_seed{seed}")
+    def deck_for(step):
+        return (bufsim.chain_deck(context["headers"][seed], context["netlist"], context["kit"], seed, code,
+                                  bufsim.pulse_width(duty, period, row["skew"]), period, vdd, row["mean"], step),)
+
+    name = f"chain_seed{seed}"
+    spice.run_finer(deck_for, steps(context["corner"]), context["workdir"], name, lambda step: f"a {step} step")
+    with open(os.path.join(context["workdir"], name + ".log")) as handle:
+        log = handle.read()
     try:
         decisions = bufsim.chain_decisions(spice.measures(log), vdd)
     except ValueError as error:

@@ -9,7 +9,11 @@ LOAD_CELL = "BUFx16f_ASAP7_75t_L"
 SWEEP_PERIOD = 250e-12
 EDGE = 25e-12
 DELAY = 50e-12
-STEP = "2p"
+# Maximum step by corner, and the step that a run repeats at after "timestep too small". At ff
+# (-40 C) 14 of the 55 sweep runs of seed 1 stalled at 2 ps on the source's first edge, and
+# none at 1 ps.
+STEPS = {"tt": "2p", "ss": "2p", "ff": "1p"}
+FINER = "1p"
 # periods left to settle after the operating point, then periods measured
 SETTLE_PERIODS = 1
 MEASURE_PERIODS = 1
@@ -108,13 +112,13 @@ def stop_time(period):
     return DELAY + (SETTLE_PERIODS + MEASURE_PERIODS + 0.1) * period
 
 
-def run_lines(name, code, width, period, vdd):
+def run_lines(name, code, width, period, vdd, step):
     """Control lines of one run: set the code and the source, run, count edges, measure."""
     lines = []
     for bit, high in enumerate(code_bits(code)):
         lines.append(f"alter vt{bit} dc = {vdd if high else 0}")
     lines.append(f"alter @vpulse[pulse] = [ 0 {vdd} {DELAY:.6g} {EDGE:.6g} {EDGE:.6g} {width:.6g} {period:.6g} ]")
-    lines.append(f"tran {STEP} {stop_time(period):.6g} 0 {STEP}")
+    lines.append(f"tran {step} {stop_time(period):.6g} 0 {step}")
 
     # Count the pin's crossings first, because a failed measure keeps its old value. The count
     # is a mean times a length, so it is compared half a crossing below the whole number.
@@ -185,14 +189,14 @@ echo SIMULATION DONE
 """
 
 
-def deck(title, header, netlist, kit, seed, runs, vdd, lead):
+def deck(title, header, netlist, kit, seed, runs, vdd, lead, step):
     """A deck of one buffer that runs each (name, code, width, period) in turn from its operating point."""
     if not runs:
         raise ValueError("no runs")
     _, code, width, period = runs[0]
     lines = []
     for name, code, width, period in runs:
-        lines += run_lines(name, code, width, period, vdd)
+        lines += run_lines(name, code, width, period, vdd, step)
     return DECK.format(title=title, seed=seed, header=header, netlist=netlist, kit=kit,
                        front=front(width, period, code, lead), extra="", runs="\n".join(lines))
 
@@ -210,7 +214,7 @@ Xsample 0 vdd cmp_out cmp_y {inverter}
 .ic v(det)={mean:.6f} v(xdet.n1)={mean:.6f}"""
 
 
-def chain_deck(header, netlist, kit, seed, code, width, period, vdd, mean):
+def chain_deck(header, netlist, kit, seed, code, width, period, vdd, mean, step):
     """Buffer, detector and comparator at one code, with the detector started at the pin's mean."""
     clock = drive.wave("clk", f"pwl(0 0 {CHAIN_RISES[0]:.6g} 0 {CHAIN_RISES[0] + 20e-12:.6g} {vdd} "
                               f"{CHAIN_RISES[0] + CHAIN_HIGH:.6g} {vdd} {CHAIN_RISES[0] + CHAIN_HIGH + 20e-12:.6g} 0 "
@@ -219,7 +223,7 @@ def chain_deck(header, netlist, kit, seed, code, width, period, vdd, mean):
     swap = drive.wave("swap", f"pwl(0 0 {swap_time:.6g} 0 {swap_time + 20e-12:.6g} {vdd})")
     extra = CHAIN.format(clock="\n".join(clock), swap="\n".join(swap), inverter=drive.INVERTER, mean=mean)
     lead = "* comparator, drawn first as in its trip-point deck\nXcmp vdd 0 det ref clk swap cmp_out cmp"
-    lines = [f"tran {STEP} {CHAIN_RISES[1] + CHAIN_READ + 20e-12:.6g} 0 {STEP}"]
+    lines = [f"tran {step} {CHAIN_RISES[1] + CHAIN_READ + 20e-12:.6g} 0 {step}"]
     for index, rise in enumerate(CHAIN_RISES):
         at = rise + CHAIN_READ
         lines += [f"meas tran chain_out{index} find v(cmp_out) at={at:.6g}",
