@@ -1,4 +1,4 @@
-"""Corrector and buffer bench: duty at the serializer pin before and after trim."""
+"""Corrector and buffer bench"""
 
 import argparse
 import math
@@ -20,8 +20,7 @@ INPUT_DUTIES = (0.40, 0.50, 0.60)
 SWEEP_CASE = (4.0e9, 0.50)
 # worst case of the code ends: the lowest frequency at both input duty ends
 END_CASES = ((3.5e9, 0.40), (3.5e9, 0.60))
-# Magnitudes of each sign's sweep: every carry with the upper bits clear and with them set,
-# and the code end. The steps between them are the code's largest.
+# magnitudes of each sign's sweep: both codes of every carry, with the upper bits clear and set
 CARRIES = (0, 1, 3, 7, 15, 31, 63, 127, 191, 223, 239, 247, 251, 253, 254)
 SWEEP_MAGNITUDES = tuple(sorted({base + offset for base in CARRIES for offset in (0, 1)}))
 CYCLE_LIMIT = 20000
