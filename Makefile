@@ -7,7 +7,7 @@ SEEDS ?= 1-5
 # WIRE_LOAD=1 runs the detector and pump at the single wire load, outside sign-off only.
 # Make passes it to the benches through the environment.
 
-.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot noise model-params preset outbuf cmp pytest signoff test plots clean
+.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot noise model-params preset outbuf cmp dcc pytest signoff test plots clean
 
 all: lock
 
@@ -109,6 +109,10 @@ preset:
 OUTBUF_DIR = build/aid/outbuf_sweep_$(CORNER)_seed$(or $(SIGNOFF_SEED),1)
 outbuf:
 	mkdir -p $(OUTBUF_DIR) && $(PYTHON) -c "from pll import spice; print(spice.kit_cell('BUFx16f_ASAP7_75t_L') + spice.kit_cell('INVx2_ASAP7_75t_L'))" > $(OUTBUF_DIR)/outbuf_kit.sp && $(PYTHON) -m pll.spice benches/aid/outbuf_ladder.sp --corner $(CORNER) --dir $(CURDIR)/$(OUTBUF_DIR) && $(PYTHON) -m pll.spice benches/aid/outbuf_sweep.sp --corner $(CORNER) --dir $(CURDIR)/$(OUTBUF_DIR)
+
+# corrector and buffer bench over the corner's mismatch seeds
+dcc:
+	$(PYTHON) benches/dcc.py --corner $(CORNER)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
