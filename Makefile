@@ -7,7 +7,7 @@ SEEDS ?= 1-5
 # WIRE_LOAD=1 runs the detector and pump at the single wire load, outside sign-off only.
 # Make passes it to the benches through the environment.
 
-.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot noise model-params preset outbuf cmp dcc pytest signoff test plots clean
+.PHONY: deps all lock ring ring-cold bias bias-seeds bias-loop bypass divider fcount pump pfd pfd-window model loop loop-whole seeds filter behavioural logic flow layout-plot trim-plot noise model-params preset outbuf cmp dcc pytest signoff test plots clean
 
 all: lock
 
@@ -90,6 +90,10 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # plot of the flow's final layout, from build/flow
+# trim curve from the sign-off run's corrector bench
+trim-plot: deps
+	$(PYTHON) doc/plot_trim.py build/signoff/pll/spec/dcc
+
 layout-plot:
 	$$PYTHON_EXE doc/plot_layout.py
 

@@ -20,8 +20,10 @@ INPUT_DUTIES = (0.40, 0.50, 0.60)
 SWEEP_CASE = (4.0e9, 0.50)
 # worst case of the code ends: the lowest frequency at both input duty ends
 END_CASES = ((3.5e9, 0.40), (3.5e9, 0.60))
-# magnitudes of each sign's sweep: both codes of every carry, with the upper bits clear and set
-CARRIES = (0, 1, 3, 7, 15, 31, 63, 127, 191, 223, 239, 247, 251, 253, 254)
+# Magnitudes of each sign's sweep: both codes of the carries of bits 3 to 7 and of the last
+# code. Every leg of one sign takes one ladder voltage, so the shift is monotonic in code and
+# its largest steps lie at the ladder's major carries and in the steep first codes.
+CARRIES = (0, 7, 15, 31, 63, 127, 191, 254)
 SWEEP_MAGNITUDES = tuple(sorted({base + offset for base in CARRIES for offset in (0, 1)}))
 CYCLE_LIMIT = 20000
 # Run two seeds side by side, each in its own process, so that each part's CPU is read from
@@ -59,19 +61,35 @@ def sweep_codes():
     return codes
 
 
+def run_deck(make, context, name):
+    """Run a deck made by make(step, quick_op) with the quick operating point, then with gmin stepping."""
+    for quick_op in (True, False):
+        try:
+            spice.run_finer(lambda step: (make(step, quick_op),), steps(context["corner"]), context["workdir"],
+                            name, lambda step: f"a {step} step")
+            return
+        except spice.SimError as error:
+            if not quick_op:
+                raise
+            kept = os.path.join(context["workdir"], f"{name}_quick_op.log")
+            os.replace(os.path.join(context["workdir"], name + ".log"), kept)
+            print(f"{name}: failed with source stepping alone ({error}), see {kept}; repeating with gmin stepping",
+                  flush=True)
+
+
 def run_buffer(context, seed, label, runs, stuck_allowed=False):
     """One ngspice session of the buffer over (name, code, width, period) runs; results by name.
 
     With stuck_allowed a pin that does not toggle reads 0 or 100 % by its mean level, as a
     trimmed code can stop the clock. Anywhere else it fails the bench.
     """
-    def deck_for(step):
-        return (bufsim.deck(f"Corrector bench {label}", context["headers"][seed], context["netlist"], context["kit"],
-                            seed, runs, context["vdd"], context["lead"], step),)
+    def make(step, quick_op):
+        return bufsim.deck(f"Corrector bench {label}", context["headers"][seed], context["netlist"], context["kit"],
+                           seed, runs, context["vdd"], context["lead"], step, quick_op)
 
     children = os.times()
     name = f"{label}_seed{seed}"
-    spice.run_finer(deck_for, steps(context["corner"]), context["workdir"], name, lambda step: f"a {step} step")
+    run_deck(make, context, name)
     with open(os.path.join(context["workdir"], name + ".log")) as handle:
         log = handle.read()
     after = os.times()
@@ -204,6 +222,8 @@ def trim_seed(context, seed):
     parts["sweep"] = (cpu, simulated)
     print(f"seed {seed}: sweep of {len(curve)} codes at 4.0 GHz, source chain skew {skew * 1e12:+.2f} ps, "
           f"code 0 duty {curve[0]['duty']:.3f} %", flush=True)
+    for code in sorted(curve):
+        print(f"seed {seed} code {code:+d}: duty {curve[code]['duty']:.3f} %", flush=True)
     signs = sign_figures(curve, seed)
     for figure in signs:
         print(f"seed {seed} sign {figure['sign']}: span {figure['span'] * 1e12:+.2f} ps, largest step "
@@ -216,11 +236,18 @@ def trim_seed(context, seed):
     # comparator trip points through the detector
     started = children_cpu()
     found = context["trip_points"](workdir, context["headers"][seed], context["netlist"], context["kit"], seed,
-                                   context["corner"], vdd)
+                                   context["corner"], vdd, design_polarity=False)
     parts["comparator"] = (children_cpu() - started, None)
     trips = (found["swap0"], found["swap1"])
+    rising = found["rising"]
     print(f"seed {seed}: trip points {trips[0] * 1e3:+.2f} mV unswapped, {trips[1] * 1e3:+.2f} mV swapped",
           flush=True)
+
+    # A swap state with the wrong polarity stays in the table, so the trim meets it as the logic would.
+    if not found["polarity_ok"]:
+        print(f"seed {seed}: the comparator's output is high {'above' if rising[0] else 'below'} the trip point "
+              f"unswapped and {'above' if rising[1] else 'below'} it swapped, against above and below by design",
+              flush=True)
 
     # logic's trim on each case's decision table, then the pin at the final code
     reference = vdd / 2
@@ -229,7 +256,7 @@ def trim_seed(context, seed):
     for frequency, duty in cases():
         name = case_name(frequency, duty)
         detector = predict(curve, zeros[(frequency, duty)], frequency)
-        table = dccmeas.decision_table(detector, reference, trips)
+        table = dccmeas.decision_table(detector, reference, trips, rising)
         trim = run_trim(context["image"], table, os.path.join(workdir, f"table_seed{seed}_{name}.txt"))
         outcomes[(frequency, duty)] = {"detector": detector, "table": table, "trim": trim, "corrected": False}
     parts["logic"] = (children_cpu() - started, None)
@@ -246,7 +273,7 @@ def trim_seed(context, seed):
         miss = finals[key]["mean"] - outcome["detector"][code]
         if abs(miss) > local_step(outcome["detector"], code) / 2:
             detector = {other: value + miss for other, value in outcome["detector"].items()}
-            table = dccmeas.decision_table(detector, reference, trips)
+            table = dccmeas.decision_table(detector, reference, trips, rising)
             trim = run_trim(context["image"], table,
                             os.path.join(workdir, f"table_seed{seed}_{case_name(*key)}_corrected.txt"))
             outcome.update({"detector": detector, "table": table, "trim": trim, "corrected": True, "miss": miss})
@@ -291,12 +318,13 @@ def chain(context, seed, row, outcome, trips):
     period = 1 / frequency
     code = row["trim"]["trim"]
     vdd = context["vdd"]
-    def deck_for(step):
-        return (bufsim.chain_deck(context["headers"][seed], context["netlist"], context["kit"], seed, code,
-                                  bufsim.pulse_width(duty, period, row["skew"]), period, vdd, row["mean"], step),)
+    def make(step, quick_op):
+        return bufsim.chain_deck(context["headers"][seed], context["netlist"], context["kit"], seed, code,
+                                 bufsim.pulse_width(duty, period, row["skew"]), period, vdd, row["mean"], step,
+                                 quick_op)
 
     name = f"chain_seed{seed}"
-    spice.run_finer(deck_for, steps(context["corner"]), context["workdir"], name, lambda step: f"a {step} step")
+    run_deck(make, context, name)
     with open(os.path.join(context["workdir"], name + ".log")) as handle:
         log = handle.read()
     try:

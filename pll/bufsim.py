@@ -179,7 +179,7 @@ DECK = """* {title}, seed {seed}
 {extra}
 * Shunt every node with 1 GOhm, because the operating point failed without at ff (-40 C) for
 * most codes. No node of these decks is held at a level through a high resistance.
-.options rshunt=1e9
+.options rshunt=1e9{op_options}
 .control
 set num_threads=1
 {runs}
@@ -189,7 +189,7 @@ echo SIMULATION DONE
 """
 
 
-def deck(title, header, netlist, kit, seed, runs, vdd, lead, step):
+def deck(title, header, netlist, kit, seed, runs, vdd, lead, step, quick_op=True):
     """A deck of one buffer that runs each (name, code, width, period) in turn from its operating point."""
     if not runs:
         raise ValueError("no runs")
@@ -198,7 +198,14 @@ def deck(title, header, netlist, kit, seed, runs, vdd, lead, step):
     for name, code, width, period in runs:
         lines += run_lines(name, code, width, period, vdd, step)
     return DECK.format(title=title, seed=seed, header=header, netlist=netlist, kit=kit,
-                       front=front(width, period, code, lead), extra="", runs="\n".join(lines))
+                       front=front(width, period, code, lead), extra="", runs="\n".join(lines),
+                       op_options=QUICK_OP if quick_op else "")
+
+
+# Go from Newton straight to source stepping. Gmin stepping failed at every code of the
+# sweep at tt (seed 1) and cost two thirds of each run's CPU before source stepping solved it.
+# A deck that fails this way is repeated with gmin stepping.
+QUICK_OP = " gminsteps=0"
 
 
 # comparator clock of the chain run: a decision in each swap state
@@ -214,7 +221,7 @@ Xsample 0 vdd cmp_out cmp_y {inverter}
 .ic v(det)={mean:.6f} v(xdet.n1)={mean:.6f}"""
 
 
-def chain_deck(header, netlist, kit, seed, code, width, period, vdd, mean, step):
+def chain_deck(header, netlist, kit, seed, code, width, period, vdd, mean, step, quick_op=True):
     """Buffer, detector and comparator at one code, with the detector started at the pin's mean."""
     clock = drive.wave("clk", f"pwl(0 0 {CHAIN_RISES[0]:.6g} 0 {CHAIN_RISES[0] + 20e-12:.6g} {vdd} "
                               f"{CHAIN_RISES[0] + CHAIN_HIGH:.6g} {vdd} {CHAIN_RISES[0] + CHAIN_HIGH + 20e-12:.6g} 0 "
@@ -230,7 +237,8 @@ def chain_deck(header, netlist, kit, seed, code, width, period, vdd, mean, step)
                   f"meas tran chain_det{index} find v(det) at={rise - 10e-12:.6g}",
                   f"meas tran chain_ref{index} find v(ref) at={rise - 10e-12:.6g}"]
     return DECK.format(title="Corrector bench chain", seed=seed, header=header, netlist=netlist, kit=kit,
-                       front=front(width, period, code, lead), extra=extra, runs="\n".join(lines))
+                       front=front(width, period, code, lead), extra=extra, runs="\n".join(lines),
+                       op_options=QUICK_OP if quick_op else "")
 
 
 def chain_decisions(values, vdd):

@@ -323,7 +323,7 @@ def trip_points(workdir, header, netlist, kit, seed, corner, vdd, design_polarit
                        f"against above and below by design")
     return {"swap0": swap0, "swap1": swap1, "resolution_v": max(width0, width1),
             "decisions": decisions, "cpu_s": cpu,
-            "polarity_ok": rising0 and not rising1,
+            "polarity_ok": rising0 and not rising1, "rising": (rising0, rising1),
             "delay_s": max(item["delay_s"] for item in decisions),
             "checks": checks(decisions, (swap0, swap1)),
             "kickback": kickback(values), "power_w": -values["supply_a"] * vdd}

@@ -126,13 +126,15 @@ def full_curve(curve):
     return {code: interpolate(curve, code) for code in range(-CODE_END, CODE_END + 1)}
 
 
-def decision_table(detector, reference, trips):
+def decision_table(detector, reference, trips, rising=(True, False)):
     """Comparator outputs for every signed code and swap state.
 
     detector holds the detector's voltage at every code from -255 to 255, and trips[w] the
     trip point (detector minus reference, V) in swap state w. The duty reads high when the
     detector exceeds the reference by the trip point, and the comparator gives that
-    decision XOR swap, which the logic undoes.
+    decision XOR swap, which the logic undoes. rising[w] tells whether the comparator's output
+    is high above the trip point in swap state w, as measured; the design has it high above
+    with swap low and below with swap high.
     """
     if set(detector) != set(range(-CODE_END, CODE_END + 1)):
         raise ValueError("the detector voltage must be given at every code from -255 to 255")
@@ -141,7 +143,7 @@ def decision_table(detector, reference, trips):
     _finite(list(detector.values()) + [reference] + list(trips), "detector, reference and trip points")
     table = {}
     for code, volts in detector.items():
-        table[code] = tuple(int((volts - reference > trips[swap]) != bool(swap)) for swap in (0, 1))
+        table[code] = tuple(int((volts - reference > trips[swap]) == bool(rising[swap])) for swap in (0, 1))
     return table
 
 

@@ -236,6 +236,22 @@ def test_trim_past_the_end_sets_err(image, tmp_path, balance):
     assert abs(values["trim"]) == 255
 
 
+def test_swap_states_of_one_polarity_run_a_code_to_its_end(image, tmp_path):
+    print("both swap states high above the trip point, offsets of +3 mV, balance at code 20")
+    table = dccmeas.decision_table(linear_detector(20), 0.35, (0.003, 0.003), rising=(True, True))
+    values = dcc.run_trim(image, table, str(tmp_path / "table.txt"))
+    assert values["err"] == 1 and values["done"] == 0
+    assert abs(values["code_swapped"]) >= 254 or abs(values["code_unswapped"]) >= 254
+
+
+def test_decision_table_follows_each_state_polarity():
+    print("swap high measured high above its trip point")
+    design = dccmeas.decision_table(linear_detector(0), 0.35, (0.0, 0.0))
+    same = dccmeas.decision_table(linear_detector(0), 0.35, (0.0, 0.0), rising=(True, True))
+    assert same[100] == (design[100][0], 1 - design[100][1])
+    assert same[-100] == (design[-100][0], 1 - design[-100][1])
+
+
 def test_trim_run_within_too_few_cycles_fails(image, tmp_path, monkeypatch):
     print("a cycle limit of 50 ends the run before done or err")
     monkeypatch.setattr(dcc, "CYCLE_LIMIT", 50)
