@@ -69,14 +69,19 @@ Findings on the plan
      - Two codes, stepped on unswapped and swapped decisions, applied alternately, with
        their mean loaded after four reversals each.
      - Logic bench cases with offsets of 0, half a step, 20 and 35 mV and the trim assertion
-       (trim_done only after four reversals of each code). The duty row under mismatch is
-       *to come* with the corrector bench.
+       (trim_done only after four reversals of each code). Row duty of the dcc bench at tt,
+       ss and ff over five seeds, where the logic's trim runs in Icarus on decisions from
+       the comparator's trip points in both swap states, and the planted fault
+       cmp_swap_same.
    * - 7
      - Binary legs on one stage cannot give 1 ps steps at ss and the span at ff.
      - blocks trim_step, trim_span
-     - A sign and binary magnitude bits, with the legs spread over three stages.
-     - The buffer's code sweep at ss and ff outside CI. The trim_step and trim_span rows
-       of the dcc bench are *to come*.
+     - A sign and binary magnitude bits, with the legs spread over three stages. Binary
+       legs then proved non-monotonic under mismatch, because every device draws the same
+       offset whatever its size, so the magnitude drives an R-2R ladder of ideal resistors
+       whose voltage sets every leg of one sign.
+     - Rows trim_step and trim_span of the dcc bench at tt, ss and ff over five seeds, and
+       the buffer's code sweep (``make outbuf``).
    * - 8
      - A 0.6 mW ring gives 2.5 to 5 ps of jitter from the ring alone at ss.
      - blocks jitter
@@ -122,7 +127,9 @@ Cases from the second review
        the code range once the comparator offset passes about 8 mV.
      - The output buffer has a sign and eight magnitude bits, aimed at a span of
        +/-55 ps at ff, which covers the duty error and a three-sigma offset.
-     - The dcc bench with the real code ends is *to come* and is listed as pending.
+     - The dcc bench runs the logic's trim with the real code ends (plus or minus 255) on
+       each seed's comparator trip points and prints each chopped code's distance to its
+       end at 3.5 GHz with 40 and 60 % input.
    * - 3
      - A band calibrated at one temperature can leave the control window when the die
        warms or cools with the codes frozen.

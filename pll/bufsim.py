@@ -9,10 +9,11 @@ LOAD_CELL = "BUFx16f_ASAP7_75t_L"
 SWEEP_PERIOD = 250e-12
 EDGE = 25e-12
 DELAY = 50e-12
-# Maximum step by corner, and the step that a run repeats at after "timestep too small". At ff
-# (-40 C) 14 of the 55 sweep runs of seed 1 stalled at 2 ps on the source's first edge, and
-# none at 1 ps.
-STEPS = {"tt": "2p", "ss": "2p", "ff": "1p"}
+# Maximum step by corner, and the step that a deck repeats at after "timestep too small".
+# With the binary-leg buffer 14 of 55 sweep runs stalled at 2 ps at ff (-40 C) on the
+# source's first edge. The ladder buffer's decks ran at 2 ps at ff without a stall (sweep of
+# seed 1, case decks of seeds 2 and 3), with high times within 0.1 ps of 1 ps runs.
+STEPS = {"tt": "2p", "ss": "2p", "ff": "2p"}
 FINER = "1p"
 # periods left to settle after the operating point, then periods measured
 SETTLE_PERIODS = 1

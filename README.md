@@ -178,6 +178,58 @@ flow's own `make lvs` fails as installed, so no LVS is claimed for the logic.
 
 ![Routed logic, metals M1 to M7 and the die outline](doc/logic_layout.png)
 
+## Duty corrector
+
+The output buffer (`cells/outbuf.sp`) trims the duty with PMOS legs on two control lines.
+The eight magnitude bits drive an R-2R ladder of ideal resistors whose output runs from
+0.66 vdd at code 0 to 0.25 vdd at code 255. The sign bit passes it onto trim_up (t8 high,
+legs on stages 2, 4 and 6, which lengthen the high time) or trim_down (legs on stages 3, 5
+and the predrive, which shorten it), and a divider that copies code 0's level holds the
+idle line, so the signs meet without a step. Every leg of one sign takes one voltage, so
+the shift is monotonic in code whatever the threshold offsets, and the lines settle within
+3.7 ns of a 128-code step, well inside the 32 ns that the logic holds a code.
+
+The duty detector (`cells/dutydet.sp`) filters the serializer pin through 63 kOhm and
+16 fF, then 100 kOhm and 15 fF, against a half-supply divider with the same source
+impedance, so the comparator's kickback and the supply's noise reach both inputs alike.
+The comparator (`cells/cmp.sp`) is a StrongARM whose input pair is four separate instances
+a side, which halves its offset. Transmission gates in front of the pair swap its inputs
+while swap is high, an 8 fF capacitor on each gate holds it while the clock edge kicks
+it, and a latch of two NAND gates holds the decision for the logic, so the StrongARM can
+reset as soon as it has decided. A deck that carries the comparator must start the latch
+held with `.ic` on q, qb, done and doneb, because its operating point can sit at balance.
+
+The corrector bench (`benches/dcc.py`) runs at each corner over five seeds from the run's
+seed. The buffer is fed from a pulse through 3 kOhm, a kit INVx2 and a copy of the ring's
+tap, and it drives the serializer pin, a BUFx16f_ASAP7_75t_L input with 20 fF of wire. The
+trim bits come through 1 kOhm and 0.5 fF like a logic output. Each run starts from its
+own operating point, so the ladder is settled, and reads one period after one period of
+settling. The bench
+
+1. sweeps 31 codes at 4.0 GHz with 50 % input (code 0 and both codes of the carries of
+   bits 3 to 7 and of the last code, for each sign), which gives trim_step_ps and
+   trim_span_ps,
+2. reads the pin at code 0 for 3.5, 4.0 and 4.5 GHz with 40, 50 and 60 % input at the
+   buffer (duty_untrimmed_pct),
+3. finds the comparator's trip point in each swap state through the detector, with the
+   logic's 62.5 MHz clock from a kit cell, swap alternating pair by pair and the first
+   decision of each pair dropped as the trim does (`pll/cmpsim.py`),
+4. runs the logic's own `pll_dutytrim` in Icarus for each case on a table of decisions:
+   for each applied code and swap state, the detector's voltage predicted from the case's
+   code 0 and the sweep, against ref plus that state's trip point, with each state's
+   measured polarity and the real code ends at plus or minus 255,
+5. reads the pin at the final code on transistors (duty_error_pct), and when the pin misses
+   the prediction by more than half a step, shifts the table there and runs the trim once
+   more,
+6. runs the buffer, the detector and the comparator together at each seed's worst case and
+   prints their decision in both swap states. The detector starts at the pin's mean but has
+   0.8 ns to settle, so det minus ref there sits a few mV from balance, and these decisions
+   are printed beside the table's, not used.
+
+The chopped codes' distance to the code ends at 3.5 GHz with 40 and 60 % input is printed
+as the case trim_span_offset. Every deck takes the comparator's threshold draws ahead of the
+buffer, so the buffer and the comparator keep their offsets from deck to deck.
+
 ## Noise budget
 
 The jitter row is an estimate from .noise and impulse sensitivity, because ngspice has no
@@ -261,7 +313,11 @@ bias's reference loop with the bypass closed and open, `make bias-seeds CORNER=s
 start-up deck over seeds 1 to 5 (or `SEEDS=1-24`), failing when a filtered line settles
 after the drive phase ends, `make bypass` the ring's frequency
 step when the bias low-pass's bypass opens, `make pfd-window CORNER=ss` the lock flag
-against the feedback lead on the detector bench's detectors, `make outbuf CORNER=ss` the buffer's trim sweep,
+against the feedback lead on the detector bench's detectors, `make outbuf CORNER=ss` the buffer's trim sweep
+(the ladder's DC voltage at every code, then the duty at a grid of codes; SIGNOFF_SEED picks the seed),
+`make cmp CORNER=tt` the comparator's trip points through the detector over seeds 1 to 5,
+`make dcc CORNER=ss` the corrector bench, `make trim-plot` redraws `doc/trim.png` from the
+sign-off run's corrector bench,
 and `make model-params` remakes the
 typical parameter file of the logic bench (`tests/cases/model_params_tt.sv`) from the
 model bench at tt.
@@ -274,9 +330,9 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 
 | Path | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block: bias, bfilt, cp, lpf, pfd, presc, swallow, ring, outbuf, fcount |
+| `cells/` | One hand-written SPICE subcircuit a block: bias, bfilt, cp, lpf, pfd, presc, swallow, ring, outbuf, dutydet, cmp, fcount |
 | `top/pll_core.sp` | The core that connects the blocks, included by the loop bench |
-| `benches/` | Sign-off benches (`ring.py`, `divider.py`, `pump.py`, `loop.py`, `pfd.sp`, `bias.sp`, `logic.py` with its testbenches in `benches/logic/`), the noise budget's runner, the seed table generator and design-aid decks in `benches/aid/` |
+| `benches/` | Sign-off benches (`ring.py`, `divider.py`, `pump.py`, `loop.py`, `dcc.py` with its trim testbench in `benches/dcc/`, `pfd.sp`, `bias.sp`, `logic.py` with its testbenches in `benches/logic/`), the noise budget's runner, the seed table generator and design-aid decks in `benches/aid/` |
 | `rtl/` | The logic, one SystemVerilog module a file, and the IP's top |
 | `model/` | The real-number model of the core, its assertions and its testbenches |
 | `pll/` | Simulation helpers, measurements, the loop filter script, the linear loop model, the gain calibration, the behavioural ring and divider of the settling run, the model's parameters and the noise budget |
@@ -456,11 +512,10 @@ sides: tt and ff take range 1, and ss takes range 2 of 0 to 3. At ss and -40 C t
 takes range 1, with ring_low 2.24 GHz, ring_high 4.80 GHz and band_overlap 0.69 (`make
 ring-cold`, schematic, seed 1), so codes 2 and 3 stay spare at the slow-cold crossing.
 
-The output buffer has no minimum-size stage in its clock path. Its trim reaches 43.7 and
-38.6 ps for the two signs at ff, but carries with the upper bits set step backward by up to
-0.32 ps or forward by up to 2.23 ps at ss (`make outbuf`, schematic, seed 1, 15 carries a
-sign), because the upper bits change the lower bits' weights. This is open with the
-corrector bench (rows trim_step and duty).
+The output buffer's noise rose with the ladder trim: the noise budget counts it at 1.28 ps
+at trim code 256 (model bench, tt, seed 1, before the sign-off run) against 0.12 ps for the
+binary legs, because the leg stages pull up through two fins into the next leg's gates. The
+jitter row still holds, and this stays open (pending row buffer_jitter_share).
 
 The planted circuit fault pump_msb_switch drives the pump's most significant gain switch
 from bit 2. With the bank holds, gain_product in the fault run reads 1.45, 0.78 and 1.98 at

@@ -72,11 +72,28 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **First step of 1.3 ps at tt** from a weak first stage. The first stage now has 8 fins.
 - **The output stopped toggling at all ones** when bit 7 was spread over three stages. Bit 7 now spans two stages with smaller legs.
 - **A failed meas voided the sweep deck**, and a `<` inside a control `let` was read as a redirection. The deck counts output edges before it measures and uses `lt` and `gt`.
-- **Backward steps of up to 1.6 ps at the major carries at ss**, and no output at all ones at ss. These are open.
+- **Backward steps of up to 1.6 ps at the major carries at ss**, and no output at all ones at ss. The ladder buffer below replaced these legs.
 - **The buffer's noise was an upper bound** that held stage6 with predrive and out together, so predrive sat in its high-gain region and its noise reached out amplified (2.34 ps at tt against 0.18 ps counted stage by stage). The detector inputs had the same two-stage bound. Each inverter is now held alone at its own switching point with its load.
 - **Minimum-size stages in the clock path.** Stages 3 to 6 had one-fin mains. They now have four fins, the predrive eight and the output 24/28.
 - **The trim sweep drove the buffer from two kit INVx2 cells and its trim gates from DC sources.** The stand-in inflated the first stage's weights (bit 0 0.52 ps against 0.35 ps with a copy of the ring's tap). The deck now drives the buffer from a copy of the tap and the trim bits through 1 kOhm and 0.5 fF.
-- **The carries with the upper bits set step backward or too far** (-0.32 to +2.23 ps at ss, -1.11 to +1.14 ps at ff), because the upper bits change the lower bits' weights by up to 3.4 times. This is open with the corrector bench.
+- **The carries with the upper bits set step backward or too far** (-0.32 to +2.23 ps at ss, -1.11 to +1.14 ps at ff), because the upper bits change the lower bits' weights by up to 3.4 times. The ladder buffer below replaced these legs.
+
+- **Binary legs could not be made monotonic.** Every device draws a 15 mV threshold offset whatever its size, so a leg of 128 steps errs by 6 to 9 steps, and legs on different stages change each other's weights. The buffer now trims from an 8-bit R-2R ladder of ideal resistors, whose output drives one control line for each sign. Every leg of one sign takes the same line voltage, so the shift is monotonic in code whatever the mismatch. Over seeds 1 to 5 at ss and ff and seed 1 at tt, every carry steps forward and the largest step is estimated at 0.71 ps (`make outbuf`, schematic).
+- **A control line held at vdd for code 0 made the first codes step back.** Between vdd and about 0.72 vdd a partly-on leg's channel charge slows its stage more than its current helps it, and the width moved 0.6 to 1.9 ps backward before it moved forward. Code 0 now sits at 0.66 vdd, and a divider that copies the ladder's code 0 holds the idle line there, so the two signs meet without a step.
+- **The trim's sign was the reverse of the logic's.** With t8 high the binary-leg buffer lowered the duty, so in the corrector bench every chopped code ran to a code end in all 45 cases at tt, ss and ff, and at ss six final codes stopped the pin's clock. The ladder buffer raises the duty with t8 high, as the logic and the model expect.
+- **The ladder buffer's leg stages are slow at code 0.** The mains of stages 2 to 6 pull up through two fins into the next leg's 40-fin gate, so their rising edges reach only 10 to 16 V/ns at tt, and the noise budget counts the buffer at 1.28 ps at trim code 256 (model bench, tt, seed 1) against 0.12 ps for the binary-leg buffer. The jitter row still holds. This is open (pending row buffer_jitter_share).
+
+## Duty corrector
+
+- **The swap switches moved the trip point with the swap state.** The clock edge kicked both gate nodes by about 25 mV while the switches recovered them, and each state uses its own switches, so the mean of the two trip points was 5.0 mV (-14.1 and +24.1 mV, tt, seed 1, first version). An 8 fF capacitor on each gate node took it to 0.57 mV.
+- **The output latch made a hysteresis.** Its gates loaded the StrongARM's outputs by its held state, so decisions 0.5 mV below a trip point read above after a high output (tt, seed 1). Each StrongARM output now drives an inverter whose input is the same in every reset.
+- **Kickback was left on det and ref at the next decision.** A reset at the clock's fall left 0.50 and 0.54 mV (tt, seed 1) against 0.1 mV. The StrongARM now resets once its decision has reached the latch, which leaves 0.020 to 0.026 mV at tt.
+- **The latch's operating point sat at its balance**, with q at 0.34 V and qb at 0.33 V, drawing 26 uA, and the run stalled. Every deck that carries the comparator holds the latch with `.ic`.
+- **An evaluation pulse timed by an RC stopped the trip run at its reset edge**, because that edge moves with the corner and fell outside the run's time marks. The reset now follows the decision.
+- **The corrector bench's operating point failed at ff for most codes**, and 2 ps steps stalled on the source's first edge. The decks shunt every node with 1 GOhm (widths move by 0.01 ps at most at tt) and run at 1 ps at ff.
+- **Gmin stepping failed at every code of the sweep** and took two thirds of each run's CPU before source stepping solved the operating point. The decks go from Newton straight to source stepping, and a deck that fails so is repeated with gmin stepping. The bench at tt went from 542 to 282 CPU s with every figure unchanged (corrector bench, tt, seeds 1 to 5).
+- **A count of 2.999 pin crossings skipped every measure of a run.** The count is a mean times a length, so it is compared half a crossing below the whole number.
+- **The trip search raised on a swap state of the wrong polarity**, so a comparator with both states alike would have crashed the bench instead of failing the duty row. The bench takes each state's measured polarity into the decision table, and the logic's trim then meets it as it would in silicon.
 
 ## Detector and divider
 

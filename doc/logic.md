@@ -58,8 +58,9 @@ module name and ports as the logic sees them.
 
 pll_logic also gives the STATUS bits on status[7:0], which the model's assertions watch
 and pll_top does not bring out. The transistor core (`top/pll_core.sp`) has no fdiv,
-cmp_clk, cmp_swap or cmp_out port yet, because the duty detector and comparator are not built and fdiv has no logic load in
-the transistor loop. It has no tap_slow or boost port either: the counter on the ring's
+cmp_clk, cmp_swap or cmp_out port yet. The duty detector and comparator (cells dutydet and
+cmp) run in the corrector bench, whose trim is this module's own code in Icarus, and the
+loop bench's CPU leaves no room for them in the core, where fdiv has no logic load either. It has no tap_slow or boost port either: the counter on the ring's
 tap and the bias lines' low-pass with its pull-up are not built, so only the real-number
 model drives tap_slow.
 
@@ -174,7 +175,7 @@ window.
 | tap | the ring divided by 16 on tap_slow | design value of the counter on the ring's tap |
 | detector | reset overlap 35 ps, lock window +/-200 ps | design values, between the pump bench's 30 to 39 ps and the detector bench's 100 ps in phase and 300 ps out |
 | bias | 150 ns from bias_en to a running ring and pump, boost unused | design value, above the bias bench's 80 to 130 ns at seed 1 |
-| trim | 0.5 ps a code, detector poles 2 x 2 ns, decision 500 ps after cmp_clk | design values until the corrector bench exists |
+| trim | 0.5 ps a code, detector poles 2 x 2 ns, decision 500 ps after cmp_clk | design values, kept for the logic bench's trim cases; the ladder buffer steps by up to 0.71 ps a code, the detector's two sections take about 1.0 and 2.5 ns and the comparator decides within 91 ps (`make outbuf`, `make cmp`, schematic) |
 
 A testbench can scale the ring's frequency (`+ring_scale`), stop fdiv at a time
 (`+fdiv_stop_ns`), and set the comparator offset (`+cmp_offset_mv`), the input duty in
