@@ -45,8 +45,8 @@ def duty_pct(rises, falls, period):
     return 100.0 * high_time(rises, falls, period) / period
 
 
-def worst(entries, key):
-    """The entry whose key is largest, and the first of equals."""
+def finite_entries(entries, key):
+    """The entries as a list, failing on none or on a key that is not a number."""
     entries = list(entries)
     if not entries:
         raise ValueError("no entries")
@@ -54,19 +54,17 @@ def worst(entries, key):
         value = entry[key]
         if not math.isfinite(value):
             raise ValueError(f"{key} = {value!r} is not a number")
-    return max(entries, key=lambda entry: entry[key])
+    return entries
+
+
+def worst(entries, key):
+    """The entry whose key is largest, and the first of equals."""
+    return max(finite_entries(entries, key), key=lambda entry: entry[key])
 
 
 def least(entries, key):
     """The entry whose key is smallest, and the first of equals."""
-    entries = list(entries)
-    if not entries:
-        raise ValueError("no entries")
-    for entry in entries:
-        value = entry[key]
-        if not math.isfinite(value):
-            raise ValueError(f"{key} = {value!r} is not a number")
-    return min(entries, key=lambda entry: entry[key])
+    return min(finite_entries(entries, key), key=lambda entry: entry[key])
 
 
 def signed_code(sign, magnitude):

@@ -60,6 +60,18 @@ def run_seed():
     return 1
 
 
+def seed_list(text, error=ValueError):
+    """Seeds of a list such as '1-5' or '1,3,7-9', raising error on anything else."""
+    seeds = []
+    for part in text.split(","):
+        first, dash, last = part.strip().partition("-")
+        last = last if dash else first
+        if not (first.isdigit() and last.isdigit()) or int(last) < int(first):
+            raise error(f"cannot read seeds {text!r}")
+        seeds += range(int(first), int(last) + 1)
+    return seeds
+
+
 def seeded_header(header, seed, workdir):
     """A copy of a header whose mismatch seed is the given one.
 

@@ -135,11 +135,11 @@ def test_late_seeds():
 
 def test_seed_list():
     print("seeds are read as ranges and lists, and a garbled list fails")
-    assert bias_seeds.seed_list("1-5") == [1, 2, 3, 4, 5]
-    assert bias_seeds.seed_list("2,7-8") == [2, 7, 8]
+    assert spice.seed_list("1-5", bias_seeds.SeedError) == [1, 2, 3, 4, 5]
+    assert spice.seed_list("2,7-8", bias_seeds.SeedError) == [2, 7, 8]
     for text in ("", "1-", "a-3", "1..5", "5-1"):
         with pytest.raises(bias_seeds.SeedError):
-            bias_seeds.seed_list(text)
+            spice.seed_list(text, bias_seeds.SeedError)
 
 
 def test_run_fails_on_garbled_seeds():

@@ -36,15 +36,6 @@ def test_summary_counts_wrong_checks():
     assert figures["checks_wrong"] == 2 and not figures["polarity_ok"]
 
 
-def test_seed_list():
-    print("seed ranges and lists")
-    assert cmp_offset.seed_list("1-5") == [1, 2, 3, 4, 5]
-    assert cmp_offset.seed_list("2,7-8") == [2, 7, 8]
-    for text in ("", "5-1", "a", "1-x"):
-        with pytest.raises(cmp_offset.OffsetError):
-            cmp_offset.seed_list(text)
-
-
 def test_fault_patch_applies_to_a_copy(tmp_path):
     print("the planted fault applies to a copy of the cells and wires both states alike")
     netlist = cmp_offset.patched_netlist(FAULT, str(tmp_path))

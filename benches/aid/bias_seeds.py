@@ -112,17 +112,6 @@ def late_seeds(results, left):
                   if max(figures[f"{line}_settle_ns"] for line in LINES) >= left)
 
 
-def seed_list(text):
-    seeds = []
-    for part in text.split(","):
-        first, dash, last = part.strip().partition("-")
-        last = last if dash else first
-        if not (first.isdigit() and last.isdigit()) or int(last) < int(first):
-            raise SeedError(f"cannot read seeds {text!r}")
-        seeds += range(int(first), int(last) + 1)
-    return seeds
-
-
 def run_seed(corner, seed, body):
     workdir = os.path.join(spice.ROOT, "build", "aid", f"bias_seeds_{corner}", f"seed{seed}")
     header, netlist = spice.setup(workdir, corner)
@@ -138,7 +127,7 @@ def main(argv):
     parser.add_argument("--seeds", default="1-5")
     args = parser.parse_args(argv)
     try:
-        seeds = seed_list(args.seeds)
+        seeds = spice.seed_list(args.seeds, SeedError)
         with open(SEQUENCER) as handle:
             boost_cycles, drive_cycles = phase_cycles(handle.read())
         with open(DECK) as handle:

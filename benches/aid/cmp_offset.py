@@ -18,17 +18,6 @@ class OffsetError(ValueError):
     pass
 
 
-def seed_list(text):
-    seeds = []
-    for part in text.split(","):
-        first, dash, last = part.strip().partition("-")
-        last = last if dash else first
-        if not (first.isdigit() and last.isdigit()) or int(last) < int(first):
-            raise OffsetError(f"cannot read seeds {text!r}")
-        seeds += range(int(first), int(last) + 1)
-    return seeds
-
-
 def patched_netlist(patch, workdir):
     """The cells with a fault patch applied to a copy, concatenated as the benches read them."""
     copy = os.path.join(workdir, "patched")
@@ -74,7 +63,7 @@ def main(argv):
     base = os.path.join(spice.ROOT, "build", "aid", f"cmp_offset_{args.corner}{tag}")
     failures = []
     try:
-        seeds = seed_list(args.seeds)
+        seeds = spice.seed_list(args.seeds, OffsetError)
         vdd = spice.corner_params(args.corner)["vdd"]
         os.makedirs(base, exist_ok=True)
         netlist = None if args.fault is None else patched_netlist(os.path.abspath(args.fault), base)
