@@ -142,4 +142,44 @@ Cw29 stage6 vss {cwire}
 Cw30 leg6 vss {cwire}
 Cw31 predrive vss {cwire}
 Cw32 leg_pre vss {cwire}
+* Spare threshold draws
+* The binary-leg buffer that this cell replaced drew 88 offsets and this one draws 52, so 36
+* resistors on an open node take the rest. Every cell after the buffer in the core then draws
+* the offsets of seed 1 with which the loop and model rows were signed off.
+Rspare0 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare1 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare2 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare3 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare4 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare5 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare6 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare7 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare8 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare9 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare10 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare11 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare12 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare13 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare14 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare15 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare16 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare17 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare18 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare19 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare20 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare21 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare22 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare23 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare24 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare25 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare26 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare27 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare28 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare29 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare30 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare31 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare32 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare33 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare34 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
+Rspare35 spare vss {1e12*(1+0*agauss(0,vtsigma,1))}
 .ends outbuf

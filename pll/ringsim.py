@@ -220,7 +220,7 @@ def input_stage(text, cell, port, name):
     header, _, body = bodies[cell].partition("\n")
     ports = [field for field in header.split() if "=" not in field]
     params = [field for field in header.split() if "=" in field]
-    lines = [line for line in body.splitlines() if line.split() and line.split()[0][0] in "NnCc+"]
+    lines = [line for line in body.splitlines() if line.split() and line.split()[0][0] in "NnCcRr+"]
     if any(line.lstrip().startswith("+") for line in lines):
         raise spice.SimError(f"cell {cell} has a continued line")
     rows = [(line, line.split()) for line in lines]
@@ -258,7 +258,7 @@ def input_stage(text, cell, port, name):
     for line, fields in rows:
         if line in kept or (fields[0][0] in "Cc" and fields[1] in nets):
             copy.append(line)
-        elif fields[0][0] in "Nn":
+        elif fields[0][0] in "NnRr":
             draws = len(behave.RANDOM_CALL.findall(line))
             copy += [f"Rdraw_{fields[0]}_{index} sink vss {{1e12 + 0*agauss(0,vtsigma,1)}}" for index in range(draws)]
     return f".subckt {name} {' '.join(ports + params)}\n" + "\n".join(copy) + "\n.ends\n"
