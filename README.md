@@ -66,38 +66,41 @@ detector and pump"), at mismatch seed 1, except the logic rows, which come from 
 bench around the real-number model with the typical parameter file, the flow rows, which
 come from the routed logic, and the model rows, which come from the model fitted at each
 corner. The figures come from one `signoff run` of `signoff/pll.toml`, run by `.ci/run` in
-a fresh clone with an empty HOME at the commit that adds the logic's flow (the sign-off
-run), on a machine where nothing else ran. Its spec group ended OPEN with 33 of the 36 rows
-met, the three failing rows (the duty corrector's) on the pending list, and the goal
-ip_power_mw met. Every planted fault was caught
-(logic_lock_slip by logic_bench with 12 failures, logic_final_move with 1, pfd_lead_blind
-by phase_ok_far, lpf_r2_decade by peaking, pump_msb_switch by gain_product and
-flow_tap_period_ns by flow_setup_slow), and the run ended SIGNOFF OPEN. Only these
-documents and the unit tests' loading of the bench scripts changed after it.
+a fresh clone with an empty HOME at the commit that adds the duty corrector (the sign-off
+run), on a machine where nothing else ran. Its spec group passed all 36 rows, the goal
+ip_power_mw was met, and every planted fault was caught (logic_lock_slip and
+logic_final_move by logic_bench, pfd_lead_blind by phase_ok_far, lpf_r2_decade by peaking,
+pump_msb_switch by gain_product, flow_tap_period_ns by flow_setup_slow and cmp_swap_same by
+duty), so the run ended SIGNOFF PASS. After it only these documents, doc/trim.png and the
+reasons of the pending list's own rows changed.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | ring_low (GHz) | at most 3.5 | 2.584 | 3.401 | 3.410 | ring bench |
 | ring_high (GHz) | at least 4.5 | 4.744 | 6.086 | 5.703 | ring bench |
-| band_overlap (of spacing) | at least 1/3 | 1.38 | 0.82 | 2.02 | ring bench |
+| band_overlap (of spacing) | at least 1/3 | 1.37 | 0.82 | 2.02 | ring bench |
 | divider_count (wrong periods) | 0 | 0 | 0 | 0 | divider bench |
 | pump_offset (ps) | at most 20 | 11.1 | 10.1 | 7.9 | pump bench, worst of seeds 1 to 5 at 0.30, 0.40 and 0.50 V |
-| gain_product (of design) | 0.707 to 1.414 | 1.11 | 0.78 | 0.86 | model bench, farthest from 1 of N = 14, 16, 18 |
-| bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 5.36 | | | model bench, N = 16 |
-| bandwidth_low (MHz) | at least 2.5 | 4.79 | 4.46 | 3.69 | model bench |
-| bandwidth_high (MHz) | at most 10 | 5.36 | 5.52 | 4.56 | model bench |
-| peaking (dB) | at most 3 | 1.68 | 1.58 | 2.59 | model bench |
-| lock_time (ns) | at most 3000 | 2546 | 2846 | 2986 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
-| jitter (ps) | at most 4, stretch 3 | 1.66 | 2.04 | 1.91 | model bench, noise budget (estimate), worst N = 14 |
-| lock_typical, lock (locked cycles) | at least 20 | 25 | 28 | 28 | loop bench, settling run (723, 1488 and 615 ns) |
-| static_phase_error (ps) | at most 20 | 0.27 | 7.08 | 0.48 | loop bench, settling run |
-| model_agreement (%) | at most 20 | 1.65 | 19.85 | 3.59 | loop bench, the model against the settling run, 50 ps step |
+| gain_product (of design) | 0.707 to 1.414 | 1.10 | 0.78 | 0.86 | model bench, farthest from 1 of N = 14, 16, 18 |
+| bandwidth_typical (MHz) | 4.5 to 5.5 at tt | 5.34 | | | model bench, N = 16 |
+| bandwidth_low (MHz) | at least 2.5 | 4.80 | 4.46 | 3.69 | model bench |
+| bandwidth_high (MHz) | at most 10 | 5.34 | 5.53 | 4.56 | model bench |
+| peaking (dB) | at most 3 | 1.68 | 1.59 | 2.59 | model bench |
+| lock_time (ns) | at most 3000 | 2346 | 2842 | 2986 | model bench, the model with the logic from reset, worst of N = 14 to 18 |
+| jitter (ps) | at most 4, stretch 3 | 1.99 | 2.21 | 2.05 | model bench, noise budget (estimate), worst N = 14 |
+| lock_typical, lock (locked cycles) | at least 20 | 28 | 28 | 28 | loop bench, settling run (739, 1488 and 615 ns) |
+| static_phase_error (ps) | at most 20 | 0.26 | 7.08 | 0.48 | loop bench, settling run |
+| model_agreement (%) | at most 20 | 3.49 | 18.24 | 9.50 | loop bench, the model against the settling run, 50 ps step |
 | lock_count (wrong periods) | 0 | 0 | 0 | 0 | loop bench, cycles run |
 | lock_correction (wrong signs) | 0 | 0 | 0 | 0 | loop bench, cycles run beside a run 10 ps early then late |
-| static_phase_error_cycles (ps) | at most 20 | 2.58 | 8.37 | 2.37 | loop bench, cycles run, started at the settling run's error |
-| drift over the ten cycles (ps, printed only) | | 4.47 | -1.91 | 3.54 | loop bench, cycles run |
-| ref_spur (dBc) | at most -35, stretch -40 | -84.3 (20.9 uV) | -94.9 (9.4 uV) | -84.9 (16.9 uV) | loop bench, cycles run, ripple in brackets |
-| power (mW) | at most 25 at tt | 8.94 | 10.44 | 13.26 | loop bench, cycles run, every analog block (the row bounds tt only) |
+| static_phase_error_cycles (ps) | at most 20 | 2.61 | 8.02 | 2.39 | loop bench, cycles run, started at the settling run's error |
+| drift over the ten cycles (ps, printed only) | | 4.18 | -1.63 | 3.64 | loop bench, cycles run |
+| ref_spur (dBc) | at most -35, stretch -40 | -84.2 | -94.6 | -84.9 | loop bench, cycles run |
+| power (mW) | at most 25 at tt | 8.98 | 10.47 | 13.30 | loop bench, cycles run, every analog block (the row bounds tt only) |
+| duty (%) | at most 1 | 0.60 | 0.74 | 0.41 | dcc bench, worst of 9 cases and seeds 1 to 5 after the logic's trim |
+| duty_before_trim (%, stretch) | | 16.41 | 16.82 | 15.01 | dcc bench, worst before trim, input 40 to 60 % |
+| trim_step (ps) | at most 1 | 0.56 | 0.66 | 0.48 | dcc bench, worst of seeds 1 to 5 and both signs |
+| trim_span (ps) | at least 32 | 49.1 | 46.1 | 43.2 | dcc bench, least of seeds 1 to 5 and both signs |
 | logic_bench (failed checks) | 0 | 0 | | | logic bench, no corners |
 | logic_cases (cases) | at least 8 | 24 | | | logic bench, no corners |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test, no corners |
@@ -108,17 +111,17 @@ documents and the unit tests' loading of the bench scripts changed after it.
 | flow_setup_slow, flow_hold_slow (ns) | at least 0 | 0.231, 0.040 | | | flow bench, slow Liberty alone, 5 % derate |
 | flow_setup_fast, flow_hold_fast (ns) | at least 0 | 0.904, 0.019 | | | flow bench, fast Liberty alone, 5 % derate |
 | logic_power (mW, stretch) | | 0.226 | | | flow bench, typical Liberty, every input switching 0.1 a cycle |
-| ip_power_mw (mW, goal) | at most 25 | 9.17 | | | power at tt plus logic_power |
+| ip_power_mw (mW, goal) | at most 25 | 9.20 | | | power at tt plus logic_power |
 
 The cycles run starts at the settling run's phase error, so static_phase_error_cycles
 begins at that figure, and the drift beside it is the largest change from it over the ten
 cycles. The gain codes that the block runs' charge-step calibration picks for N = 14, 16
 and 18 are 10, 11 and 11 at tt, 15 at every N at ss and 6, 1 and 1 at ff, so the code has
 no spare step at ss, and N = 17 takes code 0 at ff (pending row gain_code_spare).
-model_agreement at ss is 19.85 % against 20 %, the row's thinnest margin. It was 3.84 %
-before the ring's bank holds and the doubled wire load, and 14.55 % in a loop bench run of
-the same ring at the single load (ss, seed 1), so the model's step response at ss needs
-another look before the margin can be trusted (pending row model_agreement_ss).
+model_agreement at ss is 18.24 % against 20 %, the row's thinnest margin, after 19.85 % in
+the previous sign-off run. It was 3.84 % before the ring's bank holds and the doubled wire
+load, so the model's step response at ss needs another look before the margin can be
+trusted (pending row model_agreement_ss).
 
 The rows that are not met, and the parts that are not built, are listed in
 `signoff/pending` with their reasons.
@@ -226,8 +229,21 @@ settling. The bench
    0.8 ns to settle, so det minus ref there sits a few mV from balance, and these decisions
    are printed beside the table's, not used.
 
-The chopped codes' distance to the code ends at 3.5 GHz with 40 and 60 % input is printed
-as the case trim_span_offset. Every deck takes the comparator's threshold draws ahead of the
+In the sign-off run every one of the 45 cases of each corner ended with trim_done and no
+err_trim, the chopped codes kept at least 141 codes from an end (ss, seed 2, 3.5 GHz with
+40 % input), and the comparator's trip points reached 6.1 mV in one swap state while their
+mean stayed within 0.19 mV. The chopped codes' distance to the code ends at 3.5 GHz with 40
+and 60 % input is printed as the case trim_span_offset. The planted fault cmp_swap_same
+wires the swap-high switches like the swap-low ones, so both states read one polarity. One
+chopped code then runs to its end in every case, and duty_error_pct read 43.8, 50 and
+35.8 % at tt, ss and ff in the fault run.
+
+![Duty at the serializer pin against trim code at ss, tt and ff](doc/trim.png)
+
+The plot is drawn by `doc/plot_trim.py` (`make trim-plot`) from the sign-off run's
+corrector bench, seed 1. The detector's average sits slightly off the pin's half-supply
+crossings, so the trimmed duty keeps 0.4 to 0.7 % of error at 4.5 GHz, where the edges take
+the largest share of a period. Every deck takes the comparator's threshold draws ahead of the
 buffer, so the buffer and the comparator keep their offsets from deck to deck.
 
 ## Noise budget
@@ -261,18 +277,18 @@ on for the plan's 40 ps a cycle.
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
 | ring | 1.24 | 1.67 | 1.38 |
-| of it, stage devices (stacks added in power) | 0.65 | 0.84 | 0.74 |
+| of it, stage devices (stacks added in power) | 0.65 | 0.84 | 0.75 |
 | of it, reference branch at sum | 0.98 | 1.33 | 1.05 |
 | of it, mirror at vsn | 0.39 | 0.56 | 0.49 |
 | ring's tap | 0.16 | 0.17 | 0.14 |
 | filter resistors | 0.85 | 0.87 | 1.06 |
 | bias lines (vbnf, vmidf) | 0.62 | 0.67 | 0.74 |
 | pump | 0.22 | 0.20 | 0.26 |
-| buffer, worst of trim codes 256, 255 and 511 | 0.12 | 0.17 | 0.08 |
+| buffer, worst of trim codes 256, 255 and 511 | 1.10 | 0.89 | 0.74 |
 | reference path (detector inputs and flip-flops) | 0.15 | 0.21 | 0.10 |
 | divider (prescaler stages, pout, counter) | 0.07 | 0.09 | 0.05 |
-| total, N = 14 | 1.66 | 2.04 | 1.91 |
-| total, N = 16 / 18 | 1.59 / 1.59 | 1.36 / 1.35 | 1.74 / 1.71 |
+| total, N = 14 | 1.99 | 2.21 | 2.05 |
+| total, N = 16 / 18 | 1.93 / 1.93 | 1.61 / 1.60 | 1.89 / 1.86 |
 
 The figures are those of the sign-off run's model bench (seed 1). N = 14 is the worst at
 every corner, and the row and its 3 ps stretch are met. The tap's first inverter (4 and 3
@@ -346,22 +362,24 @@ model bench's run at ss in `build/` (`doc/plots.py` is their generator).
 | Bench | What it simulates | Figures | CPU s, tt / ss / ff |
 |---|---|---|---|
 | bias | the bias cell and the ring's bias low-pass from a supply ramped from 0 V with every node at zero, the ring's gate load on the filtered lines | start_ns, iunit_ua | a few s each |
-| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 157 / 173 / 235 |
-| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 146 / 144 / 187 |
+| ring | bias, ring, prescaler, buffer and bias low-pass; every band of the chosen range at vctrl 0.30 and 0.50 V, gain and power at the band nearest 4 GHz | fmin_ghz, fmax_ghz, overlap_min, kvco_ghz_v, gamma | 155 / 185 / 204 |
+| divider | prescaler and counter for N = 14 to 18 at 3.3 and 4.7 GHz and at the highest seed frequency (a transistor ring run at the seed codes), fdiv on the detector's input | miscounts, divider_delay_ps | 177 / 168 / 221 |
 | fcount | the fast counter on a kit-inverter stand-in for the ring tap, loaded by the prescaler and the buffer's input, windows of 32 and 64 reference cycles at 4.7 GHz (5.5 GHz at ff), read after busy falls; a make target, outside the sign-off run | miscounts, counts, slow_ratio, power_mw | 1915 / 1714 / 1318 |
-| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 77 / 77 / 98 |
+| pump | detector and pump on the filter, zero-charge offset at 0.30, 0.40 and 0.50 V for five seeds | offset_ps, icp_up_ua, icp_dn_ua | 108 / 100 / 123 |
 | pfd | seven detectors with feedback from 1 ns early to 1 ns late | ok_false, ok_missed | about 80 each |
-| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 401 / 429 / 525 |
-| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 756 / 1065 / 1006 |
-| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 113 |
-| flow | the stock OpenROAD flow on pll_logic (ASAP7 LVT), then OpenSTA at the slow, fast and typical corners on the routed netlist and its parasitics, no corners | route_violations, setup_slack_*_ns, hold_slack_*_ns, power_mw, cell_count, area_um2, flow_cpu_s | 690 |
+| model | block runs for N = 14, 16 and 18 (band search, ring at five vctrl points, charge-step calibration, pump current, divider delay), the linear loop model, the preset level with drive high and low, the real-number model with the logic from reset for N = 14 to 18, and the noise budget at each N's band | icp_kvco_norm, bw_mhz, bw_low_mhz, bw_high_mhz, peaking_db, lock_ns, jitter_ps | 391 / 460 / 510 |
+| loop | block runs for N = 16, the settling run, the cycles runs, the model's step response | settle_*, step_error_pct, cycles_* | 940 / 1325 / 1279 |
+| logic | Icarus reset test, Yosys latch check and 24 cases around the model, no corners | unknown_outputs, latches, cases, failures | 135 |
+| flow | the stock OpenROAD flow on pll_logic (ASAP7 LVT), then OpenSTA at the slow, fast and typical corners on the routed netlist and its parasitics, no corners | route_violations, setup_slack_*_ns, hold_slack_*_ns, power_mw, cell_count, area_um2, flow_cpu_s | 850 |
+| dcc | the buffer from a copy of the ring's tap into a BUFx16f input and 20 fF, at 31 trim codes at 4.0 GHz and at code 0 for 3.5, 4.0 and 4.5 GHz with 40, 50 and 60 % input; the comparator's trip points through the detector; `pll_dutytrim` in Icarus on each case's decision table; the pin at the final code; buffer, detector and comparator together at each seed's worst case; five seeds | duty_error_pct, duty_untrimmed_pct, trim_step_ps, trim_span_ps, trim_end_distance | 403 / 401 / 385 |
 
 The CPU times are those of the sign-off run (the benches' own `cpu_s` lines), on a machine
-where nothing else ran. CPU time taken while other simulations share the machine is three
-to four times higher, so measure it in a fresh clone with nothing else running. The six
-planted faults ran side by side after the benches, for 1477 s of wall time. pump_msb_switch
-and lpf_r2_decade each run the model bench again at every corner, and flow_tap_period_ns
-runs the flow again (672 CPU s).
+where nothing else ran, with the benches side by side as `signoff run` starts them. CPU
+time taken while other simulations share the machine is higher, so measure it in a fresh
+clone with nothing else running. The seven planted faults ran side by side after the
+benches, for 1312 s of wall time. pump_msb_switch and lpf_r2_decade each run the model bench
+again, cmp_swap_same runs the corrector bench again at every corner (358 to 381 CPU s), and
+flow_tap_period_ns runs the flow again (804 CPU s).
 
 The loop bench is split as the specification allows. The settling run has the detector,
 pump, filter and bias as transistors, and a behavioural ring and divider fitted to the
@@ -482,19 +500,18 @@ bench), against 2.5 mW before it was sized for noise, and the analog blocks draw
 tt in the cycles run. The row bounds 25 mW at tt for the whole IP, and the plan gives the
 ring 6 to 10 mW, which ff passes.
 
-The sign-off run took 44 minutes on 8 cores with nothing else running on the machine, and
-`.ci/run` printed 171.3 CPU minutes of user time for its children (0.005 s for the shell
-itself), against a limit of 180 and an aim of 120 CPU minutes and 30 minutes (pending row
-ci_cpu_budget). The benches took about 105 CPU minutes by their own `cpu_s` lines, and the
-planted faults the rest, two of them repeating the model bench at every corner and one the
-flow. The noise budget now solves each held point of the ring once and sweeps its
-switching points in 40 uV steps, which brought the model bench from 580 to 754 CPU s a
-corner to 401 to 525, and the flow and its fault added about 23 CPU minutes. The ring's
-impulse-sensitivity runs (165 to 200 CPU s a corner) and the flow's detailed router (about
-8 CPU minutes a run) are the largest parts left to cut before the duty corrector's bench.
-A second fresh-clone run of the commit with the documents, under the same conditions, gave
-the same figure for every row, all six faults caught and SIGNOFF OPEN, in 166.9 CPU minutes
-and 43 minutes. The record "CPU time of the whole CI run" holds the attempts.
+The sign-off run with the duty corrector took 47 minutes on 8 cores with nothing else
+running on the machine, and `.ci/run` printed 225.2 CPU minutes of user time for its
+children, so it misses the limit of 180 CPU minutes as well as the aim of 120 (pending row
+ci_cpu_budget). The benches took about 142 CPU minutes by their own `cpu_s` lines and the
+seven planted faults about 62, three of them repeating the model bench or the corrector
+bench at every corner and one the flow. The corrector bench took 403, 401 and 385 CPU s at
+tt, ss and ff there and 282 s at tt when run alone, and its fault as much again. The ladder
+buffer, the tap load of the impulse-sensitivity runs and the block runs' earlier stop took
+the model bench from 401 to 525 CPU s a corner to 391 to 510 in this run, while every
+bench ran about a third slower side by side than alone (ring bench at tt 155 against 119 CPU
+s, loop bench at tt 940 against 720). The record "CPU time of the whole CI run" holds the
+attempts.
 
 The whole transistor loop from the preset at tt (`make loop-whole`) was last run on the
 revision before the two-phase preset and the quieted ring: 1268 ns at a 4 ps step, locked
@@ -512,10 +529,10 @@ sides: tt and ff take range 1, and ss takes range 2 of 0 to 3. At ss and -40 C t
 takes range 1, with ring_low 2.24 GHz, ring_high 4.80 GHz and band_overlap 0.69 (`make
 ring-cold`, schematic, seed 1), so codes 2 and 3 stay spare at the slow-cold crossing.
 
-The output buffer's noise rose with the ladder trim: the noise budget counts it at 1.28 ps
-at trim code 256 (model bench, tt, seed 1, before the sign-off run) against 0.12 ps for the
-binary legs, because the leg stages pull up through two fins into the next leg's gates. The
-jitter row still holds, and this stays open (pending row buffer_jitter_share).
+The output buffer's noise rose with the ladder trim: the noise budget counts it at 1.10,
+0.89 and 0.74 ps at tt, ss and ff against 0.12, 0.17 and 0.08 ps for the binary legs,
+because the leg stages pull up through two fins into the next leg's gates. This keeps
+within the plan's share of 1 ps at ss, and jitter stays at 2.21 ps or less against 4.
 
 The planted circuit fault pump_msb_switch drives the pump's most significant gain switch
 from bit 2. With the bank holds, gain_product in the fault run reads 1.45, 0.78 and 1.98 at

@@ -81,7 +81,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - **Binary legs could not be made monotonic.** Every device draws a 15 mV threshold offset whatever its size, so a leg of 128 steps errs by 6 to 9 steps, and legs on different stages change each other's weights. The buffer now trims from an 8-bit R-2R ladder of ideal resistors, whose output drives one control line for each sign. Every leg of one sign takes the same line voltage, so the shift is monotonic in code whatever the mismatch. Over seeds 1 to 5 at ss and ff and seed 1 at tt, every carry steps forward and the largest step is estimated at 0.71 ps (`make outbuf`, schematic).
 - **A control line held at vdd for code 0 made the first codes step back.** Between vdd and about 0.72 vdd a partly-on leg's channel charge slows its stage more than its current helps it, and the width moved 0.6 to 1.9 ps backward before it moved forward. Code 0 now sits at 0.66 vdd, and a divider that copies the ladder's code 0 holds the idle line there, so the two signs meet without a step.
 - **The trim's sign was the reverse of the logic's.** With t8 high the binary-leg buffer lowered the duty, so in the corrector bench every chopped code ran to a code end in all 45 cases at tt, ss and ff, and at ss six final codes stopped the pin's clock. The ladder buffer raises the duty with t8 high, as the logic and the model expect.
-- **The ladder buffer's leg stages are slow at code 0.** The mains of stages 2 to 6 pull up through two fins into the next leg's 40-fin gate, so their rising edges reach only 10 to 16 V/ns at tt, and the noise budget counts the buffer at 1.28 ps at trim code 256 (model bench, tt, seed 1) against 0.12 ps for the binary-leg buffer. The jitter row still holds. This is open (pending row buffer_jitter_share).
+- **The ladder buffer's leg stages are slow at code 0.** The mains of stages 2 to 6 pull up through two fins into the next leg's 40-fin gate, so their rising edges reach only 10 to 16 V/ns at tt, and the noise budget counts the buffer at 1.10, 0.89 and 0.74 ps at tt, ss and ff (model bench of the sign-off run with the corrector, worst of trim codes 256, 255 and 511) against 0.12, 0.17 and 0.08 ps for the binary-leg buffer. This keeps within the plan's share of 1 ps at ss and the jitter row holds, but at tt the buffer is now the second source after the ring.
 - **The ladder buffer moved every later cell's threshold draws.** Draws follow the netlist order, and the 52-device buffer drew 36 fewer offsets than the binary-leg buffer, so the detector, pump, filter and bias low-pass of the core drew other offsets at seed 1. The settling run's static phase error moved from 0.27 to 4.83 ps and the model's step error from 1.65 to 9.89 % (loop bench at tt, under make), and at ff the model bench's preset deck found no operating point, so lock_time had no figure. The buffer now ends with 36 spare draws on an open node, and the model bench at ff gave lock_time 2986 ns again (seed 1). The loop and model rows therefore still rest on one realization of seed 1 (pending row seed_realization).
 
 ## Duty corrector

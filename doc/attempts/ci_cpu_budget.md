@@ -463,6 +463,28 @@ fourth. Only settings that move the placement or the route would shorten it, and
 them would move the flow's slack, of which hold at the fast corner keeps 19 ps, so none was
 tried here.
 
+## Attempt 9: the duty corrector's bench, the ladder buffer and the quick operating point
+
+The corrector bench first took 601 CPU s at tt over five seeds with the binary-leg buffer
+(shared machine). With the ladder buffer, each run still starts from its own operating
+point, because the ladder keeps its state for a few ns. Gmin stepping failed at every code
+and took about 0.95 of each run's 1.5 CPU s before source stepping solved the point, so the
+decks now go from Newton straight to source stepping and repeat with gmin stepping only
+after a failure. That took the bench at tt from 542 to 282 CPU s alone with every figure
+unchanged. The sweep keeps the carries of bits 3 to 7 and of the last code (31 codes from
+55), and ff runs at 2 ps as tt and ss do, since the ladder buffer's decks ran there without
+a stall. A search of the comparator's trip point with eight steps in place of ten, and a
+longer largest step in its deck, saved too little for the loss of resolution (8 % for the
+second), so neither was taken.
+
+The ladder buffer has 52 transistors against the binary-leg buffer's 112, which took the
+ring bench at tt from 157 to 119 CPU s alone. In the sign-off run with the corrector,
+`.ci/run` took 225.2 CPU minutes and 47 minutes on 8 cores, against 171.3 before. The
+corrector bench took 403, 401 and 385 CPU s at tt, ss and ff side by side, and its planted
+fault 358 to 381 CPU s a corner. Every bench ran about a third slower side by side than
+alone (ring bench at tt 155 against 119 CPU s, loop bench at tt 940 against 720, corrector
+bench at tt 403 against 282), so the limit is missed by about 45 CPU minutes.
+
 ## Why the row stays open
 
 The preset now holds vctrl within a few millivolts of vmid, so most of a settling run is
