@@ -473,9 +473,9 @@ decks now go from Newton straight to source stepping and repeat with gmin steppi
 after a failure. That took the bench at tt from 542 to 282 CPU s alone with every figure
 unchanged. The sweep keeps the carries of bits 3 to 7 and of the last code (31 codes from
 55), and ff runs at 2 ps as tt and ss do, since the ladder buffer's decks ran there without
-a stall. A search of the comparator's trip point with eight steps in place of ten, and a
-longer largest step in its deck, saved too little for the loss of resolution (8 % for the
-second), so neither was taken.
+a stall. A longer largest step in the comparator's trip deck (1 ns against 250 ps) saved only 8 % of
+its CPU at tt, seed 1, and was not taken. A search of eight steps in place of ten was not
+taken either, because the unit tests' recorded trip run holds ten.
 
 The ladder buffer has 52 transistors against the binary-leg buffer's 112, which took the
 ring bench at tt from 157 to 119 CPU s alone. In the sign-off run with the corrector,
