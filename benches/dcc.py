@@ -87,12 +87,12 @@ def run_buffer(context, seed, label, runs, stuck_allowed=False):
         return bufsim.deck(f"Corrector bench {label}", context["headers"][seed], context["netlist"], context["kit"],
                            seed, runs, context["vdd"], context["lead"], step, quick_op)
 
-    children = os.times()
+    started = children_cpu()
     name = f"{label}_seed{seed}"
     run_deck(make, context, name)
     with open(os.path.join(context["workdir"], name + ".log")) as handle:
         log = handle.read()
-    after = os.times()
+    cpu = children_cpu() - started
     values = spice.measures(log)
     results = {}
     for name, code, width, period in runs:
@@ -108,7 +108,6 @@ def run_buffer(context, seed, label, runs, stuck_allowed=False):
                              "code": code, "period": period, "stuck": True}
         except ValueError as error:
             raise BenchError(f"seed {seed}, {label}: {error}") from error
-    cpu = after.children_user - children.children_user + after.children_system - children.children_system
     simulated = sum(bufsim.stop_time(period) for _, _, _, period in runs)
     return results, cpu, simulated
 

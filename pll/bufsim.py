@@ -3,7 +3,7 @@
 import math
 import re
 
-from pll import drive
+from pll import dccmeas, drive
 
 LOAD_CELL = "BUFx16f_ASAP7_75t_L"
 SWEEP_PERIOD = 250e-12
@@ -155,8 +155,6 @@ class StuckPin(ValueError):
 
 def result(values, name, period):
     """Duty in %, high time in s and mean pin voltage of one run, from its measures."""
-    from pll import dccmeas
-
     key = f"{name}_edges"
     if key not in values:
         raise ValueError(f"measure {key} is missing")
