@@ -71,8 +71,10 @@ run), on a machine where nothing else ran. Its spec group passed all 36 rows, th
 ip_power_mw was met, and every planted fault was caught (logic_lock_slip and
 logic_final_move by logic_bench, pfd_lead_blind by phase_ok_far, lpf_r2_decade by peaking,
 pump_msb_switch by gain_product, flow_tap_period_ns by flow_setup_slow and cmp_swap_same by
-duty), so the run ended SIGNOFF PASS. After it only these documents, doc/trim.png and the
-reasons of the pending list's own rows changed.
+duty), so the run ended SIGNOFF PASS. After it only these documents, doc/trim.png, the
+reasons of the pending list's own rows and a tidy-up of the corrector bench's code (one
+import moved to the top of `pll/bufsim.py`, and the buffer runs' CPU read through the
+bench's own child-time reader) changed, none of it rerun.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
