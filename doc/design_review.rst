@@ -94,8 +94,10 @@ Findings on the plan
      - blocks band_overlap
      - A 2-bit range DAC takes the corner spread, and the bands of one range take the
        output range.
-     - The ring bench rows ring_low, ring_high and band_overlap at tt, ss and ff. The
-       crossings run is *to come*.
+     - The ring bench rows ring_low, ring_high and band_overlap at tt, ss and ff, the
+       corners that the benches run. The ring does not cover the output range at 125 C with
+       ff transistors (N = 17 and 18 fail) or at tt, 0.7 V (no overlap between ranges 1 and
+       2 around 4.0 GHz), pending row crossings.
    * - 10
      - The transistor loop takes 20 to 25 minutes a corner, and the whole CI run exceeds
        its 30-minute aim.
@@ -479,8 +481,9 @@ on a two-stack case, and by a fresh-clone CI run on an otherwise idle machine.
        there, so an off capacitor stays within 0.01 fF of a floating one (the same band
        moved 155 ppm).
      - Ring rows at tt, ss and ff, ``make ring-cold``, the ring cell's unit test of each
-       plate's switch and hold, the loop bench's cycles runs. Band overlap at the other
-       crossings is not run yet (pending row crossings).
+       plate's switch and hold, the loop bench's cycles runs. Coverage fails at 125 C with
+       ff transistors and with tt at 0.7 V (finding 9); the other crossings are not run yet (pending row
+       crossings).
    * - 37, start-up
      - The vmid line's settling after boost was shown at seed 1 only, while the clamp stops
        9 to 106 mV below vmid over 24 draws at ss.
@@ -514,3 +517,9 @@ on a two-stack case, and by a fresh-clone CI run on an otherwise idle machine.
        else ran.
      - The CI run's own CPU time (printed by .ci/run), the record "CPU time of the whole CI
        run".
+   * - 41
+     - The corners pair ff with -40 C and ss with 125 C, so no make target runs a hot ring
+       with tt or ff transistors.
+     - blocks coverage at 125 C
+     - Not fixed.
+     - Finding 9, pending row crossings.

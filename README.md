@@ -36,7 +36,10 @@ counts the prescaler over 128 reference cycles before and after the step. The di
 gives Icp Kvco over the filter's capacitance, and the code aims at
 40 uA x 1.0 GHz/V x N/16, so the crossover holds near 5 MHz at every N. The logic does not
 run this calibration yet, so the benches and the model set the code as it would
-(`pll/gaincal.py`) and write it through the GAIN register.
+(`pll/gaincal.py`) and write it through the GAIN register. The IP as delivered runs the
+reset code 8 unless software sets gain_manual and writes GAIN, and at code 8 the gain
+product is not met at ff and spreads over more than 2:1 over corners, so the gain rows of
+the Results table hold only with the written codes (pending row gain_calibration).
 
 The logic (`rtl/`, SystemVerilog, clocked by the reference) starts the core, searches the
 range and band by counting fdiv against the reference, judges lock by phase, watches the
@@ -526,10 +529,13 @@ ff stays at 36.1 ps or more. The record "Reset overlap of the detector" holds fo
 attempts. The lock flag's late edge at ff lies between 100 and 140 ps at both loads (`make
 pfd-window`, seed 1), so phase_ok_near keeps less than 20 ps there.
 
-One range setting covers 3.5 to 4.5 GHz at every corner, and a code stays spare on both
-sides: tt and ff take range 1, and ss takes range 2 of 0 to 3. At ss and -40 C the ring
-takes range 1, with ring_low 2.24 GHz, ring_high 4.80 GHz and band_overlap 0.69 (`make
-ring-cold`, schematic, seed 1), so codes 2 and 3 stay spare at the slow-cold crossing.
+At the tt, ss and ff corners that the benches run, one range setting covers 3.5 to 4.5
+GHz, and a code stays spare on both sides: tt and ff take range 1, and ss takes range 2 of
+0 to 3. At ss and -40 C the ring takes range 1, with ring_low 2.24 GHz, ring_high 4.80 GHz
+and band_overlap 0.69 (`make ring-cold`, schematic, seed 1), so codes 2 and 3 stay spare at
+the slow-cold crossing. The ring does not cover the output range at 125 C with ff
+transistors, where N = 17 and 18 fail, or at tt, 0.7 V and 125 C, where ranges 1 and 2 do
+not overlap around 4.0 GHz (pending row crossings).
 
 The output buffer's noise rose with the ladder trim: the noise budget counts it at 1.10,
 0.89 and 0.74 ps at tt, ss and ff against 0.12, 0.17 and 0.08 ps for the binary legs,
