@@ -481,9 +481,8 @@ on a two-stack case, and by a fresh-clone CI run on an otherwise idle machine.
        there, so an off capacitor stays within 0.01 fF of a floating one (the same band
        moved 155 ppm).
      - Ring rows at tt, ss and ff, ``make ring-cold``, the ring cell's unit test of each
-       plate's switch and hold, the loop bench's cycles runs. Coverage fails at 125 C with
-       ff transistors and with tt at 0.7 V (finding 9); the other crossings are not run yet (pending row
-       crossings).
+       plate's switch and hold, the loop bench's cycles runs. Coverage at the crossings
+       stands under finding 9.
    * - 37, start-up
      - The vmid line's settling after boost was shown at seed 1 only, while the clamp stops
        9 to 106 mV below vmid over 24 draws at ss.

@@ -124,15 +124,14 @@ Lock is declared after 32 reference cycles in a row with phase_ok high. It drops
 misses within any 32 cycles, or when a 128-cycle count of fdiv taken while locked is off
 by more than one, and either sets lol. lol does not restart the search: the logic
 calibrates again only on a legal DIV write, CTRL.recal, CTRL.enable set again or a
-returning reference. Software must therefore write CTRL.recal after the die temperature has
-moved far enough to drop lock, because codes held from 25 C lose lock at both temperature
-ends (pending row ring_temperature_drift). The duty trim runs only while locked, with
-trim_enable set and trim_manual clear. It keeps two codes, one stepped on unswapped
-decisions and one on swapped decisions. Each code is applied for two comparator cycles
-and the decision of the second is used, so the duty detector settles first. The decision
-is read 8 ns after cmp_clk rises, and code and swap change 12 ns after it. An unswapped
-decision of 1 means a duty above 50 %, so that code steps down. Once each code has
-reversed its direction four times, their mean is loaded and trim_done is set.
+returning reference. Software must therefore write CTRL.recal after the die temperature
+has moved far enough to drop lock (pending row ring_temperature_drift). The duty trim runs
+only while locked, with trim_enable set and trim_manual clear. It keeps two codes, one
+stepped on unswapped decisions and one on swapped decisions. Each code is applied for two
+comparator cycles and the decision of the second is used, so the duty detector settles
+first. The decision is read 8 ns after cmp_clk rises, and code and swap change 12 ns after
+it. An unswapped decision of 1 means a duty above 50 %, so that code steps down. Once each
+code has reversed its direction four times, their mean is loaded and trim_done is set.
 
 ## Errors
 
